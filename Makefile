@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# Makefile    Kaitrim netlists, tests and runs
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG   := signoff/kaitrim.toml
+
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+# xschem wants a writable home with a .xschem folder
+XHOME    := $(CURDIR)/build/xschem/home
+
+.PHONY: all netlists test lock signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch | $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+$(XHOME)/.xschem:
+	mkdir -p $@
+
+# ----------------------------------------------------------------------------
+# Tests and runs
+# ----------------------------------------------------------------------------
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+lock: netlists
+	signoff sim $(CONFIG) lock --corner tt_025C_1v80
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
