@@ -37,15 +37,66 @@ def corner():
     return values
 
 
-def preamble(title):
-    """Title line and includes of a deck run under signoff."""
+def preamble(title, kit=()):
+    """Title line and includes of a deck run under signoff, with the kit cells it names."""
     where = corner()
-    return "\n".join([
+    lines = [
         f"* {title}",
         f".include {where['header']}",
         f".include {where['netlist']}",
-        ".option method=trap",
-        "",
+    ]
+    defined = subckt_names(Path(where["netlist"]).read_text())
+    extra = [name for name in dict.fromkeys(kit) if name.lower() not in defined]
+    if extra:
+        lines.append(kit_cells(extra))
+    lines += [".option method=trap", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Kit cells and drivers
+# ----------------------------------------------------------------------------
+
+KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def subckt_names(text):
+    return {match.lower() for match in re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+
+
+def kit_cells(names):
+    """Subcircuits of the kit's standard cells, taken from the PDK's SPICE."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is unset")
+    path = Path(root) / KIT_SPICE
+    try:
+        text = path.read_text()
+    except OSError:
+        raise SimulationError(f"no kit cells at {path}") from None
+    blocks = []
+    for name in names:
+        found = re.search(rf"^\.subckt {re.escape(name)}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL)
+        if not found:
+            raise SimulationError(f"the kit has no cell {name}")
+        blocks.append(found.group(0))
+    return "\n".join(blocks)
+
+
+DRIVER_CELLS = ("sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__clkinv_4")
+
+
+def clock_driver(name, node, period, duty=0.5, delay=0.0, edge=50e-12, vdd="VDD", vss="VSS"):
+    """A clock through 50 ohm and two kit inverters, so the block sees a real edge.
+
+    The inverters shift the duty cycle a little; benches that need an exact input
+    duty measure it at node."""
+    high = duty * period - edge
+    return "\n".join([
+        f"V{name} {name}_src {vss} PULSE(0 {{vdd}} {delay:.6g} {edge:.4g} {edge:.4g} {high:.6g} {period:.6g})",
+        f"R{name} {name}_src {name}_in 50",
+        f"X{name}1 {name}_in {vss} {vss} {vdd} {vdd} {name}_mid sky130_fd_sc_hd__clkinv_2",
+        f"X{name}2 {name}_mid {vss} {vss} {vdd} {vdd} {node} sky130_fd_sc_hd__clkinv_4",
     ])
 
 
@@ -53,7 +104,7 @@ def preamble(title):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run(deck, name, folder, timeout=1800):
+def run(deck, name, folder):
     """Write deck to folder/name.sp, run ngspice in batch, and fail on any error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -63,14 +114,10 @@ def run(deck, name, folder, timeout=1800):
     spiceinit = folder / ".spiceinit"
     if not spiceinit.exists():
         spiceinit.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "-o", str(log), path.name],
-            cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
-            text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    result = subprocess.run(
+        ["ngspice", "-b", "-o", str(log), path.name],
+        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+    )
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}\n{tail(text)}")
