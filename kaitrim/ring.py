@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# ring.py    counts, pulses and mux skew of the injected ring
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from kaitrim.waves import WaveError, crossings
+
+
+def edges_after(edges, start):
+    edges = np.asarray(edges, dtype=float)
+    return edges[edges >= start]
+
+
+def counts_between(out_rises, marks):
+    """OUT rising edges from each mark up to the next, one count per interval."""
+    marks = np.asarray(marks, dtype=float)
+    out_rises = np.asarray(out_rises, dtype=float)
+    if marks.size < 2:
+        raise WaveError(f"{marks.size} marks, so no interval to count in")
+    counts = [np.count_nonzero((out_rises >= a) & (out_rises < b)) for a, b in zip(marks[:-1], marks[1:])]
+    return np.array(counts, dtype=int)
+
+
+def worst_count(counts, target):
+    """The count farthest from target, so one wrong interval is never hidden."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise WaveError("no counts")
+    return int(counts[np.argmax(np.abs(counts - target))])
+
+
+def pulses(time, value, level, start=0.0):
+    """Widths of every whole high and low pulse after start."""
+    rises = edges_after(crossings(time, value, level, "rise"), start)
+    falls = edges_after(crossings(time, value, level, "fall"), start)
+    edges = np.sort(np.concatenate([rises, falls]))
+    if edges.size < 3:
+        raise WaveError(f"{edges.size} edges after {start:.4g} s, too few for a pulse")
+    kinds = np.isin(edges, rises)
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise WaveError("edges do not alternate")
+    return np.diff(edges)
+
+
+def first_after(events, edges, window):
+    """Delay from each event to the first edge after it, for events answered within window."""
+    edges = np.asarray(edges, dtype=float)
+    delays = []
+    for event in np.asarray(events, dtype=float):
+        later = edges[edges > event]
+        if later.size and later[0] - event < window:
+            delays.append(later[0] - event)
+    return np.array(delays)
+
+
+def mux_skew(ref_rises, dlo_rises, out_rises, window, guard):
+    """Mean REF to OUT delay less mean DLO to OUT delay, rising edges.
+
+    DLO edges within guard of a REF edge are left out of the DLO mean, because OUT
+    follows REF there."""
+    ref_rises = np.asarray(ref_rises, dtype=float)
+    dlo_rises = np.asarray(dlo_rises, dtype=float)
+    if ref_rises.size == 0 or dlo_rises.size == 0:
+        raise WaveError("no REF or no DLO edges")
+    alone = np.array([t for t in dlo_rises if np.min(np.abs(ref_rises - t)) > guard])
+    from_ref = first_after(ref_rises, out_rises, window)
+    from_dlo = first_after(alone, out_rises, window)
+    if from_ref.size == 0 or from_dlo.size == 0:
+        raise WaveError("OUT answered no REF edge or no DLO edge")
+    return float(np.mean(from_ref) - np.mean(from_dlo))
