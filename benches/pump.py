@@ -1,0 +1,310 @@
+# ----------------------------------------------------------------------------
+# pump.py    charge pump currents, trim, leakage and preset
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# benches run as scripts from the project root
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kaitrim import spice, waves
+from kaitrim.pump import (PumpError, currents, cycle_charge, equilibrium_offset,
+                          mismatch_pct, settle_time, trim_step_pct)
+
+PERIOD   = 20e-9
+FIRST    = 7e-9
+RELEASE  = 3e-9
+CYCLES   = 1
+STEP     = 1e-9
+WINDOW   = (0.55, 0.9, 1.25)
+ICP      = 16
+PRESET_FROM = (0.5, 1.3)
+PRESET_AT   = 5e-9
+BAND     = 10e-3
+WIRE     = "20f"
+
+KIT = spice.DRIVER_CELLS + (
+    "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__nand2_1",
+    "sky130_fd_sc_hd__inv_1",
+)
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def codes(icp, trim):
+    """Static ICP and TRIM sources, shared by every lane."""
+    lines = []
+    for index, bit in zip(range(4, -1, -1), bits(icp, 5)):
+        lines.append(f"VICP{index} ICP{index} VSS {{vdd*{bit}}}")
+    for index, bit in zip(range(5, -1, -1), bits(trim & 0x3F, 6)):
+        lines.append(f"VTRIM{index} TRIM{index} VSS {{vdd*{bit}}}")
+    return lines
+
+
+def buffered(name, node, level, when=None):
+    """A control from a source through a kit buffer; it steps to level at when."""
+    if when is None:
+        source = f"V{name} {name}_src VSS {{vdd*{level}}}"
+    else:
+        start = 1 - level
+        source = (f"V{name} {name}_src VSS PWL(0 {{vdd*{start}}} {when:.4g} {{vdd*{start}}} "
+                  f"{when + 50e-12:.4g} {{vdd*{level}}})")
+    return [source, f"X{name} {name}_src VSS VSS VDD VDD {node} sky130_fd_sc_hd__buf_2"]
+
+
+def stand_in_pfd(lane):
+    """Kit flip-flops and a NAND reset, used until the pfd cell exists."""
+    return [
+        f"* stand-in for pfd: kit reset flip-flops with a NAND reset",
+        f"XFU{lane} REF{lane} VDD CLR{lane} VSS VSS VDD VDD UP{lane} sky130_fd_sc_hd__dfrtp_1",
+        f"XFD{lane} FB{lane} VDD CLR{lane} VSS VSS VDD VDD DN{lane} sky130_fd_sc_hd__dfrtp_1",
+        f"XFC{lane} UP{lane} DN{lane} VSS VSS VDD VDD CLRN{lane} sky130_fd_sc_hd__nand2_1",
+        f"XFR{lane} CLRN{lane} RSTB VSS VSS VDD VDD CLR{lane} sky130_fd_sc_hd__and2_1",
+        f"XFUB{lane} UP{lane} VSS VSS VDD VDD UPB{lane} sky130_fd_sc_hd__inv_1",
+        f"XFDB{lane} DN{lane} VSS VSS VDD VDD DNB{lane} sky130_fd_sc_hd__inv_1",
+    ]
+
+
+def stand_in_bias(lane):
+    """Kit poly resistors for IREF and VMID, used until the bias cell exists."""
+    return [
+        f"* stand-in for bias: 10 uA from a kit resistor and a VMID ladder",
+        f"XRI{lane} VDD IREF{lane} VSS sky130_fd_pr__res_xhigh_po_0p35 l=15 mult=1",
+        f"XRH{lane} VDD VMID{lane} VSS sky130_fd_pr__res_xhigh_po_0p35 l=20 mult=1",
+        f"XRL{lane} VMID{lane} VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=20 mult=1",
+    ]
+
+
+def lane(index, cells, offset=0.0, supply="VDD"):
+    """Clocks, PFD, bias, pump and loop filter of one independent copy."""
+    n = index
+    lines = [
+        spice.clock_driver(f"REF{n}", f"REF{n}", PERIOD, delay=FIRST - 100e-12),
+        spice.clock_driver(f"FB{n}", f"FB{n}", PERIOD, delay=FIRST - 100e-12 + offset),
+    ]
+    if "pfd" in cells:
+        lines.append(f"XPFD{n} VDD VSS RSTB REF{n} FB{n} UP{n} UPB{n} DN{n} DNB{n} pfd")
+    else:
+        lines += stand_in_pfd(n)
+    if "bias" in cells:
+        # a kit diode stands in for the delay line's IFLOOR input
+        lines += [
+            f"XBIAS{n} VDD VSS EN IREF{n} IFLOOR{n} VMID{n} VHI{n} VLO{n} bias",
+            f"XFLOOR{n} IFLOOR{n} IFLOOR{n} VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=8",
+            f"CVHI{n} VHI{n} VSS {WIRE}",
+            f"CVLO{n} VLO{n} VSS {WIRE}",
+        ]
+    else:
+        lines += stand_in_bias(n)
+    lines += [
+        f"XCP{n} {supply} VSS EN UP{n} UPB{n} DN{n} DNB{n} IREF{n} ICP4 ICP3 ICP2 ICP1 ICP0 "
+        f"TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID{n} VCTRL{n} charge_pump",
+        f"XLF{n} VCTRL{n} VSS loop_filter",
+    ]
+    for net in ("UP", "UPB", "DN", "DNB", "IREF", "VMID", "VCTRL"):
+        lines.append(f"C{net}{n} {net}{n} VSS {WIRE}")
+    return lines
+
+
+def head(title, cells):
+    return [spice.preamble(title, kit=KIT), "VDD VDD 0 {vdd}", "VSS VSS 0 0"]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def charge_run(folder, cells, name, start, icp, trim, capacitance, supply_lane=None):
+    """Charge a cycle with FB early, even and late by STEP; returns charges and pump power."""
+    offsets = (-STEP, 0.0, STEP)
+    lines = head(f"charge pump charge, VCTRL {start} V, ICP {icp}, TRIM {trim}", cells)
+    lines += codes(icp, trim) + ["VEN EN VSS {vdd}", "VPRESET PRESET VSS 0"]
+    lines += buffered("RSTB", "RSTB", 1, RELEASE)
+    for index, offset in enumerate(offsets):
+        supply = "VPUMP" if index == supply_lane else "VDD"
+        lines += lane(index, cells, offset, supply)
+    if supply_lane is not None:
+        lines.append("VPUMPS VPUMP 0 {vdd}")
+    stop = FIRST + CYCLES * PERIOD - 2e-9
+    ics = " ".join(f"v(VCTRL{index})={start}" for index in range(len(offsets)))
+    vectors = " ".join(f"v(VCTRL{index})" for index in range(len(offsets)))
+    if supply_lane is not None:
+        vectors += " i(VPUMPS)"
+    lines += [
+        f".ic {ics}",
+        ".control",
+        f"tran 5p {stop:.4g} 0 50p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt {vectors}",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines), name, folder)
+    table = waves.read_wrdata(folder / f"{name}.txt")
+    time = waves.column(table, "time")
+    samples = FIRST - 3e-9 + PERIOD * np.arange(CYCLES + 1)
+    charges = [cycle_charge(time, waves.column(table, f"v(vctrl{index})"), samples, capacitance)
+               for index in range(len(offsets))]
+    power = None
+    if supply_lane is not None:
+        current = waves.column(table, "i(vpumps)")
+        inside = (time >= samples[-2]) & (time <= samples[-1])
+        if np.count_nonzero(inside) < 10:
+            raise PumpError("too few points in the power cycle")
+        t, i = time[inside], current[inside]
+        average = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0])
+        power = -average * spice.corner()["vdd"]
+    return charges, power
+
+
+def vctrl_capacitance(folder, cells, levels):
+    """Capacitance on VCTRL at each level: loop filter, wire and the pump's own."""
+    lines = head("VCTRL capacitance", cells)
+    lines += codes(ICP, 0) + ["VEN EN VSS {vdd}", "VRSTB RSTB VSS 0", "VPRESET PRESET VSS 0"]
+    for index, level in enumerate(levels):
+        lines += lane(index, cells)
+        lines.append(f"VPROBE{index} VCTRL{index} 0 DC {level} AC 1")
+    lines += [".control", "ac lin 1 1e6 1e6"]
+    for index, _ in enumerate(levels):
+        lines += [f"let capacitance{index} = abs(imag(i(VPROBE{index}))) / (2 * pi * 1e6)",
+                  f"print capacitance{index}"]
+    lines += [".endc", ".end"]
+    log = spice.run("\n".join(lines), "capacitance", folder)
+    values = {}
+    for index, level in enumerate(levels):
+        value = read_printed(log, f"capacitance{index}")
+        if not 1e-12 < value < 20e-12:
+            raise PumpError(f"VCTRL capacitance {value:.3g} F at {level} V is not a loop filter")
+        values[level] = value
+    return values
+
+
+def read_printed(log, name):
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().lower() == name:
+            try:
+                return float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                break
+    raise PumpError(f"no {name} in the log")
+
+
+def leak_run(folder, cells, level=0.9):
+    """Current into VCTRL with EN low and the PFD in reset, VCTRL held at level."""
+    lines = head("charge pump leakage with EN low", cells)
+    lines += codes(ICP, 0) + ["VEN EN VSS 0", "VRSTB RSTB VSS 0", "VPRESET PRESET VSS 0"]
+    lines += lane(0, cells)
+    lines += [
+        f"VHOLD VCTRL0 0 {level}",
+        ".control",
+        "op",
+        "let leak = -i(VHOLD)",
+        "print leak",
+        ".endc",
+        ".end",
+    ]
+    log = spice.run("\n".join(lines), "leak", folder)
+    return read_printed(log, "leak")
+
+
+def preset_run(folder, cells):
+    """VCTRL from each window end to VMID once PRESET rises."""
+    lines = head("charge pump preset from both window ends", cells)
+    lines += codes(ICP, 0) + ["VEN EN VSS {vdd}", "VRSTB RSTB VSS 0"]
+    lines += buffered("PRESET", "PRESET", 1, PRESET_AT)
+    for index, _ in enumerate(PRESET_FROM):
+        lines += lane(index, cells)
+    stop = PRESET_AT + 2 * PERIOD + 20e-9
+    ics = " ".join(f"v(VCTRL{index})={level}" for index, level in enumerate(PRESET_FROM))
+    vectors = " ".join(f"v(VCTRL{index}) v(VMID{index})" for index in range(len(PRESET_FROM)))
+    lines += [
+        f".ic {ics}",
+        ".control",
+        f"tran 10p {stop:.4g} 0 50p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata preset.txt v(PRESET) {vectors}",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines), "preset", folder)
+    table = waves.read_wrdata(folder / "preset.txt")
+    time = waves.column(table, "time")
+    rises = waves.crossings(time, waves.column(table, "v(preset)"), 0.5 * spice.corner()["vdd"], "rise")
+    if rises.size != 1:
+        raise PumpError(f"PRESET rose {rises.size} times")
+    settles = []
+    for index, _ in enumerate(PRESET_FROM):
+        vmid = waves.column(table, f"v(vmid{index})")
+        target = float(vmid[-1])
+        settles.append(settle_time(time, waves.column(table, f"v(vctrl{index})"), target, BAND, rises[0]))
+    return settles
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    where = spice.corner()
+    folder = Path(where["dir"])
+    cells = spice.subckt_names(Path(where["netlist"]).read_text())
+    for cell in ("charge_pump", "loop_filter"):
+        if cell not in cells:
+            raise PumpError(f"no {cell} in the netlist")
+
+    # currents over the window
+    capacitance = vctrl_capacitance(folder, cells, WINDOW)
+    ups, downs, mismatches, power = [], [], [], None
+    for level in WINDOW:
+        name = f"window_{int(round(level * 1000))}"
+        supply_lane = 1 if level == 0.9 else None
+        charges, watts = charge_run(folder, cells, name, level, ICP, 0, capacitance[level], supply_lane)
+        up, down = currents(*charges, STEP)
+        ups.append(up)
+        downs.append(down)
+        mismatches.append(mismatch_pct(up, down))
+        if level == 0.9:
+            power, even = watts, charges
+    spice.figure("icp_up_ua", min(ups) * 1e6)
+    spice.figure("icp_dn_ua", min(downs) * 1e6)
+    spice.figure("mismatch_pct", waves.worst(mismatches, 0.0))
+
+    # trim at both ends of the code
+    offset_zero = equilibrium_offset(*even, STEP)
+    up_zero, down_zero = currents(*even, STEP)
+    trimmed = {}
+    for code in (31, -32):
+        charges, _ = charge_run(folder, cells, f"trim_{'p' if code > 0 else 'n'}{abs(code)}", 0.9, ICP, code,
+                                capacitance[0.9])
+        trimmed[code] = (currents(*charges, STEP), equilibrium_offset(*charges, STEP))
+    spice.figure("trim_up_step_pct", trim_step_pct(trimmed[31][0][0], up_zero, 31))
+    spice.figure("trim_dn_step_pct", trim_step_pct(trimmed[-32][0][1], down_zero, -32))
+    spice.figure("offset_zero_ps", offset_zero * 1e12)
+    spice.figure("reach_pos_ps", (trimmed[31][1] - offset_zero) * 1e12)
+    spice.figure("reach_neg_ps", (trimmed[-32][1] - offset_zero) * 1e12)
+
+    # standby and preset
+    spice.figure("leak_na", abs(leak_run(folder, cells)) * 1e9)
+    settles = preset_run(folder, cells)
+    spice.figure("preset_settle_ns", max(settles) * 1e9)
+    spice.figure("power_uw", power * 1e6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waves.WaveError, PumpError) as error:
+        print(f"pump: {error}", file=sys.stderr)
+        sys.exit(1)
