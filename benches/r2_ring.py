@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------------
+# r2_ring.py    injected ring 2% and 10% off, pulses and count
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kaitrim import ring, spice, waves  # noqa: E402
+
+N           = 16
+REFERENCE   = 20e-9
+TARGET      = REFERENCE / N
+CASES       = {"slow2": 1.02, "fast2": 0.98, "slow10": 1.10, "fast10": 0.90}
+VCTRL_RANGE = (0.4, 1.5)
+STEPS       = 7
+TOLERANCE   = 1e-3
+FREE_STOP   = 40e-9
+REF_DELAY   = 5e-9
+RELEASE     = 18e-9
+CYCLES      = 5
+KIT         = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_2",
+                                    "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__dfrtp_1")
+
+
+class RingError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def band_sources(band, vdd):
+    return "\n".join(f"VB{bit} BAND{bit} VSS {vdd * ((band >> bit) & 1):.4g}" for bit in (2, 1, 0))
+
+
+def netlist(band, vctrl, vdd, closed):
+    """Ring of delay_line and injection_mux with select_counter on OUT.
+
+    Open (closed=False), SELREQ at the mux is held low and REF gives one edge, so the
+    ring runs free. Closed, the counter drives SELREQ and REF runs at 50 MHz."""
+    code = "\n".join(f"VN{bit} N{bit} VSS {vdd * ((N >> bit) & 1):.4g}" for bit in (4, 3, 2, 1, 0))
+    if closed:
+        reference = spice.clock_driver("ref", "REF", REFERENCE, 0.5, REF_DELAY)
+        request = "SELREQ"
+        release = RELEASE
+    else:
+        reference = spice.clock_driver("ref", "REF", 1e-6, 0.9, 2e-9)
+        request = "HOLD"
+        release = 1e-9
+    return "\n".join([
+        "VDD  VDD  0 {vdd}",
+        "VSS  VSS  0 0",
+        "VEN  EN   VSS {vdd}",
+        "VHOLD HOLD VSS 0",
+        f"VCT  VCTRL VSS {vctrl:.5g}",
+        band_sources(band, vdd),
+        code,
+        "",
+        "* reset released through a kit buffer",
+        f"VRS  RSTB_SRC VSS PWL(0 0 {release:.4g} 0 {release + 50e-12:.4g} {vdd:.4g})",
+        "XRSB RSTB_SRC VSS VSS VDD VDD RSTB sky130_fd_sc_hd__buf_1",
+        reference,
+        "",
+        "XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
+        "XDL   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line",
+        f"XMUX  VDD VSS RSTB REF DLO {request} FBEN OUT FB injection_mux",
+        "XCNT  VDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter",
+        "",
+        "* next stages: charge_pump's IREF diode, bang_bang's DLO leg as a second",
+        "* mux, pfd's FB flop, output_buffer and odd_divider inputs as kit inverters",
+        "XIREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
+        "XBBL  VDD VSS RSTB REF DLO HOLD HOLD OUTBB FBBB injection_mux",
+        "XLF   VDD FB VSS VSS VDD VDD LF RSTB sky130_fd_sc_hd__dfrtp_1",
+        "XLB   OUT VSS VSS VDD VDD LB sky130_fd_sc_hd__inv_4",
+        "XLV   OUT VSS VSS VDD VDD LV sky130_fd_sc_hd__inv_2",
+        "",
+        "* wires between blocks",
+        "COUT    OUT    VSS 20f",
+        "CDLO    DLO    VSS 20f",
+        "CFB     FB     VSS 20f",
+        "CSELREQ SELREQ VSS 20f",
+        "CFBEN   FBEN   VSS 20f",
+        "CIFL    IFLOOR VSS 20f",
+    ])
+
+
+def deck(name, band, vctrl, closed):
+    where = spice.corner()
+    stop = REF_DELAY + (CYCLES + 1.2) * REFERENCE if closed else FREE_STOP
+    vectors = "v(OUT) v(REF) v(SELREQ) v(DLO)" if closed else "v(OUT)"
+    return "\n".join([
+        spice.preamble(f"{name}: injected ring at N = {N}", kit=KIT),
+        netlist(band, vctrl, where["vdd"], closed),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 5p {stop:.4g} 0 {TARGET / 50:.3g}",
+        f"wrdata {name}.txt {vectors}",
+        ".endc",
+        ".end",
+    ])
+
+
+def simulate(name, band, vctrl, closed):
+    where = spice.corner()
+    spice.run(deck(name, band, vctrl, closed), name, where["dir"])
+    return waves.read_wrdata(Path(where["dir"]) / f"{name}.txt"), where["vdd"]
+
+
+# ----------------------------------------------------------------------------
+# Free-running period and its search
+# ----------------------------------------------------------------------------
+
+def free_period(table, vdd, settle=8):
+    """Mean OUT period after the first settle cycles of a free ring."""
+    rises = waves.crossings(waves.column(table, "time"), waves.column(table, "v(out)"), vdd / 2, "rise")
+    if rises.size < settle + 5:
+        raise RingError(f"{rises.size} OUT edges in the free ring, need {settle + 5}")
+    rises = rises[settle:]
+    return (rises[-1] - rises[0]) / (rises.size - 1)
+
+
+def search(period_of, target, low, high, steps=STEPS, tolerance=TOLERANCE):
+    """VCTRL that gives target period, by bisection over a fixed number of steps.
+
+    period_of falls with VCTRL. The interval is split at the interpolated point when
+    that lies well inside it, and at the middle otherwise."""
+    period_low, period_high = period_of(low), period_of(high)
+    if not period_high <= target <= period_low:
+        raise RingError(f"{target * 1e12:.0f} ps lies outside {period_high * 1e12:.0f} to "
+                        f"{period_low * 1e12:.0f} ps over VCTRL {low} to {high} V")
+    best = min((abs(period_low - target), low), (abs(period_high - target), high))
+    for _ in range(steps):
+        guess = low + (period_low - target) * (high - low) / (period_low - period_high)
+        span = high - low
+        if not low + 0.1 * span < guess < high - 0.1 * span:
+            guess = 0.5 * (low + high)
+        period = period_of(guess)
+        best = min(best, (abs(period - target), guess))
+        if abs(period - target) < tolerance * target:
+            return guess
+        if period > target:
+            low, period_low = guess, period
+        else:
+            high, period_high = guess, period
+    if best[0] > 5 * tolerance * target:
+        raise RingError(f"no VCTRL within {5 * tolerance:.1%} of {target * 1e12:.0f} ps after {steps} steps")
+    return best[1]
+
+
+def choose_band(vdd):
+    """The band whose free period at mid VCTRL lies nearest the lock period."""
+    periods = {}
+    for band in range(8):
+        table, _ = simulate(f"band{band}", band, 0.9, closed=False)
+        periods[band] = free_period(table, vdd)
+    return min(periods, key=lambda band: abs(np.log(periods[band] / TARGET)))
+
+
+# ----------------------------------------------------------------------------
+# Closed ring
+# ----------------------------------------------------------------------------
+
+def closed_figures(table, vdd):
+    """Shortest OUT pulse and worst count from the first injected edge on."""
+    time = waves.column(table, "time")
+    level = vdd / 2
+    references = waves.crossings(time, waves.column(table, "v(ref)"), level, "rise")
+    start = references[references > RELEASE]
+    if start.size == 0:
+        raise RingError("no REF edge after reset release")
+    shortest = np.min(ring.pulses(time, waves.column(table, "v(out)"), level, start[0] - 0.2 * TARGET))
+    out = waves.crossings(time, waves.column(table, "v(out)"), level, "rise")
+    marks = ring.edges_after(waves.crossings(time, waves.column(table, "v(selreq)"), level, "rise"), start[0])
+    return shortest, ring.worst_count(ring.counts_between(out, marks), N)
+
+
+def main():
+    vdd = spice.corner()["vdd"]
+    band = choose_band(vdd)
+    spice.figure("r2_band", band)
+    memo = {}
+
+    def period_of(vctrl):
+        key = round(vctrl, 5)
+        if key not in memo:
+            table, _ = simulate(f"free{len(memo)}", band, vctrl, closed=False)
+            memo[key] = free_period(table, vdd)
+        return memo[key]
+
+    for case, ratio in CASES.items():
+        vctrl = search(period_of, ratio * TARGET, *VCTRL_RANGE)
+        spice.figure(f"r2_{case}_vctrl_v", vctrl)
+        spice.figure(f"r2_{case}_free_period_ps", period_of(vctrl) * 1e12)
+        table, _ = simulate(case, band, vctrl, closed=True)
+        shortest, count = closed_figures(table, vdd)
+        spice.figure(f"r2_{case}_min_pulse_ps", shortest * 1e12)
+        spice.figure(f"r2_{case}_count", count)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waves.WaveError, RingError) as error:
+        print(f"r2_ring: {error}", file=sys.stderr)
+        sys.exit(1)

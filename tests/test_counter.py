@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# test_counter.py    counts, pulses and mux skew on known edges
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from kaitrim import ring, waves
+
+
+def square(period, duty, cycles=8, rise=20e-12, step=1e-12):
+    time = np.arange(0, cycles * period, step)
+    phase = np.mod(time, period)
+    value = np.clip(phase / rise, 0, 1)
+    value = np.where(phase > duty * period, np.clip(1 - (phase - duty * period) / rise, 0, 1), value)
+    return time, value
+
+
+def test_count_of_each_interval():
+    out = np.arange(0, 40e-9, 1e-9)
+    marks = np.array([0.5e-9, 8.5e-9, 16.5e-9, 24.5e-9])
+    assert list(ring.counts_between(out, marks)) == [8, 8, 8]
+
+
+def test_worst_count_finds_a_runt_in_either_order():
+    assert ring.worst_count([16, 17, 16], 16) == 17
+    assert ring.worst_count([17, 16, 16], 16) == 17
+    assert ring.worst_count([16, 15], 16) == 15
+    assert ring.worst_count([15, 16], 16) == 15
+
+
+def test_shortest_pulse_of_known_duty():
+    time, value = square(1e-9, 0.3)
+    widths = ring.pulses(time, value, 0.5)
+    assert np.min(widths) == pytest.approx(0.3e-9, abs=3e-12)
+    assert np.max(widths) == pytest.approx(0.7e-9, abs=3e-12)
+
+
+def test_skew_has_sign_and_size():
+    ref = np.array([0.0, 8e-9])
+    dlo = np.arange(0, 16e-9, 1e-9)
+    late_ref = np.sort(np.concatenate([ref + 150e-12, dlo[dlo % 8e-9 != 0] + 140e-12]))
+    late_dlo = np.sort(np.concatenate([ref + 140e-12, dlo[dlo % 8e-9 != 0] + 150e-12]))
+    assert ring.mux_skew(ref, dlo, late_ref, 0.5e-9, 0.25e-9) == pytest.approx(10e-12, abs=1e-15)
+    assert ring.mux_skew(ref, dlo, late_dlo, 0.5e-9, 0.25e-9) == pytest.approx(-10e-12, abs=1e-15)
+
+
+def test_missing_or_garbled_edges_fail():
+    with pytest.raises(waves.WaveError):
+        ring.counts_between(np.arange(10) * 1e-9, [1e-9])
+    with pytest.raises(waves.WaveError):
+        ring.worst_count([], 8)
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(waves.WaveError):
+        ring.pulses(time, np.zeros_like(time), 0.5)
+    with pytest.raises(waves.WaveError):
+        ring.mux_skew([0.0], [0.0, 1e-9], np.array([5e-9]), 0.5e-9, 0.25e-9)
+    with pytest.raises(waves.WaveError):
+        ring.mux_skew([], [0.0], np.array([0.1e-9]), 0.5e-9, 0.25e-9)

@@ -1,0 +1,100 @@
+# ----------------------------------------------------------------------------
+# test_r2_ring.py    VCTRL search and ring figures on known signals
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kaitrim import waves
+
+SPEC = importlib.util.spec_from_file_location("r2_ring", Path(__file__).resolve().parents[1] / "benches" / "r2_ring.py")
+r2 = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(r2)
+
+STEP = 2e-12
+
+
+def clock(time, edges_high, edges_low):
+    """Logic level 0/1.8 from sorted rise and fall times, with 20 ps ramps."""
+    value = np.zeros_like(time)
+    for rise in edges_high:
+        value += 1.8 * np.clip((time - rise) / 20e-12, 0, 1)
+    for fall in edges_low:
+        value -= 1.8 * np.clip((time - fall) / 20e-12, 0, 1)
+    return value
+
+
+def ring_table(period, runt_at=None, stop=70e-9):
+    """OUT at period with one SELREQ every 16 rises, REF at 50 MHz from 25 ns."""
+    time = np.arange(0, stop, STEP)
+    rises = np.arange(25e-9, stop - period, period)
+    falls = rises + period / 2
+    marks = falls[15::16]
+    if runt_at is not None:
+        rises = np.sort(np.append(rises, falls[runt_at] + 60e-12))
+        falls = np.sort(np.append(falls, falls[runt_at] + 120e-12))
+    references = np.arange(25e-9, stop, 20e-9)
+    return {
+        "time": time,
+        "v(out)": clock(time, rises, falls),
+        "v(selreq)": clock(time, marks, marks + period),
+        "v(ref)": clock(time, references, references + 10e-9),
+    }
+
+
+def test_search_finds_target_within_step_limit():
+    calls = []
+
+    def period_of(vctrl):
+        calls.append(vctrl)
+        return 2.0e-9 - 1.0e-9 * vctrl + 0.2e-9 * vctrl ** 2
+
+    vctrl = r2.search(period_of, 1.275e-9, 0.4, 1.5)
+    assert period_of(vctrl) == pytest.approx(1.275e-9, rel=2e-3)
+    assert len(calls) <= r2.STEPS + 3
+
+
+def test_search_tells_slow_from_fast():
+    def period_of(vctrl):
+        return 2.0e-9 - 1.0e-9 * vctrl
+
+    slow = r2.search(period_of, 1.10 * r2.TARGET, 0.4, 1.5)
+    fast = r2.search(period_of, 0.90 * r2.TARGET, 0.4, 1.5)
+    assert slow < fast
+    assert period_of(slow) == pytest.approx(1.375e-9, rel=2e-3)
+    assert period_of(fast) == pytest.approx(1.125e-9, rel=2e-3)
+
+
+def test_search_outside_range_fails():
+    with pytest.raises(r2.RingError):
+        r2.search(lambda vctrl: 2.0e-9 - 0.1e-9 * vctrl, 1.25e-9, 0.4, 1.5)
+
+
+def test_free_period_of_known_ring():
+    table = ring_table(1.3e-9)
+    assert r2.free_period(table, 1.8) == pytest.approx(1.3e-9, rel=1e-4)
+
+
+def test_closed_figures_count_and_pulse():
+    shortest, count = r2.closed_figures(ring_table(1.25e-9), 1.8)
+    assert count == 16
+    assert shortest == pytest.approx(0.625e-9, abs=5e-12)
+
+
+def test_closed_figures_catch_a_runt():
+    shortest, count = r2.closed_figures(ring_table(1.25e-9, runt_at=20), 1.8)
+    assert count == 17
+    assert shortest == pytest.approx(60e-12, abs=10e-12)
+
+
+def test_missing_or_short_input_fails():
+    table = ring_table(1.25e-9)
+    del table["v(selreq)"]
+    with pytest.raises(waves.WaveError):
+        r2.closed_figures(table, 1.8)
+    short = {key: value[:2000] for key, value in ring_table(1.25e-9).items()}
+    with pytest.raises((r2.RingError, waves.WaveError)):
+        r2.free_period(short, 1.8)
