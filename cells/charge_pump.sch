@@ -128,20 +128,20 @@ C {lab_pin.sym} 20 610 0 0 {name=l65 lab=UPTAIL}
 C {lab_pin.sym} -20 640 0 0 {name=l66 lab=GUP}
 C {lab_pin.sym} 20 670 0 0 {name=l67 lab=VCTRL}
 C {lab_pin.sym} 20 640 0 0 {name=l68 lab=VDD}
-T {UP to VCTRL, 30 mV at 160 uA, L 0.35 for leakage} 40 580 0 0 0.2 0.2 {}
+T {UP to VCTRL, 0.4 V headroom at ss and 1.3 V} 40 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 640 0 0 {name=MSUR L=0.25 W=4 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 610 0 0 {name=l69 lab=UPTAIL}
 C {lab_pin.sym} 480 640 0 0 {name=l70 lab=GUR}
 C {lab_pin.sym} 520 670 0 0 {name=l71 lab=REPL}
 C {lab_pin.sym} 520 640 0 0 {name=l72 lab=VDD}
 T {UP to replica, equal to MSUP} 540 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 640 0 0 {name=MSDN L=0.15 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 640 0 0 {name=MSDN L=0.15 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 610 0 0 {name=l73 lab=VCTRL}
 C {lab_pin.sym} 980 640 0 0 {name=l74 lab=GDN}
 C {lab_pin.sym} 1020 670 0 0 {name=l75 lab=DNTAIL}
 C {lab_pin.sym} 1020 640 0 0 {name=l76 lab=VSS}
 T {DN to VCTRL} 1040 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 640 0 0 {name=MSDR L=0.15 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 640 0 0 {name=MSDR L=0.15 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 610 0 0 {name=l77 lab=REPL}
 C {lab_pin.sym} 1480 640 0 0 {name=l78 lab=GDR}
 C {lab_pin.sym} 1520 670 0 0 {name=l79 lab=DNTAIL}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 1980 640 0 0 {name=l82 lab=UP}
 C {lab_pin.sym} 2020 670 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 2020 640 0 0 {name=l84 lab=VSS}
 T {fast fall, MSUP closes first} 2040 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 640 0 0 {name=MDUPP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 640 0 0 {name=MDUPP L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 610 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 2480 640 0 0 {name=l86 lab=UP}
 C {lab_pin.sym} 2520 670 0 0 {name=l87 lab=GUP}
@@ -165,31 +165,31 @@ C {lab_pin.sym} 2980 640 0 0 {name=l90 lab=UPB}
 C {lab_pin.sym} 3020 670 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 3020 640 0 0 {name=l92 lab=VSS}
 T {fast fall, MSUR closes first} 3040 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 640 0 0 {name=MDURP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 640 0 0 {name=MDURP L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 610 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 3480 640 0 0 {name=l94 lab=UPB}
 C {lab_pin.sym} 3520 670 0 0 {name=l95 lab=GUR}
 C {lab_pin.sym} 3520 640 0 0 {name=l96 lab=VDD}
 T {slow rise} 3540 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MDDNP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MDDNP L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} -20 960 0 0 {name=l98 lab=DNB}
 C {lab_pin.sym} 20 990 0 0 {name=l99 lab=GDN}
 C {lab_pin.sym} 20 960 0 0 {name=l100 lab=VDD}
 T {fast rise, MSDN closes first} 40 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 960 0 0 {name=MDDNN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 960 0 0 {name=MDDNN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 930 0 0 {name=l101 lab=GDN}
 C {lab_pin.sym} 480 960 0 0 {name=l102 lab=DNB}
 C {lab_pin.sym} 520 990 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 520 960 0 0 {name=l104 lab=VSS}
 T {slow fall} 540 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 960 0 0 {name=MDDRP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 960 0 0 {name=MDDRP L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 930 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 980 960 0 0 {name=l106 lab=DN}
 C {lab_pin.sym} 1020 990 0 0 {name=l107 lab=GDR}
 C {lab_pin.sym} 1020 960 0 0 {name=l108 lab=VDD}
 T {fast rise, MSDR closes first} 1040 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 960 0 0 {name=MDDRN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 960 0 0 {name=MDDRN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 930 0 0 {name=l109 lab=GDR}
 C {lab_pin.sym} 1480 960 0 0 {name=l110 lab=DN}
 C {lab_pin.sym} 1520 990 0 0 {name=l111 lab=VSS}
@@ -447,257 +447,287 @@ C {lab_pin.sym} 2480 2560 0 0 {name=l278 lab=VBF}
 C {lab_pin.sym} 2520 2590 0 0 {name=l279 lab=VBF}
 C {lab_pin.sym} 2520 2560 0 0 {name=l280 lab=VDD}
 T {P tail diode} 2540 2500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2560 0 0 {name=MFPT L=1 W=4 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2530 0 0 {name=l281 lab=VDD}
-C {lab_pin.sym} 2980 2560 0 0 {name=l282 lab=VBF}
-C {lab_pin.sym} 3020 2590 0 0 {name=l283 lab=PTAIL}
-C {lab_pin.sym} 3020 2560 0 0 {name=l284 lab=VDD}
-T {P pair tail, 15 uA} 3040 2500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 2560 0 0 {name=MFN1 L=0.35 W=2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3520 2530 0 0 {name=l285 lab=FX}
-C {lab_pin.sym} 3480 2560 0 0 {name=l286 lab=VIN}
-C {lab_pin.sym} 3520 2590 0 0 {name=l287 lab=NTAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2560 0 0 {name=MFNB L=1 W=1 nf=1 mult=48 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2530 0 0 {name=l281 lab=NBOOST}
+C {lab_pin.sym} 2980 2560 0 0 {name=l282 lab=IREF}
+C {lab_pin.sym} 3020 2590 0 0 {name=l283 lab=VSS}
+C {lab_pin.sym} 3020 2560 0 0 {name=l284 lab=VSS}
+T {N tail boost in preset, 30 uA} 3040 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 2560 0 0 {name=MFNS L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 2530 0 0 {name=l285 lab=NTAIL}
+C {lab_pin.sym} 3480 2560 0 0 {name=l286 lab=PRESET}
+C {lab_pin.sym} 3520 2590 0 0 {name=l287 lab=NBOOST}
 C {lab_pin.sym} 3520 2560 0 0 {name=l288 lab=VSS}
-T {lvt pair works down to 0.5 V} 3540 2500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2880 0 0 {name=MFN2 L=0.35 W=2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2850 0 0 {name=l289 lab=FZ}
-C {lab_pin.sym} -20 2880 0 0 {name=l290 lab=REPL}
-C {lab_pin.sym} 20 2910 0 0 {name=l291 lab=NTAIL}
+T {boost switch} 3540 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2880 0 0 {name=MFBB L=1 W=1 nf=1 mult=48 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2850 0 0 {name=l289 lab=VBOOST}
+C {lab_pin.sym} -20 2880 0 0 {name=l290 lab=IREF}
+C {lab_pin.sym} 20 2910 0 0 {name=l291 lab=VSS}
 C {lab_pin.sym} 20 2880 0 0 {name=l292 lab=VSS}
-T {lvt pair} 40 2820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2880 0 0 {name=MFP1 L=0.35 W=4 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 2850 0 0 {name=l293 lab=PTAIL}
-C {lab_pin.sym} 480 2880 0 0 {name=l294 lab=VIN}
-C {lab_pin.sym} 520 2910 0 0 {name=l295 lab=FY}
-C {lab_pin.sym} 520 2880 0 0 {name=l296 lab=VDD}
-T {lvt pair works up to 1.3 V} 540 2820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2880 0 0 {name=MFP2 L=0.35 W=4 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 2850 0 0 {name=l297 lab=PTAIL}
-C {lab_pin.sym} 980 2880 0 0 {name=l298 lab=REPL}
-C {lab_pin.sym} 1020 2910 0 0 {name=l299 lab=FW}
+T {P tail boost in preset, 30 uA} 40 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2880 0 0 {name=MFBS L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 2850 0 0 {name=l293 lab=VBF}
+C {lab_pin.sym} 480 2880 0 0 {name=l294 lab=PRESET}
+C {lab_pin.sym} 520 2910 0 0 {name=l295 lab=VBOOST}
+C {lab_pin.sym} 520 2880 0 0 {name=l296 lab=VSS}
+T {boost switch} 540 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2880 0 0 {name=MFPT L=1 W=4 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2850 0 0 {name=l297 lab=VDD}
+C {lab_pin.sym} 980 2880 0 0 {name=l298 lab=VBF}
+C {lab_pin.sym} 1020 2910 0 0 {name=l299 lab=PTAIL}
 C {lab_pin.sym} 1020 2880 0 0 {name=l300 lab=VDD}
-T {lvt pair} 1040 2820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2880 0 0 {name=MFX L=0.5 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 2850 0 0 {name=l301 lab=VDD}
-C {lab_pin.sym} 1480 2880 0 0 {name=l302 lab=FX}
-C {lab_pin.sym} 1520 2910 0 0 {name=l303 lab=FX}
-C {lab_pin.sym} 1520 2880 0 0 {name=l304 lab=VDD}
-T {source side diode} 1540 2820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2880 0 0 {name=MFZ L=0.5 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2850 0 0 {name=l305 lab=VDD}
-C {lab_pin.sym} 1980 2880 0 0 {name=l306 lab=FZ}
-C {lab_pin.sym} 2020 2910 0 0 {name=l307 lab=FZ}
-C {lab_pin.sym} 2020 2880 0 0 {name=l308 lab=VDD}
-T {folds the N pair into the sink side} 2040 2820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 2880 0 0 {name=MFZC L=0.5 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 2850 0 0 {name=l309 lab=VDD}
-C {lab_pin.sym} 2480 2880 0 0 {name=l310 lab=FZ}
+T {P pair tail, 15 uA} 1040 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2880 0 0 {name=MFN1 L=0.35 W=1.5 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 2850 0 0 {name=l301 lab=FX}
+C {lab_pin.sym} 1480 2880 0 0 {name=l302 lab=VIN}
+C {lab_pin.sym} 1520 2910 0 0 {name=l303 lab=NTAIL}
+C {lab_pin.sym} 1520 2880 0 0 {name=l304 lab=VSS}
+T {lvt pair works down to 0.5 V} 1540 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2880 0 0 {name=MFN2 L=0.35 W=1.5 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2850 0 0 {name=l305 lab=FZ}
+C {lab_pin.sym} 1980 2880 0 0 {name=l306 lab=REPL}
+C {lab_pin.sym} 2020 2910 0 0 {name=l307 lab=NTAIL}
+C {lab_pin.sym} 2020 2880 0 0 {name=l308 lab=VSS}
+T {lvt pair} 2040 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 2880 0 0 {name=MFP1 L=0.35 W=3 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2520 2850 0 0 {name=l309 lab=PTAIL}
+C {lab_pin.sym} 2480 2880 0 0 {name=l310 lab=VIN}
 C {lab_pin.sym} 2520 2910 0 0 {name=l311 lab=FY}
 C {lab_pin.sym} 2520 2880 0 0 {name=l312 lab=VDD}
-T {copy into FY} 2540 2820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 2880 0 0 {name=MFY L=0.5 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2850 0 0 {name=l313 lab=FY}
-C {lab_pin.sym} 2980 2880 0 0 {name=l314 lab=FY}
-C {lab_pin.sym} 3020 2910 0 0 {name=l315 lab=VSS}
-C {lab_pin.sym} 3020 2880 0 0 {name=l316 lab=VSS}
-T {sink side diode} 3040 2820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 2880 0 0 {name=MFW L=0.5 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 2850 0 0 {name=l317 lab=FW}
-C {lab_pin.sym} 3480 2880 0 0 {name=l318 lab=FW}
-C {lab_pin.sym} 3520 2910 0 0 {name=l319 lab=VSS}
-C {lab_pin.sym} 3520 2880 0 0 {name=l320 lab=VSS}
-T {folds the P pair into the source side} 3540 2820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=MFWC L=0.5 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3170 0 0 {name=l321 lab=FX}
-C {lab_pin.sym} -20 3200 0 0 {name=l322 lab=FW}
-C {lab_pin.sym} 20 3230 0 0 {name=l323 lab=VSS}
-C {lab_pin.sym} 20 3200 0 0 {name=l324 lab=VSS}
-T {copy into FX} 40 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 3200 0 0 {name=MFPO L=0.5 W=4 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
+T {lvt pair works up to 1.3 V} 2540 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2880 0 0 {name=MFP2 L=0.35 W=3 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 2850 0 0 {name=l313 lab=PTAIL}
+C {lab_pin.sym} 2980 2880 0 0 {name=l314 lab=REPL}
+C {lab_pin.sym} 3020 2910 0 0 {name=l315 lab=FW}
+C {lab_pin.sym} 3020 2880 0 0 {name=l316 lab=VDD}
+T {lvt pair} 3040 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 2880 0 0 {name=MFX L=0.5 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 2850 0 0 {name=l317 lab=VDD}
+C {lab_pin.sym} 3480 2880 0 0 {name=l318 lab=FX}
+C {lab_pin.sym} 3520 2910 0 0 {name=l319 lab=FX}
+C {lab_pin.sym} 3520 2880 0 0 {name=l320 lab=VDD}
+T {source side diode} 3540 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MFZ L=0.5 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 0 {name=l321 lab=VDD}
+C {lab_pin.sym} -20 3200 0 0 {name=l322 lab=FZ}
+C {lab_pin.sym} 20 3230 0 0 {name=l323 lab=FZ}
+C {lab_pin.sym} 20 3200 0 0 {name=l324 lab=VDD}
+T {folds the N pair into the sink side} 40 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3200 0 0 {name=MFZC L=0.5 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 3170 0 0 {name=l325 lab=VDD}
-C {lab_pin.sym} 480 3200 0 0 {name=l326 lab=FX}
-C {lab_pin.sym} 520 3230 0 0 {name=l327 lab=REPL}
+C {lab_pin.sym} 480 3200 0 0 {name=l326 lab=FZ}
+C {lab_pin.sym} 520 3230 0 0 {name=l327 lab=FY}
 C {lab_pin.sym} 520 3200 0 0 {name=l328 lab=VDD}
-T {sources 100 uA with one pair alive} 540 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3200 0 0 {name=MFNO L=0.5 W=2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 3170 0 0 {name=l329 lab=REPL}
+T {copy into FY} 540 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3200 0 0 {name=MFY L=0.5 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 3170 0 0 {name=l329 lab=FY}
 C {lab_pin.sym} 980 3200 0 0 {name=l330 lab=FY}
 C {lab_pin.sym} 1020 3230 0 0 {name=l331 lab=VSS}
 C {lab_pin.sym} 1020 3200 0 0 {name=l332 lab=VSS}
-T {sinks 100 uA with one pair alive} 1040 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3200 0 0 {name=MPSN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 3170 0 0 {name=l333 lab=PRESETB}
-C {lab_pin.sym} 1480 3200 0 0 {name=l334 lab=PRESET}
+T {sink side diode} 1040 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3200 0 0 {name=MFW L=0.5 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3170 0 0 {name=l333 lab=FW}
+C {lab_pin.sym} 1480 3200 0 0 {name=l334 lab=FW}
 C {lab_pin.sym} 1520 3230 0 0 {name=l335 lab=VSS}
 C {lab_pin.sym} 1520 3200 0 0 {name=l336 lab=VSS}
-T {static inverter} 1540 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3200 0 0 {name=MPSP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 3170 0 0 {name=l337 lab=VDD}
-C {lab_pin.sym} 1980 3200 0 0 {name=l338 lab=PRESET}
-C {lab_pin.sym} 2020 3230 0 0 {name=l339 lab=PRESETB}
-C {lab_pin.sym} 2020 3200 0 0 {name=l340 lab=VDD}
-T {static inverter} 2040 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 3200 0 0 {name=MINCN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 3170 0 0 {name=l341 lab=VIN}
-C {lab_pin.sym} 2480 3200 0 0 {name=l342 lab=PRESETB}
-C {lab_pin.sym} 2520 3230 0 0 {name=l343 lab=VCTRL}
-C {lab_pin.sym} 2520 3200 0 0 {name=l344 lab=VSS}
-T {follower input from VCTRL} 2540 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 3200 0 0 {name=MINCP L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 3170 0 0 {name=l345 lab=VCTRL}
-C {lab_pin.sym} 2980 3200 0 0 {name=l346 lab=PRESET}
-C {lab_pin.sym} 3020 3230 0 0 {name=l347 lab=VIN}
-C {lab_pin.sym} 3020 3200 0 0 {name=l348 lab=VDD}
-T {follower input from VCTRL} 3040 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 3200 0 0 {name=MINMN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 3170 0 0 {name=l349 lab=VIN}
+T {folds the P pair into the source side} 1540 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3200 0 0 {name=MFWC L=0.5 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3170 0 0 {name=l337 lab=FX}
+C {lab_pin.sym} 1980 3200 0 0 {name=l338 lab=FW}
+C {lab_pin.sym} 2020 3230 0 0 {name=l339 lab=VSS}
+C {lab_pin.sym} 2020 3200 0 0 {name=l340 lab=VSS}
+T {copy into FX} 2040 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 3200 0 0 {name=MFPO L=0.5 W=4 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 3170 0 0 {name=l341 lab=VDD}
+C {lab_pin.sym} 2480 3200 0 0 {name=l342 lab=FX}
+C {lab_pin.sym} 2520 3230 0 0 {name=l343 lab=REPL}
+C {lab_pin.sym} 2520 3200 0 0 {name=l344 lab=VDD}
+T {sources 100 uA with one pair alive} 2540 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 3200 0 0 {name=MFNO L=0.5 W=2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 3170 0 0 {name=l345 lab=REPL}
+C {lab_pin.sym} 2980 3200 0 0 {name=l346 lab=FY}
+C {lab_pin.sym} 3020 3230 0 0 {name=l347 lab=VSS}
+C {lab_pin.sym} 3020 3200 0 0 {name=l348 lab=VSS}
+T {sinks 100 uA with one pair alive} 3040 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 3200 0 0 {name=MPSN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 3170 0 0 {name=l349 lab=PRESETB}
 C {lab_pin.sym} 3480 3200 0 0 {name=l350 lab=PRESET}
-C {lab_pin.sym} 3520 3230 0 0 {name=l351 lab=VMID}
+C {lab_pin.sym} 3520 3230 0 0 {name=l351 lab=VSS}
 C {lab_pin.sym} 3520 3200 0 0 {name=l352 lab=VSS}
-T {follower input from VMID in preset} 3540 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3520 0 0 {name=MINMP L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3490 0 0 {name=l353 lab=VMID}
-C {lab_pin.sym} -20 3520 0 0 {name=l354 lab=PRESETB}
-C {lab_pin.sym} 20 3550 0 0 {name=l355 lab=VIN}
+T {static inverter} 3540 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3520 0 0 {name=MPSP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3490 0 0 {name=l353 lab=VDD}
+C {lab_pin.sym} -20 3520 0 0 {name=l354 lab=PRESET}
+C {lab_pin.sym} 20 3550 0 0 {name=l355 lab=PRESETB}
 C {lab_pin.sym} 20 3520 0 0 {name=l356 lab=VDD}
-T {follower input from VMID in preset} 40 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3520 0 0 {name=MPRN L=0.15 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 3490 0 0 {name=l357 lab=VCTRL}
-C {lab_pin.sym} 480 3520 0 0 {name=l358 lab=PRESET}
-C {lab_pin.sym} 520 3550 0 0 {name=l359 lab=REPL}
+T {static inverter} 40 3460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3520 0 0 {name=MINCN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 3490 0 0 {name=l357 lab=VIN}
+C {lab_pin.sym} 480 3520 0 0 {name=l358 lab=PRESETB}
+C {lab_pin.sym} 520 3550 0 0 {name=l359 lab=VCTRL}
 C {lab_pin.sym} 520 3520 0 0 {name=l360 lab=VSS}
-T {follower drives VCTRL in preset, 300 ohm} 540 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3520 0 0 {name=MPRP L=0.35 W=5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 3490 0 0 {name=l361 lab=REPL}
-C {lab_pin.sym} 980 3520 0 0 {name=l362 lab=PRESETB}
-C {lab_pin.sym} 1020 3550 0 0 {name=l363 lab=VCTRL}
+T {follower input from VCTRL} 540 3460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3520 0 0 {name=MINCP L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 3490 0 0 {name=l361 lab=VCTRL}
+C {lab_pin.sym} 980 3520 0 0 {name=l362 lab=PRESET}
+C {lab_pin.sym} 1020 3550 0 0 {name=l363 lab=VIN}
 C {lab_pin.sym} 1020 3520 0 0 {name=l364 lab=VDD}
-T {follower drives VCTRL in preset} 1040 3460 0 0 0.2 0.2 {}
+T {follower input from VCTRL} 1040 3460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3520 0 0 {name=MINMN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3490 0 0 {name=l365 lab=VIN}
+C {lab_pin.sym} 1480 3520 0 0 {name=l366 lab=PRESET}
+C {lab_pin.sym} 1520 3550 0 0 {name=l367 lab=VMID}
+C {lab_pin.sym} 1520 3520 0 0 {name=l368 lab=VSS}
+T {follower input from VMID in preset} 1540 3460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3520 0 0 {name=MINMP L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3490 0 0 {name=l369 lab=VMID}
+C {lab_pin.sym} 1980 3520 0 0 {name=l370 lab=PRESETB}
+C {lab_pin.sym} 2020 3550 0 0 {name=l371 lab=VIN}
+C {lab_pin.sym} 2020 3520 0 0 {name=l372 lab=VDD}
+T {follower input from VMID in preset} 2040 3460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 3520 0 0 {name=MPRN L=0.15 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 3490 0 0 {name=l373 lab=VCTRL}
+C {lab_pin.sym} 2480 3520 0 0 {name=l374 lab=PRESET}
+C {lab_pin.sym} 2520 3550 0 0 {name=l375 lab=REPL}
+C {lab_pin.sym} 2520 3520 0 0 {name=l376 lab=VSS}
+T {follower drives VCTRL in preset, 300 ohm} 2540 3460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3520 0 0 {name=MPRP L=0.35 W=5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 3490 0 0 {name=l377 lab=REPL}
+C {lab_pin.sym} 2980 3520 0 0 {name=l378 lab=PRESETB}
+C {lab_pin.sym} 3020 3550 0 0 {name=l379 lab=VCTRL}
+C {lab_pin.sym} 3020 3520 0 0 {name=l380 lab=VDD}
+T {follower drives VCTRL in preset} 3040 3460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3840 0 0 {name=CREPL model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 3810 0 0 {name=l365 lab=REPL}
-C {lab_pin.sym} 0 3870 0 0 {name=l366 lab=VSS}
+C {lab_pin.sym} 0 3810 0 0 {name=l381 lab=REPL}
+C {lab_pin.sym} 0 3870 0 0 {name=l382 lab=VSS}
 T {holds the replica through a PFD pulse} 40 3780 0 0 0.2 0.2 {}
 T {wire estimate, 2 fF on each internal net} 0 3980 0 0 0.2 0.2 {}
 C {capa.sym} 100 4100 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 100 4070 0 0 {name=l367 lab=DAC0}
-C {lab_pin.sym} 100 4130 0 0 {name=l368 lab=VSS}
+C {lab_pin.sym} 100 4070 0 0 {name=l383 lab=DAC0}
+C {lab_pin.sym} 100 4130 0 0 {name=l384 lab=VSS}
 C {capa.sym} 180 4100 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 180 4070 0 0 {name=l369 lab=VBP}
-C {lab_pin.sym} 180 4130 0 0 {name=l370 lab=VSS}
+C {lab_pin.sym} 180 4070 0 0 {name=l385 lab=VBP}
+C {lab_pin.sym} 180 4130 0 0 {name=l386 lab=VSS}
 C {capa.sym} 260 4100 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 260 4070 0 0 {name=l371 lab=DAC1}
-C {lab_pin.sym} 260 4130 0 0 {name=l372 lab=VSS}
+C {lab_pin.sym} 260 4070 0 0 {name=l387 lab=DAC1}
+C {lab_pin.sym} 260 4130 0 0 {name=l388 lab=VSS}
 C {capa.sym} 340 4100 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 340 4070 0 0 {name=l373 lab=DAC2}
-C {lab_pin.sym} 340 4130 0 0 {name=l374 lab=VSS}
+C {lab_pin.sym} 340 4070 0 0 {name=l389 lab=DAC2}
+C {lab_pin.sym} 340 4130 0 0 {name=l390 lab=VSS}
 C {capa.sym} 420 4100 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 420 4070 0 0 {name=l375 lab=DAC3}
-C {lab_pin.sym} 420 4130 0 0 {name=l376 lab=VSS}
+C {lab_pin.sym} 420 4070 0 0 {name=l391 lab=DAC3}
+C {lab_pin.sym} 420 4130 0 0 {name=l392 lab=VSS}
 C {capa.sym} 500 4100 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 500 4070 0 0 {name=l377 lab=DAC4}
-C {lab_pin.sym} 500 4130 0 0 {name=l378 lab=VSS}
+C {lab_pin.sym} 500 4070 0 0 {name=l393 lab=DAC4}
+C {lab_pin.sym} 500 4130 0 0 {name=l394 lab=VSS}
 C {capa.sym} 580 4100 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 580 4070 0 0 {name=l379 lab=VBN}
-C {lab_pin.sym} 580 4130 0 0 {name=l380 lab=VSS}
+C {lab_pin.sym} 580 4070 0 0 {name=l395 lab=VBN}
+C {lab_pin.sym} 580 4130 0 0 {name=l396 lab=VSS}
 C {capa.sym} 660 4100 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 660 4070 0 0 {name=l381 lab=UPTAIL}
-C {lab_pin.sym} 660 4130 0 0 {name=l382 lab=VSS}
+C {lab_pin.sym} 660 4070 0 0 {name=l397 lab=UPTAIL}
+C {lab_pin.sym} 660 4130 0 0 {name=l398 lab=VSS}
 C {capa.sym} 740 4100 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 740 4070 0 0 {name=l383 lab=DNTAIL}
-C {lab_pin.sym} 740 4130 0 0 {name=l384 lab=VSS}
+C {lab_pin.sym} 740 4070 0 0 {name=l399 lab=DNTAIL}
+C {lab_pin.sym} 740 4130 0 0 {name=l400 lab=VSS}
 C {capa.sym} 820 4100 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 820 4070 0 0 {name=l385 lab=GUP}
-C {lab_pin.sym} 820 4130 0 0 {name=l386 lab=VSS}
+C {lab_pin.sym} 820 4070 0 0 {name=l401 lab=GUP}
+C {lab_pin.sym} 820 4130 0 0 {name=l402 lab=VSS}
 C {capa.sym} 900 4100 0 0 {name=CW11 m=1 value=2f}
-C {lab_pin.sym} 900 4070 0 0 {name=l387 lab=REPL}
-C {lab_pin.sym} 900 4130 0 0 {name=l388 lab=VSS}
+C {lab_pin.sym} 900 4070 0 0 {name=l403 lab=REPL}
+C {lab_pin.sym} 900 4130 0 0 {name=l404 lab=VSS}
 C {capa.sym} 980 4100 0 0 {name=CW12 m=1 value=2f}
-C {lab_pin.sym} 980 4070 0 0 {name=l389 lab=GUR}
-C {lab_pin.sym} 980 4130 0 0 {name=l390 lab=VSS}
+C {lab_pin.sym} 980 4070 0 0 {name=l405 lab=GUR}
+C {lab_pin.sym} 980 4130 0 0 {name=l406 lab=VSS}
 C {capa.sym} 1060 4100 0 0 {name=CW13 m=1 value=2f}
-C {lab_pin.sym} 1060 4070 0 0 {name=l391 lab=GDN}
-C {lab_pin.sym} 1060 4130 0 0 {name=l392 lab=VSS}
+C {lab_pin.sym} 1060 4070 0 0 {name=l407 lab=GDN}
+C {lab_pin.sym} 1060 4130 0 0 {name=l408 lab=VSS}
 C {capa.sym} 1140 4100 0 0 {name=CW14 m=1 value=2f}
-C {lab_pin.sym} 1140 4070 0 0 {name=l393 lab=GDR}
-C {lab_pin.sym} 1140 4130 0 0 {name=l394 lab=VSS}
+C {lab_pin.sym} 1140 4070 0 0 {name=l409 lab=GDR}
+C {lab_pin.sym} 1140 4130 0 0 {name=l410 lab=VSS}
 C {capa.sym} 1220 4100 0 0 {name=CW15 m=1 value=2f}
-C {lab_pin.sym} 1220 4070 0 0 {name=l395 lab=UT0}
-C {lab_pin.sym} 1220 4130 0 0 {name=l396 lab=VSS}
+C {lab_pin.sym} 1220 4070 0 0 {name=l411 lab=UT0}
+C {lab_pin.sym} 1220 4130 0 0 {name=l412 lab=VSS}
 C {capa.sym} 1300 4100 0 0 {name=CW16 m=1 value=2f}
-C {lab_pin.sym} 1300 4070 0 0 {name=l397 lab=UPTRIM}
-C {lab_pin.sym} 1300 4130 0 0 {name=l398 lab=VSS}
+C {lab_pin.sym} 1300 4070 0 0 {name=l413 lab=UPTRIM}
+C {lab_pin.sym} 1300 4130 0 0 {name=l414 lab=VSS}
 C {capa.sym} 1380 4100 0 0 {name=CW17 m=1 value=2f}
-C {lab_pin.sym} 1380 4070 0 0 {name=l399 lab=TRIMB0}
-C {lab_pin.sym} 1380 4130 0 0 {name=l400 lab=VSS}
+C {lab_pin.sym} 1380 4070 0 0 {name=l415 lab=TRIMB0}
+C {lab_pin.sym} 1380 4130 0 0 {name=l416 lab=VSS}
 C {capa.sym} 1460 4100 0 0 {name=CW18 m=1 value=2f}
-C {lab_pin.sym} 1460 4070 0 0 {name=l401 lab=DT0}
-C {lab_pin.sym} 1460 4130 0 0 {name=l402 lab=VSS}
+C {lab_pin.sym} 1460 4070 0 0 {name=l417 lab=DT0}
+C {lab_pin.sym} 1460 4130 0 0 {name=l418 lab=VSS}
 C {capa.sym} 1540 4100 0 0 {name=CW19 m=1 value=2f}
-C {lab_pin.sym} 1540 4070 0 0 {name=l403 lab=DNTRIM}
-C {lab_pin.sym} 1540 4130 0 0 {name=l404 lab=VSS}
+C {lab_pin.sym} 1540 4070 0 0 {name=l419 lab=DNTRIM}
+C {lab_pin.sym} 1540 4130 0 0 {name=l420 lab=VSS}
 C {capa.sym} 1620 4100 0 0 {name=CW20 m=1 value=2f}
-C {lab_pin.sym} 1620 4070 0 0 {name=l405 lab=UT1}
-C {lab_pin.sym} 1620 4130 0 0 {name=l406 lab=VSS}
+C {lab_pin.sym} 1620 4070 0 0 {name=l421 lab=UT1}
+C {lab_pin.sym} 1620 4130 0 0 {name=l422 lab=VSS}
 C {capa.sym} 1700 4100 0 0 {name=CW21 m=1 value=2f}
-C {lab_pin.sym} 1700 4070 0 0 {name=l407 lab=TRIMB1}
-C {lab_pin.sym} 1700 4130 0 0 {name=l408 lab=VSS}
+C {lab_pin.sym} 1700 4070 0 0 {name=l423 lab=TRIMB1}
+C {lab_pin.sym} 1700 4130 0 0 {name=l424 lab=VSS}
 C {capa.sym} 1780 4100 0 0 {name=CW22 m=1 value=2f}
-C {lab_pin.sym} 1780 4070 0 0 {name=l409 lab=DT1}
-C {lab_pin.sym} 1780 4130 0 0 {name=l410 lab=VSS}
+C {lab_pin.sym} 1780 4070 0 0 {name=l425 lab=DT1}
+C {lab_pin.sym} 1780 4130 0 0 {name=l426 lab=VSS}
 C {capa.sym} 1860 4100 0 0 {name=CW23 m=1 value=2f}
-C {lab_pin.sym} 1860 4070 0 0 {name=l411 lab=UT2}
-C {lab_pin.sym} 1860 4130 0 0 {name=l412 lab=VSS}
+C {lab_pin.sym} 1860 4070 0 0 {name=l427 lab=UT2}
+C {lab_pin.sym} 1860 4130 0 0 {name=l428 lab=VSS}
 C {capa.sym} 1940 4100 0 0 {name=CW24 m=1 value=2f}
-C {lab_pin.sym} 1940 4070 0 0 {name=l413 lab=TRIMB2}
-C {lab_pin.sym} 1940 4130 0 0 {name=l414 lab=VSS}
+C {lab_pin.sym} 1940 4070 0 0 {name=l429 lab=TRIMB2}
+C {lab_pin.sym} 1940 4130 0 0 {name=l430 lab=VSS}
 C {capa.sym} 2020 4100 0 0 {name=CW25 m=1 value=2f}
-C {lab_pin.sym} 2020 4070 0 0 {name=l415 lab=DT2}
-C {lab_pin.sym} 2020 4130 0 0 {name=l416 lab=VSS}
+C {lab_pin.sym} 2020 4070 0 0 {name=l431 lab=DT2}
+C {lab_pin.sym} 2020 4130 0 0 {name=l432 lab=VSS}
 C {capa.sym} 2100 4100 0 0 {name=CW26 m=1 value=2f}
-C {lab_pin.sym} 2100 4070 0 0 {name=l417 lab=UT3}
-C {lab_pin.sym} 2100 4130 0 0 {name=l418 lab=VSS}
+C {lab_pin.sym} 2100 4070 0 0 {name=l433 lab=UT3}
+C {lab_pin.sym} 2100 4130 0 0 {name=l434 lab=VSS}
 C {capa.sym} 2180 4100 0 0 {name=CW27 m=1 value=2f}
-C {lab_pin.sym} 2180 4070 0 0 {name=l419 lab=TRIMB3}
-C {lab_pin.sym} 2180 4130 0 0 {name=l420 lab=VSS}
+C {lab_pin.sym} 2180 4070 0 0 {name=l435 lab=TRIMB3}
+C {lab_pin.sym} 2180 4130 0 0 {name=l436 lab=VSS}
 C {capa.sym} 2260 4100 0 0 {name=CW28 m=1 value=2f}
-C {lab_pin.sym} 2260 4070 0 0 {name=l421 lab=DT3}
-C {lab_pin.sym} 2260 4130 0 0 {name=l422 lab=VSS}
+C {lab_pin.sym} 2260 4070 0 0 {name=l437 lab=DT3}
+C {lab_pin.sym} 2260 4130 0 0 {name=l438 lab=VSS}
 C {capa.sym} 2340 4100 0 0 {name=CW29 m=1 value=2f}
-C {lab_pin.sym} 2340 4070 0 0 {name=l423 lab=UT4}
-C {lab_pin.sym} 2340 4130 0 0 {name=l424 lab=VSS}
+C {lab_pin.sym} 2340 4070 0 0 {name=l439 lab=UT4}
+C {lab_pin.sym} 2340 4130 0 0 {name=l440 lab=VSS}
 C {capa.sym} 2420 4100 0 0 {name=CW30 m=1 value=2f}
-C {lab_pin.sym} 2420 4070 0 0 {name=l425 lab=TRIMB4}
-C {lab_pin.sym} 2420 4130 0 0 {name=l426 lab=VSS}
+C {lab_pin.sym} 2420 4070 0 0 {name=l441 lab=TRIMB4}
+C {lab_pin.sym} 2420 4130 0 0 {name=l442 lab=VSS}
 C {capa.sym} 2500 4100 0 0 {name=CW31 m=1 value=2f}
-C {lab_pin.sym} 2500 4070 0 0 {name=l427 lab=DT4}
-C {lab_pin.sym} 2500 4130 0 0 {name=l428 lab=VSS}
+C {lab_pin.sym} 2500 4070 0 0 {name=l443 lab=DT4}
+C {lab_pin.sym} 2500 4130 0 0 {name=l444 lab=VSS}
 C {capa.sym} 2580 4100 0 0 {name=CW32 m=1 value=2f}
-C {lab_pin.sym} 2580 4070 0 0 {name=l429 lab=ENB}
-C {lab_pin.sym} 2580 4130 0 0 {name=l430 lab=VSS}
+C {lab_pin.sym} 2580 4070 0 0 {name=l445 lab=ENB}
+C {lab_pin.sym} 2580 4130 0 0 {name=l446 lab=VSS}
 C {capa.sym} 2660 4100 0 0 {name=CW33 m=1 value=2f}
-C {lab_pin.sym} 2660 4070 0 0 {name=l431 lab=VBF}
-C {lab_pin.sym} 2660 4130 0 0 {name=l432 lab=VSS}
+C {lab_pin.sym} 2660 4070 0 0 {name=l447 lab=VBF}
+C {lab_pin.sym} 2660 4130 0 0 {name=l448 lab=VSS}
 C {capa.sym} 2740 4100 0 0 {name=CW34 m=1 value=2f}
-C {lab_pin.sym} 2740 4070 0 0 {name=l433 lab=NTAIL}
-C {lab_pin.sym} 2740 4130 0 0 {name=l434 lab=VSS}
+C {lab_pin.sym} 2740 4070 0 0 {name=l449 lab=NTAIL}
+C {lab_pin.sym} 2740 4130 0 0 {name=l450 lab=VSS}
 C {capa.sym} 2820 4100 0 0 {name=CW35 m=1 value=2f}
-C {lab_pin.sym} 2820 4070 0 0 {name=l435 lab=PTAIL}
-C {lab_pin.sym} 2820 4130 0 0 {name=l436 lab=VSS}
+C {lab_pin.sym} 2820 4070 0 0 {name=l451 lab=NBOOST}
+C {lab_pin.sym} 2820 4130 0 0 {name=l452 lab=VSS}
 C {capa.sym} 2900 4100 0 0 {name=CW36 m=1 value=2f}
-C {lab_pin.sym} 2900 4070 0 0 {name=l437 lab=FX}
-C {lab_pin.sym} 2900 4130 0 0 {name=l438 lab=VSS}
+C {lab_pin.sym} 2900 4070 0 0 {name=l453 lab=VBOOST}
+C {lab_pin.sym} 2900 4130 0 0 {name=l454 lab=VSS}
 C {capa.sym} 2980 4100 0 0 {name=CW37 m=1 value=2f}
-C {lab_pin.sym} 2980 4070 0 0 {name=l439 lab=VIN}
-C {lab_pin.sym} 2980 4130 0 0 {name=l440 lab=VSS}
+C {lab_pin.sym} 2980 4070 0 0 {name=l455 lab=PTAIL}
+C {lab_pin.sym} 2980 4130 0 0 {name=l456 lab=VSS}
 C {capa.sym} 3060 4100 0 0 {name=CW38 m=1 value=2f}
-C {lab_pin.sym} 3060 4070 0 0 {name=l441 lab=FZ}
-C {lab_pin.sym} 3060 4130 0 0 {name=l442 lab=VSS}
+C {lab_pin.sym} 3060 4070 0 0 {name=l457 lab=FX}
+C {lab_pin.sym} 3060 4130 0 0 {name=l458 lab=VSS}
 C {capa.sym} 3140 4100 0 0 {name=CW39 m=1 value=2f}
-C {lab_pin.sym} 3140 4070 0 0 {name=l443 lab=FY}
-C {lab_pin.sym} 3140 4130 0 0 {name=l444 lab=VSS}
+C {lab_pin.sym} 3140 4070 0 0 {name=l459 lab=VIN}
+C {lab_pin.sym} 3140 4130 0 0 {name=l460 lab=VSS}
 C {capa.sym} 3220 4100 0 0 {name=CW40 m=1 value=2f}
-C {lab_pin.sym} 3220 4070 0 0 {name=l445 lab=FW}
-C {lab_pin.sym} 3220 4130 0 0 {name=l446 lab=VSS}
+C {lab_pin.sym} 3220 4070 0 0 {name=l461 lab=FZ}
+C {lab_pin.sym} 3220 4130 0 0 {name=l462 lab=VSS}
 C {capa.sym} 3300 4100 0 0 {name=CW41 m=1 value=2f}
-C {lab_pin.sym} 3300 4070 0 0 {name=l447 lab=PRESETB}
-C {lab_pin.sym} 3300 4130 0 0 {name=l448 lab=VSS}
+C {lab_pin.sym} 3300 4070 0 0 {name=l463 lab=FY}
+C {lab_pin.sym} 3300 4130 0 0 {name=l464 lab=VSS}
+C {capa.sym} 3380 4100 0 0 {name=CW42 m=1 value=2f}
+C {lab_pin.sym} 3380 4070 0 0 {name=l465 lab=FW}
+C {lab_pin.sym} 3380 4130 0 0 {name=l466 lab=VSS}
+C {capa.sym} 3460 4100 0 0 {name=CW43 m=1 value=2f}
+C {lab_pin.sym} 3460 4070 0 0 {name=l467 lab=PRESETB}
+C {lab_pin.sym} 3460 4130 0 0 {name=l468 lab=VSS}
