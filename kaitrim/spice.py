@@ -121,9 +121,13 @@ def run(deck, name, folder):
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}\n{tail(text)}")
-    found = LOG_ERRORS.search(text)
-    if found:
-        raise SimulationError(f"{name}: '{found.group(0)}' in {log}\n{tail(text)}")
+    for line in text.splitlines():
+        # a singular matrix that gmin stepping resolves is only warned of
+        if line.lstrip().lower().startswith("warning"):
+            continue
+        found = LOG_ERRORS.search(line)
+        if found:
+            raise SimulationError(f"{name}: '{line.strip()}' in {log}\n{tail(text)}")
     return text
 
 

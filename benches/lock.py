@@ -1,0 +1,345 @@
+# ----------------------------------------------------------------------------
+# lock.py    closed loop on transistors at N = 16
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from kaitrim import lock, spice, waves  # noqa: E402
+
+RATIO      = 16
+REF_PERIOD = 20e-9
+TARGET     = REF_PERIOD / RATIO
+ICP_CODE   = 16
+PHASE_STEP = 100e-12
+FIRST_REF  = 5e-9
+CYCLES     = 32
+SETTLE_PS  = 2.0
+SETTLE_RUN = 8
+SPICE_DIR  = Path("spice")
+
+KIT = spice.DRIVER_CELLS + (
+    "sky130_fd_sc_hd__buf_2",
+    "sky130_fd_sc_hd__clkbuf_4",
+    "sky130_fd_sc_hd__dfxtp_1",
+)
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def bits(name, value, width):
+    return [f"{name}{index}" for index in reversed(range(width))], [
+        (value >> index) & 1 for index in reversed(range(width))
+    ]
+
+
+def static(node, level, vdd):
+    return f"V{node.lower()} {node} VSS {vdd if level else 0}"
+
+
+def switched(node, rise, vdd):
+    """A control that rises once, through a kit buffer on the bench supply."""
+    return "\n".join([
+        f"V{node.lower()} {node.lower()}_src VSS PWL(0 0 {rise:.6g} 0 {rise + 50e-12:.6g} {vdd})",
+        f"X{node.lower()} {node.lower()}_src VSS VSS VDDB VDDB {node} sky130_fd_sc_hd__buf_2",
+    ])
+
+
+def codes(band, trim, vdd):
+    lines = []
+    for name, value, width in (("N", RATIO, 5), ("ICP", ICP_CODE, 5),
+                               ("TRIM", trim & 0x3F, 6), ("BAND", band, 3)):
+        for node, level in zip(*bits(name, value, width)):
+            lines.append(static(node, level, vdd))
+    return lines
+
+
+def top(vdd, band, trim, rstb_pfd_at, clocks):
+    """The whole IP with static codes; /3 on CLKDIV so the odd divider runs."""
+    return "\n".join([
+        "VDD  VDD  0 {vdd}",
+        "VDDB VDDB 0 {vdd}",
+        "VSS  VSS  0 0",
+        *codes(band, trim, vdd),
+        static("EN", 1, vdd),
+        static("PRESET", 0, vdd),
+        static("SEL5", 0, vdd),
+        static("SEL1", 1, vdd),
+        static("SEL0", 0, vdd),
+        switched("RSTB", FIRST_REF - 2e-9, vdd),
+        switched("RSTB_DIV", FIRST_REF - 2e-9, vdd),
+        switched("RSTB_PFD", rstb_pfd_at, vdd),
+        switched("OE", FIRST_REF + 5e-9, vdd),
+        switched("OE_DIV", FIRST_REF + 5e-9, vdd),
+        clocks,
+        "xk VDD VSS EN RSTB RSTB_PFD RSTB_DIV PRESET OE OE_DIV REF",
+        "+ N4 N3 N2 N1 N0 ICP4 ICP3 ICP2 ICP1 ICP0",
+        "+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BAND2 BAND1 BAND0",
+        "+ SEL5 SEL1 SEL0 CLKOUT CLKDIV EARLY QHI QMID QLO VCTRL kaitrim",
+        "* loads: the specification's buffer load and the controller's inputs",
+        "cclkout CLKOUT VSS 200f",
+        "cclkdiv CLKDIV VSS 50f",
+        "xload_div CLKDIV VSS VSS VDDB VDDB clkdiv_load sky130_fd_sc_hd__clkbuf_4",
+        *[f"xload_{net.lower()} {net} REF VSS VSS VDDB VDDB q_{net.lower()} sky130_fd_sc_hd__dfxtp_1"
+          for net in ("EARLY", "QHI", "QMID", "QLO")],
+    ])
+
+
+def levels():
+    where = spice.corner()
+    return where, where["vdd"]
+
+
+def includes():
+    return "\n".join(f".include {(SPICE_DIR / name).resolve()}"
+                     for name in ("kaitrim_core.spice", "kaitrim.spice"))
+
+
+# ----------------------------------------------------------------------------
+# Ring runs: band and control voltage for 800 MHz
+# ----------------------------------------------------------------------------
+
+def ring_runs(folder, cases, vdd, length=FIRST_REF + 12e-9):
+    """Free-running ring of the whole IP with VCTRL forced and the detector held in reset."""
+    ref = spice.clock_driver("ref", "REF", 1e-6, duty=0.9, delay=FIRST_REF, vdd="VDDB")
+    body = top(vdd, 0, 0, 1e-6, ref).replace("xk VDD", "vctrl VCTRL VSS 0.9\nxk VDD", 1)
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "save v(xk.out)"]
+    for index, (band, vctrl) in enumerate(cases):
+        for node, level in zip(*bits("BAND", band, 3)):
+            control.append(f"alter v{node.lower()} dc = {vdd if level else 0}")
+        control += [f"alter vctrl dc = {vctrl:.4f}", f"tran 5p {length:.4g}",
+                    f"wrdata ring{index}.txt v(xk.out)", "destroy all"]
+    control += [".endc", ".end"]
+    deck = "\n".join([spice.preamble("lock bench, ring runs", KIT), includes(), body, *control])
+    spice.run(deck, "ring", folder)
+    frequencies = []
+    for index, _ in enumerate(cases):
+        table = waves.read_wrdata(folder / f"ring{index}.txt")
+        rises = waves.crossings(table["time"], waves.column(table, "v(xk.out)"), vdd / 2)
+        rises = rises[rises > FIRST_REF + 3e-9]
+        if rises.size < 6:
+            raise waves.WaveError(f"ring run {cases[index]}: only {rises.size} cycles")
+        frequencies.append(1 / np.mean(np.diff(rises)))
+    return np.array(frequencies)
+
+
+def choose_band(folder, vdd):
+    cases = [(band, 0.9) for band in range(8)]
+    frequencies = ring_runs(folder, cases, vdd)
+    band = int(np.argmin(np.abs(frequencies - 1 / TARGET)))
+    return band, frequencies
+
+
+def lock_voltage(folder, band, vdd):
+    voltages = np.array([0.65, 0.8, 0.95, 1.1])
+    frequencies = ring_runs(folder, [(band, v) for v in voltages], vdd)
+    period = 1 / frequencies
+    if np.any(np.diff(period) >= 0):
+        raise waves.WaveError(f"band {band}: the period does not fall as VCTRL rises: {period}")
+    if not period[-1] <= TARGET <= period[0]:
+        raise waves.WaveError(f"band {band} does not reach {1e-6 / TARGET:.0f} MHz between "
+                              f"{voltages[0]} and {voltages[-1]} V")
+    vlock = float(np.interp(TARGET, period[::-1], voltages[::-1]))
+    slope = np.gradient(period, voltages)
+    kt = float(-np.interp(vlock, voltages, slope))
+    return vlock, kt
+
+
+# ----------------------------------------------------------------------------
+# Trim search: detector, pump and arbiter at the injection point
+# ----------------------------------------------------------------------------
+
+SEARCH_PERIOD = 10e-9
+SEARCH_CYCLES = 3
+
+
+def injection_deck(vdd, offset, trim, vctrl):
+    """REF and DLO from drivers, offset apart, into the mux, arbiter, detector and pump."""
+    edge = 2e-9
+    clocks = "\n".join([
+        spice.clock_driver("ref", "REF", SEARCH_PERIOD, delay=edge, vdd="VDDB"),
+        spice.clock_driver("dlo", "DLO", SEARCH_PERIOD, delay=edge + offset, vdd="VDDB"),
+        # window of SELREQ and FBEN: from a cycle before the edge to half a cycle after
+        spice.clock_driver("win", "WIN", SEARCH_PERIOD, duty=0.14, delay=edge - 0.8e-9, vdd="VDDB"),
+    ])
+    lines = [
+        "VDD  VDD  0 {vdd}", "VDDB VDDB 0 {vdd}", "VSS  VSS  0 0",
+        *[static(node, level, vdd) for name, value, width in
+          (("ICP", ICP_CODE, 5), ("TRIM", trim & 0x3F, 6), ("BAND", 4, 3))
+          for node, level in zip(*bits(name, value, width))],
+        static("EN", 1, vdd), static("PRESET", 0, vdd),
+        switched("RSTB", 0.5e-9, vdd), switched("RSTB_PFD", 0.5e-9, vdd),
+        clocks,
+        "xbias   VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
+        "xpfd    VDD VSS RSTB_PFD REF FB UP UPB DN DNB pfd",
+        "xpump   VDD VSS EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0",
+        "+       TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump",
+        "xfilter VCTRL VSS loop_filter",
+        "xmux    VDD VSS RSTB REF DLO WIN WIN OUT FB injection_mux",
+        "xbang   VDD VSS RSTB REF DLO WIN WIN EARLY bang_bang",
+        "xline   VDD VSS EN OUT DLO_UNUSED VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line",
+        "cw_out OUT VSS 20f", "cw_fb FB VSS 20f", "cw_dlo DLO VSS 20f", "cw_ref REF VSS 20f",
+        "cw_up UP VSS 20f", "cw_dn DN VSS 20f", "cw_upb UPB VSS 20f", "cw_dnb DNB VSS 20f",
+        "cw_un DLO_UNUSED VSS 20f",
+        "xload_early EARLY REF VSS VSS VDDB VDDB q_early sky130_fd_sc_hd__dfxtp_1",
+        f".ic v(VCTRL)={vctrl:.4f}",
+    ]
+    return "\n".join(lines)
+
+
+def injection_run(folder, name, vdd, offset, trim, vctrl):
+    deck = "\n".join([
+        spice.preamble("lock bench, trim search", KIT),
+        injection_deck(vdd, offset, trim, vctrl),
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran 5p {SEARCH_CYCLES * SEARCH_PERIOD + 2e-9:.4g}",
+        f"wrdata {name}.txt v(EARLY) v(VCTRL)", ".endc", ".end",
+    ])
+    spice.run(deck, name, folder)
+    table = waves.read_wrdata(folder / f"{name}.txt")
+    time = table["time"]
+    first = 2e-9 + SEARCH_PERIOD * 0.6
+    last = 2e-9 + SEARCH_PERIOD * (SEARCH_CYCLES - 0.4)
+    early = float(np.interp(last, time, waves.column(table, "v(early)"))) > vdd / 2
+    charge = float(np.interp(last, time, waves.column(table, "v(vctrl)"))
+                   - np.interp(first, time, waves.column(table, "v(vctrl)")))
+    return early, charge
+
+
+def arbiter_balance(folder, vdd, vctrl, steps=7):
+    """DLO offset, against REF, at which the arbiter's decision flips."""
+    low, high = -80e-12, 80e-12
+    early_low, _ = injection_run(folder, "arb_low", vdd, low, 0, vctrl)
+    early_high, _ = injection_run(folder, "arb_high", vdd, high, 0, vctrl)
+    if not early_low or early_high:
+        raise waves.WaveError("the arbiter does not call DLO early at -80 ps and late at +80 ps")
+    for step in range(steps):
+        middle = 0.5 * (low + high)
+        early, _ = injection_run(folder, f"arb{step}", vdd, middle, 0, vctrl)
+        if early:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def trim_search(folder, vdd, offset, vctrl):
+    """TRIM whose pump charge a cycle is nearest zero with DLO at the arbiter's balance point."""
+    low, high = -32, 31
+    _, charge_low = injection_run(folder, "trim_low", vdd, offset, low, vctrl)
+    _, charge_high = injection_run(folder, "trim_high", vdd, offset, high, vctrl)
+    if not charge_low < 0 < charge_high:
+        raise waves.WaveError(f"TRIM does not reach the balance point: {charge_low:.3g} V "
+                              f"at -32 and {charge_high:.3g} V at +31")
+    charges = {low: charge_low, high: charge_high}
+    while high - low > 1:
+        middle = (low + high) // 2
+        _, charge = injection_run(folder, f"trim{middle & 0x3F}", vdd, offset, middle, vctrl)
+        charges[middle] = charge
+        if charge < 0:
+            low = middle
+        else:
+            high = middle
+    return low if abs(charges[low]) < abs(charges[high]) else high
+
+
+# ----------------------------------------------------------------------------
+# Whole deck
+# ----------------------------------------------------------------------------
+
+def closed_loop(folder, vdd, band, trim, vstart):
+    stop = FIRST_REF + CYCLES * REF_PERIOD + 1e-9
+    ref = spice.clock_driver("ref", "REF", REF_PERIOD, delay=FIRST_REF, vdd="VDDB")
+    deck = "\n".join([
+        spice.preamble("lock bench, whole IP at N = 16", KIT),
+        includes(),
+        top(vdd, band, trim, FIRST_REF + 3e-9, ref),
+        f".ic v(VCTRL)={vstart:.4f}",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "save v(REF) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) i(VDD)",
+        f"tran 5p {stop:.4g}",
+        "wrdata loop.txt v(REF) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) i(VDD)",
+        ".endc", ".end",
+    ])
+    spice.run(deck, "loop", folder)
+    return waves.read_wrdata(folder / "loop.txt")
+
+
+def judge(table, vdd):
+    time = table["time"]
+    half = vdd / 2
+    ref = waves.crossings(time, waves.column(table, "v(ref)"), half)
+    fb = waves.crossings(time, waves.column(table, "v(xk.fb)"), half)
+    out = waves.crossings(time, waves.column(table, "v(xk.out)"), half)
+    ref = ref[ref > FIRST_REF + REF_PERIOD / 2]
+    errors = lock.pfd_errors(ref, fb, REF_PERIOD / 4)
+    start = lock.settled_at(errors, SETTLE_PS * 1e-12, SETTLE_RUN)
+    result = {"errors": errors, "start": start}
+    if start is None or start + SETTLE_RUN + 1 > errors.size:
+        result["locked"] = 0
+        return result
+
+    # injected edges: the OUT rising edge next to each REF edge after settling
+    settled_ref = ref[start:start + SETTLE_RUN + 1]
+    injected = [out[np.argmin(np.abs(out - edge))] for edge in settled_ref]
+    period_errors = lock.injected_period_errors(out, injected, RATIO)
+    result["period_err"] = lock.largest_magnitude(period_errors)
+
+    window = (time >= ref[-5]) & (time <= ref[-1])
+    supply = waves.column(table, "i(vdd)")[window]
+    result["power"] = -vdd * np.trapezoid(supply, time[window]) / (ref[-1] - ref[-5])
+
+    clkout = waves.column(table, "v(clkout)")
+    late = time >= ref[-3]
+    duties = waves.duty_cycles(time[late], clkout[late], half)
+    result["duty1"] = waves.worst(duties, 0.5)
+    result["locked"] = 1
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    where, vdd = levels()
+    folder = Path(where["dir"])
+
+    band, band_frequencies = choose_band(folder, vdd)
+    vlock, kt = lock_voltage(folder, band, vdd)
+    vstart = vlock - PHASE_STEP / (RATIO * kt)
+    balance = arbiter_balance(folder, vdd, vlock)
+    trim = trim_search(folder, vdd, balance, vlock)
+
+    spice.figure("band", band)
+    spice.figure("f_band_mhz", band_frequencies[band] * 1e-6)
+    spice.figure("vlock_v", vlock)
+    spice.figure("kt_psv", kt * 1e12)
+    spice.figure("balance_ps", balance * 1e12)
+    spice.figure("trim", trim)
+
+    table = closed_loop(folder, vdd, band, trim, vstart)
+    result = judge(table, vdd)
+    np.savetxt(folder / "pfd_errors.txt", result["errors"] * 1e12, fmt="%.3f",
+               header="FB less REF at the detector, ps, one line a reference cycle")
+    spice.figure("first_error_ps", result["errors"][0] * 1e12)
+    spice.figure("locked", result["locked"])
+    if not result["locked"]:
+        print(f"no lock within {CYCLES} reference cycles; FB less REF in ps: "
+              + " ".join(f"{e * 1e12:.1f}" for e in result["errors"]), file=sys.stderr)
+        return
+    spice.figure("settled_cycle", result["start"] + SETTLE_RUN)
+    spice.figure("period_err_ps", result["period_err"] * 1e12)
+    spice.figure("power_mw", result["power"] * 1e3)
+    spice.figure("duty1_pct", result["duty1"] * 100)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# lock.py    settling, period error and pairing of loop edges
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from kaitrim.waves import WaveError
+
+
+# ----------------------------------------------------------------------------
+# Detector error
+# ----------------------------------------------------------------------------
+
+def pfd_errors(ref_edges, fb_edges, window):
+    """FB less REF for every REF edge that has exactly one FB edge within window of it."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0:
+        raise WaveError("no REF edges")
+    errors = []
+    for edge in ref_edges:
+        near = fb_edges[np.abs(fb_edges - edge) < window]
+        if near.size != 1:
+            raise WaveError(f"{near.size} FB edges within {window:.3g} s of the REF edge at {edge:.4g} s")
+        errors.append(near[0] - edge)
+    return np.array(errors)
+
+
+def settled_at(errors, step, cycles):
+    """First index from which the error changes by less than step for cycles cycles in a row."""
+    changes = np.abs(np.diff(np.asarray(errors, dtype=float)))
+    run = 0
+    for index, change in enumerate(changes):
+        run = run + 1 if change < step else 0
+        if run == cycles:
+            return index + 1 - cycles
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Output periods
+# ----------------------------------------------------------------------------
+
+def injected_period_errors(out_edges, injected_edges, ratio):
+    """Injected cycle's period less the mean of the other ratio - 1, for each whole reference cycle.
+
+    injected_edges are the OUT rising edges that REF placed. The injected cycle
+    is the one that ends on such an edge."""
+    out_edges = np.asarray(out_edges, dtype=float)
+    errors = []
+    for first, last in zip(injected_edges[:-1], injected_edges[1:]):
+        start = int(np.argmin(np.abs(out_edges - first)))
+        stop = int(np.argmin(np.abs(out_edges - last)))
+        if stop - start != ratio:
+            raise WaveError(f"{stop - start} OUT cycles in the reference cycle from {first:.4g} s, not {ratio}")
+        if start == 0:
+            continue
+        periods = np.diff(out_edges[start - 1:stop])
+        injected, others = periods[0], periods[1:]
+        errors.append(injected - others.mean())
+    if not errors:
+        raise WaveError("no whole reference cycle with a cycle before it")
+    return np.array(errors)
+
+
+def largest_magnitude(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise WaveError("no values")
+    return float(np.max(np.abs(values)))

@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# test_lock.py    settling and period error on known edge trains
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from kaitrim import lock
+from kaitrim.waves import WaveError
+
+
+def edge_train(ratio, cycles, period, offset):
+    """OUT edges of an MDLL whose injected cycle is offset longer than the rest."""
+    edges, injected = [], []
+    time = 0.0
+    for _ in range(cycles):
+        injected.append(time)
+        for index in range(ratio):
+            edges.append(time)
+            time += period
+        time += offset
+    edges.append(time)
+    injected.append(time)
+    return np.array(edges), np.array(injected)
+
+
+@pytest.mark.parametrize("offset", [30e-12, -30e-12])
+def test_period_error_has_the_sign_and_size_of_the_offset(offset):
+    edges, injected = edge_train(16, 6, 1.25e-9, offset)
+    errors = lock.injected_period_errors(edges, injected, 16)
+    assert np.allclose(errors, offset, atol=1e-15)
+    assert lock.largest_magnitude(errors) == pytest.approx(30e-12)
+
+
+def test_largest_magnitude_in_either_order():
+    assert lock.largest_magnitude([5e-12, -45e-12, 20e-12]) == pytest.approx(45e-12)
+    assert lock.largest_magnitude([20e-12, -45e-12, 5e-12]) == pytest.approx(45e-12)
+    assert lock.largest_magnitude([-5e-12, 41e-12]) == pytest.approx(41e-12)
+
+
+def test_wrong_count_is_refused():
+    edges, injected = edge_train(15, 4, 1.25e-9, 0.0)
+    with pytest.raises(WaveError):
+        lock.injected_period_errors(edges, injected, 16)
+
+
+def test_pfd_error_sign_follows_fb():
+    ref = np.arange(5) * 20e-9
+    assert np.allclose(lock.pfd_errors(ref, ref + 7e-12, 1e-9), 7e-12)
+    assert np.allclose(lock.pfd_errors(ref, ref - 7e-12, 1e-9), -7e-12)
+
+
+def test_missing_fb_edge_fails():
+    ref = np.arange(5) * 20e-9
+    with pytest.raises(WaveError):
+        lock.pfd_errors(ref, ref[:-1] + 5e-12, 1e-9)
+
+
+def test_settling_found_after_decay_and_not_before():
+    errors = 100e-12 * 0.76 ** np.arange(40)
+    index = lock.settled_at(errors, 2e-12, 8)
+    assert index is not None
+    assert abs(errors[index + 1] - errors[index]) < 2e-12
+    assert abs(errors[index] - errors[index - 1]) >= 2e-12
+    assert lock.settled_at(100e-12 * 0.98 ** np.arange(10), 0.1e-12, 8) is None
