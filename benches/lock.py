@@ -11,145 +11,19 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 
 from kaitrim import lock, spice, waves  # noqa: E402
+from kaitrim.top import (FIRST_REF, ICP_CODE, KIT, RATIO, REF_PERIOD,  # noqa: E402
+                         bits, choose_band, includes, lock_voltage, static,
+                         switched, top)
 
-RATIO      = 16
-REF_PERIOD = 20e-9
-TARGET     = REF_PERIOD / RATIO
-ICP_CODE   = 16
 PHASE_STEP = 100e-12
-FIRST_REF  = 5e-9
 CYCLES     = 32
 SETTLE_PS  = 2.0
 SETTLE_RUN = 8
-SPICE_DIR  = Path("spice")
-
-KIT = spice.DRIVER_CELLS + (
-    "sky130_fd_sc_hd__buf_2",
-    "sky130_fd_sc_hd__clkbuf_4",
-    "sky130_fd_sc_hd__dfxtp_1",
-)
-
-
-# ----------------------------------------------------------------------------
-# Deck pieces
-# ----------------------------------------------------------------------------
-
-def bits(name, value, width):
-    return [f"{name}{index}" for index in reversed(range(width))], [
-        (value >> index) & 1 for index in reversed(range(width))
-    ]
-
-
-def static(node, level, vdd):
-    return f"V{node.lower()} {node} VSS {vdd if level else 0}"
-
-
-def switched(node, rise, vdd):
-    """A control that rises once, through a kit buffer on the bench supply."""
-    return "\n".join([
-        f"V{node.lower()} {node.lower()}_src VSS PWL(0 0 {rise:.6g} 0 {rise + 50e-12:.6g} {vdd})",
-        f"X{node.lower()} {node.lower()}_src VSS VSS VDDB VDDB {node} sky130_fd_sc_hd__buf_2",
-    ])
-
-
-def codes(band, trim, vdd):
-    lines = []
-    for name, value, width in (("N", RATIO, 5), ("ICP", ICP_CODE, 5),
-                               ("TRIM", trim & 0x3F, 6), ("BAND", band, 3)):
-        for node, level in zip(*bits(name, value, width)):
-            lines.append(static(node, level, vdd))
-    return lines
-
-
-def top(vdd, band, trim, rstb_pfd_at, clocks):
-    """The whole IP with static codes; /3 on CLKDIV so the odd divider runs."""
-    return "\n".join([
-        "VDD  VDD  0 {vdd}",
-        "VDDB VDDB 0 {vdd}",
-        "VSS  VSS  0 0",
-        *codes(band, trim, vdd),
-        static("EN", 1, vdd),
-        static("PRESET", 0, vdd),
-        static("SEL5", 0, vdd),
-        static("SEL1", 1, vdd),
-        static("SEL0", 0, vdd),
-        switched("RSTB", FIRST_REF - 2e-9, vdd),
-        switched("RSTB_DIV", FIRST_REF - 2e-9, vdd),
-        switched("RSTB_PFD", rstb_pfd_at, vdd),
-        switched("OE", FIRST_REF + 5e-9, vdd),
-        switched("OE_DIV", FIRST_REF + 5e-9, vdd),
-        clocks,
-        "xk VDD VSS EN RSTB RSTB_PFD RSTB_DIV PRESET OE OE_DIV REF",
-        "+ N4 N3 N2 N1 N0 ICP4 ICP3 ICP2 ICP1 ICP0",
-        "+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BAND2 BAND1 BAND0",
-        "+ SEL5 SEL1 SEL0 CLKOUT CLKDIV EARLY QHI QMID QLO VCTRL kaitrim",
-        "* loads: the specification's buffer load and the controller's inputs",
-        "cclkout CLKOUT VSS 200f",
-        "cclkdiv CLKDIV VSS 50f",
-        "xload_div CLKDIV VSS VSS VDDB VDDB clkdiv_load sky130_fd_sc_hd__clkbuf_4",
-        *[f"xload_{net.lower()} {net} REF VSS VSS VDDB VDDB q_{net.lower()} sky130_fd_sc_hd__dfxtp_1"
-          for net in ("EARLY", "QHI", "QMID", "QLO")],
-    ])
 
 
 def levels():
     where = spice.corner()
     return where, where["vdd"]
-
-
-def includes():
-    return "\n".join(f".include {(SPICE_DIR / name).resolve()}"
-                     for name in ("kaitrim_core.spice", "kaitrim.spice"))
-
-
-# ----------------------------------------------------------------------------
-# Ring runs: band and control voltage for 800 MHz
-# ----------------------------------------------------------------------------
-
-def ring_runs(folder, cases, vdd, length=FIRST_REF + 12e-9):
-    """Free-running ring of the whole IP with VCTRL forced and the detector held in reset."""
-    ref = spice.clock_driver("ref", "REF", 1e-6, duty=0.9, delay=FIRST_REF, vdd="VDDB")
-    body = top(vdd, 0, 0, 1e-6, ref).replace("xk VDD", "vctrl VCTRL VSS 0.9\nxk VDD", 1)
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "save v(xk.out)"]
-    for index, (band, vctrl) in enumerate(cases):
-        for node, level in zip(*bits("BAND", band, 3)):
-            control.append(f"alter v{node.lower()} dc = {vdd if level else 0}")
-        control += [f"alter vctrl dc = {vctrl:.4f}", f"tran 5p {length:.4g}",
-                    f"wrdata ring{index}.txt v(xk.out)", "destroy all"]
-    control += [".endc", ".end"]
-    deck = "\n".join([spice.preamble("lock bench, ring runs", KIT), includes(), body, *control])
-    spice.run(deck, "ring", folder)
-    frequencies = []
-    for index, _ in enumerate(cases):
-        table = waves.read_wrdata(folder / f"ring{index}.txt")
-        rises = waves.crossings(table["time"], waves.column(table, "v(xk.out)"), vdd / 2)
-        rises = rises[rises > FIRST_REF + 3e-9]
-        if rises.size < 6:
-            raise waves.WaveError(f"ring run {cases[index]}: only {rises.size} cycles")
-        frequencies.append(1 / np.mean(np.diff(rises)))
-    return np.array(frequencies)
-
-
-def choose_band(folder, vdd):
-    cases = [(band, 0.9) for band in range(8)]
-    frequencies = ring_runs(folder, cases, vdd)
-    band = int(np.argmin(np.abs(frequencies - 1 / TARGET)))
-    return band, frequencies
-
-
-def lock_voltage(folder, band, vdd):
-    voltages = np.array([0.65, 0.8, 0.95, 1.1])
-    frequencies = ring_runs(folder, [(band, v) for v in voltages], vdd)
-    period = 1 / frequencies
-    if np.any(np.diff(period) >= 0):
-        raise waves.WaveError(f"band {band}: the period does not fall as VCTRL rises: {period}")
-    if not period[-1] <= TARGET <= period[0]:
-        raise waves.WaveError(f"band {band} does not reach {1e-6 / TARGET:.0f} MHz between "
-                              f"{voltages[0]} and {voltages[-1]} V")
-    vlock = float(np.interp(TARGET, period[::-1], voltages[::-1]))
-    slope = np.gradient(period, voltages)
-    kt = float(-np.interp(vlock, voltages, slope))
-    return vlock, kt
 
 
 # ----------------------------------------------------------------------------

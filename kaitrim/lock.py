@@ -68,3 +68,28 @@ def largest_magnitude(values):
     if values.size == 0:
         raise WaveError("no values")
     return float(np.max(np.abs(values)))
+
+
+# ----------------------------------------------------------------------------
+# Pulse widths
+# ----------------------------------------------------------------------------
+
+def high_time(time, value, level, start, stop):
+    """Time that value spends above level between start and stop, interpolated at the ends."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise WaveError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    sample = np.interp(grid, time, value)
+    above = sample >= level
+    total = 0.0
+    for index in range(grid.size - 1):
+        t0, t1 = grid[index], grid[index + 1]
+        v0, v1 = sample[index], sample[index + 1]
+        if above[index] and above[index + 1]:
+            total += t1 - t0
+        elif above[index] != above[index + 1]:
+            cross = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            total += (t1 - cross) if above[index + 1] else (cross - t0)
+    return total

@@ -63,3 +63,16 @@ def test_settling_found_after_decay_and_not_before():
     assert abs(errors[index + 1] - errors[index]) < 2e-12
     assert abs(errors[index] - errors[index - 1]) >= 2e-12
     assert lock.settled_at(100e-12 * 0.98 ** np.arange(10), 0.1e-12, 8) is None
+
+
+def test_high_time_of_a_known_pulse():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.where((time > 2e-9) & (time < 2.25e-9), 1.8, 0.0)
+    assert lock.high_time(time, value, 0.9, 1e-9, 5e-9) == pytest.approx(0.25e-9, abs=2e-12)
+    assert lock.high_time(time, 1.8 - value, 0.9, 1e-9, 5e-9) == pytest.approx(3.75e-9, abs=2e-12)
+
+
+def test_high_time_outside_the_run_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(WaveError):
+        lock.high_time(time, time, 0.5, 5e-9, 12e-9)
