@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# dline.py    ring tuning curves of delay_line, every band
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from kaitrim import dline, spice, waves
+
+KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_1",)
+
+
+def measure(folder, vdd):
+    periods = {}
+    powers = {}
+    for band, vctrl in dline.points():
+        table = waves.read_wrdata(os.path.join(folder, dline.run_name(band, vctrl) + ".txt"))
+        time = waves.column(table, "time")
+        out = waves.column(table, "v(out)")
+        current = waves.column(table, "i(vddl)")
+        periods[(band, vctrl)] = dline.mean_period(time, out, vdd)
+        powers[(band, vctrl)] = dline.supply_power(time, out, current, vdd)
+    return periods, powers
+
+
+def main():
+    where = spice.corner()
+    deck = "\n".join([
+        spice.preamble("dline: delay_line and injection_mux ring, every band at VLO and VHI", kit=KIT),
+        dline.netlist(),
+        "",
+        dline.control(dline.points(), where["vdd"]),
+    ])
+    spice.run(deck, "dline", where["dir"])
+
+    periods, powers = measure(where["dir"], where["vdd"])
+    figures = dline.summarize(periods)
+    band, vctrl = dline.nearest(periods)
+    if powers[(band, vctrl)] <= 0:
+        raise dline.DlineError(f"no supply power drawn at band {band}, VCTRL {vctrl} V")
+    figures["power_800_uw"] = 1e6 * powers[(band, vctrl)]
+    figures["power_800_band"] = band
+    figures["power_800_vctrl_v"] = vctrl
+
+    for name, value in figures.items():
+        spice.figure(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waves.WaveError, dline.DlineError) as error:
+        print(f"dline: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,225 @@
+# ----------------------------------------------------------------------------
+# dline.py    delay line ring deck and tuning-curve figures
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from kaitrim import spice, waves
+
+BANDS   = tuple(range(8))
+VLO     = 0.55
+VHI     = 1.25
+STEP    = 0.025
+SETTLE  = 3            # OUT cycles dropped after the start
+MINIMUM = 6            # whole cycles needed for a period
+FLOW    = 320.0        # design range, MHz
+FHIGH   = 1000.0
+FPOWER  = 800.0
+
+
+class DlineError(ValueError):
+    pass
+
+
+def points():
+    """Every (band, VCTRL) run, the two window ends with a step either side."""
+    runs = []
+    for band in BANDS:
+        for end in (VLO, VHI):
+            for offset in (-STEP, 0.0, STEP):
+                runs.append((band, round(end + offset, 4)))
+    return runs
+
+
+def run_name(band, vctrl):
+    return f"b{band}_v{int(round(vctrl * 1000)):04d}"
+
+
+# ----------------------------------------------------------------------------
+# Stand-ins
+# ----------------------------------------------------------------------------
+
+# Stand-in for injection_mux until that cell exists: kit cells of about the
+# same load and delay, with SEL set in reset and cleared once REF and DLO are
+# both high.
+MUX_STANDIN = """\
+.subckt dline_mux_standin VDD VSS RSTB REF DLO SELREQ FBEN OUT FB
+Xclr REF DLO VSS VSS VDD VDD CLRB sky130_fd_sc_hd__nand2_1
+Xset RSTB SELB VSS VSS VDD VDD SEL sky130_fd_sc_hd__nand2_1
+Xhold CLRB SEL VSS VSS VDD VDD SELB sky130_fd_sc_hd__nand2_1
+Xleg1 DLO SELB VSS VSS VDD VDD PASSB sky130_fd_sc_hd__nand2_2
+Xleg2 REF SEL VSS VSS VDD VDD INJB sky130_fd_sc_hd__nand2_2
+Xout PASSB INJB VSS VSS VDD VDD OUT sky130_fd_sc_hd__nand2_4
+Xfb DLO FBEN VSS VSS VDD VDD FB sky130_fd_sc_hd__and2_1
+.ends
+"""
+MUX_STANDIN_CELLS = ("sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand2_2", "sky130_fd_sc_hd__nand2_4",
+                     "sky130_fd_sc_hd__and2_1")
+
+# Stand-in for bias until that cell exists: a PMOS diode on a kit poly
+# resistor, copied once into IFLOOR, about 10 uA at the typical corner.
+BIAS_STANDIN = """\
+.subckt dline_bias_standin VDD VSS EN IREF IFLOOR VMID VHI VLO
+XR PG VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=19 mult=1 m=1
+XMD PG PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 mult=1 m=1
+XMO IFLOOR PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 mult=1 m=1
+XMI IREF PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 mult=1 m=1
+.ends
+"""
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# Slowest period expected of each band (slow corner, VLO): it sets each run's
+# length and its largest step, 50 steps a cycle at a corner twice as fast.
+PERIOD_SLOW = (6.5e-9, 5.2e-9, 4.2e-9, 3.4e-9, 2.8e-9, 2.3e-9, 1.9e-9, 1.6e-9)
+START = 2e-9
+
+
+def stop_time(band):
+    return START + (SETTLE + MINIMUM + 3) * PERIOD_SLOW[band]
+
+
+def max_step(band):
+    return PERIOD_SLOW[band] / 100
+
+
+def bits(band):
+    return [(band >> shift) & 1 for shift in (2, 1, 0)]
+
+
+def netlist(mux="injection_mux", bias="bias"):
+    """Ring of delay_line and injection_mux, a second mux leg loading DLO."""
+    return "\n".join([
+        "* supplies, delay line on its own source",
+        "VDD  VDD  0 {vdd}",
+        "VSS  VSS  0 0",
+        "VDDL VDDL 0 {vdd}",
+        "",
+        "* static controls",
+        "VEN  EN   0 {vdd}",
+        "VSQ  SELREQ 0 0",
+        "VFB  FBEN 0 0",
+        "VB2  BAND2 0 0",
+        "VB1  BAND1 0 0",
+        "VB0  BAND0 0 0",
+        "VCT  VCTRL 0 0.9",
+        "",
+        "* reset released at 1 ns through a kit buffer",
+        "VRS  RSTB_SRC 0 PWL(0 0 1n 0 1.05n {vdd})",
+        "XRSB RSTB_SRC VSS VSS VDD VDD RSTB sky130_fd_sc_hd__buf_1",
+        "",
+        "* one REF edge at 2 ns, then held high",
+        spice.clock_driver("ref", "REF", 1e-6, duty=0.9, delay=2e-9),
+        "",
+        "* blocks",
+        f"XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO {bias}",
+        "XIREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
+        "XDL VDDL VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line",
+        f"XMUX VDD VSS RSTB REF DLO SELREQ FBEN OUT FB {mux}",
+        "",
+        "* bang_bang's mux-leg copy on DLO, a second mux until that cell exists",
+        f"XBBL VDD VSS RSTB REF DLO SELREQ FBEN OUTBB FBBB {mux}",
+        "",
+        "* wires between blocks",
+        "COUT OUT 0 20f",
+        "CDLO DLO 0 20f",
+        "CFB  FB  0 20f",
+        "CIFL IFLOOR 0 20f",
+    ])
+
+
+def control(runs, vdd, folder="."):
+    """One ngspice session over every (band, VCTRL) run."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for band, vctrl in runs:
+        b2, b1, b0 = (vdd * bit for bit in bits(band))
+        stop = stop_time(band)
+        lines += [
+            f"alter VB2 dc = {b2:.4g}",
+            f"alter VB1 dc = {b1:.4g}",
+            f"alter VB0 dc = {b0:.4g}",
+            f"alter VCT dc = {vctrl:.4g}",
+            f"tran 5p {stop:.4g} 0 {max_step(band):.3g}",
+            f"wrdata {folder}/{run_name(band, vctrl)}.txt v(OUT) i(VDDL)",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def start_edge(time, out, vdd):
+    rises = waves.crossings(time, out, vdd / 2, "rise")
+    if rises.size < SETTLE + MINIMUM + 1:
+        raise DlineError(f"{rises.size} rising edges on OUT, need {SETTLE + MINIMUM + 1}")
+    return rises[SETTLE:]
+
+
+def mean_period(time, out, vdd):
+    """Mean OUT period over the whole cycles after settling."""
+    rises = start_edge(time, out, vdd)
+    return (rises[-1] - rises[0]) / (rises.size - 1)
+
+
+def supply_power(time, out, current, vdd):
+    """Mean power from a supply source's current over the same whole cycles."""
+    rises = start_edge(time, out, vdd)
+    inside = (time >= rises[0]) & (time <= rises[-1])
+    if np.count_nonzero(inside) < 10:
+        raise DlineError("too few samples for the supply power")
+    t, i = time[inside], current[inside]
+    charge = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))
+    return -vdd * charge / (t[-1] - t[0])
+
+
+def summarize(periods):
+    """Figures from the mean period of every run, {(band, vctrl): seconds}."""
+    figures = {}
+    frequency = {}
+    for band in BANDS:
+        for tag, end in (("lo", VLO), ("hi", VHI)):
+            try:
+                below = periods[(band, round(end - STEP, 4))]
+                centre = periods[(band, round(end, 4))]
+                above = periods[(band, round(end + STEP, 4))]
+            except KeyError as missing:
+                raise DlineError(f"no run at band {band}, VCTRL {missing}") from None
+            if not (above < centre < below):
+                raise DlineError(f"band {band} at {end} V: a higher VCTRL is not faster")
+            frequency[(band, tag)] = 1e-6 / centre
+            figures[f"f{band}_{tag}_mhz"] = 1e-6 / centre
+            figures[f"kt{band}_{tag}_psv"] = 1e12 * (below - above) / (2 * STEP)
+
+    overlaps = []
+    for band in BANDS:
+        low, high = frequency[(band, "lo")], frequency[(band, "hi")]
+        if band == BANDS[0]:
+            continue
+        slow_low, slow_high = frequency[(band - 1, "lo")], frequency[(band - 1, "hi")]
+        if not (low > slow_low and high > slow_high):
+            raise DlineError(f"band {band} is not faster than band {band - 1}")
+        span = min(high - low, slow_high - slow_low)
+        overlaps.append(100.0 * (slow_high - low) / span)
+
+    fmin = frequency[(BANDS[0], "lo")]
+    fmax = frequency[(BANDS[-1], "hi")]
+    figures["fmin_mhz"] = fmin
+    figures["fmax_mhz"] = fmax
+    figures["overlap_pct"] = min(overlaps)
+    figures["margin_low_pct"] = 100.0 * (FLOW - fmin) / FLOW
+    figures["margin_high_pct"] = 100.0 * (fmax - FHIGH) / FHIGH
+    return figures
+
+
+def nearest(periods, target_mhz=FPOWER):
+    """The window-end run whose frequency is nearest the target."""
+    ends = [key for key in periods if round(key[1], 4) in (VLO, VHI)]
+    if not ends:
+        raise DlineError("no run at a window end")
+    return min(ends, key=lambda key: abs(1e-6 / periods[key] - target_mhz))

@@ -1,0 +1,147 @@
+# ----------------------------------------------------------------------------
+# test_dline.py    delay line figures on synthetic tuning curves
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from kaitrim import dline
+
+
+def clock(period, cycles=14, step=2e-12, rise=30e-12, vdd=1.8, start=0.4e-9):
+    time = np.arange(0, start + cycles * period, step)
+    phase = np.mod(time - start, period)
+    value = np.clip(phase / rise, 0, 1) - np.clip((phase - period / 2) / rise, 0, 1)
+    value = np.where(time < start, 0.0, value)
+    return time, vdd * value
+
+
+def curve(fmin=300e6, step=1.3, ratio=1.5):
+    """Periods of a ring whose frequency is linear in VCTRL, bands in geometric steps."""
+    periods = {}
+    for band, vctrl in dline.points():
+        low = fmin * step ** band
+        frequency = low * (1 + (ratio - 1) * (vctrl - dline.VLO) / (dline.VHI - dline.VLO))
+        periods[(band, vctrl)] = 1 / frequency
+    return periods
+
+
+# ----------------------------------------------------------------------------
+# Periods and power
+# ----------------------------------------------------------------------------
+
+def test_mean_period_of_known_clock():
+    for period in (1.25e-9, 2.5e-9):
+        time, value = clock(period)
+        assert dline.mean_period(time, value, 1.8) == pytest.approx(period, rel=1e-3)
+
+
+def edges_to_clock(rises, step=2e-12, vdd=1.8):
+    """A clock that rises at the given times and falls halfway to the next rise."""
+    rises = np.asarray(rises)
+    time = np.arange(0, rises[-1] + 1e-9, step)
+    value = np.zeros_like(time)
+    for start, stop in zip(rises[:-1], rises[1:]):
+        value[(time >= start) & (time < (start + stop) / 2)] = vdd
+    return time, value
+
+
+def test_settling_cycles_are_dropped():
+    rises = np.concatenate([0.5e-9 + 1.5e-9 * np.arange(4), 5e-9 + 1e-9 * np.arange(1, 12)])
+    time, value = edges_to_clock(rises)
+    assert dline.mean_period(time, value, 1.8) == pytest.approx(1e-9, rel=2e-3)
+
+
+def test_too_few_cycles_fail():
+    time, value = clock(1e-9, cycles=5)
+    with pytest.raises(dline.DlineError):
+        dline.mean_period(time, value, 1.8)
+
+
+def test_flat_output_fails():
+    time = np.linspace(0, 20e-9, 2000)
+    with pytest.raises(dline.DlineError):
+        dline.mean_period(time, np.full_like(time, 0.9), 1.8)
+
+
+def test_supply_power_from_source_current():
+    time, value = clock(1e-9)
+    current = np.full_like(time, -0.5e-3)
+    assert dline.supply_power(time, value, current, 1.8) == pytest.approx(0.9e-3, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Tuning-curve figures
+# ----------------------------------------------------------------------------
+
+def test_range_and_margins():
+    figures = dline.summarize(curve(fmin=300e6, step=1.3, ratio=1.5))
+    assert figures["fmin_mhz"] == pytest.approx(300, rel=1e-6)
+    assert figures["fmax_mhz"] == pytest.approx(300 * 1.3 ** 7 * 1.5, rel=1e-6)
+    assert figures["margin_low_pct"] == pytest.approx(100 * 20 / 320, rel=1e-6)
+    assert figures["margin_high_pct"] == pytest.approx(100 * (300 * 1.3 ** 7 * 1.5 - 1000) / 1000, rel=1e-6)
+    assert figures["f3_lo_mhz"] == pytest.approx(300 * 1.3 ** 3, rel=1e-6)
+    assert figures["f3_hi_mhz"] == pytest.approx(300 * 1.3 ** 3 * 1.5, rel=1e-6)
+
+
+def test_overlap_of_geometric_bands():
+    # each band spans 1.5x and the next starts 1.3x higher: (1.5 - 1.3) / (1.5 - 1) = 40 %
+    assert dline.summarize(curve(step=1.3, ratio=1.5))["overlap_pct"] == pytest.approx(40, rel=1e-6)
+    assert dline.summarize(curve(step=1.4, ratio=1.5))["overlap_pct"] == pytest.approx(20, rel=1e-6)
+
+
+def test_least_overlap_is_found_at_either_end():
+    for worst in (1, 7):
+        periods = curve(step=1.3, ratio=1.5)
+        for key in list(periods):
+            if key[0] >= worst:
+                periods[key] /= 1.1
+        # band worst now starts 1.43x above its neighbour: (1.5 - 1.43) / 0.5 = 14 %
+        assert dline.summarize(periods)["overlap_pct"] == pytest.approx(14, rel=1e-6)
+
+
+def test_gap_between_bands_is_negative_overlap():
+    assert dline.summarize(curve(step=1.6, ratio=1.5))["overlap_pct"] == pytest.approx(-20, rel=1e-6)
+
+
+def test_kt_is_period_slope_in_ps_per_volt():
+    periods = curve(fmin=400e6, step=1.3, ratio=1.5)
+    figures = dline.summarize(periods)
+    slope = 0.5 / 0.7 * 400e6
+    expected = 1e12 * slope / 400e6 ** 2
+    assert figures["kt0_lo_psv"] == pytest.approx(expected, rel=2e-3)
+    assert figures["kt0_hi_psv"] < figures["kt0_lo_psv"]
+    assert figures["kt7_lo_psv"] < figures["kt0_lo_psv"]
+
+
+def test_slower_at_higher_vctrl_fails():
+    periods = curve()
+    for vctrl in (dline.VHI - dline.STEP, dline.VHI, dline.VHI + dline.STEP):
+        periods[(4, round(vctrl, 4))] = 1 / (1e9 - 1e8 * vctrl)
+    with pytest.raises(dline.DlineError, match="not faster"):
+        dline.summarize(periods)
+
+
+def test_swapped_bands_fail():
+    periods = curve()
+    for band, vctrl in dline.points():
+        if band in (2, 3):
+            periods[(5 - band, vctrl)] = curve()[(band, vctrl)]
+    with pytest.raises(dline.DlineError, match="band 3"):
+        dline.summarize(periods)
+
+
+def test_missing_run_fails():
+    periods = curve()
+    del periods[(6, dline.VLO)]
+    with pytest.raises(dline.DlineError):
+        dline.summarize(periods)
+
+
+def test_power_run_nearest_800_mhz():
+    periods = curve(fmin=300e6, step=1.3, ratio=1.5)
+    band, vctrl = dline.nearest(periods)
+    frequency = 1e-6 / periods[(band, vctrl)]
+    others = [1e-6 / periods[key] for key in periods if key[1] in (dline.VLO, dline.VHI)]
+    assert abs(frequency - 800) == min(abs(value - 800) for value in others)
+    assert vctrl in (dline.VLO, dline.VHI)
