@@ -36,8 +36,13 @@ $(XHOME)/.xschem:
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+LOCK_RUN := build/signoff/kaitrim.sim.lock/spec/lock/tt_025C_1v80
+
 lock: netlists
 	signoff sim $(CONFIG) lock --corner tt_025C_1v80
+	mkdir -p build/plots
+	$(PYTHON) -m kaitrim.plot_lock $(LOCK_RUN) build/plots/lock_transient.png
+	@echo "lock transient: build/plots/lock_transient.png"
 
 signoff: netlists
 	signoff run $(CONFIG)

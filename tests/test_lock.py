@@ -76,3 +76,9 @@ def test_high_time_outside_the_run_fails():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(WaveError):
         lock.high_time(time, time, 0.5, 5e-9, 12e-9)
+
+
+def test_lock_plot_needs_its_run(tmp_path):
+    from kaitrim import plot_lock
+    with pytest.raises(WaveError):
+        plot_lock.plot(tmp_path, tmp_path / "lock.png")
