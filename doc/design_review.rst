@@ -1,0 +1,176 @@
+=====================
+Kaitrim design review
+=====================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was shown by a concrete case
+and corrected in the plan. No limit was eased. The table gives the failing
+case, its severity, the fix, and the bench or run that covers it. Benches are
+named as in the sign-off configuration and run with ``signoff sim`` or
+``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At N = 16 the loop gain came out at 0.256, not 0.30, and a 2x spread
+       over corners gave 5.9 MHz of bandwidth against 5 MHz.
+     - high
+     - C = 5.4 pF, beta 0.12 at N = 8 and 0.24 at N = 16, a spread of at most
+       1.9x either way, and one bias cell for the pump's unit current and the
+       delay line's V-to-I.
+     - The model bench's bandwidth rows at every corner. The model is not
+       built yet, so these rows are pending. The dline bench prints K_T of
+       every band at both window ends, from which beta follows.
+   * - R2
+     - SEL fell a fixed delay after the injected edge. With the ring 1.6%
+       slow, OUT dropped for 170 ps and rose again, and the runt clocked the
+       counter twice.
+     - high
+     - SEL is cleared only when REF and DLO are both high.
+     - r2_ring: the ring of delay_line, injection_mux and select_counter 2%
+       and 10% slow and fast, printing the shortest OUT pulse and the count.
+   * - R3
+     - A detector without reset paired each FB edge with the previous REF
+       edge at a ring start and pumped VCTRL to the rail.
+     - high
+     - RSTB on pfd, bang_bang and select_counter, held until the first
+       reference edge is injected, and FBEN low out of reset.
+     - r3_start: the whole IP from reset release, printing the UP and DN
+       widths of the first three reference cycles at N = 16 and N = 8.
+   * - R4
+     - A band search that judged the window after 24 cycles kept a band that
+       locks near the window's edge, and LOSS then restarted the same search
+       for ever.
+     - high
+     - Each search step decides on VCTRL against VMID after 12 cycles, the
+       chosen band settles 64 cycles before the window check, LOSS is masked
+       for 48 cycles after a search or standby exit, and a repeated band sets
+       CALFAIL.
+     - The logic bench and the model's cold_start and relock rows. The
+       controller is not built yet, so these are pending.
+   * - R5
+     - At sf_n40C_1v71 an NMOS-input latch cannot resolve VCTRL against VLO
+       within REF's high phase, and a PMOS one cannot reach VHI. The replica
+       follower had the same dead band.
+     - high
+     - comparator_n (lvt NMOS inputs) for VHI and VMID, comparator_p (lvt
+       PMOS inputs) for VLO, and a complementary lvt follower for +/-100 uA.
+     - r5_comparators at each threshold +/-10 mV at sf_n40C_1v71 and
+       ss_125C_1v71, and the pump bench's mismatch over VCTRL 0.55 to 1.25 V.
+   * - R6
+     - A StrongARM sampler clocked by REF decides 30 to 60 ps after REF, so
+       the trim nulled its aperture and left 49 ps of period error.
+     - high
+     - A symmetric arbiter (bang_bang) fed through copies of the mux's two
+       input legs.
+     - The inject bench (period_error_mismatch) and the lock bench
+       (period_error).
+   * - R7
+     - With TRIM loaded and frozen, no run closed the trim loop, and a
+       settling test on an absolute error failed for a locked loop with an
+       offset.
+     - medium
+     - TRIM is a start value and the trim loop runs in the lock deck; settling
+       is judged on the change of the detector error; the agreement compares
+       sequences less their own means.
+     - The lock bench judges settling on the change of the detector error.
+       Until the controller exists, TRIM is found by a search on the detector,
+       pump and arbiter before the whole deck and held static in it; the trim
+       loop in the deck and the agreement come with the controller and model.
+   * - R8
+     - With +/-16 steps of 1.5% on UP only, a -10% pump mismatch left
+       -17 ps of reach at a 150 ps reset against 18 ps needed.
+     - high
+     - Six bits at 1.25% a step, added to UP or DN by sign, with a 220 ps
+       reset, for +/-80 ps at 2.7 ps a step.
+     - The inject bench prints TRIM's reach against the untrimmed offset, and
+       the pump bench the step on each side.
+   * - R9
+     - 20% of band margin at both ends covered 1.44x of the 1.78x by which an
+       extracted ring can differ.
+     - medium
+     - 320 to 1000 MHz at every corner with wire estimates, in geometric
+       band steps of about 1.3x.
+     - The dline bench prints the margin to 320 and 1000 MHz.
+   * - R10
+     - The planned runs summed to 218 CPU-minutes, and a step at a fixed
+       cycle came before settling at the slow corner.
+     - medium
+     - The step follows detected settling, the transistor run is held to
+       15 minutes a corner, and CI to about 160 CPU-minutes.
+     - The CI run's own time, printed at the end of every run.
+   * - R11
+     - A divider reset under a running clock sent a 0.5 ns pulse into the
+       267 MHz domain.
+     - medium
+     - divider_mux gates CLKDIV through a kit clock-gate cell clocked by
+       CLKDIV, closed at least one CLKDIV period before any reset.
+     - r11_divmux: divider_mux through a standby entry and a DIVSEL change,
+       printing the shortest CLKDIV pulse.
+
+2. Second review of the plan
+===========================
+
+A second reading of the plan and the specification found the cases below.
+Each was run on transistors where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At a standby exit the first injected REF edge sets UP while FBEN is
+       still low, so no FB edge clears it. UP stays on for a whole reference
+       cycle and VCTRL jumps by 0.3 V at N = 8.
+     - high
+     - The detector has its own reset, RSTB_PFD, released after the first
+       injected reference edge and before the next FB edge.
+     - r3_start, which also runs the old sequence once at N = 8 to show the
+       jump that the separate reset removes.
+   * - S2
+     - With the ring 10% slow, SELREQ comes while REF is already high, and
+       the mux would join the high REF to an OUT that has just fallen.
+     - high
+     - SELREQ sets SEL only while REF is low. Otherwise the ring supplies
+       that edge itself.
+     - r2_ring, the 10% slow case.
+   * - S3
+     - LOCK needs two TRIM reversals, which cannot happen within the 60-cycle
+       relock limit after standby, so the outputs stay closed.
+     - high
+     - After standby, TRIM is frozen and LOCK is set by a settling count.
+       After a search, a balanced arbiter sum is also accepted. The relock
+       and cold-start figures end at LOCK.
+     - The controller and the model are not built yet. The rule is part of
+       the controller's description, and the case stands in the pending list.
+   * - S4
+     - After a 50 ps phase step, the first error is 50 ps whatever the loop
+       gain, so the agreement row passed a model with half the gain, or none.
+     - high
+     - The agreement figure is the larger of the present figure and the
+       difference after the first sample as a share of the transistors'
+       response there, with a larger step and TRIM frozen.
+     - The model is not built yet. The case stands in the pending list.
+   * - S5
+     - The period error is signed but its row has only a maximum, so any
+       negative error passed.
+     - medium
+     - period_err_ps is the largest magnitude over the 8 reference cycles,
+       and residual_ps is a magnitude.
+     - The lock and inject benches, whose measurements are tested with
+       errors of both signs.
