@@ -15,10 +15,10 @@ N           = 16
 REFERENCE   = 20e-9
 TARGET      = REFERENCE / N
 CASES       = {"slow2": 1.02, "fast2": 0.98, "slow10": 1.10, "fast10": 0.90}
-VCTRL_RANGE = (0.4, 1.5)
-STEPS       = 7
-TOLERANCE   = 1e-3
-FREE_STOP   = 40e-9
+VCTRL_RANGE = (0.55, 1.25)
+STEPS       = 6
+TOLERANCE   = 3e-3
+FREE_STOP   = 2e-9 + 22 * TARGET
 REF_DELAY   = 5e-9
 RELEASE     = 18e-9
 CYCLES      = 5
@@ -116,7 +116,7 @@ def simulate(name, band, vctrl, closed):
 # Free-running period and its search
 # ----------------------------------------------------------------------------
 
-def free_period(table, vdd, settle=8):
+def free_period(table, vdd, settle=6):
     """Mean OUT period after the first settle cycles of a free ring."""
     rises = waves.crossings(waves.column(table, "time"), waves.column(table, "v(out)"), vdd / 2, "rise")
     if rises.size < settle + 5:
@@ -154,12 +154,13 @@ def search(period_of, target, low, high, steps=STEPS, tolerance=TOLERANCE):
 
 
 def choose_band(vdd):
-    """The band whose free period at mid VCTRL lies nearest the lock period."""
-    periods = {}
-    for band in range(8):
-        table, _ = simulate(f"band{band}", band, 0.9, closed=False)
-        periods[band] = free_period(table, vdd)
-    return min(periods, key=lambda band: abs(np.log(periods[band] / TARGET)))
+    """Binary search over the three band bits at mid VCTRL, as the controller does."""
+    band = 0
+    for bit in (4, 2, 1):
+        table, _ = simulate(f"band{band + bit}", band + bit, 0.9, closed=False)
+        if free_period(table, vdd) > TARGET:
+            band += bit
+    return band
 
 
 # ----------------------------------------------------------------------------
