@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {delay_line.sch    current-starved five-stage delay line} -400 -700 0 0 0.4 0.4 {}
+T {Band k+1 is about 1.25x faster than band k: each MIM adds a geometric step of the period} 200 800 0 0 0.2 0.2 {}
+T {and switch j is on while BAND < j, so band 0 carries all seven and band 7 none} 200 830 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -620 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -600 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -580 0 0 {name=p3 lab=EN}
@@ -20,25 +22,25 @@ C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=P1}
 C {lab_pin.sym} 220 -400 0 0 {name=l4 lab=VDD}
-T {starver, 2x min L} 240 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP1 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {starver, lvt PMOS minimum 0.35 um, 32x MPD} 240 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP1 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l5 lab=P1}
 C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 220 -270 0 0 {name=l7 lab=N1}
 C {lab_pin.sym} 220 -300 0 0 {name=l8 lab=VDD}
-T {inverter PMOS} 240 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MN1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {inverter PMOS, 2x NMOS width} 240 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MN1 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=N1}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=IN}
 C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=S1}
 C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=VSS}
-T {inverter NMOS} 240 -250 0 0 0.2 0.2 {}
+T {inverter NMOS, lvt for headroom at 1.71 V} 240 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=MNS1 L=0.3 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 0 {name=l13 lab=S1}
 C {lab_pin.sym} 180 -100 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 220 -70 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 -100 0 0 {name=l16 lab=VSS}
-T {starver, 2x min L} 240 -150 0 0 0.2 0.2 {}
+T {starver, 2x min L, 32x MND} 240 -150 0 0 0.2 0.2 {}
 C {capa.sym} 320 -380 0 0 {name=CWP1 m=1 value=2f}
 C {lab_pin.sym} 320 -410 0 0 {name=l17 lab=P1}
 C {lab_pin.sym} 320 -350 0 0 {name=l18 lab=VSS}
@@ -53,12 +55,12 @@ C {lab_pin.sym} 520 -430 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 480 -400 0 0 {name=l24 lab=VBP}
 C {lab_pin.sym} 520 -370 0 0 {name=l25 lab=P2}
 C {lab_pin.sym} 520 -400 0 0 {name=l26 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP2 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP2 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l27 lab=P2}
 C {lab_pin.sym} 480 -300 0 0 {name=l28 lab=N1}
 C {lab_pin.sym} 520 -270 0 0 {name=l29 lab=N2}
 C {lab_pin.sym} 520 -300 0 0 {name=l30 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 0 {name=MN2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 0 {name=MN2 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 0 {name=l31 lab=N2}
 C {lab_pin.sym} 480 -200 0 0 {name=l32 lab=N1}
 C {lab_pin.sym} 520 -170 0 0 {name=l33 lab=S2}
@@ -82,12 +84,12 @@ C {lab_pin.sym} 820 -430 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 780 -400 0 0 {name=l46 lab=VBP}
 C {lab_pin.sym} 820 -370 0 0 {name=l47 lab=P3}
 C {lab_pin.sym} 820 -400 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP3 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP3 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l49 lab=P3}
 C {lab_pin.sym} 780 -300 0 0 {name=l50 lab=N2}
 C {lab_pin.sym} 820 -270 0 0 {name=l51 lab=N3}
 C {lab_pin.sym} 820 -300 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=MN3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=MN3 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l53 lab=N3}
 C {lab_pin.sym} 780 -200 0 0 {name=l54 lab=N2}
 C {lab_pin.sym} 820 -170 0 0 {name=l55 lab=S3}
@@ -111,12 +113,12 @@ C {lab_pin.sym} 1120 -430 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 1080 -400 0 0 {name=l68 lab=VBP}
 C {lab_pin.sym} 1120 -370 0 0 {name=l69 lab=P4}
 C {lab_pin.sym} 1120 -400 0 0 {name=l70 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MP4 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MP4 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 0 {name=l71 lab=P4}
 C {lab_pin.sym} 1080 -300 0 0 {name=l72 lab=N3}
 C {lab_pin.sym} 1120 -270 0 0 {name=l73 lab=N4}
 C {lab_pin.sym} 1120 -300 0 0 {name=l74 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -200 0 0 {name=MN4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -200 0 0 {name=MN4 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 0 {name=l75 lab=N4}
 C {lab_pin.sym} 1080 -200 0 0 {name=l76 lab=N3}
 C {lab_pin.sym} 1120 -170 0 0 {name=l77 lab=S4}
@@ -140,12 +142,12 @@ C {lab_pin.sym} 1420 -430 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 1380 -400 0 0 {name=l90 lab=VBP}
 C {lab_pin.sym} 1420 -370 0 0 {name=l91 lab=P5}
 C {lab_pin.sym} 1420 -400 0 0 {name=l92 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MP5 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MP5 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 0 {name=l93 lab=P5}
 C {lab_pin.sym} 1380 -300 0 0 {name=l94 lab=N4}
 C {lab_pin.sym} 1420 -270 0 0 {name=l95 lab=DLO}
 C {lab_pin.sym} 1420 -300 0 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -200 0 0 {name=MN5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -200 0 0 {name=MN5 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 0 {name=l97 lab=DLO}
 C {lab_pin.sym} 1380 -200 0 0 {name=l98 lab=N4}
 C {lab_pin.sym} 1420 -170 0 0 {name=l99 lab=S5}
@@ -167,54 +169,54 @@ C {lab_pin.sym} 220 170 0 0 {name=l109 lab=IFLOOR}
 C {lab_pin.sym} 180 200 0 0 {name=l110 lab=IFLOOR}
 C {lab_pin.sym} 220 230 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l112 lab=VSS}
-T {IFLOOR diode, long L for matching} 240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MFM1 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {IFLOOR diode, long L to match its copy} 240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MFM1 L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l113 lab=FC}
 C {lab_pin.sym} 380 200 0 0 {name=l114 lab=IFLOOR}
 C {lab_pin.sym} 420 230 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l116 lab=VSS}
-T {floor copy} 440 150 0 0 0.2 0.2 {}
+T {floor copy, 1.25x IFLOOR} 440 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MFE L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l117 lab=VBP}
 C {lab_pin.sym} 380 100 0 0 {name=l118 lab=EN}
 C {lab_pin.sym} 420 130 0 0 {name=l119 lab=FC}
 C {lab_pin.sym} 420 100 0 0 {name=l120 lab=VSS}
-T {EN switch} 440 50 0 0 0.2 0.2 {}
+T {cuts the floor copy with EN low} 440 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MVE L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 70 0 0 {name=l121 lab=VBP}
 C {lab_pin.sym} 680 100 0 0 {name=l122 lab=EN}
 C {lab_pin.sym} 720 130 0 0 {name=l123 lab=VD}
 C {lab_pin.sym} 720 100 0 0 {name=l124 lab=VSS}
-T {EN switch} 740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=MV L=0.5 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {cuts the V-to-I with EN low} 740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=MV L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l125 lab=VD}
 C {lab_pin.sym} 680 200 0 0 {name=l126 lab=VCTRL}
 C {lab_pin.sym} 720 230 0 0 {name=l127 lab=VS}
 C {lab_pin.sym} 720 200 0 0 {name=l128 lab=VSS}
-T {V-to-I, lvt for headroom at VLO} 740 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 300 0 0 {name=RV L=3.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {square-law V-to-I, lvt so VLO still conducts; its rising gain offsets the ring compression at high current} 740 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 300 0 0 {name=RV L=0.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 270 0 0 {name=l129 lab=VS}
 C {lab_pin.sym} 700 330 0 0 {name=l130 lab=VSS}
 C {lab_pin.sym} 680 300 0 0 {name=l131 lab=VSS}
-T {degeneration} 740 250 0 0 0.2 0.2 {}
+T {light degeneration, about 3.7 kOhm} 740 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPD L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l132 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l133 lab=VBP}
 C {lab_pin.sym} 1020 30 0 0 {name=l134 lab=VBP}
 C {lab_pin.sym} 1020 0 0 0 {name=l135 lab=VDD}
-T {PMOS diode, starver ratio} 1040 -50 0 0 0.2 0.2 {}
+T {PMOS diode, sets VBP for the starvers} 1040 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPM L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l136 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l137 lab=VBP}
 C {lab_pin.sym} 1220 30 0 0 {name=l138 lab=VBN}
 C {lab_pin.sym} 1220 0 0 0 {name=l139 lab=VDD}
-T {copy into NMOS diode} 1240 -50 0 0 0.2 0.2 {}
+T {copies the branch into MND} 1240 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MND L=0.3 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l140 lab=VBN}
 C {lab_pin.sym} 1180 200 0 0 {name=l141 lab=VBN}
 C {lab_pin.sym} 1220 230 0 0 {name=l142 lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l143 lab=VSS}
-T {NMOS diode, starver ratio} 1240 150 0 0 0.2 0.2 {}
+T {NMOS diode, sets VBN for the starvers} 1240 150 0 0 0.2 0.2 {}
 C {capa.sym} 500 380 0 0 {name=CWFC m=1 value=2f}
 C {lab_pin.sym} 500 350 0 0 {name=l144 lab=FC}
 C {lab_pin.sym} 500 410 0 0 {name=l145 lab=VSS}
@@ -236,25 +238,25 @@ C {lab_pin.sym} 1500 410 0 0 {name=l155 lab=VSS}
 C {sky130_stdcells/inv_1.sym} 1500 100 0 0 {name=XENB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1460 100 0 0 {name=l156 lab=EN}
 C {lab_pin.sym} 1540 100 0 0 {name=l157 lab=ENB}
-T {EN inverse} 1540 50 0 0 0.2 0.2 {}
+T {ENB for the VBN clamp} 1540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPOFF L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 0 {name=l158 lab=VDD}
 C {lab_pin.sym} 1680 0 0 0 {name=l159 lab=EN}
 C {lab_pin.sym} 1720 30 0 0 {name=l160 lab=VBP}
 C {lab_pin.sym} 1720 0 0 0 {name=l161 lab=VDD}
-T {off: VBP to VDD} 1740 -50 0 0 0.2 0.2 {}
+T {EN low: VBP to VDD} 1740 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=MNOFF L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 170 0 0 {name=l162 lab=VBN}
 C {lab_pin.sym} 1680 200 0 0 {name=l163 lab=ENB}
 C {lab_pin.sym} 1720 230 0 0 {name=l164 lab=VSS}
 C {lab_pin.sym} 1720 200 0 0 {name=l165 lab=VSS}
-T {off: VBN to VSS} 1740 150 0 0 0.2 0.2 {}
+T {EN low: VBN to VSS} 1740 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MDOFF L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 0 {name=l166 lab=VDD}
 C {lab_pin.sym} 1880 0 0 0 {name=l167 lab=EN}
 C {lab_pin.sym} 1920 30 0 0 {name=l168 lab=DLO}
 C {lab_pin.sym} 1920 0 0 0 {name=l169 lab=VDD}
-T {off: DLO high} 1940 -50 0 0 0.2 0.2 {}
+T {EN low: DLO held high, as in reset with REF low} 1940 -50 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor3_1.sym} 200 600 0 0 {name=XD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 140 560 0 0 {name=l170 lab=BAND2}
 C {lab_pin.sym} 140 600 0 0 {name=l171 lab=BAND1}
@@ -314,23 +316,24 @@ T {SW7 = BAND < 7} 1740 550 0 0 0.2 0.2 {}
 C {capa.sym} 1800 720 0 0 {name=CWSW7 m=1 value=2f}
 C {lab_pin.sym} 1800 690 0 0 {name=l206 lab=SW7}
 C {lab_pin.sym} 1800 750 0 0 {name=l207 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=CB1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=CB1 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l208 lab=N1}
 C {lab_pin.sym} 200 930 0 0 {name=l209 lab=B1}
-T {band step 1} 240 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 990 0 0 {name=MSW1 L=0.15 W=7.26 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 1, 426 fF on N1} 240 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 990 0 0 {name=MSW1 L=0.15 W=10.7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 960 0 0 {name=l210 lab=B1}
 C {lab_pin.sym} 200 990 0 0 {name=l211 lab=SW1}
 C {lab_pin.sym} 240 1020 0 0 {name=l212 lab=VSS}
 C {lab_pin.sym} 240 990 0 0 {name=l213 lab=VSS}
+T {switch, Ron x C near 50 ps} 260 940 0 0 0.2 0.2 {}
 C {capa.sym} 320 1000 0 0 {name=CWB1 m=1 value=2f}
 C {lab_pin.sym} 320 970 0 0 {name=l214 lab=B1}
 C {lab_pin.sym} 320 1030 0 0 {name=l215 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 900 0 0 {name=CB2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 900 0 0 {name=CB2 model=cap_mim_m3_1 W=13.1 L=13.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 450 870 0 0 {name=l216 lab=N2}
 C {lab_pin.sym} 450 930 0 0 {name=l217 lab=B2}
-T {band step 2} 490 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 470 990 0 0 {name=MSW2 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 2, 343 fF on N2} 490 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 470 990 0 0 {name=MSW2 L=0.15 W=8.58 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 490 960 0 0 {name=l218 lab=B2}
 C {lab_pin.sym} 450 990 0 0 {name=l219 lab=SW2}
 C {lab_pin.sym} 490 1020 0 0 {name=l220 lab=VSS}
@@ -338,11 +341,11 @@ C {lab_pin.sym} 490 990 0 0 {name=l221 lab=VSS}
 C {capa.sym} 570 1000 0 0 {name=CWB2 m=1 value=2f}
 C {lab_pin.sym} 570 970 0 0 {name=l222 lab=B2}
 C {lab_pin.sym} 570 1030 0 0 {name=l223 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CB7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CB7 model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 870 0 0 {name=l224 lab=N2}
 C {lab_pin.sym} 700 930 0 0 {name=l225 lab=B7}
-T {band step 7} 740 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 990 0 0 {name=MSW7 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 7, 112 fF on N2} 740 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 990 0 0 {name=MSW7 L=0.15 W=2.81 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 960 0 0 {name=l226 lab=B7}
 C {lab_pin.sym} 700 990 0 0 {name=l227 lab=SW7}
 C {lab_pin.sym} 740 1020 0 0 {name=l228 lab=VSS}
@@ -350,11 +353,11 @@ C {lab_pin.sym} 740 990 0 0 {name=l229 lab=VSS}
 C {capa.sym} 820 1000 0 0 {name=CWB7 m=1 value=2f}
 C {lab_pin.sym} 820 970 0 0 {name=l230 lab=B7}
 C {lab_pin.sym} 820 1030 0 0 {name=l231 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 950 900 0 0 {name=CB3 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 900 0 0 {name=CB3 model=cap_mim_m3_1 W=11.7 L=11.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 950 870 0 0 {name=l232 lab=N3}
 C {lab_pin.sym} 950 930 0 0 {name=l233 lab=B3}
-T {band step 3} 990 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 970 990 0 0 {name=MSW3 L=0.15 W=4.33 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 3, 274 fF on N3} 990 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 970 990 0 0 {name=MSW3 L=0.15 W=6.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 990 960 0 0 {name=l234 lab=B3}
 C {lab_pin.sym} 950 990 0 0 {name=l235 lab=SW3}
 C {lab_pin.sym} 990 1020 0 0 {name=l236 lab=VSS}
@@ -362,11 +365,11 @@ C {lab_pin.sym} 990 990 0 0 {name=l237 lab=VSS}
 C {capa.sym} 1070 1000 0 0 {name=CWB3 m=1 value=2f}
 C {lab_pin.sym} 1070 970 0 0 {name=l238 lab=B3}
 C {lab_pin.sym} 1070 1030 0 0 {name=l239 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CB6 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CB6 model=cap_mim_m3_1 W=8.4 L=8.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 0 {name=l240 lab=N3}
 C {lab_pin.sym} 1200 930 0 0 {name=l241 lab=B6}
-T {band step 6} 1240 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 990 0 0 {name=MSW6 L=0.15 W=1.81 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 6, 141 fF on N3} 1240 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 990 0 0 {name=MSW6 L=0.15 W=3.53 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 960 0 0 {name=l242 lab=B6}
 C {lab_pin.sym} 1200 990 0 0 {name=l243 lab=SW6}
 C {lab_pin.sym} 1240 1020 0 0 {name=l244 lab=VSS}
@@ -374,11 +377,11 @@ C {lab_pin.sym} 1240 990 0 0 {name=l245 lab=VSS}
 C {capa.sym} 1320 1000 0 0 {name=CWB6 m=1 value=2f}
 C {lab_pin.sym} 1320 970 0 0 {name=l246 lab=B6}
 C {lab_pin.sym} 1320 1030 0 0 {name=l247 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 900 0 0 {name=CB4 model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 900 0 0 {name=CB4 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1450 870 0 0 {name=l248 lab=N4}
 C {lab_pin.sym} 1450 930 0 0 {name=l249 lab=B4}
-T {band step 4} 1490 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1470 990 0 0 {name=MSW4 L=0.15 W=3.38 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 4, 220 fF on N4} 1490 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1470 990 0 0 {name=MSW4 L=0.15 W=5.51 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1490 960 0 0 {name=l250 lab=B4}
 C {lab_pin.sym} 1450 990 0 0 {name=l251 lab=SW4}
 C {lab_pin.sym} 1490 1020 0 0 {name=l252 lab=VSS}
@@ -386,11 +389,11 @@ C {lab_pin.sym} 1490 990 0 0 {name=l253 lab=VSS}
 C {capa.sym} 1570 1000 0 0 {name=CWB4 m=1 value=2f}
 C {lab_pin.sym} 1570 970 0 0 {name=l254 lab=B4}
 C {lab_pin.sym} 1570 1030 0 0 {name=l255 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 900 0 0 {name=CB5 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 900 0 0 {name=CB5 model=cap_mim_m3_1 W=9.35 L=9.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 870 0 0 {name=l256 lab=N4}
 C {lab_pin.sym} 1700 930 0 0 {name=l257 lab=B5}
-T {band step 5} 1740 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 990 0 0 {name=MSW5 L=0.15 W=2.53 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 5, 175 fF on N4} 1740 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 990 0 0 {name=MSW5 L=0.15 W=4.37 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1740 960 0 0 {name=l258 lab=B5}
 C {lab_pin.sym} 1700 990 0 0 {name=l259 lab=SW5}
 C {lab_pin.sym} 1740 1020 0 0 {name=l260 lab=VSS}
