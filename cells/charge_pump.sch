@@ -567,7 +567,7 @@ C {lab_pin.sym} 480 3520 0 0 {name=l358 lab=PRESETB}
 C {lab_pin.sym} 520 3550 0 0 {name=l359 lab=VCTRL}
 C {lab_pin.sym} 520 3520 0 0 {name=l360 lab=VSS}
 T {follower input from VCTRL} 540 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3520 0 0 {name=MINCP L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3520 0 0 {name=MINCP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 3490 0 0 {name=l361 lab=VCTRL}
 C {lab_pin.sym} 980 3520 0 0 {name=l362 lab=PRESET}
 C {lab_pin.sym} 1020 3550 0 0 {name=l363 lab=VIN}
@@ -579,7 +579,7 @@ C {lab_pin.sym} 1480 3520 0 0 {name=l366 lab=PRESET}
 C {lab_pin.sym} 1520 3550 0 0 {name=l367 lab=VMID}
 C {lab_pin.sym} 1520 3520 0 0 {name=l368 lab=VSS}
 T {follower input from VMID in preset} 1540 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3520 0 0 {name=MINMP L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3520 0 0 {name=MINMP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 3490 0 0 {name=l369 lab=VMID}
 C {lab_pin.sym} 1980 3520 0 0 {name=l370 lab=PRESETB}
 C {lab_pin.sym} 2020 3550 0 0 {name=l371 lab=VIN}
@@ -591,12 +591,12 @@ C {lab_pin.sym} 2480 3520 0 0 {name=l374 lab=PRESET}
 C {lab_pin.sym} 2520 3550 0 0 {name=l375 lab=REPL}
 C {lab_pin.sym} 2520 3520 0 0 {name=l376 lab=VSS}
 T {follower drives VCTRL in preset, 300 ohm} 2540 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 3520 0 0 {name=MPRP L=0.35 W=5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3520 0 0 {name=MPRP L=0.15 W=5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 3490 0 0 {name=l377 lab=REPL}
 C {lab_pin.sym} 2980 3520 0 0 {name=l378 lab=PRESETB}
 C {lab_pin.sym} 3020 3550 0 0 {name=l379 lab=VCTRL}
 C {lab_pin.sym} 3020 3520 0 0 {name=l380 lab=VDD}
-T {follower drives VCTRL in preset} 3040 3460 0 0 0.2 0.2 {}
+T {follower drives VCTRL in preset, L 0.15 because longer PMOS is weak when cold} 3040 3460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3840 0 0 {name=CREPL model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 3810 0 0 {name=l381 lab=REPL}
 C {lab_pin.sym} 0 3870 0 0 {name=l382 lab=VSS}
