@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------------
+# inject.py    arbiter, mux and pump balance at the injection point
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+
+class InjectError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def edge_after(edges, start, limit):
+    """First edge in (start, start + limit]; fails when there is none."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges > start) & (edges <= start + limit)]
+    if inside.size == 0:
+        raise InjectError(f"no edge within {limit:.3g} s after {start:.4g} s")
+    return float(inside[0])
+
+
+def edge_near(edges, target, limit):
+    """The edge closest to target, which must lie within limit of it."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise InjectError("no edges")
+    index = int(np.argmin(np.abs(edges - target)))
+    if abs(edges[index] - target) > limit:
+        raise InjectError(f"no edge within {limit:.3g} s of {target:.4g} s")
+    return float(edges[index])
+
+
+def mux_balance(ref, out_injected, dlo_next, out_next):
+    """DLO less REF at the mux pins for which the DLO leg's edge meets the injected one.
+
+    out_injected is OUT's edge from REF through its leg; out_next is OUT's edge
+    from the following DLO edge, passed while the select is clear."""
+    through_ref = out_injected - ref
+    through_dlo = out_next - dlo_next
+    if not (0 < through_ref < 1e-9 and 0 < through_dlo < 1e-9):
+        raise InjectError(f"leg delays {through_ref:.3g} s and {through_dlo:.3g} s are not mux delays")
+    return through_ref - through_dlo
+
+
+# ----------------------------------------------------------------------------
+# Arbiter balance
+# ----------------------------------------------------------------------------
+
+def bisect(decide, low, high, steps):
+    """Balance point of a decision that is early below it and late above it.
+
+    decide(shift) returns (early, offset): the decision and the pin offset that
+    the shift produced. The result is the pin offset midway between the last
+    early and the last late run."""
+    early_low, offset_low = decide(low)
+    early_high, offset_high = decide(high)
+    if not early_low or early_high:
+        raise InjectError("the arbiter's decision does not change across the search span")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        early, offset = decide(middle)
+        if early:
+            low, offset_low = middle, offset
+        else:
+            high, offset_high = middle, offset
+    if not offset_low < offset_high:
+        raise InjectError("pin offsets do not grow with the shift")
+    return 0.5 * (offset_low + offset_high)
+
+
+# ----------------------------------------------------------------------------
+# Pump charge
+# ----------------------------------------------------------------------------
+
+def integral(time, value, start, stop):
+    """Trapezoid integral of value over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise InjectError("time and value must be equal vectors of two points or more")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise InjectError(f"[{start:.4g}, {stop:.4g}] s lies outside the simulated span")
+    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
+
+
+def cycle_charge(time, current, quiet, busy, period):
+    """Net charge a reference cycle: the busy window, and the quiet current over the rest."""
+    if not (quiet[0] < quiet[1] <= busy[0] < busy[1]):
+        raise InjectError("the quiet span must come before the busy one")
+    width = busy[1] - busy[0]
+    if not width < period:
+        raise InjectError("the busy window is longer than the cycle")
+    idle = integral(time, current, *quiet) / (quiet[1] - quiet[0])
+    return integral(time, current, *busy) + idle * (period - width)
+
+
+def secant(charge, first, second, steps, tolerance):
+    """Offset at which charge(offset) is zero, by secant steps limited by count.
+
+    charge(shift) returns (charge, offset) as measured at the pins."""
+    q0, x0 = charge(first)
+    q1, x1 = charge(second)
+    s0, s1 = first, second
+    for _ in range(steps):
+        if q1 == q0:
+            raise InjectError("equal charges at two offsets, so no slope")
+        if abs(x1 - x0) < tolerance:
+            break
+        s2 = s1 - q1 * (s1 - s0) / (q1 - q0)
+        q2, x2 = charge(s2)
+        s0, q0, x0 = s1, q1, x1
+        s1, q1, x1 = s2, q2, x2
+    if q1 == q0:
+        raise InjectError("equal charges at two offsets, so no slope")
+    if not (q0 <= 0 <= q1 or q1 <= 0 <= q0):
+        if abs(x1 - x0) >= tolerance:
+            raise InjectError("the search ended without the charge changing sign")
+    slope = (q1 - q0) / (x1 - x0)
+    if not slope > 0:
+        raise InjectError("the charge does not grow as FB comes later")
+    return x1 - q1 / slope
