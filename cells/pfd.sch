@@ -28,13 +28,13 @@ C {lab_pin.sym} -90 320 0 0 {name=l7 lab=CLEARB}
 C {lab_pin.sym} 90 280 0 1 {name=l8 lab=DNQ}
 T {kit reset flop, D high} -60 340 0 0 0.2 0.2 {}
 T {two a21oi with swapped inputs load UPQ and DNQ alike} 300 -100 0 0 0.2 0.2 {}
-C {sky130_stdcells/a21oi_1.sym} 400 0 0 0 {name=XCLEAR1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/a21oi_2.sym} 400 0 0 0 {name=XCLEAR1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 320 -40 0 0 {name=l9 lab=UPQ}
 C {lab_pin.sym} 320 0 0 0 {name=l10 lab=DNQ}
 C {lab_pin.sym} 320 40 0 0 {name=l11 lab=RST}
 C {lab_pin.sym} 480 0 0 1 {name=l12 lab=CLEARB}
 T {overlap or RSTB clears both flops} 340 40 0 0 0.2 0.2 {}
-C {sky130_stdcells/a21oi_1.sym} 400 200 0 0 {name=XCLEAR2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/a21oi_2.sym} 400 200 0 0 {name=XCLEAR2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 320 160 0 0 {name=l13 lab=DNQ}
 C {lab_pin.sym} 320 200 0 0 {name=l14 lab=UPQ}
 C {lab_pin.sym} 320 240 0 0 {name=l15 lab=RST}
@@ -45,13 +45,13 @@ C {lab_pin.sym} 360 400 0 0 {name=l17 lab=RSTB}
 C {lab_pin.sym} 440 400 0 1 {name=l18 lab=RST}
 T {static reset inversion} 340 440 0 0 0.2 0.2 {}
 T {the loop through the a21oi and the flop's reset-to-Q sets the 220 ps overlap} 300 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MUP0P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MUP0P L=0.15 W=1.33 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 780 -100 0 0 {name=l20 lab=UPQ}
 C {lab_pin.sym} 820 -70 0 1 {name=l21 lab=UPA0}
 C {lab_pin.sym} 820 -100 0 1 {name=l22 lab=VDD}
 T {extra inversion of the true path} 860 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MUP0N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MUP0N L=0.15 W=0.54 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l23 lab=UPA0}
 C {lab_pin.sym} 780 0 0 0 {name=l24 lab=UPQ}
 C {lab_pin.sym} 820 30 0 1 {name=l25 lab=VSS}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 820 270 0 1 {name=l31 lab=UPB0}
 C {lab_pin.sym} 780 300 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 820 330 0 1 {name=l33 lab=UPQ}
 C {lab_pin.sym} 820 300 0 1 {name=l34 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 -100 0 0 {name=MUPA1P L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 -100 0 0 {name=MUPA1P L=0.15 W=1.83 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1070 -130 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 1030 -100 0 0 {name=l36 lab=UPA0}
 C {lab_pin.sym} 1070 -70 0 1 {name=l37 lab=UPA1}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1070 -30 0 1 {name=l39 lab=UPA1}
 C {lab_pin.sym} 1030 0 0 0 {name=l40 lab=UPA0}
 C {lab_pin.sym} 1070 30 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 1070 0 0 1 {name=l42 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 200 0 0 {name=MUPB1P L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 200 0 0 {name=MUPB1P L=0.15 W=1.83 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1070 170 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1030 200 0 0 {name=l44 lab=UPB0}
 C {lab_pin.sym} 1070 230 0 1 {name=l45 lab=UPB1}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1070 270 0 1 {name=l47 lab=UPB1}
 C {lab_pin.sym} 1030 300 0 0 {name=l48 lab=UPB0}
 C {lab_pin.sym} 1070 330 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1070 300 0 1 {name=l50 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MUPA2P L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MUPA2P L=0.15 W=5.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1280 -100 0 0 {name=l52 lab=UPA1}
 C {lab_pin.sym} 1320 -70 0 1 {name=l53 lab=UPA2}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l55 lab=UPA2}
 C {lab_pin.sym} 1280 0 0 0 {name=l56 lab=UPA1}
 C {lab_pin.sym} 1320 30 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 1320 0 0 1 {name=l58 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MUPB2P L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MUPB2P L=0.15 W=5.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1280 200 0 0 {name=l60 lab=UPB1}
 C {lab_pin.sym} 1320 230 0 1 {name=l61 lab=UPB2}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1320 270 0 1 {name=l63 lab=UPB2}
 C {lab_pin.sym} 1280 300 0 0 {name=l64 lab=UPB1}
 C {lab_pin.sym} 1320 330 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 1320 300 0 1 {name=l66 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 -100 0 0 {name=MUPA3P L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 -100 0 0 {name=MUPA3P L=0.15 W=14.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1570 -130 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1530 -100 0 0 {name=l68 lab=UPA2}
 C {lab_pin.sym} 1570 -70 0 1 {name=l69 lab=UP}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 1570 -30 0 1 {name=l71 lab=UP}
 C {lab_pin.sym} 1530 0 0 0 {name=l72 lab=UPA2}
 C {lab_pin.sym} 1570 30 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1570 0 0 1 {name=l74 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 200 0 0 {name=MUPB3P L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 200 0 0 {name=MUPB3P L=0.15 W=14.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1570 170 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 1530 200 0 0 {name=l76 lab=UPB2}
 C {lab_pin.sym} 1570 230 0 1 {name=l77 lab=UPB}
@@ -133,13 +133,13 @@ C {lab_pin.sym} 1570 270 0 1 {name=l79 lab=UPB}
 C {lab_pin.sym} 1530 300 0 0 {name=l80 lab=UPB2}
 C {lab_pin.sym} 1570 330 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1570 300 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=MDN0P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=MDN0P L=0.15 W=1.33 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -130 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 2180 -100 0 0 {name=l84 lab=DNQ}
 C {lab_pin.sym} 2220 -70 0 1 {name=l85 lab=DNA0}
 C {lab_pin.sym} 2220 -100 0 1 {name=l86 lab=VDD}
 T {extra inversion of the true path} 2260 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MDN0N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MDN0N L=0.15 W=0.54 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l87 lab=DNA0}
 C {lab_pin.sym} 2180 0 0 0 {name=l88 lab=DNQ}
 C {lab_pin.sym} 2220 30 0 1 {name=l89 lab=VSS}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 2220 270 0 1 {name=l95 lab=DNB0}
 C {lab_pin.sym} 2180 300 0 0 {name=l96 lab=VSS}
 C {lab_pin.sym} 2220 330 0 1 {name=l97 lab=DNQ}
 C {lab_pin.sym} 2220 300 0 1 {name=l98 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2450 -100 0 0 {name=MDNA1P L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2450 -100 0 0 {name=MDNA1P L=0.15 W=1.83 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2470 -130 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 2430 -100 0 0 {name=l100 lab=DNA0}
 C {lab_pin.sym} 2470 -70 0 1 {name=l101 lab=DNA1}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 2470 -30 0 1 {name=l103 lab=DNA1}
 C {lab_pin.sym} 2430 0 0 0 {name=l104 lab=DNA0}
 C {lab_pin.sym} 2470 30 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 2470 0 0 1 {name=l106 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2450 200 0 0 {name=MDNB1P L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2450 200 0 0 {name=MDNB1P L=0.15 W=1.83 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2470 170 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 2430 200 0 0 {name=l108 lab=DNB0}
 C {lab_pin.sym} 2470 230 0 1 {name=l109 lab=DNB1}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 2470 270 0 1 {name=l111 lab=DNB1}
 C {lab_pin.sym} 2430 300 0 0 {name=l112 lab=DNB0}
 C {lab_pin.sym} 2470 330 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 2470 300 0 1 {name=l114 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -100 0 0 {name=MDNA2P L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -100 0 0 {name=MDNA2P L=0.15 W=5.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 -130 0 1 {name=l115 lab=VDD}
 C {lab_pin.sym} 2680 -100 0 0 {name=l116 lab=DNA1}
 C {lab_pin.sym} 2720 -70 0 1 {name=l117 lab=DNA2}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 2720 -30 0 1 {name=l119 lab=DNA2}
 C {lab_pin.sym} 2680 0 0 0 {name=l120 lab=DNA1}
 C {lab_pin.sym} 2720 30 0 1 {name=l121 lab=VSS}
 C {lab_pin.sym} 2720 0 0 1 {name=l122 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=MDNB2P L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=MDNB2P L=0.15 W=5.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 170 0 1 {name=l123 lab=VDD}
 C {lab_pin.sym} 2680 200 0 0 {name=l124 lab=DNB1}
 C {lab_pin.sym} 2720 230 0 1 {name=l125 lab=DNB2}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 2720 270 0 1 {name=l127 lab=DNB2}
 C {lab_pin.sym} 2680 300 0 0 {name=l128 lab=DNB1}
 C {lab_pin.sym} 2720 330 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 2720 300 0 1 {name=l130 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2950 -100 0 0 {name=MDNA3P L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2950 -100 0 0 {name=MDNA3P L=0.15 W=14.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2970 -130 0 1 {name=l131 lab=VDD}
 C {lab_pin.sym} 2930 -100 0 0 {name=l132 lab=DNA2}
 C {lab_pin.sym} 2970 -70 0 1 {name=l133 lab=DN}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 2970 -30 0 1 {name=l135 lab=DN}
 C {lab_pin.sym} 2930 0 0 0 {name=l136 lab=DNA2}
 C {lab_pin.sym} 2970 30 0 1 {name=l137 lab=VSS}
 C {lab_pin.sym} 2970 0 0 1 {name=l138 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2950 200 0 0 {name=MDNB3P L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2950 200 0 0 {name=MDNB3P L=0.15 W=14.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2970 170 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 2930 200 0 0 {name=l140 lab=DNB2}
 C {lab_pin.sym} 2970 230 0 1 {name=l141 lab=DNB}
