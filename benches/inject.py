@@ -8,8 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kaitrim import spice, waves  # noqa: E402
-from kaitrim.inject import (InjectError, bisect, cycle_charge, edge_after,  # noqa: E402
-                            edge_near, mux_balance, secant)
+from kaitrim.inject import InjectError, bisect, measure, residual, secant  # noqa: E402
 
 PERIOD     = 20e-9
 RING       = 1.25e-9
@@ -137,26 +136,11 @@ class Injection:
         table = self.folder / f"{name}.txt"
         spice.run(deck(shift, trim, table), name, self.folder)
         data = waves.read_wrdata(table)
-        time = waves.column(data, "time")
-        level = self.vdd / 2
-        refs = waves.crossings(time, waves.column(data, "v(ref)"), level, "rise")
-        dlos = waves.crossings(time, waves.column(data, "v(dlo)"), level, "rise")
-        outs = waves.crossings(time, waves.column(data, "v(out)"), level, "rise")
-        ref = edge_near(refs, REF_AT, 0.3e-9)
-        dlo = edge_near(dlos, REF_AT + shift, 0.3e-9)
-        dlo_next = edge_near(dlos, REF_AT + shift + RING, 0.3e-9)
-        out_injected = edge_after(outs, ref, 0.6e-9)
-        out_next = edge_after(outs, dlo_next, 0.5e-9)
-        early = waves.column(data, "v(early)")[-1]
-        if abs(early - self.vdd / 2) < 0.3 * self.vdd:
-            raise InjectError(f"EARLY is at {early:.3f} V at the end of {name}")
-        return {
-            "shift": shift,
-            "offset": dlo - ref,
-            "early": early > self.vdd / 2,
-            "mux": mux_balance(ref, out_injected, dlo_next, out_next),
-            "charge": None if trim is None else cycle_charge(time, waves.column(data, "i(vprobe)"), QUIET, BUSY, PERIOD),
-        }
+        probe = trim is not None
+        result = measure(data, self.vdd, REF_AT, REF_AT + shift, RING,
+                         QUIET if probe else None, BUSY, PERIOD)
+        result["shift"] = shift
+        return result
 
 
 # ----------------------------------------------------------------------------
@@ -185,7 +169,7 @@ def main():
 
     spice.figure("bb_skew_ps", arbiter * 1e12)
     spice.figure("mux_balance_ps", mux * 1e12)
-    spice.figure("residual_ps", abs(arbiter - mux) * 1e12)
+    spice.figure("residual_ps", residual(arbiter, mux) * 1e12)
 
     # trim reach, skipped in mismatch samples for time
     if where["seed"]:

@@ -4,8 +4,10 @@
 
 import numpy as np
 
+from kaitrim.waves import WaveError, column, crossings
 
-class InjectError(ValueError):
+
+class InjectError(WaveError):
     pass
 
 
@@ -100,27 +102,67 @@ def cycle_charge(time, current, quiet, busy, period):
 
 
 def secant(charge, first, second, steps, tolerance):
-    """Offset at which charge(offset) is zero, by secant steps limited by count.
+    """Offset at which charge(shift) is zero, by secant steps limited by count.
 
-    charge(shift) returns (charge, offset) as measured at the pins."""
+    charge(shift) returns (charge, offset), the offset as measured at the pins."""
     q0, x0 = charge(first)
     q1, x1 = charge(second)
     s0, s1 = first, second
     for _ in range(steps):
-        if q1 == q0:
-            raise InjectError("equal charges at two offsets, so no slope")
+        if q1 == 0:
+            return x1
         if abs(x1 - x0) < tolerance:
             break
+        if q1 == q0:
+            raise InjectError("equal charges at two offsets, so no slope")
         s2 = s1 - q1 * (s1 - s0) / (q1 - q0)
         q2, x2 = charge(s2)
         s0, q0, x0 = s1, q1, x1
         s1, q1, x1 = s2, q2, x2
-    if q1 == q0:
-        raise InjectError("equal charges at two offsets, so no slope")
-    if not (q0 <= 0 <= q1 or q1 <= 0 <= q0):
-        if abs(x1 - x0) >= tolerance:
-            raise InjectError("the search ended without the charge changing sign")
+    if q1 == 0:
+        return x1
+    if x1 == x0:
+        raise InjectError("two runs at one offset, so no slope")
     slope = (q1 - q0) / (x1 - x0)
     if not slope > 0:
         raise InjectError("the charge does not grow as FB comes later")
+    if abs(x1 - x0) >= tolerance and not min(q0, q1) <= 0 <= max(q0, q1):
+        raise InjectError("the search stopped short of the zero of the charge")
     return x1 - q1 / slope
+
+
+# ----------------------------------------------------------------------------
+# One run
+# ----------------------------------------------------------------------------
+
+def residual(arbiter, mux):
+    """Injected-cycle error left after an ideal trim, as a magnitude."""
+    return abs(arbiter - mux)
+
+
+def measure(table, vdd, ref_at, dlo_at, ring, quiet=None, busy=None, period=None):
+    """Decision, pin offset, mux balance and, with a probe, the cycle's charge.
+
+    table holds time, v(ref), v(dlo), v(out), v(early) and optionally i(vprobe)."""
+    time = column(table, "time")
+    level = vdd / 2
+    refs = crossings(time, column(table, "v(ref)"), level, "rise")
+    dlos = crossings(time, column(table, "v(dlo)"), level, "rise")
+    outs = crossings(time, column(table, "v(out)"), level, "rise")
+    ref = edge_near(refs, ref_at, 0.3e-9)
+    dlo = edge_near(dlos, dlo_at, 0.3e-9)
+    dlo_next = edge_near(dlos, dlo_at + ring, 0.3e-9)
+    out_injected = edge_after(outs, ref, 0.6e-9)
+    out_next = edge_after(outs, dlo_next, 0.5e-9)
+    early = float(column(table, "v(early)")[-1])
+    if abs(early - level) < 0.3 * vdd:
+        raise InjectError(f"EARLY ends at {early:.3f} V, neither high nor low")
+    result = {
+        "offset": dlo - ref,
+        "early": early > level,
+        "mux": mux_balance(ref, out_injected, dlo_next, out_next),
+        "charge": None,
+    }
+    if quiet is not None:
+        result["charge"] = cycle_charge(time, column(table, "i(vprobe)"), quiet, busy, period)
+    return result
