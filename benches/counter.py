@@ -52,7 +52,7 @@ def deck(name, n, frequency, stop):
         "XLD OUT VSS VSS VDD VDD LD sky130_fd_sc_hd__inv_2",
         "XLB OUT VSS VSS VDD VDD LB sky130_fd_sc_hd__inv_4",
         "XLV OUT VSS VSS VDD VDD LV sky130_fd_sc_hd__inv_2",
-        "XLF VDD FB VSS VSS VDD VDD LF RSTB sky130_fd_sc_hd__dfrtp_1",
+        "XLF FB VDD RSTB VSS VSS VDD VDD LF sky130_fd_sc_hd__dfrtp_1",
         "COUT    OUT    VSS 20f",
         "CFB     FB     VSS 20f",
         "CSELREQ SELREQ VSS 20f",
@@ -94,10 +94,11 @@ def count_run(n):
     marks = ring.edges_after(rises(table, "selreq", level), start)
     count = ring.worst_count(ring.counts_between(out, marks), n)
     shortest = np.min(ring.pulses(time, waves.column(table, "v(out)"), level, start - 0.1 / FAST))
-    skew = ring.mux_skew(ring.edges_after(rises(table, "ref", level), start - 0.1 / FAST),
-                         ring.edges_after(rises(table, "dlo", level), start),
+    references = ring.edges_after(rises(table, "ref", level), start - 0.1 / FAST)
+    lead = np.min(ring.request_lead(marks, references, 2 / FAST))
+    skew = ring.mux_skew(references, ring.edges_after(rises(table, "dlo", level), start),
                          out, window=0.5 / FAST, guard=0.25 / FAST)
-    return count, shortest, skew
+    return count, shortest, skew, lead
 
 
 def power_run():
@@ -113,13 +114,19 @@ def power_run():
 
 
 def main():
-    count8, pulse8, skew8 = count_run(8)
-    count16, pulse16, skew16 = count_run(16)
-    spice.figure("mux_skew_ps", waves.worst([skew8 * 1e12, skew16 * 1e12], 0.0))
+    count8, pulse8, skew8, lead8 = count_run(8)
+    count16, pulse16, skew16, lead16 = count_run(16)
     spice.figure("count8", count8)
     spice.figure("count16", count16)
     spice.figure("min_out_pulse_ps", min(pulse8, pulse16) * 1e12)
+    spice.figure("selreq_lead_ps", min(lead8, lead16) * 1e12)
     spice.figure("power_uw", power_run() * 1e6)
+
+    # A SELREQ that arrives after REF skips the injection, and OUT then follows DLO,
+    # so no REF to OUT delay was measured.
+    if min(lead8, lead16) <= 0:
+        raise waves.WaveError("SELREQ came after REF, so no edge was injected and the skew is not measured")
+    spice.figure("mux_skew_ps", waves.worst([skew8 * 1e12, skew16 * 1e12], 0.0))
 
 
 if __name__ == "__main__":

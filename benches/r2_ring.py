@@ -75,7 +75,7 @@ def netlist(band, vctrl, vdd, closed):
         "* mux, pfd's FB flop, output_buffer and odd_divider inputs as kit inverters",
         "XIREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
         "XBBL  VDD VSS RSTB REF DLO HOLD HOLD OUTBB FBBB injection_mux",
-        "XLF   VDD FB VSS VSS VDD VDD LF RSTB sky130_fd_sc_hd__dfrtp_1",
+        "XLF   FB VDD RSTB VSS VSS VDD VDD LF sky130_fd_sc_hd__dfrtp_1",
         "XLB   OUT VSS VSS VDD VDD LB sky130_fd_sc_hd__inv_4",
         "XLV   OUT VSS VSS VDD VDD LV sky130_fd_sc_hd__inv_2",
         "",

@@ -69,3 +69,17 @@ def mux_skew(ref_rises, dlo_rises, out_rises, window, guard):
     if from_ref.size == 0 or from_dlo.size == 0:
         raise WaveError("OUT answered no REF edge or no DLO edge")
     return float(np.mean(from_ref) - np.mean(from_dlo))
+
+
+def request_lead(requests, references, window):
+    """Time from each SELREQ rise to the REF rise nearest it, positive when SELREQ is first."""
+    references = np.asarray(references, dtype=float)
+    leads = []
+    for request in np.asarray(requests, dtype=float):
+        if references.size:
+            nearest = references[np.argmin(np.abs(references - request))]
+            if abs(nearest - request) < window:
+                leads.append(nearest - request)
+    if not leads:
+        raise WaveError("no SELREQ rise near a REF rise")
+    return np.array(leads)

@@ -45,6 +45,16 @@ def test_skew_has_sign_and_size():
     assert ring.mux_skew(ref, dlo, late_dlo, 0.5e-9, 0.25e-9) == pytest.approx(-10e-12, abs=1e-15)
 
 
+def test_request_lead_sign():
+    references = np.array([10e-9, 30e-9])
+    early = ring.request_lead([9.6e-9, 29.6e-9], references, 2e-9)
+    late = ring.request_lead([10.3e-9, 29.9e-9], references, 2e-9)
+    assert np.min(early) == pytest.approx(0.4e-9, abs=1e-15)
+    assert np.min(late) == pytest.approx(-0.3e-9, abs=1e-15)
+    with pytest.raises(waves.WaveError):
+        ring.request_lead([20e-9], references, 2e-9)
+
+
 def test_missing_or_garbled_edges_fail():
     with pytest.raises(waves.WaveError):
         ring.counts_between(np.arange(10) * 1e-9, [1e-9])
