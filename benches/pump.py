@@ -26,10 +26,7 @@ PRESET_AT   = 5e-9
 BAND     = 10e-3
 WIRE     = "20f"
 
-KIT = spice.DRIVER_CELLS + (
-    "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__nand2_1",
-    "sky130_fd_sc_hd__inv_1",
-)
+KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_2",)
 
 
 # ----------------------------------------------------------------------------
@@ -61,29 +58,6 @@ def buffered(name, node, level, when=None):
     return [source, f"X{name} {name}_src VSS VSS VDD VDD {node} sky130_fd_sc_hd__buf_2"]
 
 
-def stand_in_pfd(lane):
-    """Kit flip-flops and a NAND reset, used until the pfd cell exists."""
-    return [
-        f"* stand-in for pfd: kit reset flip-flops with a NAND reset",
-        f"XFU{lane} REF{lane} VDD CLR{lane} VSS VSS VDD VDD UP{lane} sky130_fd_sc_hd__dfrtp_1",
-        f"XFD{lane} FB{lane} VDD CLR{lane} VSS VSS VDD VDD DN{lane} sky130_fd_sc_hd__dfrtp_1",
-        f"XFC{lane} UP{lane} DN{lane} VSS VSS VDD VDD CLRN{lane} sky130_fd_sc_hd__nand2_1",
-        f"XFR{lane} CLRN{lane} RSTB VSS VSS VDD VDD CLR{lane} sky130_fd_sc_hd__and2_1",
-        f"XFUB{lane} UP{lane} VSS VSS VDD VDD UPB{lane} sky130_fd_sc_hd__inv_1",
-        f"XFDB{lane} DN{lane} VSS VSS VDD VDD DNB{lane} sky130_fd_sc_hd__inv_1",
-    ]
-
-
-def stand_in_bias(lane):
-    """Kit poly resistors for IREF and VMID, used until the bias cell exists."""
-    return [
-        f"* stand-in for bias: 10 uA from a kit resistor and a VMID ladder",
-        f"XRI{lane} VDD IREF{lane} VSS sky130_fd_pr__res_xhigh_po_0p35 l=15 mult=1",
-        f"XRH{lane} VDD VMID{lane} VSS sky130_fd_pr__res_xhigh_po_0p35 l=20 mult=1",
-        f"XRL{lane} VMID{lane} VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=20 mult=1",
-    ]
-
-
 def lane(index, cells, offset=0.0, supply="VDD"):
     """Clocks, PFD, bias, pump and loop filter of one independent copy."""
     n = index
@@ -91,20 +65,14 @@ def lane(index, cells, offset=0.0, supply="VDD"):
         spice.clock_driver(f"REF{n}", f"REF{n}", PERIOD, delay=FIRST - 100e-12),
         spice.clock_driver(f"FB{n}", f"FB{n}", PERIOD, delay=FIRST - 100e-12 + offset),
     ]
-    if "pfd" in cells:
-        lines.append(f"XPFD{n} VDD VSS RSTB REF{n} FB{n} UP{n} UPB{n} DN{n} DNB{n} pfd")
-    else:
-        lines += stand_in_pfd(n)
-    if "bias" in cells:
-        # a kit diode stands in for the delay line's IFLOOR input
-        lines += [
-            f"XBIAS{n} VDD VSS EN IREF{n} IFLOOR{n} VMID{n} VHI{n} VLO{n} bias",
-            f"XFLOOR{n} IFLOOR{n} IFLOOR{n} VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=8",
-            f"CVHI{n} VHI{n} VSS {WIRE}",
-            f"CVLO{n} VLO{n} VSS {WIRE}",
-        ]
-    else:
-        lines += stand_in_bias(n)
+    # a kit diode stands in for the delay line's IFLOOR input
+    lines += [
+        f"XPFD{n} VDD VSS RSTB REF{n} FB{n} UP{n} UPB{n} DN{n} DNB{n} pfd",
+        f"XBIAS{n} VDD VSS EN IREF{n} IFLOOR{n} VMID{n} VHI{n} VLO{n} bias",
+        f"XFLOOR{n} IFLOOR{n} IFLOOR{n} VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=8",
+        f"CVHI{n} VHI{n} VSS {WIRE}",
+        f"CVLO{n} VLO{n} VSS {WIRE}",
+    ]
     lines += [
         f"XCP{n} {supply} VSS EN UP{n} UPB{n} DN{n} DNB{n} IREF{n} ICP4 ICP3 ICP2 ICP1 ICP0 "
         f"TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID{n} VCTRL{n} charge_pump",
@@ -260,7 +228,7 @@ def main():
     where = spice.corner()
     folder = Path(where["dir"])
     cells = spice.subckt_names(Path(where["netlist"]).read_text())
-    for cell in ("charge_pump", "loop_filter"):
+    for cell in ("charge_pump", "loop_filter", "pfd", "bias"):
         if cell not in cells:
             raise PumpError(f"no {cell} in the netlist")
 
