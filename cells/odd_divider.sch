@@ -135,12 +135,12 @@ C {lab_pin.sym} 480 1500 0 0 {name=l80 lab=CB}
 C {lab_pin.sym} 520 1530 0 0 {name=l81 lab=Y}
 C {lab_pin.sym} 520 1500 0 0 {name=l82 lab=VDD}
 T {passes the rise of X on the fall of CB; wide to overpower INV2} 540 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MI1P L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MI1P L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1470 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 980 1500 0 0 {name=l84 lab=Y}
 C {lab_pin.sym} 1020 1530 0 0 {name=l85 lab=Z}
 C {lab_pin.sym} 1020 1500 0 0 {name=l86 lab=VDD}
-T {INV1, balanced threshold} 1040 1490 0 0 0.2 0.2 {}
+T {INV1, threshold raised above the ripple on Y, centres the duty} 1040 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1620 0 0 {name=MI1N L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1590 0 0 {name=l87 lab=Z}
 C {lab_pin.sym} 980 1620 0 0 {name=l88 lab=Y}

@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# divider.py    odd divider duty at 800 MHz
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kaitrim import spice, waves                        # noqa: E402
+from kaitrim.divider import (MeasureError, duty_parameter, mean_duty_pct,  # noqa: E402
+                             settle_duty, worst_duty_pct)
+
+PERIOD   = 1.25e-9
+RELEASE  = 1e-9
+SETTLED  = 8e-9
+STOP     = 32e-9
+PROBE    = 8e-9
+RATIOS   = (3, 5)
+LOAD_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_1")
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def deck(source_duty, stop):
+    lines = [
+        spice.preamble("divider: odd divider duty at 800 MHz", kit=spice.DRIVER_CELLS + LOAD_CELLS),
+        "VDD VDD 0 {vdd}",
+        "VSS VSS 0 0",
+        "VOE OE 0 {vdd}",
+        "VSEL1 SEL1 0 {vdd}",
+        "",
+        "* reset released once through a kit buffer",
+        f"VRST RSTB_SRC 0 PWL(0 0 {RELEASE:.4g} 0 {RELEASE + 50e-12:.4g} {{vdd}})",
+        "XRST RSTB_SRC VSS VSS VDD VDD RSTB sky130_fd_sc_hd__buf_1",
+    ]
+    for ratio in RATIOS:
+        sel5 = "{vdd}" if ratio == 5 else "0"
+        lines += [
+            "",
+            f"* divide by {ratio}",
+            spice.clock_driver(f"ck{ratio}", f"CLK{ratio}", PERIOD, source_duty / 100, delay=0.3e-9),
+            f"CW{ratio}A CLK{ratio} VSS 20f",
+            f"VSEL5_{ratio} SEL5_{ratio} 0 {sel5}",
+            f"VSEL0_{ratio} SEL0_{ratio} 0 {sel5}",
+            f"XOD{ratio} VDD VSS RSTB CLK{ratio} SEL5_{ratio} CLKO{ratio} odd_divider",
+            f"CW{ratio}B CLKO{ratio} VSS 20f",
+            f"XDM{ratio} VDD VSS RSTB OE CLK{ratio} CLKO{ratio} SEL1 SEL0_{ratio} CLKDIV{ratio} divider_mux",
+            "* CLKDIV domain: 50 fF and a clock buffer",
+            f"CL{ratio} CLKDIV{ratio} VSS 50f",
+            f"XL{ratio} CLKDIV{ratio} VSS VSS VDD VDD TREE{ratio} sky130_fd_sc_hd__clkbuf_4",
+            f"CT{ratio} TREE{ratio} VSS 5f",
+        ]
+    probes = " ".join(f"v(CLK{r}) v(CLKO{r}) v(CLKDIV{r})" for r in RATIOS)
+    lines += [
+        "",
+        ".control",
+        f"tran 25p {stop:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata divider.txt {probes}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Run and measure
+# ----------------------------------------------------------------------------
+
+def simulate(source_duty, where, target, stop, start):
+    spice.run(deck(source_duty, stop), "divider", where["dir"])
+    table = waves.read_wrdata(os.path.join(where["dir"], "divider.txt"))
+    time = waves.column(table, "time")
+    level = where["vdd"] / 2
+    pins = [mean_duty_pct(time, waves.column(table, f"v(clk{r})"), level, start) for r in RATIOS]
+    farthest = max(pins, key=lambda value: abs(value - target))
+    return farthest, table
+
+
+def main():
+    where = spice.corner()
+    target = duty_parameter()
+
+    # short runs set the source, the full run checks the pin again
+    source, _ = settle_duty(lambda duty: simulate(duty, where, target, PROBE, 2 * RELEASE), target, tolerance=0.1)
+    _, (pin_duty, table) = settle_duty(lambda duty: simulate(duty, where, target, STOP, SETTLED), target,
+                                       start=source)
+
+    time = waves.column(table, "time")
+    level = where["vdd"] / 2
+    spice.figure("duty_in_pct", pin_duty)
+    for ratio in RATIOS:
+        spice.figure(f"duty{ratio}_pct", worst_duty_pct(
+            time, waves.column(table, f"v(clko{ratio})"), level, SETTLED, ratio * PERIOD))
+    for ratio in RATIOS:
+        spice.figure(f"duty{ratio}_clkdiv_pct", worst_duty_pct(
+            time, waves.column(table, f"v(clkdiv{ratio})"), level, SETTLED, ratio * PERIOD))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError, waves.WaveError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,144 @@
+# ----------------------------------------------------------------------------
+# divider.py    duty, pulse and edge figures of divided clocks
+# ----------------------------------------------------------------------------
+
+import os
+
+import numpy as np
+
+from kaitrim import waves
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+def duty_parameter(name="SIGNOFF_DUTY_IN"):
+    """The row's input duty in percent, from the environment; fails when absent."""
+    text = os.environ.get(name)
+    if text is None or not text.strip():
+        raise MeasureError(f"{name} is unset, so the row's input duty is unknown")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {text!r}") from None
+    if not 20 < value < 80:
+        raise MeasureError(f"{name} = {value} is not a clock duty in percent")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Duty
+# ----------------------------------------------------------------------------
+
+def window(time, value, start, stop=None):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    keep = time >= start
+    if stop is not None:
+        keep &= time <= stop
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"no samples between {start:.4g} s and {stop} s")
+    return time[keep], value[keep]
+
+
+def mean_duty_pct(time, value, level, start, stop=None, cycles=4):
+    """Mean duty of the whole cycles in the window, in percent."""
+    try:
+        duties = waves.duty_cycles(*window(time, value, start, stop), level)
+    except waves.WaveError as error:
+        raise MeasureError(f"input duty: {error}") from None
+    if duties.size < cycles:
+        raise MeasureError(f"input duty: {duties.size} whole cycles, {cycles} needed")
+    return float(np.mean(duties) * 100)
+
+
+def worst_duty_pct(time, value, level, start, period, cycles=3, tolerance=0.02):
+    """Duty of the output cycle farthest from 50%, in percent, after the
+    period of every cycle is checked against the expected one."""
+    time, value = window(time, value, start)
+    rises = waves.crossings(time, value, level, "rise")
+    if rises.size < cycles + 1:
+        raise MeasureError(f"{max(rises.size - 1, 0)} whole output cycles, {cycles} needed")
+    spans = np.diff(rises)
+    wrong = np.abs(spans / period - 1) > tolerance
+    if np.any(wrong):
+        raise MeasureError(f"output period {spans[wrong][0] * 1e9:.4g} ns, expected {period * 1e9:.4g} ns")
+    try:
+        duties = waves.duty_cycles(time, value, level)
+    except waves.WaveError as error:
+        raise MeasureError(f"output duty: {error}") from None
+    return waves.worst(duties * 100, 50.0)
+
+
+def settle_duty(measure, target, tolerance=0.2, steps=4, start=None):
+    """Move a source duty until measure(source) is within tolerance of target.
+
+    measure takes the source duty in percent and returns the duty seen at the
+    pin; the loop is limited by count and fails when it runs out."""
+    source = target if start is None else start
+    seen = []
+    for _ in range(steps):
+        result = measure(source)
+        pin = result[0] if isinstance(result, tuple) else result
+        seen.append(pin)
+        if abs(pin - target) <= tolerance:
+            return source, result
+        source += target - pin
+        if not 20 < source < 80:
+            break
+    raise MeasureError(f"input duty did not reach {target}% within {tolerance}%: "
+                       + ", ".join(f"{value:.3f}" for value in seen))
+
+
+# ----------------------------------------------------------------------------
+# Pulses and edges
+# ----------------------------------------------------------------------------
+
+def pulse_widths(time, value, level):
+    """Widths of the high and low pulses between successive crossings."""
+    rises = waves.crossings(time, value, level, "rise")
+    falls = waves.crossings(time, value, level, "fall")
+    edges = np.sort(np.concatenate([rises, falls]))
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} crossings at {level:.3g} V, too few for a pulse")
+    return np.diff(edges)
+
+
+def runt_count(time, value, vdd, limit):
+    """Pulses shorter than limit, counted at 20, 50 and 80% of the supply, so a
+    glitch that stops short of mid-rail is caught too."""
+    counts = []
+    for share in (0.2, 0.5, 0.8):
+        edges = np.sort(np.concatenate([waves.crossings(time, value, share * vdd, edge) for edge in ("rise", "fall")]))
+        counts.append(int(np.count_nonzero(np.diff(edges) < limit)) if edges.size > 1 else 0)
+    return max(counts)
+
+
+def edge_time_ps(time, value, vdd, edge, start=0.0):
+    """Mean 20 to 80% transition time of the edges after start, in ps."""
+    time, value = window(time, value, start)
+    low = waves.crossings(time, value, 0.2 * vdd, edge)
+    high = waves.crossings(time, value, 0.8 * vdd, edge)
+    first, last = (low, high) if edge == "rise" else (high, low)
+    spans = []
+    for begin in first:
+        after = last[last > begin]
+        if after.size:
+            spans.append(after[0] - begin)
+    if not spans:
+        raise MeasureError(f"no {edge} edge between 20 and 80% after {start:.4g} s")
+    return float(np.mean(spans) * 1e12)
+
+
+def mean_power_uw(time, current, vdd, start, stop):
+    """Mean power drawn from a supply source over the window, in uW."""
+    time, current = window(time, current, start, stop)
+    if time[-1] - time[0] <= 0:
+        raise MeasureError("empty window for power")
+    charge = np.trapezoid(current, time) if hasattr(np, "trapezoid") else np.trapz(current, time)
+    return float(-charge / (time[-1] - time[0]) * vdd * 1e6)
