@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=PG}
 C {lab_pin.sym} 20 -120 0 1 {name=l3 lab=NG}
 C {lab_pin.sym} 20 -150 0 1 {name=l4 lab=VDD}
-T {mirror, long for output resistance} 60 -160 0 0 0.2 0.2 {}
+T {lvt mirror keeps PG high enough for MN2} 60 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -150 0 0 {name=MP2 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 280 -150 0 0 {name=l6 lab=PG}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 20 0 1 {name=l9 lab=NG}
 C {lab_pin.sym} -20 50 0 0 {name=l10 lab=NG}
 C {lab_pin.sym} 20 80 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 50 0 1 {name=l12 lab=VSS}
-T {unit NMOS} 60 40 0 0 0.2 0.2 {}
+T {long unit NMOS, strong inversion} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 50 0 0 {name=MN2 L=4 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 20 0 1 {name=l13 lab=PG}
 C {lab_pin.sym} 280 50 0 0 {name=l14 lab=NG}
@@ -111,11 +111,11 @@ C {lab_pin.sym} 1180 -150 0 0 {name=l61 lab=ENB}
 C {lab_pin.sym} 1220 -120 0 1 {name=l62 lab=LTOP}
 C {lab_pin.sym} 1220 -150 0 1 {name=l63 lab=VDD}
 T {header, 5 mV drop at 10 uA} 1260 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 0 0 0 {name=R1 L=9.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 0 0 0 {name=R1 L=9.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l64 lab=LTOP}
 C {lab_pin.sym} 1200 30 0 1 {name=l65 lab=VHI}
 C {lab_pin.sym} 1180 0 0 0 {name=l66 lab=VSS}
-T {0.55 V of 1.8 V} 1240 -10 0 0 0.2 0.2 {}
+T {0.55 V of 1.8 V, less the header drop} 1240 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 100 0 0 {name=R2 L=6.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 70 0 1 {name=l67 lab=VHI}
 C {lab_pin.sym} 1200 130 0 1 {name=l68 lab=VMID}

@@ -44,7 +44,7 @@ C {sky130_stdcells/inv_1.sym} 400 400 0 0 {name=XRSTB VGND=VSS VNB=VSS VPB=VDD V
 C {lab_pin.sym} 360 400 0 0 {name=l17 lab=RSTB}
 C {lab_pin.sym} 440 400 0 1 {name=l18 lab=RST}
 T {static reset inversion} 340 440 0 0 0.2 0.2 {}
-T {the loop through the a21oi and the flop's reset-to-Q sets the 220 ps overlap} 300 460 0 0 0.2 0.2 {}
+T {the a21oi and the flop reset-to-Q set the overlap, 230 ps at tt_025C_1v80} 300 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MUP0P L=0.15 W=1.33 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 780 -100 0 0 {name=l20 lab=UPQ}
