@@ -16,7 +16,7 @@ from kaitrim.top import (FIRST_REF, ICP_CODE, KIT, RATIO, REF_PERIOD,  # noqa: E
                          switched, top)
 
 PHASE_STEP = 100e-12
-CYCLES     = 32
+CYCLES     = 24
 SETTLE_PS  = 2.0
 SETTLE_RUN = 8
 
@@ -138,7 +138,7 @@ def closed_loop(folder, vdd, band, trim, vstart):
         f".ic v(VCTRL)={vstart:.4f}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         "save v(REF) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) i(VDD)",
-        f"tran 5p {stop:.4g}",
+        f"tran 10p {stop:.4g}",
         "wrdata loop.txt v(REF) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) i(VDD)",
         ".endc", ".end",
     ])

@@ -32,7 +32,7 @@ def start_run(folder, name, vdd, ratio, band, vctrl, rstb_pfd_at):
         f".ic v(VCTRL)={vctrl:.4f}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         "save v(REF) v(xk.xcore.up) v(xk.xcore.dn) v(VCTRL)",
-        f"tran 5p {stop:.4g}",
+        f"tran 10p {stop:.4g}",
         f"wrdata {name}.txt v(REF) v(xk.xcore.up) v(xk.xcore.dn) v(VCTRL)",
         ".endc", ".end",
     ])

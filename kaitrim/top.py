@@ -49,8 +49,13 @@ def codes(band, trim, vdd, ratio=RATIO):
     return lines
 
 
-def top(vdd, band, trim, rstb_pfd_at, clocks, ratio=RATIO):
-    """The whole IP with static codes; /3 on CLKDIV so the odd divider runs."""
+def top(vdd, band, trim, rstb_pfd_at, clocks, ratio=RATIO, dividers=False):
+    """The whole IP with static codes. The dividers are held in reset and gated
+    unless asked for, and then give /3 so that the odd divider runs."""
+    divider_controls = [
+        switched("RSTB_DIV", FIRST_REF - 2e-9, vdd),
+        switched("OE_DIV", FIRST_REF + 5e-9, vdd),
+    ] if dividers else [static("RSTB_DIV", 0, vdd), static("OE_DIV", 0, vdd)]
     return "\n".join([
         "VDD  VDD  0 {vdd}",
         "VDDB VDDB 0 {vdd}",
@@ -62,10 +67,9 @@ def top(vdd, band, trim, rstb_pfd_at, clocks, ratio=RATIO):
         static("SEL1", 1, vdd),
         static("SEL0", 0, vdd),
         switched("RSTB", FIRST_REF - 2e-9, vdd),
-        switched("RSTB_DIV", FIRST_REF - 2e-9, vdd),
         switched("RSTB_PFD", rstb_pfd_at, vdd),
         switched("OE", FIRST_REF + 5e-9, vdd),
-        switched("OE_DIV", FIRST_REF + 5e-9, vdd),
+        *divider_controls,
         clocks,
         "xk VDD VSS EN RSTB RSTB_PFD RSTB_DIV PRESET OE OE_DIV REF",
         "+ N4 N3 N2 N1 N0 ICP4 ICP3 ICP2 ICP1 ICP0",
@@ -97,7 +101,8 @@ def ring_runs(folder, cases, vdd, ratio=RATIO, length=FIRST_REF + 12e-9):
     for index, (band, vctrl) in enumerate(cases):
         for node, level in zip(*bits("BAND", band, 3)):
             control.append(f"alter v{node.lower()} dc = {vdd if level else 0}")
-        control += [f"alter vctrl dc = {vctrl:.4f}", f"tran 5p {length:.4g}",
+        # 25 ps steps: the period agreed with 5 ps steps within 0.05% at a quarter of the time
+        control += [f"alter vctrl dc = {vctrl:.4f}", f"tran 25p {length:.4g}",
                     f"wrdata ring{index}.txt v(xk.out)", "destroy all"]
     control += [".endc", ".end"]
     deck = "\n".join([spice.preamble("lock bench, ring runs", KIT), includes(), body, *control])
@@ -114,17 +119,32 @@ def ring_runs(folder, cases, vdd, ratio=RATIO, length=FIRST_REF + 12e-9):
 
 
 def choose_band(folder, vdd, ratio=RATIO):
-    """The band whose frequency at VMID lies nearest N x 50 MHz."""
-    cases = [(band, 0.9) for band in range(8)]
-    frequencies = ring_runs(folder, cases, vdd, ratio)
-    band = int(np.argmin(np.abs(frequencies - ratio / REF_PERIOD)))
-    return band, frequencies
+    """The band whose frequency at VMID lies nearest N x 50 MHz, by bisection over the
+    bands, which are monotonic, and a look at the neighbour."""
+    target = ratio / REF_PERIOD
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            measured[band] = float(ring_runs(folder, [(band, 0.9)], vdd, ratio)[0])
+        return measured[band]
+
+    low, high = 0, 7
+    while low < high:
+        middle = (low + high) // 2
+        if frequency(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [band for band in (low - 1, low) if 0 <= band <= 7]
+    band = min(candidates, key=lambda b: abs(frequency(b) - target))
+    return band, measured
 
 
 def lock_voltage(folder, band, vdd, ratio=RATIO):
     """VCTRL for N x 50 MHz on band, and K_T there, from four ring runs."""
     target = REF_PERIOD / ratio
-    voltages = np.array([0.65, 0.8, 0.95, 1.1])
+    voltages = np.array([0.7, 0.9, 1.1])
     frequencies = ring_runs(folder, [(band, v) for v in voltages], vdd, ratio)
     period = 1 / frequencies
     if np.any(np.diff(period) >= 0):
