@@ -10,11 +10,11 @@ C {iopin.sym} -200 -320 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -300 0 0 {name=p3 lab=OE}
 C {ipin.sym} -200 -280 0 0 {name=p4 lab=IN}
 C {opin.sym} -200 -260 0 0 {name=p5 lab=CLKOUT}
-C {sky130_stdcells/dlclkp_1.sym} 0 0 0 0 {name=XG VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlclkp_2.sym} 0 0 0 0 {name=XG VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -90 -10 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} -90 10 0 0 {name=l2 lab=OE}
 C {lab_pin.sym} 90 -10 0 0 {name=l3 lab=G}
-T {clock gate, small CLK input on the ring node} -60 80 0 0 0.2 0.2 {}
+T {clock gate, CLK input as small as the 1x cell, twice its drive} -60 80 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkinv_4.sym} 400 0 0 0 {name=XT1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 360 0 0 0 {name=l4 lab=G}
 C {lab_pin.sym} 440 0 0 0 {name=l5 lab=GB}
