@@ -14,7 +14,7 @@ C {opin.sym} -200 -240 0 0 {name=p6 lab=CLKO}
 C {sky130_stdcells/clkinv_1.sym} 0 0 0 0 {name=XIN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=CLK}
 C {lab_pin.sym} 40 0 0 0 {name=l2 lab=CKB}
-T {smallest clock inverter keeps the ring load near 3 fF} -60 80 0 0 0.2 0.2 {}
+T {smallest clock inverter, light load on the ring node} -60 80 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkinv_2.sym} 300 0 0 0 {name=XIN2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 260 0 0 0 {name=l3 lab=CKB}
 C {lab_pin.sym} 340 0 0 0 {name=l4 lab=CKI}
