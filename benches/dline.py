@@ -20,8 +20,11 @@ def measure(folder, vdd):
         time = waves.column(table, "time")
         out = waves.column(table, "v(out)")
         current = waves.column(table, "i(vddl)")
-        periods[(band, vctrl)] = dline.mean_period(time, out, vdd)
-        powers[(band, vctrl)] = dline.supply_power(time, out, current, vdd)
+        try:
+            periods[(band, vctrl)] = dline.mean_period(time, out, vdd)
+            powers[(band, vctrl)] = dline.supply_power(time, out, current, vdd)
+        except dline.DlineError as error:
+            raise dline.DlineError(f"band {band} at {vctrl} V: {error}") from None
     return periods, powers
 
 

@@ -72,18 +72,18 @@ XMI IREF PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 mult=1 m=1
 # Deck
 # ----------------------------------------------------------------------------
 
-# Slowest period expected of each band (slow corner, VLO): it sets each run's
-# length and its largest step, 50 steps a cycle at a corner twice as fast.
-PERIOD_SLOW = (6.5e-9, 5.2e-9, 4.2e-9, 3.4e-9, 2.8e-9, 2.3e-9, 1.9e-9, 1.6e-9)
+# Slowest period expected of each band, 1.45x the typical one at VLO: it sets
+# each run's length and its largest step, about 50 steps a typical cycle.
+PERIOD_SLOW = (12.0e-9, 9.6e-9, 7.5e-9, 5.9e-9, 4.85e-9, 3.9e-9, 3.1e-9, 2.55e-9)
 START = 2e-9
 
 
 def stop_time(band):
-    return START + (SETTLE + MINIMUM + 3) * PERIOD_SLOW[band]
+    return START + (SETTLE + MINIMUM + 1) * PERIOD_SLOW[band]
 
 
 def max_step(band):
-    return PERIOD_SLOW[band] / 100
+    return PERIOD_SLOW[band] / 75
 
 
 def bits(band):
