@@ -65,7 +65,7 @@ def deck(shift, trim, table):
         spice.clock_driver("REF", "REF", PERIOD, delay=REF_AT),
         spice.clock_driver("DLO", "DLO", RING, delay=dlo_edge - 2 * RING),
         "",
-        "* reset, then the counter's window around the injected edge",
+        "* reset, then the counter's window, which opens on OUT's falling edge before the injected one",
         *buffered("RSTB", [(0, 0), (RELEASE, 0), (RELEASE + 50e-12, 1)]),
         *buffered("SELREQ", [(0, 1), (arm_off, 1), (arm_off + 50e-12, 0)]),
         *buffered("FBEN", [(0, 0), (arm_on, 0), (arm_on + 50e-12, 1), (arm_off, 1), (arm_off + 50e-12, 0)]),
@@ -164,14 +164,15 @@ def main():
 
     # mux balance at the arbiter's, then once more at its own
     nearest = min(runs, key=lambda result: abs(result["offset"] - arbiter))
-    mux = nearest["mux"]
-    mux = injection.run(nearest["shift"] + mux - nearest["offset"], None)["mux"]
+    first = nearest["mux"]
+    mux = injection.run(nearest["shift"] + first - nearest["offset"], None)["mux"]
 
     spice.figure("bb_skew_ps", arbiter * 1e12)
     spice.figure("mux_balance_ps", mux * 1e12)
     spice.figure("residual_ps", residual(arbiter, mux) * 1e12)
 
-    # trim reach, skipped in mismatch samples for time
+    # The reach runs in the nominal run alone, since its dozen pump runs would
+    # triple the time of each mismatch sample.
     if where["seed"]:
         return
     equilibrium = {}
