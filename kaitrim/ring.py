@@ -71,15 +71,18 @@ def mux_skew(ref_rises, dlo_rises, out_rises, window, guard):
     return float(np.mean(from_ref) - np.mean(from_dlo))
 
 
-def request_lead(requests, references, window):
-    """Time from each SELREQ rise to the REF rise nearest it, positive when SELREQ is first."""
+def set_lead(sets, references, window):
+    """Time from the SEL rise before each REF rise to that REF rise.
+
+    A REF rise with no SEL rise within window before it was not injected, and fails."""
+    sets = np.asarray(sets, dtype=float)
     references = np.asarray(references, dtype=float)
+    if references.size == 0:
+        raise WaveError("no REF edges")
     leads = []
-    for request in np.asarray(requests, dtype=float):
-        if references.size:
-            nearest = references[np.argmin(np.abs(references - request))]
-            if abs(nearest - request) < window:
-                leads.append(nearest - request)
-    if not leads:
-        raise WaveError("no SELREQ rise near a REF rise")
+    for reference in references:
+        before = sets[(sets < reference) & (sets > reference - window)]
+        if before.size == 0:
+            raise WaveError(f"no SEL rise in the {window * 1e12:.0f} ps before REF at {reference * 1e9:.3f} ns")
+        leads.append(reference - before[-1])
     return np.array(leads)

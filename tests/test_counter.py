@@ -45,14 +45,26 @@ def test_skew_has_sign_and_size():
     assert ring.mux_skew(ref, dlo, late_dlo, 0.5e-9, 0.25e-9) == pytest.approx(-10e-12, abs=1e-15)
 
 
-def test_request_lead_sign():
+def test_set_lead_of_each_reference():
     references = np.array([10e-9, 30e-9])
-    early = ring.request_lead([9.6e-9, 29.6e-9], references, 2e-9)
-    late = ring.request_lead([10.3e-9, 29.9e-9], references, 2e-9)
-    assert np.min(early) == pytest.approx(0.4e-9, abs=1e-15)
-    assert np.min(late) == pytest.approx(-0.3e-9, abs=1e-15)
+    leads = ring.set_lead([9.6e-9, 29.75e-9], references, 2e-9)
+    assert leads == pytest.approx([0.4e-9, 0.25e-9], abs=1e-15)
+    leads = ring.set_lead([9.75e-9, 29.6e-9], references, 2e-9)
+    assert np.min(leads) == pytest.approx(0.25e-9, abs=1e-15)
+
+
+def test_set_lead_takes_the_last_rise_before_reference():
+    leads = ring.set_lead([8.5e-9, 9.9e-9], [10e-9], 2e-9)
+    assert leads == pytest.approx([0.1e-9], abs=1e-15)
+
+
+def test_set_after_reference_fails():
     with pytest.raises(waves.WaveError):
-        ring.request_lead([20e-9], references, 2e-9)
+        ring.set_lead([9.6e-9, 30.2e-9], [10e-9, 30e-9], 2e-9)
+    with pytest.raises(waves.WaveError):
+        ring.set_lead([5e-9], [10e-9], 2e-9)
+    with pytest.raises(waves.WaveError):
+        ring.set_lead([9e-9], [], 2e-9)
 
 
 def test_missing_or_garbled_edges_fail():
