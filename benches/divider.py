@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kaitrim import spice, waves                        # noqa: E402
 from kaitrim.divider import (MeasureError, duty_parameter, mean_duty_pct,  # noqa: E402
-                             settle_duty, worst_duty_pct)
+                             settle_duties, worst_duty_pct)
 
 PERIOD   = 1.25e-9
 RELEASE  = 1e-9
@@ -25,7 +25,7 @@ LOAD_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_1")
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(source_duty, stop):
+def deck(source_duties, stop):
     lines = [
         spice.preamble("divider: odd divider duty at 800 MHz", kit=spice.DRIVER_CELLS + LOAD_CELLS),
         "VDD VDD 0 {vdd}",
@@ -37,7 +37,7 @@ def deck(source_duty, stop):
         f"VRST RSTB_SRC 0 PWL(0 0 {RELEASE:.4g} 0 {RELEASE + 50e-12:.4g} {{vdd}})",
         "XRST RSTB_SRC VSS VSS VDD VDD RSTB sky130_fd_sc_hd__buf_1",
     ]
-    for ratio in RATIOS:
+    for ratio, source_duty in zip(RATIOS, source_duties):
         sel5 = "{vdd}" if ratio == 5 else "0"
         lines += [
             "",
@@ -72,24 +72,26 @@ def deck(source_duty, stop):
 # Run and measure
 # ----------------------------------------------------------------------------
 
-def simulate(source_duty, where, target, stop, start):
-    spice.run(deck(source_duty, stop), "divider", where["dir"])
+def simulate(source_duties, where, stop, start):
+    spice.run(deck(source_duties, stop), "divider", where["dir"])
     table = waves.read_wrdata(os.path.join(where["dir"], "divider.txt"))
     time = waves.column(table, "time")
     level = where["vdd"] / 2
     pins = [mean_duty_pct(time, waves.column(table, f"v(clk{r})"), level, start) for r in RATIOS]
-    farthest = max(pins, key=lambda value: abs(value - target))
-    return farthest, table
+    return pins, table
 
 
 def main():
     where = spice.corner()
     target = duty_parameter()
 
-    # short runs set the source, the full run checks the pin again
-    source, _ = settle_duty(lambda duty: simulate(duty, where, target, PROBE, 2 * RELEASE), target, tolerance=0.1)
-    _, (pin_duty, table) = settle_duty(lambda duty: simulate(duty, where, target, STOP, SETTLED), target,
-                                       start=source)
+    # short runs set each source on its own, since mismatch moves each driver
+    # differently; the full run checks the pins again
+    sources, _, _ = settle_duties(lambda duties: simulate(duties, where, PROBE, 2 * RELEASE),
+                                  target, len(RATIOS), tolerance=0.1)
+    _, pins, table = settle_duties(lambda duties: simulate(duties, where, STOP, SETTLED),
+                                   target, len(RATIOS), start=sources)
+    pin_duty = max(pins, key=lambda value: abs(value - target))
 
     time = waves.column(table, "time")
     level = where["vdd"] / 2

@@ -75,24 +75,36 @@ def worst_duty_pct(time, value, level, start, period, cycles=3, tolerance=0.02):
     return waves.worst(duties * 100, 50.0)
 
 
-def settle_duty(measure, target, tolerance=0.2, steps=4, start=None):
-    """Move a source duty until measure(source) is within tolerance of target.
+def settle_duties(measure, target, count, tolerance=0.2, steps=4, start=None):
+    """Move several source duties, each on its own, until every pin duty is
+    within tolerance of target.
 
-    measure takes the source duty in percent and returns the duty seen at the
-    pin; the loop is limited by count and fails when it runs out."""
-    source = target if start is None else start
+    measure takes a list of source duties in percent and returns the list of
+    duties seen at the pins and a payload; the loop is limited by count and
+    fails when it runs out."""
+    sources = list(start) if start is not None else [target] * count
     seen = []
     for _ in range(steps):
-        result = measure(source)
-        pin = result[0] if isinstance(result, tuple) else result
-        seen.append(pin)
-        if abs(pin - target) <= tolerance:
-            return source, result
-        source += target - pin
-        if not 20 < source < 80:
+        pins, payload = measure(sources)
+        seen.append(pins)
+        if all(abs(pin - target) <= tolerance for pin in pins):
+            return sources, pins, payload
+        sources = [source + target - pin for source, pin in zip(sources, pins)]
+        if not all(20 < source < 80 for source in sources):
             break
     raise MeasureError(f"input duty did not reach {target}% within {tolerance}%: "
-                       + ", ".join(f"{value:.3f}" for value in seen))
+                       + "; ".join(", ".join(f"{value:.3f}" for value in pins) for pins in seen))
+
+
+def settle_duty(measure, target, tolerance=0.2, steps=4, start=None):
+    """settle_duties for one source; measure(source) returns the pin duty, or
+    a tuple that starts with it, and the last result is passed back whole."""
+    def single(sources):
+        result = measure(sources[0])
+        return [result[0] if isinstance(result, tuple) else result], result
+    sources, _, result = settle_duties(single, target, 1, tolerance, steps,
+                                       None if start is None else [start])
+    return sources[0], result
 
 
 # ----------------------------------------------------------------------------

@@ -88,6 +88,15 @@ def test_settle_passes_results_through_and_is_count_limited():
     assert len(calls) == 3
 
 
+def test_each_source_settles_on_its_own():
+    offsets = [0.85, -0.4]
+    sources, pins, payload = divider.settle_duties(
+        lambda duties: ([duty - offset for duty, offset in zip(duties, offsets)], "table"), 47.0, 2)
+    assert sources == pytest.approx([47.85, 46.6])
+    assert pins == pytest.approx([47.0, 47.0])
+    assert payload == "table"
+
+
 # ----------------------------------------------------------------------------
 # Row parameter
 # ----------------------------------------------------------------------------
