@@ -173,15 +173,13 @@ def main():
     ramp = ramp_levels()
     start = len(PATTERN)
 
+    missing = []
     for _, stem, threshold in CASES:
         levels, resolve = decisions(time, clock, waves.column(table, f"v(q_{stem})"), vdd)
         if len(levels) < len(sequence):
             raise MeasureError(f"{stem}: {len(levels)} decisions of {len(sequence)}")
         right, worst = check_pattern(levels, resolve, PATTERN)
         spice.figure(f"r5_{stem}_ok", int(right))
-        if worst is None:
-            raise MeasureError(f"{stem}: Q did not move on a cycle that needed it")
-        spice.figure(f"r5_{stem}_resolve_ps", worst * 1e12)
 
         inn = waves.column(table, f"v(inn_{stem})")
         busy = time > FIRST
@@ -189,6 +187,15 @@ def main():
 
         offset = offset_from_ramp(ramp, levels[start:start + len(ramp)])
         spice.figure(f"r5_{stem}_offset_mv", offset)
+
+        # A comparator that decides wrong at 10 mV gives no resolve time, so
+        # the run fails once the other figures are out.
+        if worst is None:
+            missing.append(stem)
+        else:
+            spice.figure(f"r5_{stem}_resolve_ps", worst * 1e12)
+    if missing:
+        raise MeasureError(f"Q did not move on a cycle that needed it: {', '.join(missing)}")
 
 
 if __name__ == "__main__":

@@ -11,166 +11,191 @@ C {ipin.sym} -200 -240 0 0 {name=p3 lab=CLK}
 C {ipin.sym} -200 -220 0 0 {name=p4 lab=INP}
 C {ipin.sym} -200 -200 0 0 {name=p5 lab=INN}
 C {opin.sym} -200 -180 0 0 {name=p6 lab=Q}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 0 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 0 0 0 {name=M1 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -780 -30 0 0 {name=l1 lab=A1}
 C {lab_pin.sym} -820 0 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} -780 30 0 0 {name=l3 lab=PT}
 C {lab_pin.sym} -780 0 0 0 {name=l4 lab=VSS}
 T {preamp pair sets the offset; it keeps the latch's kickback off the ladder tap} -760 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=M2 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 0 {name=l5 lab=A2}
 C {lab_pin.sym} -420 0 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} -380 30 0 0 {name=l7 lab=PT}
 C {lab_pin.sym} -380 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -200 0 0 {name=M3 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -780 -170 0 0 {name=l9 lab=A2}
-C {lab_pin.sym} -820 -200 0 0 {name=l10 lab=A2}
-C {lab_pin.sym} -780 -230 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} -780 -200 0 0 {name=l12 lab=VDD}
-T {lvt diode loads hold A1 and A2 high enough for VHI at 1.71 V} -760 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -200 0 0 {name=M4 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -380 -170 0 0 {name=l13 lab=A1}
-C {lab_pin.sym} -420 -200 0 0 {name=l14 lab=A1}
-C {lab_pin.sym} -380 -230 0 0 {name=l15 lab=VDD}
-C {lab_pin.sym} -380 -200 0 0 {name=l16 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1000 -200 0 0 {name=R2 L=7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -1000 -230 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} -1000 -170 0 0 {name=l10 lab=A1}
+C {lab_pin.sym} -1020 -200 0 0 {name=l11 lab=VSS}
+T {poly loads like the tail, so the drop tracks it and A1 and A2 stay high for VHI} -960 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -600 -200 0 0 {name=R3 L=7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -600 -230 0 0 {name=l12 lab=VDD}
+C {lab_pin.sym} -600 -170 0 0 {name=l13 lab=A2}
+C {lab_pin.sym} -620 -200 0 0 {name=l14 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -600 300 0 0 {name=R1 L=7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -600 270 0 0 {name=l17 lab=PT}
-C {lab_pin.sym} -600 330 0 0 {name=l18 lab=VSS}
-C {lab_pin.sym} -620 300 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} -600 270 0 0 {name=l15 lab=PT}
+C {lab_pin.sym} -600 330 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} -620 300 0 0 {name=l17 lab=VSS}
 T {tail resistor, about 10 uA at VMID} -560 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l20 lab=TAIL}
-C {lab_pin.sym} -20 400 0 0 {name=l21 lab=CLK}
-C {lab_pin.sym} 20 430 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 20 400 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 20 370 0 0 {name=l18 lab=TAIL}
+C {lab_pin.sym} -20 400 0 0 {name=l19 lab=CLK}
+C {lab_pin.sym} 20 430 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 20 400 0 0 {name=l21 lab=VSS}
 T {tail} 40 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l24 lab=X1}
-C {lab_pin.sym} -20 200 0 0 {name=l25 lab=A2}
-C {lab_pin.sym} 20 230 0 0 {name=l26 lab=TAIL}
-C {lab_pin.sym} 20 200 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 20 170 0 0 {name=l22 lab=X1}
+C {lab_pin.sym} -20 200 0 0 {name=l23 lab=A2}
+C {lab_pin.sym} 20 230 0 0 {name=l24 lab=TAIL}
+C {lab_pin.sym} 20 200 0 0 {name=l25 lab=VSS}
 T {latch pair} 40 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M7 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l28 lab=X2}
-C {lab_pin.sym} 380 200 0 0 {name=l29 lab=A1}
-C {lab_pin.sym} 420 230 0 0 {name=l30 lab=TAIL}
-C {lab_pin.sym} 420 200 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 420 170 0 0 {name=l26 lab=X2}
+C {lab_pin.sym} 380 200 0 0 {name=l27 lab=A1}
+C {lab_pin.sym} 420 230 0 0 {name=l28 lab=TAIL}
+C {lab_pin.sym} 420 200 0 0 {name=l29 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l32 lab=ON}
-C {lab_pin.sym} -20 0 0 0 {name=l33 lab=OP}
-C {lab_pin.sym} 20 30 0 0 {name=l34 lab=X1}
-C {lab_pin.sym} 20 0 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 20 -30 0 0 {name=l30 lab=ON}
+C {lab_pin.sym} -20 0 0 0 {name=l31 lab=OP}
+C {lab_pin.sym} 20 30 0 0 {name=l32 lab=X1}
+C {lab_pin.sym} 20 0 0 0 {name=l33 lab=VSS}
 T {NMOS latch} 40 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l36 lab=OP}
-C {lab_pin.sym} 380 0 0 0 {name=l37 lab=ON}
-C {lab_pin.sym} 420 30 0 0 {name=l38 lab=X2}
-C {lab_pin.sym} 420 0 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 420 -30 0 0 {name=l34 lab=OP}
+C {lab_pin.sym} 380 0 0 0 {name=l35 lab=ON}
+C {lab_pin.sym} 420 30 0 0 {name=l36 lab=X2}
+C {lab_pin.sym} 420 0 0 0 {name=l37 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -170 0 0 {name=l40 lab=ON}
-C {lab_pin.sym} -20 -200 0 0 {name=l41 lab=OP}
-C {lab_pin.sym} 20 -230 0 0 {name=l42 lab=VDD}
-C {lab_pin.sym} 20 -200 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 20 -170 0 0 {name=l38 lab=ON}
+C {lab_pin.sym} -20 -200 0 0 {name=l39 lab=OP}
+C {lab_pin.sym} 20 -230 0 0 {name=l40 lab=VDD}
+C {lab_pin.sym} 20 -200 0 0 {name=l41 lab=VDD}
 T {PMOS latch} 40 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -170 0 0 {name=l44 lab=OP}
-C {lab_pin.sym} 380 -200 0 0 {name=l45 lab=ON}
-C {lab_pin.sym} 420 -230 0 0 {name=l46 lab=VDD}
-C {lab_pin.sym} 420 -200 0 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 420 -170 0 0 {name=l42 lab=OP}
+C {lab_pin.sym} 380 -200 0 0 {name=l43 lab=ON}
+C {lab_pin.sym} 420 -230 0 0 {name=l44 lab=VDD}
+C {lab_pin.sym} 420 -200 0 0 {name=l45 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M12 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -170 0 0 {name=l48 lab=ON}
-C {lab_pin.sym} 780 -200 0 0 {name=l49 lab=CLK}
-C {lab_pin.sym} 820 -230 0 0 {name=l50 lab=VDD}
-C {lab_pin.sym} 820 -200 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 820 -170 0 0 {name=l46 lab=ON}
+C {lab_pin.sym} 780 -200 0 0 {name=l47 lab=CLK}
+C {lab_pin.sym} 820 -230 0 0 {name=l48 lab=VDD}
+C {lab_pin.sym} 820 -200 0 0 {name=l49 lab=VDD}
 T {output reset while CLK is low} 840 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M13 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -170 0 0 {name=l52 lab=OP}
-C {lab_pin.sym} 1180 -200 0 0 {name=l53 lab=CLK}
-C {lab_pin.sym} 1220 -230 0 0 {name=l54 lab=VDD}
-C {lab_pin.sym} 1220 -200 0 0 {name=l55 lab=VDD}
+C {lab_pin.sym} 1220 -170 0 0 {name=l50 lab=OP}
+C {lab_pin.sym} 1180 -200 0 0 {name=l51 lab=CLK}
+C {lab_pin.sym} 1220 -230 0 0 {name=l52 lab=VDD}
+C {lab_pin.sym} 1220 -200 0 0 {name=l53 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 230 0 0 {name=l56 lab=X1}
-C {lab_pin.sym} 780 200 0 0 {name=l57 lab=CLK}
-C {lab_pin.sym} 820 170 0 0 {name=l58 lab=VDD}
-C {lab_pin.sym} 820 200 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 820 230 0 0 {name=l54 lab=X1}
+C {lab_pin.sym} 780 200 0 0 {name=l55 lab=CLK}
+C {lab_pin.sym} 820 170 0 0 {name=l56 lab=VDD}
+C {lab_pin.sym} 820 200 0 0 {name=l57 lab=VDD}
 T {inner reset clears the last decision} 840 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M15 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 230 0 0 {name=l60 lab=X2}
-C {lab_pin.sym} 1180 200 0 0 {name=l61 lab=CLK}
-C {lab_pin.sym} 1220 170 0 0 {name=l62 lab=VDD}
-C {lab_pin.sym} 1220 200 0 0 {name=l63 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -170 0 0 {name=l64 lab=Q}
-C {lab_pin.sym} 1580 -200 0 0 {name=l65 lab=ON}
-C {lab_pin.sym} 1620 -230 0 0 {name=l66 lab=VDD}
-C {lab_pin.sym} 1620 -200 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 1220 230 0 0 {name=l58 lab=X2}
+C {lab_pin.sym} 1180 200 0 0 {name=l59 lab=CLK}
+C {lab_pin.sym} 1220 170 0 0 {name=l60 lab=VDD}
+C {lab_pin.sym} 1220 200 0 0 {name=l61 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -570 0 0 {name=l62 lab=ONB}
+C {lab_pin.sym} 1580 -600 0 0 {name=l63 lab=ON}
+C {lab_pin.sym} 1620 -630 0 0 {name=l64 lab=VDD}
+C {lab_pin.sym} 1620 -600 0 0 {name=l65 lab=VDD}
+T {buffers, so the SR latch state loads ON and OP alike} 1640 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -430 0 0 {name=l66 lab=ONB}
+C {lab_pin.sym} 1580 -400 0 0 {name=l67 lab=ON}
+C {lab_pin.sym} 1620 -370 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 1620 -400 0 0 {name=l69 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=M18 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -570 0 0 {name=l70 lab=OPB}
+C {lab_pin.sym} 1980 -600 0 0 {name=l71 lab=OP}
+C {lab_pin.sym} 2020 -630 0 0 {name=l72 lab=VDD}
+C {lab_pin.sym} 2020 -600 0 0 {name=l73 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -400 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -430 0 0 {name=l74 lab=OPB}
+C {lab_pin.sym} 1980 -400 0 0 {name=l75 lab=OP}
+C {lab_pin.sym} 2020 -370 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 2020 -400 0 0 {name=l77 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -170 0 0 {name=l78 lab=S1}
+C {lab_pin.sym} 1580 -200 0 0 {name=l79 lab=OPB}
+C {lab_pin.sym} 1620 -230 0 0 {name=l80 lab=VDD}
+C {lab_pin.sym} 1620 -200 0 0 {name=l81 lab=VDD}
 T {SR latch holds Q while ON and OP are reset high} 1640 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -170 0 0 {name=l68 lab=Q}
-C {lab_pin.sym} 1980 -200 0 0 {name=l69 lab=QB}
-C {lab_pin.sym} 2020 -230 0 0 {name=l70 lab=VDD}
-C {lab_pin.sym} 2020 -200 0 0 {name=l71 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M18 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l72 lab=Q}
-C {lab_pin.sym} 1580 0 0 0 {name=l73 lab=ON}
-C {lab_pin.sym} 1620 30 0 0 {name=l74 lab=S1}
-C {lab_pin.sym} 1620 0 0 0 {name=l75 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 0 {name=l76 lab=S1}
-C {lab_pin.sym} 1580 200 0 0 {name=l77 lab=QB}
-C {lab_pin.sym} 1620 230 0 0 {name=l78 lab=VSS}
-C {lab_pin.sym} 1620 200 0 0 {name=l79 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -170 0 0 {name=l80 lab=QB}
-C {lab_pin.sym} 2380 -200 0 0 {name=l81 lab=OP}
-C {lab_pin.sym} 2420 -230 0 0 {name=l82 lab=VDD}
-C {lab_pin.sym} 2420 -200 0 0 {name=l83 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -200 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -170 0 0 {name=l84 lab=QB}
-C {lab_pin.sym} 2780 -200 0 0 {name=l85 lab=Q}
-C {lab_pin.sym} 2820 -230 0 0 {name=l86 lab=VDD}
-C {lab_pin.sym} 2820 -200 0 0 {name=l87 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 0 {name=l88 lab=QB}
-C {lab_pin.sym} 2380 0 0 0 {name=l89 lab=OP}
-C {lab_pin.sym} 2420 30 0 0 {name=l90 lab=S2}
-C {lab_pin.sym} 2420 0 0 0 {name=l91 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 170 0 0 {name=l92 lab=S2}
-C {lab_pin.sym} 2380 200 0 0 {name=l93 lab=Q}
-C {lab_pin.sym} 2420 230 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 2420 200 0 0 {name=l95 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 0 {name=l82 lab=Q}
+C {lab_pin.sym} 1580 0 0 0 {name=l83 lab=QB}
+C {lab_pin.sym} 1620 -30 0 0 {name=l84 lab=S1}
+C {lab_pin.sym} 1620 0 0 0 {name=l85 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 0 {name=l86 lab=Q}
+C {lab_pin.sym} 1580 200 0 0 {name=l87 lab=OPB}
+C {lab_pin.sym} 1620 230 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 1620 200 0 0 {name=l89 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 170 0 0 {name=l90 lab=Q}
+C {lab_pin.sym} 1980 200 0 0 {name=l91 lab=QB}
+C {lab_pin.sym} 2020 230 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 2020 200 0 0 {name=l93 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -170 0 0 {name=l94 lab=S2}
+C {lab_pin.sym} 2380 -200 0 0 {name=l95 lab=ONB}
+C {lab_pin.sym} 2420 -230 0 0 {name=l96 lab=VDD}
+C {lab_pin.sym} 2420 -200 0 0 {name=l97 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 30 0 0 {name=l98 lab=QB}
+C {lab_pin.sym} 2380 0 0 0 {name=l99 lab=Q}
+C {lab_pin.sym} 2420 -30 0 0 {name=l100 lab=S2}
+C {lab_pin.sym} 2420 0 0 0 {name=l101 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 170 0 0 {name=l102 lab=QB}
+C {lab_pin.sym} 2380 200 0 0 {name=l103 lab=ONB}
+C {lab_pin.sym} 2420 230 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 2420 200 0 0 {name=l105 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 170 0 0 {name=l106 lab=QB}
+C {lab_pin.sym} 2780 200 0 0 {name=l107 lab=Q}
+C {lab_pin.sym} 2820 230 0 0 {name=l108 lab=VSS}
+C {lab_pin.sym} 2820 200 0 0 {name=l109 lab=VSS}
 C {capa.sym} 0 700 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 670 0 0 {name=l96 lab=PT}
-C {lab_pin.sym} 0 730 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 0 670 0 0 {name=l110 lab=PT}
+C {lab_pin.sym} 0 730 0 0 {name=l111 lab=VSS}
 C {capa.sym} 200 700 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 200 670 0 0 {name=l98 lab=A1}
-C {lab_pin.sym} 200 730 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 200 670 0 0 {name=l112 lab=A1}
+C {lab_pin.sym} 200 730 0 0 {name=l113 lab=VSS}
 C {capa.sym} 400 700 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 400 670 0 0 {name=l100 lab=A2}
-C {lab_pin.sym} 400 730 0 0 {name=l101 lab=VSS}
+C {lab_pin.sym} 400 670 0 0 {name=l114 lab=A2}
+C {lab_pin.sym} 400 730 0 0 {name=l115 lab=VSS}
 C {capa.sym} 600 700 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 670 0 0 {name=l102 lab=TAIL}
-C {lab_pin.sym} 600 730 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 600 670 0 0 {name=l116 lab=TAIL}
+C {lab_pin.sym} 600 730 0 0 {name=l117 lab=VSS}
 C {capa.sym} 800 700 0 0 {name=C5 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 670 0 0 {name=l104 lab=X1}
-C {lab_pin.sym} 800 730 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 800 670 0 0 {name=l118 lab=X1}
+C {lab_pin.sym} 800 730 0 0 {name=l119 lab=VSS}
 C {capa.sym} 1000 700 0 0 {name=C6 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1000 670 0 0 {name=l106 lab=X2}
-C {lab_pin.sym} 1000 730 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 1000 670 0 0 {name=l120 lab=X2}
+C {lab_pin.sym} 1000 730 0 0 {name=l121 lab=VSS}
 C {capa.sym} 1200 700 0 0 {name=C7 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 670 0 0 {name=l108 lab=ON}
-C {lab_pin.sym} 1200 730 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 1200 670 0 0 {name=l122 lab=ON}
+C {lab_pin.sym} 1200 730 0 0 {name=l123 lab=VSS}
 C {capa.sym} 1400 700 0 0 {name=C8 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1400 670 0 0 {name=l110 lab=OP}
-C {lab_pin.sym} 1400 730 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 1400 670 0 0 {name=l124 lab=OP}
+C {lab_pin.sym} 1400 730 0 0 {name=l125 lab=VSS}
 C {capa.sym} 1600 700 0 0 {name=C9 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1600 670 0 0 {name=l112 lab=S1}
-C {lab_pin.sym} 1600 730 0 0 {name=l113 lab=VSS}
+C {lab_pin.sym} 1600 670 0 0 {name=l126 lab=ONB}
+C {lab_pin.sym} 1600 730 0 0 {name=l127 lab=VSS}
 C {capa.sym} 1800 700 0 0 {name=C10 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 670 0 0 {name=l114 lab=S2}
-C {lab_pin.sym} 1800 730 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 1800 670 0 0 {name=l128 lab=OPB}
+C {lab_pin.sym} 1800 730 0 0 {name=l129 lab=VSS}
 C {capa.sym} 2000 700 0 0 {name=C11 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2000 670 0 0 {name=l116 lab=QB}
-C {lab_pin.sym} 2000 730 0 0 {name=l117 lab=VSS}
+C {lab_pin.sym} 2000 670 0 0 {name=l130 lab=S1}
+C {lab_pin.sym} 2000 730 0 0 {name=l131 lab=VSS}
+C {capa.sym} 2200 700 0 0 {name=C12 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2200 670 0 0 {name=l132 lab=S2}
+C {lab_pin.sym} 2200 730 0 0 {name=l133 lab=VSS}
+C {capa.sym} 2400 700 0 0 {name=C13 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2400 670 0 0 {name=l134 lab=QB}
+C {lab_pin.sym} 2400 730 0 0 {name=l135 lab=VSS}
 T {wire estimate, 2 fF on each internal net} 0 780 0 0 0.2 0.2 {}
