@@ -17,12 +17,12 @@ C {ipin.sym} -400 -500 0 0 {name=p7 lab=IFLOOR}
 C {ipin.sym} -400 -480 0 0 {name=p8 lab=BAND2}
 C {ipin.sym} -400 -460 0 0 {name=p9 lab=BAND1}
 C {ipin.sym} -400 -440 0 0 {name=p10 lab=BAND0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MPS1 L=0.35 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MPS1 L=0.35 W=48 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=P1}
 C {lab_pin.sym} 220 -400 0 0 {name=l4 lab=VDD}
-T {starver, lvt PMOS minimum 0.35 um, 32x MPD} 240 -450 0 0 0.2 0.2 {}
+T {starver, lvt PMOS minimum 0.35 um, 48x MPD} 240 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP1 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l5 lab=P1}
 C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=IN}
@@ -35,12 +35,12 @@ C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=IN}
 C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=S1}
 C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=VSS}
 T {inverter NMOS, lvt for headroom at 1.71 V} 240 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=MNS1 L=0.3 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=MNS1 L=0.3 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 0 {name=l13 lab=S1}
 C {lab_pin.sym} 180 -100 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 220 -70 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 -100 0 0 {name=l16 lab=VSS}
-T {starver, 2x min L, 32x MND} 240 -150 0 0 0.2 0.2 {}
+T {starver, 2x min L, 48x MND} 240 -150 0 0 0.2 0.2 {}
 C {capa.sym} 320 -380 0 0 {name=CWP1 m=1 value=2f}
 C {lab_pin.sym} 320 -410 0 0 {name=l17 lab=P1}
 C {lab_pin.sym} 320 -350 0 0 {name=l18 lab=VSS}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 320 -90 0 0 {name=l20 lab=VSS}
 C {capa.sym} 400 -250 0 0 {name=CWN1 m=1 value=10f}
 C {lab_pin.sym} 400 -280 0 0 {name=l21 lab=N1}
 C {lab_pin.sym} 400 -220 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=MPS2 L=0.35 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=MPS2 L=0.35 W=48 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 480 -400 0 0 {name=l24 lab=VBP}
 C {lab_pin.sym} 520 -370 0 0 {name=l25 lab=P2}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 520 -230 0 0 {name=l31 lab=N2}
 C {lab_pin.sym} 480 -200 0 0 {name=l32 lab=N1}
 C {lab_pin.sym} 520 -170 0 0 {name=l33 lab=S2}
 C {lab_pin.sym} 520 -200 0 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -100 0 0 {name=MNS2 L=0.3 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -100 0 0 {name=MNS2 L=0.3 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=l35 lab=S2}
 C {lab_pin.sym} 480 -100 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 520 -70 0 0 {name=l37 lab=VSS}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 620 -90 0 0 {name=l42 lab=VSS}
 C {capa.sym} 700 -250 0 0 {name=CWN2 m=1 value=10f}
 C {lab_pin.sym} 700 -280 0 0 {name=l43 lab=N2}
 C {lab_pin.sym} 700 -220 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MPS3 L=0.35 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MPS3 L=0.35 W=48 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 780 -400 0 0 {name=l46 lab=VBP}
 C {lab_pin.sym} 820 -370 0 0 {name=l47 lab=P3}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 820 -230 0 0 {name=l53 lab=N3}
 C {lab_pin.sym} 780 -200 0 0 {name=l54 lab=N2}
 C {lab_pin.sym} 820 -170 0 0 {name=l55 lab=S3}
 C {lab_pin.sym} 820 -200 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MNS3 L=0.3 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MNS3 L=0.3 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l57 lab=S3}
 C {lab_pin.sym} 780 -100 0 0 {name=l58 lab=VBN}
 C {lab_pin.sym} 820 -70 0 0 {name=l59 lab=VSS}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 920 -90 0 0 {name=l64 lab=VSS}
 C {capa.sym} 1000 -250 0 0 {name=CWN3 m=1 value=10f}
 C {lab_pin.sym} 1000 -280 0 0 {name=l65 lab=N3}
 C {lab_pin.sym} 1000 -220 0 0 {name=l66 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 0 {name=MPS4 L=0.35 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 0 {name=MPS4 L=0.35 W=48 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 1080 -400 0 0 {name=l68 lab=VBP}
 C {lab_pin.sym} 1120 -370 0 0 {name=l69 lab=P4}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 1120 -230 0 0 {name=l75 lab=N4}
 C {lab_pin.sym} 1080 -200 0 0 {name=l76 lab=N3}
 C {lab_pin.sym} 1120 -170 0 0 {name=l77 lab=S4}
 C {lab_pin.sym} 1120 -200 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -100 0 0 {name=MNS4 L=0.3 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -100 0 0 {name=MNS4 L=0.3 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 0 {name=l79 lab=S4}
 C {lab_pin.sym} 1080 -100 0 0 {name=l80 lab=VBN}
 C {lab_pin.sym} 1120 -70 0 0 {name=l81 lab=VSS}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 1220 -90 0 0 {name=l86 lab=VSS}
 C {capa.sym} 1300 -250 0 0 {name=CWN4 m=1 value=10f}
 C {lab_pin.sym} 1300 -280 0 0 {name=l87 lab=N4}
 C {lab_pin.sym} 1300 -220 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MPS5 L=0.35 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MPS5 L=0.35 W=48 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -430 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 1380 -400 0 0 {name=l90 lab=VBP}
 C {lab_pin.sym} 1420 -370 0 0 {name=l91 lab=P5}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1420 -230 0 0 {name=l97 lab=DLO}
 C {lab_pin.sym} 1380 -200 0 0 {name=l98 lab=N4}
 C {lab_pin.sym} 1420 -170 0 0 {name=l99 lab=S5}
 C {lab_pin.sym} 1420 -200 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -100 0 0 {name=MNS5 L=0.3 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -100 0 0 {name=MNS5 L=0.3 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 0 {name=l101 lab=S5}
 C {lab_pin.sym} 1380 -100 0 0 {name=l102 lab=VBN}
 C {lab_pin.sym} 1420 -70 0 0 {name=l103 lab=VSS}
