@@ -71,9 +71,7 @@ class Sheet:
 def latch_gate(s, prefix, clock, clockb, enable, gated, reason):
     """Enable latched while clock is low, then NAND with clock and an output inverter."""
     p = prefix
-    s.fet(f"M{p}IP", "p", 0.84, f"{p}CB", clock, "VDD", reason)
-    s.fet(f"M{p}IN", "n", 0.42, f"{p}CB", clock, "VSS")
-    s.fet(f"M{p}LP1", "p", 1.26, f"{p}L1", enable, "VDD", "latch input, open while the clock is low")
+    s.fet(f"M{p}LP1", "p", 1.26, f"{p}L1", enable, "VDD", reason)
     s.fet(f"M{p}LP2", "p", 1.26, f"{p}ENB", clock, f"{p}L1")
     s.fet(f"M{p}LN2", "n", 0.84, f"{p}ENB", clockb, f"{p}L2")
     s.fet(f"M{p}LN1", "n", 0.84, f"{p}L2", enable, "VSS")
@@ -89,7 +87,7 @@ def latch_gate(s, prefix, clock, clockb, enable, gated, reason):
     s.fet(f"M{p}P2", "p", 0.84, f"{p}N", f"{p}EN", "VDD")
     s.fet(f"M{p}OP", "p", 1.68, gated, f"{p}N", "VDD", "drives the pfd flop clock")
     s.fet(f"M{p}ON", "n", 0.84, gated, f"{p}N", "VSS")
-    return [f"{p}{n}" for n in ("CB", "L1", "L2", "ENB", "EN", "K1", "K2", "N", "N0")]
+    return [f"{p}{n}" for n in ("L1", "L2", "ENB", "EN", "K1", "K2", "N", "N0")]
 
 
 def main(path):
@@ -108,47 +106,51 @@ def main(path):
     s.fet("MOP", "p", 4, "OUT", "OUTN", "VDD", "drives delay line, counter, buffer, divider")
     s.fet("MON", "n", 2, "OUT", "OUTN", "VSS", "OUT driver")
 
-    # clear on REF and DLO high, two branches so that both inputs load alike
-    s.fet("MC1", "n", 1, "SELX", "REF", "C1", "clear, REF over DLO")
-    s.fet("MC2", "n", 1, "C1", "DLO", "C3")
-    s.fet("MC3", "n", 1, "SELX", "DLO", "C2", "clear, DLO over REF")
-    s.fet("MC4", "n", 1, "C2", "REF", "C3")
-    s.fet("MC5", "n", 2, "C3", "RSTB", "VSS", "no clear in reset")
+    # inverted inputs, for the select latch and the FB gate and its dummy
+    s.fet("MIDP", "p", 1.68, "DLOB", "DLO", "VDD", "DLO inverted")
+    s.fet("MIDN", "n", 0.84, "DLOB", "DLO", "VSS")
+    s.fet("MIRP", "p", 1.68, "REFB", "REF", "VDD", "REF inverted, equal to DLOB")
+    s.fet("MIRN", "n", 0.84, "REFB", "REF", "VSS")
+    s.fet("MITP", "p", 0.84, "RST", "RSTB", "VDD")
+    s.fet("MITN", "n", 0.42, "RST", "RSTB", "VSS")
 
-    # set on SELREQ with REF and DLO low; REF and DLO settle first, so SELREQ is next to SELX
-    s.fet("MS1", "p", 2, "S1", "REF", "VDD", "set, REF over DLO")
-    s.fet("MS2", "p", 2, "S3", "DLO", "S1")
-    s.fet("MS3", "p", 2, "S2", "DLO", "VDD", "set, DLO over REF")
-    s.fet("MS4", "p", 2, "S3", "REF", "S2")
-    s.fet("MS5", "p", 3, "SELX", "SELREQB", "S3", "set request, last to arrive")
-    s.fet("MS6", "p", 1, "SELX", "RSTB", "VDD", "reset holds SEL set")
+    # select latch on SELB: set on SELREQ with REF and DLO low, two branches so that both load alike
+    s.fet("MS1", "n", 2, "SELB", "SELREQ", "S3", "set request, last to arrive")
+    s.fet("MS2", "n", 2, "S3", "REFB", "S1", "set, REF over DLO")
+    s.fet("MS3", "n", 2, "S1", "DLOB", "VSS")
+    s.fet("MS4", "n", 2, "S3", "DLOB", "S2", "set, DLO over REF")
+    s.fet("MS5", "n", 2, "S2", "REFB", "VSS")
+    s.fet("MS6", "n", 1, "SELB", "RST", "VSS", "reset holds SEL set")
 
-    # keepers, each cut only by the condition that flips SELX
-    s.fet("MH1", "p", 0.84, "H1", "SELB", "VDD", "hold high")
-    s.fet("MH2", "p", 0.84, "SELX", "REF", "H1", "cut by the clear only")
-    s.fet("MH3", "p", 0.84, "SELX", "DLO", "H1")
-    s.fet("MH4", "p", 0.84, "SELX", "RSTB", "H1")
-    s.fet("MH5", "n", 0.42, "SELX", "SELB", "H2", "hold low")
-    s.fet("MH6", "n", 0.42, "H2", "RSTB", "H3", "cut in reset")
-    s.fet("MH7", "n", 0.42, "H3", "SELREQB", "VSS", "cut by the set only")
-    s.fet("MH8", "n", 0.42, "H3", "REF", "VSS")
-    s.fet("MH9", "n", 0.42, "H3", "DLO", "VSS")
+    # clear on REF and DLO high, not in reset
+    s.fet("MC1", "p", 2, "SELB", "REFB", "C1", "clear, REF over DLO")
+    s.fet("MC2", "p", 2, "C1", "DLOB", "C3")
+    s.fet("MC3", "p", 2, "SELB", "DLOB", "C2", "clear, DLO over REF")
+    s.fet("MC4", "p", 2, "C2", "REFB", "C3")
+    s.fet("MC5", "p", 3, "C3", "RST", "VDD", "no clear in reset")
 
-    # SELB turns the DLO leg on before SEL turns the REF leg off, and the reverse
-    s.fet("MBP", "p", 1, "SELB", "SELX", "VDD", "slow clear, after OUT has switched")
-    s.fet("MBN", "n", 2, "SELB", "SELX", "VSS", "fast set")
-    s.fet("MSP", "p", 3, "SEL", "SELB", "VDD", "fast set")
-    s.fet("MSN", "n", 0.5, "SEL", "SELB", "VSS", "slow clear")
-    s.fet("MIQP", "p", 1.68, "SELREQB", "SELREQ", "VDD", "drives the set")
-    s.fet("MIQN", "n", 1.0, "SELREQB", "SELREQ", "VSS")
+    # keepers, each cut only by the condition that flips SELB
+    s.fet("MH1", "p", 0.84, "H1", "SEL", "VDD", "hold high")
+    s.fet("MH2", "p", 0.84, "H2", "RST", "H1", "cut in reset")
+    s.fet("MH3", "p", 0.84, "SELB", "SELREQ", "H2", "cut by the set only")
+    s.fet("MH4", "p", 0.84, "SELB", "REFB", "H2")
+    s.fet("MH5", "p", 0.84, "SELB", "DLOB", "H2")
+    s.fet("MH6", "n", 0.42, "SELB", "SEL", "H3", "hold low")
+    s.fet("MH7", "n", 0.42, "H3", "REFB", "VSS", "cut by the clear only")
+    s.fet("MH8", "n", 0.42, "H3", "DLOB", "VSS")
+    s.fet("MH9", "n", 0.42, "H3", "RST", "VSS")
+
+    # SELB switches first, so the new leg turns on before the old one turns off
+    s.fet("MSP", "p", 3, "SEL", "SELB", "VDD", "fast set, drives both legs")
+    s.fet("MSN", "n", 1, "SEL", "SELB", "VSS", "clear after OUT has switched")
 
     # FB gate on DLO, and its dummy on REF, always enabled as FB is at the injected edge
-    local = latch_gate(s, "F", "DLO", "FCB", "FBEN", "FB", "FB gate, enable latched while DLO is low")
-    local += latch_gate(s, "G", "REF", "GCB", "VDD", "GO", "dummy of the FB gate, loads REF as FB loads DLO")
+    local = latch_gate(s, "F", "DLO", "DLOB", "FBEN", "FB", "FB gate, enable latched while DLO is low")
+    local += latch_gate(s, "G", "REF", "REFB", "VDD", "GO", "dummy of the FB gate, loads REF as FB loads DLO")
 
     s.wire("OUTN", "10f")
-    for net in ["RP", "RN", "DP", "DN", "SEL", "SELB", "SELX", "C1", "C2", "C3", "S1", "S2", "S3",
-                "H1", "H2", "H3", "SELREQB", "GO"] + local:
+    for net in ["RP", "RN", "DP", "DN", "SEL", "SELB", "DLOB", "REFB", "RST", "C1", "C2", "C3",
+                "S1", "S2", "S3", "H1", "H2", "H3", "GO"] + local:
         s.wire(net, "2f")
     s.write(path)
 

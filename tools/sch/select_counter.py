@@ -188,31 +188,29 @@ def main(path):
     for i in range(1, 8):
         c.flop(f"F{i}", [f"QB{i - 1}"], f"QB{i}", resets[i], reason="TSPC stage 1" if i == 1 else None)
 
-    # retiming clock, OUT itself, so that only a buffer and one clock-to-Q follow OUT's edge
-    c.inv("ICR1", "OUT", "CKRB", wn=1.26, wp=2.5, reason="retiming clock, ahead of CK")
-    c.inv("ICR2", "CKRB", "CKR", wn=2.5, wp=5.0)
-
-    # retiming flop, shared first two stages; state 110..0 is count N-2
+    # Retiming flop on OUT itself, with shared first two stages; state 110..0 is count N-2. Its
+    # inputs change only a gated-clock delay and a clock-to-Q after OUT rises, so OUT's slow edge
+    # is safe here.
     s.fet("MRP10", "p", 1.68, c.node("R_A0"), "QB1", "VDD", "decode of count N-2 in stage 1")
     s.fet("MRP11", "p", 1.68, c.node("R_A1"), "QB2", "R_A0")
-    s.fet("MRP2", "p", 1.68, c.node("R_X"), "CKR", "R_A1")
+    s.fet("MRP2", "p", 1.68, c.node("R_X"), "OUT", "R_A1")
     s.fet("MRN10", "n", 0.42, "R_X", "QB1", "VSS")
     s.fet("MRN11", "n", 0.42, "R_X", "QB2", "VSS")
-    s.fet("MRP3", "p", 1.68, c.node("R_Y"), "CKR", "VDD")
+    s.fet("MRP3", "p", 1.68, c.node("R_Y"), "OUT", "VDD")
     s.fet("MRN2", "n", 2.0, "R_Y", "R_X", c.node("R_B"))
-    s.fet("MRN3", "n", 2.0, "R_B", "CKR", "VSS")
+    s.fet("MRN3", "n", 2.0, "R_B", "OUT", "VSS")
 
     # SELREQ stage: held high in reset, where OUT still clocks it
     s.fet("MSRP4", "p", 3.0, "SELREQ", "R_Y", "VDD", "drives SELREQ, rising edge is the critical one")
     s.fet("MSRN5", "n", 1.5, "SELREQ", "R_Y", c.node("SR_C"))
-    s.fet("MSRN4", "n", 1.5, "SR_C", "CKR", c.node("SR_D"))
+    s.fet("MSRN4", "n", 1.5, "SR_C", "OUT", c.node("SR_D"))
     s.fet("MSRN6", "n", 1.5, "SR_D", "RUN", "VSS", "no pull-down in reset")
     s.fet("MSRR", "p", 0.84, "SELREQ", "RUN", "VDD", "reset high")
 
     # FBEN stage, held low in reset
     s.fet("MFEP4", "p", 3.0, "FBEN", "R_Y", "VDD", "drives FBEN; the reset state decodes low, so no gating")
     s.fet("MFEN5", "n", 1.5, "FBEN", "R_Y", c.node("FE_C"))
-    s.fet("MFEN4", "n", 1.5, "FE_C", "CKR", "VSS")
+    s.fet("MFEN4", "n", 1.5, "FE_C", "OUT", "VSS")
     s.fet("MFER", "n", 0.84, "FBEN", "RUNB", "VSS", "reset low")
 
     # tap enables from N
