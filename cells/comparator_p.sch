@@ -16,13 +16,13 @@ C {lab_pin.sym} -600 -530 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -600 -470 0 0 {name=l2 lab=PT}
 C {lab_pin.sym} -620 -500 0 0 {name=l3 lab=VSS}
 T {tail resistor, about 10 uA at VLO} -560 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -200 0 0 {name=M1 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -200 0 0 {name=M1 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -780 -170 0 0 {name=l4 lab=A1}
 C {lab_pin.sym} -820 -200 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} -780 -230 0 0 {name=l6 lab=PT}
 C {lab_pin.sym} -780 -200 0 0 {name=l7 lab=VDD}
 T {preamp pair sets the offset; it keeps the latch's kickback off the ladder tap} -760 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -200 0 0 {name=M2 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -200 0 0 {name=M2 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -170 0 0 {name=l8 lab=A2}
 C {lab_pin.sym} -420 -200 0 0 {name=l9 lab=INN}
 C {lab_pin.sym} -380 -230 0 0 {name=l10 lab=PT}
