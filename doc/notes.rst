@@ -1,0 +1,215 @@
+===================
+Kaitrim design notes
+===================
+
+Each entry is a failure met during design, with its cause and its fix.
+
+1. Closed loop
+==============
+
+1.1 Ring run that never started
+-------------------------------
+
+The first ring runs of the lock bench showed OUT stuck high. The single
+reference edge that starts the ring came before RSTB was released, so the mux
+still held SEL when REF rose, and DLO had already fallen by the time SEL could
+clear. The bench now releases RSTB 2 ns before the starting edge, which is the
+order that the controller uses.
+
+1.2 Behavioural FBEN at half swing
+----------------------------------
+
+In the behavioural counter used to close the first loop, an XSPICE digital
+node named fben clashed with the analog port FBEN, because ngspice folds case.
+Two drivers met on one node and FBEN sat at 0.9 V, so FB lost every edge and
+UP held VCTRL at the rail. The digital node was renamed.
+
+1.3 Behavioural ring too soft for the FB gate
+---------------------------------------------
+
+The first behavioural delay line used RC stages that never reached the rails
+at 800 MHz, so the gated FB edge stayed under threshold. Slew-limited current
+stages, which behave like starved inverters, replaced them.
+
+1.4 Detector chatter in the behavioural loop
+--------------------------------------------
+
+With the behavioural blocks the loop pulled a 115 ps start error to within a
+few picoseconds in 15 reference cycles, but the detector error then wandered
+by about 10 ps from cycle to cycle. The XSPICE bridges add up to one time step
+of timing error at every crossing, and the counter and detector cross several.
+The settling rule (less than 2 ps of change a cycle for 8 cycles) was
+therefore never met on the behavioural loop. The transistor blocks have no
+bridges, and the rule is judged on them.
+
+1.5 Recovered singular matrix taken as a failure
+------------------------------------------------
+
+The log check of the bench runner failed runs in which ngspice warned of a
+singular matrix and then found the operating point by gmin stepping. Warning
+lines are now skipped, and a singular matrix that ends a run still fails it.
+
+2. Injection mux and select counter
+===================================
+
+2.1 OUT floated at the hand-off
+-------------------------------
+
+In the first mux the latch cleared SEL before SELB rose, so both legs were off
+for a moment and OUT's inner node floated. SEL is now held on one latch node
+that SELB and then SEL follow, so the new leg is on before the old one turns
+off.
+
+2.2 Runt on OUT at the slow corner
+----------------------------------
+
+The clear path of the select latch ran through three PMOS devices in series.
+At ss_125C_1v71 it was too slow for the roughly 400 ps in which REF and DLO
+are both high, and SEL was left half switched, which gave a 111 ps pulse on
+OUT (counter bench). An NMOS stack on REF and DLO now clears the latch.
+
+2.3 SELREQ too late for the reference edge
+------------------------------------------
+
+The first counter raised SELREQ on OUT's falling edge of cycle N-1 through
+its decode and output gates, about 650 ps after that edge at the typical
+corner. REF rises only half a period, less the DLO-to-OUT delay, after that
+edge: about 425 ps at 800 MHz and about 200 ps at 1.1 GHz at ss_125C_1v71.
+SELREQ arrived 394 ps after REF, and no edge was injected (counter bench,
+typical corner). The select contract was changed: a retiming TSPC flop, fed
+by a decode made a cycle earlier, raises SELREQ and FBEN one clock-to-Q after
+OUT's rising edge of cycle N-1. The mux sets SEL only while REF and DLO are
+both low, that is in the low half of cycle N-1, and FB's enable is latched
+while DLO is low, as in a clock gate, so that an FBEN edge during DLO's high
+phase makes no FB edge.
+
+2.4 Detector flop wired in the wrong pin order
+----------------------------------------------
+
+A bench wired the kit flip-flop that stands for the detector's FB input with
+its pins out of order. Its output drove RSTB, which sat at 0.83 V in reset.
+The bench was corrected.
+
+3. Detector and bias
+====================
+
+3.1 Overlap of 638 ps
+---------------------
+
+The first detector (dfrbp_1 with Q and Q_N, then a NAND, a kit delay buffer
+and an AND) held UP and DN together for 638 ps, and Q_N led Q by 77 ps. The
+reset now goes through one a21oi gate with no delay cell, and the outputs and
+their complements come from the cell's own drivers.
+
+3.2 Complement pulse shortened by a pass gate
+---------------------------------------------
+
+A pass gate that drove the large final inverter from the flop's Q gave
+complement skews of +78 and -70 ps. The driver is now a tapered chain with
+the pass gate at its smallest stage, and a cross-coupled pair holds each
+output to its complement (worst skew 11.4 ps over the corners, pfd bench).
+
+3.3 Bias core out of headroom
+-----------------------------
+
+The first bias core used an xhigh_po resistor, whose strong negative
+temperature coefficient spread the current 1.5x over temperature. Long NMOS
+devices deep in inversion pushed their gate node to 1.5 to 1.76 V, which put
+the mirror in triode and stretched the settling to 205 to 289 ns, and a
+regular-threshold PMOS mirror put the K = 4 NMOS in triode. The core now uses
+a high_po resistor, an lvt PMOS mirror and NMOS devices at W/L = 1/4, and it
+settles in 46 to 104 ns over the corners (bias bench).
+
+3.4 Detector bench too slow
+---------------------------
+
+Loading every detector output with three inv_16 cells across four copies made
+the bench take 10 minutes for 30 ns, and it ended in "timestep too small".
+Each output now drives one kit PMOS gate like the pump's largest steering
+switch.
+
+4. Charge pump
+==============
+
+4.1 Apparent mismatch of 34%
+----------------------------
+
+UP and UPB crossed at mid-rail while the UP tail sat near 1.25 V, so both
+PMOS steering switches were nearly off at once. The tail charged and then
+dumped into VCTRL. Local drivers are now skewed so that each switch closes
+before its partner opens.
+
+4.2 DN trim current lost
+------------------------
+
+The DN switch turns on only when its gate is a threshold above the tail, and
+its driver was too weak, so the DN tail collapsed and most of the DN trim
+current never reached VCTRL. The drivers were strengthened and the DN switch
+widened to 16 um.
+
+4.3 Long PMOS switches weak when cold
+-------------------------------------
+
+At sf_n40C_1v71 standard PMOS devices of L = 0.25 and 0.35 um carried 10 to 35
+times less current than L = 0.15 um at the same bias, so the preset switch
+passed about 18 uA and preset took 48 ns. The preset and follower-input
+switches now use L = 0.15 um. The UP steering switches keep L = 0.25 um,
+because the shorter length raised the mismatch to 17% at the typical corner.
+With EN low the node behind the switches settles at VCTRL, so the shorter
+switches add little leakage (0.70 nA at ss_125C_1v71, pump bench).
+
+4.4 VMID disturbed at preset
+----------------------------
+
+The follower's input capacitance, about 48 fF, was switched onto VMID when
+PRESET rose. The input pairs were made smaller, and the follower's tail is
+raised during preset instead.
+
+5. Odd divider, divider mux and output buffer
+=============================================
+
+5.1 Correction node stuck at 0.48 V
+-----------------------------------
+
+The keeper (INV2) of the six-transistor correction was too strong for M2,
+which sits in series with the weak output of a dfrtp_1. Y stuck at 0.48 V and
+X sagged to 1.42 V. The last counter flop is now a dfrtp_4, M2 is 4 um wide
+and INV2 has L = 0.6 um.
+
+5.2 Race in the correction
+--------------------------
+
+The buffered clock must rise before X rises, or M2 passes X's rising edge
+early, yet it must fall one clock-to-Q late to place the falling edge. The
+input buffer now ORs an early and a late tap in a NAND.
+
+5.3 Buffer that did not track the flip-flops
+--------------------------------------------
+
+A plain inverter chain as the matched buffer left 40 to 110 ps of error over
+the corners, worst at sf. The flip-flop's Q-fall path is NMOS-dominated, and
+its clock-to-Q changes by 1.51x between sf and fs against 1.0x for the chain.
+The buffer is now built of NANDs used as inverters, whose stacked NMOS devices
+track the flop.
+
+5.4 Slow Y at sf and -40 C
+--------------------------
+
+The kit's hvt PMOS at the flop output is weak at sf_n40C_1v71, and Y rose in
+177 to 202 ps. INV2 was weakened, and INV1's threshold raised (PMOS 2.52 um),
+which also moved the duty up by about 0.4%.
+
+5.5 Output buffer duty of 45.8%
+-------------------------------
+
+The weak output of a dlclkp_1 clock gate drove the clkinv_4 of the taper, and
+CLKOUT's duty was 45.78% at the typical corner. A dlclkp_2, with the same
+clock input load, gives 49.21% (outbuf bench).
+
+5.6 Divider bench that never settled in mismatch
+------------------------------------------------
+
+The divider bench sets the source duty so that the duty at the divider's CLK
+pin is the row's value. With one source duty shared by two drivers, the search
+oscillated in 13 of 16 mismatch samples, because mismatch moves each driver
+differently. Each driver is now settled on its own.
