@@ -92,7 +92,7 @@ def netlist(band, vctrl, vdd, closed):
 def deck(name, band, vctrl, closed):
     where = spice.corner()
     stop = REF_DELAY + (CYCLES + 1.2) * REFERENCE if closed else FREE_STOP
-    vectors = "v(OUT) v(REF) v(SELREQ) v(DLO)" if closed else "v(OUT)"
+    vectors = "v(OUT) v(REF) v(SELREQ) v(DLO) v(xmux.sel)" if closed else "v(OUT)"
     return "\n".join([
         spice.preamble(f"{name}: injected ring at N = {N}", kit=KIT),
         netlist(band, vctrl, where["vdd"], closed),
@@ -153,14 +153,24 @@ def search(period_of, target, low, high, steps=STEPS, tolerance=TOLERANCE):
     return best[1]
 
 
-def choose_band(vdd):
+def choose_band(period_of, target, vctrl=0.9):
     """Binary search over the three band bits at mid VCTRL, as the controller does."""
     band = 0
     for bit in (4, 2, 1):
-        table, _ = simulate(f"band{band + bit}", band + bit, 0.9, closed=False)
-        if free_period(table, vdd) > TARGET:
+        if period_of(band + bit, vctrl) > target:
             band += bit
     return band
+
+
+def tune(period_of, target):
+    """Band and VCTRL for target period; the neighbour band is tried once if the first misses."""
+    band = choose_band(period_of, target)
+    low, high = VCTRL_RANGE
+    if target < period_of(band, high) and band < 7:
+        band += 1
+    elif target > period_of(band, low) and band > 0:
+        band -= 1
+    return band, search(lambda vctrl: period_of(band, vctrl), target, low, high)
 
 
 # ----------------------------------------------------------------------------
@@ -168,7 +178,7 @@ def choose_band(vdd):
 # ----------------------------------------------------------------------------
 
 def closed_figures(table, vdd):
-    """Shortest OUT pulse and worst count from the first injected edge on."""
+    """Shortest OUT pulse, worst count, and the REF edges injected after the first."""
     time = waves.column(table, "time")
     level = vdd / 2
     references = waves.crossings(time, waves.column(table, "v(ref)"), level, "rise")
@@ -178,30 +188,34 @@ def closed_figures(table, vdd):
     shortest = np.min(ring.pulses(time, waves.column(table, "v(out)"), level, start[0] - 0.2 * TARGET))
     out = waves.crossings(time, waves.column(table, "v(out)"), level, "rise")
     marks = ring.edges_after(waves.crossings(time, waves.column(table, "v(selreq)"), level, "rise"), start[0])
-    return shortest, ring.worst_count(ring.counts_between(out, marks), N)
+    sets = waves.crossings(time, waves.column(table, "v(xmux.sel)"), level, "rise")
+    later = ring.edges_after(references, start[0] + 0.5 * REFERENCE)
+    injections = ring.injected(sets, later, 0.5 * REFERENCE)
+    return shortest, ring.worst_count(ring.counts_between(out, marks), N), injections, later.size
 
 
 def main():
     vdd = spice.corner()["vdd"]
-    band = choose_band(vdd)
-    spice.figure("r2_band", band)
     memo = {}
 
-    def period_of(vctrl):
-        key = round(vctrl, 5)
+    def period_of(band, vctrl):
+        key = (band, round(vctrl, 5))
         if key not in memo:
             table, _ = simulate(f"free{len(memo)}", band, vctrl, closed=False)
             memo[key] = free_period(table, vdd)
         return memo[key]
 
     for case, ratio in CASES.items():
-        vctrl = search(period_of, ratio * TARGET, *VCTRL_RANGE)
+        band, vctrl = tune(period_of, ratio * TARGET)
+        spice.figure(f"r2_{case}_band", band)
         spice.figure(f"r2_{case}_vctrl_v", vctrl)
-        spice.figure(f"r2_{case}_free_period_ps", period_of(vctrl) * 1e12)
+        spice.figure(f"r2_{case}_free_period_ps", period_of(band, vctrl) * 1e12)
         table, _ = simulate(case, band, vctrl, closed=True)
-        shortest, count = closed_figures(table, vdd)
+        shortest, count, injections, references = closed_figures(table, vdd)
         spice.figure(f"r2_{case}_min_pulse_ps", shortest * 1e12)
         spice.figure(f"r2_{case}_count", count)
+        spice.figure(f"r2_{case}_injected", injections)
+        spice.figure(f"r2_{case}_references", references)
 
 
 if __name__ == "__main__":

@@ -86,3 +86,12 @@ def set_lead(sets, references, window):
             raise WaveError(f"no SEL rise in the {window * 1e12:.0f} ps before REF at {reference * 1e9:.3f} ns")
         leads.append(reference - before[-1])
     return np.array(leads)
+
+
+def injected(sets, references, window):
+    """How many REF rises had a SEL rise within window before them."""
+    sets = np.asarray(sets, dtype=float)
+    references = np.asarray(references, dtype=float)
+    if references.size == 0:
+        raise WaveError("no REF edges")
+    return int(sum(np.any((sets < reference) & (sets > reference - window)) for reference in references))

@@ -67,6 +67,15 @@ def test_set_after_reference_fails():
         ring.set_lead([9e-9], [], 2e-9)
 
 
+def test_injected_counts_only_sets_inside_window():
+    references = [10e-9, 30e-9, 50e-9]
+    assert ring.injected([9.5e-9, 29.5e-9, 49.5e-9], references, 2e-9) == 3
+    assert ring.injected([9.5e-9, 27e-9, 50.5e-9], references, 2e-9) == 1
+    assert ring.injected([], references, 2e-9) == 0
+    with pytest.raises(waves.WaveError):
+        ring.injected([9.5e-9], [], 2e-9)
+
+
 def test_missing_or_garbled_edges_fail():
     with pytest.raises(waves.WaveError):
         ring.counts_between(np.arange(10) * 1e-9, [1e-9])

@@ -27,8 +27,10 @@ def clock(time, edges_high, edges_low):
     return value
 
 
-def ring_table(period, runt_at=None, stop=70e-9):
-    """OUT at period with one SELREQ every 16 rises, REF at 50 MHz from 25 ns."""
+def ring_table(period, runt_at=None, stop=70e-9, missed=()):
+    """OUT at period with one SELREQ every 16 rises, REF at 50 MHz from 25 ns.
+
+    SEL rises 0.5 ns before each REF rise except those whose index is in missed."""
     time = np.arange(0, stop, STEP)
     rises = np.arange(25e-9, stop - period, period)
     falls = rises + period / 2
@@ -37,11 +39,13 @@ def ring_table(period, runt_at=None, stop=70e-9):
         rises = np.sort(np.append(rises, falls[runt_at] + 60e-12))
         falls = np.sort(np.append(falls, falls[runt_at] + 120e-12))
     references = np.arange(25e-9, stop, 20e-9)
+    sets = np.array([r - 0.5e-9 for k, r in enumerate(references) if k not in missed])
     return {
         "time": time,
         "v(out)": clock(time, rises, falls),
         "v(selreq)": clock(time, marks, marks + period),
         "v(ref)": clock(time, references, references + 10e-9),
+        "v(xmux.sel)": clock(time, sets, sets + 0.7e-9),
     }
 
 
@@ -73,19 +77,49 @@ def test_search_outside_range_fails():
         r2.search(lambda vctrl: 2.0e-9 - 0.1e-9 * vctrl, 1.25e-9, 0.4, 1.5)
 
 
+def banded(band, vctrl):
+    """Eight bands 1.3x apart, each spanning 1.4x over VCTRL 0.55 to 1.25 V."""
+    return 3.0e-9 / 1.3 ** band * (1.4 - 0.4 * (vctrl - 0.55) / 0.7)
+
+
+def test_band_search_picks_band_around_target():
+    assert r2.choose_band(banded, 0.99 * banded(5, 0.9)) == 5
+    assert r2.choose_band(banded, 1.01 * banded(3, 0.9)) == 2
+    assert r2.choose_band(banded, 1e-12) == 7
+    assert r2.choose_band(banded, 1.0) == 0
+
+
+def test_tune_moves_to_the_neighbour_band():
+    # just faster than band 5 reaches at the top of VCTRL, and just slower than at the bottom
+    fast = 0.99 * banded(5, 1.25)
+    slow = 1.01 * banded(5, 0.55)
+    band, vctrl = r2.tune(banded, fast)
+    assert band == 6 and banded(band, vctrl) == pytest.approx(fast, rel=2e-3)
+    band, vctrl = r2.tune(banded, slow)
+    assert band == 4 and banded(band, vctrl) == pytest.approx(slow, rel=2e-3)
+
+
 def test_free_period_of_known_ring():
     table = ring_table(1.3e-9)
     assert r2.free_period(table, 1.8) == pytest.approx(1.3e-9, rel=1e-4)
 
 
 def test_closed_figures_count_and_pulse():
-    shortest, count = r2.closed_figures(ring_table(1.25e-9), 1.8)
+    shortest, count, injections, references = r2.closed_figures(ring_table(1.25e-9), 1.8)
     assert count == 16
     assert shortest == pytest.approx(0.625e-9, abs=5e-12)
+    assert (injections, references) == (2, 2)
+
+
+def test_closed_figures_count_missed_injections():
+    _, _, injections, references = r2.closed_figures(ring_table(1.25e-9, missed=(1,)), 1.8)
+    assert (injections, references) == (1, 2)
+    _, _, injections, references = r2.closed_figures(ring_table(1.25e-9, missed=(2,)), 1.8)
+    assert (injections, references) == (1, 2)
 
 
 def test_closed_figures_catch_a_runt():
-    shortest, count = r2.closed_figures(ring_table(1.25e-9, runt_at=20), 1.8)
+    shortest, count, _, _ = r2.closed_figures(ring_table(1.25e-9, runt_at=20), 1.8)
     assert count == 17
     assert shortest == pytest.approx(60e-12, abs=10e-12)
 
