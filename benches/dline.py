@@ -41,9 +41,10 @@ def main():
     periods, powers = measure(where["dir"], where["vdd"])
     figures = dline.summarize(periods)
     band, vctrl = dline.nearest(periods)
-    if powers[(band, vctrl)] <= 0:
+    power = dline.end_power(powers, band, vctrl)
+    if power <= 0:
         raise dline.DlineError(f"no supply power drawn at band {band}, VCTRL {vctrl} V")
-    figures["power_800_uw"] = 1e6 * powers[(band, vctrl)]
+    figures["power_800_uw"] = 1e6 * power
     figures["power_800_band"] = band
     figures["power_800_vctrl_v"] = vctrl
 

@@ -10,7 +10,7 @@ BANDS   = tuple(range(8))
 VLO     = 0.55
 VHI     = 1.25
 STEP    = 0.025
-SETTLE  = 3            # OUT cycles dropped after the start
+SETTLE  = 5            # OUT cycles dropped after the start
 MINIMUM = 6            # whole cycles needed for a period
 FLOW    = 320.0        # design range, MHz
 FHIGH   = 1000.0
@@ -21,14 +21,28 @@ class DlineError(ValueError):
     pass
 
 
+ENDS = (("lo", VLO), ("hi", VHI))
+
+
 def points():
-    """Every (band, VCTRL) run, the two window ends with a step either side."""
+    """Every (band, VCTRL) run: a step either side of each window end.
+
+    The period at the end itself is the mean of the two, which is exact to the
+    second order, so the end is not run on its own."""
     runs = []
     for band in BANDS:
-        for end in (VLO, VHI):
-            for offset in (-STEP, 0.0, STEP):
+        for _, end in ENDS:
+            for offset in (-STEP, STEP):
                 runs.append((band, round(end + offset, 4)))
     return runs
+
+
+def pair(periods, band, end):
+    """The periods a step below and a step above a window end."""
+    try:
+        return periods[(band, round(end - STEP, 4))], periods[(band, round(end + STEP, 4))]
+    except KeyError as missing:
+        raise DlineError(f"no run at band {band}, VCTRL {missing}") from None
 
 
 def run_name(band, vctrl):
@@ -72,18 +86,28 @@ XMI IREF PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 mult=1 m=1
 # Deck
 # ----------------------------------------------------------------------------
 
-# Slowest period expected of each band, 1.45x the typical one at VLO: it sets
-# each run's length and its largest step, about 50 steps a typical cycle.
-PERIOD_SLOW = (12.0e-9, 9.6e-9, 7.5e-9, 5.9e-9, 4.85e-9, 3.9e-9, 3.1e-9, 2.55e-9)
+# Typical period of each band at VLO and VHI: it sets each run's largest step
+# (about 80 steps a cycle at the fast corner, fewer and the period scatters by
+# several ps) and its length (enough cycles at a corner 1.4x slower).
+PERIOD_TYPICAL = {
+    VLO: (5.95e-9, 4.77e-9, 3.76e-9, 2.97e-9, 2.47e-9, 2.00e-9, 1.65e-9, 1.39e-9),
+    VHI: (3.33e-9, 2.71e-9, 2.20e-9, 1.81e-9, 1.57e-9, 1.33e-9, 1.15e-9, 1.04e-9),
+}
+SLOWEST = 1.4
 START = 2e-9
 
 
-def stop_time(band):
-    return START + (SETTLE + MINIMUM + 1) * PERIOD_SLOW[band]
+def typical(band, vctrl):
+    end = VLO if abs(vctrl - VLO) < abs(vctrl - VHI) else VHI
+    return PERIOD_TYPICAL[end][band]
 
 
-def max_step(band):
-    return PERIOD_SLOW[band] / 75
+def stop_time(band, vctrl):
+    return START + (SETTLE + MINIMUM + 1) * SLOWEST * typical(band, vctrl)
+
+
+def max_step(band, vctrl):
+    return typical(band, vctrl) / 100
 
 
 def bits(band):
@@ -136,13 +160,13 @@ def control(runs, vdd, folder="."):
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for band, vctrl in runs:
         b2, b1, b0 = (vdd * bit for bit in bits(band))
-        stop = stop_time(band)
+        stop = stop_time(band, vctrl)
         lines += [
             f"alter VB2 dc = {b2:.4g}",
             f"alter VB1 dc = {b1:.4g}",
             f"alter VB0 dc = {b0:.4g}",
             f"alter VCT dc = {vctrl:.4g}",
-            f"tran 5p {stop:.4g} 0 {max_step(band):.3g}",
+            f"tran 5p {stop:.4g} 0 {max_step(band, vctrl):.3g}",
             f"wrdata {folder}/{run_name(band, vctrl)}.txt v(OUT) i(VDDL)",
             "destroy all",
         ]
@@ -183,15 +207,11 @@ def summarize(periods):
     figures = {}
     frequency = {}
     for band in BANDS:
-        for tag, end in (("lo", VLO), ("hi", VHI)):
-            try:
-                below = periods[(band, round(end - STEP, 4))]
-                centre = periods[(band, round(end, 4))]
-                above = periods[(band, round(end + STEP, 4))]
-            except KeyError as missing:
-                raise DlineError(f"no run at band {band}, VCTRL {missing}") from None
-            if not (above < centre < below):
+        for tag, end in ENDS:
+            below, above = pair(periods, band, end)
+            if not above < below:
                 raise DlineError(f"band {band} at {end} V: a higher VCTRL is not faster")
+            centre = (below + above) / 2
             frequency[(band, tag)] = 1e-6 / centre
             figures[f"f{band}_{tag}_mhz"] = 1e-6 / centre
             figures[f"kt{band}_{tag}_psv"] = 1e12 * (below - above) / (2 * STEP)
@@ -218,8 +238,11 @@ def summarize(periods):
 
 
 def nearest(periods, target_mhz=FPOWER):
-    """The window-end run whose frequency is nearest the target."""
-    ends = [key for key in periods if round(key[1], 4) in (VLO, VHI)]
-    if not ends:
-        raise DlineError("no run at a window end")
-    return min(ends, key=lambda key: abs(1e-6 / periods[key] - target_mhz))
+    """The (band, window end) whose frequency is nearest the target."""
+    ends = [(band, end) for band in BANDS for _, end in ENDS]
+    return min(ends, key=lambda key: abs(2e-6 / sum(pair(periods, *key)) - target_mhz))
+
+
+def end_power(powers, band, end):
+    """Supply power at a window end, the mean of the two runs beside it."""
+    return sum(pair(powers, band, end)) / 2

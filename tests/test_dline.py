@@ -17,13 +17,21 @@ def clock(period, cycles=14, step=2e-12, rise=30e-12, vdd=1.8, start=0.4e-9):
 
 
 def curve(fmin=300e6, step=1.3, ratio=1.5):
-    """Periods of a ring whose frequency is linear in VCTRL, bands in geometric steps."""
+    """Periods of a ring whose period is linear in VCTRL, bands in geometric steps."""
     periods = {}
     for band, vctrl in dline.points():
-        low = fmin * step ** band
-        frequency = low * (1 + (ratio - 1) * (vctrl - dline.VLO) / (dline.VHI - dline.VLO))
-        periods[(band, vctrl)] = 1 / frequency
+        slow = 1 / (fmin * step ** band)
+        fast = slow / ratio
+        periods[(band, vctrl)] = slow - (slow - fast) * (vctrl - dline.VLO) / (dline.VHI - dline.VLO)
     return periods
+
+
+def test_end_frequency_is_mean_of_the_two_periods():
+    periods = curve(fmin=300e6, step=1.3, ratio=1.5)
+    figures = dline.summarize(periods)
+    below, above = periods[(2, round(dline.VHI - dline.STEP, 4))], periods[(2, round(dline.VHI + dline.STEP, 4))]
+    assert figures["f2_hi_mhz"] == pytest.approx(2e-6 / (below + above), rel=1e-9)
+    assert figures["f2_hi_mhz"] == pytest.approx(300 * 1.3 ** 2 * 1.5, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -105,21 +113,26 @@ def test_gap_between_bands_is_negative_overlap():
 
 
 def test_kt_is_period_slope_in_ps_per_volt():
-    periods = curve(fmin=400e6, step=1.3, ratio=1.5)
-    figures = dline.summarize(periods)
-    slope = 0.5 / 0.7 * 400e6
-    expected = 1e12 * slope / 400e6 ** 2
-    assert figures["kt0_lo_psv"] == pytest.approx(expected, rel=2e-3)
-    assert figures["kt0_hi_psv"] < figures["kt0_lo_psv"]
-    assert figures["kt7_lo_psv"] < figures["kt0_lo_psv"]
+    figures = dline.summarize(curve(fmin=400e6, step=1.3, ratio=1.5))
+    expected = 1e12 * (2.5e-9 - 2.5e-9 / 1.5) / (dline.VHI - dline.VLO)
+    assert figures["kt0_lo_psv"] == pytest.approx(expected, rel=1e-6)
+    assert figures["kt0_hi_psv"] == pytest.approx(expected, rel=1e-6)
+    assert figures["kt7_lo_psv"] == pytest.approx(expected / 1.3 ** 7, rel=1e-6)
 
 
 def test_slower_at_higher_vctrl_fails():
     periods = curve()
-    for vctrl in (dline.VHI - dline.STEP, dline.VHI, dline.VHI + dline.STEP):
-        periods[(4, round(vctrl, 4))] = 1 / (1e9 - 1e8 * vctrl)
+    below, above = periods[(4, round(dline.VHI - dline.STEP, 4))], periods[(4, round(dline.VHI + dline.STEP, 4))]
+    periods[(4, round(dline.VHI - dline.STEP, 4))], periods[(4, round(dline.VHI + dline.STEP, 4))] = above, below
     with pytest.raises(dline.DlineError, match="not faster"):
         dline.summarize(periods)
+
+
+def test_runs_straddle_each_window_end():
+    runs = dline.points()
+    assert len(runs) == 32
+    assert (0, round(dline.VLO - dline.STEP, 4)) in runs and (7, round(dline.VHI + dline.STEP, 4)) in runs
+    assert (3, dline.VLO) not in runs
 
 
 def test_swapped_bands_fail():
@@ -133,15 +146,17 @@ def test_swapped_bands_fail():
 
 def test_missing_run_fails():
     periods = curve()
-    del periods[(6, dline.VLO)]
+    del periods[(6, round(dline.VLO + dline.STEP, 4))]
     with pytest.raises(dline.DlineError):
         dline.summarize(periods)
 
 
-def test_power_run_nearest_800_mhz():
+def test_power_end_nearest_800_mhz():
     periods = curve(fmin=300e6, step=1.3, ratio=1.5)
-    band, vctrl = dline.nearest(periods)
-    frequency = 1e-6 / periods[(band, vctrl)]
-    others = [1e-6 / periods[key] for key in periods if key[1] in (dline.VLO, dline.VHI)]
-    assert abs(frequency - 800) == min(abs(value - 800) for value in others)
-    assert vctrl in (dline.VLO, dline.VHI)
+    band, end = dline.nearest(periods)
+    frequency = dline.summarize(periods)[f"f{band}_{'lo' if end == dline.VLO else 'hi'}_mhz"]
+    others = [value for name, value in dline.summarize(periods).items()
+              if name.startswith("f") and name.endswith(("_lo_mhz", "_hi_mhz"))]
+    assert abs(frequency - 800) == pytest.approx(min(abs(value - 800) for value in others))
+    powers = {key: 1e-3 * (1 + key[0]) * key[1] for key in periods}
+    assert dline.end_power(powers, band, end) == pytest.approx(1e-3 * (1 + band) * end, rel=1e-9)
