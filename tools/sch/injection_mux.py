@@ -19,6 +19,7 @@ class Sheet:
         self.labels = 0
         self.slot = 0
         self.caps = 0
+        self.lead = None
 
     def text(self, s, x, y, size=0.2):
         self.lines.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
@@ -47,8 +48,10 @@ class Sheet:
         self.label(x - 20, y, g)
         self.label(x + 20, y + 30, bottom, 1)
         self.label(x + 20, y, body, 1)
+        # a device without its own reason is sized with the last one that has one
         if reason:
-            self.text(reason, x - 40, y + 50, 0.15)
+            self.lead = name
+        self.text(reason or f"as {self.lead}", x - 40, y + 50, 0.15)
 
     def wire(self, net, value):
         x, y = self.place()

@@ -20,6 +20,7 @@ class Sheet:
         self.labels = 0
         self.slot = 0
         self.caps = 0
+        self.lead = None
 
     def text(self, s, x, y, size=0.2):
         self.lines.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
@@ -48,8 +49,10 @@ class Sheet:
         self.label(x - 20, y, g)
         self.label(x + 20, y + 30, bottom, 1)
         self.label(x + 20, y, body, 1)
+        # a device without its own reason is sized with the last one that has one
         if reason:
-            self.text(reason, x - 40, y + 50, 0.15)
+            self.lead = name
+        self.text(reason or f"as {self.lead}", x - 40, y + 50, 0.15)
 
     def wire(self, net, value):
         x, y = self.place()
@@ -170,11 +173,11 @@ def main(path):
     c = Cell(s)
 
     # run latch: RSTB passes only while OUT is low, so the first OUT rise after release is edge 0
-    c.inv("IOB", "OUT", "OB")
+    c.inv("IOB", "OUT", "OB", reason="OUT inverted for the run latch, minimum")
     s.fet("MLR", "p", 0.84, c.node("RUNB"), "RSTB", "VDD", "enters reset at once")
     s.fet("MLS1", "n", 0.84, "RUNB", "RSTB", c.node("LS"), "leaves reset only while OUT is low")
     s.fet("MLS2", "n", 0.84, "LS", "OB", "VSS")
-    c.inv("IRUN", "RUNB", "RUN")
+    c.inv("IRUN", "RUNB", "RUN", reason="run, minimum")
     s.fet("MLKP", "p", 0.42, "RUNB", "RUN", "VDD", "weak keeper", l=0.3)
     s.fet("MLKN", "n", 0.42, "RUNB", "RUN", "VSS", l=0.3)
 
@@ -184,9 +187,9 @@ def main(path):
 
     # Johnson stages; QB of even stages is the count bit, of odd stages its complement
     resets = [1, 0, 1, 1, 0, 1, 0, 1]
-    c.flop("F0", ["GODD", "GEVEN"], "QB0", resets[0], first=(1.26, 0.42), reason="feedback NOR in stage 1")
+    c.flop("F0", ["GODD", "GEVEN"], "QB0", resets[0], first=(1.26, 0.42), reason="feedback NOR in stage 1, wide for its three-high stack")
     for i in range(1, 8):
-        c.flop(f"F{i}", [f"QB{i - 1}"], f"QB{i}", resets[i], reason="TSPC stage 1" if i == 1 else None)
+        c.flop(f"F{i}", [f"QB{i - 1}"], f"QB{i}", resets[i], reason=f"Johnson stage {i}, met 1.1 GHz at ss")
 
     # Retiming flop on OUT itself, with shared first two stages; state 110..0 is count N-2. Its
     # inputs change only a gated-clock delay and a clock-to-Q after OUT rises, so OUT's slow edge
@@ -214,10 +217,10 @@ def main(path):
     s.fet("MFER", "n", 0.84, "FBEN", "RUNB", "VSS", "reset low")
 
     # tap enables from N
-    c.nor2("GU", "N1", "N0", "U")
-    c.inv("IN2", "N2", "N2B")
-    c.inv("IN1", "N1", "N1B")
-    c.nor2("GV", "N4", "N1", "V")
+    c.nor2("GU", "N1", "N0", "U", reason="static decode, minimum")
+    c.inv("IN2", "N2", "N2B", reason="static decode, minimum")
+    c.inv("IN1", "N1", "N1B", reason="static decode, minimum")
+    c.nor2("GV", "N4", "N1", "V", reason="static decode, minimum")
     c.nand2("GT3", "N2B", "V", "T3B", wn=0.42, reason="N 8, 9")
     c.aoi("GT5", [["N2B", "N1", "N0"], ["N2", "N1B"]], "T5B", wn=0.42, wp=0.84, reason="N 11 to 13")
     c.aoi("GT7", [["N2", "N1", "N0"], ["N4"]], "T7B", wn=0.42, wp=0.84, reason="N 15, 16")
