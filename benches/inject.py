@@ -14,9 +14,9 @@ PERIOD     = 20e-9
 RING       = 1.25e-9
 RELEASE    = 1.0e-9
 REF_AT     = 3.0e-9
-ARM_LEAD   = 0.45e-9
-ARM_LAG    = 0.8e-9
+CLOCK_TO_Q = 0.3e-9
 STOP       = 5.3e-9
+HOLD_STOP  = 14.5e-9
 SPAN       = 100e-12
 STEPS      = 9
 ICP        = 16
@@ -52,10 +52,12 @@ def buffered(name, points):
 def deck(shift, trim, table):
     """One injected cycle with DLO's edge shift after REF's at the sources.
 
-    trim None leaves out the pump and bias, for the arbiter and mux runs."""
+    trim None leaves out the pump and bias, for the arbiter and mux runs, which
+    go on past REF's falling edge to show that the decision is held."""
     dlo_edge = REF_AT + shift
-    arm_on = dlo_edge - ARM_LEAD
-    arm_off = dlo_edge + ARM_LAG
+    arm_on = dlo_edge - RING + CLOCK_TO_Q
+    arm_off = REF_AT + CLOCK_TO_Q
+    stop = STOP if trim is not None else HOLD_STOP
     lines = [
         spice.preamble(f"injection point, DLO {shift * 1e12:+.2f} ps, TRIM {trim}", kit=KIT),
         "VDD VDD 0 {vdd}",
@@ -65,9 +67,12 @@ def deck(shift, trim, table):
         spice.clock_driver("REF", "REF", PERIOD, delay=REF_AT),
         spice.clock_driver("DLO", "DLO", RING, delay=dlo_edge - 2 * RING),
         "",
-        "* reset, then the counter's window, which opens on OUT's falling edge before the injected one",
+        "* The counter's window opens a clock-to-Q after OUT's rising edge of cycle N-1, while DLO",
+        "* is still high, and closes a clock-to-Q after the injected edge. SELREQ drops after the",
+        "* release as in the counting cycles of a locked loop.",
         *buffered("RSTB", [(0, 0), (RELEASE, 0), (RELEASE + 50e-12, 1)]),
-        *buffered("SELREQ", [(0, 1), (arm_off, 1), (arm_off + 50e-12, 0)]),
+        *buffered("SELREQ", [(0, 1), (RELEASE + 0.2e-9, 1), (RELEASE + 0.25e-9, 0),
+                             (arm_on, 0), (arm_on + 50e-12, 1), (arm_off, 1), (arm_off + 50e-12, 0)]),
         *buffered("FBEN", [(0, 0), (arm_on, 0), (arm_on + 50e-12, 1), (arm_off, 1), (arm_off + 50e-12, 0)]),
         "",
         "* blocks",
@@ -92,7 +97,7 @@ def deck(shift, trim, table):
                                                "UP", "UPB", "DN", "DNB")],
         "",
         ".control",
-        f"tran 2p {STOP:.6g} 0 10p",
+        f"tran 2p {stop:.6g} 0 10p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {table} v(REF) v(DLO) v(OUT) v(EARLY)" + (" i(VPROBE)" if trim is not None else ""),
@@ -138,7 +143,7 @@ class Injection:
         data = waves.read_wrdata(table)
         probe = trim is not None
         result = measure(data, self.vdd, REF_AT, REF_AT + shift, RING,
-                         QUIET if probe else None, BUSY, PERIOD)
+                         QUIET if probe else None, BUSY, PERIOD, hold=not probe)
         result["shift"] = shift
         return result
 

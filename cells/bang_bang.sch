@@ -80,18 +80,18 @@ C {lab_pin.sym} 1980 -400 0 0 {name=l46 lab=DB}
 C {lab_pin.sym} 2020 -370 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 2020 -400 0 0 {name=l48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -600 0 0 {name=MAP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 -570 0 0 {name=l49 lab=ARMB}
+C {lab_pin.sym} 3220 -570 0 0 {name=l49 lab=REQB}
 C {lab_pin.sym} 3180 -600 0 0 {name=l50 lab=SELREQ}
 C {lab_pin.sym} 3220 -630 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 3220 -600 0 0 {name=l52 lab=VDD}
-T {arms the arbiter in the injected cycle only} 3240 -610 0 0 0.2 0.2 {}
+T {request, SELREQ and FBEN both high} 3240 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -600 0 0 {name=MAP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 -570 0 0 {name=l53 lab=ARMB}
+C {lab_pin.sym} 3620 -570 0 0 {name=l53 lab=REQB}
 C {lab_pin.sym} 3580 -600 0 0 {name=l54 lab=FBEN}
 C {lab_pin.sym} 3620 -630 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 3620 -600 0 0 {name=l56 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -400 0 0 {name=MAN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 -430 0 0 {name=l57 lab=ARMB}
+C {lab_pin.sym} 3220 -430 0 0 {name=l57 lab=REQB}
 C {lab_pin.sym} 3180 -400 0 0 {name=l58 lab=SELREQ}
 C {lab_pin.sym} 3220 -370 0 0 {name=l59 lab=A1}
 C {lab_pin.sym} 3220 -400 0 0 {name=l60 lab=VSS}
@@ -102,12 +102,12 @@ C {lab_pin.sym} 3620 -370 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 3620 -400 0 0 {name=l64 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -600 0 0 {name=MAIP L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 -570 0 0 {name=l65 lab=ARM}
-C {lab_pin.sym} 3980 -600 0 0 {name=l66 lab=ARMB}
+C {lab_pin.sym} 3980 -600 0 0 {name=l66 lab=ALB}
 C {lab_pin.sym} 4020 -630 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 4020 -600 0 0 {name=l68 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -400 0 0 {name=MAIN L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 -430 0 0 {name=l69 lab=ARM}
-C {lab_pin.sym} 3980 -400 0 0 {name=l70 lab=ARMB}
+C {lab_pin.sym} 3980 -400 0 0 {name=l70 lab=ALB}
 C {lab_pin.sym} 4020 -370 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 4020 -400 0 0 {name=l72 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MXRP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -208,35 +208,35 @@ C {lab_pin.sym} 3620 30 0 0 {name=l145 lab=L1}
 C {lab_pin.sym} 3580 0 0 0 {name=l146 lab=RST}
 C {lab_pin.sym} 3620 -30 0 0 {name=l147 lab=VDD}
 C {lab_pin.sym} 3620 0 0 0 {name=l148 lab=VDD}
-T {holds EARLY between decisions} 3640 -10 0 0 0.2 0.2 {}
+T {holds the decision until the next one} 3640 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=MLP2 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 30 0 0 {name=l149 lab=L2}
 C {lab_pin.sym} 3980 0 0 0 {name=l150 lab=QB}
 C {lab_pin.sym} 4020 -30 0 0 {name=l151 lab=L1}
 C {lab_pin.sym} 4020 0 0 0 {name=l152 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 0 0 0 {name=MLP3 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 30 0 0 {name=l153 lab=EARLY}
+C {lab_pin.sym} 4420 30 0 0 {name=l153 lab=Q}
 C {lab_pin.sym} 4380 0 0 0 {name=l154 lab=GR}
 C {lab_pin.sym} 4420 -30 0 0 {name=l155 lab=L2}
 C {lab_pin.sym} 4420 0 0 0 {name=l156 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=MLN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 170 0 0 {name=l157 lab=EARLY}
+C {lab_pin.sym} 3620 170 0 0 {name=l157 lab=Q}
 C {lab_pin.sym} 3580 200 0 0 {name=l158 lab=RST}
 C {lab_pin.sym} 3620 230 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 3620 200 0 0 {name=l160 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=MLN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 170 0 0 {name=l161 lab=EARLY}
+C {lab_pin.sym} 4020 170 0 0 {name=l161 lab=Q}
 C {lab_pin.sym} 3980 200 0 0 {name=l162 lab=QB}
 C {lab_pin.sym} 4020 230 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 4020 200 0 0 {name=l164 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 200 0 0 {name=MLN3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 170 0 0 {name=l165 lab=EARLY}
+C {lab_pin.sym} 4420 170 0 0 {name=l165 lab=Q}
 C {lab_pin.sym} 4380 200 0 0 {name=l166 lab=GR}
 C {lab_pin.sym} 4420 230 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 4420 200 0 0 {name=l168 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MLP4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 430 0 0 {name=l169 lab=L3}
-C {lab_pin.sym} 3580 400 0 0 {name=l170 lab=EARLY}
+C {lab_pin.sym} 3580 400 0 0 {name=l170 lab=Q}
 C {lab_pin.sym} 3620 370 0 0 {name=l171 lab=VDD}
 C {lab_pin.sym} 3620 400 0 0 {name=l172 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 400 0 0 {name=MLP5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 4020 370 0 0 {name=l175 lab=L3}
 C {lab_pin.sym} 4020 400 0 0 {name=l176 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=MLN4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 570 0 0 {name=l177 lab=QB}
-C {lab_pin.sym} 3580 600 0 0 {name=l178 lab=EARLY}
+C {lab_pin.sym} 3580 600 0 0 {name=l178 lab=Q}
 C {lab_pin.sym} 3620 630 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 3620 600 0 0 {name=l180 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 600 0 0 {name=MLN5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -279,7 +279,7 @@ C {capa.sym} 1400 1000 0 0 {name=C8 m=1 value=2f footprint=1206 device="wire est
 C {lab_pin.sym} 1400 970 0 0 {name=l199 lab=D1}
 C {lab_pin.sym} 1400 1030 0 0 {name=l200 lab=VSS}
 C {capa.sym} 1600 1000 0 0 {name=C9 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1600 970 0 0 {name=l201 lab=ARMB}
+C {lab_pin.sym} 1600 970 0 0 {name=l201 lab=REQB}
 C {lab_pin.sym} 1600 1030 0 0 {name=l202 lab=VSS}
 C {capa.sym} 1800 1000 0 0 {name=C10 m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1800 970 0 0 {name=l203 lab=A1}
@@ -326,4 +326,135 @@ C {lab_pin.sym} 4400 1030 0 0 {name=l230 lab=VSS}
 C {capa.sym} 4600 1000 0 0 {name=C24 m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 4600 970 0 0 {name=l231 lab=QB}
 C {lab_pin.sym} 4600 1030 0 0 {name=l232 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MBP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l233 lab=VDD}
+C {lab_pin.sym} -20 1400 0 0 {name=l234 lab=R1}
+C {lab_pin.sym} 20 1430 0 0 {name=l235 lab=BOTHB}
+C {lab_pin.sym} 20 1400 0 0 {name=l236 lab=VDD}
+T {both inputs high, equal gate loads on R1 and D1} 40 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=MBP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 0 {name=l237 lab=VDD}
+C {lab_pin.sym} 380 1400 0 0 {name=l238 lab=D1}
+C {lab_pin.sym} 420 1430 0 0 {name=l239 lab=BOTHB}
+C {lab_pin.sym} 420 1400 0 0 {name=l240 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=MCP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 0 {name=l241 lab=VDD}
+C {lab_pin.sym} 780 1400 0 0 {name=l242 lab=BOTHB}
+C {lab_pin.sym} 820 1430 0 0 {name=l243 lab=CLR}
+C {lab_pin.sym} 820 1400 0 0 {name=l244 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=MSP1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=l245 lab=VDD}
+C {lab_pin.sym} 1180 1400 0 0 {name=l246 lab=REQB}
+C {lab_pin.sym} 1220 1430 0 0 {name=l247 lab=S1}
+C {lab_pin.sym} 1220 1400 0 0 {name=l248 lab=VDD}
+T {arm set only while both inputs are low, wide to outdrive the keeper} 1240 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1400 0 0 {name=MSP2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 0 {name=l249 lab=S1}
+C {lab_pin.sym} 1580 1400 0 0 {name=l250 lab=RST}
+C {lab_pin.sym} 1620 1430 0 0 {name=l251 lab=S2}
+C {lab_pin.sym} 1620 1400 0 0 {name=l252 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1400 0 0 {name=MSP3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 0 {name=l253 lab=S2}
+C {lab_pin.sym} 1980 1400 0 0 {name=l254 lab=R1}
+C {lab_pin.sym} 2020 1430 0 0 {name=l255 lab=S3}
+C {lab_pin.sym} 2020 1400 0 0 {name=l256 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1400 0 0 {name=MSP4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1370 0 0 {name=l257 lab=S3}
+C {lab_pin.sym} 2380 1400 0 0 {name=l258 lab=D1}
+C {lab_pin.sym} 2420 1430 0 0 {name=l259 lab=AL}
+C {lab_pin.sym} 2420 1400 0 0 {name=l260 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1400 0 0 {name=MLIP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1370 0 0 {name=l261 lab=VDD}
+C {lab_pin.sym} 2780 1400 0 0 {name=l262 lab=AL}
+C {lab_pin.sym} 2820 1430 0 0 {name=l263 lab=ALB}
+C {lab_pin.sym} 2820 1400 0 0 {name=l264 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MWP L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1370 0 0 {name=l265 lab=VDD}
+C {lab_pin.sym} 3180 1400 0 0 {name=l266 lab=ALB}
+C {lab_pin.sym} 3220 1430 0 0 {name=l267 lab=AL}
+C {lab_pin.sym} 3220 1400 0 0 {name=l268 lab=VDD}
+T {weak high keeper, long so the clear wins} 3240 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MBN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l269 lab=BOTHB}
+C {lab_pin.sym} -20 1600 0 0 {name=l270 lab=R1}
+C {lab_pin.sym} 20 1630 0 0 {name=l271 lab=B1}
+C {lab_pin.sym} 20 1600 0 0 {name=l272 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MBN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l273 lab=B1}
+C {lab_pin.sym} 380 1600 0 0 {name=l274 lab=D1}
+C {lab_pin.sym} 420 1630 0 0 {name=l275 lab=VSS}
+C {lab_pin.sym} 420 1600 0 0 {name=l276 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MCN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 0 {name=l277 lab=CLR}
+C {lab_pin.sym} 780 1600 0 0 {name=l278 lab=BOTHB}
+C {lab_pin.sym} 820 1630 0 0 {name=l279 lab=VSS}
+C {lab_pin.sym} 820 1600 0 0 {name=l280 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MKN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l281 lab=AL}
+C {lab_pin.sym} 1180 1600 0 0 {name=l282 lab=CLR}
+C {lab_pin.sym} 1220 1630 0 0 {name=l283 lab=VSS}
+C {lab_pin.sym} 1220 1600 0 0 {name=l284 lab=VSS}
+T {arm cleared once both inputs are high, so a falling winner cannot hand over the grant} 1240 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MKN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1570 0 0 {name=l285 lab=AL}
+C {lab_pin.sym} 1580 1600 0 0 {name=l286 lab=RST}
+C {lab_pin.sym} 1620 1630 0 0 {name=l287 lab=VSS}
+C {lab_pin.sym} 1620 1600 0 0 {name=l288 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1600 0 0 {name=MLIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1570 0 0 {name=l289 lab=ALB}
+C {lab_pin.sym} 2780 1600 0 0 {name=l290 lab=AL}
+C {lab_pin.sym} 2820 1630 0 0 {name=l291 lab=VSS}
+C {lab_pin.sym} 2820 1600 0 0 {name=l292 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1600 0 0 {name=MWN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1570 0 0 {name=l293 lab=AL}
+C {lab_pin.sym} 3180 1600 0 0 {name=l294 lab=ALB}
+C {lab_pin.sym} 3220 1630 0 0 {name=l295 lab=K1}
+C {lab_pin.sym} 3220 1600 0 0 {name=l296 lab=VSS}
+C {capa.sym} 4800 1000 0 0 {name=C25 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 4800 970 0 0 {name=l297 lab=B1}
+C {lab_pin.sym} 4800 1030 0 0 {name=l298 lab=VSS}
+C {capa.sym} 5000 1000 0 0 {name=C26 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 5000 970 0 0 {name=l299 lab=BOTHB}
+C {lab_pin.sym} 5000 1030 0 0 {name=l300 lab=VSS}
+C {capa.sym} 5200 1000 0 0 {name=C27 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 5200 970 0 0 {name=l301 lab=CLR}
+C {lab_pin.sym} 5200 1030 0 0 {name=l302 lab=VSS}
+C {capa.sym} 5400 1000 0 0 {name=C28 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 5400 970 0 0 {name=l303 lab=S1}
+C {lab_pin.sym} 5400 1030 0 0 {name=l304 lab=VSS}
+C {capa.sym} 5600 1000 0 0 {name=C29 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 5600 970 0 0 {name=l305 lab=S2}
+C {lab_pin.sym} 5600 1030 0 0 {name=l306 lab=VSS}
+C {capa.sym} 5800 1000 0 0 {name=C30 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 5800 970 0 0 {name=l307 lab=S3}
+C {lab_pin.sym} 5800 1030 0 0 {name=l308 lab=VSS}
+C {capa.sym} 6000 1000 0 0 {name=C31 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 6000 970 0 0 {name=l309 lab=AL}
+C {lab_pin.sym} 6000 1030 0 0 {name=l310 lab=VSS}
+C {capa.sym} 6200 1000 0 0 {name=C32 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 6200 970 0 0 {name=l311 lab=ALB}
+C {lab_pin.sym} 6200 1030 0 0 {name=l312 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1600 0 0 {name=MWN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 1570 0 0 {name=l313 lab=K1}
+C {lab_pin.sym} 3580 1600 0 0 {name=l314 lab=REQB}
+C {lab_pin.sym} 3620 1630 0 0 {name=l315 lab=VSS}
+C {lab_pin.sym} 3620 1600 0 0 {name=l316 lab=VSS}
+T {low keeper off while a request is set, so the set stack has no fight} 3640 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 400 0 0 {name=MEP L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 370 0 0 {name=l317 lab=VDD}
+C {lab_pin.sym} 4380 400 0 0 {name=l318 lab=QB}
+C {lab_pin.sym} 4420 430 0 0 {name=l319 lab=EARLY}
+C {lab_pin.sym} 4420 400 0 0 {name=l320 lab=VDD}
+T {output buffer, keeps the wire and the synchroniser off the latch} 4440 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 600 0 0 {name=MEN L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 570 0 0 {name=l321 lab=EARLY}
+C {lab_pin.sym} 4380 600 0 0 {name=l322 lab=QB}
+C {lab_pin.sym} 4420 630 0 0 {name=l323 lab=VSS}
+C {lab_pin.sym} 4420 600 0 0 {name=l324 lab=VSS}
+C {capa.sym} 6400 1000 0 0 {name=C33 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 6400 970 0 0 {name=l325 lab=K1}
+C {lab_pin.sym} 6400 1030 0 0 {name=l326 lab=VSS}
+C {capa.sym} 6600 1000 0 0 {name=C34 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 6600 970 0 0 {name=l327 lab=Q}
+C {lab_pin.sym} 6600 1030 0 0 {name=l328 lab=VSS}
 T {wire estimate, 2 fF on each internal net} 0 1080 0 0 0.2 0.2 {}

@@ -140,10 +140,22 @@ def residual(arbiter, mux):
     return abs(arbiter - mux)
 
 
-def measure(table, vdd, ref_at, dlo_at, ring, quiet=None, busy=None, period=None):
+def held(time, value, level, start):
+    """True when value stays on one side of level from start to the end."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < time[-1]:
+        raise InjectError(f"{start:.4g} s lies outside the simulated span")
+    late = time >= start
+    return not (crossings(time[late], np.asarray(value)[late], level, "rise").size
+                or crossings(time[late], np.asarray(value)[late], level, "fall").size)
+
+
+def measure(table, vdd, ref_at, dlo_at, ring, quiet=None, busy=None, period=None, hold=False):
     """Decision, pin offset, mux balance and, with a probe, the cycle's charge.
 
-    table holds time, v(ref), v(dlo), v(out), v(early) and optionally i(vprobe)."""
+    table holds time, v(ref), v(dlo), v(out), v(early) and optionally i(vprobe).
+    With hold, EARLY must not change from the next DLO rising edge to the end
+    of the run."""
     time = column(table, "time")
     level = vdd / 2
     refs = crossings(time, column(table, "v(ref)"), level, "rise")
@@ -157,6 +169,8 @@ def measure(table, vdd, ref_at, dlo_at, ring, quiet=None, busy=None, period=None
     early = float(column(table, "v(early)")[-1])
     if abs(early - level) < 0.3 * vdd:
         raise InjectError(f"EARLY ends at {early:.3f} V, neither high nor low")
+    if hold and not held(time, column(table, "v(early)"), level, dlo_next):
+        raise InjectError(f"EARLY changes after the DLO edge at {dlo_next:.4g} s, so the decision is not held")
     result = {
         "offset": dlo - ref,
         "early": early > level,

@@ -82,6 +82,35 @@ def test_missing_or_undecided_signals_fail():
         inject.measure(table, 1.8, 3.0e-9, 3.0e-9, 1.25e-9)
 
 
+def test_a_held_decision_passes_and_a_late_change_fails():
+    table = injection_table(-12 * PS, 110 * PS, 95 * PS, early=True)
+    time = table["time"]
+    table["v(early)"] = np.where(time < 4.1e-9, 0.0, 1.8)
+    result = inject.measure(table, 1.8, 3.0e-9, 2.988e-9, 1.25e-9, hold=True)
+    assert result["early"]
+    table["v(early)"] = np.where(time < 4.3e-9, 1.8, 0.0)
+    with pytest.raises(inject.InjectError):
+        inject.measure(table, 1.8, 3.0e-9, 2.988e-9, 1.25e-9, hold=True)
+    table["v(early)"] = np.where((time > 4.6e-9) & (time < 4.8e-9), 0.0, 1.8)
+    with pytest.raises(inject.InjectError):
+        inject.measure(table, 1.8, 3.0e-9, 2.988e-9, 1.25e-9, hold=True)
+    assert inject.measure(table, 1.8, 3.0e-9, 2.988e-9, 1.25e-9)["early"]
+
+
+def test_hold_starts_at_the_next_dlo_edge_of_either_offset():
+    for offset, change, fails in ((-80 * PS, 4.15e-9, False), (80 * PS, 4.35e-9, True),
+                                  (80 * PS, 4.3e-9, False), (-80 * PS, 4.2e-9, True)):
+        table = injection_table(offset, 110 * PS, 95 * PS, early=False)
+        table["v(early)"] = np.where(table["time"] < change, 1.8, 0.0)
+        if fails:
+            with pytest.raises(inject.InjectError):
+                inject.measure(table, 1.8, 3.0e-9, 3.0e-9 + offset, 1.25e-9, hold=True)
+        else:
+            assert not inject.measure(table, 1.8, 3.0e-9, 3.0e-9 + offset, 1.25e-9, hold=True)["early"]
+    with pytest.raises(inject.InjectError):
+        inject.held(table["time"], table["v(early)"], 0.9, 6e-9)
+
+
 def test_garbled_table_fails(tmp_path):
     path = tmp_path / "run01.txt"
     path.write_text("time v(ref) v(dlo)\n0 0 0\n1e-12 0.1 nan\n")
