@@ -141,9 +141,11 @@ class Injection:
         table = self.folder / f"{name}.txt"
         spice.run(deck(shift, trim, table), name, self.folder)
         data = waves.read_wrdata(table)
+        # The pump runs reach offsets of 300 ps, where the mux may keep its
+        # select for a cycle, so they measure only the charge.
         probe = trim is not None
         result = measure(data, self.vdd, REF_AT, REF_AT + shift, RING,
-                         QUIET if probe else None, BUSY, PERIOD, hold=not probe)
+                         QUIET if probe else None, BUSY, PERIOD, hold=not probe, balance=not probe)
         result["shift"] = shift
         return result
 

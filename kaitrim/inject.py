@@ -150,12 +150,12 @@ def held(time, value, level, start):
                 or crossings(time[late], np.asarray(value)[late], level, "fall").size)
 
 
-def measure(table, vdd, ref_at, dlo_at, ring, quiet=None, busy=None, period=None, hold=False):
+def measure(table, vdd, ref_at, dlo_at, ring, quiet=None, busy=None, period=None, hold=False, balance=True):
     """Decision, pin offset, mux balance and, with a probe, the cycle's charge.
 
     table holds time, v(ref), v(dlo), v(out), v(early) and optionally i(vprobe).
     With hold, EARLY must not change from the next DLO rising edge to the end
-    of the run."""
+    of the run. Without balance the mux is not measured."""
     time = column(table, "time")
     level = vdd / 2
     refs = crossings(time, column(table, "v(ref)"), level, "rise")
@@ -164,8 +164,6 @@ def measure(table, vdd, ref_at, dlo_at, ring, quiet=None, busy=None, period=None
     ref = edge_near(refs, ref_at, 0.3e-9)
     dlo = edge_near(dlos, dlo_at, 0.3e-9)
     dlo_next = edge_near(dlos, dlo_at + ring, 0.3e-9)
-    out_injected = edge_after(outs, ref, 0.6e-9)
-    out_next = edge_after(outs, dlo_next, 0.5e-9)
     early = float(column(table, "v(early)")[-1])
     if abs(early - level) < 0.3 * vdd:
         raise InjectError(f"EARLY ends at {early:.3f} V, neither high nor low")
@@ -174,9 +172,13 @@ def measure(table, vdd, ref_at, dlo_at, ring, quiet=None, busy=None, period=None
     result = {
         "offset": dlo - ref,
         "early": early > level,
-        "mux": mux_balance(ref, out_injected, dlo_next, out_next),
+        "mux": None,
         "charge": None,
     }
+    if balance:
+        out_injected = edge_after(outs, ref, 0.6e-9)
+        out_next = edge_after(outs, dlo_next, 0.5e-9)
+        result["mux"] = mux_balance(ref, out_injected, dlo_next, out_next)
     if quiet is not None:
         result["charge"] = cycle_charge(time, column(table, "i(vprobe)"), quiet, busy, period)
     return result

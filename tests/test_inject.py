@@ -67,6 +67,17 @@ def test_cycle_charge_counts_the_pulse_and_the_idle_current():
     assert result["charge"] == pytest.approx(32e-15 + 1e-9 * 20e-9, rel=1e-3)
 
 
+def test_charge_runs_need_no_mux_edges():
+    table = injection_table(0.0, 100 * PS, 100 * PS, early=False, pulse=(3.5e-9, 200 * PS, -160e-6))
+    table["v(out)"][:] = 0.0
+    result = inject.measure(table, 1.8, 3.0e-9, 3.0e-9, 1.25e-9, (1.6e-9, 2.6e-9), (2.6e-9, 5.2e-9), 20e-9,
+                            balance=False)
+    assert result["mux"] is None
+    assert result["charge"] == pytest.approx(-32e-15, rel=1e-3)
+    with pytest.raises(inject.InjectError):
+        inject.measure(table, 1.8, 3.0e-9, 3.0e-9, 1.25e-9, (1.6e-9, 2.6e-9), (2.6e-9, 5.2e-9), 20e-9)
+
+
 def test_missing_or_undecided_signals_fail():
     table = injection_table(0.0, 100 * PS, 100 * PS, early=True)
     del table["v(out)"]
