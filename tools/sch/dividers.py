@@ -88,7 +88,8 @@ def odd_divider(path):
         s.port(kind, net)
 
     # input stage
-    s.cell("clkinv_1", "XIN1", 0, 0, {"A": "CLK", "Y": "CKB"}, "smallest clock inverter, light load on the ring node")
+    s.cell("clkinv_2", "XIN1", 0, 0, {"A": "CLK", "Y": "CKB"},
+           "two NMOS in parallel, sharper CKB fall with less mismatch, still a light load on the ring node")
     s.cell("clkinv_2", "XIN2", 300, 0, {"A": "CKB", "Y": "CKI"}, "drives the three flop clocks")
 
     # counter
@@ -115,22 +116,23 @@ def odd_divider(path):
     # matched buffer
     y1 = 1100
     s.text("matched buffer: CB rises on the early tap S2 before X can rise, and falls on the late tap S4", 0, y1 - 120, 0.25)
-    s.text("one clock-to-Q after the clock, with the stacked NMOS of the NAND stages tracking the flop", 0, y1 - 95, 0.25)
+    s.text("one clock-to-Q after the clock; CB = S1 OR S3", 0, y1 - 95, 0.25)
     s.cell("nand4_1", "XB1", 0, y1, {"A": "CKB", "B": "CKB", "C": "CKB", "D": "CKB", "Y": "S1"},
-           "four-stack fall, NMOS-weighted like the flop")
+           "four-stack fall, the longest stage")
     s.cell("clkinv_1", "XB2", 300, y1, {"A": "S1", "Y": "S2"}, "early tap")
-    s.cell("nand3_1", "XB3", 600, y1, {"A": "S2", "B": "S2", "C": "S2", "Y": "S3"}, "three-stack fall, sets the delay")
+    s.cell("nand2_1", "XB3", 600, y1, {"A": "S2", "B": "S2", "Y": "S3"}, "two-stack fall, sets the centre")
     s.cell("clkinv_1", "XB4", 900, y1, {"A": "S3", "Y": "S4"}, "late tap")
     s.cell("nand2_1", "XB5", 1200, y1, {"A": "S2", "B": "S4", "Y": "CB"}, "CB = S1 OR S3")
 
     # correction
     y2 = 1500
     s.text("duty correction after Byun, Son and Kim, section 2: Y follows X only while CB differs from X", 0, y2 - 120, 0.25)
-    s.fet("n", "M1", 0, y2, {"D": "Y", "G": "CB", "S": "X", "B": "VSS"}, 0.42,
-          reason="passes the fall of X; minimum, so its follower ripple on Y stays near 0.6 V")
-    s.fet("p", "M2", 500, y2, {"S": "X", "G": "CB", "D": "Y", "B": "VDD"}, 4.0,
-          reason="passes the rise of X on the fall of CB; wide to overpower INV2")
-    inverter(s, "MI1", 1000, y2, "Y", "Z", 0.84, 2.52, reason_p="INV1, threshold raised above the ripple on Y, centres the duty")
+    s.text("M2 against the INV2 NMOS slows the rise of Y where the PMOS is slow, as the flop's clock-to-Q is", 0, y2 - 95, 0.25)
+    s.fet("n", "M1", 0, y2, {"D": "Y", "G": "CB", "S": "X", "B": "VSS"}, 0.6,
+          reason="passes the fall of X; above minimum for mismatch, below 0.84 to keep the follower ripple on Y off INV1")
+    s.fet("p", "M2", 500, y2, {"S": "X", "G": "CB", "D": "Y", "B": "VDD"}, 2.0,
+          reason="passes the rise of X on the fall of CB; ratioed against INV2 to track the flop at sf and fs")
+    inverter(s, "MI1", 1000, y2, "Y", "Z", 0.84, 2.52, reason_p="INV1, threshold raised above the ripple on Y")
     inverter(s, "MI2", 1400, y2, "Z", "Y", 0.42, 0.42, 0.6, 0.6, reason_p="INV2, long and weak keeper")
 
     # output
