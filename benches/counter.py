@@ -45,7 +45,7 @@ def deck(name, n, frequency, stop):
         "* unlike the closed ring, so a release with REF high would clear SEL early.",
         spice.clock_driver("rst", "RSTB", 1e-6, 0.99, release),
         "",
-        "XMUX VDDD VSS RSTB REF DLO SELREQ FBEN OUT FB injection_mux",
+        "XMUX VDDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux",
         "XCNT VDDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter",
         "",
         "* OUT loads: delay_line, output_buffer and odd_divider inputs as kit inverters.",

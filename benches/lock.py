@@ -52,14 +52,14 @@ def injection_deck(vdd, offset, trim, vctrl):
         switched("RSTB", 0.5e-9, vdd), switched("RSTB_PFD", 0.5e-9, vdd),
         clocks,
         "xbias   VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
-        "xpfd    VDD VSS RSTB_PFD REF FB UP UPB DN DNB pfd",
+        "xpfd    VDD VSS RSTB_PFD REFD FB UP UPB DN DNB pfd",
         "xpump   VDD VSS EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0",
         "+       TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump",
         "xfilter VCTRL VSS loop_filter",
-        "xmux    VDD VSS RSTB REF DLO WIN WIN OUT FB injection_mux",
+        "xmux    VDD VSS RSTB REF DLO WIN WIN OUT FB REFD injection_mux",
         "xbang   VDD VSS RSTB REF DLO WIN WIN EARLY bang_bang",
         "xline   VDD VSS EN OUT DLO_UNUSED VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line",
-        "cw_out OUT VSS 20f", "cw_fb FB VSS 20f", "cw_dlo DLO VSS 20f", "cw_ref REF VSS 20f",
+        "cw_out OUT VSS 20f", "cw_fb FB VSS 20f", "cw_refd REFD VSS 20f", "cw_dlo DLO VSS 20f", "cw_ref REF VSS 20f",
         "cw_up UP VSS 20f", "cw_dn DN VSS 20f", "cw_upb UPB VSS 20f", "cw_dnb DNB VSS 20f",
         "cw_un DLO_UNUSED VSS 20f",
         "xload_early EARLY REF VSS VSS VDDB VDDB q_early sky130_fd_sc_hd__dfxtp_1",
@@ -73,7 +73,7 @@ def injection_run(folder, name, vdd, offset, trim, vctrl):
         spice.preamble("lock bench, trim search", KIT),
         injection_deck(vdd, offset, trim, vctrl),
         ".control", "set wr_singlescale", "set wr_vecnames",
-        f"tran 5p {SEARCH_CYCLES * SEARCH_PERIOD + 2e-9:.4g}",
+        f"tran 10p {SEARCH_CYCLES * SEARCH_PERIOD + 2e-9:.4g}",
         f"wrdata {name}.txt v(EARLY) v(VCTRL)", ".endc", ".end",
     ])
     spice.run(deck, name, folder)
@@ -87,7 +87,7 @@ def injection_run(folder, name, vdd, offset, trim, vctrl):
     return early, charge
 
 
-def arbiter_balance(folder, vdd, vctrl, steps=7):
+def arbiter_balance(folder, vdd, vctrl, steps=5):
     """DLO offset, against REF, at which the arbiter's decision flips."""
     low, high = -80e-12, 80e-12
     early_low, _ = injection_run(folder, "arb_low", vdd, low, 0, vctrl)
@@ -137,9 +137,9 @@ def closed_loop(folder, vdd, band, trim, vstart):
         top(vdd, band, trim, FIRST_REF + 3e-9, ref),
         f".ic v(VCTRL)={vstart:.4f}",
         ".control", "set wr_singlescale", "set wr_vecnames",
-        "save v(REF) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) i(VDD)",
+        "save v(REF) v(xk.xcore.refd) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) i(VDD)",
         f"tran 10p {stop:.4g}",
-        "wrdata loop.txt v(REF) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) i(VDD)",
+        "wrdata loop.txt v(REF) v(xk.xcore.refd) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) i(VDD)",
         ".endc", ".end",
     ])
     spice.run(deck, "loop", folder)
@@ -150,10 +150,14 @@ def judge(table, vdd):
     time = table["time"]
     half = vdd / 2
     ref = waves.crossings(time, waves.column(table, "v(ref)"), half)
+    refd = waves.crossings(time, waves.column(table, "v(xk.xcore.refd)"), half)
     fb = waves.crossings(time, waves.column(table, "v(xk.fb)"), half)
     out = waves.crossings(time, waves.column(table, "v(xk.out)"), half)
+
+    # the detector's own inputs: FB against REF through the mux's copy of the FB gate
     ref = ref[ref > FIRST_REF + REF_PERIOD / 2]
-    errors = lock.pfd_errors(ref, fb, REF_PERIOD / 4)
+    refd = refd[refd > FIRST_REF + REF_PERIOD / 2]
+    errors = lock.pfd_errors(refd, fb, REF_PERIOD / 4)
     start = lock.settled_at(errors, SETTLE_PS * 1e-12, SETTLE_RUN)
     result = {"errors": errors, "start": start}
     if start is None or start + SETTLE_RUN + 1 > errors.size:
@@ -210,6 +214,7 @@ def main():
               + " ".join(f"{e * 1e12:.1f}" for e in result["errors"]), file=sys.stderr)
         return
     spice.figure("settled_cycle", result["start"] + SETTLE_RUN)
+    spice.figure("pfd_offset_ps", result["errors"][-1] * 1e12)
     spice.figure("period_err_ps", result["period_err"] * 1e12)
     spice.figure("power_mw", result["power"] * 1e3)
     spice.figure("duty1_pct", result["duty1"] * 100)

@@ -213,3 +213,53 @@ The divider bench sets the source duty so that the duty at the divider's CLK
 pin is the row's value. With one source duty shared by two drivers, the search
 oscillated in 13 of 16 mismatch samples, because mismatch moves each driver
 differently. Each driver is now settled on its own.
+
+6. Arbiter and window comparators
+=================================
+
+6.1 Comparator kickback on the ladder tap
+-----------------------------------------
+
+A plain StrongARM latch with an lvt pair of W = 4 um, L = 0.5 um kicked its
+INN input by 180 to 400 mV through the pair's gate capacitance, and its
+decisions at threshold +/-10 mV came out wrong. Dummy devices clocked by CLK
+cut the kick only 2.5x, because their timing does not line up with the pair's.
+A preamplifier now isolates the ladder tap, and the kick is 0.4 to 4.1 mV
+(r5_comparators bench).
+
+6.2 Preamplifier offset
+-----------------------
+
+With diode loads, the preamplifier's offset sigma exceeded 10 mV. Poly loads of
+the same type as the poly tail, so that the output level tracks, and a pair of
+W = 8 um brought it to 3.5 to 8.0 mV sigma in 16 samples at the typical
+corner.
+
+6.3 Hysteresis in comparator_n
+------------------------------
+
+The state of the NAND SR latch loaded the StrongARM's two outputs unequally
+through Miller capacitance, which gave +/-7.5 mV of hysteresis. Inverters now
+buffer the outputs ahead of a NOR latch.
+
+6.4 Injected edge outside the bench's search window
+---------------------------------------------------
+
+With DLO about 280 ps ahead of REF, the first mux delayed the injected OUT edge
+to 233 ps after REF, because SEL cleared late, and the inject bench did not
+find it. The bench now searches from REF's edge.
+
+7. Loop
+=======
+
+7.1 FB gate not matched at the detector
+---------------------------------------
+
+The mux passes DLO to FB through a gate whose enable is latched while DLO is
+low. That gate delayed FB by about 170 ps, while REF reached the detector
+directly, so the detector's equilibrium lay 137 to 220 ps from the arbiter's
+balance point over the corners (inject bench), beyond TRIM's reach. The
+offset budget allows 10 ps for the FB gate. The mux already held a dummy of
+the gate on its REF input for symmetric loading; its output is now a port,
+REFD, and drives the detector's REF input, so both detector inputs pass
+through equal gates.

@@ -111,8 +111,9 @@ def ring_runs(folder, cases, vdd, ratio=RATIO, length=FIRST_REF + 12e-9):
     for index, _ in enumerate(cases):
         table = waves.read_wrdata(folder / f"ring{index}.txt")
         rises = waves.crossings(table["time"], waves.column(table, "v(xk.out)"), vdd / 2)
-        rises = rises[rises > FIRST_REF + 3e-9]
-        if rises.size < 6:
+        # a slow band gives few cycles; two whole periods after the start-up suffice
+        rises = rises[rises > FIRST_REF + 2e-9]
+        if rises.size < 3:
             raise waves.WaveError(f"ring run {cases[index]}: only {rises.size} cycles")
         frequencies.append(1 / np.mean(np.diff(rises)))
     return np.array(frequencies)

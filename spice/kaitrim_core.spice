@@ -16,14 +16,14 @@
 xbias   VDD VSS EN IREF IFLOOR VMID VHI VLO bias
 
 * detector, pump and filter
-xpfd    VDD VSS RSTB_PFD REF FB UP UPB DN DNB pfd
+xpfd    VDD VSS RSTB_PFD REFD FB UP UPB DN DNB pfd
 xpump   VDD VSS EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0
 +       TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump
 xfilter VCTRL VSS loop_filter
 
 * ring
 xline   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line
-xmux    VDD VSS RSTB REF DLO SELREQ FBEN OUT FB injection_mux
+xmux    VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux
 xcount  VDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter
 
 * arbiter and window comparators
@@ -37,6 +37,7 @@ cw_ref    REF    VSS 20f
 cw_out    OUT    VSS 20f
 cw_dlo    DLO    VSS 20f
 cw_fb     FB     VSS 20f
+cw_refd   REFD   VSS 20f
 cw_up     UP     VSS 20f
 cw_upb    UPB    VSS 20f
 cw_dn     DN     VSS 20f

@@ -5,7 +5,7 @@
 import sys
 
 PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "RSTB"), ("ipin", "REF"), ("ipin", "DLO"),
-         ("ipin", "SELREQ"), ("ipin", "FBEN"), ("opin", "OUT"), ("opin", "FB")]
+         ("ipin", "SELREQ"), ("ipin", "FBEN"), ("opin", "OUT"), ("opin", "FB"), ("opin", "REFD")]
 
 
 # ----------------------------------------------------------------------------
@@ -147,13 +147,14 @@ def main(path):
     s.fet("MSP", "p", 3, "SEL", "SELB", "VDD", "fast set, drives both legs")
     s.fet("MSN", "n", 1, "SEL", "SELB", "VSS", "clear after OUT has switched")
 
-    # FB gate on DLO, and its dummy on REF, always enabled as FB is at the injected edge
+    # FB gate on DLO, and its copy on REF, always enabled as FB is at the injected edge.
+    # The copy drives the detector's REF input as REFD, so both detector inputs see one gate.
     local = latch_gate(s, "F", "DLO", "DLOB", "FBEN", "FB", "FB gate, enable latched while DLO is low")
-    local += latch_gate(s, "G", "REF", "REFB", "VDD", "GO", "dummy of the FB gate, loads REF as FB loads DLO")
+    local += latch_gate(s, "G", "REF", "REFB", "VDD", "REFD", "copy of the FB gate, REF to the detector")
 
     s.wire("OUTN", "10f")
     for net in ["RP", "RN", "DP", "DN", "SEL", "SELB", "DLOB", "REFB", "RST", "C1", "C2", "C3",
-                "S1", "S2", "S3", "H1", "H2", "H3", "GO"] + local:
+                "S1", "S2", "S3", "H1", "H2", "H3"] + local:
         s.wire(net, "2f")
     s.write(path)
 
