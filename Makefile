@@ -14,7 +14,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 # xschem wants a writable home with a .xschem folder
 XHOME    := $(CURDIR)/build/xschem/home
 
-.PHONY: all netlists test lock signoff clean
+.PHONY: all netlists test lock signoff review clean
 
 all: netlists
 
@@ -46,6 +46,27 @@ lock: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Design review runs and block benches, judged by no row
+# ----------------------------------------------------------------------------
+# Each prints its figures into build/review/BENCH.CORNER.txt.
+
+REVIEW_RUNS := r2_ring@tt_025C_1v80 r3_start@tt_025C_1v80 \
+               r5_comparators@tt_025C_1v80 r5_comparators@sf_n40C_1v71 \
+               r5_comparators@ss_125C_1v71 r11_divmux@tt_025C_1v80 \
+               counter@tt_025C_1v80 counter@ss_125C_1v71 pump@tt_025C_1v80 \
+               pfd@tt_025C_1v80 bias@tt_025C_1v80 outbuf@tt_025C_1v80
+
+review: netlists
+	mkdir -p build/review
+	@status=0; for run in $(REVIEW_RUNS); do \
+	  bench=$${run%@*}; corner=$${run#*@}; \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 \
+	    > build/review/$$bench.$$corner.txt 2>&1 || status=1; \
+	  cat build/review/$$bench.$$corner.txt; \
+	done; exit $$status
 
 clean:
 	rm -rf build
