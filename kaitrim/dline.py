@@ -151,6 +151,7 @@ def netlist(mux="injection_mux", bias="bias"):
         "COUT OUT 0 20f",
         "CDLO DLO 0 20f",
         "CFB  FB  0 20f",
+        "CRFD REFD 0 20f",
         "CIFL IFLOOR 0 20f",
     ])
 
