@@ -10,7 +10,7 @@ PINS = {
     "clkinv_1": {"A": (-40, 0), "Y": (40, 0)}, "clkinv_2": {"A": (-40, 0), "Y": (40, 0)},
     "clkinv_4": {"A": (-40, 0), "Y": (40, 0)}, "clkinv_16": {"A": (-40, 0), "Y": (40, 0)},
     "inv_1": {"A": (-40, 0), "Y": (40, 0)},
-    "nand2_1": {"A": (-60, -20), "B": (-60, 20), "Y": (60, 0)},
+    "nand2_1": {"A": (-60, -20), "B": (-60, 20), "Y": (60, 0)}, "nand2_2": {"A": (-60, -20), "B": (-60, 20), "Y": (60, 0)},
     "nand3_1": {"A": (-60, -40), "B": (-60, 0), "C": (-60, 40), "Y": (60, 0)},
     "nand4_1": {"A": (-60, -60), "B": (-60, -20), "C": (-60, 20), "D": (-60, 60), "Y": (60, 0)},
     "mux2_1": {"A0": (-40, -20), "A1": (-40, 20), "S": (-40, 60), "X": (40, 0)},
@@ -154,10 +154,15 @@ def divider_mux(path):
     s.cell("clkinv_2", "XIN2", 300, 0, {"A": "CKB", "Y": "CK"}, "undivided clock")
     s.cell("dfrbp_1", "XT", 0, 300, {"CLK": "CK", "D": "TB", "RESET_B": "RSTB", "Q": "T", "Q_N": "TB"}, "toggle flop for /2")
     s.cell("mux2_1", "XM0", 400, 300, {"A0": "CK", "A1": "T", "S": "SEL0", "X": "M0"}, "/1 or /2")
-    s.cell("mux2_1", "XM1", 700, 300, {"A0": "M0", "A1": "CLKO35", "S": "SEL1", "X": "MX"}, "odd divider for /3 and /5")
-    s.cell("dlclkp_4", "XG", 1100, 300, {"CLK": "MX", "GATE": "OE", "GCLK": "CLKDIV"},
+    s.cell("inv_1", "XS1", 700, 300, {"A": "SEL1", "Y": "SEL1B"}, "static select")
+    s.text("MX = M0 for SEL1 low, CLKO35 for SEL1 high, as NAND-NAND so each edge has one stacked fall", 700, 220, 0.25)
+    s.text("a mux2_1 here slowed the fall of MX at sf and widened the /3 high phase", 700, 245, 0.25)
+    s.cell("nand2_1", "XM1A", 1000, 300, {"A": "M0", "B": "SEL1B", "Y": "MA"}, "/1 or /2 leg")
+    s.cell("nand2_2", "XM1B", 1000, 500, {"A": "CLKO35", "B": "SEL1", "Y": "MB"}, "odd divider leg, twice the drive for a sharper MB")
+    s.cell("nand2_2", "XM1C", 1300, 400, {"A": "MA", "B": "MB", "Y": "MX"}, "drives the clock gate")
+    s.cell("dlclkp_4", "XG", 1700, 400, {"CLK": "MX", "GATE": "OE", "GCLK": "CLKDIV"},
            "clock gate clocked by the divided clock, drives the CLKDIV domain")
-    s.wires(["CKB", "CK", "T", "TB", "M0", "MX"], 0, 600)
+    s.wires(["CKB", "CK", "T", "TB", "M0", "SEL1B", "MA", "MB", "MX"], 0, 800)
     s.write(path)
 
 
