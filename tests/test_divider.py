@@ -136,7 +136,7 @@ def test_input_buffer_fault_applies_and_removes_the_buffer(tmp_path):
     (tmp_path / "cells").mkdir()
     shutil.copy(ROOT / "cells/odd_divider.sch", tmp_path / "cells")
     fault = ROOT / "tests/faults/divider_input_buffer.patch"
-    assert fault.read_text().startswith("# Deliberate test bug")
+    assert "deliberate test bug" in fault.read_text().splitlines()[0]
     subprocess.run(["patch", "-p1", "-s", "-i", str(fault)], cwd=tmp_path, check=True)
     text = (tmp_path / "cells/odd_divider.sch").read_text()
     assert "name=XB" not in text and "lab=CB}" not in text
