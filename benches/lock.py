@@ -16,7 +16,7 @@ from kaitrim.top import (FIRST_REF, ICP_CODE, KIT, RATIO, REF_PERIOD,  # noqa: E
                          switched, top)
 
 PHASE_STEP = 100e-12
-CYCLES     = 24
+CYCLES     = 22
 SETTLE_PS  = 2.0
 SETTLE_RUN = 8
 

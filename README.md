@@ -41,7 +41,27 @@ the output buffer and the dividers, with the controller's signals as ports).
 
 ## 2. Results
 
-RESULTS_TABLE
+The block benches gave the figures below. Each comes from a `signoff sim`
+run of the named bench at the named corner on the schematics (with the kit's
+junction areas and the architecture's wire estimates), nominal unless samples
+are given. Figures of the specification rows at every corner come from the
+sign-off run and are kept in `build/signoff/kaitrim/spec/table.md`.
+
+| Block             | Bench, corner               | Figures                                                                 |
+|-------------------|-----------------------------|-------------------------------------------------------------------------|
+| pfd               | pfd, tt                     | reset overlap 230 ps, UP less DN at +/-5 ps input +6.8 and -6.8 ps      |
+| bias              | bias, all five corners      | IREF and IFLOOR 9.45 to 12.94 uA, settling 46 to 104 ns, 79 to 109 uW   |
+| charge_pump       | pump, tt                    | Icp 162 uA up and 155 uA down at ICP = 16, mismatch 4.6%, 612 uW        |
+| charge_pump       | pump, ss_125C_1v71          | mismatch 10.5%, leakage 0.70 nA with EN low                             |
+| injection_mux     | counter, tt, ss, ff         | REF-to-OUT less DLO-to-OUT -1.8 to -3.9 ps, count 8 and 16 at 1.1 GHz   |
+| bang_bang         | inject, tt, ss, ff          | arbiter skew 1.1 to 2.5 ps, untrimmed offset 11.8 to 12.4 ps            |
+| bang_bang         | inject, tt, 16 samples      | residual 0.4 to 7.4 ps, arbiter skew sigma 2.8 ps                       |
+| comparators       | r5_comparators, tt, sf, ss  | right at threshold +/-10 mV at every one, resolve 652 to 1246 ps        |
+| delay_line        | dline, all five corners     | 149 to 190 MHz at the slow end, 753 (ss) to 1273 MHz (ff) at the fast end |
+| odd_divider       | divider, all five corners   | duty3 48.45 to 51.62%, duty5 49.03 to 50.94% from 47 and 53% inputs     |
+| odd_divider       | divider, tt, 16 samples     | duty3 48.10 to 51.63%, duty5 48.76 to 50.84%                             |
+| output_buffer     | outbuf, tt                  | CLKOUT duty 49.2% into 200 fF, 725 uW                                   |
+| divider_mux       | r11_divmux, tt, ss, ff      | shortest CLKDIV pulse 1811 ps through standby and a DIVSEL change       |
 
 ## 3. Use
 
