@@ -254,6 +254,37 @@ pin is the row's value. With one source duty shared by two drivers, the search
 oscillated in 13 of 16 mismatch samples, because mismatch moves each driver
 differently. Each driver is now settled on its own.
 
+5.7 One mismatch sample below 47%
+---------------------------------
+
+In 16 mismatch samples at the typical corner with a 47% input, one sample gave
+duty3 = 46.90% (divider bench). The clkinv_1 input stage's single 0.42 um NMOS
+moved the clock's falling edge by about 9 ps sigma, and M1 at 0.42 um added
+about 5 ps. A clkinv_2 input and M1 at 0.6 um took the /3 sigma from 0.59% to
+0.37%, and the lowest sample is now 48.10%. The flip-flops' own clock-to-Q,
+about 9 ps sigma, is now the floor.
+
+5.8 Corner tracking after the mismatch fix
+------------------------------------------
+
+With M1 widened, /3 read 52.0% at fs and 49.8% at sf from a 50% input, because
+the flop's clock-to-Q moved from 290 to 440 ps between fs and sf while the NAND
+buffer moved only from 433 to 452 ps. M2 was narrowed to 2 um, so that its
+fight with INV2's NMOS slows Y's rise wherever the PMOS is slow, which halved
+the corner spread to about 40 ps. At 1.5 um M2 fell off a cliff at sf, and M1
+at 0.84 um lifted the ripple on Y to 0.67 V against INV1's 0.735 V threshold,
+so M1 stays at 0.6 um.
+
+5.9 CLKDIV wider than CLKO
+--------------------------
+
+In the mux2_1 that selected the odd divider's output, a series 0.42 um PMOS
+slowed the falling edge (153 ps rise against 290 ps fall at sf), and CLKDIV
+for /3 reached 54.58% at sf from a 53% input. A NAND-NAND select, symmetric
+within about 8 ps, now gives 49.71% there. The clock gate behind it still
+makes CLKDIV about 1% narrower than CLKO (lowest 47.07% at ss from a 47%
+input). No row judges CLKDIV yet.
+
 6. Arbiter and window comparators
 =================================
 
@@ -288,6 +319,18 @@ buffer the outputs ahead of a NOR latch.
 With DLO about 280 ps ahead of REF, the first mux delayed the injected OUT edge
 to 233 ps after REF, because SEL cleared late, and the inject bench did not
 find it. The bench now searches from REF's edge.
+
+6.5 Arbiter armed while DLO was high
+------------------------------------
+
+Once SELREQ and FBEN rose during DLO's high phase, an arbiter armed by them
+alone would have found DLO already high and called every cycle early. The arm
+latch now sets only while REF and DLO are both low. Held through REF's high
+phase, the arm let the grant pass to REF after DLO, the winner, fell, so the
+arm is also cleared once both inputs are high. The set stack fought a ratioed
+keeper and armed only 130 ps before DLO's edge, so the low keeper is now off
+while a request is present. The output latch's own node drove the EARLY wire
+and took about 480 ps to flip, and now drives it through an inverter.
 
 7. Loop
 =======
@@ -329,3 +372,14 @@ With a maximum step of about a thirtieth of the period, the measured period
 scattered by 10 to 20 ps, and at ss_125C_1v71 band 2 looked slower at 1.25 V
 than at 1.225 V. The dline bench now steps at a hundredth of the typical period
 and lets the ring settle for 5 cycles.
+
+8.4 Ring short of 800 MHz at the slow corner
+--------------------------------------------
+
+At ss_125C_1v71 the fastest band reaches 753.2 MHz at VHI (dline bench), below
+the 800 MHz row, and 767 MHz with the delay line fully unstarved. The mux's
+DLO-to-OUT delay, 310 to 330 ps there, takes about half the period. A larger
+output inverter in the mux, with an lvt NMOS, gave 796.8 MHz and was not kept.
+The mux's legs, whose stacked 3 um PMOS devices charge the inner node, set the
+floor, and they cannot change alone because the arbiter holds copies of them.
+The row stands in the pending list.
