@@ -174,3 +174,58 @@ Each was run on transistors where the part exists.
        and residual_ps is a magnitude.
      - The lock and inject benches, whose measurements are tested with
        errors of both signs.
+
+3. Results of the review runs
+=============================
+
+The runs below were made with ``signoff sim`` on the schematics, one bench at
+one corner, nominal unless samples are named. ``make review`` repeats them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Item
+     - Bench, corner
+     - Result
+   * - R2, S2
+     - r2_ring, tt and ff_n40C_1v89
+     - The count was 16 between select requests in every case. With the ring
+       2% and 10% fast, every reference edge was injected and the shortest
+       OUT pulse was 549 to 599 ps. With the ring 10% slow, SELREQ came while
+       REF was already high, so no edge was injected, the ring ran on its own
+       edges and the shortest pulse was a normal half period (666 to 678 ps).
+       With the ring 2% slow at tt, the injected edge left a 160 ps low pulse
+       on OUT, which the delay line swallowed in 2 of 5 reference cycles, so
+       the ring stalled for a reference period. This miss stands in the
+       pending list. At ff the same case gave 327 ps and no stall.
+   * - R3, S1
+     - r3_start, tt
+     - With the detector released 3 ns after the first injected edge, the
+       first three UP pulses were 229 to 237 ps (the reset overlap) and the DN
+       pulses 290 to 427 ps at N = 16, and VCTRL moved by -8.8 mV over three
+       cycles. At N = 8 the figures were 232 to 234 ps, 307 to 339 ps and
+       -4.2 mV. With the detector released together with the rest, as in the
+       first plan, the first UP pulse at N = 8 lasted 19.6 ns and VCTRL rose
+       by 707 mV.
+   * - R5
+     - r5_comparators, tt, sf_n40C_1v71, ss_125C_1v71
+     - Every comparator decided right at its threshold +/-10 mV at all three
+       corners, within 652 to 1246 ps of REF's edge. In 16 samples at tt the
+       offset sigma was 6.4 mV (VHI), 3.5 mV (VMID) and 8.0 mV (VLO), and 5
+       samples decided wrong at +/-10 mV.
+   * - R6, R8
+     - inject, tt, ss_125C_1v71, ff_n40C_1v89, and tt with 16 samples
+     - Residual after an ideal trim 0.6 to 1.1 ps over the corners and at
+       most 7.4 ps in 16 samples. The untrimmed offset was 11.8 to 12.4 ps
+       against a reach of -44.9 to -121.1 ps and +80.5 to +141.1 ps, at 2.0
+       to 4.2 ps a step.
+   * - R9
+     - dline, all five corners
+     - The slow end reached 149 to 190 MHz, 40 to 53% below 320 MHz. The fast
+       end reached 977 MHz at tt and 753.2 MHz at ss_125C_1v71, which misses
+       the 800 MHz row. That row stands in the pending list.
+   * - R11
+     - r11_divmux, tt, ss_125C_1v71, ff_n40C_1v89
+     - The shortest CLKDIV pulse through a standby entry and a DIVSEL change
+       was 1811 ps, with no runt.
