@@ -16,7 +16,7 @@ from kaitrim.top import (FIRST_REF, ICP_CODE, KIT, RATIO, REF_PERIOD,  # noqa: E
                          switched, top)
 
 PHASE_STEP = 100e-12
-CYCLES     = 22
+CYCLES     = 26
 SETTLE_PS  = 2.0
 SETTLE_RUN = 8
 
@@ -190,14 +190,13 @@ def main():
     where, vdd = levels()
     folder = Path(where["dir"])
 
-    band, band_frequencies = choose_band(folder, vdd)
-    vlock, kt = lock_voltage(folder, band, vdd)
+    band, _ = choose_band(folder, vdd)
+    vlock, kt, band = lock_voltage(folder, band, vdd)
     vstart = vlock - PHASE_STEP / (RATIO * kt)
     balance = arbiter_balance(folder, vdd, vlock)
     trim = trim_search(folder, vdd, balance, vlock)
 
     spice.figure("band", band)
-    spice.figure("f_band_mhz", band_frequencies[band] * 1e-6)
     spice.figure("vlock_v", vlock)
     spice.figure("kt_psv", kt * 1e12)
     spice.figure("balance_ps", balance * 1e12)

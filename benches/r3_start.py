@@ -59,7 +59,7 @@ def main():
 
     for ratio in (16, 8):
         band, _ = choose_band(folder, vdd, ratio)
-        vctrl, _ = lock_voltage(folder, band, vdd, ratio)
+        vctrl, _, band = lock_voltage(folder, band, vdd, ratio)
         widths, step = start_run(folder, f"n{ratio}", vdd, ratio, band, vctrl, FIRST_REF + 3e-9)
         for cycle, (up, down) in enumerate(widths, start=1):
             spice.figure(f"n{ratio}_up{cycle}_ps", up * 1e12)

@@ -383,3 +383,28 @@ output inverter in the mux, with an lvt NMOS, gave 796.8 MHz and was not kept.
 The mux's legs, whose stacked 3 um PMOS devices charge the inner node, set the
 floor, and they cannot change alone because the arbiter holds copies of them.
 The row stands in the pending list.
+
+7.2 Band search short of the target at fs
+-----------------------------------------
+
+At fs_125C_1v89 the lock bench chose band 6, whose frequency at VMID lay
+nearest 800 MHz, but band 6 did not reach 800 MHz between 0.7 and 1.1 V, and
+the bench stopped before the closed loop. The lock voltage is now searched
+across the window (0.6 to 1.2 V), and a band that misses the target gives way
+to its neighbour on the target's side.
+
+7.3 Slow settling at sf
+-----------------------
+
+At sf_n40C_1v71 the loop gain is lower, and the detector error fell from
+128 ps to 7 ps over the 22 reference cycles of the run, one cycle short of the
+settling rule. The run now lasts 26 reference cycles.
+
+7.4 Lock bench stopped by its time limit
+----------------------------------------
+
+With the machine loaded to 19 jobs on 8 cores, the typical-corner lock bench
+passed its 40-minute limit during the closed loop. The closed loop alone took
+26 CPU-minutes at 10 ps steps. The limit is now 90 minutes; the step size was
+chosen after ring runs at 5, 10 and 25 ps steps gave the same period within
+0.05% at 92, 45 and 25 s.

@@ -143,17 +143,25 @@ def choose_band(folder, vdd, ratio=RATIO):
 
 
 def lock_voltage(folder, band, vdd, ratio=RATIO):
-    """VCTRL for N x 50 MHz on band, and K_T there, from four ring runs."""
+    """VCTRL for N x 50 MHz, and K_T there, from three ring runs across the window.
+
+    A band that does not reach the target in the window gives way to the
+    neighbour on the side of the target; the band used is returned too."""
     target = REF_PERIOD / ratio
-    voltages = np.array([0.7, 0.9, 1.1])
-    frequencies = ring_runs(folder, [(band, v) for v in voltages], vdd, ratio)
-    period = 1 / frequencies
-    if np.any(np.diff(period) >= 0):
-        raise waves.WaveError(f"band {band}: the period does not fall as VCTRL rises: {period}")
-    if not period[-1] <= target <= period[0]:
-        raise waves.WaveError(f"band {band} does not reach {1e-6 / target:.0f} MHz between "
-                              f"{voltages[0]} and {voltages[-1]} V")
-    vlock = float(np.interp(target, period[::-1], voltages[::-1]))
-    slope = np.gradient(period, voltages)
-    kt = float(-np.interp(vlock, voltages, slope))
-    return vlock, kt
+    voltages = np.array([0.6, 0.9, 1.2])
+    for attempt in range(2):
+        frequencies = ring_runs(folder, [(band, v) for v in voltages], vdd, ratio)
+        period = 1 / frequencies
+        if np.any(np.diff(period) >= 0):
+            raise waves.WaveError(f"band {band}: the period does not fall as VCTRL rises: {period}")
+        if period[-1] <= target <= period[0]:
+            vlock = float(np.interp(target, period[::-1], voltages[::-1]))
+            slope = np.gradient(period, voltages)
+            kt = float(-np.interp(vlock, voltages, slope))
+            return vlock, kt, band
+        step = 1 if period[-1] > target else -1
+        if attempt or not 0 <= band + step <= 7:
+            break
+        band += step
+    raise waves.WaveError(f"no band reaches {1e-6 / target:.0f} MHz between "
+                          f"{voltages[0]} and {voltages[-1]} V (last tried band {band})")

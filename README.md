@@ -41,6 +41,39 @@ the output buffer and the dividers, with the controller's signals as ports).
 
 ## 2. Results
 
+The table below gives the specification rows as judged by `signoff run
+signoff/kaitrim.toml` in a CI run from a fresh clone (commit f469fa3), every
+figure from the schematics with the kit's junction areas and the
+architecture's wire estimates. No figure comes from the model or an
+extracted layout yet. Rows that are not met or not built stand in
+`signoff/pending` with their reasons.
+
+| Row                   | Limit         | Figure (worst, where)                                  | Status     |
+|-----------------------|---------------|--------------------------------------------------------|------------|
+| range_low             | <= 400 MHz    | 189.8 MHz, fs_125C_1v89                                | met        |
+| range_high            | >= 800 MHz    | 753.2 MHz, ss_125C_1v71 (877 to 1273 elsewhere)        | missed     |
+| band_overlap          | >= 10%        | 19.3%, ss_125C_1v71                                    | met        |
+| duty3                 | 47 to 53%     | 48.45 to 51.62%, every corner, 47 and 53% in           | met        |
+| duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, 47 and 53% in           | met        |
+| duty3_mismatch        | 47 to 53%     | 48.10 to 51.63%, 16 samples, tt                        | met        |
+| duty5_mismatch        | 47 to 53%     | 48.76 to 50.84%, 16 samples, tt                        | met        |
+| lock_typical          | locked        | locked at reference cycle 15, tt                       | met        |
+| lock_corners          | locked        | locked at tt and ff_n40C_1v89, not at sf, ss, fs       | pending    |
+| period_error          | <= 40 ps      | 7.7 ps at tt, 10.8 ps at ff_n40C_1v89                  | pending    |
+| power                 | <= 10 mW      | 3.66 mW, tt, dividers idle                             | met        |
+| period_error_mismatch | <= 40 ps      | 7.4 ps, 16 samples, tt                                 | met        |
+| duty1 (stretch)       | 47 to 53%     | 48.9% at tt, 49.1% at ff_n40C_1v89                     | printed    |
+| duty3_tight (stretch) | 48.5 to 51.5% | 49.49 to 50.59%                                        | met        |
+| duty5_tight (stretch) | 48.5 to 51.5% | 49.66 to 50.32%                                        | met        |
+| model and loop rows   |               | bandwidth, peaking, relock, cold start, agreement      | not built  |
+| jitter, logic, flow   |               | jitter estimate, controller bench, reset test, flow    | not built  |
+
+The lock transient of that run at the typical corner is shown below. The
+loop starts about 100 ps from lock with TRIM found beforehand (6 at this
+corner) and settles to a detector offset of -5.8 ps.
+
+![Lock transient at the typical corner](doc/lock_transient.png)
+
 The block benches gave the figures below. Each comes from a `signoff sim`
 run of the named bench at the named corner on the schematics (with the kit's
 junction areas and the architecture's wire estimates), nominal unless samples
