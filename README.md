@@ -68,7 +68,8 @@ extracted layout yet. Rows that are not met or not built stand in
 | model and loop rows   |               | bandwidth, peaking, relock, cold start, agreement      | not built  |
 | jitter, logic, flow   |               | jitter estimate, controller bench, reset test, flow    | not built  |
 
-The lock transient of that run at the typical corner is shown below. The
+The lock transient of that run at the typical corner, drawn by
+`kaitrim/plot_lock.py` as `make lock` does, is shown below. The
 loop starts about 100 ps from lock with TRIM found beforehand (6 at this
 corner) and settles to a detector offset of -5.8 ps.
 
