@@ -42,7 +42,7 @@ the output buffer and the dividers, with the controller's signals as ports).
 ## 2. Results
 
 The table below gives the specification rows as judged by `signoff run
-signoff/kaitrim.toml` in a CI run from a fresh clone (commit f469fa3), every
+signoff/kaitrim.toml` in the CI run from a fresh clone of commit f922c98, every
 figure from the schematics with the kit's junction areas and the
 architecture's wire estimates. No figure comes from the model or an
 extracted layout yet. Rows that are not met or not built stand in
@@ -58,20 +58,21 @@ extracted layout yet. Rows that are not met or not built stand in
 | duty3_mismatch        | 47 to 53%     | 48.10 to 51.63%, 16 samples, tt                        | met        |
 | duty5_mismatch        | 47 to 53%     | 48.76 to 50.84%, 16 samples, tt                        | met        |
 | lock_typical          | locked        | locked at reference cycle 15, tt                       | met        |
-| lock_corners          | locked        | locked at tt and ff_n40C_1v89, not at sf, ss, fs       | pending    |
-| period_error          | <= 40 ps      | 7.7 ps at tt, 10.8 ps at ff_n40C_1v89                  | pending    |
+| lock_corners          | locked        | locked at tt, ff and fs, not at sf and ss              | pending    |
+| period_error          | <= 40 ps      | 8.1 (tt), 10.7 (ff), 14.3 ps (fs); none at sf and ss   | pending    |
 | power                 | <= 10 mW      | 3.66 mW, tt, dividers idle                             | met        |
 | period_error_mismatch | <= 40 ps      | 7.4 ps, 16 samples, tt                                 | met        |
-| duty1 (stretch)       | 47 to 53%     | 48.9% at tt, 49.1% at ff_n40C_1v89                     | printed    |
+| duty1 (stretch)       | 47 to 53%     | 48.6 (fs) to 49.1% (ff)                                | printed    |
 | duty3_tight (stretch) | 48.5 to 51.5% | 49.49 to 50.59%                                        | met        |
 | duty5_tight (stretch) | 48.5 to 51.5% | 49.66 to 50.32%                                        | met        |
 | model and loop rows   |               | bandwidth, peaking, relock, cold start, agreement      | not built  |
 | jitter, logic, flow   |               | jitter estimate, controller bench, reset test, flow    | not built  |
 
 The lock transient of that run at the typical corner, drawn by
-`kaitrim/plot_lock.py` as `make lock` does, is shown below. The
-loop starts about 100 ps from lock with TRIM found beforehand (6 at this
-corner) and settles to a detector offset of -5.8 ps.
+`kaitrim/plot_lock.py` as `make lock` does, is shown below. TRIM was found
+beforehand (6 at this corner). The first detector sample after the reset
+release is a start-up artifact; from the second (-136 ps) the loop settles to a
+detector offset of -5.7 ps.
 
 ![Lock transient at the typical corner](doc/lock_transient.png)
 
