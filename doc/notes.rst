@@ -408,3 +408,15 @@ passed its 40-minute limit during the closed loop. The closed loop alone took
 26 CPU-minutes at 10 ps steps. The limit is now 90 minutes; the step size was
 chosen after ring runs at 5, 10 and 25 ps steps gave the same period within
 0.05% at 92, 45 and 25 s.
+
+7.5 Coarse preset of VCTRL
+--------------------------
+
+With the lock voltage interpolated from three ring runs across the whole
+window, the loop started 136 ps from lock at the typical corner and 249 ps at
+sf_n40C_1v71 (second detector sample of the sign-off run), not the intended
+100 ps. At sf the lower loop gain then left the error at -10 ps and still
+falling after 26 cycles, so that corner did not meet the settling rule. This
+is not mended yet: a refinement with two ring runs close to the interpolated
+voltage is the intended fix. The first detector sample after the reset
+release does not follow the preset, and the settling rule does not rely on it.
