@@ -87,7 +87,7 @@ def rises(table, node, level):
 # ----------------------------------------------------------------------------
 
 def count_run(n):
-    """Count, shortest OUT pulse, skew, SEL lead and FB edges with OUT at 1.1 GHz."""
+    """Count, shortest OUT pulse, skew, SEL margin and FB edges with OUT at 1.1 GHz."""
     table, start, vdd = simulate(f"count{n}", n, FAST, 4.2)
     level = vdd / 2
     time = waves.column(table, "time")
@@ -102,9 +102,9 @@ def count_run(n):
 
     # The first REF edge after reset is injected with SEL held from reset and has no FB edge.
     later = ring.edges_after(references, start + 0.5 / FAST)
-    lead = np.min(ring.set_lead(rises(table, "xmux.sel", level), later, 0.5 * n / FAST))
+    margin = np.min(ring.set_lead(rises(table, "xmux.sel", level), later, 0.5 * n / FAST))
     feedback = ring.worst_count(ring.counts_between(rises(table, "fb", level), later - 0.5 / FAST), 1)
-    return count, shortest, skew, lead, feedback
+    return count, shortest, skew, margin, feedback
 
 
 def power_run():

@@ -81,7 +81,7 @@ def charges_for(up, down, overlap, step):
 def test_stronger_up_needs_fb_early():
     up, down, overlap = 160e-6 * 1.3875, 160e-6, 220e-12
     offset = pump.equilibrium_offset(*charges_for(up, down, overlap, 1e-9), 1e-9)
-    # FB must lead REF by (up - down) * overlap / down
+    # FB must come (up - down) * overlap / down before REF
     assert offset == pytest.approx(0.3875 * 220e-12, rel=1e-6)
 
 

@@ -9,7 +9,7 @@ class Sheet:
         self.labels = 0
         self.slot = 0
         self.caps = 0
-        self.lead = None
+        self.sized_by = None
 
     def text(self, s, x, y, size=0.2):
         self.lines.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
@@ -40,8 +40,8 @@ class Sheet:
         self.label(x + 20, y, body, 1)
         # a device without its own reason is sized with the last one that has one
         if reason:
-            self.lead = name
-        self.text(reason or f"as {self.lead}", x - 40, y + 50, 0.15)
+            self.sized_by = name
+        self.text(reason or f"as {self.sized_by}", x - 40, y + 50, 0.15)
 
     def wire(self, net, value):
         x, y = self.place()
