@@ -143,7 +143,8 @@ def choose_band(folder, vdd, ratio=RATIO):
 
 
 def lock_voltage(folder, band, vdd, ratio=RATIO):
-    """VCTRL for N x 50 MHz, and K_T there, from three ring runs across the window.
+    """VCTRL for N x 50 MHz, and K_T there, from three ring runs across the window
+    and two close to the lock voltage.
 
     A band that does not reach the target in the window gives way to the
     neighbour on the side of the target; the band used is returned too."""
@@ -155,9 +156,15 @@ def lock_voltage(folder, band, vdd, ratio=RATIO):
         if np.any(np.diff(period) >= 0):
             raise waves.WaveError(f"band {band}: the period does not fall as VCTRL rises: {period}")
         if period[-1] <= target <= period[0]:
-            vlock = float(np.interp(target, period[::-1], voltages[::-1]))
-            slope = np.gradient(period, voltages)
-            kt = float(-np.interp(vlock, voltages, slope))
+            # the period is convex in VCTRL, so the chord puts the lock voltage too
+            # high: two runs 40 mV either side of it give the local slope
+            coarse = float(np.interp(target, period[::-1], voltages[::-1]))
+            near = np.clip([coarse - 0.04, coarse + 0.04], 0.55, 1.25)
+            fine = 1 / ring_runs(folder, [(band, v) for v in near], vdd, ratio)
+            if not fine[1] < fine[0]:
+                raise waves.WaveError(f"band {band}: the period does not fall between {near} V")
+            kt = float((fine[0] - fine[1]) / (near[1] - near[0]))
+            vlock = float(near[0] + (fine[0] - target) / kt)
             return vlock, kt, band
         step = 1 if period[-1] > target else -1
         if attempt or not 0 <= band + step <= 7:
