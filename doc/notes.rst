@@ -414,9 +414,12 @@ chosen after ring runs at 5, 10 and 25 ps steps gave the same period within
 
 With the lock voltage interpolated from three ring runs across the whole
 window, the loop started 136 ps from lock at the typical corner and 249 ps at
-sf_n40C_1v71 (second detector sample of the sign-off run), not the intended
-100 ps. At sf the lower loop gain then left the error at -10 ps and still
-falling after 26 cycles, so that corner did not meet the settling rule. This
-is not mended yet: a refinement with two ring runs close to the interpolated
-voltage is the intended fix. The first detector sample after the reset
-release does not follow the preset, and the settling rule does not rely on it.
+sf_n40C_1v71 (second detector sample), not the intended 100 ps, and at sf it
+was still settling after 26 cycles. The ring's period is convex in VCTRL, so
+the chord put the lock voltage too high (0.814 V against 0.795 V at the
+typical corner). Two ring runs 40 mV either side of the chord's estimate now
+give the local slope and the lock voltage. At sf the first reference edge
+after release then found no FB edge: the ring stalled as in the 2% slow case
+of the r2_ring bench, and that corner stays in the pending list. The first
+detector sample after the reset release does not follow the preset, and the
+settling rule does not rely on it.

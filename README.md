@@ -42,7 +42,7 @@ the output buffer and the dividers, with the controller's signals as ports).
 ## 2. Results
 
 The table below gives the specification rows as judged by `signoff run
-signoff/kaitrim.toml` in the CI run from a fresh clone of commit f922c98, every
+signoff/kaitrim.toml` in the CI run from a fresh clone of commit 86ab210, every
 figure from the schematics with the kit's junction areas and the
 architecture's wire estimates. No figure comes from the model or an
 extracted layout yet. Rows that are not met or not built stand in
@@ -57,9 +57,9 @@ extracted layout yet. Rows that are not met or not built stand in
 | duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, 47 and 53% in           | met        |
 | duty3_mismatch        | 47 to 53%     | 48.10 to 51.63%, 16 samples, tt                        | met        |
 | duty5_mismatch        | 47 to 53%     | 48.76 to 50.84%, 16 samples, tt                        | met        |
-| lock_typical          | locked        | locked at reference cycle 15, tt                       | met        |
+| lock_typical          | locked        | locked at reference cycle 14, tt                       | met        |
 | lock_corners          | locked        | locked at tt, ff and fs, not at sf and ss              | pending    |
-| period_error          | <= 40 ps      | 8.1 (tt), 10.7 (ff), 14.3 ps (fs); none at sf and ss   | pending    |
+| period_error          | <= 40 ps      | 7.6 (tt), 10.7 (ff), 12.4 ps (fs); none at sf and ss   | pending    |
 | power                 | <= 10 mW      | 3.66 mW, tt, dividers idle                             | met        |
 | period_error_mismatch | <= 40 ps      | 7.4 ps, 16 samples, tt                                 | met        |
 | duty1 (stretch)       | 47 to 53%     | 48.6 (fs) to 49.1% (ff)                                | printed    |
@@ -71,7 +71,7 @@ extracted layout yet. Rows that are not met or not built stand in
 The lock transient of that run at the typical corner, drawn by
 `kaitrim/plot_lock.py` as `make lock` does, is shown below. TRIM was found
 beforehand (6 at this corner). The first detector sample after the reset
-release is a start-up artifact; from the second (-136 ps) the loop settles to a
+release is a start-up artifact; from the second (-20 ps) the loop settles to a
 detector offset of -5.7 ps.
 
 ![Lock transient at the typical corner](doc/lock_transient.png)
