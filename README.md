@@ -126,6 +126,5 @@ prints the pending list `signoff/pending`.
 | `benches/`         | the benches, one command each, run by `signoff`                       |
 | `kaitrim/`         | measurement and deck code shared by the benches                       |
 | `tests/`           | tests of the measurement code; `tests/cases/` holds the project's own inputs |
-| `tools/sch/`       | generators of schematics drawn from a device table                    |
 | `signoff/`         | the sign-off configuration, the locked limits and the pending list    |
 | `doc/`             | design review, design notes and figures                               |
