@@ -1,13 +1,16 @@
 * ----------------------------------------------------------------------------
 * kaitrim_core.spice    MDLL loop: ring, detector, pump, filter, sensors
 * ----------------------------------------------------------------------------
+* EN runs the bias and the delay line. PUMP_EN steers the pump into VCTRL,
+* and the pump's mirrors stay biased while it is low, so standby cuts the
+* steering alone.
 * RSTB resets the mux, the select counter and the arbiter. The detector has
 * its own reset, RSTB_PFD, so that it can be released after the first
 * injected reference edge: with FBEN low out of reset that edge has no FB
 * partner, and a detector running at that moment would hold UP for a whole
 * reference cycle.
 
-.subckt kaitrim_core VDD VSS EN RSTB RSTB_PFD PRESET REF
+.subckt kaitrim_core VDD VSS EN PUMP_EN RSTB RSTB_PFD PRESET REF
 + N4 N3 N2 N1 N0 ICP4 ICP3 ICP2 ICP1 ICP0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BAND2 BAND1 BAND0
 + OUT DLO FB VCTRL EARLY QHI QMID QLO
@@ -17,7 +20,7 @@ xbias   VDD VSS EN IREF IFLOOR VMID VHI VLO bias
 
 * detector, pump and filter
 xpfd    VDD VSS RSTB_PFD REFD FB UP UPB DN DNB pfd
-xpump   VDD VSS EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0
+xpump   VDD VSS PUMP_EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0
 +       TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump
 xfilter VCTRL VSS loop_filter
 
