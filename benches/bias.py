@@ -81,15 +81,15 @@ def figures(table, vdd):
     ifloor = waves.column(table, "i(vsensefloor)")
     supply = -waves.column(table, "i(vdd)")
     results = {
-        "iref_ua": 1e6 * measure.span_mean(time, iref, start, stop),
-        "ifloor_ua": 1e6 * measure.span_mean(time, ifloor, start, stop),
-        "vmid_v": measure.span_mean(time, waves.column(table, "v(vmid)"), start, stop),
-        "vhi_v": measure.span_mean(time, waves.column(table, "v(vhi)"), start, stop),
-        "vlo_v": measure.span_mean(time, waves.column(table, "v(vlo)"), start, stop),
+        "iref_ua": 1e6 * waves.mean(time, iref, start, stop),
+        "ifloor_ua": 1e6 * waves.mean(time, ifloor, start, stop),
+        "vmid_v": waves.mean(time, waves.column(table, "v(vmid)"), start, stop),
+        "vhi_v": waves.mean(time, waves.column(table, "v(vhi)"), start, stop),
+        "vlo_v": waves.mean(time, waves.column(table, "v(vlo)"), start, stop),
     }
     results["settle_ns"] = 1e9 * measure.settle_time(time, iref, enable, 1e-6 * results["iref_ua"])
-    results["power_uw"] = 1e6 * vdd * measure.span_mean(time, supply, start, stop)
-    results["off_na"] = 1e9 * measure.span_mean(time, supply, *OFF_WINDOW)
+    results["power_uw"] = 1e6 * vdd * waves.mean(time, supply, start, stop)
+    results["off_na"] = 1e9 * waves.mean(time, supply, *OFF_WINDOW)
     return results
 
 

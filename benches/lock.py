@@ -170,9 +170,8 @@ def judge(table, vdd):
     period_errors = lock.injected_period_errors(out, injected, RATIO)
     result["period_err"] = lock.largest_magnitude(period_errors)
 
-    window = (time >= ref[-5]) & (time <= ref[-1])
-    supply = waves.column(table, "i(vdd)")[window]
-    result["power"] = -vdd * np.trapezoid(supply, time[window]) / (ref[-1] - ref[-5])
+    supply = waves.column(table, "i(vdd)")
+    result["power"] = -vdd * waves.mean(time, supply, ref[-5], ref[-1])
 
     clkout = waves.column(table, "v(clkout)")
     late = time >= ref[-3]

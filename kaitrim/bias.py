@@ -10,24 +10,6 @@ class BiasError(ValueError):
 
 
 # ----------------------------------------------------------------------------
-# Averages
-# ----------------------------------------------------------------------------
-
-def span_mean(time, value, start, stop):
-    """Time average of value from start to stop."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 2:
-        raise BiasError("time and value must be equal vectors of two points or more")
-    if not (time[0] <= start < stop <= time[-1]):
-        raise BiasError(f"the span {start * 1e9:.1f} to {stop * 1e9:.1f} ns is not inside the run")
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise BiasError("fewer than two samples in the span")
-    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
-# ----------------------------------------------------------------------------
 # Settling
 # ----------------------------------------------------------------------------
 

@@ -4,6 +4,7 @@
 
 import numpy as np
 
+from kaitrim import waves
 from kaitrim.waves import WaveError, column, crossings
 
 
@@ -77,19 +78,6 @@ def bisect(decide, low, high, steps):
 # Pump charge
 # ----------------------------------------------------------------------------
 
-def integral(time, value, start, stop):
-    """Trapezoid integral of value over [start, stop]."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 2:
-        raise InjectError("time and value must be equal vectors of two points or more")
-    if not (time[0] <= start < stop <= time[-1]):
-        raise InjectError(f"[{start:.4g}, {stop:.4g}] s lies outside the simulated span")
-    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
-    samples = np.interp(grid, time, value)
-    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
-
-
 def cycle_charge(time, current, quiet, busy, period):
     """Net charge a reference cycle: the busy window, and the quiet current over the rest."""
     if not (quiet[0] < quiet[1] <= busy[0] < busy[1]):
@@ -97,8 +85,8 @@ def cycle_charge(time, current, quiet, busy, period):
     width = busy[1] - busy[0]
     if not width < period:
         raise InjectError("the busy window is longer than the cycle")
-    idle = integral(time, current, *quiet) / (quiet[1] - quiet[0])
-    return integral(time, current, *busy) + idle * (period - width)
+    idle = waves.integral(time, current, *quiet) / (quiet[1] - quiet[0])
+    return waves.integral(time, current, *busy) + idle * (period - width)
 
 
 def secant(charge, first, second, steps, tolerance):

@@ -46,6 +46,28 @@ def column(table, name):
 
 
 # ----------------------------------------------------------------------------
+# Windowed integrals
+# ----------------------------------------------------------------------------
+
+def integral(time, value, start, stop):
+    """Trapezoid integral of value from start to stop, both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise WaveError("time and value must be equal vectors of two points or more")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise WaveError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
+    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
+
+
+def mean(time, value, start, stop):
+    """Time average of value from start to stop."""
+    return integral(time, value, start, stop) / (stop - start)
+
+
+# ----------------------------------------------------------------------------
 # Edges
 # ----------------------------------------------------------------------------
 

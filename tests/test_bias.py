@@ -54,15 +54,6 @@ def test_settle_fails_when_never_settled_or_final_is_not_positive():
         measure.settle_time(time, ramp, 10e-9, 0.0)
 
 
-def test_span_mean():
-    time = np.linspace(0, 100e-9, 1001)
-    value = np.where(time < 50e-9, 1.0, 3.0)
-    assert measure.span_mean(time, value, 60e-9, 100e-9) == pytest.approx(3.0)
-    assert measure.span_mean(time, value, 0, 100e-9) == pytest.approx(2.0, abs=0.01)
-    with pytest.raises(measure.BiasError):
-        measure.span_mean(time, value, 60e-9, 200e-9)
-
-
 # ----------------------------------------------------------------------------
 # Bench figures from a synthetic table
 # ----------------------------------------------------------------------------

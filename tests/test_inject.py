@@ -181,11 +181,8 @@ def test_secant_fails_on_a_flat_or_falling_charge():
         inject.secant(lambda shift: (-(shift - 5 * PS) * 1e-4, shift), 0.0, 10 * PS, 0, 0.2 * PS)
 
 
-def test_window_integral_and_span_checks():
+def test_cycle_charge_span_checks():
     time = np.linspace(0, 10e-9, 1001)
     current = np.full_like(time, 2e-6)
-    assert inject.integral(time, current, 1e-9, 3e-9) == pytest.approx(4e-15)
-    with pytest.raises(inject.InjectError):
-        inject.integral(time, current, 9e-9, 11e-9)
     with pytest.raises(inject.InjectError):
         inject.cycle_charge(time, current, (2e-9, 3e-9), (1e-9, 2e-9), 20e-9)

@@ -64,3 +64,20 @@ def test_runt_shows_as_its_own_cycle():
     value = ((time > 0.5e-9) & (time < 1.0e-9)) | ((time > 1.1e-9) & (time < 1.2e-9)) | (time > 2.5e-9)
     duties = waves.duty_cycles(time, value.astype(float), 0.5)
     assert np.allclose(duties, [0.5 / 0.6, 0.1 / 1.4], atol=5e-3)
+
+
+def test_window_integral_and_mean():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.where(time < 50e-9, 1.0, 3.0)
+    assert waves.mean(time, value, 60e-9, 100e-9) == pytest.approx(3.0)
+    assert waves.mean(time, value, 0, 100e-9) == pytest.approx(2.0, abs=0.01)
+    current = np.full_like(time, 2e-6)
+    assert waves.integral(time, current, 10e-9, 30e-9) == pytest.approx(40e-15)
+    assert waves.integral(time, current, 10.05e-9, 10.15e-9) == pytest.approx(0.2e-15)
+    ramp = time * 1e6
+    assert waves.integral(time, ramp, 0, 100e-9) == pytest.approx(0.5 * 100e-9 * 0.1)
+    for start, stop in ((60e-9, 200e-9), (-1e-9, 10e-9), (30e-9, 20e-9)):
+        with pytest.raises(waves.WaveError):
+            waves.integral(time, value, start, stop)
+    with pytest.raises(waves.WaveError):
+        waves.integral(time[:1], value[:1], 0, 1e-9)
