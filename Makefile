@@ -11,12 +11,39 @@ CONFIG   := signoff/kaitrim.toml
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
+# Python packages, and the Debian packages that give the commands below
+PY_MODULES   := numpy matplotlib pytest
+DEB_COMMANDS := git:git patch:patch iverilog:iverilog verilator:verilator
+MACHINE_TOOLS := xschem ngspice signoff
+
 # xschem wants a writable home with a .xschem folder
 XHOME    := $(CURDIR)/build/xschem/home
 
-.PHONY: all netlists test lock signoff review clean
+.PHONY: all setup netlists test lock signoff review clean
 
 all: netlists
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+# Installs what is missing, so a fresh machine needs only make. The machine
+# must provide the simulators, xschem, signoff and the PDK itself.
+
+setup:
+	@missing=""; for module in $(PY_MODULES); do \
+	  $(PYTHON) -c "import $$module" 2> /dev/null || missing="$$missing $$module"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing$$missing"; \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check $$missing; fi
+	@missing=""; for pair in $(DEB_COMMANDS); do \
+	  command -v $${pair%%:*} > /dev/null || missing="$$missing $${pair#*:}"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing$$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive \
+	    apt-get install -y -qq --no-install-recommends $$missing > /dev/null; fi
+	@for tool in $(MACHINE_TOOLS); do \
+	  command -v $$tool > /dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "setup: no $(PDK) under $(PDK_ROOT)"; exit 1; }
 
 netlists: $(NETLISTS)
 
@@ -33,18 +60,18 @@ $(XHOME)/.xschem:
 # Tests and runs
 # ----------------------------------------------------------------------------
 
-test: netlists
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 LOCK_RUN := build/signoff/kaitrim.sim.lock/spec/lock/tt_025C_1v80
 
-lock: netlists
+lock: setup netlists
 	signoff sim $(CONFIG) lock --corner tt_025C_1v80
 	mkdir -p build/plots
 	$(PYTHON) -m kaitrim.plot_lock $(LOCK_RUN) build/plots/lock_transient.png
 	@echo "lock transient: build/plots/lock_transient.png"
 
-signoff: netlists
+signoff: setup netlists
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------------

@@ -100,22 +100,23 @@ sign-off run and are kept in `build/signoff/kaitrim/spec/table.md`.
 
 ## 3. Use
 
-The project needs these tools on the path: `signoff` (the project's sign-off
-command), `ngspice`, `xschem`, GNU make and Python 3 with NumPy, Matplotlib and
-pytest, and the sky130A PDK under `PDK_ROOT`. `signoff run` prints a verdict
-as its last line, and only `SIGNOFF PASS` is signed off.
-
-Two commands do all the set-up and the work:
+The machine must provide `signoff` (the project's sign-off command),
+`ngspice`, `xschem`, GNU make, Python 3 and the sky130A PDK under `PDK_ROOT`.
+`signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` is
+signed off. Everything else that the project uses (NumPy, Matplotlib and
+pytest from PyPI; git, patch, Icarus Verilog and Verilator from Debian) is
+installed by the Makefile's `setup` target when it is missing, so on a fresh
+machine the two commands below do all the set-up and the work.
 
 | Command     | What it does                                                                     |
 |-------------|----------------------------------------------------------------------------------|
-| `make lock` | netlists the schematics, runs the lock bench at the typical corner, and draws the lock transient into `build/plots/lock_transient.png` |
-| `make test` | netlists the schematics and runs the tests of the measurement scripts            |
+| `make lock` | installs what is missing, netlists the schematics, runs the lock bench at the typical corner, and draws the lock transient into `build/plots/lock_transient.png` |
+| `make test` | installs what is missing, netlists the schematics and runs the tests of the measurement scripts |
 
 `make signoff` runs `signoff run signoff/kaitrim.toml`, which runs every bench
 at every corner and holds each figure to the specification. CI (`.ci/run`)
-installs what it needs, builds, runs `make test` and the whole sign-off, and
-prints the pending list `signoff/pending`.
+runs `make test` and the whole sign-off on every configuration, and prints
+the pending list `signoff/pending`.
 
 ## 4. Repository
 
