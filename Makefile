@@ -19,7 +19,7 @@ MACHINE_TOOLS := xschem ngspice signoff
 # xschem wants a writable home with a .xschem folder
 XHOME    := $(CURDIR)/build/xschem/home
 
-.PHONY: all setup netlists test lock signoff review clean
+.PHONY: all setup netlists test lock signoff review crossings clean FORCE
 
 all: netlists
 
@@ -94,6 +94,31 @@ review: netlists
 	    > build/review/$$bench.$$corner.txt 2>&1 || status=1; \
 	  cat build/review/$$bench.$$corner.txt; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings of process, supply and temperature beyond the sign-off corners
+# ----------------------------------------------------------------------------
+# Each block's shortest bench, once at each crossing, into
+# build/crossings/BENCH.CORNER.txt. Not part of CI.
+
+CROSSINGS       := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rclow ff_n40C_1v89_rchigh
+CROSSING_BENCHES := dline counter inject pfd pump bias r5_comparators outbuf divider r11_divmux
+
+# signoff sim empties a bench's run folders, so a bench's corners run in turn;
+# make -j runs the benches side by side
+crossings: netlists
+	@$(MAKE) --no-print-directory -k $(CROSSING_BENCHES:%=crossing-%)
+	@! grep -l -i -E "error|fail" build/crossings/*.txt || { echo "see the runs named above"; exit 1; }
+
+crossing-%: FORCE
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  echo "== $* at $$corner"; \
+	  signoff sim signoff/crossings/crossings.toml $* --corner $$corner --samples 0 \
+	    > build/crossings/$*.$$corner.txt 2>&1 || status=1; \
+	done; exit $$status
+
+FORCE:
 
 clean:
 	rm -rf build
