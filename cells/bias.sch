@@ -80,12 +80,25 @@ C {lab_pin.sym} 280 600 0 0 {name=l41 lab=ENB}
 C {lab_pin.sym} 320 630 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 320 600 0 1 {name=l43 lab=VSS}
 T {off, NMOS gates low} 360 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MS1 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MS1 L=6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l44 lab=VDD}
 C {lab_pin.sym} 580 400 0 0 {name=l45 lab=ENB}
-C {lab_pin.sym} 620 430 0 1 {name=l46 lab=ST}
+C {lab_pin.sym} 620 430 0 1 {name=l46 lab=STA}
 C {lab_pin.sym} 620 400 0 1 {name=l47 lab=VDD}
-T {weak pull-up, below 1 uA} 660 390 0 0 0.2 0.2 {}
+T {weak pull-up, three in series stay below 1 uA} 660 390 0 0 0.2 0.2 {}
+T {L = 6 um because the 8 to 20 um bin fails the model check at ss} 660 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MS1B L=6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 370 0 1 {name=l94 lab=STA}
+C {lab_pin.sym} 1480 400 0 0 {name=l95 lab=ENB}
+C {lab_pin.sym} 1520 430 0 1 {name=l96 lab=STB}
+C {lab_pin.sym} 1520 400 0 1 {name=l97 lab=VDD}
+T {second of the pull-up stack} 1560 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MS1C L=6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 1 {name=l98 lab=STB}
+C {lab_pin.sym} 1480 600 0 0 {name=l99 lab=ENB}
+C {lab_pin.sym} 1520 630 0 1 {name=l100 lab=ST}
+C {lab_pin.sym} 1520 600 0 1 {name=l101 lab=VDD}
+T {third of the pull-up stack} 1560 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l48 lab=ST}
 C {lab_pin.sym} 580 600 0 0 {name=l49 lab=NG}
@@ -160,3 +173,9 @@ C {lab_pin.sym} 400 860 0 1 {name=l91 lab=VSS}
 C {capa.sym} 500 830 0 0 {name=C6 m=1 value=2f}
 C {lab_pin.sym} 500 800 0 1 {name=l92 lab=LTOP}
 C {lab_pin.sym} 500 860 0 1 {name=l93 lab=VSS}
+C {capa.sym} 600 830 0 0 {name=C7 m=1 value=2f}
+C {lab_pin.sym} 600 800 0 1 {name=l102 lab=STA}
+C {lab_pin.sym} 600 860 0 1 {name=l103 lab=VSS}
+C {capa.sym} 700 830 0 0 {name=C8 m=1 value=2f}
+C {lab_pin.sym} 700 800 0 1 {name=l104 lab=STB}
+C {lab_pin.sym} 700 860 0 1 {name=l105 lab=VSS}

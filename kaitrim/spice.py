@@ -113,7 +113,7 @@ def run(deck, name, folder):
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     spiceinit = folder / ".spiceinit"
     if not spiceinit.exists():
-        spiceinit.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        spiceinit.write_text("set num_threads=1\nset ngbehavior=hsa\n")
     result = subprocess.run(
         ["ngspice", "-b", "-o", str(log), path.name],
         cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
