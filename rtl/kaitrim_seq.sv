@@ -1,0 +1,408 @@
+// ----------------------------------------------------------------------------
+// kaitrim_seq.sv    start-up, band search, trim, lock and standby
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module kaitrim_seq (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+
+  input  logic       enable,
+  input  logic       standby,
+  input  logic       manual,
+  input  logic [4:0] n_request,
+  input  logic [2:0] band_start,
+  input  logic [5:0] trim_start,
+
+  input  logic       early,
+  input  logic       above_hi,
+  input  logic       above_mid,
+  input  logic       below_lo,
+
+  output logic [4:0] n,
+  output logic [2:0] band,
+  output logic [5:0] trim,
+  output logic       full_icp,
+  output logic       en_request,
+  output logic       pump_request,
+  output logic       rstb_request,
+  output logic       rstb_pfd_request,
+  output logic       preset_request,
+  output logic       lock,
+  output logic       calfail,
+  output logic       loss_event
+);
+
+  // --------------------------------------------------------------------------
+  // Cycle counts
+  // --------------------------------------------------------------------------
+
+  localparam logic [6:0] BIAS_CYCLES   = 7'd10;
+  localparam logic [6:0] WAKE_CYCLES   = 7'd10;
+  localparam logic [6:0] PRESET_CYCLES = 7'd2;
+  localparam logic [6:0] SEARCH_CYCLES = 7'd12;
+  localparam logic [6:0] BAND_SETTLE   = 7'd64;
+  localparam logic [6:0] RELOCK_SETTLE = 7'd40;
+  localparam logic [6:0] CLOSE_CYCLES  = 7'd4;
+  localparam logic [6:0] DECISIONS     = 7'd8;
+  localparam logic [5:0] LOSS_MASK     = 6'd48;
+  localparam logic [5:0] LOCK_WINDOW   = 6'd32;
+  localparam logic [1:0] LOSS_RUN_LAST = 2'd3;
+  localparam logic [1:0] END_STEP_LAST = 2'd3;
+
+  // Each trial code waits 3/beta cycles. beta is lowest, 0.061, at N = 8 and
+  // ICP 8, so at the search's ICP of 31 it is 0.236 and the wait is 13.
+  localparam logic [6:0] TRIM_WAIT     = 7'd13;
+
+  typedef enum logic [3:0] {
+    IDLE, BIAS, PRESET, RELEASE, RUN, TRIM, TRACK, CLOSE, STANDBY, WAKE, FAIL
+  } state_t;
+
+  typedef enum logic [1:0] {SEARCH, SETTLE, RELOCK} purpose_t;
+  typedef enum logic [1:0] {TO_IDLE, TO_BIAS, TO_STANDBY} target_t;
+
+  state_t     state;
+  purpose_t   purpose;
+  target_t    target;
+  logic [6:0] count;
+  logic [2:0] bit_index;
+  logic [5:0] code;
+  logic       neighbour_tried;
+  logic       cal_done;
+  logic       loss_restart;
+  logic [2:0] lost_band;
+  logic       after_search;
+
+  logic [3:0] early_count, early_previous;
+  logic       previous_valid;
+  logic [5:0] mask;
+  logic [1:0] out_run;
+  logic [5:0] in_run;
+  logic [1:0] end_run;
+  logic       last_up, stepped;
+  logic [1:0] reversals;
+
+  // --------------------------------------------------------------------------
+  // Decisions
+  // --------------------------------------------------------------------------
+
+  logic       outside, monitored, lost, block_end;
+  logic [3:0] early_next;
+  logic [4:0] early_pair;
+  logic [2:0] band_decided;
+  target_t    close_target;
+
+  assign outside      = above_hi | below_lo;
+  assign early_next   = early_count + {3'd0, early};
+  assign early_pair   = {1'b0, early_previous} + {1'b0, early_next};
+  assign block_end    = count[2:0] == 3'd7;
+
+  // VCTRL above VMID calls for a faster band, which is a higher code
+  assign band_decided = above_mid ? band : band & ~(3'd1 << bit_index);
+
+  assign monitored  = state == TRIM || state == TRACK || (state == RUN && purpose == RELOCK);
+  assign lost       = monitored && mask == 0 && outside && out_run == LOSS_RUN_LAST;
+  assign loss_event = lost && enable && n_request == n && !standby;
+
+  always_comb
+    if (enable)
+      close_target = target;
+    else
+      close_target = TO_IDLE;
+
+  assign trim     = {~code[5], code[4:0]};
+  assign full_icp = state == TRIM
+                 || ((state == PRESET || state == RELEASE || state == RUN) && purpose != RELOCK);
+
+  // --------------------------------------------------------------------------
+  // Sequencer
+  // --------------------------------------------------------------------------
+
+  task automatic hold_resets();
+    preset_request   <= 1'b0;
+    rstb_request     <= 1'b0;
+    rstb_pfd_request <= 1'b0;
+    pump_request     <= 1'b0;
+  endtask
+
+  task automatic close_gates(target_t next);
+    state  <= CLOSE;
+    target <= next;
+    count  <= '0;
+    lock   <= 1'b0;
+  endtask
+
+  task automatic start_bias();
+    state      <= BIAS;
+    count      <= '0;
+    n          <= n_request;
+    calfail    <= 1'b0;
+    cal_done   <= 1'b0;
+    en_request <= 1'b1;
+  endtask
+
+  task automatic start_step(purpose_t next);
+    state            <= PRESET;
+    purpose          <= next;
+    count            <= '0;
+    preset_request   <= 1'b1;
+    rstb_request     <= 1'b0;
+    rstb_pfd_request <= 1'b0;
+    pump_request     <= 1'b0;
+  endtask
+
+  task automatic release_resets(purpose_t next);
+    state          <= RELEASE;
+    purpose        <= next;
+    count          <= '0;
+    preset_request <= 1'b0;
+    rstb_request   <= 1'b1;
+  endtask
+
+  task automatic fail();
+    state   <= FAIL;
+    calfail <= 1'b1;
+    lock    <= 1'b0;
+  endtask
+
+  task automatic start_tracking(logic searched);
+    state          <= TRACK;
+    count          <= '0;
+    after_search   <= searched;
+    early_count    <= '0;
+    previous_valid <= 1'b0;
+    in_run         <= '0;
+    end_run        <= '0;
+    stepped        <= 1'b0;
+    reversals      <= '0;
+  endtask
+
+  task automatic step_trim(logic up);
+    if (up ? code == 6'd63 : code == 6'd0) begin
+      if (end_run == END_STEP_LAST)
+        fail();
+      else
+        end_run <= end_run + 2'd1;
+    end else begin
+      code    <= up ? code + 6'd1 : code - 6'd1;
+      end_run <= '0;
+      stepped <= 1'b1;
+      last_up <= up;
+      if (stepped && last_up != up && reversals != 2'd2)
+        reversals <= reversals + 2'd1;
+    end
+  endtask
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      state            <= IDLE;
+      purpose          <= SEARCH;
+      target           <= TO_IDLE;
+      count            <= '0;
+      bit_index        <= '0;
+      code             <= 6'b100000;
+      band             <= '0;
+      n                <= 5'd8;
+      neighbour_tried  <= 1'b0;
+      cal_done         <= 1'b0;
+      loss_restart     <= 1'b0;
+      lost_band        <= '0;
+      after_search     <= 1'b0;
+      early_count      <= '0;
+      early_previous   <= '0;
+      previous_valid   <= 1'b0;
+      mask             <= '0;
+      out_run          <= '0;
+      in_run           <= '0;
+      end_run          <= '0;
+      last_up          <= 1'b0;
+      stepped          <= 1'b0;
+      reversals        <= '0;
+      en_request       <= 1'b0;
+      pump_request     <= 1'b0;
+      rstb_request     <= 1'b0;
+      rstb_pfd_request <= 1'b0;
+      preset_request   <= 1'b0;
+      lock             <= 1'b0;
+      calfail          <= 1'b0;
+    end else begin
+      count <= count + 7'd1;
+      if (mask != 0)
+        mask <= mask - 6'd1;
+      if (!monitored || !outside)
+        out_run <= '0;
+      else if (out_run != LOSS_RUN_LAST)
+        out_run <= out_run + 2'd1;
+
+      // mode changes
+      if (!enable && state != IDLE && state != CLOSE) begin
+        if (state == STANDBY) begin
+          state      <= IDLE;
+          en_request <= 1'b0;
+        end else
+          close_gates(TO_IDLE);
+      end else if (n_request != n && state != IDLE && state != CLOSE && state != STANDBY)
+        close_gates(TO_BIAS);
+      else if (standby && state == WAKE)
+        state <= STANDBY;
+      else if (standby && state != IDLE && state != CLOSE && state != STANDBY && state != FAIL)
+        close_gates(TO_STANDBY);
+      else if (lost) begin
+        loss_restart <= !manual;
+        lost_band    <= band;
+        close_gates(TO_BIAS);
+      end else
+
+      case (state)
+        IDLE:
+          if (enable)
+            start_bias();
+
+        BIAS:
+          if (count == BIAS_CYCLES - 7'd1) begin
+            if (manual) begin
+              band     <= band_start;
+              code     <= {~trim_start[5], trim_start[4:0]};
+              cal_done <= 1'b1;
+              release_resets(RELOCK);
+            end else begin
+              band            <= 3'b100;
+              bit_index       <= 3'd2;
+              neighbour_tried <= 1'b0;
+              start_step(SEARCH);
+            end
+          end
+
+        PRESET:
+          if (count == PRESET_CYCLES - 7'd1)
+            release_resets(purpose);
+
+        // the resets went at REF's fall, so this REF edge was injected
+        RELEASE: begin
+          state            <= RUN;
+          count            <= '0;
+          rstb_pfd_request <= 1'b1;
+          pump_request     <= 1'b1;
+          if (purpose == RELOCK)
+            mask <= LOSS_MASK;
+        end
+
+        RUN:
+          case (purpose)
+            SEARCH:
+              if (count == SEARCH_CYCLES - 7'd1) begin
+                band <= band_decided;
+                if (bit_index != 0) begin
+                  band      <= band_decided | (3'd1 << (bit_index - 3'd1));
+                  bit_index <= bit_index - 3'd1;
+                  start_step(SEARCH);
+                end else
+                  start_step(SETTLE);
+              end
+
+            SETTLE:
+              if (count == BAND_SETTLE - 7'd1) begin
+                if (above_hi || below_lo) begin
+                  if (neighbour_tried || band == (above_hi ? 3'd7 : 3'd0))
+                    fail();
+                  else begin
+                    band            <= above_hi ? band + 3'd1 : band - 3'd1;
+                    neighbour_tried <= 1'b1;
+                    start_step(SETTLE);
+                  end
+                end else if (loss_restart && band == lost_band)
+                  fail();
+                else begin
+                  state        <= TRIM;
+                  count        <= '0;
+                  code         <= 6'b100000;
+                  bit_index    <= 3'd5;
+                  early_count  <= '0;
+                  mask         <= LOSS_MASK;
+                  loss_restart <= 1'b0;
+                end
+              end
+
+            default:
+              if (count == RELOCK_SETTLE - 7'd1) begin
+                lock <= 1'b1;
+                start_tracking(1'b0);
+              end
+          endcase
+
+        // successive approximation, an early majority clears the trial bit
+        TRIM: begin
+          if (count >= TRIM_WAIT)
+            early_count <= early_next;
+          if (count == TRIM_WAIT + DECISIONS - 7'd1) begin
+            count       <= '0;
+            early_count <= '0;
+            if (bit_index != 0) begin
+              code      <= (early_next > 4 ? code & ~(6'd1 << bit_index) : code)
+                         | (6'd1 << (bit_index - 3'd1));
+              bit_index <= bit_index - 3'd1;
+            end else begin
+              code     <= early_next > 4 ? code & 6'b111110 : code;
+              cal_done <= 1'b1;
+              start_tracking(1'b1);
+            end
+          end
+        end
+
+        TRACK: begin
+          early_count <= early_next;
+          if (outside)
+            in_run <= '0;
+          else if (in_run != LOCK_WINDOW)
+            in_run <= in_run + 6'd1;
+          if (in_run == LOCK_WINDOW && reversals == 2'd2)
+            lock <= 1'b1;
+
+          if (block_end) begin
+            early_count    <= '0;
+            early_previous <= early_next;
+            previous_valid <= 1'b1;
+            if (after_search && previous_valid && early_pair >= 5'd6 && early_pair <= 5'd10)
+              lock <= 1'b1;
+            if (early_next >= 4'd7)
+              step_trim(1'b0);
+            else if (early_next <= 4'd1)
+              step_trim(1'b1);
+          end
+        end
+
+        CLOSE:
+          if (count == CLOSE_CYCLES - 7'd1) begin
+            hold_resets();
+            case (close_target)
+              TO_IDLE: begin
+                state      <= IDLE;
+                en_request <= 1'b0;
+              end
+              TO_STANDBY:
+                state <= STANDBY;
+              default:
+                start_bias();
+            endcase
+          end
+
+        STANDBY:
+          if (!standby) begin
+            if (n_request != n || !cal_done)
+              start_bias();
+            else begin
+              state <= WAKE;
+              count <= '0;
+            end
+          end
+
+        WAKE:
+          if (count == WAKE_CYCLES - 7'd1)
+            release_resets(RELOCK);
+
+        default: ;
+      endcase
+    end
+
+endmodule
