@@ -1,0 +1,68 @@
+// ----------------------------------------------------------------------------
+// charge_pump_model.sv    steered pump current, trim, preset and leakage
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+// delays are computed at run time
+// verilator lint_off ZERODLY
+
+module charge_pump_model (
+  input  logic              pump_en,
+  input  logic              ready,
+  input  logic              up,
+  input  logic              dn,
+  input  logic        [4:0] icp,
+  input  logic signed [5:0] trim,
+  input  logic              preset,
+  input  real               vctrl,
+  output real               current,
+  output logic              tie
+);
+
+  import kaitrim_params::*;
+
+  // The current sources lose their headroom over the last 0.3 V to each rail.
+  localparam real HEADROOM = 0.3;
+
+  int unsigned enabled  = 0;
+  int unsigned settled  = 0;
+  logic        steering = 0;
+
+  initial begin
+    load();
+    current = 0.0;
+    tie     = 0;
+  end
+
+  // steering enable time
+  always @(pump_en) begin
+    assert (!$isunknown(pump_en)) else $error("charge_pump_model: PUMP_EN unknown");
+    enabled++;
+    if (pump_en) settled <= #(t_pump_en * 1e12) enabled;
+    else steering = 0;
+  end
+
+  always @(settled) if (pump_en && settled == enabled) steering = 1;
+
+  function automatic real room(real volts);
+    return volts <= 0.0 ? 0.0 : (volts >= HEADROOM ? 1.0 : volts / HEADROOM);
+  endfunction
+
+  // net current into VCTRL
+  always @(up or dn or icp or trim or preset or steering or ready or vctrl) begin
+    real up_current, dn_current, net;
+    assert (!$isunknown({up, dn, icp, trim, preset, ready})) else $error("charge_pump_model: control unknown");
+    assert (vctrl >= 0.0 && vctrl <= vdd)
+      else $error("charge_pump_model: VCTRL %g V outside the rails", vctrl);
+    up_current = icp_up * icp * (1.0 + trim_step * (trim > 0 ? trim : 0));
+    dn_current = icp_dn * icp * (1.0 + trim_step * (trim < 0 ? -trim : 0));
+    if (steering && ready)
+      net = (up ? up_current * room(vdd - vctrl) : 0.0) - (dn ? dn_current * room(vctrl) : 0.0);
+    else
+      net = leak * (leak > 0.0 ? room(vdd - vctrl) : room(vctrl));
+    tie = preset && ready;
+    current = net;
+  end
+
+endmodule

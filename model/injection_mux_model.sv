@@ -1,0 +1,66 @@
+// ----------------------------------------------------------------------------
+// injection_mux_model.sv    reference injection, FB gate and REFD copy
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+// delays are computed at run time
+// verilator lint_off ZERODLY
+
+module injection_mux_model (
+  input  logic rstb,
+  input  logic ref_clk,
+  input  logic dlo,
+  input  logic selreq,
+  input  logic fben,
+  output logic out,
+  output logic fb,
+  output logic refd
+);
+
+  import kaitrim_params::*;
+
+  logic sel       = 1;
+  logic ref_last  = 0;
+  logic dlo_last  = 1;
+  logic fb_enable = 0;
+
+  initial begin
+    load();
+    out  = 0;
+    fb   = 0;
+    refd = 0;
+  end
+
+  // Edges pass on the select as it stood before them. SEL is set only while
+  // REF and DLO are both low and cleared only once both are high, so a change
+  // of select never moves OUT.
+  always @(rstb or ref_clk or dlo or selreq or fben) begin
+    assert (!$isunknown({rstb, ref_clk, dlo, selreq, fben})) else $error("injection_mux_model: input unknown");
+
+    if (ref_clk != ref_last) begin
+      if (sel) out <= #((MUX_DELAY + mux_skew) * 1e12) ref_clk;
+      refd <= #(GATE_DELAY * 1e12) ref_clk;
+      ref_last = ref_clk;
+    end
+
+    if (dlo != dlo_last) begin
+      if (!sel) out <= #(MUX_DELAY * 1e12) dlo;
+      fb <= #(GATE_DELAY * 1e12) dlo && fb_enable;
+      dlo_last = dlo;
+    end
+
+    // FB's enable latch is open while DLO is low
+    if (!dlo) fb_enable = fben;
+
+    if (!rstb) begin
+      if (!sel && ref_clk != dlo) out <= #((MUX_DELAY + mux_skew) * 1e12) ref_clk;
+      sel = 1;
+    end else if (selreq && !ref_clk && !dlo) begin
+      sel = 1;
+    end else if (ref_clk && dlo) begin
+      sel = 0;
+    end
+  end
+
+endmodule

@@ -1,0 +1,255 @@
+// ----------------------------------------------------------------------------
+// kaitrim_params.sv    model parameters, design values and loader
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+package kaitrim_params;
+
+  localparam int BANDS = 8;
+
+  // Fixed delays of the models, not fitted. Only their differences reach the
+  // loop, and those are the fitted skews.
+  localparam real MUX_DELAY   = 100e-12;
+  localparam real GATE_DELAY  = 60e-12;
+  localparam real CLOCK_TO_Q  = 100e-12;
+  localparam real DECIDE      = 150e-12;
+  localparam real BUFFER      = 200e-12;
+
+  // ----------------------------------------------------------------------------
+  // Values in SI units
+  // ----------------------------------------------------------------------------
+
+  real vdd, vmid, vhi, vlo;
+  real t_bias_en, t_pump_en;
+  real c_filter;
+  real icp_up, icp_dn, trim_step, leak;
+  real pfd_reset, pfd_skew, bb_skew, mux_skew;
+  real band_c0 [BANDS];
+  real band_c1 [BANDS];
+  real band_c2 [BANDS];
+  real vctrl_min, vctrl_max;
+  real cmp_off_hi, cmp_off_mid, cmp_off_lo;
+
+  bit loaded = 0;
+
+  // ----------------------------------------------------------------------------
+  // Design values
+  // ----------------------------------------------------------------------------
+
+  // Bands sit in geometric steps from 320 to 1000 MHz at VMID, each with a
+  // period that falls by 40% of itself a volt, so N x K_T is near 8 ns/V at
+  // the lock point of every N.
+  function automatic void defaults();
+    real step;
+    vdd         = 1.8;
+    vmid        = 0.9;
+    vhi         = 1.25;
+    vlo         = 0.55;
+    t_bias_en   = 100e-9;
+    t_pump_en   = 2e-9;
+    c_filter    = 5.4e-12;
+    icp_up      = 10e-6;
+    icp_dn      = 10e-6;
+    trim_step   = 0.0125;
+    leak        = 2e-9;
+    pfd_reset   = 220e-12;
+    pfd_skew    = 0.0;
+    bb_skew     = 0.0;
+    mux_skew    = 0.0;
+    vctrl_min   = 0.5;
+    vctrl_max   = 1.3;
+    cmp_off_hi  = 0.0;
+    cmp_off_mid = 0.0;
+    cmp_off_lo  = 0.0;
+    step = $pow(1000.0 / 320.0, 1.0 / (BANDS - 1));
+    for (int b = 0; b < BANDS; b++) begin
+      band_c0[b] = 1.0 / (320e6 * $pow(step, b));
+      band_c1[b] = -0.40 * band_c0[b];
+      band_c2[b] = 0.10 * band_c0[b];
+    end
+  endfunction
+
+  // A measure with no edge to take it from reads as not-a-number.
+  function automatic real nan();
+    return $bitstoreal(64'h7ff8_0000_0000_0000);
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Ring period
+  // ----------------------------------------------------------------------------
+
+  // The fit holds only between vctrl_min and vctrl_max, so the control is
+  // clamped there rather than the quadratic extrapolated.
+  function automatic real period(int band, real vctrl);
+    real v;
+    v = vctrl < vctrl_min ? vctrl_min : (vctrl > vctrl_max ? vctrl_max : vctrl);
+    v = v - vmid;
+    return band_c0[band] + band_c1[band] * v + band_c2[band] * v * v;
+  endfunction
+
+  function automatic real slope(int band, real vctrl);
+    real v;
+    v = vctrl < vctrl_min ? vctrl_min : (vctrl > vctrl_max ? vctrl_max : vctrl);
+    return band_c1[band] + 2.0 * band_c2[band] * (v - vmid);
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // File
+  // ----------------------------------------------------------------------------
+
+  function automatic bit is_space(byte c);
+    return c == " " || c == "\t" || c == "\n" || c == "\r";
+  endfunction
+
+  // Accepts [sign] digits [. digits] [e [sign] digits] and nothing else.
+  function automatic bit is_number(string text);
+    int i, digits, exponent_digits;
+    i = 0;
+    digits = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
+    if (i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
+    end
+    if (digits == 0) return 0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      exponent_digits = 0;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin i++; exponent_digits++; end
+      if (exponent_digits == 0) return 0;
+    end
+    return i == text.len();
+  endfunction
+
+  function automatic void tokens(string line, ref string words[$]);
+    int start;
+    words.delete();
+    start = -1;
+    for (int i = 0; i <= line.len(); i++) begin
+      if (i == line.len() || is_space(line[i])) begin
+        if (start >= 0) words.push_back(line.substr(start, i - 1));
+        start = -1;
+      end else if (start < 0) begin
+        start = i;
+      end
+    end
+  endfunction
+
+  function automatic bit set(string name, real value);
+    case (name)
+      "vdd":         vdd         = value;
+      "vmid":        vmid        = value;
+      "vhi":         vhi         = value;
+      "vlo":         vlo         = value;
+      "t_bias_en":   t_bias_en   = value;
+      "t_pump_en":   t_pump_en   = value;
+      "c_filter":    c_filter    = value;
+      "icp_up":      icp_up      = value;
+      "icp_dn":      icp_dn      = value;
+      "trim_step":   trim_step   = value;
+      "leak":        leak        = value;
+      "pfd_reset":   pfd_reset   = value;
+      "pfd_skew":    pfd_skew    = value;
+      "bb_skew":     bb_skew     = value;
+      "mux_skew":    mux_skew    = value;
+      "vctrl_min":   vctrl_min   = value;
+      "vctrl_max":   vctrl_max   = value;
+      "cmp_off_hi":  cmp_off_hi  = value;
+      "cmp_off_mid": cmp_off_mid = value;
+      "cmp_off_lo":  cmp_off_lo  = value;
+      default: begin
+        for (int b = 0; b < BANDS; b++) begin
+          if (name == $sformatf("band%0d_c0", b)) begin band_c0[b] = value; return 1; end
+          if (name == $sformatf("band%0d_c1", b)) begin band_c1[b] = value; return 1; end
+          if (name == $sformatf("band%0d_c2", b)) begin band_c2[b] = value; return 1; end
+        end
+        return 0;
+      end
+    endcase
+    return 1;
+  endfunction
+
+  function automatic void read(string file);
+    int fd, number, hash;
+    string line, text;
+    string words[$];
+    string seen[string];
+    real value;
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "kaitrim_params: cannot open %s", file);
+    number = 0;
+    while ($fgets(line, fd) != 0) begin
+      number++;
+      hash = -1;
+      for (int i = 0; i < line.len(); i++)
+        if (line[i] == "#") begin hash = i; break; end
+      text = hash < 0 ? line : (hash == 0 ? "" : line.substr(0, hash - 1));
+      tokens(text, words);
+      if (words.size() == 0) continue;
+      if (words.size() != 2 || !is_number(words[1]))
+        $fatal(1, "kaitrim_params: %s line %0d is not 'name value': %s", file, number, line);
+      if (seen.exists(words[0]))
+        $fatal(1, "kaitrim_params: %s line %0d sets %s again", file, number, words[0]);
+      seen[words[0]] = words[1];
+      void'($sscanf(words[1], "%f", value));
+      if (!set(words[0], value))
+        $fatal(1, "kaitrim_params: %s line %0d names no parameter: %s", file, number, words[0]);
+    end
+    $fclose(fd);
+    if (number == 0) $fatal(1, "kaitrim_params: %s is empty", file);
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Checks
+  // ----------------------------------------------------------------------------
+
+  function automatic void check();
+    real v, t, previous;
+    if (!(vdd > 1.0 && vdd < 2.5)) $fatal(1, "kaitrim_params: vdd %g V out of range", vdd);
+    if (!(0.0 < vlo && vlo < vmid && vmid < vhi && vhi < vdd))
+      $fatal(1, "kaitrim_params: references not in order: vlo %g, vmid %g, vhi %g", vlo, vmid, vhi);
+    if (!(0.0 < vctrl_min && vctrl_min < vctrl_max && vctrl_max < vdd))
+      $fatal(1, "kaitrim_params: fit range %g to %g V is not inside the rails", vctrl_min, vctrl_max);
+    if (!(t_bias_en >= 0.0 && t_bias_en < 10e-6)) $fatal(1, "kaitrim_params: t_bias_en %g s", t_bias_en);
+    if (!(t_pump_en >= 0.0 && t_pump_en < 10e-6)) $fatal(1, "kaitrim_params: t_pump_en %g s", t_pump_en);
+    if (!(c_filter > 0.1e-12 && c_filter < 100e-12)) $fatal(1, "kaitrim_params: c_filter %g F", c_filter);
+    if (!(icp_up > 0.0 && icp_up < 1e-3 && icp_dn > 0.0 && icp_dn < 1e-3))
+      $fatal(1, "kaitrim_params: pump unit currents %g and %g A", icp_up, icp_dn);
+    if (!(trim_step > 0.0 && trim_step < 0.1)) $fatal(1, "kaitrim_params: trim_step %g", trim_step);
+    if (!(leak > -1e-6 && leak < 1e-6)) $fatal(1, "kaitrim_params: leak %g A", leak);
+    if (!(pfd_reset > 0.0 && pfd_reset < 2e-9)) $fatal(1, "kaitrim_params: pfd_reset %g s", pfd_reset);
+    if (!(pfd_skew > -1e-9 && pfd_skew < 1e-9)) $fatal(1, "kaitrim_params: pfd_skew %g s", pfd_skew);
+    if (!(bb_skew > -1e-9 && bb_skew < 1e-9)) $fatal(1, "kaitrim_params: bb_skew %g s", bb_skew);
+    if (!(mux_skew > -1e-9 && mux_skew < 1e-9)) $fatal(1, "kaitrim_params: mux_skew %g s", mux_skew);
+    if (!(cmp_off_hi > -0.2 && cmp_off_hi < 0.2 && cmp_off_mid > -0.2 && cmp_off_mid < 0.2
+          && cmp_off_lo > -0.2 && cmp_off_lo < 0.2))
+      $fatal(1, "kaitrim_params: comparator offsets %g %g %g V", cmp_off_hi, cmp_off_mid, cmp_off_lo);
+
+    // every band's period positive and falling across the fit range
+    for (int b = 0; b < BANDS; b++) begin
+      previous = 0.0;
+      for (int k = 0; k <= 16; k++) begin
+        v = vctrl_min + (vctrl_max - vctrl_min) * k / 16.0;
+        t = period(b, v);
+        if (!(t > 0.3e-9 && t < 20e-9))
+          $fatal(1, "kaitrim_params: band %0d period %g s at %g V", b, t, v);
+        if (k > 0 && !(t < previous))
+          $fatal(1, "kaitrim_params: band %0d period does not fall as VCTRL rises near %g V", b, v);
+        previous = t;
+      end
+    end
+  endfunction
+
+  function automatic void load();
+    string file;
+    if (loaded) return;
+    defaults();
+    if ($value$plusargs("params=%s", file)) read(file);
+    check();
+    loaded = 1;
+  endfunction
+
+endpackage
