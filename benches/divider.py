@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# divider.py    odd divider duty at 800 MHz
+# divider.py    odd divider and CLKDIV duty at 800 MHz
 # ----------------------------------------------------------------------------
 
 import os
@@ -9,8 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kaitrim import spice, waves                        # noqa: E402
-from kaitrim.divider import (MeasureError, duty_parameter, mean_duty_pct,  # noqa: E402
-                             settle_duties, worst_duty_pct)
+from kaitrim.divider import (MeasureError, duty_difference_pct, duty_parameter,  # noqa: E402
+                             mean_duty_pct, settle_duties, worst_duty_pct)
 
 PERIOD   = 1.25e-9
 RELEASE  = 1e-9
@@ -97,11 +97,13 @@ def main():
     level = where["vdd"] / 2
     spice.figure("duty_in_pct", pin_duty)
     for ratio in RATIOS:
-        spice.figure(f"duty{ratio}_pct", worst_duty_pct(
-            time, waves.column(table, f"v(clko{ratio})"), level, SETTLED, ratio * PERIOD))
-    for ratio in RATIOS:
-        spice.figure(f"duty{ratio}_clkdiv_pct", worst_duty_pct(
-            time, waves.column(table, f"v(clkdiv{ratio})"), level, SETTLED, ratio * PERIOD))
+        clko = waves.column(table, f"v(clko{ratio})")
+        clkdiv = waves.column(table, f"v(clkdiv{ratio})")
+        period = ratio * PERIOD
+        spice.figure(f"duty{ratio}_pct", worst_duty_pct(time, clko, level, SETTLED, period))
+        spice.figure(f"duty{ratio}_clkdiv_pct", worst_duty_pct(time, clkdiv, level, SETTLED, period))
+        spice.figure(f"duty{ratio}_clkdiv_diff_pct",
+                     duty_difference_pct(time, clko, clkdiv, level, SETTLED, period))
 
 
 if __name__ == "__main__":

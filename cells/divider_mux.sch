@@ -56,11 +56,34 @@ C {lab_pin.sym} 1240 380 0 0 {name=l22 lab=MA}
 C {lab_pin.sym} 1240 420 0 0 {name=l23 lab=MB}
 C {lab_pin.sym} 1360 400 0 0 {name=l24 lab=MX}
 T {drives the clock gate} 1240 480 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlclkp_4.sym} 1700 400 0 0 {name=XG VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlclkp_1.sym} 1700 400 0 0 {name=XG VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1610 390 0 0 {name=l25 lab=MX}
 C {lab_pin.sym} 1610 410 0 0 {name=l26 lab=OE}
-C {lab_pin.sym} 1790 390 0 0 {name=l27 lab=CLKDIV}
-T {clock gate clocked by the divided clock, drives the CLKDIV domain} 1640 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1790 390 0 0 {name=l27 lab=G}
+T {clock gate, 1x, light load on MX} 1640 480 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkinv_1.sym} 2000 400 0 0 {name=XI1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1960 400 0 0 {name=l46 lab=G}
+C {lab_pin.sym} 2040 400 0 0 {name=l47 lab=GB}
+T {smallest clock inverter, same as XI2} 1940 480 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlclkp_1.sym} 2300 400 0 0 {name=XGM VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2210 390 0 0 {name=l48 lab=GB}
+C {lab_pin.sym} 2210 410 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} 2390 390 0 0 {name=l50 lab=GM}
+T {copy of XG, always enabled, on the inverted clock} 2240 480 0 0 0.2 0.2 {}
+T {XGM gives CLKDIV's falling edge the same stacked-NMOS delay that XG gives its rising edge.} 1640 520 0 0 0.25 0.25 {}
+T {With XG alone, CLKDIV was about 1% narrower than CLKO.} 1640 545 0 0 0.25 0.25 {}
+C {sky130_stdcells/clkinv_1.sym} 2600 400 0 0 {name=XI2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2560 400 0 0 {name=l51 lab=GM}
+C {lab_pin.sym} 2640 400 0 0 {name=l52 lab=GMB}
+T {same as XI1, so XG and XGM see equal loads} 2540 480 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkinv_2.sym} 2900 400 0 0 {name=XO1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2860 400 0 0 {name=l53 lab=GMB}
+C {lab_pin.sym} 2940 400 0 0 {name=l54 lab=DIVB}
+T {taper, fanout about 3} 2840 480 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkinv_8.sym} 3200 400 0 0 {name=XO2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3160 400 0 0 {name=l55 lab=DIVB}
+C {lab_pin.sym} 3240 400 0 0 {name=l56 lab=CLKDIV}
+T {drives 50 fF and the CLKDIV tree} 3140 480 0 0 0.2 0.2 {}
 C {capa.sym} 0 800 0 0 {name=CW1 m=1 value=2f}
 C {lab_pin.sym} 0 770 0 0 {name=l28 lab=CKB}
 C {lab_pin.sym} 0 830 0 0 {name=l29 lab=VSS}
@@ -88,4 +111,19 @@ C {lab_pin.sym} 560 830 0 0 {name=l43 lab=VSS}
 C {capa.sym} 640 800 0 0 {name=CW9 m=1 value=2f}
 C {lab_pin.sym} 640 770 0 0 {name=l44 lab=MX}
 C {lab_pin.sym} 640 830 0 0 {name=l45 lab=VSS}
+C {capa.sym} 720 800 0 0 {name=CW10 m=1 value=2f}
+C {lab_pin.sym} 720 770 0 0 {name=l57 lab=G}
+C {lab_pin.sym} 720 830 0 0 {name=l58 lab=VSS}
+C {capa.sym} 800 800 0 0 {name=CW11 m=1 value=2f}
+C {lab_pin.sym} 800 770 0 0 {name=l59 lab=GB}
+C {lab_pin.sym} 800 830 0 0 {name=l60 lab=VSS}
+C {capa.sym} 880 800 0 0 {name=CW12 m=1 value=2f}
+C {lab_pin.sym} 880 770 0 0 {name=l61 lab=GM}
+C {lab_pin.sym} 880 830 0 0 {name=l62 lab=VSS}
+C {capa.sym} 960 800 0 0 {name=CW13 m=1 value=2f}
+C {lab_pin.sym} 960 770 0 0 {name=l63 lab=GMB}
+C {lab_pin.sym} 960 830 0 0 {name=l64 lab=VSS}
+C {capa.sym} 1040 800 0 0 {name=CW14 m=1 value=2f}
+C {lab_pin.sym} 1040 770 0 0 {name=l65 lab=DIVB}
+C {lab_pin.sym} 1040 830 0 0 {name=l66 lab=VSS}
 T {wire estimate} 0 860 0 0 0.2 0.2 {}

@@ -57,8 +57,8 @@ def mean_duty_pct(time, value, level, start, stop=None, cycles=4):
     return float(np.mean(duties) * 100)
 
 
-def worst_duty_pct(time, value, level, start, period, cycles=3, tolerance=0.02):
-    """Duty of the output cycle farthest from 50%, in percent, after the
+def checked_duties(time, value, level, start, period, cycles=3, tolerance=0.02):
+    """Duty of every whole output cycle after start, as fractions, once the
     period of every cycle is checked against the expected one."""
     time, value = window(time, value, start)
     rises = waves.crossings(time, value, level, "rise")
@@ -69,10 +69,22 @@ def worst_duty_pct(time, value, level, start, period, cycles=3, tolerance=0.02):
     if np.any(wrong):
         raise MeasureError(f"output period {spans[wrong][0] * 1e9:.4g} ns, expected {period * 1e9:.4g} ns")
     try:
-        duties = waves.duty_cycles(time, value, level)
+        return waves.duty_cycles(time, value, level)
     except waves.WaveError as error:
         raise MeasureError(f"output duty: {error}") from None
-    return waves.worst(duties * 100, 50.0)
+
+
+def worst_duty_pct(time, value, level, start, period, cycles=3, tolerance=0.02):
+    """Duty of the output cycle farthest from 50%, in percent."""
+    return waves.worst(checked_duties(time, value, level, start, period, cycles, tolerance) * 100, 50.0)
+
+
+def duty_difference_pct(time, reference, copy, level, start, period, cycles=3):
+    """Mean duty of copy less that of reference, in percent, both at the same
+    expected period."""
+    means = [np.mean(checked_duties(time, value, level, start, period, cycles)) * 100
+             for value in (reference, copy)]
+    return float(means[1] - means[0])
 
 
 def settle_duties(measure, target, count, tolerance=0.2, steps=4, start=None):

@@ -62,6 +62,26 @@ def test_too_few_or_no_output_cycles_fail():
         divider.worst_duty_pct(time, flat, 0.5, 0.0, 3.75e-9)
 
 
+def test_clkdiv_difference_has_the_right_sign_and_scale():
+    period = 3 * 1.25e-9
+    time, clko = clock([0.47] * 6, period)
+    for copy_high, expected in ((0.46, -1.0), (0.48, 1.0), (0.47, 0.0)):
+        _, copy = clock([copy_high] * 6, period, delay=0.5e-9)
+        assert divider.duty_difference_pct(time, clko, copy[:time.size], 0.5, 0.0, period) == pytest.approx(expected, abs=0.05)
+    _, copy = clock([0.46] * 6, period)
+    assert divider.duty_difference_pct(time, copy, clko, 0.5, 0.0, period) == pytest.approx(1.0, abs=0.05)
+
+
+def test_clkdiv_difference_fails_on_a_wrong_or_missing_clock():
+    period = 3 * 1.25e-9
+    time, clko = clock([0.5] * 6, period)
+    _, fast = clock([0.5] * 20, 1.25e-9)
+    with pytest.raises(divider.MeasureError):
+        divider.duty_difference_pct(time, clko, fast[:time.size], 0.5, 0.0, period)
+    with pytest.raises(divider.MeasureError):
+        divider.duty_difference_pct(time, clko, np.zeros_like(clko), 0.5, 0.0, period)
+
+
 # ----------------------------------------------------------------------------
 # Input duty and its settling
 # ----------------------------------------------------------------------------
