@@ -15,9 +15,13 @@ STOP        = 450e-9
 FINAL       = 50e-9
 OFF_WINDOW  = (10e-9, 45e-9)
 
-# Consumers' inputs: the pump's reference diode (W = 1 um, L = 1 um, eight
-# in parallel) on IREF and a copy of it on IFLOOR until the delay line lands.
-DIODE       = "sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8"
+# Consumers' inputs. IREF feeds the pump's reference diode (16 units of
+# W = 1 um, L = 1 um) and 175 unit gates of its DAC and follower mirrors, and
+# IFLOOR feeds the delay line's floor diode and mirror gate.
+DIODE       = "sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16"
+MIRRORS     = "sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=175"
+FLOOR       = "sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+FLOOR_GATE  = "sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58"
 GATE        = "sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 
 
@@ -38,11 +42,13 @@ def deck(folder):
         "",
         "XDUT VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
         "",
-        "* current outputs into diode loads",
+        "* current outputs into the pump's and the delay line's mirrors",
         "VSENSEREF IREF iref_diode 0",
         f"XDIODEREF iref_diode iref_diode VSS VSS {DIODE}",
+        f"XMIRRORREF VSS iref_diode VSS VSS {MIRRORS}",
         "VSENSEFLOOR IFLOOR ifloor_diode 0",
-        f"XDIODEFLOOR ifloor_diode ifloor_diode VSS VSS {DIODE}",
+        f"XDIODEFLOOR ifloor_diode ifloor_diode VSS VSS {FLOOR}",
+        f"XGATEFLOOR VSS ifloor_diode VSS VSS {FLOOR_GATE}",
         "",
         "* ladder into comparator and follower gates",
         f"XGATEMID VSS VMID VSS VSS {GATE}",
