@@ -47,7 +47,7 @@ module kaitrim_ctrl (
   logic [2:0] icpg, band_start;
   logic [5:0] trim_start;
   logic       early_sync, above_hi, above_mid, below_lo;
-  logic       full_icp, loss_event;
+  logic       full_icp, loss_event, repair;
   logic       en_request, pump_request, rstb_request, rstb_pfd_request, preset_request;
   logic       gate_open, counters_run;
 
@@ -71,7 +71,7 @@ module kaitrim_ctrl (
     .ref_clk, .rst_n, .enable, .standby, .manual, .n_request, .band_start,
     .trim_start, .early(early_sync), .above_hi, .above_mid, .below_lo,
     .n, .band, .trim, .full_icp, .en_request, .pump_request, .rstb_request,
-    .rstb_pfd_request, .preset_request, .lock, .calfail, .loss_event
+    .rstb_pfd_request, .repair, .preset_request, .lock, .calfail, .loss_event
   );
 
   kaitrim_divsel divider (
@@ -104,7 +104,7 @@ module kaitrim_ctrl (
       en       <= en_request;
       pump_en  <= pump_request;
       rstb     <= rstb_request;
-      rstb_pfd <= rstb_pfd_request;
+      rstb_pfd <= rstb_pfd_request & ~repair;
       preset   <= preset_request;
       rstb_div <= rstb_request & counters_run;
       oe       <= oe_request & lock;

@@ -28,6 +28,7 @@ module kaitrim_seq (
   output logic       pump_request,
   output logic       rstb_request,
   output logic       rstb_pfd_request,
+  output logic       repair,
   output logic       preset_request,
   output logic       lock,
   output logic       calfail,
@@ -50,6 +51,7 @@ module kaitrim_seq (
   localparam logic [5:0] LOCK_WINDOW   = 6'd32;
   localparam logic [1:0] LOSS_RUN_LAST = 2'd3;
   localparam logic [1:0] END_STEP_LAST = 2'd3;
+  localparam logic [1:0] MISPAIR_LAST  = 2'd3;
 
   // Each trial code waits 3/beta cycles. beta is lowest, 0.061, at N = 8 and
   // ICP 8, so at the search's ICP of 31 it is 0.236 and the wait is 13.
@@ -72,12 +74,14 @@ module kaitrim_seq (
   logic       cal_done;
   logic       loss_restart;
   logic [2:0] lost_band;
-  logic       after_search;
+  logic       by_decisions;
+  logic       woke;
 
   logic [3:0] early_count, early_previous;
   logic       previous_valid;
   logic [5:0] mask;
   logic [1:0] out_run;
+  logic [1:0] mispair_run;
   logic [5:0] in_run;
   logic [1:0] end_run;
   logic       last_up, stepped;
@@ -87,7 +91,7 @@ module kaitrim_seq (
   // Decisions
   // --------------------------------------------------------------------------
 
-  logic       outside, monitored, lost, block_end;
+  logic       outside, monitored, lost, block_end, closed, mispaired;
   logic [3:0] early_next;
   logic [4:0] early_pair;
   logic [2:0] band_decided;
@@ -100,6 +104,13 @@ module kaitrim_seq (
 
   // VCTRL above VMID calls for a faster band, which is a higher code
   assign band_decided = above_mid ? band : band & ~(3'd1 << bit_index);
+
+  // A ring slow at the injected edge loses its FB edge to the enable latch,
+  // and the detector then pairs each REF with the next FB and pumps VCTRL to
+  // the rail. VCTRL over VHI with the ring early can only mean that, so the
+  // detector is reset for a cycle and pairs again.
+  assign closed    = state == RUN || state == TRIM || state == TRACK;
+  assign mispaired = closed && above_hi && early && mispair_run == MISPAIR_LAST;
 
   assign monitored  = state == TRIM || state == TRACK || (state == RUN && purpose == RELOCK);
   assign lost       = monitored && mask == 0 && outside && out_run == LOSS_RUN_LAST;
@@ -136,6 +147,7 @@ module kaitrim_seq (
   task automatic start_bias();
     state      <= BIAS;
     count      <= '0;
+    woke       <= 1'b0;
     n          <= n_request;
     calfail    <= 1'b0;
     cal_done   <= 1'b0;
@@ -169,7 +181,7 @@ module kaitrim_seq (
   task automatic start_tracking(logic searched);
     state          <= TRACK;
     count          <= '0;
-    after_search   <= searched;
+    by_decisions   <= searched;
     early_count    <= '0;
     previous_valid <= 1'b0;
     in_run         <= '0;
@@ -208,12 +220,15 @@ module kaitrim_seq (
       cal_done         <= 1'b0;
       loss_restart     <= 1'b0;
       lost_band        <= '0;
-      after_search     <= 1'b0;
+      by_decisions     <= 1'b0;
+      woke             <= 1'b0;
       early_count      <= '0;
       early_previous   <= '0;
       previous_valid   <= 1'b0;
       mask             <= '0;
       out_run          <= '0;
+      mispair_run      <= '0;
+      repair           <= 1'b0;
       in_run           <= '0;
       end_run          <= '0;
       last_up          <= 1'b0;
@@ -234,6 +249,12 @@ module kaitrim_seq (
         out_run <= '0;
       else if (out_run != LOSS_RUN_LAST)
         out_run <= out_run + 2'd1;
+
+      repair <= mispaired;
+      if (!closed || !above_hi || !early || mispaired)
+        mispair_run <= '0;
+      else
+        mispair_run <= mispair_run + 2'd1;
 
       // mode changes
       if (!enable && state != IDLE && state != CLOSE) begin
@@ -325,9 +346,11 @@ module kaitrim_seq (
               end
 
             default:
-              if (count == RELOCK_SETTLE - 7'd1) begin
-                lock <= 1'b1;
-                start_tracking(1'b0);
+              if (mispaired)
+                count <= '0;
+              else if (count == RELOCK_SETTLE - 7'd1) begin
+                lock <= woke;
+                start_tracking(!woke);
               end
           endcase
 
@@ -363,7 +386,7 @@ module kaitrim_seq (
             early_count    <= '0;
             early_previous <= early_next;
             previous_valid <= 1'b1;
-            if (after_search && previous_valid && early_pair >= 5'd6 && early_pair <= 5'd10)
+            if (by_decisions && previous_valid && early_pair >= 5'd6 && early_pair <= 5'd10)
               lock <= 1'b1;
             if (early_next >= 4'd7)
               step_trim(1'b0);
@@ -372,9 +395,11 @@ module kaitrim_seq (
           end
         end
 
+        // resets go a cycle before N or the state moves on
         CLOSE:
-          if (count == CLOSE_CYCLES - 7'd1) begin
+          if (count == CLOSE_CYCLES - 7'd1)
             hold_resets();
+          else if (count == CLOSE_CYCLES) begin
             case (close_target)
               TO_IDLE: begin
                 state      <= IDLE;
@@ -394,6 +419,7 @@ module kaitrim_seq (
             else begin
               state <= WAKE;
               count <= '0;
+              woke  <= 1'b1;
             end
           end
 
