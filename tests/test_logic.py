@@ -197,3 +197,47 @@ def test_reset_count_read_once():
     for text in ("checks = 130\n", "unknown_outputs = 1\nunknown_outputs = 0\n", "unknown_outputs = x\n"):
         with pytest.raises(logic.LogError):
             logic.read_unknown_outputs(text)
+
+
+# ----------------------------------------------------------------------------
+# Bench script
+# ----------------------------------------------------------------------------
+
+def bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "logic.py"
+    spec = importlib.util.spec_from_file_location("logic_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_missing_tool_fails(monkeypatch):
+    module = bench()
+    monkeypatch.setattr(module.shutil, "which", lambda name: None)
+    with pytest.raises(module.BenchError):
+        module.tool("verilator")
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bench().main() != 0
+
+
+def test_bench_without_simulators_fails_and_prints_no_count(monkeypatch, tmp_path, capsys):
+    module = bench()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(module.shutil, "which", lambda name: None)
+    assert module.main() != 0
+    printed = capsys.readouterr().out
+    assert "failures =" not in printed and "unknown_outputs =" not in printed
+
+
+def test_case_with_garbled_output_cannot_be_judged(tmp_path):
+    module = bench()
+    program = tmp_path / "fake"
+    program.write_text("#!/bin/sh\necho 'case cold_n8 start cold'\necho 'check cold_n8.cold_lock maybe'\n")
+    program.chmod(0o755)
+    with pytest.raises(logic.LogError):
+        module.run_case(program, tmp_path, module.Case("cold_n8", "cold", 8))
