@@ -159,6 +159,8 @@ def cases(design):
     listed.append(Case("loss_step", "loss", 12, {"step_half_ps": round(slow / 2 * 1e12),
                                                  "expect_band": band_for(design, 12, slow)[0]}))
 
+    listed.append(Case("loss_same_band", "loss_same", 12, {"step_half_ps": round(slow / 2 * 1e12)}))
+
     for sign, label in ((1, "p25"), (-1, "m25")):
         params = dict(design, cmp_off_hi=sign * CMP_OFFSET, cmp_off_mid=sign * CMP_OFFSET,
                       cmp_off_lo=sign * CMP_OFFSET)

@@ -487,6 +487,32 @@ module logic_tb;
     check_locked_run(200);
   endtask
 
+  // the reference comes back before the search, which then keeps the band
+  task automatic case_loss_same();
+    int took, old_band, step_cycle;
+    realtime nominal;
+    cold_start(n_start, ENABLE | OE, took);
+    check("cold_lock", took >= 0 && took <= COLD_LIMIT, $sformatf("LOCK after %0d cycles", took));
+    run(50);
+    old_band = int'(loop.control.band);
+    nominal = half_period;
+    @(posedge ref_clk);
+    half_period = step_half_ps;
+    exempt = 1;
+    step_cycle = cycle;
+    while (!loss && cycle - step_cycle < 40) @(posedge ref_clk);
+    half_period = nominal;
+    check("loss_set", loss && !lock, $sformatf("LOSS %0d after %0d cycles", loss, cycle - step_cycle));
+    run(4);
+    exempt = 0;
+    wait_lock(COLD_LIMIT, took);
+    check("calfail_same_band", calfail && !lock && int'(loop.control.band) == old_band,
+          $sformatf("CALFAIL %0d LOCK %0d, band %0d, before %0d", calfail, lock, loop.control.band, old_band));
+    run(50);
+    check("gated_after_calfail", !lock && !loop.control.oe && !loop.control.oe_div,
+          $sformatf("LOCK %0d OE %0d OE_DIV %0d", lock, loop.control.oe, loop.control.oe_div));
+  endtask
+
   task automatic case_settle();
     int took;
     cold_start(n_start, ENABLE | OE, took);
@@ -646,19 +672,20 @@ module logic_tb;
     $display("case %s start %s", name, scenario);
     power_on();
     case (scenario)
-      "cold":     case_cold();
-      "standby":  case_standby();
-      "window":   case_window();
-      "n_change": case_n_change();
-      "bad_n":    case_bad_n();
-      "loss":     case_loss();
-      "settle":   case_settle();
-      "no_band":  case_no_band();
-      "trim_end": case_trim_end();
-      "divsel":   case_divsel();
-      "beta":     case_beta();
-      "manual":   case_manual();
-      default:    $fatal(1, "logic_tb: no scenario %s", scenario);
+      "cold":      case_cold();
+      "standby":   case_standby();
+      "window":    case_window();
+      "n_change":  case_n_change();
+      "bad_n":     case_bad_n();
+      "loss":      case_loss();
+      "loss_same": case_loss_same();
+      "settle":    case_settle();
+      "no_band":   case_no_band();
+      "trim_end":  case_trim_end();
+      "divsel":    case_divsel();
+      "beta":      case_beta();
+      "manual":    case_manual();
+      default:     $fatal(1, "logic_tb: no scenario %s", scenario);
     endcase
     common_checks();
     $display("case %s end", name);
