@@ -15,8 +15,11 @@ from kaitrim.top import (FIRST_REF, ICP_CODE, KIT, RATIO, REF_PERIOD,  # noqa: E
                          bits, choose_band, includes, lock_voltage, static,
                          switched, top)
 
-PHASE_STEP = 100e-12
-CYCLES     = 26
+# The ring runs put VCTRL for lock within a few millivolts, so the preset aims
+# at 250 ps for at least 100 ps at the first valid detector sample (130 ps gave
+# 50 ps at the typical corner).
+PHASE_STEP = 250e-12
+CYCLES     = 27
 SETTLE_PS  = 2.0
 SETTLE_RUN = 8
 
@@ -129,12 +132,16 @@ def trim_search(folder, vdd, offset, vctrl):
 # ----------------------------------------------------------------------------
 
 def closed_loop(folder, vdd, band, trim, vstart):
+    # The detector is released after the second injected edge. The first
+    # reference cycle follows the ring's start from rest and read about 100 ps
+    # more than the preset, which the loop then corrected past zero.
+    release = FIRST_REF + REF_PERIOD + 3e-9
     stop = FIRST_REF + CYCLES * REF_PERIOD + 1e-9
     ref = spice.clock_driver("ref", "REF", REF_PERIOD, delay=FIRST_REF, vdd="VDDB")
     deck = "\n".join([
         spice.preamble("lock bench, whole IP at N = 16", KIT),
         includes(),
-        top(vdd, band, trim, FIRST_REF + 3e-9, ref),
+        top(vdd, band, trim, release, ref),
         f".ic v(VCTRL)={vstart:.4f}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         "save v(REF) v(xk.xcore.refd) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) i(VDD)",
@@ -155,8 +162,8 @@ def judge(table, vdd):
     out = waves.crossings(time, waves.column(table, "v(xk.out)"), half)
 
     # the detector's own inputs: FB against REF through the mux's copy of the FB gate
-    ref = ref[ref > FIRST_REF + REF_PERIOD / 2]
-    refd = refd[refd > FIRST_REF + REF_PERIOD / 2]
+    ref = ref[ref > FIRST_REF + 1.5 * REF_PERIOD]
+    refd = refd[refd > FIRST_REF + 1.5 * REF_PERIOD]
     errors = lock.pfd_errors(refd, fb, REF_PERIOD / 4)
     start = lock.settled_at(errors, SETTLE_PS * 1e-12, SETTLE_RUN)
     result = {"errors": errors, "start": start}
@@ -205,7 +212,7 @@ def main():
     result = judge(table, vdd)
     np.savetxt(folder / "pfd_errors.txt", result["errors"] * 1e12, fmt="%.3f",
                header="FB less REF at the detector, ps, one line a reference cycle")
-    spice.figure("first_error_ps", result["errors"][0] * 1e12)
+    spice.figure("first_valid_error_ps", result["errors"][0] * 1e12)
     spice.figure("locked", result["locked"])
     if not result["locked"]:
         print(f"no lock within {CYCLES} reference cycles; FB less REF in ps: "
