@@ -24,7 +24,7 @@ module bang_bang_model (
   realtime dlo_at   = 0;
 
   initial begin
-    load();
+    wait (loaded);
     early = 0;
   end
 

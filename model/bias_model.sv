@@ -19,7 +19,7 @@ module bias_model (
   int unsigned settled  = 0;
 
   initial begin
-    kaitrim_params::load();
+    wait (kaitrim_params::loaded);
     ready = 0;
     vmid  = 0.0;
     vhi   = 0.0;

@@ -22,15 +22,16 @@ module charge_pump_model (
 
   import kaitrim_params::*;
 
-  // The current sources lose their headroom over the last 0.3 V to each rail.
+  // The current sources fade over 0.3 V and stop 0.1 V short of each rail.
   localparam real HEADROOM = 0.3;
+  localparam real STOP     = 0.1;
 
   int unsigned enabled  = 0;
   int unsigned settled  = 0;
   logic        steering = 0;
 
   initial begin
-    load();
+    wait (loaded);
     current = 0.0;
     tie     = 0;
   end
@@ -46,17 +47,21 @@ module charge_pump_model (
   always @(settled) if (pump_en && settled == enabled) steering = 1;
 
   function automatic real room(real volts);
-    return volts <= 0.0 ? 0.0 : (volts >= HEADROOM ? 1.0 : volts / HEADROOM);
+    real share;
+    share = (volts - STOP) / HEADROOM;
+    return share <= 0.0 ? 0.0 : (share >= 1.0 ? 1.0 : share);
   endfunction
 
   // net current into VCTRL
   always @(up or dn or icp or trim or preset or steering or ready or vctrl) begin
     real up_current, dn_current, net;
+    int  code;
     assert (!$isunknown({up, dn, icp, trim, preset, ready})) else $error("charge_pump_model: control unknown");
     assert (vctrl >= 0.0 && vctrl <= vdd)
       else $error("charge_pump_model: VCTRL %g V outside the rails", vctrl);
-    up_current = icp_up * icp * (1.0 + trim_step * (trim > 0 ? trim : 0));
-    dn_current = icp_dn * icp * (1.0 + trim_step * (trim < 0 ? -trim : 0));
+    code = int'(trim);
+    up_current = icp_up * icp_units(icp) * (1.0 + trim_step * (code > 0 ? code : 0));
+    dn_current = icp_dn * icp_units(icp) * (1.0 + trim_step * (code < 0 ? -code : 0));
     if (steering && ready)
       net = (up ? up_current * room(vdd - vctrl) : 0.0) - (dn ? dn_current * room(vctrl) : 0.0);
     else

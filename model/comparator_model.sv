@@ -21,7 +21,7 @@ module comparator_model #(
   real offset;
 
   initial begin
-    load();
+    wait (loaded);
     case (WHICH)
       "hi":    offset = cmp_off_hi;
       "mid":   offset = cmp_off_mid;
@@ -31,11 +31,14 @@ module comparator_model #(
     q = 0;
   end
 
-  // decides on CLK's rise, reset while CLK is low; a positive offset reads INP high
+  // Decides on CLK's rise and resets a little after its fall, so that a
+  // capture on the fall sees the decision. A positive offset reads INP high.
+  localparam real RESET = 50e-12;
+
   always @(clk) begin
     assert (!$isunknown(clk)) else $error("comparator_model: CLK unknown");
     if (clk) q <= #(DECIDE * 1e12) inp + offset > inn;
-    else q = 0;
+    else q <= #(RESET * 1e12) 0;
   end
 
 endmodule

@@ -21,7 +21,7 @@ module delay_line_model (
   realtime last = 0;
 
   initial begin
-    load();
+    wait (loaded);
     dlo = 1;
   end
 

@@ -24,7 +24,7 @@ module divider_mux_model (
   logic       enable = 0;
 
   initial begin
-    load();
+    wait (loaded);
     clkdiv = 0;
   end
 

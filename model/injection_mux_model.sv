@@ -26,7 +26,7 @@ module injection_mux_model (
   logic fb_enable = 0;
 
   initial begin
-    load();
+    wait (loaded);
     out  = 0;
     fb   = 0;
     refd = 0;

@@ -24,6 +24,7 @@ package kaitrim_params;
   real t_bias_en, t_pump_en;
   real c_filter;
   real icp_up, icp_dn, trim_step, leak;
+  real icp_weight [5];
   real pfd_reset, pfd_skew, bb_skew, mux_skew;
   real band_c0 [BANDS];
   real band_c1 [BANDS];
@@ -52,6 +53,7 @@ package kaitrim_params;
     icp_up      = 10e-6;
     icp_dn      = 10e-6;
     trim_step   = 0.0125;
+    for (int b = 0; b < 5; b++) icp_weight[b] = 1 << b;
     leak        = 2e-9;
     pfd_reset   = 220e-12;
     pfd_skew    = 0.0;
@@ -92,6 +94,14 @@ package kaitrim_params;
     real v;
     v = vctrl < vctrl_min ? vctrl_min : (vctrl > vctrl_max ? vctrl_max : vctrl);
     return band_c1[band] + 2.0 * band_c2[band] * (v - vmid);
+  endfunction
+
+  // ICP code in pump units, each bit at its own weight
+  function automatic real icp_units(logic [4:0] code);
+    real units;
+    units = 0.0;
+    for (int b = 0; b < 5; b++) if (code[b]) units += icp_weight[b];
+    return units;
   endfunction
 
   // ----------------------------------------------------------------------------
@@ -161,6 +171,8 @@ package kaitrim_params;
       "cmp_off_mid": cmp_off_mid = value;
       "cmp_off_lo":  cmp_off_lo  = value;
       default: begin
+        for (int b = 0; b < 5; b++)
+          if (name == $sformatf("icp_weight%0d", b)) begin icp_weight[b] = value; return 1; end
         for (int b = 0; b < BANDS; b++) begin
           if (name == $sformatf("band%0d_c0", b)) begin band_c0[b] = value; return 1; end
           if (name == $sformatf("band%0d_c1", b)) begin band_c1[b] = value; return 1; end
@@ -218,6 +230,9 @@ package kaitrim_params;
     if (!(c_filter > 0.1e-12 && c_filter < 100e-12)) $fatal(1, "kaitrim_params: c_filter %g F", c_filter);
     if (!(icp_up > 0.0 && icp_up < 1e-3 && icp_dn > 0.0 && icp_dn < 1e-3))
       $fatal(1, "kaitrim_params: pump unit currents %g and %g A", icp_up, icp_dn);
+    for (int b = 0; b < 5; b++)
+      if (!(icp_weight[b] > 0.0 && icp_weight[b] < 64.0))
+        $fatal(1, "kaitrim_params: icp_weight%0d %g", b, icp_weight[b]);
     if (!(trim_step > 0.0 && trim_step < 0.1)) $fatal(1, "kaitrim_params: trim_step %g", trim_step);
     if (!(leak > -1e-6 && leak < 1e-6)) $fatal(1, "kaitrim_params: leak %g A", leak);
     if (!(pfd_reset > 0.0 && pfd_reset < 2e-9)) $fatal(1, "kaitrim_params: pfd_reset %g s", pfd_reset);

@@ -17,19 +17,29 @@ module loop_filter_model (
   import kaitrim_params::*;
 
   // Steps are sized for at most 1 mV each, so that blocks reading VCTRL
-  // between pump events see it within that.
+  // between pump events see it within that. Each event schedules its own next
+  // step without waiting for it, so a new current is never held up by a step
+  // that was sized for the old one.
   localparam real STEP_VOLTS = 1e-3;
   localparam real STEP_MIN   = 1e-12;
   localparam real STEP_MAX   = 100e-9;
 
-  real         held  = 0.0;
-  logic        tied  = 0;
-  realtime     last  = 0;
-  int unsigned wake  = 0;
+  real         held = 0.0;
+  logic        tied = 0;
+  realtime     last = 0;
+  int unsigned tick      = 0;
+  int unsigned scheduled = 0;
 
+  // VCTRL starts at VMID, or at +vctrl0 (V) where a run starts from a state
   initial begin
-    load();
+    string text;
+    wait (loaded);
     vctrl = vmid;
+    if ($value$plusargs("vctrl0=%s", text)) begin
+      if (!is_number(text)) $fatal(1, "loop_filter_model: +vctrl0=%s is not a number", text);
+      void'($sscanf(text, "%f", vctrl));
+      if (!(vctrl > 0.0 && vctrl < vdd)) $fatal(1, "loop_filter_model: +vctrl0=%s outside the rails", text);
+    end
   end
 
   task automatic advance();
@@ -42,7 +52,8 @@ module loop_filter_model (
   endtask
 
   // PRESET holds VCTRL at VMID while it is high
-  always @(current or tie or vtie) begin
+  task automatic update();
+    real step;
     if (tied) begin
       vctrl = vtie;
       last = $realtime;
@@ -52,20 +63,17 @@ module loop_filter_model (
     tied = tie;
     if (tied) vctrl = vtie;
     held = current;
-    wake++;
-  end
-
-  // integration steps while a current flows
-  initial forever begin
-    real step;
+    scheduled++;
     if (held != 0.0 && !tied) begin
       step = c_filter * STEP_VOLTS / (held > 0.0 ? held : -held);
       step = step < STEP_MIN ? STEP_MIN : (step > STEP_MAX ? STEP_MAX : step);
-      #(step * 1e12);
-      advance();
-    end else begin
-      @(wake);
+      tick <= #(step * 1e12) scheduled;
     end
-  end
+  endtask
+
+  always @(current or tie or vtie) update();
+
+  // only the step scheduled last is taken
+  always @(tick) if (tick == scheduled) update();
 
 endmodule

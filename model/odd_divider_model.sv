@@ -19,7 +19,7 @@ module odd_divider_model (
   int count = 0;
 
   initial begin
-    load();
+    wait (loaded);
     clko = 0;
   end
 

@@ -19,7 +19,7 @@ module output_buffer_model (
   logic       enable = 0;
 
   initial begin
-    load();
+    wait (loaded);
     clkout = 0;
   end
 

@@ -24,7 +24,7 @@ module pfd_model (
   int unsigned cleared  = 0;
 
   initial begin
-    load();
+    wait (loaded);
     up = 0;
     dn = 0;
   end

@@ -21,7 +21,7 @@ module select_counter_model (
   int count = -1;
 
   initial begin
-    load();
+    wait (loaded);
     selreq = 1;
     fben   = 0;
   end

@@ -1,0 +1,178 @@
+# ----------------------------------------------------------------------------
+# model.py    block fit and loop model at the corner, N = 8 to 16
+# ----------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kaitrim import fit, spice, waves                                 # noqa: E402
+from kaitrim import loopmeasure as measure                            # noqa: E402
+
+ROOT       = Path(__file__).resolve().parents[1]
+RATIOS     = tuple(range(8, 17))
+ICPG       = 4
+COLD       = 560          # cycles after enable
+RELOCK     = 200          # cycles after each standby exit
+STANDBY    = ("1e-6", "10e-6", "100e-6")
+AMPLITUDE  = 40e-12       # reference period modulation
+TONE_SETTLE = 100
+TONE_WINDOW = 200
+TONE_CYCLES = (250, 200, 160, 125, 100, 80, 64, 50, 40, 32, 25, 20, 16, 12, 10, 8, 6, 5, 4)
+TONES      = tuple(1 / (cycles * measure.REF_PERIOD) for cycles in TONE_CYCLES)
+
+
+# ----------------------------------------------------------------------------
+# Model build and runs
+# ----------------------------------------------------------------------------
+
+def sources():
+    model = sorted((ROOT / "model").glob("*.sv"))
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not model or not rtl:
+        raise measure.MeasureError("no model or controller sources")
+    return [str(path) for path in model + rtl + [ROOT / "benches" / "model_tb.sv"]]
+
+
+def build(folder):
+    """The model testbench, compiled once without optimisation, since each run is short."""
+    objects = folder / "obj"
+    command = ["verilator", "--binary", "--timing", "--assert", "--top-module", "model_tb",
+               "-o", "model_tb", "-Mdir", str(objects),
+               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *sources()]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "verilator.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"verilator exit {result.returncode}, see {folder / 'verilator.log'}")
+    return objects / "model_tb"
+
+
+def simulate(binary, folder, name, arguments):
+    log = folder / f"{name}.log"
+    result = subprocess.run([str(binary), f"+log={log}", *arguments], cwd=folder,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-5:])
+        raise measure.MeasureError(f"{name}: model exit {result.returncode}\n{tail}")
+    return log
+
+
+# ----------------------------------------------------------------------------
+# One ratio
+# ----------------------------------------------------------------------------
+
+def loop_figures(binary, folder, params_file, ratio):
+    """Cold start and relock with the controller, and the codes it chose."""
+    log_path = simulate(binary, folder, f"loop_n{ratio}", [
+        f"+params={params_file}", "+mode=loop", f"+n={ratio}", f"+cold={COLD}", f"+relock={RELOCK}",
+        f"+standby={','.join(STANDBY)}"])
+    log, marks = measure.read_log(log_path, measure.LOOP_COLUMNS)
+    rows, start = measure.segment(log, marks, "enable")
+    figures = {"cold": measure.cycles_to_lock(rows, start)}
+    last = slice(-measure.SETTLE_RUN, None)
+    figures["band"] = int(rows["band"][-1])
+    figures["trim"] = int(rows["trim"][-1])
+    figures["icp"] = int(rows["icp"][-1])
+    figures["vlock"] = float(np.mean(rows["vctrl"][last]))
+    relocks = []
+    for index, _ in enumerate(STANDBY):
+        rows, start = measure.segment(log, marks, "exit", index)
+        relocks.append(measure.cycles_to_lock(rows, start))
+    figures["relock"] = relocks
+    return figures
+
+
+def tone_figures(binary, folder, params_file, ratio, codes):
+    """Bandwidth and peaking at fixed codes, from the lock point of the loop run."""
+    plan = measure.tone_plan(TONES, TONE_SETTLE, TONE_WINDOW)
+    tones = folder / f"tones_n{ratio}.txt"
+    tones.write_text("".join(f"{frequency:.9g} {settle + window + 1}\n" for frequency, settle, window in plan))
+    log_path = simulate(binary, folder, f"tones_n{ratio}", [
+        f"+params={params_file}", "+mode=tones", f"+n={ratio}", f"+band={codes['band']}",
+        f"+trim={codes['trim']}", f"+icp={codes['icp']}", f"+vctrl0={codes['vlock']:.6f}",
+        f"+amplitude={AMPLITUDE:.6g}", f"+settle={TONE_SETTLE}", f"+tones={tones}"])
+    log, marks = measure.read_log(log_path, measure.TONE_COLUMNS)
+    gains = measure.tone_gains(log, marks, ratio, plan)
+    return measure.bandwidth(TONES, gains), measure.peaking_db(gains)
+
+
+def betas(params, ratio, codes):
+    """Loop gain at the lock point and at both window ends of the chosen band."""
+    band, icp = codes["band"], codes["icp"]
+    units = sum(params[f"icp_weight{bit}"] for bit in range(5) if (icp >> bit) & 1)
+    current = 0.5 * (params["icp_up"] + params["icp_dn"]) * units
+    c1, c2 = params[f"band{band}_c1"], params[f"band{band}_c2"]
+    result = {}
+    for name, vctrl in (("lock", codes["vlock"]), ("vlo", params["vlo"]), ("vhi", params["vhi"])):
+        slope = c1 + 2 * c2 * (vctrl - params["vmid"])
+        result[name] = measure.beta(ratio, slope, current, params["c_filter"])
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    where = spice.corner()
+    folder = Path(where["dir"])
+    vdd = where["vdd"]
+
+    params, side = fit.fit(folder, vdd)
+    params_file = folder / "params.txt"
+    fit.write_params(params_file, params, notes=[f"fitted at {where['corner']} from the block runs in this folder"])
+    fit.read_params(params_file)
+    spice.figure("icp_unit_up_ua", params["icp_up"] * 1e6)
+    spice.figure("icp_unit_dn_ua", params["icp_dn"] * 1e6)
+    spice.figure("trim_step_pct", params["trim_step"] * 100)
+    spice.figure("leak_na", params["leak"] * 1e9)
+    spice.figure("c_filter_pf", params["c_filter"] * 1e12)
+    spice.figure("pfd_reset_ps", params["pfd_reset"] * 1e12)
+    spice.figure("pfd_skew_ps", params["pfd_skew"] * 1e12)
+    spice.figure("bb_skew_ps", params["bb_skew"] * 1e12)
+    spice.figure("mux_skew_ps", params["mux_skew"] * 1e12)
+    spice.figure("t_bias_en_ns", params["t_bias_en"] * 1e9)
+    spice.figure("t_pump_en_ns", params["t_pump_en"] * 1e9)
+    spice.figure("period_fit_err_pct", side["fit_residual"] * 100)
+
+    binary = build(folder)
+    results, failures = {}, []
+    for ratio in RATIOS:
+        try:
+            codes = loop_figures(binary, folder, params_file, ratio)
+            codes["bw"], codes["peaking"] = tone_figures(binary, folder, params_file, ratio, codes)
+            codes["beta"] = betas(params, ratio, codes)
+            results[ratio] = codes
+        except measure.MeasureError as error:
+            failures.append(f"N = {ratio}: {error}")
+            continue
+        spice.figure(f"n{ratio}_band", codes["band"])
+        spice.figure(f"n{ratio}_vlock_v", codes["vlock"])
+        for name, value in codes["beta"].items():
+            spice.figure(f"n{ratio}_beta_{name}", value)
+        spice.figure(f"n{ratio}_bw_mhz", codes["bw"] * 1e-6)
+        spice.figure(f"n{ratio}_cold_cycles", codes["cold"])
+        spice.figure(f"n{ratio}_relock_cycles", max(codes["relock"]))
+
+    if failures:
+        for failure in failures:
+            print(f"model: {failure}", file=sys.stderr)
+        sys.exit(1)
+    spice.figure("bw_min_mhz", min(result["bw"] for result in results.values()) * 1e-6)
+    spice.figure("bw_max_mhz", max(result["bw"] for result in results.values()) * 1e-6)
+    spice.figure("peaking_db", max(result["peaking"] for result in results.values()))
+    spice.figure("relock_cycles", max(max(result["relock"]) for result in results.values()))
+    spice.figure("cold_cycles", max(result["cold"] for result in results.values()))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waves.WaveError, fit.FitError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,688 @@
+# ----------------------------------------------------------------------------
+# fit.py    block runs and the model's parameter fit
+# ----------------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from kaitrim import spice, waves
+
+
+class FitError(ValueError):
+    pass
+
+
+BANDS     = tuple(range(8))
+VPOINTS   = (0.50, 0.7667, 1.0333, 1.30)
+SETTLE    = 3            # ring cycles dropped after the start
+CYCLES    = 3            # whole ring cycles measured
+SLOWEST   = 1.4          # longest period at a corner against the typical
+STEPS     = 80           # largest time step, a fraction of the typical period
+WIRE      = "20f"
+
+KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_2",)
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+NAMES = (
+    ["vdd", "vmid", "vhi", "vlo", "t_bias_en", "t_pump_en", "c_filter", "icp_up", "icp_dn",
+     "trim_step", "leak", "pfd_reset", "pfd_skew", "bb_skew", "mux_skew"]
+    + [f"band{band}_c{order}" for band in BANDS for order in range(3)]
+    + ["vctrl_min", "vctrl_max", "cmp_off_hi", "cmp_off_mid", "cmp_off_lo"]
+    + [f"icp_weight{bit}" for bit in range(5)]
+)
+
+
+def write_params(path, params, notes=()):
+    """One 'name value' line a parameter, in the order of NAMES."""
+    missing = [name for name in NAMES if name not in params]
+    if missing:
+        raise FitError(f"no value for {', '.join(missing)}")
+    extra = [name for name in params if name not in NAMES]
+    if extra:
+        raise FitError(f"not model parameters: {', '.join(extra)}")
+    lines = [f"# {note}" for note in notes]
+    for name in NAMES:
+        value = float(params[name])
+        if not math.isfinite(value):
+            raise FitError(f"{name} is {value}")
+        lines.append(f"{name:<14} {value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+
+
+def read_params(path):
+    """The parameter file as a dict; every name must be known, set once and numeric."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FitError(f"no parameter file at {path}: {error.strerror}") from None
+    params = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2 or not NUMBER.match(words[1]):
+            raise FitError(f"{path} line {number} is not 'name value': {line.strip()}")
+        name, value = words
+        if name not in NAMES:
+            raise FitError(f"{path} line {number} names no parameter: {name}")
+        if name in params:
+            raise FitError(f"{path} line {number} sets {name} again")
+        params[name] = float(value)
+    missing = [name for name in NAMES if name not in params]
+    if missing:
+        raise FitError(f"{path} has no {', '.join(missing)}")
+    return params
+
+
+# ----------------------------------------------------------------------------
+# Ring period fit
+# ----------------------------------------------------------------------------
+
+def fit_band(voltages, periods, vmid):
+    """Period against VCTRL as c0 + c1 (v - vmid) + c2 (v - vmid)^2, least squares.
+
+    The period must fall as VCTRL rises at every point, and over the whole span
+    of the fit."""
+    voltages = np.asarray(voltages, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if voltages.shape != periods.shape or voltages.size < 4:
+        raise FitError("four points or more are needed for a quadratic with a residual")
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise FitError("periods must be positive")
+    order = np.argsort(voltages)
+    voltages, periods = voltages[order], periods[order]
+    if np.any(np.diff(voltages) <= 0):
+        raise FitError("voltages must differ")
+    if np.any(np.diff(periods) >= 0):
+        raise FitError("the period does not fall as VCTRL rises")
+    c2, c1, c0 = np.polyfit(voltages - vmid, periods, 2)
+    span = np.linspace(voltages[0], voltages[-1], 33) - vmid
+    if np.any(c1 + 2 * c2 * span >= 0):
+        raise FitError("the fitted period does not fall across the whole span")
+    return float(c0), float(c1), float(c2)
+
+
+def fit_residual(voltages, periods, vmid, coefficients):
+    """Largest fit error as a share of the measured period."""
+    c0, c1, c2 = coefficients
+    x = np.asarray(voltages, dtype=float) - vmid
+    model = c0 + c1 * x + c2 * x * x
+    periods = np.asarray(periods, dtype=float)
+    return float(np.max(np.abs(model - periods) / periods))
+
+
+def mean_period(time, out, vdd):
+    """Mean OUT period over the whole cycles after SETTLE."""
+    rises = waves.crossings(time, out, vdd / 2, "rise")
+    if rises.size < SETTLE + CYCLES + 1:
+        raise FitError(f"{rises.size} rising edges on OUT, need {SETTLE + CYCLES + 1}")
+    rises = rises[SETTLE:]
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
+
+
+# ----------------------------------------------------------------------------
+# Ring runs
+# ----------------------------------------------------------------------------
+
+# Typical period of each band at 0.5 and 1.3 V, from ring runs at the typical
+# corner. It sets each run's length and largest step.
+PERIOD_TYPICAL = {
+    0.50: (6.07e-9, 4.9e-9, 3.9e-9, 3.1e-9, 2.55e-9, 2.05e-9, 1.7e-9, 1.39e-9),
+    1.30: (3.28e-9, 2.7e-9, 2.2e-9, 1.8e-9, 1.55e-9, 1.3e-9, 1.13e-9, 1.02e-9),
+}
+START     = 2e-9         # the REF edge that starts the ring
+
+
+def typical_period(band, vctrl):
+    low, high = PERIOD_TYPICAL[0.50][band], PERIOD_TYPICAL[1.30][band]
+    share = (vctrl - 0.50) / 0.80
+    return low * (high / low) ** share
+
+
+def ring_name(band, vctrl):
+    return f"ring_b{band}_v{int(round(vctrl * 1000)):04d}"
+
+
+def band_bits(band):
+    return [(band >> shift) & 1 for shift in (2, 1, 0)]
+
+
+def ring_netlist():
+    """Ring of delay_line and injection_mux, a second mux on DLO as the arbiter's leg."""
+    return "\n".join([
+        "VDD  VDD  0 {vdd}",
+        "VSS  VSS  0 0",
+        "VEN  EN   0 {vdd}",
+        "VSQ  SELREQ 0 0",
+        "VFB  FBEN 0 0",
+        "VB2  BAND2 0 0",
+        "VB1  BAND1 0 0",
+        "VB0  BAND0 0 0",
+        "VCT  VCTRL 0 0.9",
+        "",
+        "* reset released at 1 ns, one REF edge at 2 ns, then REF held high",
+        "VRS  RSTB_SRC 0 PWL(0 0 1n 0 1.05n {vdd})",
+        "XRSB RSTB_SRC VSS VSS VDD VDD RSTB sky130_fd_sc_hd__buf_2",
+        spice.clock_driver("ref", "REF", 1e-6, duty=0.9, delay=START),
+        "",
+        "XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
+        "XIREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
+        "XDL   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line",
+        "XMUX  VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux",
+        "XLEG  VDD VSS RSTB REF DLO SELREQ FBEN OUTLEG FBLEG REFDLEG injection_mux",
+        "",
+        *[f"CW{net} {net} VSS {WIRE}" for net in ("OUT", "DLO", "FB", "REFD", "IFLOOR", "VMID", "VHI", "VLO")],
+    ])
+
+
+def ring_control(runs, vdd):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for band, vctrl in runs:
+        typical = typical_period(band, vctrl)
+        stop = START + (SETTLE + CYCLES + 1) * SLOWEST * typical
+        lines += [f"alter VB{2 - index} dc = {vdd * bit:.4g}" for index, bit in enumerate(band_bits(band))]
+        lines += [
+            f"alter VCT dc = {vctrl:.4g}",
+            f"tran 5p {stop:.4g} 0 {typical / STEPS:.3g}",
+            f"wrdata {ring_name(band, vctrl)}.txt v(OUT)",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def ring_periods(folder, vdd, bands=BANDS, voltages=VPOINTS):
+    """Mean ring period at every band and control voltage, {(band, vctrl): s}."""
+    folder = Path(folder)
+    runs = [(band, vctrl) for band in bands for vctrl in voltages]
+    deck = "\n".join([
+        spice.preamble("model fit: delay_line and injection_mux ring", kit=KIT),
+        ring_netlist(),
+        "",
+        ring_control(runs, vdd),
+    ])
+    spice.run(deck, "ring", folder)
+    periods = {}
+    for band, vctrl in runs:
+        table = waves.read_wrdata(folder / f"{ring_name(band, vctrl)}.txt")
+        try:
+            periods[(band, vctrl)] = mean_period(waves.column(table, "time"), waves.column(table, "v(out)"), vdd)
+        except FitError as error:
+            raise FitError(f"band {band} at {vctrl} V: {error}") from None
+    return periods
+
+
+# ----------------------------------------------------------------------------
+# Pump currents, trim and leakage at DC
+# ----------------------------------------------------------------------------
+
+ICP_BITS  = (1, 2, 4, 8, 16)
+TRIM_CODE = 16           # ICP at which the trim is measured
+TRIM_ENDS = (31, -32)
+AC_FREQUENCY = 1e6
+
+
+def pump_netlist():
+    """Bias, pump and filter with static controls and VCTRL held by a source."""
+    lines = [
+        "VDD  VDD  0 {vdd}",
+        "VSS  VSS  0 0",
+        "VBEN BEN  0 {vdd}",
+        "VEN  EN   0 {vdd}",
+        "VPRE PRESET 0 0",
+        "VUP  UP   0 0",
+        "VUPB UPB  0 {vdd}",
+        "VDN  DN   0 0",
+        "VDNB DNB  0 {vdd}",
+        *[f"VICP{bit} ICP{bit} 0 0" for bit in range(5)],
+        *[f"VTRIM{bit} TRIM{bit} 0 0" for bit in range(6)],
+        "VHOLD VCTRL 0 DC 0.9 AC 1",
+        "",
+        "XBIAS VDD VSS BEN IREF IFLOOR VMID VHI VLO bias",
+        "XFLOOR IFLOOR IFLOOR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 mult=1 m=8",
+        "XCP   VDD VSS EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0",
+        "+     TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump",
+        "XLF   VCTRL VSS loop_filter",
+        "",
+        *[f"CW{net} {net} VSS {WIRE}" for net in ("IREF", "IFLOOR", "VMID", "VHI", "VLO", "VCTRL")],
+    ]
+    return "\n".join(lines)
+
+
+def pump_cases():
+    """Every DC case as (name, icp, trim, up, dn, en)."""
+    cases = []
+    for code in ICP_BITS:
+        cases.append((f"up{code}", code, 0, 1, 0, 1))
+        cases.append((f"dn{code}", code, 0, 0, 1, 1))
+    cases.append(("trimup", TRIM_CODE, TRIM_ENDS[0], 1, 0, 1))
+    cases.append(("trimdn", TRIM_CODE, TRIM_ENDS[1], 0, 1, 1))
+    cases.append(("leak", TRIM_CODE, 0, 0, 0, 0))
+    return cases
+
+
+def pump_control(cases, vdd):
+    lines = [".control", "op", "let vmid_dc = v(VMID)", "let vhi_dc = v(VHI)", "let vlo_dc = v(VLO)",
+             "print vmid_dc vhi_dc vlo_dc", "alter VHOLD dc = vmid_dc"]
+    for name, icp, trim, up, dn, en in cases:
+        lines += [f"alter VICP{bit} dc = {vdd * ((icp >> bit) & 1):.4g}" for bit in range(5)]
+        lines += [f"alter VTRIM{bit} dc = {vdd * (((trim & 0x3F) >> bit) & 1):.4g}" for bit in range(6)]
+        lines += [
+            f"alter VUP dc = {vdd * up:.4g}", f"alter VUPB dc = {vdd * (1 - up):.4g}",
+            f"alter VDN dc = {vdd * dn:.4g}", f"alter VDNB dc = {vdd * (1 - dn):.4g}",
+            f"alter VEN dc = {vdd * en:.4g}",
+            "op",
+            f"let i_{name} = i(VHOLD)",
+            f"print i_{name}",
+        ]
+    # the last case leaves the steering off, as in standby
+    lines += [f"ac lin 1 {AC_FREQUENCY:.4g} {AC_FREQUENCY:.4g}",
+              f"let c_vctrl = abs(imag(i(VHOLD))) / (2 * pi * {AC_FREQUENCY:.4g})",
+              "print c_vctrl", "quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def printed(log, name):
+    """The value that ngspice's print gave for name; fails when it is absent or not a number."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise FitError(f"{len(found)} printed values of {name} in the log, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise FitError(f"{name} printed as {found[0]}") from None
+    if not math.isfinite(value):
+        raise FitError(f"{name} printed as {found[0]}")
+    return value
+
+
+def pump_levels(folder, vdd):
+    """References, VCTRL's capacitance, and currents into VCTRL at VMID (A,
+    positive charges VCTRL), by case name."""
+    deck = "\n".join([
+        spice.preamble("model fit: pump currents, trim and leakage at DC", kit=KIT),
+        pump_netlist(),
+        "",
+        pump_control(pump_cases(), vdd),
+    ])
+    log = spice.run(deck, "pump", folder)
+    levels = {name: printed(log, name) for name in ("vmid_dc", "vhi_dc", "vlo_dc", "c_vctrl")}
+    levels.update({name: printed(log, f"i_{name}") for name, *_ in pump_cases()})
+    return levels
+
+
+# ----------------------------------------------------------------------------
+# Enable times
+# ----------------------------------------------------------------------------
+
+ENABLE_AT   = 10e-9
+ENABLE_STOP = 510e-9
+ENABLE_STEP = 0.5e-9
+CURRENT_BAND = 0.1       # settled within this share of the final current
+VMID_BAND    = 5e-3
+
+
+def enable_netlist():
+    """Two lanes of bias and pump with UP held: the first enables the bias,
+    the second the pump's steering alone."""
+    lines = [
+        "VDD  VDD  0 {vdd}",
+        "VSS  VSS  0 0",
+        "VON  ON   0 {vdd}",
+        "VOFF OFF  0 0",
+        *[f"VICP{bit} ICP{bit} 0 {{vdd*{(TRIM_CODE >> bit) & 1}}}" for bit in range(5)],
+        f"VEN_SRC EN_SRC 0 PWL(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 50e-12:.6g} {{vdd}})",
+        "XENB EN_SRC VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2",
+    ]
+    for lane, (bias_enable, pump_enable) in enumerate((("EN", "ON"), ("ON", "EN"))):
+        lines += [
+            f"XBIAS{lane} VDD VSS {bias_enable} IREF{lane} IFLOOR{lane} VMID{lane} VHI{lane} VLO{lane} bias",
+            f"XFLOOR{lane} IFLOOR{lane} IFLOOR{lane} VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 mult=1 m=8",
+            f"XCP{lane} VDD VSS {pump_enable} ON OFF OFF ON IREF{lane} ICP4 ICP3 ICP2 ICP1 ICP0",
+            f"+ OFF OFF OFF OFF OFF OFF OFF VMID{lane} OUT{lane} charge_pump",
+            f"VHOLD{lane} OUT{lane} 0 0.9",
+            *[f"CW{net}{lane} {net}{lane} VSS {WIRE}" for net in ("IREF", "IFLOOR", "VMID", "VHI", "VLO", "OUT")],
+        ]
+    return "\n".join(lines)
+
+
+def settle_after(time, value, start, final, band):
+    """Time from start until value stays within band of final to the end of the run."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 3:
+        raise FitError("time and value must be equal vectors of three points or more")
+    if not time[0] <= start < time[-1]:
+        raise FitError("the start lies outside the run")
+    after = time >= start
+    outside = np.nonzero(after & (np.abs(value - final) > band))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last >= time.size - 2:
+        raise FitError("still outside the band at the end of the run")
+    return float(time[last + 1] - start)
+
+
+def enable_times(folder, vdd):
+    """Bias settling after EN, seen in the pump's current, and the pump's steering enable time."""
+    folder = Path(folder)
+    deck = "\n".join([
+        spice.preamble("model fit: bias and pump enable times", kit=KIT),
+        enable_netlist(),
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 50p {ENABLE_STOP:.6g} 0 {ENABLE_STEP:.3g}",
+        "wrdata enable.txt v(EN) i(VHOLD0) i(VHOLD1) v(VMID0)",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+    spice.run(deck, "enable", folder)
+    table = waves.read_wrdata(folder / "enable.txt")
+    time = waves.column(table, "time")
+    rises = waves.crossings(time, waves.column(table, "v(en)"), vdd / 2, "rise")
+    if rises.size != 1:
+        raise FitError(f"EN rose {rises.size} times, not once")
+    bias_current = waves.column(table, "i(vhold0)")
+    pump_current = waves.column(table, "i(vhold1)")
+    for name, current in (("bias lane", bias_current), ("pump lane", pump_current)):
+        if not current[-1] > 1e-6:
+            raise FitError(f"the {name} ends with {current[-1]:.3g} A of UP current")
+    # the bias lane's current has settled by the end, and is the pump lane's aim too
+    final = bias_current[-1]
+    vmid = waves.column(table, "v(vmid0)")
+    bias = max(settle_after(time, bias_current, rises[0], final, CURRENT_BAND * final),
+               settle_after(time, vmid, rises[0], vmid[-1], VMID_BAND))
+    pump = settle_after(time, pump_current, rises[0], final, CURRENT_BAND * final)
+    return bias, pump
+
+
+# ----------------------------------------------------------------------------
+# Injection point: detector, mux and arbiter
+# ----------------------------------------------------------------------------
+
+INJECT_PERIOD = 20e-9
+INJECT_RING   = 1.25e-9
+INJECT_REF_AT = 3e-9
+INJECT_STOP   = 4.8e-9
+ARBITER_STOP  = 4.0e-9
+INJECT_STEP   = 10e-12
+INJECT_ICP    = 16
+INJECT_BAND   = 4
+RELEASE       = 1e-9
+CLOCK_TO_Q    = 0.3e-9
+ARBITER_SPAN  = 40e-12
+ARBITER_STEPS = 5
+EDGE_WINDOW   = 0.6e-9       # mux output after its input
+PULSE_WINDOW  = 1.5e-9       # detector output after its input
+
+
+def buffered(name, points):
+    """A control from a PWL source through a kit buffer, levels as shares of VDD."""
+    text = " ".join(f"{time:.6g} {{vdd*{level}}}" for time, level in points)
+    return [f"V{name} {name}_src VSS PWL({text})",
+            f"X{name} {name}_src VSS VSS VDD VDD {name} sky130_fd_sc_hd__buf_2"]
+
+
+def inject_netlist(shift, detector):
+    """REF and an 800 MHz DLO, shift apart at their sources, into the mux and
+    arbiter, and with detector also into the detector and pump, with the delay
+    line's input on OUT. The arbiter's runs load OUT with kit inverters instead.
+
+    The window opens a clock-to-Q after DLO's previous rise, as the counter's
+    retiming flop does after OUT's edge of cycle N-1, and closes a clock-to-Q
+    after the injected edge."""
+    dlo_edge = INJECT_REF_AT + shift
+    arm_on = dlo_edge - INJECT_RING + CLOCK_TO_Q
+    arm_off = INJECT_REF_AT + CLOCK_TO_Q
+    lines = [
+        "VDD VDD 0 {vdd}",
+        "VSS VSS 0 0",
+        spice.clock_driver("REF", "REF", INJECT_PERIOD, delay=INJECT_REF_AT),
+        spice.clock_driver("DLO", "DLO", INJECT_RING, delay=dlo_edge - 2 * INJECT_RING),
+        *buffered("RSTB", [(0, 0), (RELEASE, 0), (RELEASE + 50e-12, 1)]),
+        *buffered("SELREQ", [(0, 1), (RELEASE + 0.2e-9, 1), (RELEASE + 0.25e-9, 0),
+                             (arm_on, 0), (arm_on + 50e-12, 1), (arm_off, 1), (arm_off + 50e-12, 0)]),
+        *buffered("FBEN", [(0, 0), (arm_on, 0), (arm_on + 50e-12, 1), (arm_off, 1), (arm_off + 50e-12, 0)]),
+        "",
+        "XMUX  VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux",
+        "XBB   VDD VSS RSTB REF DLO SELREQ FBEN EARLY bang_bang",
+        "XEARLY EARLY REF VSS VSS VDD VDD EARLY_Q sky130_fd_sc_hd__dfxtp_1",
+    ]
+    nets = ["REF", "DLO", "OUT", "FB", "REFD", "SELREQ", "FBEN", "RSTB", "EARLY"]
+    if detector:
+        lines += [
+            "VEN EN  0 {vdd}",
+            "VPRE PRESET 0 0",
+            *[f"VICP{bit} ICP{bit} 0 {{vdd*{(INJECT_ICP >> bit) & 1}}}" for bit in range(5)],
+            *[f"VTRIM{bit} TRIM{bit} 0 0" for bit in range(6)],
+            *[f"VBAND{bit} BAND{bit} 0 {{vdd*{(INJECT_BAND >> bit) & 1}}}" for bit in range(3)],
+            "XPFD  VDD VSS RSTB REFD FB UP UPB DN DNB pfd",
+            "XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
+            "XCP   VDD VSS EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0",
+            "+     TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump",
+            "XLF   VCTRL VSS loop_filter",
+            "XDL   VDD VSS EN OUT DLO_LINE VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line",
+            ".ic v(VCTRL)=0.9",
+        ]
+        nets += ["UP", "UPB", "DN", "DNB", "IREF", "IFLOOR", "VMID", "VHI", "VLO", "VCTRL", "DLO_LINE"]
+    else:
+        lines += [
+            "XLDL OUT VSS VSS VDD VDD LDL sky130_fd_sc_hd__inv_8",
+            "XLCN OUT VSS VSS VDD VDD LCN sky130_fd_sc_hd__inv_2",
+            "XLFB FB  VSS VSS VDD VDD LFB sky130_fd_sc_hd__inv_2",
+            "XLRD REFD VSS VSS VDD VDD LRD sky130_fd_sc_hd__inv_2",
+        ]
+    lines += ["", *[f"CW{net} {net} VSS {WIRE}" for net in nets]]
+    return "\n".join(lines)
+
+
+def inject_run(folder, name, shift, detector):
+    vectors = "v(REF) v(DLO) v(OUT) v(EARLY)" + (" v(UP) v(DN)" if detector else "")
+    kit = KIT + ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_8")
+    deck = "\n".join([
+        spice.preamble(f"model fit: injection point, DLO {shift * 1e12:+.2f} ps", kit=kit),
+        inject_netlist(shift, detector),
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {INJECT_STOP if detector else ARBITER_STOP:.6g} 0 {INJECT_STEP:.3g}",
+        f"wrdata {name}.txt {vectors}",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+    spice.run(deck, name, folder)
+    return waves.read_wrdata(Path(folder) / f"{name}.txt")
+
+
+def edge_near(edges, target, limit):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise FitError("no edges")
+    index = int(np.argmin(np.abs(edges - target)))
+    if abs(edges[index] - target) > limit:
+        raise FitError(f"no edge within {limit:.3g} s of {target:.4g} s")
+    return float(edges[index])
+
+
+def edge_after(edges, start, limit):
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges > start) & (edges <= start + limit)]
+    if inside.size == 0:
+        raise FitError(f"no edge within {limit:.3g} s after {start:.4g} s")
+    return float(inside[0])
+
+
+def injection_edges(table, vdd, shift):
+    """Pin times of the injection: REF, DLO, EARLY and, where the run has them,
+    OUT from each and the UP and DN pulses."""
+    time = waves.column(table, "time")
+    level = vdd / 2
+    rises = {net: waves.crossings(time, waves.column(table, f"v({net})"), level, "rise")
+             for net in ("ref", "dlo", "out")}
+    ref = edge_near(rises["ref"], INJECT_REF_AT, 0.3e-9)
+    dlo = edge_near(rises["dlo"], INJECT_REF_AT + shift, 0.3e-9)
+    early = float(waves.column(table, "v(early)")[-1])
+    if abs(early - level) < 0.3 * vdd:
+        raise FitError(f"EARLY ends at {early:.3f} V, neither high nor low")
+    edges = {"ref": ref, "dlo": dlo, "early": early > level}
+    if "v(up)" not in table:
+        return edges
+    dlo_next = edge_near(rises["dlo"], dlo + INJECT_RING, 0.3e-9)
+    for net in ("up", "dn"):
+        value = waves.column(table, f"v({net})")
+        rise = edge_after(waves.crossings(time, value, level, "rise"), min(ref, dlo), PULSE_WINDOW)
+        fall = edge_after(waves.crossings(time, value, level, "fall"), rise, PULSE_WINDOW)
+        edges[net] = (rise, fall)
+    edges["out_ref"] = edge_after(rises["out"], ref, EDGE_WINDOW)
+    edges["dlo_next"] = dlo_next
+    edges["out_next"] = edge_after(rises["out"], dlo_next, EDGE_WINDOW)
+    return edges
+
+
+def detector_figures(edges):
+    """Reset overlap, detector path skew and mux skew from one injection."""
+    (up_rise, up_fall), (dn_rise, dn_fall) = edges["up"], edges["dn"]
+    overlap = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    if not 0 < overlap < 2e-9:
+        raise FitError(f"UP and DN overlap for {overlap:.3g} s")
+    through_ref = edges["out_ref"] - edges["ref"]
+    through_dlo = edges["out_next"] - edges["dlo_next"]
+    if not (0 < through_ref < 1e-9 and 0 < through_dlo < 1e-9):
+        raise FitError(f"mux delays of {through_ref:.3g} and {through_dlo:.3g} s")
+    return {
+        "pfd_reset": overlap,
+        "pfd_skew": (up_rise - edges["ref"]) - (dn_rise - edges["dlo"]),
+        "mux_skew": through_ref - through_dlo,
+    }
+
+
+def arbiter_balance(decide, low, high, steps):
+    """REF less DLO at the pins at which the arbiter's decision flips.
+
+    decide(shift) returns (early, ref less dlo at the pins). DLO well ahead of
+    REF must read early, and well behind it late."""
+    early_low, lead_low = decide(low)
+    early_high, lead_high = decide(high)
+    if not early_low or early_high:
+        raise FitError("the arbiter's decision does not change across the search span")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        early, lead = decide(middle)
+        if early:
+            low, lead_low = middle, lead
+        else:
+            high, lead_high = middle, lead
+    if not lead_low > lead_high:
+        raise FitError("DLO's lead does not fall as the shift grows")
+    return 0.5 * (lead_low + lead_high)
+
+
+def injection_point(folder, vdd):
+    """pfd_reset, pfd_skew and mux_skew at DLO on REF, and bb_skew by bisection."""
+    runs = {}
+
+    def decide(shift):
+        name = f"inject{len(runs):02d}"
+        runs[shift] = injection_edges(inject_run(folder, name, shift, False), vdd, shift)
+        edges = runs[shift]
+        return edges["early"], edges["ref"] - edges["dlo"]
+
+    figures = detector_figures(injection_edges(inject_run(folder, "inject_even", 0.0, True), vdd, 0.0))
+    figures["bb_skew"] = arbiter_balance(decide, -ARBITER_SPAN, ARBITER_SPAN, ARBITER_STEPS)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------------
+
+def pump_params(levels):
+    """Unit currents, bit weights, trim step and leakage from the DC cases.
+
+    Each ICP bit is measured alone, so the weights carry a DAC bit that is off
+    its binary value into the model."""
+    ups = np.array([levels[f"up{code}"] for code in ICP_BITS])
+    downs = -np.array([levels[f"dn{code}"] for code in ICP_BITS])
+    if np.any(ups <= 0) or np.any(downs <= 0):
+        raise FitError(f"a pump bit gives no current: UP {ups}, DN {downs}")
+    units = float(sum(ICP_BITS))
+    icp_up, icp_dn = ups.sum() / units, downs.sum() / units
+    weights = 0.5 * (ups / icp_up + downs / icp_dn)
+    bit = ICP_BITS.index(TRIM_CODE)
+    trim_up = (levels["trimup"] / ups[bit] - 1) / TRIM_ENDS[0]
+    trim_dn = (-levels["trimdn"] / downs[bit] - 1) / -TRIM_ENDS[1]
+    if not (trim_up > 0 and trim_dn > 0):
+        raise FitError(f"TRIM does not add current: {trim_up:.4g} a step to UP, {trim_dn:.4g} to DN")
+    params = {
+        "icp_up": icp_up,
+        "icp_dn": icp_dn,
+        "trim_step": 0.5 * (trim_up + trim_dn),
+        "leak": levels["leak"],
+    }
+    params.update({f"icp_weight{index}": float(weight) for index, weight in enumerate(weights)})
+    return params, {"trim_up_step": trim_up, "trim_dn_step": trim_dn}
+
+
+def band_params(periods, vmid, bands=BANDS, voltages=VPOINTS):
+    """Quadratic of every band, and the largest fit error as a share of the period."""
+    params, worst = {}, 0.0
+    for band in bands:
+        measured = [periods[(band, vctrl)] for vctrl in voltages]
+        try:
+            coefficients = fit_band(voltages, measured, vmid)
+        except FitError as error:
+            raise FitError(f"band {band}: {error}") from None
+        for order, value in enumerate(coefficients):
+            params[f"band{band}_c{order}"] = value
+        worst = max(worst, fit_residual(voltages, measured, vmid, coefficients))
+    return params, worst
+
+
+def fit(folder, vdd):
+    """Every block run at the corner and the parameters fitted from them.
+
+    Returns the parameters and the side figures that the bench prints."""
+    folder = Path(folder)
+    levels = pump_levels(folder, vdd)
+    pump, side = pump_params(levels)
+    bias_time, pump_time = enable_times(folder, vdd)
+    point = injection_point(folder, vdd)
+    periods = ring_periods(folder, vdd)
+    bands, residual = band_params(periods, levels["vmid_dc"])
+
+    params = {
+        "vdd": vdd,
+        "vmid": levels["vmid_dc"],
+        "vhi": levels["vhi_dc"],
+        "vlo": levels["vlo_dc"],
+        "t_bias_en": bias_time,
+        "t_pump_en": pump_time,
+        "c_filter": levels["c_vctrl"],
+        "vctrl_min": min(VPOINTS),
+        "vctrl_max": max(VPOINTS),
+        "cmp_off_hi": 0.0,
+        "cmp_off_mid": 0.0,
+        "cmp_off_lo": 0.0,
+    }
+    params.update(pump)
+    params.update(point)
+    params.update(bands)
+    side["fit_residual"] = residual
+    side["periods"] = periods
+    return params, side

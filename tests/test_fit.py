@@ -1,0 +1,240 @@
+# ----------------------------------------------------------------------------
+# test_fit.py    model parameter fit on known inputs
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from kaitrim import fit
+
+VMID = 0.9
+
+
+# ----------------------------------------------------------------------------
+# Ring period
+# ----------------------------------------------------------------------------
+
+def quadratic(voltages, c0=1.25e-9, c1=-0.5e-9, c2=0.1e-9):
+    x = np.asarray(voltages) - VMID
+    return c0 + c1 * x + c2 * x * x
+
+
+def test_fit_recovers_a_known_quadratic():
+    periods = quadratic(fit.VPOINTS)
+    c0, c1, c2 = fit.fit_band(fit.VPOINTS, periods, VMID)
+    assert c0 == pytest.approx(1.25e-9, rel=1e-9)
+    assert c1 == pytest.approx(-0.5e-9, rel=1e-9)
+    assert c2 == pytest.approx(0.1e-9, rel=1e-9)
+    assert fit.fit_residual(fit.VPOINTS, periods, VMID, (c0, c1, c2)) < 1e-12
+
+
+def test_fit_takes_points_in_any_order():
+    voltages = list(reversed(fit.VPOINTS))
+    c0, c1, c2 = fit.fit_band(voltages, quadratic(voltages), VMID)
+    assert (c0, c1, c2) == pytest.approx((1.25e-9, -0.5e-9, 0.1e-9), rel=1e-9)
+
+
+def test_fit_refuses_a_period_that_rises_with_vctrl():
+    with pytest.raises(fit.FitError):
+        fit.fit_band(fit.VPOINTS, quadratic(fit.VPOINTS, c1=0.5e-9), VMID)
+
+
+def test_fit_refuses_a_quadratic_that_turns_inside_the_span():
+    # falls at every point, but its slope turns positive between the last two
+    voltages = [0.5, 0.6, 0.7, 1.3]
+    periods = [2.0e-9, 1.5e-9, 1.2e-9, 1.19e-9]
+    with pytest.raises(fit.FitError):
+        fit.fit_band(voltages, periods, VMID)
+
+
+def test_fit_needs_four_points():
+    with pytest.raises(fit.FitError):
+        fit.fit_band([0.5, 0.9, 1.3], quadratic([0.5, 0.9, 1.3]), VMID)
+
+
+def test_mean_period_of_a_square_wave():
+    time = np.arange(0, 40e-9, 1e-12)
+    out = 1.8 * (np.mod(time, 1.25e-9) < 0.625e-9)
+    assert fit.mean_period(time, out, 1.8) == pytest.approx(1.25e-9, rel=1e-4)
+
+
+def test_mean_period_needs_enough_cycles():
+    time = np.arange(0, 8e-9, 1e-12)
+    out = 1.8 * (np.mod(time, 1.25e-9) < 0.625e-9)
+    with pytest.raises(fit.FitError):
+        fit.mean_period(time, out, 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Pump
+# ----------------------------------------------------------------------------
+
+def levels(unit_up=10e-6, unit_dn=11e-6, broken=None, trim=0.0125, leak=2e-11):
+    found = {}
+    for code in fit.ICP_BITS:
+        share = 0.1 if code == broken else 1.0
+        found[f"up{code}"] = unit_up * code * share
+        found[f"dn{code}"] = -unit_dn * code * share
+    found["trimup"] = found[f"up{fit.TRIM_CODE}"] * (1 + trim * 31)
+    found["trimdn"] = found[f"dn{fit.TRIM_CODE}"] * (1 + trim * 32)
+    found["leak"] = leak
+    return found
+
+
+def test_pump_units_weights_and_trim():
+    params, side = fit.pump_params(levels())
+    assert params["icp_up"] == pytest.approx(10e-6)
+    assert params["icp_dn"] == pytest.approx(11e-6)
+    assert [params[f"icp_weight{bit}"] for bit in range(5)] == pytest.approx([1, 2, 4, 8, 16])
+    assert params["trim_step"] == pytest.approx(0.0125)
+    assert side["trim_up_step"] == pytest.approx(0.0125)
+    assert params["leak"] == pytest.approx(2e-11)
+
+
+def test_pump_bit_at_a_tenth_shows_in_its_weight():
+    params, _ = fit.pump_params(levels(broken=16))
+    weights = [params[f"icp_weight{bit}"] for bit in range(5)]
+    current = params["icp_up"] * weights[4]
+    assert current == pytest.approx(16e-6, rel=1e-9)
+    assert params["icp_up"] * weights[3] == pytest.approx(80e-6, rel=1e-9)
+
+
+def test_pump_refuses_a_current_of_the_wrong_sign():
+    swapped = levels()
+    swapped["up8"] = -swapped["up8"]
+    with pytest.raises(fit.FitError):
+        fit.pump_params(swapped)
+
+
+def test_pump_refuses_a_trim_that_takes_current_away():
+    with pytest.raises(fit.FitError):
+        fit.pump_params(levels(trim=-0.01))
+
+
+def test_printed_values(tmp_path):
+    log = "Circuit: x\ni_up16 = 1.673609e-04\nvmid_dc = 9.022299e-01\n"
+    assert fit.printed(log, "i_up16") == pytest.approx(1.673609e-4)
+    assert fit.printed(log, "vmid_dc") == pytest.approx(0.9022299)
+    with pytest.raises(fit.FitError):
+        fit.printed(log, "i_dn16")
+    with pytest.raises(fit.FitError):
+        fit.printed(log + "i_up16 = 2e-4\n", "i_up16")
+    with pytest.raises(fit.FitError):
+        fit.printed("i_up16 = nan\n", "i_up16")
+
+
+# ----------------------------------------------------------------------------
+# Enable times and injection point
+# ----------------------------------------------------------------------------
+
+def test_settle_after_known_exponential():
+    time = np.arange(0, 500e-9, 0.1e-9)
+    value = np.where(time < 10e-9, 0.0, 1.0 - np.exp(-(time - 10e-9) / 50e-9))
+    settled = fit.settle_after(time, value, 10e-9, 1.0, 0.1)
+    assert settled == pytest.approx(50e-9 * np.log(10), rel=0.01)
+
+
+def test_settle_after_fails_when_still_moving():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    value = time / 100e-9
+    with pytest.raises(fit.FitError):
+        fit.settle_after(time, value, 10e-9, 2.0, 0.1)
+
+
+def edges(up=(3.85e-9, 4.10e-9), dn=(3.85e-9, 4.10e-9), ref=3.136e-9, dlo=3.136e-9):
+    return {"ref": ref, "dlo": dlo, "up": up, "dn": dn, "out_ref": ref + 233e-12,
+            "dlo_next": dlo + 1.25e-9, "out_next": dlo + 1.25e-9 + 231e-12}
+
+
+def test_detector_figures_of_known_edges():
+    found = fit.detector_figures(edges(up=(3.854e-9, 4.105e-9), dn=(3.850e-9, 4.103e-9)))
+    assert found["pfd_reset"] == pytest.approx(249e-12, abs=1e-15)
+    assert found["pfd_skew"] == pytest.approx(4e-12, abs=1e-15)
+    assert found["mux_skew"] == pytest.approx(2e-12, abs=1e-15)
+
+
+def test_detector_skew_changes_sign_with_the_paths():
+    late_ref = fit.detector_figures(edges(up=(3.860e-9, 4.11e-9), dn=(3.850e-9, 4.11e-9)))
+    late_fb = fit.detector_figures(edges(up=(3.850e-9, 4.11e-9), dn=(3.860e-9, 4.11e-9)))
+    assert late_ref["pfd_skew"] == pytest.approx(10e-12, abs=1e-15)
+    assert late_fb["pfd_skew"] == pytest.approx(-10e-12, abs=1e-15)
+
+
+def test_detector_refuses_pulses_that_do_not_overlap():
+    with pytest.raises(fit.FitError):
+        fit.detector_figures(edges(up=(3.8e-9, 3.9e-9), dn=(4.0e-9, 4.1e-9)))
+
+
+def arbiter(balance):
+    """A decision early while DLO leads REF by more than balance, with the pin lead
+    equal to minus the shift."""
+    def decide(shift):
+        lead = -shift
+        return lead > balance, lead
+    return decide
+
+
+@pytest.mark.parametrize("balance", [3e-12, -7e-12])
+def test_arbiter_balance_found(balance):
+    found = fit.arbiter_balance(arbiter(balance), -40e-12, 40e-12, 7)
+    assert found == pytest.approx(balance, abs=1e-12)
+
+
+def test_arbiter_balance_refuses_a_reversed_decision():
+    def reversed_decide(shift):
+        return shift > 0, -shift
+    with pytest.raises(fit.FitError):
+        fit.arbiter_balance(reversed_decide, -40e-12, 40e-12, 5)
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+def design():
+    params = {name: 0.0 for name in fit.NAMES}
+    params.update({"vdd": 1.8, "vmid": 0.9, "vhi": 1.25, "vlo": 0.55, "c_filter": 5.4e-12,
+                   "icp_up": 10e-6, "icp_dn": 10e-6, "trim_step": 0.0125, "pfd_reset": 220e-12,
+                   "vctrl_min": 0.5, "vctrl_max": 1.3})
+    params.update({f"icp_weight{bit}": float(1 << bit) for bit in range(5)})
+    return params
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    fit.write_params(path, design(), notes=["design values"])
+    assert fit.read_params(path) == pytest.approx(design())
+    assert path.read_text().startswith("# design values")
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.read_params(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("bad", ["c_filter 5.4e-12x", "c_filter", "c_filter 1 2", "bogus 1", "vdd 1.8"])
+def test_garbled_parameter_file_fails(tmp_path, bad):
+    path = tmp_path / "params.txt"
+    fit.write_params(path, design())
+    path.write_text(path.read_text() + bad + "\n")
+    with pytest.raises(fit.FitError):
+        fit.read_params(path)
+
+
+def test_parameter_file_missing_a_name_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    fit.write_params(path, design())
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("leak")))
+    with pytest.raises(fit.FitError):
+        fit.read_params(path)
+
+
+def test_write_refuses_unknown_or_missing_names(tmp_path):
+    params = design()
+    params["bogus"] = 1.0
+    with pytest.raises(fit.FitError):
+        fit.write_params(tmp_path / "params.txt", params)
+    params = design()
+    del params["leak"]
+    with pytest.raises(fit.FitError):
+        fit.write_params(tmp_path / "params.txt", params)
