@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kaitrim import spice, waves
-from kaitrim.pump import (PumpError, currents, cycle_charge, equilibrium_offset,
-                          mismatch_pct, settle_time, trim_step_pct)
+from kaitrim.pump import (PumpError, currents, cycle_charge, enable_time, equilibrium_offset,
+                          mismatch_pct, settle_time, trim_step_pct, up_share_pct)
 
 PERIOD   = 20e-9
 FIRST    = 7e-9
@@ -25,6 +25,14 @@ PRESET_FROM = (0.5, 1.3)
 PRESET_AT   = 5e-9
 BAND     = 10e-3
 WIRE     = "20f"
+
+# Standby exit at N = 8, where the mirror current is smallest. EN rises
+# EXIT_LEAD before the first REF edge, or HOLD_DELAY after it with UP held.
+ICP_EXIT    = 8
+EXIT_LEAD   = 2e-9
+HOLD_FROM   = 0.7
+HOLD_DELAY  = 3e-9
+HOLD_SPAN   = 30e-9
 
 KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_2",)
 
@@ -58,33 +66,44 @@ def buffered(name, node, level, when=None):
     return [source, f"X{name} {name}_src VSS VSS VDD VDD {node} sky130_fd_sc_hd__buf_2"]
 
 
-def lane(index, cells, offset=0.0, supply="VDD"):
-    """Clocks, PFD, bias, pump and loop filter of one independent copy."""
+def lane(index, cells, offset=0.0, supply="VDD", enable="EN", sense=False):
+    """Clocks, PFD, bias, pump and loop filter of one independent copy.
+
+    The bias runs on BEN and the pump's steering on enable. With sense, a
+    zero-volt source between the pump and VCTRL carries the pump's current.
+    An offset of None leaves FB low, so UP stays high after REF's edge."""
     n = index
+    fb_delay = FIRST - 100e-12 + (offset if offset is not None else 1.0)
     lines = [
         spice.clock_driver(f"REF{n}", f"REF{n}", PERIOD, delay=FIRST - 100e-12),
-        spice.clock_driver(f"FB{n}", f"FB{n}", PERIOD, delay=FIRST - 100e-12 + offset),
+        spice.clock_driver(f"FB{n}", f"FB{n}", PERIOD, delay=fb_delay),
     ]
     # a kit diode stands in for the delay line's IFLOOR input
     lines += [
         f"XPFD{n} VDD VSS RSTB REF{n} FB{n} UP{n} UPB{n} DN{n} DNB{n} pfd",
-        f"XBIAS{n} VDD VSS EN IREF{n} IFLOOR{n} VMID{n} VHI{n} VLO{n} bias",
+        f"XBIAS{n} VDD VSS BEN IREF{n} IFLOOR{n} VMID{n} VHI{n} VLO{n} bias",
         f"XFLOOR{n} IFLOOR{n} IFLOOR{n} VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=8",
         f"CVHI{n} VHI{n} VSS {WIRE}",
         f"CVLO{n} VLO{n} VSS {WIRE}",
+        # The ladder's poly resistors have a voltage coefficient, so the operating
+        # point can land on a false solution (VLO near -100 V at fs_125C_1v89).
+        f".nodeset v(VHI{n})=1.25 v(VMID{n})=0.9 v(VLO{n})=0.55",
     ]
+    output = f"VOUT{n}" if sense else f"VCTRL{n}"
     lines += [
-        f"XCP{n} {supply} VSS EN UP{n} UPB{n} DN{n} DNB{n} IREF{n} ICP4 ICP3 ICP2 ICP1 ICP0 "
-        f"TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID{n} VCTRL{n} charge_pump",
+        f"XCP{n} {supply} VSS {enable} UP{n} UPB{n} DN{n} DNB{n} IREF{n} ICP4 ICP3 ICP2 ICP1 ICP0 "
+        f"TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID{n} {output} charge_pump",
         f"XLF{n} VCTRL{n} VSS loop_filter",
     ]
+    if sense:
+        lines.append(f"VSENSE{n} VOUT{n} VCTRL{n} 0")
     for net in ("UP", "UPB", "DN", "DNB", "IREF", "VMID", "VCTRL"):
         lines.append(f"C{net}{n} {net}{n} VSS {WIRE}")
     return lines
 
 
 def head(title, cells):
-    return [spice.preamble(title, kit=KIT), "VDD VDD 0 {vdd}", "VSS VSS 0 0"]
+    return [spice.preamble(title, kit=KIT), "VDD VDD 0 {vdd}", "VSS VSS 0 0", "VBEN BEN VSS {vdd}"]
 
 
 # ----------------------------------------------------------------------------
@@ -168,22 +187,89 @@ def read_printed(log, name):
     raise PumpError(f"no {name} in the log")
 
 
-def leak_run(folder, cells, level=0.9):
-    """Current into VCTRL with EN low and the PFD in reset, VCTRL held at level."""
-    lines = head("charge pump leakage with EN low", cells)
+def leak_run(folder, cells, levels):
+    """Current into VCTRL in standby (bias on, pump EN low, PFD in reset) at each held level."""
+    lines = head("charge pump leakage in standby", cells)
     lines += codes(ICP, 0) + ["VEN EN VSS 0", "VRSTB RSTB VSS 0", "VPRESET PRESET VSS 0"]
-    lines += lane(0, cells)
+    for index, level in enumerate(levels):
+        lines += lane(index, cells)
+        lines.append(f"VHOLD{index} VCTRL{index} 0 {level}")
+    lines += [".control", "op"]
+    for index, _ in enumerate(levels):
+        lines += [f"let leak{index} = -i(VHOLD{index})", f"print leak{index}"]
+    lines += [".endc", ".end"]
+    log = spice.run("\n".join(lines), "leak", folder)
+    return [read_printed(log, f"leak{index}") for index, _ in enumerate(levels)]
+
+
+def exit_run(folder, cells, capacitance):
+    """UP charge of the first cycle after EN rises, against lanes that never left EN high."""
+    lanes = (("ENX", 0.0), ("ENX", STEP), ("EN", 0.0), ("EN", STEP))
+    enable_at = FIRST - EXIT_LEAD
+    lines = head(f"charge pump standby exit, ICP {ICP_EXIT}", cells)
+    lines += codes(ICP_EXIT, 0) + ["VEN EN VSS {vdd}", "VPRESET PRESET VSS 0"]
+    lines += buffered("RSTB", "RSTB", 1, RELEASE)
+    lines += buffered("ENX", "ENX", 1, enable_at)
+    for index, (enable, offset) in enumerate(lanes):
+        lines += lane(index, cells, offset, enable=enable)
+    stop = FIRST + PERIOD - 2e-9
+    ics = " ".join(f"v(VCTRL{index})=0.9" for index, _ in enumerate(lanes))
+    vectors = " ".join(f"v(VCTRL{index})" for index, _ in enumerate(lanes))
     lines += [
-        f"VHOLD VCTRL0 0 {level}",
+        f".ic {ics}",
         ".control",
-        "op",
-        "let leak = -i(VHOLD)",
-        "print leak",
+        f"tran 5p {stop:.4g} 0 50p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata exit.txt v(ENX) {vectors}",
         ".endc",
         ".end",
     ]
-    log = spice.run("\n".join(lines), "leak", folder)
-    return read_printed(log, "leak")
+    spice.run("\n".join(lines), "exit", folder)
+    table = waves.read_wrdata(folder / "exit.txt")
+    time = waves.column(table, "time")
+    rises = waves.crossings(time, waves.column(table, "v(enx)"), 0.5 * spice.corner()["vdd"], "rise")
+    if rises.size != 1:
+        raise PumpError(f"EN rose {rises.size} times in the exit run")
+    first = FIRST - 3e-9 + PERIOD * np.arange(2)
+    if not first[0] < rises[0] < first[0] + EXIT_LEAD + 3e-9:
+        raise PumpError("EN did not rise in the first sampled cycle")
+    charges = [cycle_charge(time, waves.column(table, f"v(vctrl{index})"), first, capacitance)
+               for index, _ in enumerate(lanes)]
+    return up_share_pct(*charges)
+
+
+def enable_run(folder, cells):
+    """Time from EN's rise to 90% of the UP current, with UP held high from REF's first edge."""
+    enable_at = FIRST + HOLD_DELAY
+    lines = head(f"charge pump enable time, ICP {ICP_EXIT}", cells)
+    lines += codes(ICP_EXIT, 0) + ["VEN EN VSS {vdd}", "VPRESET PRESET VSS 0"]
+    lines += buffered("RSTB", "RSTB", 1, RELEASE)
+    lines += buffered("ENX", "ENX", 1, enable_at)
+    lines += lane(0, cells, None, enable="ENX", sense=True)
+    lines += lane(1, cells, None, enable="EN", sense=True)
+    stop = enable_at + HOLD_SPAN
+    lines += [
+        f".ic v(VCTRL0)={HOLD_FROM} v(VCTRL1)={HOLD_FROM}",
+        ".control",
+        f"tran 5p {stop:.4g} 0 10p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata enable.txt v(ENX) v(UP0) i(VSENSE0) i(VSENSE1)",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines), "enable", folder)
+    table = waves.read_wrdata(folder / "enable.txt")
+    time = waves.column(table, "time")
+    half = 0.5 * spice.corner()["vdd"]
+    rises = waves.crossings(time, waves.column(table, "v(enx)"), half, "rise")
+    if rises.size != 1:
+        raise PumpError(f"EN rose {rises.size} times in the enable run")
+    up = waves.column(table, "v(up0)")
+    if not np.all(up[time >= rises[0]] > half):
+        raise PumpError("UP was not held high after EN rose")
+    return enable_time(time, waves.column(table, "i(vsense0)"), waves.column(table, "i(vsense1)"), rises[0])
 
 
 def preset_run(folder, cells):
@@ -263,8 +349,12 @@ def main():
     spice.figure("reach_pos_ps", (trimmed[31][1] - offset_zero) * 1e12)
     spice.figure("reach_neg_ps", (trimmed[-32][1] - offset_zero) * 1e12)
 
-    # standby and preset
-    spice.figure("leak_na", abs(leak_run(folder, cells)) * 1e9)
+    # standby and its exit
+    spice.figure("leak_na", max(abs(value) for value in leak_run(folder, cells, WINDOW)) * 1e9)
+    spice.figure("exit_up_share_pct", exit_run(folder, cells, capacitance[0.9]))
+    spice.figure("enable_ns", enable_run(folder, cells) * 1e9)
+
+    # preset
     settles = preset_run(folder, cells)
     spice.figure("preset_settle_ns", max(settles) * 1e9)
     spice.figure("power_uw", power * 1e6)

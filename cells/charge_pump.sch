@@ -150,7 +150,7 @@ T {DN to replica, equal to MSDN} 1540 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 640 0 0 {name=MDUPN L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 610 0 0 {name=l81 lab=GUP}
 C {lab_pin.sym} 1980 640 0 0 {name=l82 lab=UP}
-C {lab_pin.sym} 2020 670 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 2020 670 0 0 {name=l83 lab=NUP}
 C {lab_pin.sym} 2020 640 0 0 {name=l84 lab=VSS}
 T {fast fall, MSUP closes first} 2040 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 640 0 0 {name=MDUPP L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -166,13 +166,13 @@ C {lab_pin.sym} 3020 670 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 3020 640 0 0 {name=l92 lab=VSS}
 T {fast fall, MSUR closes first} 3040 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 640 0 0 {name=MDURP L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 610 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 3520 610 0 0 {name=l93 lab=PUR}
 C {lab_pin.sym} 3480 640 0 0 {name=l94 lab=UPB}
 C {lab_pin.sym} 3520 670 0 0 {name=l95 lab=GUR}
 C {lab_pin.sym} 3520 640 0 0 {name=l96 lab=VDD}
 T {slow rise} 3540 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MDDNP L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} 20 930 0 0 {name=l97 lab=PDN}
 C {lab_pin.sym} -20 960 0 0 {name=l98 lab=DNB}
 C {lab_pin.sym} 20 990 0 0 {name=l99 lab=GDN}
 C {lab_pin.sym} 20 960 0 0 {name=l100 lab=VDD}
@@ -192,7 +192,7 @@ T {fast rise, MSDR closes first} 1040 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 960 0 0 {name=MDDRN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 930 0 0 {name=l109 lab=GDR}
 C {lab_pin.sym} 1480 960 0 0 {name=l110 lab=DN}
-C {lab_pin.sym} 1520 990 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 1520 990 0 0 {name=l111 lab=NDR}
 C {lab_pin.sym} 1520 960 0 0 {name=l112 lab=VSS}
 T {slow fall} 1540 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 960 0 0 {name=MTUP0 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -405,30 +405,6 @@ C {lab_pin.sym} 2980 2240 0 0 {name=l250 lab=EN}
 C {lab_pin.sym} 3020 2270 0 0 {name=l251 lab=ENB}
 C {lab_pin.sym} 3020 2240 0 0 {name=l252 lab=VDD}
 T {static inverter} 3040 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 2240 0 0 {name=MOFFREF L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 2210 0 0 {name=l253 lab=IREF}
-C {lab_pin.sym} 3480 2240 0 0 {name=l254 lab=ENB}
-C {lab_pin.sym} 3520 2270 0 0 {name=l255 lab=VSS}
-C {lab_pin.sym} 3520 2240 0 0 {name=l256 lab=VSS}
-T {stops the DAC and the follower} 3540 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2560 0 0 {name=MOFFN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2530 0 0 {name=l257 lab=VBN}
-C {lab_pin.sym} -20 2560 0 0 {name=l258 lab=ENB}
-C {lab_pin.sym} 20 2590 0 0 {name=l259 lab=VSS}
-C {lab_pin.sym} 20 2560 0 0 {name=l260 lab=VSS}
-T {turns DN off} 40 2500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2560 0 0 {name=MOFFP L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 2530 0 0 {name=l261 lab=VDD}
-C {lab_pin.sym} 480 2560 0 0 {name=l262 lab=EN}
-C {lab_pin.sym} 520 2590 0 0 {name=l263 lab=VBP}
-C {lab_pin.sym} 520 2560 0 0 {name=l264 lab=VDD}
-T {turns UP off} 540 2500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2560 0 0 {name=MOFFF L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 2530 0 0 {name=l265 lab=VDD}
-C {lab_pin.sym} 980 2560 0 0 {name=l266 lab=EN}
-C {lab_pin.sym} 1020 2590 0 0 {name=l267 lab=VBF}
-C {lab_pin.sym} 1020 2560 0 0 {name=l268 lab=VDD}
-T {turns the P tail off} 1040 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 2560 0 0 {name=MFNT L=1 W=1 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 2530 0 0 {name=l269 lab=NTAIL}
 C {lab_pin.sym} 1480 2560 0 0 {name=l270 lab=IREF}
@@ -597,10 +573,58 @@ C {lab_pin.sym} 2980 3520 0 0 {name=l378 lab=PRESETB}
 C {lab_pin.sym} 3020 3550 0 0 {name=l379 lab=VCTRL}
 C {lab_pin.sym} 3020 3520 0 0 {name=l380 lab=VDD}
 T {follower drives VCTRL in preset, L 0.15 because longer PMOS is weak when cold} 3040 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3840 0 0 {name=CREPL model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3840 0 0 {name=CREPL model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 3810 0 0 {name=l381 lab=REPL}
 C {lab_pin.sym} 0 3870 0 0 {name=l382 lab=VSS}
-T {holds the replica through a PFD pulse} 40 3780 0 0 0.2 0.2 {}
+T {holds the replica through a 1 ns DN pulse at ss, so the UP tail does not dump into VCTRL} 40 3780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 2240 0 0 {name=MEUPN L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 2210 0 0 {name=l469 lab=NUP}
+C {lab_pin.sym} 3480 2240 0 0 {name=l470 lab=EN}
+C {lab_pin.sym} 3520 2270 0 0 {name=l471 lab=VSS}
+C {lab_pin.sym} 3520 2240 0 0 {name=l472 lab=VSS}
+T {EN in series, twice MDUPN so GUP still falls fast} 3540 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2560 0 0 {name=MEUPP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2530 0 0 {name=l473 lab=VDD}
+C {lab_pin.sym} -20 2560 0 0 {name=l474 lab=EN}
+C {lab_pin.sym} 20 2590 0 0 {name=l475 lab=GUP}
+C {lab_pin.sym} 20 2560 0 0 {name=l476 lab=VDD}
+T {holds MSUP open with EN low} 40 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2560 0 0 {name=MEURP L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 2530 0 0 {name=l477 lab=VDD}
+C {lab_pin.sym} 480 2560 0 0 {name=l478 lab=ENB}
+C {lab_pin.sym} 520 2590 0 0 {name=l479 lab=PUR}
+C {lab_pin.sym} 520 2560 0 0 {name=l480 lab=VDD}
+T {ENB in series, twice MDURP} 540 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2560 0 0 {name=MEURN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2530 0 0 {name=l481 lab=GUR}
+C {lab_pin.sym} 980 2560 0 0 {name=l482 lab=ENB}
+C {lab_pin.sym} 1020 2590 0 0 {name=l483 lab=VSS}
+C {lab_pin.sym} 1020 2560 0 0 {name=l484 lab=VSS}
+T {holds MSUR closed with EN low} 1040 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3840 0 0 {name=MEDNP L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 3810 0 0 {name=l485 lab=VDD}
+C {lab_pin.sym} 480 3840 0 0 {name=l486 lab=ENB}
+C {lab_pin.sym} 520 3870 0 0 {name=l487 lab=PDN}
+C {lab_pin.sym} 520 3840 0 0 {name=l488 lab=VDD}
+T {ENB in series, twice MDDNP, no wider because a faster GDN rise puts sf past 10% of mismatch} 540 3780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3840 0 0 {name=MEDNN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 3810 0 0 {name=l489 lab=GDN}
+C {lab_pin.sym} 980 3840 0 0 {name=l490 lab=ENB}
+C {lab_pin.sym} 1020 3870 0 0 {name=l491 lab=VSS}
+C {lab_pin.sym} 1020 3840 0 0 {name=l492 lab=VSS}
+T {holds MSDN open with EN low} 1040 3780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3840 0 0 {name=MEDRN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3810 0 0 {name=l493 lab=NDR}
+C {lab_pin.sym} 1480 3840 0 0 {name=l494 lab=EN}
+C {lab_pin.sym} 1520 3870 0 0 {name=l495 lab=VSS}
+C {lab_pin.sym} 1520 3840 0 0 {name=l496 lab=VSS}
+T {EN in series, twice MDDRN} 1540 3780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3840 0 0 {name=MEDRP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3810 0 0 {name=l497 lab=VDD}
+C {lab_pin.sym} 1980 3840 0 0 {name=l498 lab=EN}
+C {lab_pin.sym} 2020 3870 0 0 {name=l499 lab=GDR}
+C {lab_pin.sym} 2020 3840 0 0 {name=l500 lab=VDD}
+T {holds MSDR closed with EN low} 2040 3780 0 0 0.2 0.2 {}
 T {wire estimate, 2 fF on each internal net} 0 3980 0 0 0.2 0.2 {}
 C {capa.sym} 100 4100 0 0 {name=CW1 m=1 value=2f}
 C {lab_pin.sym} 100 4070 0 0 {name=l383 lab=DAC0}
@@ -731,3 +755,15 @@ C {lab_pin.sym} 3380 4130 0 0 {name=l466 lab=VSS}
 C {capa.sym} 3460 4100 0 0 {name=CW43 m=1 value=2f}
 C {lab_pin.sym} 3460 4070 0 0 {name=l467 lab=PRESETB}
 C {lab_pin.sym} 3460 4130 0 0 {name=l468 lab=VSS}
+C {capa.sym} 3540 4100 0 0 {name=CW44 m=1 value=2f}
+C {lab_pin.sym} 3540 4070 0 0 {name=l501 lab=NUP}
+C {lab_pin.sym} 3540 4130 0 0 {name=l502 lab=VSS}
+C {capa.sym} 3620 4100 0 0 {name=CW45 m=1 value=2f}
+C {lab_pin.sym} 3620 4070 0 0 {name=l503 lab=PUR}
+C {lab_pin.sym} 3620 4130 0 0 {name=l504 lab=VSS}
+C {capa.sym} 3700 4100 0 0 {name=CW46 m=1 value=2f}
+C {lab_pin.sym} 3700 4070 0 0 {name=l505 lab=PDN}
+C {lab_pin.sym} 3700 4130 0 0 {name=l506 lab=VSS}
+C {capa.sym} 3780 4100 0 0 {name=CW47 m=1 value=2f}
+C {lab_pin.sym} 3780 4070 0 0 {name=l507 lab=NDR}
+C {lab_pin.sym} 3780 4130 0 0 {name=l508 lab=VSS}

@@ -100,3 +100,43 @@ def settle_time(time, value, target, band, start):
     # interpolate the last crossing into the band
     t0, t1, e0, e1 = t[last], t[last + 1], e[last], e[last + 1]
     return t0 + (e0 - band) * (t1 - t0) / (e0 - e1) - start
+
+
+# ----------------------------------------------------------------------------
+# Standby exit
+# ----------------------------------------------------------------------------
+
+def up_share_pct(exit_even, exit_late, steady_even, steady_late):
+    """UP charge of a cycle after standby as a share of the steady one.
+
+    Each pair is the charge of the same cycle with FB even with REF and one
+    step late, so their difference is the UP current over that step."""
+    steady = steady_late - steady_even
+    if not steady > 0:
+        raise PumpError(f"the steady lanes show no UP charge ({steady:.3g} C)")
+    return 100.0 * (exit_late - exit_even) / steady
+
+
+def enable_time(time, current, reference, start, share=0.9):
+    """Time from start until current stays at or above share of reference."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if time.shape != current.shape or time.shape != reference.shape or time.size < 2:
+        raise PumpError("time, current and reference must be equal vectors of two points or more")
+    if not (time[0] <= start < time[-1]):
+        raise PumpError("the start lies outside the simulated span")
+    after = time >= start
+    if not np.all(reference[after] > 0):
+        raise PumpError("the reference current is not positive after the start")
+    low = np.nonzero(after & (current < share * reference))[0]
+    if low.size == 0:
+        return 0.0
+    last = low[-1]
+    if last == time.size - 1:
+        raise PumpError(f"the current is below {100 * share:.0f}% of the reference at the end")
+    # interpolate the last crossing
+    t0, t1 = time[last], time[last + 1]
+    m0 = current[last] - share * reference[last]
+    m1 = current[last + 1] - share * reference[last + 1]
+    return float(t0 + (t1 - t0) * (-m0) / (m1 - m0) - start)

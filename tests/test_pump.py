@@ -122,6 +122,69 @@ def test_never_settled_fails():
 
 
 # ----------------------------------------------------------------------------
+# Standby exit
+# ----------------------------------------------------------------------------
+
+def test_up_share_of_a_weak_first_cycle():
+    # steady UP adds 80 uA over a 1 ns step, the first cycle after EN only 20 uA
+    share = pump.up_share_pct(-4e-15, 16e-15, -4e-15, 76e-15)
+    assert share == pytest.approx(25.0)
+
+
+def test_up_share_keeps_the_lanes_apart():
+    assert pump.up_share_pct(0.0, 40e-15, 0.0, 80e-15) == pytest.approx(50.0)
+    assert pump.up_share_pct(0.0, 80e-15, 0.0, 40e-15) == pytest.approx(200.0)
+
+
+def test_up_share_refuses_swapped_steady_lanes():
+    with pytest.raises(pump.PumpError):
+        pump.up_share_pct(0.0, 80e-15, 80e-15, 0.0)
+
+
+def recovery(tau, start=10e-9, steady=80e-6, span=200e-9):
+    time = np.arange(0.0, span, 10e-12)
+    current = np.where(time < start, 0.0, steady * (1 - np.exp(-(time - start) / tau)))
+    return time, current, np.full_like(time, steady)
+
+
+def test_enable_time_of_known_recovery():
+    time, current, reference = recovery(20e-9)
+    got = pump.enable_time(time, current, reference, 10e-9)
+    assert got == pytest.approx(20e-9 * np.log(10), rel=2e-3)
+
+
+def test_enable_time_counts_a_late_dip():
+    time, current, reference = recovery(1e-9)
+    current[(time > 50e-9) & (time < 51e-9)] = 0.5 * reference[0]
+    assert pump.enable_time(time, current, reference, 10e-9) == pytest.approx(41e-9, abs=20e-12)
+
+
+def test_enable_time_follows_a_moving_reference():
+    time = np.arange(0.0, 100e-9, 10e-12)
+    reference = 80e-6 * (1 - 0.3 * time / time[-1])
+    current = np.where(time < 30e-9, 0.5, 1.0) * reference
+    assert pump.enable_time(time, current, reference, 10e-9) == pytest.approx(20e-9, abs=20e-12)
+
+
+def test_enable_time_never_reached_fails():
+    time, current, reference = recovery(500e-9)
+    with pytest.raises(pump.PumpError):
+        pump.enable_time(time, current, reference, 10e-9)
+
+
+def test_enable_time_with_no_reference_current_fails():
+    time, current, reference = recovery(1e-9)
+    with pytest.raises(pump.PumpError):
+        pump.enable_time(time, current, -reference, 10e-9)
+
+
+def test_enable_time_start_outside_run_fails():
+    time, current, reference = recovery(1e-9)
+    with pytest.raises(pump.PumpError):
+        pump.enable_time(time, current, reference, 300e-9)
+
+
+# ----------------------------------------------------------------------------
 # Missing or garbled input
 # ----------------------------------------------------------------------------
 
@@ -152,3 +215,8 @@ def test_garbled_table_fails(tmp_path):
     path.write_text(" time v(vctrl0)\n 0.0 0.9\n 1e-9 garbage\n")
     with pytest.raises(waves.WaveError):
         waves.read_wrdata(path)
+
+
+def test_unequal_current_vectors_fail():
+    with pytest.raises(pump.PumpError):
+        pump.enable_time([0.0, 1e-9, 2e-9], [0.0, 1e-6], [1e-6, 1e-6, 1e-6], 0.0)
