@@ -26,7 +26,9 @@ module delay_line_model (
   end
 
   // The line inverts, and each edge takes half the ring period less the mux's
-  // own delay, taken at the control voltage of the moment it enters.
+  // own delay, taken at the control voltage of the moment it enters. Rising
+  // and falling edges go through separate assignments, because Verilator
+  // keeps one pending event for each, and a short phase must not lose one.
   always @(out or en or ready) begin
     real delay;
     realtime arrival;
@@ -38,7 +40,8 @@ module delay_line_model (
       assert (arrival > last)
         else $error("delay_line_model: edge at %t overtakes the one at %t", arrival, last);
       last = arrival;
-      dlo <= #(delay * 1e12) !out;
+      if (out) dlo <= #(delay * 1e12) 1'b0;
+      else     dlo <= #(delay * 1e12) 1'b1;
     end
   end
 

@@ -47,7 +47,8 @@ module divider_mux_model (
   always @(chosen or sync) begin
     assert (!$isunknown({rstb, oe, sel})) else $error("divider_mux_model: input unknown");
     if (!chosen) enable = sync[1];
-    clkdiv <= #(BUFFER * 1e12) chosen && enable;
+    if (chosen && enable) clkdiv <= #(BUFFER * 1e12) 1'b1;
+    else                  clkdiv <= #(BUFFER * 1e12) 1'b0;
   end
 
 endmodule

@@ -34,19 +34,24 @@ module injection_mux_model (
 
   // Edges pass on the select as it stood before them. SEL is set only while
   // REF and DLO are both low and cleared only once both are high, so a change
-  // of select never moves OUT.
+  // of select never moves OUT. Each edge of each path has its own delayed
+  // assignment, since Verilator keeps one pending event for each.
   always @(rstb or ref_clk or dlo or selreq or fben) begin
     assert (!$isunknown({rstb, ref_clk, dlo, selreq, fben})) else $error("injection_mux_model: input unknown");
 
     if (ref_clk != ref_last) begin
-      if (sel) out <= #((MUX_DELAY + mux_skew) * 1e12) ref_clk;
-      refd <= #(GATE_DELAY * 1e12) ref_clk;
+      if (sel && ref_clk)  out <= #((MUX_DELAY + mux_skew) * 1e12) 1'b1;
+      if (sel && !ref_clk) out <= #((MUX_DELAY + mux_skew) * 1e12) 1'b0;
+      if (ref_clk) refd <= #(GATE_DELAY * 1e12) 1'b1;
+      else         refd <= #(GATE_DELAY * 1e12) 1'b0;
       ref_last = ref_clk;
     end
 
     if (dlo != dlo_last) begin
-      if (!sel) out <= #(MUX_DELAY * 1e12) dlo;
-      fb <= #(GATE_DELAY * 1e12) dlo && fb_enable;
+      if (!sel && dlo)  out <= #(MUX_DELAY * 1e12) 1'b1;
+      if (!sel && !dlo) out <= #(MUX_DELAY * 1e12) 1'b0;
+      if (dlo) fb <= #(GATE_DELAY * 1e12) fb_enable;
+      else     fb <= #(GATE_DELAY * 1e12) 1'b0;
       dlo_last = dlo;
     end
 

@@ -29,7 +29,8 @@ module output_buffer_model (
   always @(in or sync) begin
     assert (!$isunknown({oe, in})) else $error("output_buffer_model: input unknown");
     if (!in) enable = sync[1];
-    clkout <= #(BUFFER * 1e12) in && enable;
+    if (in && enable) clkout <= #(BUFFER * 1e12) 1'b1;
+    else              clkout <= #(BUFFER * 1e12) 1'b0;
   end
 
 endmodule

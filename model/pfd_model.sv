@@ -18,10 +18,8 @@ module pfd_model (
   import kaitrim_params::*;
 
   // inputs as the flip-flops see them, skewed by pfd_skew
-  logic        ref_seen = 0;
-  logic        fb_seen  = 0;
-  int unsigned clears   = 0;
-  int unsigned cleared  = 0;
+  logic ref_seen = 0;
+  logic fb_seen  = 0;
 
   initial begin
     wait (loaded);
@@ -29,41 +27,38 @@ module pfd_model (
     dn = 0;
   end
 
-  always @(refd) ref_seen <= #((pfd_skew > 0.0 ? pfd_skew : 0.0) * 1e12) refd;
-  always @(fb)   fb_seen  <= #((pfd_skew < 0.0 ? -pfd_skew : 0.0) * 1e12) fb;
+  always @(refd) begin
+    if (refd) ref_seen <= #((pfd_skew > 0.0 ? pfd_skew : 0.0) * 1e12) 1'b1;
+    else      ref_seen <= #((pfd_skew > 0.0 ? pfd_skew : 0.0) * 1e12) 1'b0;
+  end
 
-  // set, reset and overlap
+  always @(fb) begin
+    if (fb) fb_seen <= #((pfd_skew < 0.0 ? -pfd_skew : 0.0) * 1e12) 1'b1;
+    else    fb_seen <= #((pfd_skew < 0.0 ? -pfd_skew : 0.0) * 1e12) 1'b0;
+  end
+
+  // set and reset
   always @(negedge rstb) begin
     up = 0;
     dn = 0;
-    clears++;
   end
 
   always @(posedge ref_seen) begin
     assert (!$isunknown(rstb)) else $error("pfd_model: RSTB unknown");
-    if (rstb) begin
-      up = 1;
-      overlap();
-    end
+    if (rstb) up = 1;
   end
 
   always @(posedge fb_seen) begin
     assert (!$isunknown(rstb)) else $error("pfd_model: RSTB unknown");
-    if (rstb) begin
-      dn = 1;
-      overlap();
-    end
+    if (rstb) dn = 1;
   end
 
-  task automatic overlap();
-    if (up && dn) begin
-      clears++;
-      cleared <= #(pfd_reset * 1e12) clears;
-    end
-  endtask
-
-  always @(cleared) begin
-    if (cleared == clears) begin
+  // overlap: both outputs clear pfd_reset after both are high
+  initial begin
+    wait (loaded);
+    forever begin
+      wait (up && dn);
+      #(pfd_reset * 1e12);
       up = 0;
       dn = 0;
     end
