@@ -576,7 +576,7 @@ T {follower drives VCTRL in preset, L 0.15 because longer PMOS is weak when cold
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3840 0 0 {name=CREPL model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 3810 0 0 {name=l381 lab=REPL}
 C {lab_pin.sym} 0 3870 0 0 {name=l382 lab=VSS}
-T {holds the replica through a 1 ns DN pulse at ss, so the UP tail does not dump into VCTRL} 40 3780 0 0 0.2 0.2 {}
+T {holds the replica through a 1 ns DN pulse at ss, so the UP tail does not dump into VCTRL} 40 3900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 2240 0 0 {name=MEUPN L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 2210 0 0 {name=l469 lab=NUP}
 C {lab_pin.sym} 3480 2240 0 0 {name=l470 lab=EN}
