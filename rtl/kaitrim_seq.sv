@@ -82,6 +82,7 @@ module kaitrim_seq (
   logic [5:0] mask;
   logic [1:0] out_run;
   logic [1:0] mispair_run;
+  logic       repair_armed, repaired, late_seen;
   logic [5:0] in_run;
   logic [1:0] end_run;
   logic       last_up, stepped;
@@ -107,10 +108,11 @@ module kaitrim_seq (
 
   // A ring slow at the injected edge loses its FB edge to the enable latch,
   // and the detector then pairs each REF with the next FB and pumps VCTRL to
-  // the rail. VCTRL over VHI with the ring early can only mean that, so the
-  // detector is reset for a cycle and pairs again.
+  // the rail. A detector that pairs right never drives VCTRL up past VHI with
+  // the ring early, so once VCTRL has been seen under VHI in a closed loop,
+  // VCTRL over VHI with the ring early resets the detector for a cycle.
   assign closed    = state == RUN || state == TRIM || state == TRACK;
-  assign mispaired = closed && above_hi && early && mispair_run == MISPAIR_LAST;
+  assign mispaired = closed && repair_armed && above_hi && early && mispair_run == MISPAIR_LAST;
 
   assign monitored  = state == TRIM || state == TRACK || (state == RUN && purpose == RELOCK);
   assign lost       = monitored && mask == 0 && outside && out_run == LOSS_RUN_LAST;
@@ -165,6 +167,8 @@ module kaitrim_seq (
   endtask
 
   task automatic release_resets(purpose_t next);
+    repair_armed   <= 1'b0;
+    repaired       <= 1'b0;
     state          <= RELEASE;
     purpose        <= next;
     count          <= '0;
@@ -228,6 +232,9 @@ module kaitrim_seq (
       mask             <= '0;
       out_run          <= '0;
       mispair_run      <= '0;
+      repair_armed     <= 1'b0;
+      repaired         <= 1'b0;
+      late_seen        <= 1'b0;
       repair           <= 1'b0;
       in_run           <= '0;
       end_run          <= '0;
@@ -255,6 +262,16 @@ module kaitrim_seq (
         mispair_run <= '0;
       else
         mispair_run <= mispair_run + 2'd1;
+      if (mispaired) begin
+        repair_armed <= 1'b0;
+        repaired     <= 1'b1;
+        late_seen    <= 1'b0;
+      end else begin
+        if (closed && !above_hi)
+          repair_armed <= 1'b1;
+        if (closed && !early)
+          late_seen <= 1'b1;
+      end
 
       // mode changes
       if (!enable && state != IDLE && state != CLOSE) begin
@@ -346,9 +363,11 @@ module kaitrim_seq (
               end
 
             default:
+              // After a re-pair VCTRL comes down from the rail, so the count
+              // also waits for the ring to be called late once.
               if (mispaired)
                 count <= '0;
-              else if (count == RELOCK_SETTLE - 7'd1) begin
+              else if (count >= RELOCK_SETTLE - 7'd1 && (!repaired || late_seen)) begin
                 lock <= woke;
                 start_tracking(!woke);
               end
