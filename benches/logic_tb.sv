@@ -375,10 +375,10 @@ module logic_tb;
     presets = 0;
     fork
       begin
-        wait_lock(RELOCK_LIMIT + 20, took);
+        wait_lock(COLD_LIMIT, took);
       end
       begin
-        while (!lock && cycle - exit_cycle < RELOCK_LIMIT + 20) begin
+        while (!lock && cycle - exit_cycle < COLD_LIMIT) begin
           @(posedge ref_clk);
           if (trim_value() != trim_kept) frozen_faults++;
           if (loop.control.preset) presets++;

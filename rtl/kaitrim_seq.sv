@@ -182,10 +182,10 @@ module kaitrim_seq (
     lock    <= 1'b0;
   endtask
 
-  task automatic start_tracking(logic searched);
+  task automatic start_tracking(logic decided);
     state          <= TRACK;
     count          <= '0;
-    by_decisions   <= searched;
+    by_decisions   <= decided;
     early_count    <= '0;
     previous_valid <= 1'b0;
     in_run         <= '0;
@@ -252,6 +252,8 @@ module kaitrim_seq (
       count <= count + 7'd1;
       if (mask != 0)
         mask <= mask - 6'd1;
+
+      // loss and re-pair runs
       if (!monitored || !outside)
         out_run <= '0;
       else if (out_run != LOSS_RUN_LAST)
@@ -291,7 +293,6 @@ module kaitrim_seq (
         lost_band    <= band;
         close_gates(TO_BIAS);
       end else
-
       case (state)
         IDLE:
           if (enable)
@@ -364,10 +365,11 @@ module kaitrim_seq (
 
             default:
               // After a re-pair VCTRL comes down from the rail, so the count
-              // also waits for the ring to be called late once.
+              // also waits for the ring to be called late once, or for the
+              // count's end where a noiseless loop settles on the early side.
               if (mispaired)
                 count <= '0;
-              else if (count >= RELOCK_SETTLE - 7'd1 && (!repaired || late_seen)) begin
+              else if ((count >= RELOCK_SETTLE - 7'd1 && (!repaired || late_seen)) || &count) begin
                 lock <= woke;
                 start_tracking(!woke);
               end
