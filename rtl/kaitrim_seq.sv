@@ -110,7 +110,8 @@ module kaitrim_seq (
   // and the detector then pairs each REF with the next FB and pumps VCTRL to
   // the rail. A detector that pairs right never drives VCTRL up past VHI with
   // the ring early, so once VCTRL has been seen under VHI in a closed loop,
-  // VCTRL over VHI with the ring early resets the detector for a cycle.
+  // every four cycles of VCTRL over VHI with the ring early reset the
+  // detector for a cycle.
   assign closed    = state == RUN || state == TRIM || state == TRACK;
   assign mispaired = closed && repair_armed && above_hi && early && mispair_run == MISPAIR_LAST;
 
@@ -265,9 +266,8 @@ module kaitrim_seq (
       else
         mispair_run <= mispair_run + 2'd1;
       if (mispaired) begin
-        repair_armed <= 1'b0;
-        repaired     <= 1'b1;
-        late_seen    <= 1'b0;
+        repaired  <= 1'b1;
+        late_seen <= 1'b0;
       end else begin
         if (closed && !above_hi)
           repair_armed <= 1'b1;
