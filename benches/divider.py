@@ -15,7 +15,7 @@ from kaitrim.divider import (MeasureError, duty_difference_pct, duty_parameter, 
 PERIOD   = 1.25e-9
 RELEASE  = 1e-9
 SETTLED  = 8e-9
-STOP     = 32e-9
+STOP     = 46e-9   # CLKDIV opens three CLKDIV periods after reset, through the OE flops
 PROBE    = 8e-9
 RATIOS   = (3, 5)
 LOAD_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_1")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# r11_divmux.py    CLKDIV pulses through standby and a DIVSEL change
+# r11_divmux.py    output pulses through OE, standby and DIVSEL
 # ----------------------------------------------------------------------------
 
 import os
@@ -11,24 +11,50 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kaitrim import spice, waves                        # noqa: E402
-from kaitrim.divider import MeasureError, pulse_widths, runt_count, window  # noqa: E402
+from kaitrim.divider import (MeasureError, gaps, gate_latencies, pulse_widths,  # noqa: E402
+                             runt_count, window)
 
-PERIOD = 1.25e-9
-STOP   = 84e-9
+PERIOD  = 1.25e-9
+DIVIDED = 3 * PERIOD
 LOAD_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_1")
 
-# Controller sequence: OE closes, RSTB falls a CLKDIV period later, DIVSEL
+# OE sweep at /3: each edge lands 1/16 of a CLKDIV period later than the one
+# before, so the falls and the rises each take 8 phases of CLKDIV, and, since
+# the step is 3/16 of a clock period, 8 phases of CLKOUT too. Three CLKDIV
+# periods between edges let the synchroniser act on each edge on its own.
+SWEEP_START = 32.0e-9
+SWEEP_STEP  = 3 * DIVIDED + DIVIDED / 16
+SWEEP_EDGES = 16
+SWEEP_STOP  = SWEEP_START + SWEEP_EDGES * SWEEP_STEP
+
+# Controller sequence after the sweep: OE closes, RSTB falls four CLKDIV
+# periods later (two flops, the gate's latch and one spare period), DIVSEL
 # changes in reset, then RSTB and OE rise. The two entries close OE at
 # different clock phases, from /3 into /5 and back.
+ENTRY_3 = SWEEP_STOP + 10.0e-9
+OPEN_5  = ENTRY_3 + 20.3e-9
+ENTRY_5 = OPEN_5 + 50.1e-9
+OPEN_3  = ENTRY_5 + 30.9e-9
+STOP    = OPEN_3 + 32.0e-9
+
+
+def oe_sweep():
+    return [(SWEEP_START + index * SWEEP_STEP, index % 2) for index in range(SWEEP_EDGES)]
+
+
 EVENTS = {
-    "RSTB":   [(2.0e-9, 1), (25.2e-9, 0), (27.5e-9, 1), (61.0e-9, 0), (63.5e-9, 1)],
-    "OE":     [(4.0e-9, 1), (20.9e-9, 0), (29.0e-9, 1), (54.3e-9, 0), (65.2e-9, 1)],
-    "DIVSEL": [(26.0e-9, 1), (62.0e-9, 0)],
+    "RSTB":   [(2.0e-9, 1), (ENTRY_3 + 16.0e-9, 0), (ENTRY_3 + 18.6e-9, 1),
+               (ENTRY_5 + 26.0e-9, 0), (ENTRY_5 + 28.6e-9, 1)],
+    "OE":     [(4.0e-9, 1), *oe_sweep(), (ENTRY_3, 0), (OPEN_5, 1), (ENTRY_5, 0), (OPEN_3, 1)],
+    "DIVSEL": [(ENTRY_3 + 17.1e-9, 1), (ENTRY_5 + 27.1e-9, 0)],
 }
 INITIAL = {"RSTB": 0, "OE": 0, "DIVSEL": 0}
 
-# /3 before, /5 between and /3 after, with two CLKDIV periods left for restart
-SPANS = [(3, 4.0e-9, 20.9e-9), (5, 29.0e-9, 54.3e-9), (3, 65.2e-9, STOP)]
+# Ratio checks start once the synchroniser has passed OE, three CLKDIV periods
+# after it rises: /3 before the sweep, /5 between the entries and /3 after.
+SYNC_PERIODS = 3
+SPANS = [(ratio, opened + SYNC_PERIODS * ratio * PERIOD, closed) for ratio, opened, closed in
+         ((3, 4.0e-9, SWEEP_START), (5, OPEN_5, ENTRY_5), (3, OPEN_3, STOP))]
 
 
 # ----------------------------------------------------------------------------
@@ -40,14 +66,14 @@ def pwl(name, initial, events, edge=50e-12):
     points = [f"0 {level if initial else 0}"]
     state = initial
     for time, value in events:
-        points += [f"{time:.5g} {level if state else 0}", f"{time + edge:.5g} {level if value else 0}"]
+        points += [f"{time:.7g} {level if state else 0}", f"{time + edge:.7g} {level if value else 0}"]
         state = value
     return f"V{name} {name}_SRC 0 PWL({' '.join(points)})"
 
 
 def deck():
     lines = [
-        spice.preamble("r11_divmux: CLKDIV through standby and a DIVSEL change", kit=spice.DRIVER_CELLS + LOAD_CELLS),
+        spice.preamble("r11_divmux: outputs through an OE sweep, standby and a DIVSEL change", kit=spice.DRIVER_CELLS + LOAD_CELLS),
         "VDD VDD 0 {vdd}",
         "VSS VSS 0 0",
         "VSEL1 SEL1 0 {vdd}",
@@ -108,6 +134,19 @@ def shortest_legal_half(ratios, period):
     return min(ratios) * period / 2
 
 
+def pulse_figures(name, time, value, vdd, ratios):
+    """Shortest pulse and runt count of one output, the runt limit being half
+    its shortest legal half period."""
+    limit = shortest_legal_half(ratios, PERIOD) / 2
+    spice.figure(f"{name}_min_pulse_ps", float(pulse_widths(time, value, vdd / 2).min() * 1e12))
+    spice.figure(f"{name}_runts", runt_count(time, value, vdd, limit))
+
+
+def sweep_enables():
+    edges = [time for time, _ in oe_sweep()]
+    return list(zip(edges[::2], edges[1::2]))
+
+
 def main():
     where = spice.corner()
     vdd = where["vdd"]
@@ -115,12 +154,18 @@ def main():
     table = waves.read_wrdata(os.path.join(where["dir"], "r11.txt"))
     time = waves.column(table, "time")
     clkdiv = waves.column(table, "v(clkdiv)")
+    clkout = waves.column(table, "v(clkout)")
 
     check_ratios(time, clkdiv, vdd / 2, SPANS, PERIOD)
-    limit = shortest_legal_half([ratio for ratio, _, _ in SPANS], PERIOD) / 2
-    spice.figure("r11_min_pulse_ps", float(pulse_widths(time, clkdiv, vdd / 2).min() * 1e12))
-    spice.figure("r11_runts", runt_count(time, clkdiv, vdd, limit))
-    spice.figure("clkout_min_pulse_ps", float(pulse_widths(time, waves.column(table, "v(clkout)"), vdd / 2).min() * 1e12))
+    pulse_figures("clkdiv", time, clkdiv, vdd, [ratio for ratio, _, _ in SPANS])
+    pulse_figures("clkout", time, clkout, vdd, [1])
+
+    # every OE pulse of the sweep must gate each output once
+    for name, value, period in (("clkdiv", clkdiv, DIVIDED), ("clkout", clkout, PERIOD)):
+        local_time, local_value = window(time, value, SWEEP_START, SWEEP_STOP)
+        closing, opening = gate_latencies(sweep_enables(), gaps(local_time, local_value, vdd / 2, 1.5 * period))
+        spice.figure(f"{name}_close_ns", closing * 1e9)
+        spice.figure(f"{name}_open_ns", opening * 1e9)
 
 
 if __name__ == "__main__":

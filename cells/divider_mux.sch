@@ -56,34 +56,53 @@ C {lab_pin.sym} 1240 380 0 0 {name=l22 lab=MA}
 C {lab_pin.sym} 1240 420 0 0 {name=l23 lab=MB}
 C {lab_pin.sym} 1360 400 0 0 {name=l24 lab=MX}
 T {drives the clock gate} 1240 480 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlclkp_1.sym} 1700 400 0 0 {name=XG VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1610 390 0 0 {name=l25 lab=MX}
-C {lab_pin.sym} 1610 410 0 0 {name=l26 lab=OE}
-C {lab_pin.sym} 1790 390 0 0 {name=l27 lab=G}
-T {clock gate, 1x, light load on MX} 1640 480 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkinv_1.sym} 2000 400 0 0 {name=XI1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1960 400 0 0 {name=l46 lab=G}
-C {lab_pin.sym} 2040 400 0 0 {name=l47 lab=GB}
-T {smallest clock inverter, same as XI2} 1940 480 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlclkp_1.sym} 2300 400 0 0 {name=XGM VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2210 390 0 0 {name=l48 lab=GB}
-C {lab_pin.sym} 2210 410 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} 2390 390 0 0 {name=l50 lab=GM}
-T {copy of XG, always enabled, on the inverted clock} 2240 480 0 0 0.2 0.2 {}
-T {XGM gives CLKDIV's falling edge the same stacked-NMOS delay that XG gives its rising edge.} 1640 520 0 0 0.25 0.25 {}
-T {With XG alone, CLKDIV was about 1% narrower than CLKO.} 1640 545 0 0 0.25 0.25 {}
-C {sky130_stdcells/clkinv_1.sym} 2600 400 0 0 {name=XI2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2560 400 0 0 {name=l51 lab=GM}
-C {lab_pin.sym} 2640 400 0 0 {name=l52 lab=GMB}
-T {same as XI1, so XG and XGM see equal loads} 2540 480 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkinv_2.sym} 2900 400 0 0 {name=XO1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2860 400 0 0 {name=l53 lab=GMB}
-C {lab_pin.sym} 2940 400 0 0 {name=l54 lab=DIVB}
-T {taper, fanout about 3} 2840 480 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkinv_8.sym} 3200 400 0 0 {name=XO2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 3160 400 0 0 {name=l55 lab=DIVB}
-C {lab_pin.sym} 3240 400 0 0 {name=l56 lab=CLKDIV}
-T {drives 50 fF and the CLKDIV tree} 3140 480 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkinv_2.sym} 1600 400 0 0 {name=XI1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1560 400 0 0 {name=l25 lab=MX}
+C {lab_pin.sym} 1640 400 0 0 {name=l26 lab=MXB}
+T {2x for sharp MXB edges, as 1x left CLKDIV 0.41% narrower at ss} 1540 480 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlclkp_1.sym} 1900 400 0 0 {name=XGM VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1810 390 0 0 {name=l27 lab=MXB}
+C {lab_pin.sym} 1810 410 0 0 {name=l46 lab=VDD}
+C {lab_pin.sym} 1990 390 0 0 {name=l47 lab=GM}
+T {copy of XG, always enabled, on the inverted clock} 1840 480 0 0 0.2 0.2 {}
+T {XGM gives CLKDIV's falling edge the same stacked-NMOS delay that XG gives its rising edge.} 1540 520 0 0 0.25 0.25 {}
+T {With XG alone, CLKDIV was about 1% narrower than CLKO. XGM comes first because its latch} 1540 545 0 0 0.25 0.25 {}
+T {loads only while its clock is low, and after XG it would never load while the gate is closed.} 1540 570 0 0 0.25 0.25 {}
+C {sky130_stdcells/clkinv_1.sym} 2200 400 0 0 {name=XI2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2160 400 0 0 {name=l48 lab=GM}
+C {lab_pin.sym} 2240 400 0 0 {name=l49 lab=GCK}
+T {smallest clock inverter, drives XG alone} 2140 480 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkinv_1.sym} 2200 700 0 0 {name=XI3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2160 700 0 0 {name=l50 lab=GM}
+C {lab_pin.sym} 2240 700 0 0 {name=l51 lab=FCK}
+T {flop clock apart from GCK, so XG and XGM see equal loads} 2140 780 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 2500 -200 0 0 {name=XF1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2410 -220 0 0 {name=l59 lab=FCK}
+C {lab_pin.sym} 2410 -200 0 0 {name=l60 lab=OE}
+C {lab_pin.sym} 2410 -180 0 0 {name=l61 lab=RSTB}
+C {lab_pin.sym} 2590 -220 0 0 {name=l62 lab=OE1}
+C {sky130_stdcells/dfrtp_1.sym} 2800 -200 0 0 {name=XF2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2710 -220 0 0 {name=l63 lab=FCK}
+C {lab_pin.sym} 2710 -200 0 0 {name=l64 lab=OE1}
+C {lab_pin.sym} 2710 -180 0 0 {name=l65 lab=RSTB}
+C {lab_pin.sym} 2890 -220 0 0 {name=l66 lab=OES}
+T {OE synchroniser, smallest reset flops} 2440 -120 0 0 0.2 0.2 {}
+T {OE comes from the REF domain. The flops change OES just after GCK rises, so XG's latch,} 2440 -90 0 0 0.25 0.25 {}
+T {open while GCK is low, never sees it change near its closing edge. The reset clears OES} 2440 -65 0 0 0.25 0.25 {}
+T {only after the controller has closed the gate.} 2440 -40 0 0 0.25 0.25 {}
+C {sky130_stdcells/dlclkp_1.sym} 2500 400 0 0 {name=XG VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2410 390 0 0 {name=l52 lab=GCK}
+C {lab_pin.sym} 2410 410 0 0 {name=l53 lab=OES}
+C {lab_pin.sym} 2590 390 0 0 {name=l54 lab=G}
+T {clock gate, 1x, load equal to XGM's} 2440 480 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkinv_2.sym} 2800 400 0 0 {name=XO1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2760 400 0 0 {name=l55 lab=G}
+C {lab_pin.sym} 2840 400 0 0 {name=l56 lab=DIVB}
+T {input as XI2 and XI3 together} 2740 480 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkinv_8.sym} 3100 400 0 0 {name=XO2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3060 400 0 0 {name=l57 lab=DIVB}
+C {lab_pin.sym} 3140 400 0 0 {name=l58 lab=CLKDIV}
+T {drives 50 fF and the CLKDIV tree} 3040 480 0 0 0.2 0.2 {}
 C {capa.sym} 0 800 0 0 {name=CW1 m=1 value=2f}
 C {lab_pin.sym} 0 770 0 0 {name=l28 lab=CKB}
 C {lab_pin.sym} 0 830 0 0 {name=l29 lab=VSS}
@@ -112,18 +131,27 @@ C {capa.sym} 640 800 0 0 {name=CW9 m=1 value=2f}
 C {lab_pin.sym} 640 770 0 0 {name=l44 lab=MX}
 C {lab_pin.sym} 640 830 0 0 {name=l45 lab=VSS}
 C {capa.sym} 720 800 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 720 770 0 0 {name=l57 lab=G}
-C {lab_pin.sym} 720 830 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 720 770 0 0 {name=l67 lab=MXB}
+C {lab_pin.sym} 720 830 0 0 {name=l68 lab=VSS}
 C {capa.sym} 800 800 0 0 {name=CW11 m=1 value=2f}
-C {lab_pin.sym} 800 770 0 0 {name=l59 lab=GB}
-C {lab_pin.sym} 800 830 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 800 770 0 0 {name=l69 lab=GM}
+C {lab_pin.sym} 800 830 0 0 {name=l70 lab=VSS}
 C {capa.sym} 880 800 0 0 {name=CW12 m=1 value=2f}
-C {lab_pin.sym} 880 770 0 0 {name=l61 lab=GM}
-C {lab_pin.sym} 880 830 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 880 770 0 0 {name=l71 lab=GCK}
+C {lab_pin.sym} 880 830 0 0 {name=l72 lab=VSS}
 C {capa.sym} 960 800 0 0 {name=CW13 m=1 value=2f}
-C {lab_pin.sym} 960 770 0 0 {name=l63 lab=GMB}
-C {lab_pin.sym} 960 830 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 960 770 0 0 {name=l73 lab=FCK}
+C {lab_pin.sym} 960 830 0 0 {name=l74 lab=VSS}
 C {capa.sym} 1040 800 0 0 {name=CW14 m=1 value=2f}
-C {lab_pin.sym} 1040 770 0 0 {name=l65 lab=DIVB}
-C {lab_pin.sym} 1040 830 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 1040 770 0 0 {name=l75 lab=G}
+C {lab_pin.sym} 1040 830 0 0 {name=l76 lab=VSS}
+C {capa.sym} 1120 800 0 0 {name=CW15 m=1 value=2f}
+C {lab_pin.sym} 1120 770 0 0 {name=l77 lab=DIVB}
+C {lab_pin.sym} 1120 830 0 0 {name=l78 lab=VSS}
+C {capa.sym} 1200 800 0 0 {name=CW16 m=1 value=2f}
+C {lab_pin.sym} 1200 770 0 0 {name=l79 lab=OE1}
+C {lab_pin.sym} 1200 830 0 0 {name=l80 lab=VSS}
+C {capa.sym} 1280 800 0 0 {name=CW17 m=1 value=2f}
+C {lab_pin.sym} 1280 770 0 0 {name=l81 lab=OES}
+C {lab_pin.sym} 1280 830 0 0 {name=l82 lab=VSS}
 T {wire estimate} 0 860 0 0 0.2 0.2 {}

@@ -166,3 +166,41 @@ def mean_power_uw(time, current, vdd, start, stop):
         raise MeasureError("empty window for power")
     charge = np.trapezoid(current, time) if hasattr(np, "trapezoid") else np.trapz(current, time)
     return float(-charge / (time[-1] - time[0]) * vdd * 1e6)
+
+
+# ----------------------------------------------------------------------------
+# Gated intervals
+# ----------------------------------------------------------------------------
+
+def gaps(time, value, level, longer_than):
+    """Low stretches longer than longer_than, as (fall, rise) pairs; one still
+    open at the end runs to the last sample."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    rises = waves.crossings(time, value, level, "rise")
+    falls = waves.crossings(time, value, level, "fall")
+    if value[0] < level:
+        falls = np.concatenate([[time[0]], falls])
+    found = []
+    for fall in falls:
+        after = rises[rises > fall]
+        rise = after[0] if after.size else time[-1]
+        if rise - fall > longer_than:
+            found.append((float(fall), float(rise)))
+    return found
+
+
+def gate_latencies(enables, found):
+    """Longest time from an enable's fall to the start of its gap, and from its
+    rise to the end of that gap. enables holds (fall, rise) pairs, and each must
+    have exactly one gap that starts between them and ends after the rise."""
+    if len(found) != len(enables):
+        raise MeasureError(f"{len(found)} gated stretches for {len(enables)} enable pulses")
+    closing, opening = [], []
+    for (fall, rise), (start, stop) in zip(enables, found):
+        if not fall < start < rise < stop:
+            raise MeasureError(f"gap {start * 1e9:.4g} to {stop * 1e9:.4g} ns does not follow "
+                               f"the enable's fall at {fall * 1e9:.4g} and rise at {rise * 1e9:.4g} ns")
+        closing.append(start - fall)
+        opening.append(stop - rise)
+    return max(closing), max(opening)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_r11_divmux.py    runt count and ratio check of the R11 bench
+# test_r11_divmux.py    runts, ratios and OE sweep of the R11 bench
 # ----------------------------------------------------------------------------
 
 import importlib.util
@@ -84,3 +84,63 @@ def test_ratio_check_catches_a_missed_divsel_change():
     flat = np.zeros_like(time)
     with pytest.raises(divider.MeasureError):
         r11.check_ratios(time, flat, 0.9, [(3, 1e-9, 20e-9)], period)
+
+
+# ----------------------------------------------------------------------------
+# OE sweep
+# ----------------------------------------------------------------------------
+
+def test_sweep_puts_falls_and_rises_at_eight_phases_of_each_clock():
+    edges = r11.oe_sweep()
+    assert [level for _, level in edges] == [0, 1] * 8
+    for period in (r11.DIVIDED, r11.PERIOD):
+        for level in (0, 1):
+            phases = np.sort([np.mod(time, period) for time, value in edges if value == level])
+            steps = np.diff(np.concatenate([phases, [phases[0] + period]]))
+            assert steps == pytest.approx([period / 8] * 8, rel=1e-6)
+
+
+def gated(period, start, stop, cuts):
+    """Divided clock with the pulses that start inside any cut left out."""
+    edges = divided(1, period, start, stop)
+    kept = []
+    for rise, fall in zip(edges[::2], edges[1::2]):
+        if not any(begin <= rise < end for begin, end in cuts):
+            kept += [rise, fall]
+    return kept
+
+
+def test_gaps_and_latencies_have_known_values_in_either_order():
+    period = 3.75e-9
+    cuts = [(11.0e-9, 26.0e-9), (41.0e-9, 48.0e-9)]
+    time, value = pulses(gated(period, 1e-9, 70e-9, cuts), 70e-9)
+    found = divider.gaps(time, value, 0.9, 1.5 * period)
+    assert len(found) == 2
+    assert found[0] == pytest.approx((10.375e-9, 27.25e-9), abs=3e-12)
+    assert found[1] == pytest.approx((40.375e-9, 49.75e-9), abs=3e-12)
+    closing, opening = divider.gate_latencies([(8e-9, 24e-9), (39e-9, 46e-9)], found)
+    assert closing == pytest.approx(2.375e-9, abs=3e-12)
+    assert opening == pytest.approx(3.75e-9, abs=3e-12)
+    closing, opening = divider.gate_latencies([(9e-9, 25e-9), (37e-9, 47e-9)], found)
+    assert closing == pytest.approx(3.375e-9, abs=3e-12)
+    assert opening == pytest.approx(2.75e-9, abs=3e-12)
+
+
+def test_short_low_phase_is_no_gap():
+    time, value = pulses(divided(3, 1.25e-9, 1e-9, 30e-9), 30e-9)
+    assert divider.gaps(time, value, 0.9, 1.5 * 3.75e-9) == []
+
+
+def test_missing_or_misplaced_gap_fails():
+    period = 3.75e-9
+    time, value = pulses(gated(period, 1e-9, 70e-9, [(11.0e-9, 26.0e-9)]), 70e-9)
+    found = divider.gaps(time, value, 0.9, 1.5 * period)
+    with pytest.raises(divider.MeasureError):
+        divider.gate_latencies([(8e-9, 24e-9), (39e-9, 46e-9)], found)
+    with pytest.raises(divider.MeasureError):
+        divider.gate_latencies([(12e-9, 24e-9)], found)
+    with pytest.raises(divider.MeasureError):
+        divider.gate_latencies([(8e-9, 30e-9)], found)
+    flat = np.zeros_like(time)
+    with pytest.raises(divider.MeasureError):
+        divider.gate_latencies([(8e-9, 24e-9)], divider.gaps(time, flat, 0.9, 1.5 * period))
