@@ -55,7 +55,7 @@ C {sky130_stdcells/nand2_2.sym} 1300 400 0 0 {name=XM1C VGND=VSS VNB=VSS VPB=VDD
 C {lab_pin.sym} 1240 380 0 0 {name=l22 lab=MA}
 C {lab_pin.sym} 1240 420 0 0 {name=l23 lab=MB}
 C {lab_pin.sym} 1360 400 0 0 {name=l24 lab=MX}
-T {drives the clock gate} 1240 480 0 0 0.2 0.2 {}
+T {drives XI1, the head of the gate chain} 1240 480 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkinv_2.sym} 1600 400 0 0 {name=XI1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1560 400 0 0 {name=l25 lab=MX}
 C {lab_pin.sym} 1640 400 0 0 {name=l26 lab=MXB}
