@@ -25,6 +25,12 @@ TONE_WINDOW = 200
 TONE_CYCLES = (250, 200, 160, 125, 100, 80, 64, 50, 40, 32, 25, 20, 16, 12, 10, 8, 6, 5, 4)
 TONES      = tuple(1 / (cycles * measure.REF_PERIOD) for cycles in TONE_CYCLES)
 
+# A loop already 3 dB down at the lowest tone is run again at these, with a
+# settling long enough for a loop gain near 0.01.
+LOW_SETTLE = 1000
+LOW_CYCLES = (2000, 1000, 500)
+LOW_TONES  = tuple(1 / (cycles * measure.REF_PERIOD) for cycles in LOW_CYCLES)
+
 
 # ----------------------------------------------------------------------------
 # Model build and runs
@@ -87,29 +93,40 @@ def loop_figures(binary, folder, params_file, ratio):
     return figures
 
 
-def tone_figures(binary, folder, params_file, ratio, codes):
-    """Bandwidth and peaking at fixed codes, from the lock point of the loop run."""
-    plan = measure.tone_plan(TONES, TONE_SETTLE, TONE_WINDOW)
-    tones = folder / f"tones_n{ratio}.txt"
-    tones.write_text("".join(f"{frequency:.9g} {settle + window + 1}\n" for frequency, settle, window in plan))
-    log_path = simulate(binary, folder, f"tones_n{ratio}", [
+def tone_run(binary, folder, params_file, ratio, codes, name, tones, settle):
+    """Gains at the tones, at fixed codes from the lock point of the loop run."""
+    plan = measure.tone_plan(tones, settle, TONE_WINDOW)
+    path = folder / f"{name}.txt"
+    path.write_text("".join(f"{frequency:.9g} {settle + window + 1}\n" for frequency, settle, window in plan))
+    log_path = simulate(binary, folder, name, [
         f"+params={params_file}", "+mode=tones", f"+n={ratio}", f"+band={codes['band']}",
         f"+trim={codes['trim']}", f"+icp={codes['icp']}", f"+vctrl0={codes['vlock']:.6f}",
-        f"+amplitude={AMPLITUDE:.6g}", f"+settle={TONE_SETTLE}", f"+tones={tones}"])
+        f"+amplitude={AMPLITUDE:.6g}", f"+settle={TONE_SETTLE}", f"+tones={path}"])
     log, marks = measure.read_log(log_path, measure.TONE_COLUMNS)
-    gains = measure.tone_gains(log, marks, ratio, plan)
-    return measure.bandwidth(TONES, gains), measure.peaking_db(gains)
+    return measure.tone_gains(log, marks, ratio, plan)
+
+
+def tone_figures(binary, folder, params_file, ratio, codes):
+    """Bandwidth and peaking of the ring's period against the reference period."""
+    tones = TONES
+    gains = tone_run(binary, folder, params_file, ratio, codes, f"tones_n{ratio}", TONES, TONE_SETTLE)
+    if gains[0] < 1 / np.sqrt(2):
+        low = tone_run(binary, folder, params_file, ratio, codes, f"tones_low_n{ratio}", LOW_TONES, LOW_SETTLE)
+        tones, gains = LOW_TONES + TONES, np.concatenate([low, gains])
+    return measure.bandwidth(tones, gains), measure.peaking_db(gains)
 
 
 def betas(params, ratio, codes):
-    """Loop gain at the lock point and at both window ends of the chosen band."""
+    """Loop gain at the lock point and at both window ends of the chosen band,
+    from the same table that the model interpolates."""
     band, icp = codes["band"], codes["icp"]
     units = sum(params[f"icp_weight{bit}"] for bit in range(5) if (icp >> bit) & 1)
     current = 0.5 * (params["icp_up"] + params["icp_dn"]) * units
-    c1, c2 = params[f"band{band}_c1"], params[f"band{band}_c2"]
+    grid = [params[f"grid_v{index}"] for index in range(len(fit.GRID))]
+    periods = [params[f"band{band}_t{index}"] for index in range(len(fit.GRID))]
     result = {}
     for name, vctrl in (("lock", codes["vlock"]), ("vlo", params["vlo"]), ("vhi", params["vhi"])):
-        slope = c1 + 2 * c2 * (vctrl - params["vmid"])
+        slope = fit.pchip(grid, periods, vctrl, derivative=True)
         result[name] = measure.beta(ratio, slope, current, params["c_filter"])
     return result
 
@@ -138,7 +155,7 @@ def main():
     spice.figure("mux_skew_ps", params["mux_skew"] * 1e12)
     spice.figure("t_bias_en_ns", params["t_bias_en"] * 1e9)
     spice.figure("t_pump_en_ns", params["t_pump_en"] * 1e9)
-    spice.figure("period_fit_err_pct", side["fit_residual"] * 100)
+    spice.figure("shape_miss_pct", side["shape_miss"] * 100)
 
     binary = build(folder)
     results, failures = {}, []

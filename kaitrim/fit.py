@@ -15,13 +15,16 @@ class FitError(ValueError):
     pass
 
 
-BANDS     = tuple(range(8))
-VPOINTS   = (0.50, 0.7667, 1.0333, 1.30)
-SETTLE    = 3            # ring cycles dropped after the start
-CYCLES    = 3            # whole ring cycles measured
-SLOWEST   = 1.4          # longest period at a corner against the typical
-STEPS     = 80           # largest time step, a fraction of the typical period
-WIRE      = "20f"
+BANDS       = tuple(range(8))
+GRID        = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
+SHAPE_BAND  = 4              # run at every GRID point
+MAPPED      = (0.5, 0.9, 1.3)  # the other bands' points
+SHAPE_LIMIT = 0.01           # largest miss of a band against the shared shape
+SETTLE      = 3              # ring cycles dropped after the start
+CYCLES      = 3              # whole ring cycles measured
+SLOWEST     = 1.4            # longest period at a corner against the typical
+STEPS       = 80             # largest time step, a fraction of the typical period
+WIRE        = "20f"
 
 KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_2",)
 
@@ -36,6 +39,8 @@ NAMES = (
     + [f"band{band}_c{order}" for band in BANDS for order in range(3)]
     + ["vctrl_min", "vctrl_max", "cmp_off_hi", "cmp_off_mid", "cmp_off_lo"]
     + [f"icp_weight{bit}" for bit in range(5)]
+    + [f"grid_v{index}" for index in range(len(GRID))]
+    + [f"band{band}_t{index}" for band in BANDS for index in range(len(GRID))]
 )
 
 
@@ -88,37 +93,107 @@ def read_params(path):
 # Ring period fit
 # ----------------------------------------------------------------------------
 
+# The period has a knee near 0.65 V, where the floor current takes over from
+# the V-to-I, so a quadratic in VCTRL misses K_T by up to 20% inside the
+# window. Every band switches capacitance on the same starved stages, so its
+# period is an affine map of one shared shape: one band is run at every grid
+# point, each other band at three, and the model interpolates the table.
+
+def shape_table(periods, grid=GRID, shape_band=SHAPE_BAND, mapped=MAPPED, bands=BANDS):
+    """Period of every band at every grid point, and the largest miss of a band's
+    middle point against its map, as a share of its period.
+
+    periods holds {(band, vctrl): s} for the shape band at every grid point and
+    for the other bands at the mapped points."""
+    try:
+        shape = np.array([periods[(shape_band, vctrl)] for vctrl in grid])
+    except KeyError as missing:
+        raise FitError(f"no ring period at {missing}") from None
+    check_falls(grid, shape, f"band {shape_band}")
+    table, worst = {shape_band: shape}, 0.0
+    for band in bands:
+        if band == shape_band:
+            continue
+        try:
+            measured = np.array([periods[(band, vctrl)] for vctrl in mapped])
+        except KeyError as missing:
+            raise FitError(f"no ring period at {missing}") from None
+        basis = np.interp(mapped, grid, shape)
+        slope, offset = np.polyfit(basis, measured, 1)
+        if not slope > 0:
+            raise FitError(f"band {band} does not follow the shape of band {shape_band}")
+        miss = float(np.max(np.abs(offset + slope * basis - measured) / measured))
+        if miss > SHAPE_LIMIT:
+            raise FitError(f"band {band} misses the shared shape by {miss * 100:.2f}%")
+        worst = max(worst, miss)
+        table[band] = offset + slope * shape
+        check_falls(grid, table[band], f"band {band}")
+    return table, worst
+
+
+def check_falls(voltages, periods, name):
+    if not np.all(np.isfinite(periods)) or np.any(np.asarray(periods) <= 0):
+        raise FitError(f"{name}: periods must be positive")
+    if np.any(np.diff(periods) >= 0):
+        raise FitError(f"{name}: the period does not fall as VCTRL rises")
+
+
+def pchip_slopes(voltages, periods):
+    """Slopes at the points of a monotone piecewise cubic (Fritsch and Carlson),
+    as the model computes them."""
+    x = np.asarray(voltages, dtype=float)
+    y = np.asarray(periods, dtype=float)
+    if x.size < 3 or x.shape != y.shape or np.any(np.diff(x) <= 0):
+        raise FitError("three points or more with rising voltages are needed")
+    h = np.diff(x)
+    delta = np.diff(y) / h
+    slopes = np.zeros_like(y)
+    for k in range(1, x.size - 1):
+        if delta[k - 1] * delta[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            slopes[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
+    for end, step, other, near, far in ((0, h[0], h[1], delta[0], delta[1]),
+                                        (-1, h[-1], h[-2], delta[-1], delta[-2])):
+        value = ((2 * step + other) * near - step * far) / (step + other)
+        if value * near <= 0:
+            value = 0.0
+        elif near * far <= 0 and abs(value) > abs(3 * near):
+            value = 3 * near
+        slopes[end] = value
+    return slopes
+
+
+def pchip(voltages, periods, vctrl, derivative=False):
+    """Period, or its slope, of the monotone cubic at vctrl, clamped to the grid."""
+    x = np.asarray(voltages, dtype=float)
+    y = np.asarray(periods, dtype=float)
+    slopes = pchip_slopes(x, y)
+    v = min(max(float(vctrl), x[0]), x[-1])
+    k = int(np.clip(np.searchsorted(x, v) - 1, 0, x.size - 2))
+    h = x[k + 1] - x[k]
+    t = (v - x[k]) / h
+    if derivative:
+        return float((6 * t * t - 6 * t) / h * y[k] + (3 * t * t - 4 * t + 1) * slopes[k]
+                     + (-6 * t * t + 6 * t) / h * y[k + 1] + (3 * t * t - 2 * t) * slopes[k + 1])
+    return float((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * h * slopes[k]
+                 + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h * slopes[k + 1])
+
+
 def fit_band(voltages, periods, vmid):
     """Period against VCTRL as c0 + c1 (v - vmid) + c2 (v - vmid)^2, least squares.
 
-    The period must fall as VCTRL rises at every point, and over the whole span
-    of the fit."""
+    These are the parameter file's plain form, kept beside the table."""
     voltages = np.asarray(voltages, dtype=float)
     periods = np.asarray(periods, dtype=float)
     if voltages.shape != periods.shape or voltages.size < 4:
         raise FitError("four points or more are needed for a quadratic with a residual")
-    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
-        raise FitError("periods must be positive")
     order = np.argsort(voltages)
     voltages, periods = voltages[order], periods[order]
     if np.any(np.diff(voltages) <= 0):
         raise FitError("voltages must differ")
-    if np.any(np.diff(periods) >= 0):
-        raise FitError("the period does not fall as VCTRL rises")
+    check_falls(voltages, periods, "the band")
     c2, c1, c0 = np.polyfit(voltages - vmid, periods, 2)
-    span = np.linspace(voltages[0], voltages[-1], 33) - vmid
-    if np.any(c1 + 2 * c2 * span >= 0):
-        raise FitError("the fitted period does not fall across the whole span")
     return float(c0), float(c1), float(c2)
-
-
-def fit_residual(voltages, periods, vmid, coefficients):
-    """Largest fit error as a share of the measured period."""
-    c0, c1, c2 = coefficients
-    x = np.asarray(voltages, dtype=float) - vmid
-    model = c0 + c1 * x + c2 * x * x
-    periods = np.asarray(periods, dtype=float)
-    return float(np.max(np.abs(model - periods) / periods))
 
 
 def mean_period(time, out, vdd):
@@ -201,10 +276,9 @@ def ring_control(runs, vdd):
     return "\n".join(lines)
 
 
-def ring_periods(folder, vdd, bands=BANDS, voltages=VPOINTS):
-    """Mean ring period at every band and control voltage, {(band, vctrl): s}."""
+def ring_periods(folder, vdd, runs):
+    """Mean ring period of every (band, vctrl) run, {(band, vctrl): s}."""
     folder = Path(folder)
-    runs = [(band, vctrl) for band in bands for vctrl in voltages]
     deck = "\n".join([
         spice.preamble("model fit: delay_line and injection_mux ring", kit=KIT),
         ring_netlist(),
@@ -333,8 +407,9 @@ VMID_BAND    = 5e-3
 
 
 def enable_netlist():
-    """Two lanes of bias and pump with UP held: the first enables the bias,
-    the second the pump's steering alone."""
+    """Two lanes of bias and pump. The first enables the bias with UP held. The
+    second enables the pump's steering alone and raises UP with it, as the
+    detector may at the first reference edge after the release."""
     lines = [
         "VDD  VDD  0 {vdd}",
         "VSS  VSS  0 0",
@@ -343,12 +418,13 @@ def enable_netlist():
         *[f"VICP{bit} ICP{bit} 0 {{vdd*{(TRIM_CODE >> bit) & 1}}}" for bit in range(5)],
         f"VEN_SRC EN_SRC 0 PWL(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 50e-12:.6g} {{vdd}})",
         "XENB EN_SRC VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2",
+        "XENI EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_2",
     ]
-    for lane, (bias_enable, pump_enable) in enumerate((("EN", "ON"), ("ON", "EN"))):
+    for lane, (bias_enable, pump_enable, up, upb) in enumerate((("EN", "ON", "ON", "OFF"), ("ON", "EN", "EN", "ENB"))):
         lines += [
             f"XBIAS{lane} VDD VSS {bias_enable} IREF{lane} IFLOOR{lane} VMID{lane} VHI{lane} VLO{lane} bias",
             f"XFLOOR{lane} IFLOOR{lane} IFLOOR{lane} VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 mult=1 m=8",
-            f"XCP{lane} VDD VSS {pump_enable} ON OFF OFF ON IREF{lane} ICP4 ICP3 ICP2 ICP1 ICP0",
+            f"XCP{lane} VDD VSS {pump_enable} {up} {upb} OFF ON IREF{lane} ICP4 ICP3 ICP2 ICP1 ICP0",
             f"+ OFF OFF OFF OFF OFF OFF OFF VMID{lane} OUT{lane} charge_pump",
             f"VHOLD{lane} OUT{lane} 0 0.9",
             *[f"CW{net}{lane} {net}{lane} VSS {WIRE}" for net in ("IREF", "IFLOOR", "VMID", "VHI", "VLO", "OUT")],
@@ -378,7 +454,7 @@ def enable_times(folder, vdd):
     """Bias settling after EN, seen in the pump's current, and the pump's steering enable time."""
     folder = Path(folder)
     deck = "\n".join([
-        spice.preamble("model fit: bias and pump enable times", kit=KIT),
+        spice.preamble("model fit: bias and pump enable times", kit=KIT + ("sky130_fd_sc_hd__inv_2",)),
         enable_netlist(),
         "",
         ".control",
@@ -418,7 +494,7 @@ INJECT_PERIOD = 20e-9
 INJECT_RING   = 1.25e-9
 INJECT_REF_AT = 3e-9
 INJECT_STOP   = 4.8e-9
-ARBITER_STOP  = 4.0e-9
+ARBITER_STOP  = 5.0e-9
 INJECT_STEP   = 10e-12
 INJECT_ICP    = 16
 INJECT_BAND   = 4
@@ -639,19 +715,20 @@ def pump_params(levels):
     return params, {"trim_up_step": trim_up, "trim_dn_step": trim_dn}
 
 
-def band_params(periods, vmid, bands=BANDS, voltages=VPOINTS):
-    """Quadratic of every band, and the largest fit error as a share of the period."""
-    params, worst = {}, 0.0
-    for band in bands:
-        measured = [periods[(band, vctrl)] for vctrl in voltages]
-        try:
-            coefficients = fit_band(voltages, measured, vmid)
-        except FitError as error:
-            raise FitError(f"band {band}: {error}") from None
-        for order, value in enumerate(coefficients):
+def band_params(table, vmid, grid=GRID):
+    """Table and plain quadratic of every band."""
+    params = {f"grid_v{index}": vctrl for index, vctrl in enumerate(grid)}
+    for band, periods in table.items():
+        for index, period in enumerate(periods):
+            params[f"band{band}_t{index}"] = float(period)
+        for order, value in enumerate(fit_band(grid, periods, vmid)):
             params[f"band{band}_c{order}"] = value
-        worst = max(worst, fit_residual(voltages, measured, vmid, coefficients))
-    return params, worst
+    return params
+
+
+def ring_runs():
+    runs = [(SHAPE_BAND, vctrl) for vctrl in GRID]
+    return runs + [(band, vctrl) for band in BANDS if band != SHAPE_BAND for vctrl in MAPPED]
 
 
 def fit(folder, vdd):
@@ -663,8 +740,9 @@ def fit(folder, vdd):
     pump, side = pump_params(levels)
     bias_time, pump_time = enable_times(folder, vdd)
     point = injection_point(folder, vdd)
-    periods = ring_periods(folder, vdd)
-    bands, residual = band_params(periods, levels["vmid_dc"])
+    periods = ring_periods(folder, vdd, ring_runs())
+    table, residual = shape_table(periods)
+    bands = band_params(table, levels["vmid_dc"])
 
     params = {
         "vdd": vdd,
@@ -674,8 +752,8 @@ def fit(folder, vdd):
         "t_bias_en": bias_time,
         "t_pump_en": pump_time,
         "c_filter": levels["c_vctrl"],
-        "vctrl_min": min(VPOINTS),
-        "vctrl_max": max(VPOINTS),
+        "vctrl_min": min(GRID),
+        "vctrl_max": max(GRID),
         "cmp_off_hi": 0.0,
         "cmp_off_mid": 0.0,
         "cmp_off_lo": 0.0,
@@ -683,6 +761,6 @@ def fit(folder, vdd):
     params.update(pump)
     params.update(point)
     params.update(bands)
-    side["fit_residual"] = residual
+    side["shape_miss"] = residual
     side["periods"] = periods
     return params, side

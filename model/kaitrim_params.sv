@@ -6,7 +6,8 @@
 
 package kaitrim_params;
 
-  localparam int BANDS = 8;
+  localparam int BANDS  = 8;
+  localparam int POINTS = 9;
 
   // Fixed delays of the models, not fitted. Only their differences reach the
   // loop, and those are the fitted skews.
@@ -30,6 +31,14 @@ package kaitrim_params;
   real band_c1 [BANDS];
   real band_c2 [BANDS];
   real vctrl_min, vctrl_max;
+
+  // Optional table of each band's period on a VCTRL grid, interpolated by a
+  // monotone cubic. Where a file gives it, it takes the place of the quadratic.
+  real grid_v [POINTS];
+  real band_t [BANDS][POINTS];
+  real band_m [BANDS][POINTS];
+  bit  tabled = 0;
+  int  table_entries = 0;
   real cmp_off_hi, cmp_off_mid, cmp_off_lo;
 
   bit loaded = 0;
@@ -81,19 +90,55 @@ package kaitrim_params;
   // Ring period
   // ----------------------------------------------------------------------------
 
-  // The fit holds only between vctrl_min and vctrl_max, so the control is
-  // clamped there rather than the quadratic extrapolated.
+  // The fit holds only between vctrl_min and vctrl_max, or across the table's
+  // grid, so the control is clamped there rather than the fit extrapolated.
   function automatic real period(int band, real vctrl);
-    real v;
+    real v, h, t;
+    int k;
+    if (tabled) begin
+      v = vctrl < grid_v[0] ? grid_v[0] : (vctrl > grid_v[POINTS - 1] ? grid_v[POINTS - 1] : vctrl);
+      k = 0;
+      while (k < POINTS - 2 && v > grid_v[k + 1]) k++;
+      h = grid_v[k + 1] - grid_v[k];
+      t = (v - grid_v[k]) / h;
+      return (2 * t * t * t - 3 * t * t + 1) * band_t[band][k] + (t * t * t - 2 * t * t + t) * h * band_m[band][k]
+           + (-2 * t * t * t + 3 * t * t) * band_t[band][k + 1] + (t * t * t - t * t) * h * band_m[band][k + 1];
+    end
     v = vctrl < vctrl_min ? vctrl_min : (vctrl > vctrl_max ? vctrl_max : vctrl);
     v = v - vmid;
     return band_c0[band] + band_c1[band] * v + band_c2[band] * v * v;
   endfunction
 
-  function automatic real slope(int band, real vctrl);
-    real v;
-    v = vctrl < vctrl_min ? vctrl_min : (vctrl > vctrl_max ? vctrl_max : vctrl);
-    return band_c1[band] + 2.0 * band_c2[band] * (v - vmid);
+  // slopes of the monotone cubic at the grid points (Fritsch and Carlson)
+  function automatic void table_slopes();
+    real h [POINTS - 1];
+    real delta [POINTS - 1];
+    real w1, w2, value, near, far, step, other;
+    for (int b = 0; b < BANDS; b++) begin
+      for (int k = 0; k < POINTS - 1; k++) begin
+        h[k] = grid_v[k + 1] - grid_v[k];
+        delta[k] = (band_t[b][k + 1] - band_t[b][k]) / h[k];
+      end
+      for (int k = 1; k < POINTS - 1; k++) begin
+        band_m[b][k] = 0.0;
+        if (delta[k - 1] * delta[k] > 0.0) begin
+          w1 = 2 * h[k] + h[k - 1];
+          w2 = h[k] + 2 * h[k - 1];
+          band_m[b][k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k]);
+        end
+      end
+      for (int side = 0; side < 2; side++) begin
+        step  = side == 0 ? h[0] : h[POINTS - 2];
+        other = side == 0 ? h[1] : h[POINTS - 3];
+        near  = side == 0 ? delta[0] : delta[POINTS - 2];
+        far   = side == 0 ? delta[1] : delta[POINTS - 3];
+        value = ((2 * step + other) * near - step * far) / (step + other);
+        if (value * near <= 0.0) value = 0.0;
+        else if (near * far <= 0.0 && (value > 0.0 ? value : -value) > (near > 0.0 ? 3 * near : -3 * near))
+          value = 3 * near;
+        band_m[b][side == 0 ? 0 : POINTS - 1] = value;
+      end
+    end
   endfunction
 
   // ICP code in pump units, each bit at its own weight
@@ -173,6 +218,11 @@ package kaitrim_params;
       default: begin
         for (int b = 0; b < 5; b++)
           if (name == $sformatf("icp_weight%0d", b)) begin icp_weight[b] = value; return 1; end
+        for (int k = 0; k < POINTS; k++) begin
+          if (name == $sformatf("grid_v%0d", k)) begin grid_v[k] = value; table_entries++; return 1; end
+          for (int b = 0; b < BANDS; b++)
+            if (name == $sformatf("band%0d_t%0d", b, k)) begin band_t[b][k] = value; table_entries++; return 1; end
+        end
         for (int b = 0; b < BANDS; b++) begin
           if (name == $sformatf("band%0d_c0", b)) begin band_c0[b] = value; return 1; end
           if (name == $sformatf("band%0d_c1", b)) begin band_c1[b] = value; return 1; end
@@ -219,7 +269,7 @@ package kaitrim_params;
   // ----------------------------------------------------------------------------
 
   function automatic void check();
-    real v, t, previous;
+    real v, t, previous, low, high;
     if (!(vdd > 1.0 && vdd < 2.5)) $fatal(1, "kaitrim_params: vdd %g V out of range", vdd);
     if (!(0.0 < vlo && vlo < vmid && vmid < vhi && vhi < vdd))
       $fatal(1, "kaitrim_params: references not in order: vlo %g, vmid %g, vhi %g", vlo, vmid, vhi);
@@ -243,11 +293,13 @@ package kaitrim_params;
           && cmp_off_lo > -0.2 && cmp_off_lo < 0.2))
       $fatal(1, "kaitrim_params: comparator offsets %g %g %g V", cmp_off_hi, cmp_off_mid, cmp_off_lo);
 
-    // every band's period positive and falling across the fit range
+    // every band's period positive and falling across the range in use
+    low  = tabled ? grid_v[0] : vctrl_min;
+    high = tabled ? grid_v[POINTS - 1] : vctrl_max;
     for (int b = 0; b < BANDS; b++) begin
       previous = 0.0;
-      for (int k = 0; k <= 16; k++) begin
-        v = vctrl_min + (vctrl_max - vctrl_min) * k / 16.0;
+      for (int k = 0; k <= 64; k++) begin
+        v = low + (high - low) * k / 64.0;
         t = period(b, v);
         if (!(t > 0.3e-9 && t < 20e-9))
           $fatal(1, "kaitrim_params: band %0d period %g s at %g V", b, t, v);
@@ -263,6 +315,14 @@ package kaitrim_params;
     if (loaded) return;
     defaults();
     if ($value$plusargs("params=%s", file)) read(file);
+    if (table_entries != 0 && table_entries != POINTS * (BANDS + 1))
+      $fatal(1, "kaitrim_params: %0d of the %0d table entries given", table_entries, POINTS * (BANDS + 1));
+    tabled = table_entries != 0;
+    if (tabled) begin
+      for (int k = 1; k < POINTS; k++)
+        if (!(grid_v[k] > grid_v[k - 1])) $fatal(1, "kaitrim_params: table grid does not rise at grid_v%0d", k);
+      table_slopes();
+    end
     check();
     loaded = 1;
   endfunction

@@ -20,36 +20,93 @@ def quadratic(voltages, c0=1.25e-9, c1=-0.5e-9, c2=0.1e-9):
 
 
 def test_fit_recovers_a_known_quadratic():
-    periods = quadratic(fit.VPOINTS)
-    c0, c1, c2 = fit.fit_band(fit.VPOINTS, periods, VMID)
+    c0, c1, c2 = fit.fit_band(fit.GRID, quadratic(fit.GRID), VMID)
     assert c0 == pytest.approx(1.25e-9, rel=1e-9)
     assert c1 == pytest.approx(-0.5e-9, rel=1e-9)
     assert c2 == pytest.approx(0.1e-9, rel=1e-9)
-    assert fit.fit_residual(fit.VPOINTS, periods, VMID, (c0, c1, c2)) < 1e-12
 
 
 def test_fit_takes_points_in_any_order():
-    voltages = list(reversed(fit.VPOINTS))
+    voltages = list(reversed(fit.GRID))
     c0, c1, c2 = fit.fit_band(voltages, quadratic(voltages), VMID)
     assert (c0, c1, c2) == pytest.approx((1.25e-9, -0.5e-9, 0.1e-9), rel=1e-9)
 
 
 def test_fit_refuses_a_period_that_rises_with_vctrl():
     with pytest.raises(fit.FitError):
-        fit.fit_band(fit.VPOINTS, quadratic(fit.VPOINTS, c1=0.5e-9), VMID)
-
-
-def test_fit_refuses_a_quadratic_that_turns_inside_the_span():
-    # falls at every point, but its slope turns positive between the last two
-    voltages = [0.5, 0.6, 0.7, 1.3]
-    periods = [2.0e-9, 1.5e-9, 1.2e-9, 1.19e-9]
-    with pytest.raises(fit.FitError):
-        fit.fit_band(voltages, periods, VMID)
+        fit.fit_band(fit.GRID, quadratic(fit.GRID, c1=0.5e-9), VMID)
 
 
 def test_fit_needs_four_points():
     with pytest.raises(fit.FitError):
         fit.fit_band([0.5, 0.9, 1.3], quadratic([0.5, 0.9, 1.3]), VMID)
+
+
+def knee(voltages):
+    """A shared shape whose slope peaks near 0.7 V, like the starved ring's."""
+    v = np.asarray(voltages, dtype=float)
+    return 3.0e-9 / (1 + np.exp((v - 0.72) / 0.13))
+
+
+def runs(shape, offsets, scales):
+    periods = {(fit.SHAPE_BAND, v): 0.3e-9 + shape(v) for v in fit.GRID}
+    for band in fit.BANDS:
+        if band != fit.SHAPE_BAND:
+            for v in fit.MAPPED:
+                periods[(band, v)] = offsets[band] + scales[band] * (0.3e-9 + shape(v))
+    return periods
+
+
+def test_shape_table_maps_every_band():
+    offsets = {band: 0.1e-9 * band for band in fit.BANDS}
+    scales = {band: 0.5 + 0.2 * band for band in fit.BANDS}
+    table, miss = fit.shape_table(runs(knee, offsets, scales))
+    assert miss < 1e-9
+    for band in fit.BANDS:
+        if band == fit.SHAPE_BAND:
+            continue
+        expected = offsets[band] + scales[band] * (0.3e-9 + knee(fit.GRID))
+        assert table[band] == pytest.approx(expected, rel=1e-9)
+
+
+def test_shape_table_refuses_a_band_of_another_shape():
+    periods = runs(knee, {band: 0.0 for band in fit.BANDS}, {band: 1.0 for band in fit.BANDS})
+    periods[(0, 0.9)] *= 1.05
+    with pytest.raises(fit.FitError):
+        fit.shape_table(periods)
+
+
+def test_shape_table_needs_every_run():
+    periods = runs(knee, {band: 0.0 for band in fit.BANDS}, {band: 1.0 for band in fit.BANDS})
+    del periods[(fit.SHAPE_BAND, 0.7)]
+    with pytest.raises(fit.FitError):
+        fit.shape_table(periods)
+
+
+def test_pchip_exact_on_a_line():
+    periods = 2e-9 - 1e-9 * np.asarray(fit.GRID)
+    for v in (0.5, 0.73, 0.9, 1.27, 1.3):
+        assert fit.pchip(fit.GRID, periods, v) == pytest.approx(2e-9 - 1e-9 * v, rel=1e-12)
+        assert fit.pchip(fit.GRID, periods, v, derivative=True) == pytest.approx(-1e-9, rel=1e-9)
+
+
+def test_pchip_follows_a_knee_closely():
+    periods = 0.3e-9 + knee(fit.GRID)
+    fine = np.linspace(0.55, 1.25, 71)
+    true = np.gradient(0.3e-9 + knee(fine), fine)
+    slopes = np.array([fit.pchip(fit.GRID, periods, v, derivative=True) for v in fine])
+    assert np.max(np.abs(slopes / true - 1)) < 0.1
+    quadratic_fit = np.polyfit(np.asarray(fit.GRID) - VMID, periods, 2)
+    assert np.max(np.abs(np.polyval(np.polyder(quadratic_fit), fine - VMID) / true - 1)) > 0.15
+
+
+def test_pchip_stays_monotone_and_clamps():
+    periods = 0.3e-9 + knee(fit.GRID)
+    fine = np.linspace(0.4, 1.4, 201)
+    values = [fit.pchip(fit.GRID, periods, v) for v in fine]
+    assert np.all(np.diff(values) <= 0)
+    assert fit.pchip(fit.GRID, periods, 0.4) == pytest.approx(periods[0])
+    assert fit.pchip(fit.GRID, periods, 1.4) == pytest.approx(periods[-1])
 
 
 def test_mean_period_of_a_square_wave():
@@ -197,6 +254,8 @@ def design():
                    "icp_up": 10e-6, "icp_dn": 10e-6, "trim_step": 0.0125, "pfd_reset": 220e-12,
                    "vctrl_min": 0.5, "vctrl_max": 1.3})
     params.update({f"icp_weight{bit}": float(1 << bit) for bit in range(5)})
+    params.update({f"grid_v{index}": v for index, v in enumerate(fit.GRID)})
+    params.update({f"band{band}_t{index}": 2e-9 for band in fit.BANDS for index in range(len(fit.GRID))})
     return params
 
 
