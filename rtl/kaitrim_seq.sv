@@ -317,15 +317,18 @@ module kaitrim_seq (
           if (count == PRESET_CYCLES - 7'd1)
             release_resets(purpose);
 
-        // the resets went at REF's fall, so this REF edge was injected
-        RELEASE: begin
-          state            <= RUN;
-          count            <= '0;
-          rstb_pfd_request <= 1'b1;
-          pump_request     <= 1'b1;
-          if (purpose == RELOCK)
-            mask <= LOSS_MASK;
-        end
+        // the resets went at REF's fall, so the next REF edge is injected
+        // The detector waits for the second injected edge, because the ring's
+        // first reference cycle from rest reads about 100 ps long on transistors.
+        RELEASE:
+          if (count == 7'd1) begin
+            state            <= RUN;
+            count            <= '0;
+            rstb_pfd_request <= 1'b1;
+            pump_request     <= 1'b1;
+            if (purpose == RELOCK)
+              mask <= LOSS_MASK;
+          end
 
         RUN:
           case (purpose)
