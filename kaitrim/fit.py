@@ -402,7 +402,7 @@ def pump_levels(folder, vdd):
 ENABLE_AT   = 10e-9
 ENABLE_STOP = 510e-9
 ENABLE_STEP = 0.5e-9
-CURRENT_BAND = 0.1       # settled within this share of the final current
+CURRENT_BAND = 0.1       # at the end, within this share of the final current
 VMID_BAND    = 5e-3
 
 
@@ -450,6 +450,20 @@ def settle_after(time, value, start, final, band):
     return float(time[last + 1] - start)
 
 
+def charge_delay(time, current, start, final):
+    """Delay of a step that delivers the same charge as current from start to the
+    end of the run, which must end within CURRENT_BAND of final."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not final > 0:
+        raise FitError(f"final current {final:.3g} A is not positive")
+    if abs(current[-1] - final) > CURRENT_BAND * final:
+        raise FitError(f"the current ends at {current[-1]:.3g} A, not within "
+                       f"{CURRENT_BAND * 100:.0f}% of {final:.3g} A")
+    missing = waves.integral(time, 1 - current / final, start, time[-1])
+    return max(0.0, missing)
+
+
 def enable_times(folder, vdd):
     """Bias settling after EN, seen in the pump's current, and the pump's steering enable time."""
     folder = Path(folder)
@@ -477,12 +491,14 @@ def enable_times(folder, vdd):
     for name, current in (("bias lane", bias_current), ("pump lane", pump_current)):
         if not current[-1] > 1e-6:
             raise FitError(f"the {name} ends with {current[-1]:.3g} A of UP current")
-    # the bias lane's current has settled by the end, and is the pump lane's aim too
+    # The pump at the fast corner gives half its current at once and the rest
+    # over a few hundred ns, so each enable time is taken as the step delay
+    # that loses the same charge, which is what the loop integrates.
     final = bias_current[-1]
     vmid = waves.column(table, "v(vmid0)")
-    bias = max(settle_after(time, bias_current, rises[0], final, CURRENT_BAND * final),
+    bias = max(charge_delay(time, bias_current, rises[0], final),
                settle_after(time, vmid, rises[0], vmid[-1], VMID_BAND))
-    pump = settle_after(time, pump_current, rises[0], final, CURRENT_BAND * final)
+    pump = charge_delay(time, pump_current, rises[0], final)
     return bias, pump
 
 

@@ -17,9 +17,8 @@ module loop_filter_model (
   import kaitrim_params::*;
 
   // Steps are sized for at most 1 mV each, so that blocks reading VCTRL
-  // between pump events see it within that. Each event schedules its own next
-  // step without waiting for it, so a new current is never held up by a step
-  // that was sized for the old one.
+  // between pump events see it within that. A new current cuts a step short,
+  // since the step was sized for the old one.
   localparam real STEP_VOLTS = 1e-3;
   localparam real STEP_MIN   = 1e-12;
   localparam real STEP_MAX   = 100e-9;
@@ -27,8 +26,7 @@ module loop_filter_model (
   real         held = 0.0;
   logic        tied = 0;
   realtime     last = 0;
-  int unsigned tick      = 0;
-  int unsigned scheduled = 0;
+  int unsigned wake = 0;
 
   // VCTRL starts at VMID, or at +vctrl0 (V) where a run starts from a state
   initial begin
@@ -53,7 +51,6 @@ module loop_filter_model (
 
   // PRESET holds VCTRL at VMID while it is high
   task automatic update();
-    real step;
     if (tied) begin
       vctrl = vtie;
       last = $realtime;
@@ -63,17 +60,31 @@ module loop_filter_model (
     tied = tie;
     if (tied) vctrl = vtie;
     held = current;
-    scheduled++;
-    if (held != 0.0 && !tied) begin
-      step = c_filter * STEP_VOLTS / (held > 0.0 ? held : -held);
-      step = step < STEP_MIN ? STEP_MIN : (step > STEP_MAX ? STEP_MAX : step);
-      tick <= #(step * 1e12) scheduled;
-    end
   endtask
 
-  always @(current or tie or vtie) update();
+  always @(current or tie or vtie) begin
+    update();
+    wake++;
+  end
 
-  // only the step scheduled last is taken
-  always @(tick) if (tick == scheduled) update();
+  // integration steps while a current flows
+  initial begin
+    real step;
+    wait (loaded);
+    forever begin
+      if (held != 0.0 && !tied) begin
+        step = c_filter * STEP_VOLTS / (held > 0.0 ? held : -held);
+        step = step < STEP_MIN ? STEP_MIN : (step > STEP_MAX ? STEP_MAX : step);
+        fork
+          #(step * 1e12);
+          @(wake);
+        join_any
+        disable fork;
+        update();
+      end else begin
+        @(wake);
+      end
+    end
+  end
 
 endmodule

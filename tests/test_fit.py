@@ -198,6 +198,26 @@ def test_settle_after_fails_when_still_moving():
         fit.settle_after(time, value, 10e-9, 2.0, 0.1)
 
 
+def test_charge_delay_of_a_delayed_step():
+    time = np.arange(0, 500e-9, 0.1e-9)
+    current = np.where(time < 60e-9, 0.0, 160e-6)
+    assert fit.charge_delay(time, current, 10e-9, 160e-6) == pytest.approx(50e-9, abs=0.2e-9)
+
+
+def test_charge_delay_of_an_exponential_rise():
+    time = np.arange(0, 500e-9, 0.05e-9)
+    current = np.where(time < 10e-9, 0.0, 160e-6 * (1 - 0.5 * np.exp(-(time - 10e-9) / 40e-9)))
+    current[time < 10e-9] = 0.0
+    assert fit.charge_delay(time, current, 10e-9, 160e-6) == pytest.approx(20e-9, rel=0.01)
+
+
+def test_charge_delay_fails_short_of_the_final_current():
+    time = np.arange(0, 500e-9, 0.1e-9)
+    current = np.full_like(time, 120e-6)
+    with pytest.raises(fit.FitError):
+        fit.charge_delay(time, current, 10e-9, 160e-6)
+
+
 def edges(up=(3.85e-9, 4.10e-9), dn=(3.85e-9, 4.10e-9), ref=3.136e-9, dlo=3.136e-9):
     return {"ref": ref, "dlo": dlo, "up": up, "dn": dn, "out_ref": ref + 233e-12,
             "dlo_next": dlo + 1.25e-9, "out_next": dlo + 1.25e-9 + 231e-12}
