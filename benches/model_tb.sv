@@ -80,12 +80,12 @@ module model_tb;
 
   task automatic after_rise(int count);
     repeat (count) @(posedge ref_clk);
-    #(CLOCK_TO_Q * 1e12);
+    #(FLOP_DELAY * 1e12);
   endtask
 
   task automatic after_fall(int count);
     repeat (count) @(negedge ref_clk);
-    #(CLOCK_TO_Q * 1e12);
+    #(FLOP_DELAY * 1e12);
   endtask
 
   // a write is taken by the controller at the next REF edge

@@ -35,7 +35,7 @@ KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_2",)
 
 NAMES = (
     ["vdd", "vmid", "vhi", "vlo", "t_bias_en", "t_pump_en", "c_filter", "icp_up", "icp_dn",
-     "trim_step", "leak", "pfd_reset", "pfd_skew", "bb_skew", "mux_skew"]
+     "trim_step", "leak", "pfd_reset", "pfd_skew", "bb_skew", "mux_skew", "mux_delay", "clock_to_q"]
     + [f"band{band}_c{order}" for band in BANDS for order in range(3)]
     + ["vctrl_min", "vctrl_max", "cmp_off_hi", "cmp_off_mid", "cmp_off_lo"]
     + [f"icp_weight{bit}" for bit in range(5)]
@@ -648,7 +648,8 @@ def injection_edges(table, vdd, shift):
 
 
 def detector_figures(edges):
-    """Reset overlap, detector path skew and mux skew from one injection."""
+    """Reset overlap, detector path skew, mux skew and the mux's DLO-to-OUT delay
+    from one injection."""
     (up_rise, up_fall), (dn_rise, dn_fall) = edges["up"], edges["dn"]
     overlap = min(up_fall, dn_fall) - max(up_rise, dn_rise)
     if not 0 < overlap < 2e-9:
@@ -661,6 +662,7 @@ def detector_figures(edges):
         "pfd_reset": overlap,
         "pfd_skew": (up_rise - edges["ref"]) - (dn_rise - edges["dlo"]),
         "mux_skew": through_ref - through_dlo,
+        "mux_delay": through_dlo,
     }
 
 
@@ -698,6 +700,70 @@ def injection_point(folder, vdd):
     figures = detector_figures(injection_edges(inject_run(folder, "inject_even", 0.0, True), vdd, 0.0))
     figures["bb_skew"] = arbiter_balance(decide, -ARBITER_SPAN, ARBITER_SPAN, ARBITER_STEPS)
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Select counter: window close after the injected edge
+# ----------------------------------------------------------------------------
+
+COUNT_N      = 8
+COUNT_RING   = 1.25e-9
+COUNT_REF_AT = 1e-9
+COUNT_STOP   = 22.5e-9
+
+
+def counter_netlist():
+    """injection_mux and select_counter at N = 8, REF and DLO rising together as
+    in lock, RSTB released while REF is low so that the edge at 11 ns is injected."""
+    period = COUNT_N * COUNT_RING
+    release = COUNT_REF_AT + 0.7 * period
+    return "\n".join([
+        "VDD VDD 0 {vdd}",
+        "VSS VSS 0 0",
+        *[f"VN{bit} N{bit} 0 {{vdd*{(COUNT_N >> bit) & 1}}}" for bit in range(5)],
+        spice.clock_driver("REF", "REF", period, delay=COUNT_REF_AT),
+        spice.clock_driver("DLO", "DLO", COUNT_RING, delay=COUNT_REF_AT),
+        *buffered("RSTB", [(0, 0), (release, 0), (release + 50e-12, 1)]),
+        "XMUX VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux",
+        "XCNT VDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter",
+        "* OUT and FB loads: the delay line's input and the detector's FB flop as kit cells",
+        "XLDL OUT VSS VSS VDD VDD LDL sky130_fd_sc_hd__inv_8",
+        "XLFB FB  VSS VSS VDD VDD LFB sky130_fd_sc_hd__inv_2",
+        "XLRD REFD VSS VSS VDD VDD LRD sky130_fd_sc_hd__inv_2",
+        *[f"CW{net} {net} VSS {WIRE}" for net in ("REF", "DLO", "OUT", "FB", "REFD", "SELREQ", "FBEN", "RSTB")],
+    ])
+
+
+def window_close(folder, vdd):
+    """Delay from the second injected OUT edge to FBEN's fall (the counter's clock-to-Q)."""
+    folder = Path(folder)
+    kit = KIT + ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_8")
+    deck = "\n".join([
+        spice.preamble("model fit: select counter window", kit=kit),
+        counter_netlist(),
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {COUNT_STOP:.6g} 0 5p",
+        "wrdata counter.txt v(REF) v(OUT) v(FBEN)",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+    spice.run(deck, "counter", folder)
+    return closing_delay(waves.read_wrdata(folder / "counter.txt"), vdd)
+
+
+def closing_delay(table, vdd):
+    """FBEN's fall less the OUT rise that REF's second edge after the release placed."""
+    time = waves.column(table, "time")
+    level = vdd / 2
+    ref = edge_near(waves.crossings(time, waves.column(table, "v(ref)"), level, "rise"),
+                    COUNT_REF_AT + 2 * COUNT_N * COUNT_RING, 0.3e-9)
+    out = edge_after(waves.crossings(time, waves.column(table, "v(out)"), level, "rise"), ref, EDGE_WINDOW)
+    fall = edge_after(waves.crossings(time, waves.column(table, "v(fben)"), level, "fall"), out, COUNT_RING)
+    return fall - out
 
 
 # ----------------------------------------------------------------------------
@@ -756,6 +822,7 @@ def fit(folder, vdd):
     pump, side = pump_params(levels)
     bias_time, pump_time = enable_times(folder, vdd)
     point = injection_point(folder, vdd)
+    point["clock_to_q"] = window_close(folder, vdd)
     periods = ring_periods(folder, vdd, ring_runs())
     table, residual = shape_table(periods)
     bands = band_params(table, levels["vmid_dc"])

@@ -34,7 +34,7 @@ module delay_line_model (
     realtime arrival;
     assert (!$isunknown({en, ready, out, band})) else $error("delay_line_model: input unknown");
     if (en && ready) begin
-      delay = 0.5 * period(int'(band), vctrl) - MUX_DELAY;
+      delay = 0.5 * period(int'(band), vctrl) - mux_delay;
       assert (delay > 0.0) else $fatal(1, "delay_line_model: ring period %g s shorter than the mux", period(int'(band), vctrl));
       arrival = $realtime + delay * 1e12;
       assert (arrival > last)

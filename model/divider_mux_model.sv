@@ -30,7 +30,7 @@ module divider_mux_model (
 
   always @(posedge clk or negedge rstb) begin
     if (!rstb) half = 0;
-    else half <= #(CLOCK_TO_Q * 1e12) !half;
+    else half <= #(FLOP_DELAY * 1e12) !half;
   end
 
   always_comb begin

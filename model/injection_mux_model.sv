@@ -40,16 +40,16 @@ module injection_mux_model (
     assert (!$isunknown({rstb, ref_clk, dlo, selreq, fben})) else $error("injection_mux_model: input unknown");
 
     if (ref_clk != ref_last) begin
-      if (sel && ref_clk)  out <= #((MUX_DELAY + mux_skew) * 1e12) 1'b1;
-      if (sel && !ref_clk) out <= #((MUX_DELAY + mux_skew) * 1e12) 1'b0;
+      if (sel && ref_clk)  out <= #((mux_delay + mux_skew) * 1e12) 1'b1;
+      if (sel && !ref_clk) out <= #((mux_delay + mux_skew) * 1e12) 1'b0;
       if (ref_clk) refd <= #(GATE_DELAY * 1e12) 1'b1;
       else         refd <= #(GATE_DELAY * 1e12) 1'b0;
       ref_last = ref_clk;
     end
 
     if (dlo != dlo_last) begin
-      if (!sel && dlo)  out <= #(MUX_DELAY * 1e12) 1'b1;
-      if (!sel && !dlo) out <= #(MUX_DELAY * 1e12) 1'b0;
+      if (!sel && dlo)  out <= #(mux_delay * 1e12) 1'b1;
+      if (!sel && !dlo) out <= #(mux_delay * 1e12) 1'b0;
       if (dlo) fb <= #(GATE_DELAY * 1e12) fb_enable;
       else     fb <= #(GATE_DELAY * 1e12) 1'b0;
       dlo_last = dlo;
@@ -59,7 +59,7 @@ module injection_mux_model (
     if (!dlo) fb_enable = fben;
 
     if (!rstb) begin
-      if (!sel && ref_clk != dlo) out <= #((MUX_DELAY + mux_skew) * 1e12) ref_clk;
+      if (!sel && ref_clk != dlo) out <= #((mux_delay + mux_skew) * 1e12) ref_clk;
       sel = 1;
     end else if (selreq && !ref_clk && !dlo) begin
       sel = 1;

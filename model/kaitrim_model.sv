@@ -171,7 +171,7 @@ module kaitrim_model (
           counting   = 0;
           completed  = 1;
           injected   = 1;
-          injected  <= #(CLOCK_TO_Q * 1e12) 0;
+          injected  <= #(FLOP_DELAY * 1e12) 0;
         end
       end
       rising = 1;

@@ -11,9 +11,8 @@ package kaitrim_params;
 
   // Fixed delays of the models, not fitted. Only their differences reach the
   // loop, and those are the fitted skews.
-  localparam real MUX_DELAY   = 100e-12;
   localparam real GATE_DELAY  = 60e-12;
-  localparam real CLOCK_TO_Q  = 100e-12;
+  localparam real FLOP_DELAY  = 100e-12;
   localparam real DECIDE      = 150e-12;
   localparam real BUFFER      = 200e-12;
 
@@ -27,6 +26,10 @@ package kaitrim_params;
   real icp_up, icp_dn, trim_step, leak;
   real icp_weight [5];
   real pfd_reset, pfd_skew, bb_skew, mux_skew;
+
+  // The FB window closes a clock-to-Q after the injected edge reaches OUT, so
+  // these two set how late a ring can be and still give an FB edge.
+  real mux_delay, clock_to_q;
   real band_c0 [BANDS];
   real band_c1 [BANDS];
   real band_c2 [BANDS];
@@ -68,6 +71,8 @@ package kaitrim_params;
     pfd_skew    = 0.0;
     bb_skew     = 0.0;
     mux_skew    = 0.0;
+    mux_delay   = 100e-12;
+    clock_to_q  = 100e-12;
     vctrl_min   = 0.5;
     vctrl_max   = 1.3;
     cmp_off_hi  = 0.0;
@@ -210,6 +215,8 @@ package kaitrim_params;
       "pfd_skew":    pfd_skew    = value;
       "bb_skew":     bb_skew     = value;
       "mux_skew":    mux_skew    = value;
+      "mux_delay":   mux_delay   = value;
+      "clock_to_q":  clock_to_q  = value;
       "vctrl_min":   vctrl_min   = value;
       "vctrl_max":   vctrl_max   = value;
       "cmp_off_hi":  cmp_off_hi  = value;
@@ -289,6 +296,8 @@ package kaitrim_params;
     if (!(pfd_skew > -1e-9 && pfd_skew < 1e-9)) $fatal(1, "kaitrim_params: pfd_skew %g s", pfd_skew);
     if (!(bb_skew > -1e-9 && bb_skew < 1e-9)) $fatal(1, "kaitrim_params: bb_skew %g s", bb_skew);
     if (!(mux_skew > -1e-9 && mux_skew < 1e-9)) $fatal(1, "kaitrim_params: mux_skew %g s", mux_skew);
+    if (!(mux_delay > 0.0 && mux_delay < 1e-9)) $fatal(1, "kaitrim_params: mux_delay %g s", mux_delay);
+    if (!(clock_to_q > 0.0 && clock_to_q < 1e-9)) $fatal(1, "kaitrim_params: clock_to_q %g s", clock_to_q);
     if (!(cmp_off_hi > -0.2 && cmp_off_hi < 0.2 && cmp_off_mid > -0.2 && cmp_off_mid < 0.2
           && cmp_off_lo > -0.2 && cmp_off_lo < 0.2))
       $fatal(1, "kaitrim_params: comparator offsets %g %g %g V", cmp_off_hi, cmp_off_mid, cmp_off_lo);
@@ -301,8 +310,8 @@ package kaitrim_params;
       for (int k = 0; k <= 64; k++) begin
         v = low + (high - low) * k / 64.0;
         t = period(b, v);
-        if (!(t > 0.3e-9 && t < 20e-9))
-          $fatal(1, "kaitrim_params: band %0d period %g s at %g V", b, t, v);
+        if (!(t > 2 * mux_delay && t < 20e-9))
+          $fatal(1, "kaitrim_params: band %0d period %g s at %g V, against a mux delay of %g s", b, t, v, mux_delay);
         if (k > 0 && !(t < previous))
           $fatal(1, "kaitrim_params: band %0d period does not fall as VCTRL rises near %g V", b, v);
         previous = t;

@@ -23,6 +23,11 @@ module loop_filter_model (
   localparam real STEP_MIN   = 1e-12;
   localparam real STEP_MAX   = 100e-9;
 
+  // PRESET pulls VCTRL to VMID through its switch with this time constant,
+  // which is not fitted. An instant tie would let the delay line's next edge
+  // overtake one already in flight.
+  localparam real TIE_TAU    = 2e-9;
+
   real         held = 0.0;
   logic        tied = 0;
   realtime     last = 0;
@@ -44,21 +49,15 @@ module loop_filter_model (
     real span;
     span = ($realtime - last) * 1e-12;
     last = $realtime;
-    vctrl = vctrl + held * span / c_filter;
+    if (tied) vctrl = vtie + (vctrl - vtie) * $exp(-span / TIE_TAU);
+    else vctrl = vctrl + held * span / c_filter;
     assert (vctrl >= 0.0 && vctrl <= vdd)
       else $error("loop_filter_model: VCTRL %g V outside the rails", vctrl);
   endtask
 
-  // PRESET holds VCTRL at VMID while it is high
   task automatic update();
-    if (tied) begin
-      vctrl = vtie;
-      last = $realtime;
-    end else begin
-      advance();
-    end
+    advance();
     tied = tie;
-    if (tied) vctrl = vtie;
     held = current;
   endtask
 
@@ -67,14 +66,21 @@ module loop_filter_model (
     wake++;
   end
 
-  // integration steps while a current flows
+  // integration steps while a current flows or the preset pulls
   initial begin
     real step;
     wait (loaded);
     forever begin
-      if (held != 0.0 && !tied) begin
+      if (tied && (vctrl > vtie + 1e-6 || vctrl < vtie - 1e-6)) begin
+        step = TIE_TAU * STEP_VOLTS / (vctrl > vtie ? vctrl - vtie : vtie - vctrl);
+        step = step < STEP_MIN ? STEP_MIN : (step > TIE_TAU ? TIE_TAU : step);
+      end else if (held != 0.0 && !tied) begin
         step = c_filter * STEP_VOLTS / (held > 0.0 ? held : -held);
         step = step < STEP_MIN ? STEP_MIN : (step > STEP_MAX ? STEP_MAX : step);
+      end else begin
+        step = 0.0;
+      end
+      if (step > 0.0) begin
         fork
           #(step * 1e12);
           @(wake);

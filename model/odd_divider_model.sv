@@ -31,12 +31,12 @@ module odd_divider_model (
       clko  = 0;
     end else begin
       count = count >= (sel5 ? 4 : 2) ? 0 : count + 1;
-      if (count == 0) clko <= #(CLOCK_TO_Q * 1e12) 1;
+      if (count == 0) clko <= #(FLOP_DELAY * 1e12) 1;
     end
   end
 
   always @(negedge clk) begin
-    if (rstb && count == (sel5 ? 2 : 1)) clko <= #(CLOCK_TO_Q * 1e12) 0;
+    if (rstb && count == (sel5 ? 2 : 1)) clko <= #(FLOP_DELAY * 1e12) 0;
   end
 
 endmodule

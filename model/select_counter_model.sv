@@ -38,8 +38,8 @@ module select_counter_model (
     if (rstb) begin
       assert (n >= 8 && n <= 16) else $error("select_counter_model: N = %0d out of range", n);
       count = (count < 0 || count >= int'(n) - 1) ? 0 : count + 1;
-      selreq <= #(CLOCK_TO_Q * 1e12) count == int'(n) - 1;
-      fben   <= #(CLOCK_TO_Q * 1e12) count == int'(n) - 1;
+      selreq <= #(clock_to_q * 1e12) count == int'(n) - 1;
+      fben   <= #(clock_to_q * 1e12) count == int'(n) - 1;
     end
   end
 

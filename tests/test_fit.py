@@ -228,6 +228,7 @@ def test_detector_figures_of_known_edges():
     assert found["pfd_reset"] == pytest.approx(249e-12, abs=1e-15)
     assert found["pfd_skew"] == pytest.approx(4e-12, abs=1e-15)
     assert found["mux_skew"] == pytest.approx(2e-12, abs=1e-15)
+    assert found["mux_delay"] == pytest.approx(231e-12, abs=1e-15)
 
 
 def test_detector_skew_changes_sign_with_the_paths():
@@ -240,6 +241,35 @@ def test_detector_skew_changes_sign_with_the_paths():
 def test_detector_refuses_pulses_that_do_not_overlap():
     with pytest.raises(fit.FitError):
         fit.detector_figures(edges(up=(3.8e-9, 3.9e-9), dn=(4.0e-9, 4.1e-9)))
+
+
+def square(time, edges, width, vdd=1.8):
+    value = np.zeros_like(time)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + width)] = vdd
+    return value
+
+
+def counter_table(out_delay=0.23e-9, close=0.15e-9):
+    time = np.arange(0, fit.COUNT_STOP, 1e-12)
+    ref_edge = fit.COUNT_REF_AT + 2 * fit.COUNT_N * fit.COUNT_RING
+    refs = [fit.COUNT_REF_AT + k * fit.COUNT_N * fit.COUNT_RING for k in range(3)]
+    outs = [ref_edge + out_delay + k * fit.COUNT_RING for k in range(-8, 2)]
+    return {"time": time, "v(ref)": square(time, refs, 5e-9),
+            "v(out)": square(time, outs, 0.6e-9),
+            "v(fben)": square(time, [outs[7] + close], outs[8] - outs[7])}
+
+
+def test_closing_delay_of_known_edges():
+    assert fit.closing_delay(counter_table(), 1.8) == pytest.approx(0.15e-9, abs=2e-12)
+    assert fit.closing_delay(counter_table(close=0.30e-9), 1.8) == pytest.approx(0.30e-9, abs=2e-12)
+
+
+def test_closing_delay_needs_an_fben_fall():
+    table = counter_table()
+    table["v(fben)"] = np.zeros_like(table["time"])
+    with pytest.raises(fit.FitError):
+        fit.closing_delay(table, 1.8)
 
 
 def arbiter(balance):
@@ -271,6 +301,7 @@ def test_arbiter_balance_refuses_a_reversed_decision():
 def design():
     params = {name: 0.0 for name in fit.NAMES}
     params.update({"vdd": 1.8, "vmid": 0.9, "vhi": 1.25, "vlo": 0.55, "c_filter": 5.4e-12,
+                   "mux_delay": 100e-12, "clock_to_q": 100e-12,
                    "icp_up": 10e-6, "icp_dn": 10e-6, "trim_step": 0.0125, "pfd_reset": 220e-12,
                    "vctrl_min": 0.5, "vctrl_max": 1.3})
     params.update({f"icp_weight{bit}": float(1 << bit) for bit in range(5)})
