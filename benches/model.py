@@ -13,23 +13,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from kaitrim import fit, spice, waves                                 # noqa: E402
 from kaitrim import loopmeasure as measure                            # noqa: E402
 
-ROOT       = Path(__file__).resolve().parents[1]
-RATIOS     = tuple(range(8, 17))
-ICPG       = 4
-COLD       = 560          # cycles after enable
-RELOCK     = 200          # cycles after each standby exit
-STANDBY    = ("1e-6", "10e-6", "100e-6")
-AMPLITUDE  = 40e-12       # reference period modulation
+ROOT        = Path(__file__).resolve().parents[1]
+RATIOS      = tuple(range(8, 17))
+COLD        = 560          # cycles after enable
+RELOCK      = 200          # cycles after each standby exit
+STANDBY     = ("1e-6", "10e-6", "100e-6")
+AMPLITUDE   = 40e-12       # reference period modulation
 TONE_SETTLE = 100
 TONE_WINDOW = 200
 TONE_CYCLES = (250, 200, 160, 125, 100, 80, 64, 50, 40, 32, 25, 20, 16, 12, 10, 8, 6, 5, 4)
-TONES      = tuple(1 / (cycles * measure.REF_PERIOD) for cycles in TONE_CYCLES)
+TONES       = tuple(1 / (cycles * measure.REF_PERIOD) for cycles in TONE_CYCLES)
 
 # A loop already 3 dB down at the lowest tone is run again at these, with a
 # settling long enough for a loop gain near 0.01.
-LOW_SETTLE = 1000
-LOW_CYCLES = (2000, 1000, 500)
-LOW_TONES  = tuple(1 / (cycles * measure.REF_PERIOD) for cycles in LOW_CYCLES)
+LOW_SETTLE  = 1000
+LOW_CYCLES  = (2000, 1000, 500)
+LOW_TONES   = tuple(1 / (cycles * measure.REF_PERIOD) for cycles in LOW_CYCLES)
 
 
 # ----------------------------------------------------------------------------
@@ -153,6 +152,8 @@ def main():
     spice.figure("pfd_skew_ps", params["pfd_skew"] * 1e12)
     spice.figure("bb_skew_ps", params["bb_skew"] * 1e12)
     spice.figure("mux_skew_ps", params["mux_skew"] * 1e12)
+    spice.figure("mux_delay_ps", params["mux_delay"] * 1e12)
+    spice.figure("clock_to_q_ps", params["clock_to_q"] * 1e12)
     spice.figure("t_bias_en_ns", params["t_bias_en"] * 1e9)
     spice.figure("t_pump_en_ns", params["t_pump_en"] * 1e9)
     spice.figure("shape_miss_pct", side["shape_miss"] * 100)
