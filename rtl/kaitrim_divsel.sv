@@ -14,8 +14,9 @@ module kaitrim_divsel (
   output logic       counters_run
 );
 
-  // The gate's own two-flop synchroniser and one period of the slowest CLKDIV
-  // (80 MHz) take under 40 ns, so two REF cycles would do; four give margin.
+  // The gate's two-flop synchroniser closes it up to 2.7 periods of the slowest
+  // CLKDIV (80 MHz) after OE falls, and one more period must pass before the
+  // counters reset: about 46 ns, so four REF cycles are waited.
   localparam logic [1:0] CLOSE_LAST = 2'd3;
   localparam logic [1:0] RESET_LAST = 2'd1;
   localparam logic [1:0] START_LAST = 2'd3;
