@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -10,15 +11,16 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from kaitrim import lock, spice, waves  # noqa: E402
+from kaitrim import cosim, fit, lock, modelrun, spice, waves  # noqa: E402
 from kaitrim.top import (FIRST_REF, ICP_CODE, KIT, RATIO, REF_PERIOD,  # noqa: E402
-                         bits, choose_band, includes, lock_voltage, static,
-                         switched, top)
+                         bits, includes, instance, refine_lock_voltage, static,
+                         switched)
 
 # The ring runs put VCTRL for lock within a few millivolts, so the preset aims
 # at 250 ps for at least 100 ps at the first valid detector sample (130 ps gave
 # 50 ps at the typical corner).
 PHASE_STEP = 250e-12
+START_CYCLES = 20
 CYCLES     = 27
 SETTLE_PS  = 2.0
 SETTLE_RUN = 8
@@ -132,25 +134,52 @@ def trim_search(folder, vdd, offset, vctrl):
 # ----------------------------------------------------------------------------
 
 def closed_loop(folder, vdd, band, trim, vstart):
-    # The detector is released after the second injected edge. The first
-    # reference cycle follows the ring's start from rest and read about 100 ps
-    # more than the preset, which the loop then corrected past zero.
-    release = FIRST_REF + REF_PERIOD + 3e-9
-    stop = FIRST_REF + CYCLES * REF_PERIOD + 1e-9
+    """The whole IP at N = 16 with the controller in d_cosim, started in MANUAL
+    with the bench's codes. The controller waits for the bias, releases the
+    resets so that a reference edge is injected, and releases the detector
+    after the second injected edge. TRIM stays frozen through the run, which
+    ends before the settling count does."""
+    library = cosim.build(folder / "controller")
+    # MANUAL takes BAND and TRIM when the bias wait ends, so they can follow ENABLE
+    writes = {
+        1: (cosim.N_REGISTER, RATIO),
+        2: (cosim.CONTROL, cosim.ENABLE | cosim.MANUAL | cosim.OE),
+        3: (cosim.BAND, band),
+        4: (cosim.TRIM, trim & 0x3F),
+    }
+    cycles = START_CYCLES + CYCLES
+    stop = FIRST_REF + cycles * REF_PERIOD + 1e-9
     ref = spice.clock_driver("ref", "REF", REF_PERIOD, delay=FIRST_REF, vdd="VDDB")
+    saved = "v(REF) v(xk.xcore.refd) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) v(RSTB) v(RSTB_PFD) i(VDD)"
     deck = "\n".join([
-        spice.preamble("lock bench, whole IP at N = 16", KIT),
+        spice.preamble("lock bench, whole IP at N = 16 with the controller", KIT),
         includes(),
-        top(vdd, band, trim, release, ref),
+        "VDD  VDD  0 {vdd}",
+        "VDDB VDDB 0 {vdd}",
+        "VSS  VSS  0 0",
+        ref,
+        cosim.controller(library, vdd, writes, reset_cycles=1, cycles=cycles,
+                         first_edge=FIRST_REF, period=REF_PERIOD),
+        # LOCK, and with it the controller's own OE, comes after the run, so the
+        # bench opens CLKOUT's gate with RSTB for the power and duty figures
+        "xb_oe b_rstb VSS VSS VDDB VDDB OE sky130_fd_sc_hd__buf_2",
+        instance(),
         f".ic v(VCTRL)={vstart:.4f}",
-        ".control", "set wr_singlescale", "set wr_vecnames",
-        "save v(REF) v(xk.xcore.refd) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) i(VDD)",
-        f"tran 10p {stop:.4g}",
-        "wrdata loop.txt v(REF) v(xk.xcore.refd) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) i(VDD)",
+        # XSPICE devices would cut trtol from 7 to 1 for the whole deck and slow
+        # the analog steps severalfold; the controller's edges are breakpoints anyway
+        ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
+        f"save {saved}",
+        # steps of at most 25 ps: ring runs at 5, 10 and 25 ps gave one period
+        # within 0.05%, and the bias wait costs as much a step as the loop does
+        f"tran 10p {stop:.4g} 0 25p",
+        f"wrdata loop.txt {saved}",
         ".endc", ".end",
     ])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck, "loop", folder)
-    return waves.read_wrdata(folder / "loop.txt")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return waves.read_wrdata(folder / "loop.txt"), cpu
 
 
 def judge(table, vdd):
@@ -161,9 +190,13 @@ def judge(table, vdd):
     fb = waves.crossings(time, waves.column(table, "v(xk.fb)"), half)
     out = waves.crossings(time, waves.column(table, "v(xk.out)"), half)
 
-    # the detector's own inputs: FB against REF through the mux's copy of the FB gate
-    ref = ref[ref > FIRST_REF + 1.5 * REF_PERIOD]
-    refd = refd[refd > FIRST_REF + 1.5 * REF_PERIOD]
+    # the detector's own inputs, from its release: FB against REF through the
+    # mux's copy of the FB gate
+    released = waves.crossings(time, waves.column(table, "v(rstb_pfd)"), half)
+    if released.size != 1:
+        raise waves.WaveError(f"RSTB_PFD rose {released.size} times, not once")
+    ref = ref[ref > released[0]]
+    refd = refd[refd > released[0]]
     errors = lock.pfd_errors(refd, fb, REF_PERIOD / 4)
     start = lock.settled_at(errors, SETTLE_PS * 1e-12, SETTLE_RUN)
     result = {"errors": errors, "start": start}
@@ -192,23 +225,75 @@ def judge(table, vdd):
 # Main
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Model from the same start
+# ----------------------------------------------------------------------------
+
+MODEL_SEARCH = 6
+
+
+def model_response(folder, params_file, band, trim, first_error, cycles, vguess):
+    """Detector errors of the fitted model in MANUAL with the transistors' codes,
+    started where its first valid error equals the transistors' (R22). VCTRL's
+    start is found by the secant method on a few short model runs."""
+    binary = modelrun.build(folder)
+
+    def run(vstart, name, length):
+        log = modelrun.simulate(binary, folder, name, [
+            f"+params={params_file}", "+mode=manual", f"+n={RATIO}", f"+band={band}",
+            f"+trim={trim}", f"+cycles={length}", f"+vctrl0={vstart:.6f}"])
+        return modelrun.released_errors(log)
+
+    params = fit.read_params(params_file)
+    guesses = [vguess, vguess + 0.01]
+    misses = [run(v, f"model_start{index}", START_CYCLES + 12)[0][0] - first_error
+              for index, v in enumerate(guesses)]
+    for step in range(MODEL_SEARCH):
+        if abs(misses[-1]) < 1e-12:
+            break
+        slope = (misses[-1] - misses[-2]) / (guesses[-1] - guesses[-2])
+        if slope == 0:
+            raise modelrun.ModelRunError("the model's first error does not move with VCTRL")
+        guesses.append(float(np.clip(guesses[-1] - misses[-1] / slope, params["vlo"] - 0.2, params["vhi"] + 0.2)))
+        misses.append(run(guesses[-1], f"model_start{step + 2}", START_CYCLES + 12)[0][0] - first_error)
+    if abs(misses[-1]) > 2e-12:
+        raise modelrun.ModelRunError(f"the model's first error stayed {misses[-1] * 1e12:.1f} ps "
+                                     "from the transistors'")
+    errors, vlock = run(guesses[-1], "model_step", START_CYCLES + 12 + cycles)
+    return errors, vlock
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
 def main():
     where, vdd = levels()
     folder = Path(where["dir"])
 
-    band, _ = choose_band(folder, vdd)
-    vlock, kt, band = lock_voltage(folder, band, vdd)
-    vstart = vlock - PHASE_STEP / (RATIO * kt)
+    # block runs and fit, as the model bench makes them
+    params, _ = fit.fit(folder, vdd)
+    params_file = folder / "params.txt"
+    fit.write_params(params_file, params, notes=[f"fitted at {where['corner']} from the block runs in this folder"])
+
+    # codes: the band and lock voltage from the fit, refined on the whole IP
+    band, coarse = fit.fitted_lock(params, RATIO, REF_PERIOD)
+    vlock, kt = refine_lock_voltage(folder, band, coarse, vdd)
+    # The preset makes the ring early: a ring later at the injected edge than
+    # the mux delay and the counter's clock-to-Q (about 220 ps) loses its FB edge.
+    vstart = vlock + PHASE_STEP / (RATIO * kt)
     balance = arbiter_balance(folder, vdd, vlock)
     trim = trim_search(folder, vdd, balance, vlock)
 
     spice.figure("band", band)
+    spice.figure("vlock_fit_v", coarse)
     spice.figure("vlock_v", vlock)
     spice.figure("kt_psv", kt * 1e12)
     spice.figure("balance_ps", balance * 1e12)
     spice.figure("trim", trim)
 
-    table = closed_loop(folder, vdd, band, trim, vstart)
+    table, cpu = closed_loop(folder, vdd, band, trim, vstart)
+    spice.figure("deck_cpu_min", cpu / 60)
     result = judge(table, vdd)
     np.savetxt(folder / "pfd_errors.txt", result["errors"] * 1e12, fmt="%.3f",
                header="FB less REF at the detector, ps, one line a reference cycle")
@@ -224,6 +309,22 @@ def main():
     spice.figure("power_mw", result["power"] * 1e3)
     spice.figure("duty1_pct", result["duty1"] * 100)
 
+    # the model from the transistors' first valid error, with the same codes
+    errors = result["errors"]
+    model, model_vlock = model_response(folder, params_file, band, trim, errors[0], errors.size,
+                                        coarse + PHASE_STEP / (RATIO * kt))
+    np.savetxt(folder / "model_errors.txt", model[:errors.size] * 1e12, fmt="%.3f",
+               header="model FB less REF at the detector, ps, one line a reference cycle")
+    vctrl = waves.column(table, "v(vctrl)")
+    spice.figure("vlock_transistor_v", vctrl[-1])
+    spice.figure("vlock_model_v", model_vlock)
+    spice.figure("step_err_pct", 100 * lock.agreement(errors, model, SETTLE_RUN))
+
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, waves.WaveError, fit.FitError, modelrun.ModelRunError,
+            cosim.CosimError) as error:
+        print(f"lock: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,7 +2,6 @@
 # model.py    block fit and loop model at the corner, N = 8 to 16
 # ----------------------------------------------------------------------------
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,9 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kaitrim import fit, spice, waves                                 # noqa: E402
+from kaitrim.modelrun import ModelRunError, build, simulate           # noqa: E402
 from kaitrim import loopmeasure as measure                            # noqa: E402
 
-ROOT        = Path(__file__).resolve().parents[1]
 RATIOS      = tuple(range(8, 17))
 COLD        = 560          # cycles after enable
 RELOCK      = 200          # cycles after each standby exit
@@ -29,42 +28,6 @@ TONES       = tuple(1 / (cycles * measure.REF_PERIOD) for cycles in TONE_CYCLES)
 LOW_SETTLE  = 1000
 LOW_CYCLES  = (2000, 1000, 500)
 LOW_TONES   = tuple(1 / (cycles * measure.REF_PERIOD) for cycles in LOW_CYCLES)
-
-
-# ----------------------------------------------------------------------------
-# Model build and runs
-# ----------------------------------------------------------------------------
-
-def sources():
-    model = sorted((ROOT / "model").glob("*.sv"))
-    rtl = sorted((ROOT / "rtl").glob("*.sv"))
-    if not model or not rtl:
-        raise measure.MeasureError("no model or controller sources")
-    return [str(path) for path in model + rtl + [ROOT / "benches" / "model_tb.sv"]]
-
-
-def build(folder):
-    """The model testbench, compiled once without optimisation, since each run is short."""
-    objects = folder / "obj"
-    command = ["verilator", "--binary", "--timing", "--assert", "--top-module", "model_tb",
-               "-o", "model_tb", "-Mdir", str(objects),
-               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *sources()]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (folder / "verilator.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"verilator exit {result.returncode}, see {folder / 'verilator.log'}")
-    return objects / "model_tb"
-
-
-def simulate(binary, folder, name, arguments):
-    log = folder / f"{name}.log"
-    result = subprocess.run([str(binary), f"+log={log}", *arguments], cwd=folder,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-5:])
-        raise measure.MeasureError(f"{name}: model exit {result.returncode}\n{tail}")
-    return log
 
 
 # ----------------------------------------------------------------------------
@@ -166,7 +129,7 @@ def main():
             codes["bw"], codes["peaking"] = tone_figures(binary, folder, params_file, ratio, codes)
             codes["beta"] = betas(params, ratio, codes)
             results[ratio] = codes
-        except measure.MeasureError as error:
+        except (measure.MeasureError, ModelRunError) as error:
             failures.append(f"N = {ratio}: {error}")
             continue
         spice.figure(f"n{ratio}_band", codes["band"])
@@ -191,6 +154,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, waves.WaveError, fit.FitError, measure.MeasureError) as error:
+    except (spice.SimulationError, waves.WaveError, fit.FitError, measure.MeasureError,
+            ModelRunError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -20,6 +20,7 @@ module model_tb;
 
   logic ref_clk    = 0;
   logic tones_mode = 0;
+  logic manual_mode = 0;
   logic running    = 0;
   real  ref_period = REF_PERIOD;
   real  last_period = REF_PERIOD;
@@ -119,7 +120,7 @@ module model_tb;
   end
 
   always @(posedge ref_clk) begin
-    if (log_file != 0 && !tones_mode)
+    if (log_file != 0 && !tones_mode && !manual_mode)
       $fdisplay(log_file, "%0d %0d %.6e %.6e %.6e %0d %0d %0d %0d", cycle, lock, vctrl, phase_err,
                 posted > 0 ? period_err : nan(), loop.band, $signed(loop.trim), loop.icp, calfail);
     if (log_file != 0 && tones_mode)
@@ -201,6 +202,28 @@ module model_tb;
   endtask
 
   // ----------------------------------------------------------------------------
+  // MANUAL start, as in the transistor lock run
+  // ----------------------------------------------------------------------------
+
+  // 1 ns after REF falls the error of the last rising edge is final
+  always @(negedge ref_clk)
+    if (log_file != 0 && manual_mode) begin
+      #1000;
+      $fdisplay(log_file, "%0d %0d %.6e %.6e", cycle, loop.rstb_pfd, vctrl, phase_err);
+    end
+
+  task automatic manual_run(int ratio, int band_code, int trim_code, int cycles);
+    manual_mode = 1;
+    after_rise(1);
+    rst_n = 1;
+    write(4'd1, 8'(ratio));
+    write(4'd0, 8'h05);
+    write(4'd4, 8'(band_code));
+    write(4'd5, 8'(trim_code & 63));
+    after_rise(cycles);
+  endtask
+
+  // ----------------------------------------------------------------------------
   // Run
   // ----------------------------------------------------------------------------
 
@@ -239,6 +262,16 @@ module model_tb;
         if (!$value$plusargs("settle=%d", settle)) $fatal(1, "model_tb: no +settle");
         $fdisplay(log_file, "# cycle ref_period ring_period vctrl phase_err");
         tone_runs(text, amplitude, settle);
+      end
+      "manual": begin
+        int band_code, trim_code, cycles;
+        if (!$value$plusargs("band=%d", band_code) || band_code < 0 || band_code > 7)
+          $fatal(1, "model_tb: +band missing or out of range");
+        if (!$value$plusargs("trim=%d", trim_code) || trim_code < -32 || trim_code > 31)
+          $fatal(1, "model_tb: +trim missing or out of range");
+        if (!$value$plusargs("cycles=%d", cycles) || cycles < 1) $fatal(1, "model_tb: no +cycles");
+        $fdisplay(log_file, "# cycle released vctrl phase_err");
+        manual_run(ratio, band_code, trim_code, cycles);
       end
       default: $fatal(1, "model_tb: no mode %s", mode);
     endcase

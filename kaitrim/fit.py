@@ -179,6 +179,36 @@ def pchip(voltages, periods, vctrl, derivative=False):
                  + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h * slopes[k + 1])
 
 
+def fitted_lock(params, ratio, ref_period):
+    """Band and VCTRL at which the fitted ring runs at ratio x the reference.
+
+    Of the bands that reach the target inside the window, the one whose lock
+    voltage lies nearest VMID is taken."""
+    target = ref_period / ratio
+    grid = [params[f"grid_v{index}"] for index in range(len(GRID))]
+    low, high, middle = params["vlo"], params["vhi"], params["vmid"]
+    found = []
+    for band in BANDS:
+        periods = [params[f"band{band}_t{index}"] for index in range(len(GRID))]
+        slow, fast = pchip(grid, periods, low), pchip(grid, periods, high)
+        if not fast <= target <= slow:
+            continue
+        # the period falls as VCTRL rises
+        below, above = low, high
+        for _ in range(40):
+            vctrl = 0.5 * (below + above)
+            if pchip(grid, periods, vctrl) > target:
+                below = vctrl
+            else:
+                above = vctrl
+        found.append((abs(vctrl - middle), band, vctrl))
+    if not found:
+        raise FitError(f"no fitted band reaches {1e-6 / target:.0f} MHz between "
+                       f"{low:.3f} and {high:.3f} V")
+    _, band, vctrl = min(found)
+    return band, vctrl
+
+
 def fit_band(voltages, periods, vmid):
     """Period against VCTRL as c0 + c1 (v - vmid) + c2 (v - vmid)^2, least squares.
 

@@ -93,3 +93,35 @@ def high_time(time, value, level, start, stop):
             cross = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
             total += (t1 - cross) if above[index + 1] else (cross - t0)
     return total
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+
+def agreement(transistor, model, settled):
+    """Share by which the model's phase-step response misses the transistors'.
+
+    Both sequences start at the first valid detector sample and are taken less
+    their own mean over the last `settled` samples. The share is the larger
+    of the largest difference as a share of the first valid error, and the
+    difference at the second sample as a share of the transistors' change from
+    the first sample to the second, so that a model of half the gain fails."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or model.ndim != 1:
+        raise WaveError("error sequences must be vectors")
+    length = min(transistor.size, model.size)
+    if settled < 1 or length < settled + 2:
+        raise WaveError(f"{length} samples are too few for a settled mean over {settled}")
+    if not (np.all(np.isfinite(transistor[:length])) and np.all(np.isfinite(model[:length]))):
+        raise WaveError("an error sequence holds nan or inf")
+    transistor = transistor[:length] - transistor[length - settled:length].mean()
+    model = model[:length] - model[length - settled:length].mean()
+    step = abs(transistor[0])
+    change = abs(transistor[1] - transistor[0])
+    if step == 0 or change == 0:
+        raise WaveError("the transistors show no step or no correction to compare")
+    whole = float(np.max(np.abs(transistor - model))) / step
+    first = float(abs(transistor[1] - model[1])) / change
+    return max(whole, first)

@@ -106,7 +106,7 @@ def clock_driver(name, node, period, duty=0.5, delay=0.0, edge=50e-12, vdd="VDD"
 
 def run(deck, name, folder):
     """Write deck to folder/name.sp, run ngspice in batch, and fail on any error."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"

@@ -72,6 +72,13 @@ def top(vdd, band, trim, rstb_pfd_at, clocks, ratio=RATIO, dividers=False):
         switched("OE", FIRST_REF + 5e-9, vdd),
         *divider_controls,
         clocks,
+        instance(),
+    ])
+
+
+def instance():
+    """The IP with its pins on the nets that the controller drives, and its loads."""
+    return "\n".join([
         "xk VDD VSS EN PUMP_EN RSTB RSTB_PFD RSTB_DIV PRESET OE OE_DIV REF",
         "+ N4 N3 N2 N1 N0 ICP4 ICP3 ICP2 ICP1 ICP0",
         "+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BAND2 BAND1 BAND0",
@@ -143,6 +150,18 @@ def choose_band(folder, vdd, ratio=RATIO):
     return band, measured
 
 
+def refine_lock_voltage(folder, band, coarse, vdd, ratio=RATIO):
+    """VCTRL for N x 50 MHz and K_T there, from two ring runs of the whole IP
+    40 mV either side of a coarse estimate."""
+    target = REF_PERIOD / ratio
+    near = np.clip([coarse - 0.04, coarse + 0.04], 0.55, 1.25)
+    fine = 1 / ring_runs(folder, [(band, v) for v in near], vdd, ratio)
+    if not fine[1] < fine[0]:
+        raise waves.WaveError(f"band {band}: the period does not fall between {near} V")
+    kt = float((fine[0] - fine[1]) / (near[1] - near[0]))
+    return float(near[0] + (fine[0] - target) / kt), kt
+
+
 def lock_voltage(folder, band, vdd, ratio=RATIO):
     """VCTRL for N x 50 MHz, and K_T there, from three ring runs across the window
     and two close to the lock voltage.
@@ -158,14 +177,9 @@ def lock_voltage(folder, band, vdd, ratio=RATIO):
             raise waves.WaveError(f"band {band}: the period does not fall as VCTRL rises: {period}")
         if period[-1] <= target <= period[0]:
             # the period is convex in VCTRL, so the chord puts the lock voltage too
-            # high: two runs 40 mV either side of it give the local slope
+            # high: two runs near it give the local slope
             coarse = float(np.interp(target, period[::-1], voltages[::-1]))
-            near = np.clip([coarse - 0.04, coarse + 0.04], 0.55, 1.25)
-            fine = 1 / ring_runs(folder, [(band, v) for v in near], vdd, ratio)
-            if not fine[1] < fine[0]:
-                raise waves.WaveError(f"band {band}: the period does not fall between {near} V")
-            kt = float((fine[0] - fine[1]) / (near[1] - near[0]))
-            vlock = float(near[0] + (fine[0] - target) / kt)
+            vlock, kt = refine_lock_voltage(folder, band, coarse, vdd, ratio)
             return vlock, kt, band
         step = 1 if period[-1] > target else -1
         if attempt or not 0 <= band + step <= 7:

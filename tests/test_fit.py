@@ -348,3 +348,34 @@ def test_write_refuses_unknown_or_missing_names(tmp_path):
     del params["leak"]
     with pytest.raises(fit.FitError):
         fit.write_params(tmp_path / "params.txt", params)
+
+
+def test_fitted_lock_takes_the_band_nearest_vmid():
+    grid = list(fit.GRID)
+    params = {f"grid_v{index}": value for index, value in enumerate(grid)}
+    params.update(vlo=0.55, vhi=1.25, vmid=0.9)
+    # band b runs at (1 + 0.3 b) x (1.4 - 0.5 (v - 0.5)) ns: faster bands and higher VCTRL are faster
+    for band in fit.BANDS:
+        for index, vctrl in enumerate(grid):
+            params[f"band{band}_t{index}"] = 1.4e-9 * (1 - 0.45 * (vctrl - 0.5)) / (1 + 0.3 * band)
+    band, vctrl = fit.fitted_lock(params, 16, 20e-9)
+    period = 1.4e-9 * (1 - 0.45 * (vctrl - 0.5)) / (1 + 0.3 * band)
+    assert period == pytest.approx(1.25e-9, rel=1e-4)
+    assert 0.55 <= vctrl <= 1.25
+    # the neighbours lock farther from VMID, or not at all
+    for other in (band - 1, band + 1):
+        if other in fit.BANDS:
+            speed = 1.4e-9 / (1 + 0.3 * other) / 1.25e-9
+            other_v = 0.5 + (1 - 1 / speed) / 0.45
+            assert abs(other_v - 0.9) > abs(vctrl - 0.9) or not 0.55 <= other_v <= 1.25
+
+
+def test_fitted_lock_fails_out_of_range():
+    grid = list(fit.GRID)
+    params = {f"grid_v{index}": value for index, value in enumerate(grid)}
+    params.update(vlo=0.55, vhi=1.25, vmid=0.9)
+    for band in fit.BANDS:
+        for index, vctrl in enumerate(grid):
+            params[f"band{band}_t{index}"] = 3e-9 - 0.5e-9 * vctrl
+    with pytest.raises(fit.FitError):
+        fit.fitted_lock(params, 16, 20e-9)

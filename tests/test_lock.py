@@ -82,3 +82,50 @@ def test_lock_plot_needs_its_run(tmp_path):
     from kaitrim import plot_lock
     with pytest.raises(WaveError):
         plot_lock.plot(tmp_path, tmp_path / "lock.png")
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+
+def first_order(step, beta, cycles, offset=0.0):
+    return offset + step * (1 - beta) ** np.arange(cycles)
+
+
+def test_agreement_of_equal_responses_is_zero():
+    response = first_order(100e-12, 0.3, 24, offset=-5e-12)
+    assert lock.agreement(response, response, 8) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_agreement_ignores_static_offsets():
+    transistor = first_order(100e-12, 0.3, 24, offset=-5e-12)
+    model = first_order(100e-12, 0.3, 24, offset=+7e-12)
+    assert lock.agreement(transistor, model, 8) < 0.01
+
+
+def test_half_gain_model_fails_on_the_second_sample():
+    transistor = first_order(100e-12, 0.3, 40)
+    model = first_order(100e-12, 0.15, 40)
+    share = lock.agreement(transistor, model, 8)
+    # the second sample misses by half the transistors' correction
+    assert share == pytest.approx(0.5, rel=0.05)
+    # both orders give a large figure
+    assert lock.agreement(model, transistor, 8) > 0.4
+
+
+def test_double_gain_model_fails_too():
+    transistor = first_order(100e-12, 0.2, 40)
+    model = first_order(100e-12, 0.4, 40)
+    assert lock.agreement(transistor, model, 8) == pytest.approx(1.0, rel=0.02)
+
+
+def test_agreement_refuses_short_flat_or_garbled_sequences():
+    response = first_order(100e-12, 0.3, 24)
+    with pytest.raises(WaveError):
+        lock.agreement(response[:5], response[:5], 8)
+    with pytest.raises(WaveError):
+        lock.agreement(np.zeros(24), response, 8)
+    garbled = response.copy()
+    garbled[3] = np.nan
+    with pytest.raises(WaveError):
+        lock.agreement(garbled, response, 8)

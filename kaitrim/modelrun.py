@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# modelrun.py    build and run the loop model's testbench
+# ----------------------------------------------------------------------------
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class ModelRunError(RuntimeError):
+    pass
+
+
+def sources():
+    model = sorted((ROOT / "model").glob("*.sv"))
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not model or not rtl:
+        raise ModelRunError("no model or controller sources")
+    return [str(path) for path in model + rtl + [ROOT / "benches" / "model_tb.sv"]]
+
+
+def build(folder):
+    """The model testbench, compiled once without optimisation, since each run is short."""
+    folder = Path(folder)
+    objects = folder / "obj"
+    command = ["verilator", "--binary", "--timing", "--assert", "--top-module", "model_tb",
+               "-o", "model_tb", "-Mdir", str(objects),
+               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *sources()]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise ModelRunError("verilator is not installed") from None
+    (folder / "verilator.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelRunError(f"verilator exit {result.returncode}, see {folder / 'verilator.log'}")
+    return objects / "model_tb"
+
+
+def simulate(binary, folder, name, arguments):
+    folder = Path(folder)
+    log = folder / f"{name}.log"
+    result = subprocess.run([str(binary), f"+log={log}", *arguments], cwd=folder,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-5:])
+        raise ModelRunError(f"{name}: model exit {result.returncode}\n{tail}")
+    return log
+
+
+def released_errors(path):
+    """Detector errors of a MANUAL run, from the first reference edge after the
+    detector's release, and VCTRL at the end.
+
+    Each log line is 'cycle released vctrl phase_err', written 1 ns after REF
+    falls; a line's error belongs to the rising edge before it."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines()
+                 if line.strip() and not line.startswith(("#", "mark"))]
+    except OSError as error:
+        raise ModelRunError(f"no model log at {path}: {error.strerror}") from None
+    if not lines or any(len(words) != 4 for words in lines):
+        raise ModelRunError(f"{path}: a line is not 'cycle released vctrl phase_err'")
+    try:
+        table = np.array(lines, dtype=float)
+    except ValueError:
+        raise ModelRunError(f"{path}: a line is not numeric") from None
+    released = np.nonzero(table[:, 1] > 0.5)[0]
+    if released.size == 0 or released[0] + 1 >= len(table):
+        raise ModelRunError(f"{path}: the detector was never released")
+    errors = table[released[0] + 1:, 3]
+    if not np.all(np.isfinite(errors)):
+        raise ModelRunError(f"{path}: a reference edge after the release had no FB edge")
+    return errors, float(table[-1, 2])
