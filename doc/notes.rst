@@ -168,6 +168,24 @@ the bench take 10 minutes for 30 ns, and it ended in "timestep too small".
 Each output now drives one kit PMOS gate like the pump's largest steering
 switch.
 
+3.5 Start-up pull-up outside the model check
+--------------------------------------------
+
+At ss_125C_1v71 the bias cell's start-up pull-up, a pfet_01v8 of L = 20 um,
+failed ngspice's model check ("Pclm is not positive"), which the project's
+runner had switched off, so it simulated with a wrong output conductance. It
+is now three pfets of W = 0.42 um and L = 6 um in series, which pass at every
+corner, and the check stays on in every run. The bias settles in 61 to
+124 ns over the corners with the pump's and the delay line's own mirrors as
+its load (bias bench).
+
+3.6 Bias bench under-loaded
+---------------------------
+
+The bias bench loaded IREF with an 8-unit diode, where the pump presents a
+16-unit diode and 175 unit gates. The bench now loads IREF and IFLOOR with
+the pump's and the delay line's own mirrors.
+
 4. Charge pump
 ==============
 
@@ -204,6 +222,34 @@ switches add little leakage (0.70 nA at ss_125C_1v71, pump bench).
 The follower's input capacitance, about 48 fF, was switched onto VMID when
 PRESET rose. The input pairs were made smaller, and the follower's tail is
 raised during preset instead.
+
+4.5 Mirrors recharged at standby exit
+-------------------------------------
+
+EN low pulled the pump's PMOS mirror gate to VDD, so that at standby exit
+about 2.7 pF of mirror gates recharged from Icp/16 for about 490 ns at N = 8.
+EN now drives the switch gates alone, through NAND and NOR drivers: the
+switches into VCTRL open, those into the replica close, and the mirrors keep
+their current. The first UP charge after the exit is 99.99 to 100% of the
+steady charge at every corner (pump bench), against 0.16% with the old pump.
+
+4.6 Mismatch of 10.2% after the enable change
+---------------------------------------------
+
+With the currents steered into the replica while idle, a 1 ns DN pulse lifted
+the replica node by about 80 mV, and the UP tail dumped that charge into
+VCTRL on the next UP pulse, which read as 10.18% mismatch at ss_125C_1v71. A
+42 x 42 um replica capacitor brings it to 4.36%. At sf_n40C_1v71 the
+mismatch is -9.92%, set by the replica follower, which tracks VCTRL only up
+to about 1.1 V there.
+
+4.7 False operating point at fs
+-------------------------------
+
+In the pump bench at fs_125C_1v89 the operating point put VLO at -106 V and
+VMID at 6.7 V in one lane, with the old pump and bias as well. The ladder
+resistors' voltage coefficient admits a second solution. A .nodeset on VHI,
+VMID and VLO in each lane removes it.
 
 5. Odd divider, divider mux and output buffer
 =============================================
@@ -285,6 +331,30 @@ within about 8 ps, now gives 49.71% there. The clock gate behind it still
 makes CLKDIV about 1% narrower than CLKO (lowest 47.07% at ss from a 47%
 input). No row judges CLKDIV yet.
 
+5.10 CLKDIV narrower than CLKO
+------------------------------
+
+The clock gate's AND in divider_mux rises through a stacked NMOS into a large
+output inverter, so CLKDIV's rising edge came 28 to 43 ps later than its
+falling edge, and CLKDIV read 47.07% against CLKO's 48.45% at ss_125C_1v71
+from a 47% input. An always-enabled copy of the gate on the inverted clock
+gives the falling edge the same slow stage. Placed behind the gate, the copy
+held CLKDIV high while gated, because its latch loaded only while its clock
+was low, so it now stands ahead of the gate. With a clkinv_1 in front of it
+the edge rates differed and CLKDIV read 0.41% narrower at ss; a clkinv_2
+brings every corner within 0.17% (divider bench).
+
+5.11 OE latched late by a clock gate
+------------------------------------
+
+OE comes from the REF domain, and a kit clock gate latches it on its own
+clock, so an OE edge near the clock's edge could leave the latch late and cut
+a pulse. OE now passes two flops clocked by the gated clock before each gate.
+The r11_divmux bench sweeps OE over 16 phases of each clock and finds no runt
+at tt, ss_125C_1v71 and ff_n40C_1v89 (shortest CLKOUT pulse 611.6 ps,
+shortest CLKDIV pulse 1854 ps). The divider bench runs 46 ns, since CLKDIV
+now opens three periods after the reset.
+
 6. Arbiter and window comparators
 =================================
 
@@ -347,43 +417,6 @@ the gate on its REF input for symmetric loading; its output is now a port,
 REFD, and drives the detector's REF input, so both detector inputs pass
 through equal gates.
 
-8. Delay line
-=============
-
-8.1 Ring at 530 MHz in the fastest band
----------------------------------------
-
-A 1 um PMOS diode in the bias branch needed 1.33 V of gate drive, which left
-the V-to-I no headroom. The starvers became lvt devices, and the diodes carry
-more current.
-
-8.2 No tuning at high current
------------------------------
-
-With 1.5 mA starvers the inverters, not the starvers, set the speed, and the
-frequency rose only 1.03x across the VCTRL window. A low floor current, a
-square-law V-to-I (an lvt NMOS degenerated by about 3.7 kOhm) and 8/16 um
-inverters restored the tuning.
-
-8.3 Numerical scatter reversed the tuning check
------------------------------------------------
-
-With a maximum step of about a thirtieth of the period, the measured period
-scattered by 10 to 20 ps, and at ss_125C_1v71 band 2 looked slower at 1.25 V
-than at 1.225 V. The dline bench now steps at a hundredth of the typical period
-and lets the ring settle for 5 cycles.
-
-8.4 Ring short of 800 MHz at the slow corner
---------------------------------------------
-
-At ss_125C_1v71 the fastest band reaches 753.2 MHz at VHI (dline bench), below
-the 800 MHz row, and 767 MHz with the delay line fully unstarved. The mux's
-DLO-to-OUT delay, 310 to 330 ps there, takes about half the period. A larger
-output inverter in the mux, with an lvt NMOS, gave 796.8 MHz and was not kept.
-The mux's legs, whose stacked 3 um PMOS devices charge the inner node, set the
-floor, and they cannot change alone because the arbiter holds copies of them.
-The row stands in the pending list.
-
 7.2 Band search short of the target at fs
 -----------------------------------------
 
@@ -423,3 +456,171 @@ after release then found no FB edge: the ring stalled as in the 2% slow case
 of the r2_ring bench, and that corner stays in the pending list. The first
 detector sample after the reset release does not follow the preset, and the
 settling rule does not rely on it.
+
+7.6 First detector sample after the ring's start
+------------------------------------------------
+
+With the detector released after the first injected edge, its first sample
+read about 100 ps more than the preset, because the ring's first reference
+cycle starts from rest, and the loop corrected past zero (-20 ps at the next
+sample). A preset meant for 130 ps gave 50.5 ps at the first valid sample at
+the typical corner (lock bench). The controller now releases the detector
+after the second injected edge, so its first sample is a valid one, and the
+preset aims at 250 ps.
+
+7.7 FB edge lost by a late ring
+-------------------------------
+
+FB's enable is latched while DLO is low, and FBEN falls one clock-to-Q after
+OUT's injected edge. A ring later at that edge than the mux delay and the
+counter's clock-to-Q (about 220 ps at tt and 170 ps at ff in the model's fit)
+has its FB edge gated off, and the detector then pairs each REF edge with the
+next FB edge and drives VCTRL to the rail. The lock run's preset now makes the
+ring early, and the controller re-pairs the detector (section 9). The mux
+itself still loses the edge.
+
+7.8 Controller in the lock deck
+-------------------------------
+
+Under d_cosim, Icarus hung at the first time step with the controller, while a
+small counter ran, so the controller runs compiled by Verilator through
+ngspice's vlnggen. vlnggen names its library after a .v file only, and
+d_cosim takes a vector's most significant bit first, which the deck follows.
+XSPICE devices cut ngspice's trtol from 7 to 1 for the whole deck, and a step
+of the whole IP costs about 27 ms whether the ring runs or not, so the 20
+reference cycles of the controller's bias wait and register writes cost as
+much as the loop itself. The deck sets xtrtol to 7 and limits steps to 25 ps,
+which ring runs showed to give the period within 0.05% of 5 ps steps.
+
+8. Delay line
+=============
+
+8.1 Ring at 530 MHz in the fastest band
+---------------------------------------
+
+A 1 um PMOS diode in the bias branch needed 1.33 V of gate drive, which left
+the V-to-I no headroom. The starvers became lvt devices, and the diodes carry
+more current.
+
+8.2 No tuning at high current
+-----------------------------
+
+With 1.5 mA starvers the inverters, not the starvers, set the speed, and the
+frequency rose only 1.03x across the VCTRL window. A low floor current, a
+square-law V-to-I (an lvt NMOS degenerated by about 3.7 kOhm) and 8/16 um
+inverters restored the tuning.
+
+8.3 Numerical scatter reversed the tuning check
+-----------------------------------------------
+
+With a maximum step of about a thirtieth of the period, the measured period
+scattered by 10 to 20 ps, and at ss_125C_1v71 band 2 looked slower at 1.25 V
+than at 1.225 V. The dline bench now steps at a hundredth of the typical period
+and lets the ring settle for 5 cycles.
+
+8.4 Ring short of 800 MHz at the slow corner
+--------------------------------------------
+
+At ss_125C_1v71 the fastest band reaches 753.2 MHz at VHI (dline bench), below
+the 800 MHz row, and 767 MHz with the delay line fully unstarved. The mux's
+DLO-to-OUT delay, 310 to 330 ps there, takes about half the period. A larger
+output inverter in the mux, with an lvt NMOS, gave 796.8 MHz and was not kept.
+The mux's legs, whose stacked 3 um PMOS devices charge the inner node, set the
+floor, and they cannot change alone because the arbiter holds copies of them.
+The row stands in the pending list.
+
+9. Controller
+=============
+
+9.1 Re-pairing the detector
+---------------------------
+
+With the FB edge lost (7.7) the detector held UP and VCTRL reached the rail
+at every band step whose lock point lay above VMID, and at standby exit after
+a droop towards a slower ring. The sequencer now pulses RSTB_PFD low for one
+cycle after four cycles of VCTRL over VHI with the ring called early, armed
+once VCTRL has been seen under VHI since the release. Armed from the release,
+it fired after an upward droop, where VCTRL is also over VHI with the ring
+early, and slowed one relock to 114 cycles.
+
+9.2 LOCK at 48 ps after a re-paired relock
+------------------------------------------
+
+After a re-pair the settling count of 40 ended while VCTRL was still coming
+down from the rail, and LOCK rose with a period error of 48 ps, against the
+rule that LOCK never rises above 40 ps. The count now restarts at each re-pair
+and also waits for one late decision, bounded by the count's end at 127.
+
+9.3 MANUAL start locked by count far from lock
+----------------------------------------------
+
+A MANUAL start set LOCK by the settling count with 1276 ps of error. Its
+settling state, with TRIM frozen for 40 cycles, now hands over to tracking,
+and LOCK comes from the rule of 16 decisions.
+
+9.4 New N at a running counter
+------------------------------
+
+N was applied on the edge that requested the resets, which are retimed to
+REF's fall, so the select counter ran half a cycle with the new N. The gate
+closing state now asserts the resets a cycle before N is applied.
+
+9.5 Relock after a droop towards a slower ring
+----------------------------------------------
+
+With the lock point 20 mV above VLO and 100 us of standby, the ring is slow
+enough at the exit to lose its FB edge (7.7), and relock takes 96 cycles
+against 60 (logic bench, window_low). Three forms of the re-pair rule gave 74
+cycles with LOCK rising at 48 ps, 94 cycles with TRIM moving before LOCK, and
+93 to 96 cycles. The case stays in the logic bench as a listed miss until the
+mux keeps the FB edge.
+
+10. Real-number models
+======================
+
+10.1 Comparators read as 0
+--------------------------
+
+The comparator model cleared Q at REF's fall in the same time step as the
+controller's capture, so the controller always read 0. Q now clears 50 ps
+after the fall.
+
+10.2 VCTRL at 3.1 V
+-------------------
+
+The filter model slept through a 100 ns step sized for the 2 nA leakage while
+a 310 uA UP pulse flowed, and VCTRL jumped to 3.1 V. Later, a second delayed
+assignment of one statement was dropped in Verilator and stalled the filter.
+Each step is now a forked wait that a new current cuts short, and the pump's
+current fades over the last 0.3 V before each rail.
+
+10.3 Negative TRIM as unsigned
+------------------------------
+
+Verilator evaluated a negative TRIM as unsigned inside the real-valued
+current, so DN got 17 uA instead of 81 uA at TRIM = -1, and the trim walked
+to -32. TRIM now passes through an int first.
+
+10.4 Lost edges in the event model
+----------------------------------
+
+Verilator keeps one pending event for each statement, so the ring lost an
+edge on an 83 ps runt and the detector lost its reset on coincident edges.
+Each edge now has its own delayed assignment, and the reset overlap runs in
+one process.
+
+10.5 Quadratic tuning curve
+---------------------------
+
+A quadratic in VCTRL missed K_T by up to 20% inside the window and 48% at
+VLO, because the ring's period has a knee near 0.65 V. The bands are affine
+copies of one shape within 0.26%, so the fit runs band 4 at nine points and
+every other band at three, maps them onto that shape, and the model
+interpolates the table (miss 0.29% at tt and 0.52% at ff).
+
+10.6 Pump enable time of 300 ns
+-------------------------------
+
+The fit's enable run held UP high while EN was low, which is not a state of
+the loop, and the held source rang under trap. UP now rises with EN, and the
+enable time is the step delay that loses the same charge (0.36 ns at tt).
