@@ -14,7 +14,7 @@ from kaitrim import ring, spice, waves  # noqa: E402
 FAST      = 1.1e9
 TYPICAL   = 800e6
 REF_EDGE  = 1e-9
-KIT       = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__dfrtp_2")
+KIT       = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__dfrtp_2",) + ring.BUFFER_LOAD_CELLS
 
 
 # ----------------------------------------------------------------------------
@@ -48,13 +48,15 @@ def deck(name, n, frequency, stop):
         "XMUX VDDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux",
         "XCNT VDDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter",
         "",
-        "* OUT loads: delay_line, output_buffer and odd_divider inputs as kit inverters.",
+        "* OUT loads: the delay line's first inverter and the ring buffer, whose own",
+        "* loads are output_buffer's flops and gate and the dividers' input inverters.",
         "* FB load: the pfd's FB flop, a kit dfrtp_2 clocked by FB.",
-        "XLD OUT VSS VSS VDD VDD LD sky130_fd_sc_hd__inv_2",
-        "XLB OUT VSS VSS VDD VDD LB sky130_fd_sc_hd__inv_4",
-        "XLV OUT VSS VSS VDD VDD LV sky130_fd_sc_hd__inv_2",
+        *ring.LINE_INPUT,
+        "XRB VDD VSS OUT OUTBUF ring_buffer",
+        *ring.BUFFER_LOADS,
         "XLF FB VDD RSTB VSS VSS VDD VDD LF sky130_fd_sc_hd__dfrtp_2",
         "COUT    OUT    VSS 20f",
+        "COUTBUF OUTBUF VSS 20f",
         "CFB     FB     VSS 20f",
         "CSELREQ SELREQ VSS 20f",
         "CFBEN   FBEN   VSS 20f",

@@ -7,9 +7,9 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from kaitrim import dline, spice, waves
+from kaitrim import dline, ring, spice, waves
 
-KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_1",)
+KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_1",) + ring.BUFFER_LOAD_CELLS
 
 
 def measure(folder, vdd):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kaitrim import spice, waves  # noqa: E402
+from kaitrim import ring, spice, waves  # noqa: E402
 from kaitrim.inject import InjectError, bisect, measure, residual, secant  # noqa: E402
 
 PERIOD     = 20e-9
@@ -29,8 +29,7 @@ BUSY       = (2.6e-9, 5.2e-9)
 WIRE       = "20f"
 
 KIT = spice.DRIVER_CELLS + (
-    "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4",
-    "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__dfxtp_1",
+    "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfxtp_1",
 )
 
 
@@ -85,11 +84,12 @@ def deck(shift, trim, table):
             *[f"XL{net} {net} VSS VSS VDD VDD L{net} sky130_fd_sc_hd__inv_2" for net in ("UP", "UPB", "DN", "DNB")],
         ]),
         "",
-        "* OUT loads as kit inverters, since the delay line, counter, buffer and divider are not on this bench",
-        "XLDL OUT VSS VSS VDD VDD LDL sky130_fd_sc_hd__inv_8",
+        "* OUT loads: the delay line's first inverter, the counter as a kit inverter,",
+        "* and the ring buffer",
+        *ring.LINE_INPUT,
         "XLCN OUT VSS VSS VDD VDD LCN sky130_fd_sc_hd__inv_2",
-        "XLBF OUT VSS VSS VDD VDD LBF sky130_fd_sc_hd__inv_4",
-        "XLDV OUT VSS VSS VDD VDD LDV sky130_fd_sc_hd__inv_2",
+        "XRB VDD VSS OUT OUTBUF ring_buffer",
+        "COUTBUF OUTBUF VSS 20f",
         "* controller input",
         "XFF REF EARLY VSS VSS VDD VDD EARLY_Q sky130_fd_sc_hd__dfxtp_1",
         "",

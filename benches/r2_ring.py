@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# r2_ring.py    injected ring 2% and 10% off, pulses and count
+# r2_ring.py    injected ring 1 to 10% off, pulses, count, stalls
 # ----------------------------------------------------------------------------
 
 import sys
@@ -14,16 +14,17 @@ from kaitrim import ring, spice, waves  # noqa: E402
 N           = 16
 REFERENCE   = 20e-9
 TARGET      = REFERENCE / N
-CASES       = {"slow2": 1.02, "fast2": 0.98, "slow10": 1.10, "fast10": 0.90}
+CASES       = {f"{kind}{percent}": 1 + sign * percent / 100
+               for kind, sign in (("slow", 1), ("fast", -1)) for percent in (1, 2, 3, 5, 10)}
 VCTRL_RANGE = (0.55, 1.25)
 STEPS       = 6
+STALL       = 4 * TARGET
 TOLERANCE   = 3e-3
 FREE_STOP   = 2e-9 + 22 * TARGET
 REF_DELAY   = 5e-9
 RELEASE     = 18e-9
 CYCLES      = 5
-KIT         = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_2",
-                                    "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__dfrtp_1")
+KIT         = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__dfrtp_1") + ring.BUFFER_LOAD_CELLS
 
 
 class RingError(RuntimeError):
@@ -71,13 +72,13 @@ def netlist(band, vctrl, vdd, closed):
         f"XMUX  VDD VSS RSTB REF DLO {request} FBEN OUT FB REFD injection_mux",
         "XCNT  VDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter",
         "",
-        "* next stages: charge_pump's IREF diode, bang_bang's DLO leg as a second",
-        "* mux, pfd's FB flop, output_buffer and odd_divider inputs as kit inverters",
+        "* next stages: charge_pump's IREF diode, the arbiter, pfd's FB flop, and",
+        "* the ring buffer with its own loads",
         "XIREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
-        "XBBL  VDD VSS RSTB REF DLO HOLD HOLD OUTBB FBBB REFDBB injection_mux",
+        f"XBB   VDD VSS RSTB REF DLO {request} FBEN EARLY bang_bang",
         "XLF   FB VDD RSTB VSS VSS VDD VDD LF sky130_fd_sc_hd__dfrtp_1",
-        "XLB   OUT VSS VSS VDD VDD LB sky130_fd_sc_hd__inv_4",
-        "XLV   OUT VSS VSS VDD VDD LV sky130_fd_sc_hd__inv_2",
+        "XRB   VDD VSS OUT OUTBUF ring_buffer",
+        *ring.BUFFER_LOADS,
         "",
         "* wires between blocks",
         "COUT    OUT    VSS 20f",
@@ -86,13 +87,15 @@ def netlist(band, vctrl, vdd, closed):
         "CSELREQ SELREQ VSS 20f",
         "CFBEN   FBEN   VSS 20f",
         "CIFL    IFLOOR VSS 20f",
+        "COUTBUF OUTBUF VSS 20f",
+        "CEARLY  EARLY  VSS 20f",
     ])
 
 
 def deck(name, band, vctrl, closed):
     where = spice.corner()
     stop = REF_DELAY + (CYCLES + 1.2) * REFERENCE if closed else FREE_STOP
-    vectors = "v(OUT) v(REF) v(SELREQ) v(DLO) v(xmux.sel)" if closed else "v(OUT)"
+    vectors = "v(OUT) v(REF) v(SELREQ) v(DLO) v(xmux.sel) v(xmux.selb)" if closed else "v(OUT)"
     return "\n".join([
         spice.preamble(f"{name}: injected ring at N = {N}", kit=KIT),
         netlist(band, vctrl, where["vdd"], closed),
@@ -178,20 +181,32 @@ def tune(period_of, target):
 # ----------------------------------------------------------------------------
 
 def closed_figures(table, vdd):
-    """Shortest OUT pulse, worst count, and the REF edges injected after the first."""
+    """Count, shortest OUT pulse, what became of each REF edge, and any stall.
+
+    The REF edge that starts the ring is left out of the injection counts."""
     time = waves.column(table, "time")
     level = vdd / 2
+    out = waves.column(table, "v(out)")
     references = waves.crossings(time, waves.column(table, "v(ref)"), level, "rise")
     start = references[references > RELEASE]
     if start.size == 0:
         raise RingError("no REF edge after reset release")
-    shortest = np.min(ring.pulses(time, waves.column(table, "v(out)"), level, start[0] - 0.2 * TARGET))
-    out = waves.crossings(time, waves.column(table, "v(out)"), level, "rise")
+    rises = waves.crossings(time, out, level, "rise")
     marks = ring.edges_after(waves.crossings(time, waves.column(table, "v(selreq)"), level, "rise"), start[0])
-    sets = waves.crossings(time, waves.column(table, "v(xmux.sel)"), level, "rise")
     later = ring.edges_after(references, start[0] + 0.5 * REFERENCE)
-    injections = ring.injected(sets, later, 0.5 * REFERENCE)
-    return shortest, ring.worst_count(ring.counts_between(out, marks), N), injections, later.size
+    injected, held, withheld = ring.classify(later, time, waves.column(table, "v(xmux.sel)"),
+                                             waves.column(table, "v(xmux.selb)"), level)
+    longest = ring.longest_phase(time, out, level, start[0] + 0.5 * REFERENCE)
+    return {
+        "count": ring.worst_count(ring.counts_between(rises, marks), N),
+        "min_pulse_ps": 1e12 * np.min(ring.pulses(time, out, level, start[0] - 0.2 * TARGET)),
+        "injected": injected,
+        "held": held,
+        "withheld": withheld,
+        "references": later.size,
+        "longest_phase_ps": 1e12 * longest,
+        "stalled": int(longest > STALL),
+    }
 
 
 def main():
@@ -211,11 +226,8 @@ def main():
         spice.figure(f"r2_{case}_vctrl_v", vctrl)
         spice.figure(f"r2_{case}_free_period_ps", period_of(band, vctrl) * 1e12)
         table, _ = simulate(case, band, vctrl, closed=True)
-        shortest, count, injections, references = closed_figures(table, vdd)
-        spice.figure(f"r2_{case}_min_pulse_ps", shortest * 1e12)
-        spice.figure(f"r2_{case}_count", count)
-        spice.figure(f"r2_{case}_injected", injections)
-        spice.figure(f"r2_{case}_references", references)
+        for name, value in closed_figures(table, vdd).items():
+            spice.figure(f"r2_{case}_{name}", value)
 
 
 if __name__ == "__main__":

@@ -13,68 +13,68 @@ C {ipin.sym} -200 -200 0 0 {name=p5 lab=DLO}
 C {ipin.sym} -200 -180 0 0 {name=p6 lab=SELREQ}
 C {ipin.sym} -200 -160 0 0 {name=p7 lab=FBEN}
 C {opin.sym} -200 -140 0 0 {name=p8 lab=EARLY}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MRPD L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MRPD L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 0 {name=l1 lab=RP}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=REF}
 C {lab_pin.sym} 20 -630 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=VDD}
 T {copy of the mux REF leg, same devices and sizes} 40 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MRP L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MRP L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -570 0 0 {name=l5 lab=RB}
 C {lab_pin.sym} 380 -600 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 420 -630 0 0 {name=l7 lab=RP}
 C {lab_pin.sym} 420 -600 0 0 {name=l8 lab=VDD}
 T {enable held on} 440 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -600 0 0 {name=MRN L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -600 0 0 {name=MRN L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -630 0 0 {name=l9 lab=RB}
 C {lab_pin.sym} 780 -600 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 820 -570 0 0 {name=l11 lab=RN}
 C {lab_pin.sym} 820 -600 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -600 0 0 {name=MRND L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -600 0 0 {name=MRND L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 0 {name=l13 lab=RN}
 C {lab_pin.sym} 1180 -600 0 0 {name=l14 lab=REF}
 C {lab_pin.sym} 1220 -570 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 -600 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MROP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MROP L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 0 {name=l17 lab=R1}
 C {lab_pin.sym} -20 -400 0 0 {name=l18 lab=RB}
 C {lab_pin.sym} 20 -430 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 20 -400 0 0 {name=l20 lab=VDD}
 T {copy of the mux OUT driver} 40 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MRON L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=MRON L=0.15 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l21 lab=R1}
 C {lab_pin.sym} 380 -400 0 0 {name=l22 lab=RB}
 C {lab_pin.sym} 420 -370 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 -400 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MDPD L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MDPD L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -570 0 0 {name=l25 lab=DP}
 C {lab_pin.sym} 1580 -600 0 0 {name=l26 lab=DLO}
 C {lab_pin.sym} 1620 -630 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 1620 -600 0 0 {name=l28 lab=VDD}
 T {copy of the mux DLO leg, same devices and sizes} 1640 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=MDP L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=MDP L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 0 {name=l29 lab=DB}
 C {lab_pin.sym} 1980 -600 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 2020 -630 0 0 {name=l31 lab=DP}
 C {lab_pin.sym} 2020 -600 0 0 {name=l32 lab=VDD}
 T {enable held on} 2040 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -600 0 0 {name=MDN L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -600 0 0 {name=MDN L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -630 0 0 {name=l33 lab=DB}
 C {lab_pin.sym} 2380 -600 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 2420 -570 0 0 {name=l35 lab=DN}
 C {lab_pin.sym} 2420 -600 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -600 0 0 {name=MDND L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 -600 0 0 {name=MDND L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 -630 0 0 {name=l37 lab=DN}
 C {lab_pin.sym} 2780 -600 0 0 {name=l38 lab=DLO}
 C {lab_pin.sym} 2820 -570 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 2820 -600 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MDOP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MDOP L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -370 0 0 {name=l41 lab=D1}
 C {lab_pin.sym} 1580 -400 0 0 {name=l42 lab=DB}
 C {lab_pin.sym} 1620 -430 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 1620 -400 0 0 {name=l44 lab=VDD}
 T {copy of the mux OUT driver} 1640 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -400 0 0 {name=MDON L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -400 0 0 {name=MDON L=0.15 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 0 {name=l45 lab=D1}
 C {lab_pin.sym} 1980 -400 0 0 {name=l46 lab=DB}
 C {lab_pin.sym} 2020 -370 0 0 {name=l47 lab=VSS}

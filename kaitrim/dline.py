@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from kaitrim import spice, waves
+from kaitrim import ring, spice, waves
 
 BANDS   = tuple(range(8))
 VLO     = 0.55
@@ -50,39 +50,6 @@ def run_name(band, vctrl):
 
 
 # ----------------------------------------------------------------------------
-# Stand-ins
-# ----------------------------------------------------------------------------
-
-# Stand-in for injection_mux until that cell exists: kit cells of about the
-# same load and delay, with SEL set in reset and cleared once REF and DLO are
-# both high.
-MUX_STANDIN = """\
-.subckt dline_mux_standin VDD VSS RSTB REF DLO SELREQ FBEN OUT FB
-Xclr REF DLO VSS VSS VDD VDD CLRB sky130_fd_sc_hd__nand2_1
-Xset RSTB SELB VSS VSS VDD VDD SEL sky130_fd_sc_hd__nand2_1
-Xhold CLRB SEL VSS VSS VDD VDD SELB sky130_fd_sc_hd__nand2_1
-Xleg1 DLO SELB VSS VSS VDD VDD PASSB sky130_fd_sc_hd__nand2_2
-Xleg2 REF SEL VSS VSS VDD VDD INJB sky130_fd_sc_hd__nand2_2
-Xout PASSB INJB VSS VSS VDD VDD OUT sky130_fd_sc_hd__nand2_4
-Xfb DLO FBEN VSS VSS VDD VDD FB sky130_fd_sc_hd__and2_1
-.ends
-"""
-MUX_STANDIN_CELLS = ("sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand2_2", "sky130_fd_sc_hd__nand2_4",
-                     "sky130_fd_sc_hd__and2_1")
-
-# Stand-in for bias until that cell exists: a PMOS diode on a kit poly
-# resistor, copied once into IFLOOR, about 10 uA at the typical corner.
-BIAS_STANDIN = """\
-.subckt dline_bias_standin VDD VSS EN IREF IFLOOR VMID VHI VLO
-XR PG VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=19 mult=1 m=1
-XMD PG PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 mult=1 m=1
-XMO IFLOOR PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 mult=1 m=1
-XMI IREF PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 mult=1 m=1
-.ends
-"""
-
-
-# ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
@@ -114,15 +81,15 @@ def bits(band):
     return [(band >> shift) & 1 for shift in (2, 1, 0)]
 
 
-def netlist(mux="injection_mux", bias="bias"):
-    """Ring of delay_line and injection_mux, a second mux leg loading DLO."""
+def netlist():
+    """Ring of delay_line and injection_mux, each loaded with its next stages."""
     return "\n".join([
         "* supplies, delay line on its own source",
         "VDD  VDD  0 {vdd}",
         "VSS  VSS  0 0",
         "VDDL VDDL 0 {vdd}",
         "",
-        "* static controls",
+        "* static controls, the counter at N = 16",
         "VEN  EN   0 {vdd}",
         "VSQ  SELREQ 0 0",
         "VFB  FBEN 0 0",
@@ -130,6 +97,11 @@ def netlist(mux="injection_mux", bias="bias"):
         "VB1  BAND1 0 0",
         "VB0  BAND0 0 0",
         "VCT  VCTRL 0 0.9",
+        "VN4  N4 0 {vdd}",
+        "VN3  N3 0 0",
+        "VN2  N2 0 0",
+        "VN1  N1 0 0",
+        "VN0  N0 0 0",
         "",
         "* reset released at 1 ns through a kit buffer",
         "VRS  RSTB_SRC 0 PWL(0 0 1n 0 1.05n {vdd})",
@@ -139,20 +111,31 @@ def netlist(mux="injection_mux", bias="bias"):
         spice.clock_driver("ref", "REF", 1e-6, duty=0.9, delay=2e-9),
         "",
         "* blocks",
-        f"XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO {bias}",
+        "XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
         "XIREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
         "XDL VDDL VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line",
-        f"XMUX VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD {mux}",
+        "XMUX VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux",
         "",
-        "* bang_bang's mux-leg copy on DLO, a second mux until that cell exists",
-        f"XBBL VDD VSS RSTB REF DLO SELREQ FBEN OUTBB FBBB REFDBB {mux}",
+        "* DLO's next stage: the arbiter's leg copies",
+        "XBB VDD VSS RSTB REF DLO SELREQ FBEN EARLY bang_bang",
+        "",
+        "* OUT's next stages: the counter, running on its own outputs, and the ring buffer",
+        "XCNT VDD VSS RSTB OUT N4 N3 N2 N1 N0 CNT_REQ CNT_FBEN select_counter",
+        "XRB  VDD VSS OUT OUTBUF ring_buffer",
+        "",
+        "* the ring buffer's loads",
+        *ring.BUFFER_LOADS,
         "",
         "* wires between blocks",
-        "COUT OUT 0 20f",
-        "CDLO DLO 0 20f",
-        "CFB  FB  0 20f",
-        "CRFD REFD 0 20f",
-        "CIFL IFLOOR 0 20f",
+        "COUT  OUT  0 20f",
+        "CDLO  DLO  0 20f",
+        "CFB   FB   0 20f",
+        "CRFD  REFD 0 20f",
+        "CIFL  IFLOOR 0 20f",
+        "COBF  OUTBUF 0 20f",
+        "CREQ  CNT_REQ 0 20f",
+        "CFEN  CNT_FBEN 0 20f",
+        "CERL  EARLY 0 20f",
     ])
 
 

@@ -92,10 +92,13 @@ def cycle_charge(time, current, quiet, busy, period):
 def secant(charge, first, second, steps, tolerance):
     """Offset at which charge(shift) is zero, by secant steps limited by count.
 
-    charge(shift) returns (charge, offset), the offset as measured at the pins."""
+    charge(shift) returns (charge, offset), the offset as measured at the pins.
+    A converged step can repeat the last run exactly, since the deck prints the
+    shift to 0.01 ps, and then the slope of the step before it is used."""
     q0, x0 = charge(first)
     q1, x1 = charge(second)
     s0, s1 = first, second
+    slope = None
     for _ in range(steps):
         if q1 == 0:
             return x1
@@ -103,15 +106,17 @@ def secant(charge, first, second, steps, tolerance):
             break
         if q1 == q0:
             raise InjectError("equal charges at two offsets, so no slope")
+        slope = (q1 - q0) / (x1 - x0)
         s2 = s1 - q1 * (s1 - s0) / (q1 - q0)
         q2, x2 = charge(s2)
         s0, q0, x0 = s1, q1, x1
         s1, q1, x1 = s2, q2, x2
     if q1 == 0:
         return x1
-    if x1 == x0:
+    if x1 != x0:
+        slope = (q1 - q0) / (x1 - x0)
+    elif slope is None:
         raise InjectError("two runs at one offset, so no slope")
-    slope = (q1 - q0) / (x1 - x0)
     if not slope > 0:
         raise InjectError("the charge does not grow as FB comes later")
     if abs(x1 - x0) >= tolerance and not min(q0, q1) <= 0 <= max(q0, q1):

@@ -6,6 +6,29 @@ import numpy as np
 
 from kaitrim.waves import WaveError, crossings
 
+# ----------------------------------------------------------------------------
+# Loads of the ring node in benches without the delay line or the outputs
+# ----------------------------------------------------------------------------
+
+# The delay line's first inverter, with its starvers shorted, as it loads OUT.
+LINE_INPUT = [
+    "XLINP LINE1 OUT VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1",
+    "XLINN LINE1 OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1",
+    "CLINE1 LINE1 VSS 10f",
+]
+
+# What the ring buffer drives: output_buffer's two flops and clock gate, and the
+# input inverters of odd_divider and divider_mux.
+BUFFER_LOADS = [
+    "XLOF1 OUTBUF VSS VSS VSS VDD VDD LOF1 sky130_fd_sc_hd__dfxtp_1",
+    "XLOF2 OUTBUF VSS VSS VSS VDD VDD LOF2 sky130_fd_sc_hd__dfxtp_1",
+    "XLOG  OUTBUF VDD VSS VSS VDD VDD LOG sky130_fd_sc_hd__dlclkp_2",
+    "XLOD  OUTBUF VSS VSS VDD VDD LOD sky130_fd_sc_hd__clkinv_2",
+    "XLOM  OUTBUF VSS VSS VDD VDD LOM sky130_fd_sc_hd__clkinv_1",
+]
+BUFFER_LOAD_CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2",
+                     "sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__clkinv_1")
+
 
 def edges_after(edges, start):
     edges = np.asarray(edges, dtype=float)
@@ -88,10 +111,34 @@ def set_lead(sets, references, window):
     return np.array(leads)
 
 
-def injected(sets, references, window):
-    """How many REF rises had a SEL rise within window before them."""
-    sets = np.asarray(sets, dtype=float)
+def classify(references, time, enable, latch, level):
+    """How many REF rises were injected, held for the window, or withheld.
+
+    At each REF rise the REF leg's enable high means injected; the select latch
+    set (its SELB low) with the enable still low means the edge waits for the
+    window; neither means the ring supplies its own edge."""
     references = np.asarray(references, dtype=float)
     if references.size == 0:
         raise WaveError("no REF edges")
-    return int(sum(np.any((sets < reference) & (sets > reference - window)) for reference in references))
+    time = np.asarray(time, dtype=float)
+    if not (time[0] <= references[0] and references[-1] <= time[-1]):
+        raise WaveError("REF edges outside the simulated span")
+    on = np.interp(references, time, enable) > level
+    set_ = np.interp(references, time, latch) < level
+    injected = int(np.count_nonzero(on))
+    held = int(np.count_nonzero(~on & set_))
+    return injected, held, references.size - injected - held
+
+
+def longest_phase(time, value, level, start):
+    """Longest high or low phase after start, the unfinished last one included.
+
+    A stalled ring shows as a phase many periods long, which may still be
+    running when the simulation ends."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < time[-1]:
+        raise WaveError(f"{start:.4g} s lies outside the simulated span")
+    rises = edges_after(crossings(time, value, level, "rise"), start)
+    falls = edges_after(crossings(time, value, level, "fall"), start)
+    edges = np.sort(np.concatenate([[start], rises, falls, [time[-1]]]))
+    return float(np.max(np.diff(edges)))

@@ -14,11 +14,13 @@ xcore   VDD VSS EN PUMP_EN RSTB RSTB_PFD PRESET REF N4 N3 N2 N1 N0
 +       ICP4 ICP3 ICP2 ICP1 ICP0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 +       BAND2 BAND1 BAND0 OUT DLO FB VCTRL EARLY QHI QMID QLO kaitrim_core
 
-* outputs
-xbuffer VDD VSS OE OUT CLKOUT output_buffer
-xodd    VDD VSS RSTB_DIV OUT SEL5 CLKO35 odd_divider
-xdivmux VDD VSS RSTB_DIV OE_DIV OUT CLKO35 SEL1 SEL0 CLKDIV divider_mux
+* outputs, off the ring node behind the ring buffer
+xringbuf VDD VSS OUT OUTBUF ring_buffer
+xbuffer  VDD VSS OE OUTBUF CLKOUT output_buffer
+xodd     VDD VSS RSTB_DIV OUTBUF SEL5 CLKO35 odd_divider
+xdivmux  VDD VSS RSTB_DIV OE_DIV OUTBUF CLKO35 SEL1 SEL0 CLKDIV divider_mux
 
 * wire estimates, nets between blocks
+cw_outbuf OUTBUF VSS 20f
 cw_clko35 CLKO35 VSS 20f
 .ends kaitrim

@@ -67,13 +67,28 @@ def test_set_after_reference_fails():
         ring.set_lead([9e-9], [], 2e-9)
 
 
-def test_injected_counts_only_sets_inside_window():
-    references = [10e-9, 30e-9, 50e-9]
-    assert ring.injected([9.5e-9, 29.5e-9, 49.5e-9], references, 2e-9) == 3
-    assert ring.injected([9.5e-9, 27e-9, 50.5e-9], references, 2e-9) == 1
-    assert ring.injected([], references, 2e-9) == 0
+def test_classify_sorts_each_reference_edge():
+    time = np.arange(0, 60e-9, 1e-12)
+    references = np.array([10e-9, 30e-9, 50e-9])
+    # enable high at the first edge only, latch set at the first two
+    enable = np.where((time > 9e-9) & (time < 11e-9), 1.8, 0.0)
+    latch = np.where((time > 9e-9) & (time < 31e-9), 0.0, 1.8)
+    assert ring.classify(references, time, enable, latch, 0.9) == (1, 1, 1)
+    assert ring.classify(references[::-1], time, enable, latch, 0.9) == (1, 1, 1)
+    assert ring.classify(references[1:], time, enable, latch, 0.9) == (0, 1, 1)
     with pytest.raises(waves.WaveError):
-        ring.injected([9.5e-9], [], 2e-9)
+        ring.classify([], time, enable, latch, 0.9)
+    with pytest.raises(waves.WaveError):
+        ring.classify([70e-9], time, enable, latch, 0.9)
+
+
+def test_longest_phase_counts_the_unfinished_tail():
+    time, value = square(1.25e-9, 0.4, cycles=8)
+    assert ring.longest_phase(time, value, 0.5, 0.1e-9) == pytest.approx(0.75e-9, abs=5e-12)
+    stuck = np.where(time > 6e-9, 1.0, value)
+    assert ring.longest_phase(time, stuck, 0.5, 0.1e-9) == pytest.approx(time[-1] - 6e-9, abs=30e-12)
+    with pytest.raises(waves.WaveError):
+        ring.longest_phase(time, value, 0.5, 20e-9)
 
 
 def test_missing_or_garbled_edges_fail():

@@ -174,6 +174,25 @@ def test_secant_finds_the_pump_equilibrium(zero):
     assert found == pytest.approx(zero, abs=0.3 * PS)
 
 
+def test_secant_accepts_a_converged_step_that_repeats_the_run():
+    # The deck prints the shift to 0.01 ps, so a last step smaller than that
+    # repeats the run before it. From -80 and -40 ps this curve does so.
+    zero = -91.35 * PS
+
+    def printed(shift):
+        shift = round(shift / (0.01 * PS)) * 0.01 * PS
+        error = shift - zero
+        return 1e-4 * error * (1 + error / (200 * PS)), shift
+
+    found = inject.secant(printed, -80 * PS, -40 * PS, 4, 0.2 * PS)
+    assert found == pytest.approx(zero, abs=0.05 * PS)
+
+
+def test_secant_fails_on_two_equal_first_runs():
+    with pytest.raises(inject.InjectError):
+        inject.secant(lambda shift: (shift - 5 * PS, 1 * PS), 0.0, 10 * PS, 0, 0.2 * PS)
+
+
 def test_secant_fails_on_a_flat_or_falling_charge():
     with pytest.raises(inject.InjectError):
         inject.secant(lambda shift: (1e-15, shift), 0.0, 10 * PS, 4, 0.2 * PS)

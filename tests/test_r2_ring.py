@@ -27,25 +27,33 @@ def clock(time, edges_high, edges_low):
     return value
 
 
-def ring_table(period, runt_at=None, stop=70e-9, missed=()):
+def ring_table(period, runt_at=None, stop=70e-9, missed=(), held=(), stall_at=None):
     """OUT at period with one SELREQ every 16 rises, REF at 50 MHz from 25 ns.
 
-    SEL rises 0.5 ns before each REF rise except those whose index is in missed."""
+    The select latch sets 0.5 ns before each REF rise and the REF leg's enable
+    follows it, except for the REF rises whose index is in missed (no set) or in
+    held (enable 0.3 ns after REF). From stall_at OUT stays high."""
     time = np.arange(0, stop, STEP)
-    rises = np.arange(25e-9, stop - period, period)
+    rises = np.arange(25e-9, stop, period)
     falls = rises + period / 2
     marks = falls[15::16]
     if runt_at is not None:
         rises = np.sort(np.append(rises, falls[runt_at] + 60e-12))
         falls = np.sort(np.append(falls, falls[runt_at] + 120e-12))
+    if stall_at is not None:
+        rises, falls = rises[rises < stall_at], falls[falls < stall_at]
+        falls = falls[falls > rises[0]][: rises.size - 1]
     references = np.arange(25e-9, stop, 20e-9)
-    sets = np.array([r - 0.5e-9 for k, r in enumerate(references) if k not in missed])
+    latch = [r - 0.5e-9 for k, r in enumerate(references) if k not in missed]
+    enable = [r + (0.3e-9 if k in held else -0.5e-9) for k, r in enumerate(references) if k not in missed]
+    latch, enable = np.array(latch), np.array(enable)
     return {
         "time": time,
         "v(out)": clock(time, rises, falls),
         "v(selreq)": clock(time, marks, marks + period),
         "v(ref)": clock(time, references, references + 10e-9),
-        "v(xmux.sel)": clock(time, sets, sets + 0.7e-9),
+        "v(xmux.sel)": clock(time, enable, latch + 1.2e-9),
+        "v(xmux.selb)": 1.8 - clock(time, latch, latch + 1.2e-9),
     }
 
 
@@ -105,23 +113,33 @@ def test_free_period_of_known_ring():
 
 
 def test_closed_figures_count_and_pulse():
-    shortest, count, injections, references = r2.closed_figures(ring_table(1.25e-9), 1.8)
-    assert count == 16
-    assert shortest == pytest.approx(0.625e-9, abs=5e-12)
-    assert (injections, references) == (2, 2)
+    figures = r2.closed_figures(ring_table(1.25e-9), 1.8)
+    assert figures["count"] == 16
+    assert figures["min_pulse_ps"] == pytest.approx(625, abs=5)
+    assert (figures["injected"], figures["held"], figures["withheld"], figures["references"]) == (2, 0, 0, 2)
+    assert figures["stalled"] == 0
+    assert figures["longest_phase_ps"] == pytest.approx(625, abs=5)
 
 
-def test_closed_figures_count_missed_injections():
-    _, _, injections, references = r2.closed_figures(ring_table(1.25e-9, missed=(1,)), 1.8)
-    assert (injections, references) == (1, 2)
-    _, _, injections, references = r2.closed_figures(ring_table(1.25e-9, missed=(2,)), 1.8)
-    assert (injections, references) == (1, 2)
+def test_closed_figures_sort_held_and_withheld_edges():
+    figures = r2.closed_figures(ring_table(1.25e-9, missed=(1,), held=(2,)), 1.8)
+    assert (figures["injected"], figures["held"], figures["withheld"]) == (0, 1, 1)
+    figures = r2.closed_figures(ring_table(1.25e-9, missed=(2,), held=(1,)), 1.8)
+    assert (figures["injected"], figures["held"], figures["withheld"]) == (0, 1, 1)
+    figures = r2.closed_figures(ring_table(1.25e-9, held=(1,)), 1.8)
+    assert (figures["injected"], figures["held"], figures["withheld"]) == (1, 1, 0)
 
 
 def test_closed_figures_catch_a_runt():
-    shortest, count, _, _ = r2.closed_figures(ring_table(1.25e-9, runt_at=20), 1.8)
-    assert count == 17
-    assert shortest == pytest.approx(60e-12, abs=10e-12)
+    figures = r2.closed_figures(ring_table(1.25e-9, runt_at=20), 1.8)
+    assert figures["count"] == 17
+    assert figures["min_pulse_ps"] == pytest.approx(60, abs=10)
+
+
+def test_closed_figures_catch_a_stall_to_the_end():
+    figures = r2.closed_figures(ring_table(1.25e-9, stall_at=52e-9), 1.8)
+    assert figures["stalled"] == 1
+    assert figures["longest_phase_ps"] > 15000
 
 
 def test_missing_or_short_input_fails():
