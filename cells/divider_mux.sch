@@ -22,30 +22,63 @@ C {sky130_stdcells/clkinv_2.sym} 300 0 0 0 {name=XIN2 VGND=VSS VNB=VSS VPB=VDD V
 C {lab_pin.sym} 260 0 0 0 {name=l3 lab=CKB}
 C {lab_pin.sym} 340 0 0 0 {name=l4 lab=CK}
 T {undivided clock} 240 80 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrbp_1.sym} 0 300 0 0 {name=XT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfrtp_1.sym} 0 300 0 0 {name=XT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -90 280 0 0 {name=l5 lab=CK}
 C {lab_pin.sym} -90 300 0 0 {name=l6 lab=TB}
 C {lab_pin.sym} -90 320 0 0 {name=l7 lab=RSTB}
 C {lab_pin.sym} 90 280 0 0 {name=l8 lab=T}
-C {lab_pin.sym} 90 300 0 0 {name=l9 lab=TB}
 T {toggle flop for /2} -60 380 0 0 0.2 0.2 {}
-C {sky130_stdcells/mux2_1.sym} 400 300 0 0 {name=XM0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 360 280 0 0 {name=l10 lab=CK}
-C {lab_pin.sym} 360 320 0 0 {name=l11 lab=T}
-C {lab_pin.sym} 360 360 0 0 {name=l12 lab=SEL0}
-C {lab_pin.sym} 440 300 0 0 {name=l13 lab=M0}
-T {/1 or /2} 340 380 0 0 0.2 0.2 {}
+T {dfrtp_1, as its Q rises and falls within a few ps of each other at every corner.} -60 410 0 0 0.25 0.25 {}
+T {The Q of dfrbp_1 does not, and put /2 off 50% by more than CLKDIV allows.} -60 435 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 300 500 0 0 {name=XTI VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 260 500 0 0 {name=l9 lab=T}
+C {lab_pin.sym} 340 500 0 0 {name=l12 lab=TB}
+T {toggle feedback, smallest inverter} 240 580 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 0 1100 0 0 {name=XS0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 1100 0 0 {name=l10 lab=SEL0}
+C {lab_pin.sym} 40 1100 0 0 {name=l11 lab=SEL0B}
+T {static select} -60 1180 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 0 1300 0 0 {name=XE1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -60 1280 0 0 {name=l13 lab=SEL1}
+C {lab_pin.sym} -60 1320 0 0 {name=l99 lab=SEL0}
+C {lab_pin.sym} 60 1300 0 0 {name=l100 lab=EN1}
+T {/1 enable, static} -60 1380 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 0 1500 0 0 {name=XE2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -60 1480 0 0 {name=l101 lab=SEL1}
+C {lab_pin.sym} -60 1520 0 0 {name=l102 lab=SEL0B}
+C {lab_pin.sym} 60 1500 0 0 {name=l103 lab=EN2}
+T {/2 enable, static} -60 1580 0 0 0.2 0.2 {}
+T {Each leg is enabled at its own ratio alone, so CK and T stop at XM0A and XM0B at /3 and /5.} -60 1620 0 0 0.25 0.25 {}
+T {M0 = CK at /1 and T at /2, a NAND-NAND like MX. A mux2_1 here made CLKDIV several} 240 1000 0 0 0.25 0.25 {}
+T {percent wider at /1 and /2, as its inner node rises through two series 0.42 um PMOS.} 240 1025 0 0 0.25 0.25 {}
+T {CK enters XM0C at B, so the /1 leg has the slow stacked fall of the CLKO35 leg into XM1C,} 240 1050 0 0 0.25 0.25 {}
+T {which offsets the gate chain after MX. With CK at A, CLKDIV at /1 was too wide.} 240 1075 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_2.sym} 300 1200 0 0 {name=XM0A VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 240 1180 0 0 {name=l83 lab=CK}
+C {lab_pin.sym} 240 1220 0 0 {name=l84 lab=EN1}
+C {lab_pin.sym} 360 1200 0 0 {name=l85 lab=M0A}
+T {/1 leg, as XM1B} 240 1280 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_2.sym} 300 1400 0 0 {name=XM0B VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 240 1380 0 0 {name=l86 lab=T}
+C {lab_pin.sym} 240 1420 0 0 {name=l87 lab=EN2}
+C {lab_pin.sym} 360 1400 0 0 {name=l88 lab=M0B}
+T {/2 leg, as XM0A} 240 1480 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_2.sym} 600 1300 0 0 {name=XM0C VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 540 1280 0 0 {name=l89 lab=M0B}
+C {lab_pin.sym} 540 1320 0 0 {name=l90 lab=M0A}
+C {lab_pin.sym} 660 1300 0 0 {name=l91 lab=M0}
+T {as XM1C, into XM1A alone} 540 1380 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 700 300 0 0 {name=XS1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 660 300 0 0 {name=l14 lab=SEL1}
 C {lab_pin.sym} 740 300 0 0 {name=l15 lab=SEL1B}
 T {static select} 640 380 0 0 0.2 0.2 {}
 T {MX = M0 for SEL1 low, CLKO35 for SEL1 high, as NAND-NAND so each edge has one stacked fall} 700 220 0 0 0.25 0.25 {}
 T {a mux2_1 here slowed the fall of MX at sf and widened the /3 high phase} 700 245 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 1000 300 0 0 {name=XM1A VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_2.sym} 1000 300 0 0 {name=XM1A VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 940 280 0 0 {name=l16 lab=M0}
 C {lab_pin.sym} 940 320 0 0 {name=l17 lab=SEL1B}
 C {lab_pin.sym} 1060 300 0 0 {name=l18 lab=MA}
-T {/1 or /2 leg} 940 380 0 0 0.2 0.2 {}
+T {/1 or /2 leg, 2x as XM1C, so the pair's rise and fall delays cancel} 940 380 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_2.sym} 1000 500 0 0 {name=XM1B VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 940 480 0 0 {name=l19 lab=CLKO35}
 C {lab_pin.sym} 940 520 0 0 {name=l20 lab=SEL1}
@@ -154,4 +187,19 @@ C {lab_pin.sym} 1200 830 0 0 {name=l80 lab=VSS}
 C {capa.sym} 1280 800 0 0 {name=CW17 m=1 value=2f}
 C {lab_pin.sym} 1280 770 0 0 {name=l81 lab=OES}
 C {lab_pin.sym} 1280 830 0 0 {name=l82 lab=VSS}
+C {capa.sym} 1360 800 0 0 {name=CW18 m=1 value=2f}
+C {lab_pin.sym} 1360 770 0 0 {name=l92 lab=SEL0B}
+C {lab_pin.sym} 1360 830 0 0 {name=l93 lab=VSS}
+C {capa.sym} 1440 800 0 0 {name=CW19 m=1 value=2f}
+C {lab_pin.sym} 1440 770 0 0 {name=l94 lab=M0A}
+C {lab_pin.sym} 1440 830 0 0 {name=l95 lab=VSS}
+C {capa.sym} 1520 800 0 0 {name=CW20 m=1 value=2f}
+C {lab_pin.sym} 1520 770 0 0 {name=l96 lab=M0B}
+C {lab_pin.sym} 1520 830 0 0 {name=l97 lab=VSS}
+C {capa.sym} 1600 800 0 0 {name=CW21 m=1 value=2f}
+C {lab_pin.sym} 1600 770 0 0 {name=l104 lab=EN1}
+C {lab_pin.sym} 1600 830 0 0 {name=l105 lab=VSS}
+C {capa.sym} 1680 800 0 0 {name=CW22 m=1 value=2f}
+C {lab_pin.sym} 1680 770 0 0 {name=l106 lab=EN2}
+C {lab_pin.sym} 1680 830 0 0 {name=l107 lab=VSS}
 T {wire estimate} 0 860 0 0 0.2 0.2 {}

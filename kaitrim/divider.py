@@ -57,9 +57,9 @@ def mean_duty_pct(time, value, level, start, stop=None, cycles=4):
     return float(np.mean(duties) * 100)
 
 
-def checked_duties(time, value, level, start, period, cycles=3, tolerance=0.02):
-    """Duty of every whole output cycle after start, as fractions, once the
-    period of every cycle is checked against the expected one."""
+def checked_rises(time, value, level, start, period, cycles=3, tolerance=0.02):
+    """Rising crossings after start, once there are enough of them and every
+    cycle between them has the expected period."""
     time, value = window(time, value, start)
     rises = waves.crossings(time, value, level, "rise")
     if rises.size < cycles + 1:
@@ -68,6 +68,14 @@ def checked_duties(time, value, level, start, period, cycles=3, tolerance=0.02):
     wrong = np.abs(spans / period - 1) > tolerance
     if np.any(wrong):
         raise MeasureError(f"output period {spans[wrong][0] * 1e9:.4g} ns, expected {period * 1e9:.4g} ns")
+    return rises
+
+
+def checked_duties(time, value, level, start, period, cycles=3, tolerance=0.02):
+    """Duty of every whole output cycle after start, as fractions, once the
+    period of every cycle is checked against the expected one."""
+    checked_rises(time, value, level, start, period, cycles, tolerance)
+    time, value = window(time, value, start)
     try:
         return waves.duty_cycles(time, value, level)
     except waves.WaveError as error:
@@ -166,6 +174,16 @@ def mean_power_uw(time, current, vdd, start, stop):
         raise MeasureError("empty window for power")
     charge = np.trapezoid(current, time) if hasattr(np, "trapezoid") else np.trapz(current, time)
     return float(-charge / (time[-1] - time[0]) * vdd * 1e6)
+
+
+def cycle_power_uw(time, current, clock, vdd, start, period, cycles=3, tolerance=0.02):
+    """Mean power drawn from a supply source over the whole cycles of clock
+    after start, in uW, each cycle checked against the expected period."""
+    rises = checked_rises(time, clock, vdd / 2, start, period, cycles, tolerance)
+    try:
+        return float(-waves.mean(time, current, rises[0], rises[-1]) * vdd * 1e6)
+    except waves.WaveError as error:
+        raise MeasureError(f"power: {error}") from None
 
 
 # ----------------------------------------------------------------------------

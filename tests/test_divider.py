@@ -83,6 +83,41 @@ def test_clkdiv_difference_fails_on_a_wrong_or_missing_clock():
 
 
 # ----------------------------------------------------------------------------
+# Supply power over whole cycles
+# ----------------------------------------------------------------------------
+
+def test_power_over_whole_cycles_has_the_right_scale_and_sign():
+    period = 2 * 1.25e-9
+    time, clock_wave = clock([0.5] * 8, period)
+    steady = np.full_like(time, -0.5e-3)
+    assert divider.cycle_power_uw(time, steady, clock_wave * 1.8, 1.8, 0.0, period) == pytest.approx(900.0, rel=1e-6)
+    # current flows only while the clock is high, so part cycles in the window would show
+    high = -1e-3 * (clock_wave > 0.5)
+    assert divider.cycle_power_uw(time, high, clock_wave * 1.8, 1.8, 0.0, period) == pytest.approx(900.0, rel=0.02)
+
+
+def test_power_window_starts_after_start():
+    period = 1.25e-9
+    time, clock_wave = clock([0.5] * 12, period)
+    current = np.where(time < 5e-9, -2e-3, -1e-3)
+    late = divider.cycle_power_uw(time, current, clock_wave * 1.8, 1.8, 5.2e-9, period)
+    early = divider.cycle_power_uw(time, current, clock_wave * 1.8, 1.8, 0.0, period)
+    assert late == pytest.approx(1800.0, rel=1e-6)
+    assert early > 1.2 * late
+
+
+def test_power_fails_on_a_wrong_or_missing_clock():
+    time, clock_wave = clock([0.5] * 8, 3 * 1.25e-9)
+    current = np.full_like(time, -1e-3)
+    with pytest.raises(divider.MeasureError):
+        divider.cycle_power_uw(time, current, clock_wave * 1.8, 1.8, 0.0, 5 * 1.25e-9)
+    with pytest.raises(divider.MeasureError):
+        divider.cycle_power_uw(time, current, np.zeros_like(time), 1.8, 0.0, 3 * 1.25e-9)
+    with pytest.raises(divider.MeasureError):
+        divider.cycle_power_uw(time, current, clock_wave * 1.8, 1.8, 25e-9, 3 * 1.25e-9)
+
+
+# ----------------------------------------------------------------------------
 # Input duty and its settling
 # ----------------------------------------------------------------------------
 
