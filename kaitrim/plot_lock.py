@@ -29,12 +29,19 @@ def plot(folder, target):
     top.set_ylabel("VCTRL (V)")
     top.set_xlabel("time (ns)")
     top.grid(alpha=0.3)
-    bottom.plot(np.arange(1, errors.size + 1), errors, "o-", color="tab:red", markersize=3)
+    bottom.plot(np.arange(1, errors.size + 1), errors, "o-", color="tab:red", markersize=3,
+                label="transistors")
+    model_file = folder / "model_errors.txt"
+    if model_file.exists():
+        model = np.atleast_1d(np.loadtxt(model_file))
+        bottom.plot(np.arange(1, model.size + 1), model, "s--", color="tab:gray", markersize=3,
+                    label="model, same first error")
+        bottom.legend(fontsize=8)
     bottom.axhline(0, color="black", linewidth=0.5)
     bottom.set_ylabel("FB less REF (ps)")
-    bottom.set_xlabel("reference cycle")
+    bottom.set_xlabel("detector sample after release")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"Lock transient, N = 16, {folder.name}, schematic")
+    figure.suptitle(f"Lock transient, N = 16, {folder.name}, schematic and fitted model")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     plt.close(figure)
