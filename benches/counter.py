@@ -14,6 +14,8 @@ from kaitrim import ring, spice, waves  # noqa: E402
 FAST      = 1.1e9
 TYPICAL   = 800e6
 REF_EDGE  = 1e-9
+# WINB falls this long before DLO rises, less than the ring gives at 800 MHz
+WINDOW    = 150e-12
 KIT       = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__dfrtp_2",) + ring.BUFFER_LOAD_CELLS
 
 
@@ -37,15 +39,17 @@ def deck(name, n, frequency, stop):
         "VSS  VSS  0 0",
         code(n),
         "",
-        "* REF and DLO rise together, as in lock",
+        "* REF and DLO rise together, as in lock. The delay line's window opens a",
+        "* fixed time before each DLO rise and closes as long before each fall.",
         spice.clock_driver("ref", "REF", reference, 0.5, REF_EDGE),
         spice.clock_driver("dlo", "DLO", period, 0.5, REF_EDGE),
+        spice.clock_driver("winb", "WINB", period, 0.5, REF_EDGE + period / 2 - WINDOW),
         "",
         "* RSTB is released while REF is low. A driven DLO keeps toggling in reset,",
         "* unlike the closed ring, so a release with REF high would clear SEL early.",
         spice.clock_driver("rst", "RSTB", 1e-6, 0.99, release),
         "",
-        "XMUX VDDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux",
+        "XMUX VDDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD WINB injection_mux",
         "XCNT VDDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter",
         "",
         "* OUT loads: the delay line's first inverter and the ring buffer, whose own",
@@ -57,6 +61,7 @@ def deck(name, n, frequency, stop):
         "XLF FB VDD RSTB VSS VSS VDD VDD LF sky130_fd_sc_hd__dfrtp_2",
         "COUT    OUT    VSS 20f",
         "COUTBUF OUTBUF VSS 20f",
+        "CWINB   WINB   VSS 20f",
         "CFB     FB     VSS 20f",
         "CSELREQ SELREQ VSS 20f",
         "CFBEN   FBEN   VSS 20f",

@@ -27,6 +27,7 @@ TOLERANCE  = 0.2e-12
 QUIET      = (1.6e-9, 2.6e-9)
 BUSY       = (2.6e-9, 5.2e-9)
 WIRE       = "20f"
+WINDOW     = 150e-12
 
 KIT = spice.DRIVER_CELLS + (
     "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfxtp_1",
@@ -73,9 +74,14 @@ def deck(shift, trim, table):
         *buffered("SELREQ", [(0, 1), (RELEASE + 0.2e-9, 1), (RELEASE + 0.25e-9, 0),
                              (arm_on, 0), (arm_on + 50e-12, 1), (arm_off, 1), (arm_off + 50e-12, 0)]),
         *buffered("FBEN", [(0, 0), (arm_on, 0), (arm_on + 50e-12, 1), (arm_off, 1), (arm_off + 50e-12, 0)]),
+        "* The delay line's window is open after reset, closes with DLO's high phase",
+        "* before REF, opens again shortly before REF, later than the ring opens it at",
+        "* 800 MHz, and closes after the injected edge.",
+        *buffered("WINB", [(0, 0), (REF_AT - 0.6e-9, 0), (REF_AT - 0.55e-9, 1), (REF_AT - WINDOW - 50e-12, 1),
+                           (REF_AT - WINDOW, 0), (arm_off, 0), (arm_off + 50e-12, 1)]),
         "",
         "* blocks",
-        "XMUX VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux",
+        "XMUX VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD WINB injection_mux",
         "XBB VDD VSS RSTB REF DLO SELREQ FBEN EARLY bang_bang",
         "* REF reaches the detector through the mux's dummy gate, as FB does through its own",
         "XPFD VDD VSS RSTB REFD FB UP UPB DN DNB pfd",
@@ -94,7 +100,7 @@ def deck(shift, trim, table):
         "XFF REF EARLY VSS VSS VDD VDD EARLY_Q sky130_fd_sc_hd__dfxtp_1",
         "",
         "* wire estimates between blocks",
-        *[f"C{net} {net} VSS {WIRE}" for net in ("REF", "DLO", "OUT", "FB", "REFD", "SELREQ", "FBEN", "RSTB", "EARLY",
+        *[f"C{net} {net} VSS {WIRE}" for net in ("REF", "DLO", "OUT", "FB", "REFD", "SELREQ", "FBEN", "RSTB", "EARLY", "WINB",
                                                "UP", "UPB", "DN", "DNB")],
         "",
         ".control",

@@ -14,8 +14,8 @@ from kaitrim import ring, spice, waves  # noqa: E402
 N           = 16
 REFERENCE   = 20e-9
 TARGET      = REFERENCE / N
-CASES       = {f"{kind}{percent}": 1 + sign * percent / 100
-               for kind, sign in (("slow", 1), ("fast", -1)) for percent in (1, 2, 3, 5, 10)}
+CASES       = {"lock": 1.0, **{f"{kind}{percent}": 1 + sign * percent / 100
+                               for kind, sign in (("slow", 1), ("fast", -1)) for percent in (1, 2, 3, 5, 10)}}
 VCTRL_RANGE = (0.55, 1.25)
 STEPS       = 6
 STALL       = 4 * TARGET
@@ -68,8 +68,8 @@ def netlist(band, vctrl, vdd, closed):
         reference,
         "",
         "XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
-        "XDL   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line",
-        f"XMUX  VDD VSS RSTB REF DLO {request} FBEN OUT FB REFD injection_mux",
+        "XDL   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB delay_line",
+        f"XMUX  VDD VSS RSTB REF DLO {request} FBEN OUT FB REFD WINB injection_mux",
         "XCNT  VDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter",
         "",
         "* next stages: charge_pump's IREF diode, the arbiter, pfd's FB flop, and",
@@ -89,6 +89,7 @@ def netlist(band, vctrl, vdd, closed):
         "CIFL    IFLOOR VSS 20f",
         "COUTBUF OUTBUF VSS 20f",
         "CEARLY  EARLY  VSS 20f",
+        "CWINB   WINB   VSS 20f",
     ])
 
 
@@ -181,7 +182,8 @@ def tune(period_of, target):
 # ----------------------------------------------------------------------------
 
 def closed_figures(table, vdd):
-    """Count, shortest OUT pulse, what became of each REF edge, and any stall.
+    """Count, shortest OUT pulse, what became of each REF edge, any stall, and the
+    shortest time the REF leg was enabled before an edge it passed.
 
     The REF edge that starts the ring is left out of the injection counts."""
     time = waves.column(table, "time")
@@ -194,10 +196,10 @@ def closed_figures(table, vdd):
     rises = waves.crossings(time, out, level, "rise")
     marks = ring.edges_after(waves.crossings(time, waves.column(table, "v(selreq)"), level, "rise"), start[0])
     later = ring.edges_after(references, start[0] + 0.5 * REFERENCE)
-    injected, held, withheld = ring.classify(later, time, waves.column(table, "v(xmux.sel)"),
-                                             waves.column(table, "v(xmux.selb)"), level)
+    enable = waves.column(table, "v(xmux.sel)")
+    injected, held, withheld = ring.classify(later, time, enable, waves.column(table, "v(xmux.selb)"), level)
     longest = ring.longest_phase(time, out, level, start[0] + 0.5 * REFERENCE)
-    return {
+    figures = {
         "count": ring.worst_count(ring.counts_between(rises, marks), N),
         "min_pulse_ps": 1e12 * np.min(ring.pulses(time, out, level, start[0] - 0.2 * TARGET)),
         "injected": injected,
@@ -207,6 +209,13 @@ def closed_figures(table, vdd):
         "longest_phase_ps": 1e12 * longest,
         "stalled": int(longest > STALL),
     }
+
+    # how long the REF leg was enabled before each edge it passed on time
+    on_time = later[np.interp(later, time, enable) > level]
+    if on_time.size:
+        leads = ring.set_lead(waves.crossings(time, enable, level, "rise"), on_time, 0.5 * REFERENCE)
+        figures["enable_lead_ps"] = 1e12 * np.min(leads)
+    return figures
 
 
 def main():

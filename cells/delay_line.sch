@@ -17,6 +17,7 @@ C {ipin.sym} -400 -500 0 0 {name=p7 lab=IFLOOR}
 C {ipin.sym} -400 -480 0 0 {name=p8 lab=BAND2}
 C {ipin.sym} -400 -460 0 0 {name=p9 lab=BAND1}
 C {ipin.sym} -400 -440 0 0 {name=p10 lab=BAND0}
+C {opin.sym} -400 -420 0 0 {name=p11 lab=WINB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MPS1 L=0.35 W=48 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=VBP}
@@ -401,3 +402,84 @@ C {lab_pin.sym} 1740 990 0 0 {name=l261 lab=VSS}
 C {capa.sym} 1820 1000 0 0 {name=CWB5 m=1 value=2f}
 C {lab_pin.sym} 1820 970 0 0 {name=l262 lab=B5}
 C {lab_pin.sym} 1820 1030 0 0 {name=l263 lab=VSS}
+T {Injection window: WINB falls once OUT's low phase has passed N3, or N2 in bands 5 to 7} 200 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MT1P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 0 {name=lw1 lab=VDD}
+C {lab_pin.sym} 180 1200 0 0 {name=lw2 lab=N2}
+C {lab_pin.sym} 220 1230 0 0 {name=lw3 lab=N2B}
+C {lab_pin.sym} 220 1200 0 0 {name=lw4 lab=VDD}
+T {4 fF on the ring node} 240 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 1200 0 0 {name=MT1N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 470 1170 0 0 {name=lw5 lab=N2B}
+C {lab_pin.sym} 430 1200 0 0 {name=lw6 lab=N2}
+C {lab_pin.sym} 470 1230 0 0 {name=lw7 lab=VSS}
+C {lab_pin.sym} 470 1200 0 0 {name=lw8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1200 0 0 {name=MFSP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1170 0 0 {name=lw9 lab=VDD}
+C {lab_pin.sym} 680 1200 0 0 {name=lw10 lab=SW5}
+C {lab_pin.sym} 720 1230 0 0 {name=lw11 lab=FAST}
+C {lab_pin.sym} 720 1200 0 0 {name=lw12 lab=VDD}
+T {FAST = BAND >= 5, static} 740 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 950 1200 0 0 {name=MFSN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 970 1170 0 0 {name=lw13 lab=FAST}
+C {lab_pin.sym} 930 1200 0 0 {name=lw14 lab=SW5}
+C {lab_pin.sym} 970 1230 0 0 {name=lw15 lab=VSS}
+C {lab_pin.sym} 970 1200 0 0 {name=lw16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MWN1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 0 {name=lw17 lab=WINB}
+C {lab_pin.sym} 180 1400 0 0 {name=lw18 lab=N2B}
+C {lab_pin.sym} 220 1430 0 0 {name=lw19 lab=W1}
+C {lab_pin.sym} 220 1400 0 0 {name=lw20 lab=VSS}
+T {window opening pulls WINB down, 20 fF of wire} 240 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 1400 0 0 {name=MWN2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 470 1370 0 0 {name=lw21 lab=W1}
+C {lab_pin.sym} 430 1400 0 0 {name=lw22 lab=FAST}
+C {lab_pin.sym} 470 1430 0 0 {name=lw23 lab=VSS}
+C {lab_pin.sym} 470 1400 0 0 {name=lw24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1400 0 0 {name=MWN3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1370 0 0 {name=lw25 lab=WINB}
+C {lab_pin.sym} 680 1400 0 0 {name=lw26 lab=N3}
+C {lab_pin.sym} 720 1430 0 0 {name=lw27 lab=W2}
+C {lab_pin.sym} 720 1400 0 0 {name=lw28 lab=VSS}
+T {as MWN1} 740 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 950 1400 0 0 {name=MWN4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 970 1370 0 0 {name=lw29 lab=W2}
+C {lab_pin.sym} 930 1400 0 0 {name=lw30 lab=SW5}
+C {lab_pin.sym} 970 1430 0 0 {name=lw31 lab=VSS}
+C {lab_pin.sym} 970 1400 0 0 {name=lw32 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=MWP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=lw33 lab=VDD}
+C {lab_pin.sym} 1180 1400 0 0 {name=lw34 lab=N2B}
+C {lab_pin.sym} 1220 1430 0 0 {name=lw35 lab=W3}
+C {lab_pin.sym} 1220 1400 0 0 {name=lw36 lab=VDD}
+T {closing is not timed, small to spare N3} 1240 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 1400 0 0 {name=MWP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1470 1370 0 0 {name=lw37 lab=VDD}
+C {lab_pin.sym} 1430 1400 0 0 {name=lw38 lab=FAST}
+C {lab_pin.sym} 1470 1430 0 0 {name=lw39 lab=W3}
+C {lab_pin.sym} 1470 1400 0 0 {name=lw40 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1400 0 0 {name=MWP3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1370 0 0 {name=lw41 lab=W3}
+C {lab_pin.sym} 1680 1400 0 0 {name=lw42 lab=N3}
+C {lab_pin.sym} 1720 1430 0 0 {name=lw43 lab=WINB}
+C {lab_pin.sym} 1720 1400 0 0 {name=lw44 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1950 1400 0 0 {name=MWP4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1970 1370 0 0 {name=lw45 lab=W3}
+C {lab_pin.sym} 1930 1400 0 0 {name=lw46 lab=SW5}
+C {lab_pin.sym} 1970 1430 0 0 {name=lw47 lab=WINB}
+C {lab_pin.sym} 1970 1400 0 0 {name=lw48 lab=VDD}
+C {capa.sym} 200 1600 0 0 {name=CWT1 m=1 value=2f}
+C {lab_pin.sym} 200 1570 0 0 {name=lw49 lab=N2B}
+C {lab_pin.sym} 200 1630 0 0 {name=lw50 lab=VSS}
+C {capa.sym} 450 1600 0 0 {name=CWT2 m=1 value=2f}
+C {lab_pin.sym} 450 1570 0 0 {name=lw51 lab=FAST}
+C {lab_pin.sym} 450 1630 0 0 {name=lw52 lab=VSS}
+C {capa.sym} 700 1600 0 0 {name=CWT3 m=1 value=2f}
+C {lab_pin.sym} 700 1570 0 0 {name=lw53 lab=W1}
+C {lab_pin.sym} 700 1630 0 0 {name=lw54 lab=VSS}
+C {capa.sym} 950 1600 0 0 {name=CWT4 m=1 value=2f}
+C {lab_pin.sym} 950 1570 0 0 {name=lw55 lab=W2}
+C {lab_pin.sym} 950 1630 0 0 {name=lw56 lab=VSS}
+C {capa.sym} 1200 1600 0 0 {name=CWT5 m=1 value=2f}
+C {lab_pin.sym} 1200 1570 0 0 {name=lw57 lab=W3}
+C {lab_pin.sym} 1200 1630 0 0 {name=lw58 lab=VSS}

@@ -15,6 +15,7 @@ C {ipin.sym} -400 -500 0 0 {name=p7 lab=FBEN}
 C {opin.sym} -400 -480 0 0 {name=p8 lab=OUT}
 C {opin.sym} -400 -460 0 0 {name=p9 lab=FB}
 C {opin.sym} -400 -440 0 0 {name=p10 lab=REFD}
+C {ipin.sym} -400 -420 0 0 {name=p11 lab=WINB}
 T {Legs and OUT driver} 0 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MRP L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=la1 lab=RP}
@@ -106,7 +107,7 @@ C {lab_pin.sym} 980 -30 0 1 {name=la57 lab=VDD}
 C {lab_pin.sym} 940 0 0 0 {name=la58 lab=SELREQ}
 C {lab_pin.sym} 980 30 0 1 {name=la59 lab=SETB}
 C {lab_pin.sym} 980 0 0 1 {name=la60 lab=VDD}
-T {set NAND} 920 50 0 0 0.15 0.15 {}
+T {set NAND, PMOS only restores SETB} 920 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MSP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=la61 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=la62 lab=REFB}
@@ -124,7 +125,7 @@ C {lab_pin.sym} 1700 -30 0 1 {name=la69 lab=SETB}
 C {lab_pin.sym} 1660 0 0 0 {name=la70 lab=DLOB}
 C {lab_pin.sym} 1700 30 0 1 {name=la71 lab=S1}
 C {lab_pin.sym} 1700 0 0 1 {name=la72 lab=VSS}
-T {DLOB comes last, next to the output} 1640 50 0 0 0.15 0.15 {}
+T {DLOB comes last, next to the output, 3 um as three in series} 1640 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=MSN2 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=la73 lab=S1}
 C {lab_pin.sym} 1900 0 0 0 {name=la74 lab=REFB}
@@ -142,7 +143,7 @@ C {lab_pin.sym} 20 170 0 1 {name=la81 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=la82 lab=REF}
 C {lab_pin.sym} 20 230 0 1 {name=la83 lab=CLRB}
 C {lab_pin.sym} 20 200 0 1 {name=la84 lab=VDD}
-T {clear NAND, on REF and DLO direct} -40 250 0 0 0.15 0.15 {}
+T {clear NAND on REF and DLO direct, PMOS only restores CLRB} -40 250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 200 0 0 {name=MCP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 170 0 1 {name=la85 lab=VDD}
 C {lab_pin.sym} 220 200 0 0 {name=la86 lab=DLO}
@@ -160,7 +161,7 @@ C {lab_pin.sym} 740 170 0 1 {name=la93 lab=CLRB}
 C {lab_pin.sym} 700 200 0 0 {name=la94 lab=REF}
 C {lab_pin.sym} 740 230 0 1 {name=la95 lab=C1}
 C {lab_pin.sym} 740 200 0 1 {name=la96 lab=VSS}
-T {flips the latch on a 100 ps DLO pulse at ss} 680 250 0 0 0.15 0.15 {}
+T {2.5 um, the clear ends 77 ps before DLO falls at 1.1 GHz at ss} 680 250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=MCN2 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=la97 lab=C1}
 C {lab_pin.sym} 940 200 0 0 {name=la98 lab=DLO}
@@ -245,18 +246,42 @@ C {lab_pin.sym} 1660 400 0 0 {name=la150 lab=X}
 C {lab_pin.sym} 1700 430 0 1 {name=la151 lab=VSS}
 C {lab_pin.sym} 1700 400 0 1 {name=la152 lab=VSS}
 T {as MSBP} 1640 450 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 400 0 0 {name=MSLP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 400 0 0 {name=MEP1 L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 370 0 1 {name=la153 lab=VDD}
 C {lab_pin.sym} 1900 400 0 0 {name=la154 lab=SELB}
-C {lab_pin.sym} 1940 430 0 1 {name=la155 lab=SEL}
+C {lab_pin.sym} 1940 430 0 1 {name=la155 lab=E1}
 C {lab_pin.sym} 1940 400 0 1 {name=la156 lab=VDD}
-T {SEL follows SELB, so the new leg is on first} 1880 450 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 400 0 0 {name=MSLN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 370 0 1 {name=la157 lab=SEL}
-C {lab_pin.sym} 2140 400 0 0 {name=la158 lab=SELB}
-C {lab_pin.sym} 2180 430 0 1 {name=la159 lab=VSS}
-C {lab_pin.sym} 2180 400 0 1 {name=la160 lab=VSS}
-T {as MSLP} 2120 450 0 0 0.15 0.15 {}
+T {SEL = set and window open, or reset, 10 um for 12 um of leg gates} 1880 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 400 0 0 {name=MEP2 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 370 0 1 {name=la157 lab=E1}
+C {lab_pin.sym} 2140 400 0 0 {name=la158 lab=WINB}
+C {lab_pin.sym} 2180 430 0 1 {name=la159 lab=SEL}
+C {lab_pin.sym} 2180 400 0 1 {name=la160 lab=VDD}
+T {window last to arrive, next to SEL, as MEP1} 2120 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MEP3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=la161 lab=E1}
+C {lab_pin.sym} -20 600 0 0 {name=la162 lab=RSTB}
+C {lab_pin.sym} 20 630 0 1 {name=la163 lab=SEL}
+C {lab_pin.sym} 20 600 0 1 {name=la164 lab=VDD}
+T {window ignored in reset, not timed} -40 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=MEN1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 570 0 1 {name=la165 lab=SEL}
+C {lab_pin.sym} 220 600 0 0 {name=la166 lab=SELB}
+C {lab_pin.sym} 260 630 0 1 {name=la167 lab=VSS}
+C {lab_pin.sym} 260 600 0 1 {name=la168 lab=VSS}
+T {clear, SEL after SELB} 200 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 600 0 0 {name=MEN2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 570 0 1 {name=la169 lab=SEL}
+C {lab_pin.sym} 460 600 0 0 {name=la170 lab=WINB}
+C {lab_pin.sym} 500 630 0 1 {name=la171 lab=E2}
+C {lab_pin.sym} 500 600 0 1 {name=la172 lab=VSS}
+T {window closed, not timed} 440 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=MEN3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 570 0 1 {name=la173 lab=E2}
+C {lab_pin.sym} 700 600 0 0 {name=la174 lab=RSTB}
+C {lab_pin.sym} 740 630 0 1 {name=la175 lab=VSS}
+C {lab_pin.sym} 740 600 0 1 {name=la176 lab=VSS}
+T {as MEN2} 680 650 0 0 0.15 0.15 {}
 T {FB gate and its copy on REF for the detector} 1920 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 600 0 0 {name=MFLP1 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 570 0 1 {name=l153 lab=VDD}
@@ -559,3 +584,9 @@ C {lab_pin.sym} 960 2030 0 0 {name=lc70 lab=VSS}
 C {capa.sym} 1200 2000 0 0 {name=CW36 m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1200 1970 0 0 {name=lc71 lab=GN0}
 C {lab_pin.sym} 1200 2030 0 0 {name=lc72 lab=VSS}
+C {capa.sym} 1440 2000 0 0 {name=CW37 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1440 1970 0 0 {name=lc73 lab=E1}
+C {lab_pin.sym} 1440 2030 0 0 {name=lc74 lab=VSS}
+C {capa.sym} 1680 2000 0 0 {name=CW38 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1680 1970 0 0 {name=lc75 lab=E2}
+C {lab_pin.sym} 1680 2030 0 0 {name=lc76 lab=VSS}

@@ -113,8 +113,8 @@ def netlist():
         "* blocks",
         "XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
         "XIREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
-        "XDL VDDL VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line",
-        "XMUX VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux",
+        "XDL VDDL VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB delay_line",
+        "XMUX VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD WINB injection_mux",
         "",
         "* DLO's next stage: the arbiter's leg copies",
         "XBB VDD VSS RSTB REF DLO SELREQ FBEN EARLY bang_bang",
@@ -136,6 +136,7 @@ def netlist():
         "CREQ  CNT_REQ 0 20f",
         "CFEN  CNT_FBEN 0 20f",
         "CERL  EARLY 0 20f",
+        "CWIN  WINB 0 20f",
     ])
 
 

@@ -25,8 +25,8 @@ xpump   VDD VSS PUMP_EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0
 xfilter VCTRL VSS loop_filter
 
 * ring
-xline   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line
-xmux    VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux
+xline   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB delay_line
+xmux    VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD WINB injection_mux
 xcount  VDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter
 
 * arbiter and window comparators
@@ -57,4 +57,5 @@ cw_early  EARLY  VSS 20f
 cw_qhi    QHI    VSS 20f
 cw_qmid   QMID   VSS 20f
 cw_qlo    QLO    VSS 20f
+cw_winb   WINB   VSS 20f
 .ends kaitrim_core

@@ -27,12 +27,13 @@ def clock(time, edges_high, edges_low):
     return value
 
 
-def ring_table(period, runt_at=None, stop=70e-9, missed=(), held=(), stall_at=None):
+def ring_table(period, runt_at=None, stop=70e-9, missed=(), held=(), stall_at=None, leads=None):
     """OUT at period with one SELREQ every 16 rises, REF at 50 MHz from 25 ns.
 
     The select latch sets 0.5 ns before each REF rise and the REF leg's enable
     follows it, except for the REF rises whose index is in missed (no set) or in
-    held (enable 0.3 ns after REF). From stall_at OUT stays high."""
+    held (enable 0.3 ns after REF). leads gives other enable leads by index.
+    From stall_at OUT stays high."""
     time = np.arange(0, stop, STEP)
     rises = np.arange(25e-9, stop, period)
     falls = rises + period / 2
@@ -45,7 +46,8 @@ def ring_table(period, runt_at=None, stop=70e-9, missed=(), held=(), stall_at=No
         falls = falls[falls > rises[0]][: rises.size - 1]
     references = np.arange(25e-9, stop, 20e-9)
     latch = [r - 0.5e-9 for k, r in enumerate(references) if k not in missed]
-    enable = [r + (0.3e-9 if k in held else -0.5e-9) for k, r in enumerate(references) if k not in missed]
+    leads = leads or {}
+    enable = [r + (0.3e-9 if k in held else -leads.get(k, 0.5e-9)) for k, r in enumerate(references) if k not in missed]
     latch, enable = np.array(latch), np.array(enable)
     return {
         "time": time,
@@ -119,6 +121,16 @@ def test_closed_figures_count_and_pulse():
     assert (figures["injected"], figures["held"], figures["withheld"], figures["references"]) == (2, 0, 0, 2)
     assert figures["stalled"] == 0
     assert figures["longest_phase_ps"] == pytest.approx(625, abs=5)
+    assert figures["enable_lead_ps"] == pytest.approx(500, abs=5)
+
+
+def test_enable_lead_is_the_shortest_in_either_order():
+    for leads in ({1: 0.12e-9, 2: 0.4e-9}, {1: 0.4e-9, 2: 0.12e-9}):
+        figures = r2.closed_figures(ring_table(1.25e-9, leads=leads), 1.8)
+        assert figures["enable_lead_ps"] == pytest.approx(120, abs=5)
+    figures = r2.closed_figures(ring_table(1.25e-9, held=(1,), leads={2: 0.3e-9}), 1.8)
+    assert figures["enable_lead_ps"] == pytest.approx(300, abs=5)
+    assert "enable_lead_ps" not in r2.closed_figures(ring_table(1.25e-9, missed=(1, 2)), 1.8)
 
 
 def test_closed_figures_sort_held_and_withheld_edges():
