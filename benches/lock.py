@@ -47,6 +47,8 @@ def injection_deck(vdd, offset, trim, vctrl):
         spice.clock_driver("dlo", "DLO", SEARCH_PERIOD, delay=edge + offset, vdd="VDDB"),
         # window of SELREQ and FBEN: from a cycle before the edge to half a cycle after
         spice.clock_driver("win", "WIN", SEARCH_PERIOD, duty=0.14, delay=edge - 0.8e-9, vdd="VDDB"),
+        # the delay line's window, low while open, open across each edge
+        spice.clock_driver("winb", "WINB", SEARCH_PERIOD, duty=0.5, delay=edge + 2e-9, vdd="VDDB"),
     ])
     lines = [
         "VDD  VDD  0 {vdd}", "VDDB VDDB 0 {vdd}", "VSS  VSS  0 0",
@@ -61,12 +63,12 @@ def injection_deck(vdd, offset, trim, vctrl):
         "xpump   VDD VSS EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0",
         "+       TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump",
         "xfilter VCTRL VSS loop_filter",
-        "xmux    VDD VSS RSTB REF DLO WIN WIN OUT FB REFD injection_mux",
+        "xmux    VDD VSS RSTB REF DLO WIN WIN OUT FB REFD WINB injection_mux",
         "xbang   VDD VSS RSTB REF DLO WIN WIN EARLY bang_bang",
-        "xline   VDD VSS EN OUT DLO_UNUSED VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line",
+        "xline   VDD VSS EN OUT DLO_UNUSED VCTRL IFLOOR BAND2 BAND1 BAND0 WINB_UNUSED delay_line",
         "cw_out OUT VSS 20f", "cw_fb FB VSS 20f", "cw_refd REFD VSS 20f", "cw_dlo DLO VSS 20f", "cw_ref REF VSS 20f",
         "cw_up UP VSS 20f", "cw_dn DN VSS 20f", "cw_upb UPB VSS 20f", "cw_dnb DNB VSS 20f",
-        "cw_un DLO_UNUSED VSS 20f",
+        "cw_un DLO_UNUSED VSS 20f", "cw_wu WINB_UNUSED VSS 20f", "cw_winb WINB VSS 20f",
         "xload_early EARLY REF VSS VSS VDDB VDDB q_early sky130_fd_sc_hd__dfxtp_1",
         f".ic v(VCTRL)={vctrl:.4f}",
     ]

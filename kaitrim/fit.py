@@ -282,9 +282,9 @@ def ring_netlist():
         "",
         "XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
         "XIREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
-        "XDL   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line",
-        "XMUX  VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux",
-        "XLEG  VDD VSS RSTB REF DLO SELREQ FBEN OUTLEG FBLEG REFDLEG injection_mux",
+        "XDL   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB delay_line",
+        "XMUX  VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD WINB injection_mux",
+        "XLEG  VDD VSS RSTB REF DLO SELREQ FBEN OUTLEG FBLEG REFDLEG WINB injection_mux",
         "",
         *[f"CW{net} {net} VSS {WIRE}" for net in ("OUT", "DLO", "FB", "REFD", "IFLOOR", "VMID", "VHI", "VLO")],
     ])
@@ -579,8 +579,13 @@ def inject_netlist(shift, detector):
         *buffered("SELREQ", [(0, 1), (RELEASE + 0.2e-9, 1), (RELEASE + 0.25e-9, 0),
                              (arm_on, 0), (arm_on + 50e-12, 1), (arm_off, 1), (arm_off + 50e-12, 0)]),
         *buffered("FBEN", [(0, 0), (arm_on, 0), (arm_on + 50e-12, 1), (arm_off, 1), (arm_off + 50e-12, 0)]),
+        # the delay line's window, low while open: shut through DLO's high phase
+        # before REF, open 150 ps before REF and shut after the injected edge
+        *buffered("WINB", [(0, 0), (INJECT_REF_AT - 0.6e-9, 0), (INJECT_REF_AT - 0.55e-9, 1),
+                           (INJECT_REF_AT - 0.2e-9, 1), (INJECT_REF_AT - 0.15e-9, 0),
+                           (arm_off, 0), (arm_off + 50e-12, 1)]),
         "",
-        "XMUX  VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux",
+        "XMUX  VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD WINB injection_mux",
         "XBB   VDD VSS RSTB REF DLO SELREQ FBEN EARLY bang_bang",
         "XEARLY EARLY REF VSS VSS VDD VDD EARLY_Q sky130_fd_sc_hd__dfxtp_1",
     ]
@@ -597,10 +602,11 @@ def inject_netlist(shift, detector):
             "XCP   VDD VSS EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0",
             "+     TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump",
             "XLF   VCTRL VSS loop_filter",
-            "XDL   VDD VSS EN OUT DLO_LINE VCTRL IFLOOR BAND2 BAND1 BAND0 delay_line",
+            "XDL   VDD VSS EN OUT DLO_LINE VCTRL IFLOOR BAND2 BAND1 BAND0 WINB_LINE delay_line",
             ".ic v(VCTRL)=0.9",
         ]
-        nets += ["UP", "UPB", "DN", "DNB", "IREF", "IFLOOR", "VMID", "VHI", "VLO", "VCTRL", "DLO_LINE"]
+        nets += ["UP", "UPB", "DN", "DNB", "IREF", "IFLOOR", "VMID", "VHI", "VLO", "VCTRL", "DLO_LINE",
+                 "WINB_LINE"]
     else:
         lines += [
             "XLDL OUT VSS VSS VDD VDD LDL sky130_fd_sc_hd__inv_8",
@@ -754,7 +760,9 @@ def counter_netlist():
         spice.clock_driver("REF", "REF", period, delay=COUNT_REF_AT),
         spice.clock_driver("DLO", "DLO", COUNT_RING, delay=COUNT_REF_AT),
         *buffered("RSTB", [(0, 0), (release, 0), (release + 50e-12, 1)]),
-        "XMUX VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD injection_mux",
+        "* the delay line's window held open, since REF and DLO rise together",
+        "VWINB WINB 0 0",
+        "XMUX VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD WINB injection_mux",
         "XCNT VDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter",
         "* OUT and FB loads: the delay line's input and the detector's FB flop as kit cells",
         "XLDL OUT VSS VSS VDD VDD LDL sky130_fd_sc_hd__inv_8",
