@@ -156,8 +156,9 @@ Each was run on transistors where the part exists.
      - After standby, TRIM is frozen and LOCK is set by a settling count.
        After a search, a balanced arbiter sum is also accepted. The relock
        and cold-start figures end at LOCK.
-     - The controller and the model are not built yet. The rule is part of
-       the controller's description, and the case stands in the pending list.
+     - The logic bench: the standby cases of 1, 10 and 100 us relock with TRIM
+       frozen and LOCK by the settling count, and LOCK is never set above
+       40 ps of period error (R21).
    * - S4
      - After a 50 ps phase step, the first error is 50 ps whatever the loop
        gain, so the agreement row passed a model with half the gain, or none.
@@ -165,7 +166,8 @@ Each was run on transistors where the part exists.
      - The agreement figure is the larger of the present figure and the
        difference after the first sample as a share of the transistors'
        response there, with a larger step and TRIM frozen.
-     - The model is not built yet. The case stands in the pending list.
+     - The lock bench's step_err_pct, whose measure is tested with a model of
+       half and of twice the gain (tests/test_lock.py).
    * - S5
      - The period error is signed but its row has only a maximum, so any
        negative error passed.
@@ -229,3 +231,137 @@ one corner, nominal unless samples are named. ``make review`` repeats them.
      - r11_divmux, tt, ss_125C_1v71, ff_n40C_1v89
      - The shortest CLKDIV pulse through a standby entry and a DIVSEL change
        was 1811 ps, with no runt.
+
+4. Review of the first loop and of the plan for the controller
+==============================================================
+
+The first loop and the plan for the controller, the model, the layout and
+the flow were reviewed by reading the netlists, benches and runs. Each
+finding below names its failing case and the run or test that now covers it.
+Figures come from the named benches on the schematics, or from the model
+fitted to them where the model is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - At ss_125C_1v71 the fastest band reached 753.2 MHz, because the mux's
+       DLO-to-OUT delay took half the period and OUT drove every block.
+     - high
+     - The output buffer and the dividers hang off a ring buffer, and the mux
+       legs were doubled with lvt NMOS devices and a static select latch, the
+       arbiter's copies with them.
+     - dline at every corner: 927 MHz at ss_125C_1v71 after the change (run
+       at ed8bd80).
+   * - R13
+     - With the ring 2% slow the injected edge cut OUT's low phase to 160 ps
+       and the delay line swallowed it, and at sf the first injected edge
+       found no FB edge.
+     - high
+     - The injection waits for a window from the delay line's own taps (N3,
+       or N2 in bands 5 to 7), so the low phase is never cut below what the
+       line passes.
+     - r2_ring at every corner with the ring 1, 2, 3, 5 and 10% slow and
+       fast; the lock bench at sf_n40C_1v71.
+   * - R14
+     - The loop gain spreads over the bands, the window and the corners by
+       more than the bandwidth rows allow.
+     - high
+     - Not yet mended. The model bench gives beta 0.09 to 0.61 at the lock
+       points at tt and up to 1.07 at ff_n40C_1v89 at ICP = N, from the
+       V-to-I's knee near 0.65 V, against about 0.05 to 0.45 for 0.5 to 5
+       MHz.
+     - The model bench, which prints beta at the lock point and both window
+       ends for every N. Pending.
+   * - R15
+     - The preset meant for 100 ps gave -20 ps at the first valid sample,
+       after a 200 ps start-up sample.
+     - medium
+     - The detector is released after the second injected edge, and the
+       preset aims at 250 ps with the ring early.
+     - The lock bench prints the first valid error: -151.8 ps at tt (run at
+       ed8bd80).
+   * - R16
+     - CLKDIV was about 1% narrower than CLKO (47.07% at ss from a 47%
+       input).
+     - medium
+     - An always-enabled copy of the clock gate ahead of the real one gives
+       both edges the same stage; the /1 and /2 legs are a NAND-NAND select
+       too.
+     - The divider bench prints CLKDIV's duty and its difference from CLKO's:
+       within 0.17% at every corner (runs at 37384ce).
+   * - R17
+     - The bias cell's pfet at L = 20 um failed ngspice's model check at ss,
+       which the runner had switched off.
+     - medium
+     - Three pfets of L = 6 um in series; the check stays on in every run.
+     - Every bench at every corner; an operating point of each cell at each
+       corner rejected no device.
+   * - R18
+     - Six schematics were written by Python generators.
+     - style
+     - The schematics are the sources, edited in xschem's format; the
+       generators and their tests are gone.
+     - Reading the tree.
+   * - R19
+     - Every bench was a Python script that writes its deck.
+     - style
+     - Not yet done: the block benches become plain decks with .meas.
+     - Pending with the layout work.
+   * - R20
+     - Single comparator samples near VMID would dither the band search.
+     - low
+     - Each window decision is the majority of 4 samples.
+     - The logic bench's cases with comparator offsets of +25 and -25 mV,
+       both locked.
+   * - R21
+     - A relock figure ending at a LOCK set by a fixed count could not fail.
+     - high
+     - Relock and cold start end at the later of LOCK's rise and the first
+       cycle from which the period error stays within 40 ps for 16 cycles,
+       and every LOCK rise above 40 ps fails the logic bench.
+     - The logic bench and the model bench's relock and cold_start figures.
+   * - R22
+     - The model started from its own phase error, so a 0.5% error in the
+       fitted period gave 100 ps at N = 16.
+     - high
+     - The model starts from the transistors' first valid error, found by a
+       secant search on VCTRL's start, and the two lock voltages are printed
+       apart.
+     - The lock bench: 0.9682 V on transistors and 0.9524 V in the model at
+       tt (run at ed8bd80).
+   * - R23
+     - Standby pulled the pump's mirror gate to VDD, and at exit it recharged
+       for about 490 ns.
+     - high
+     - EN cuts the steering alone and the mirrors stay biased.
+     - The pump bench's standby exit at every corner: first UP charge 99.99
+       to 100% of the steady charge, enable time 0.24 to 0.41 ns. A lock run
+       on the old pump showed 8 reference cycles without correction after the
+       release.
+   * - R24
+     - The trim decided before the loop had moved.
+     - high
+     - Each trial code waits 13 cycles (3/beta at the search's ICP) before
+       its 8 decisions.
+     - The logic bench at beta 0.061 with a 47 ps offset: final TRIM 17
+       against an ideal of 17.
+   * - R25
+     - The lock deck would pass 30 CPU-minutes at the slowest corner, and the
+       two-run form had no step.
+     - medium
+     - The deck prints its CPU time. The two-run form is not built.
+     - The lock bench: 31.9 CPU-minutes at tt with the controller's 20 start
+       cycles (run at ed8bd80). Pending.
+   * - R26
+     - OE reached the clock gates unsynchronised and could cut a pulse.
+     - medium
+     - OE passes two flops on the gated clock before each gate.
+     - r11_divmux with OE swept over 16 phases: no runt at tt, ss and ff;
+       shortest CLKOUT pulse 611.6 ps, CLKDIV 1854 ps (runs at 797440c).

@@ -41,38 +41,47 @@ the output buffer and the dividers, with the controller's signals as ports).
 
 ## 2. Results
 
-The table below gives the specification rows as judged by `signoff run
-signoff/kaitrim.toml` in the CI run from a fresh clone of commit 86ab210, every
-figure from the schematics with the kit's junction areas and the
-architecture's wire estimates. No figure comes from the model or an
-extracted layout yet. Rows that are not met or not built stand in
-`signoff/pending` with their reasons.
+The table below gives the specification rows from the designers' own runs of
+single benches (`signoff sim`, one corner at a time) at the commits named,
+each figure from the schematics with the kit's junction areas and the
+architecture's wire estimates, or from the real-number model fitted to them
+where the source says model. The sign-off run of CI holds every row at every
+corner and writes its table to `build/signoff/kaitrim/spec/table.md`. Rows
+that are not met or not built stand in `signoff/pending` with their reasons.
 
-| Row                   | Limit         | Figure (worst, where)                                  | Status     |
-|-----------------------|---------------|--------------------------------------------------------|------------|
-| range_low             | <= 400 MHz    | 189.8 MHz, fs_125C_1v89                                | met        |
-| range_high            | >= 800 MHz    | 753.2 MHz, ss_125C_1v71 (877 to 1273 elsewhere)        | missed     |
-| band_overlap          | >= 10%        | 19.3%, ss_125C_1v71                                    | met        |
-| duty3                 | 47 to 53%     | 48.45 to 51.62%, every corner, 47 and 53% in           | met        |
-| duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, 47 and 53% in           | met        |
-| duty3_mismatch        | 47 to 53%     | 48.10 to 51.63%, 16 samples, tt                        | met        |
-| duty5_mismatch        | 47 to 53%     | 48.76 to 50.84%, 16 samples, tt                        | met        |
-| lock_typical          | locked        | locked at reference cycle 14, tt                       | met        |
-| lock_corners          | locked        | locked at tt, ff and fs, not at sf and ss              | pending    |
-| period_error          | <= 40 ps      | 7.6 (tt), 10.7 (ff), 12.4 ps (fs); none at sf and ss   | pending    |
-| power                 | <= 10 mW      | 3.66 mW, tt, dividers idle                             | met        |
-| period_error_mismatch | <= 40 ps      | 7.4 ps, 16 samples, tt                                 | met        |
-| duty1 (stretch)       | 47 to 53%     | 48.6 (fs) to 49.1% (ff)                                | printed    |
-| duty3_tight (stretch) | 48.5 to 51.5% | 49.49 to 50.59%                                        | met        |
-| duty5_tight (stretch) | 48.5 to 51.5% | 49.66 to 50.32%                                        | met        |
-| model and loop rows   |               | bandwidth, peaking, relock, cold start, agreement      | not built  |
-| jitter, logic, flow   |               | jitter estimate, controller bench, reset test, flow    | not built  |
+| Row                   | Limit         | Figure (worst, where), source and run                              | Status     |
+|-----------------------|---------------|--------------------------------------------------------------------|------------|
+| range_low             | <= 400 MHz    | schematic, dline; met on the first loop (189.8 MHz at fs, 86ab210) | met        |
+| range_high            | >= 800 MHz    | 927 MHz at ss_125C_1v71, schematic, dline at ed8bd80               | met at ss  |
+| band_overlap          | >= 10%        | schematic, dline; 19.3% at ss on the first loop (86ab210)          | met        |
+| duty3                 | 47 to 53%     | 48.45 to 51.62%, every corner, schematic, divider at 37384ce       | met        |
+| duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, schematic, divider at 37384ce       | met        |
+| duty3_mismatch        | 47 to 53%     | 48.10 to 51.63%, 16 samples at tt, schematic (86ab210)             | met        |
+| duty5_mismatch        | 47 to 53%     | 48.76 to 50.84%, 16 samples at tt, schematic (86ab210)             | met        |
+| lock_typical          | locked        | settled at detector sample 14, tt, schematic with the controller in d_cosim, lock at ed8bd80 | met |
+| lock_corners          | locked        | tt at ed8bd80; the other corners run in CI                         | pending    |
+| period_error          | <= 40 ps      | 6.87 ps at tt, schematic, lock at ed8bd80                          | pending    |
+| power                 | <= 10 mW      | 5.12 mW at tt, CLKOUT into 200 fF, dividers idle, lock at ed8bd80  | met        |
+| model_agreement       | <= 20%        | 46.99% at tt, schematic against the fitted model, lock at ed8bd80  | missed     |
+| period_error_mismatch | <= 40 ps      | 7.4 ps, 16 samples at tt, schematic (86ab210)                      | met        |
+| bandwidth_low         | >= 0.5 MHz    | model at tt: N = 9, 10 and 13 never settle after the search (c53255c) | missed  |
+| bandwidth_high        | <= 5 MHz      | 5.46 MHz at N = 15, model at tt (c53255c)                          | missed     |
+| peaking               | <= 1 dB       | no figure while three N fail, model at tt (c53255c)                | pending    |
+| relock                | <= 60 cycles  | 56 at tt for every N that locks, model (c53255c)                   | pending    |
+| cold_start            | <= 400 cycles | 286 to 362 at tt for every N that locks, model (c53255c)           | pending    |
+| logic_bench           | 0 failures    | 2 (relock 96 cycles after a droop to VLO - 17 mV), model at design values, logic at ec26ee0 | missed |
+| logic_reset           | 0 unknown     | 0 of the controller's outputs after reset, Icarus, logic at ec26ee0 | met       |
+| duty1 (stretch)       | 47 to 53%     | 49.23% at tt, lock at ed8bd80                                      | printed    |
+| duty3_tight (stretch) | 48.5 to 51.5% | 49.49 to 50.59% (86ab210)                                          | met        |
+| duty5_tight (stretch) | 48.5 to 51.5% | 49.66 to 50.32% (86ab210)                                          | met        |
+| jitter, flow, area    |               | jitter estimate, stock flow, area                                  | not built  |
 
-The lock transient of that run at the typical corner, drawn by
-`kaitrim/plot_lock.py` as `make lock` does, is shown below. TRIM was found
-beforehand (6 at this corner). The first detector sample after the reset
-release is a start-up artifact; from the second (-20 ps) the loop settles to a
-detector offset of -5.7 ps.
+The lock transient of the lock bench at the typical corner, drawn by
+`kaitrim/plot_lock.py` as `make lock` does, is shown below with the fitted
+model started from the same first valid error. The transistors correct the
+error faster after the first cycle than the first-order model does, because
+the ring's period lags VCTRL by about a reference cycle, and the model has no
+such lag yet.
 
 ![Lock transient at the typical corner](doc/lock_transient.png)
 
@@ -85,18 +94,19 @@ sign-off run and are kept in `build/signoff/kaitrim/spec/table.md`.
 | Block             | Bench, corner               | Figures                                                                 |
 |-------------------|-----------------------------|-------------------------------------------------------------------------|
 | pfd               | pfd, tt                     | reset overlap 230 ps, UP less DN at +/-5 ps input +6.8 and -6.8 ps      |
-| bias              | bias, all five corners      | IREF and IFLOOR 9.45 to 12.94 uA, settling 46 to 104 ns, 79 to 109 uW   |
-| charge_pump       | pump, tt                    | Icp 162 uA up and 155 uA down at ICP = 16, mismatch 4.6%, 612 uW        |
-| charge_pump       | pump, ss_125C_1v71          | mismatch 10.5%, leakage 0.70 nA with EN low                             |
+| bias              | bias, all five corners      | settling 61 to 124 ns with its real loads, 79 to 109 uW (77ddc77)       |
+| charge_pump       | pump, all five corners      | mismatch -9.92 (sf) to 4.36% (ss), trim step 1.20 to 1.38%, 496 to 819 uW (f61f46c) |
+| charge_pump       | pump, all five corners      | standby leakage at most 0.73 nA, first UP charge after standby 99.99% or more, enable 0.24 to 0.41 ns |
 | injection_mux     | counter, tt, ss, ff         | REF-to-OUT less DLO-to-OUT -1.8 to -3.9 ps, count 8 and 16 at 1.1 GHz   |
 | bang_bang         | inject, tt, ss, ff          | arbiter skew 1.1 to 2.5 ps, untrimmed offset 11.8 to 12.4 ps            |
 | bang_bang         | inject, tt, 16 samples      | residual 0.4 to 7.4 ps, arbiter skew sigma 2.8 ps                       |
 | comparators       | r5_comparators, tt, sf, ss  | right at threshold +/-10 mV at every one, resolve 652 to 1246 ps        |
-| delay_line        | dline, all five corners     | 149 to 190 MHz at the slow end, 753 (ss) to 1273 MHz (ff) at the fast end |
+| delay_line        | dline, ss_125C_1v71         | 927 MHz at the fast end after the mux's legs were doubled (ed8bd80)     |
 | odd_divider       | divider, all five corners   | duty3 48.45 to 51.62%, duty5 49.03 to 50.94% from 47 and 53% inputs     |
 | odd_divider       | divider, tt, 16 samples     | duty3 48.10 to 51.63%, duty5 48.76 to 50.84%                             |
-| output_buffer     | outbuf, tt                  | CLKOUT duty 49.2% into 200 fF, 725 uW                                   |
-| divider_mux       | r11_divmux, tt, ss, ff      | shortest CLKDIV pulse 1811 ps through standby and a DIVSEL change       |
+| output_buffer     | outbuf, all five corners    | CLKOUT duty 48.05 to 49.65% into 200 fF, 671 to 847 uW (797440c)        |
+| divider_mux       | r11_divmux, tt, ss, ff      | OE swept over 16 phases: no runt, shortest CLKOUT 611.6 ps, CLKDIV 1854 ps (797440c) |
+| divider_mux       | divider, all five corners   | CLKDIV /3 and /5 within 0.17% of CLKO's duty (37384ce)                  |
 
 ## 3. Use
 
@@ -125,7 +135,9 @@ the pending list `signoff/pending`.
 | `cells/`           | xschem schematics of the leaf cells                                   |
 | `spice/`           | hand-written SPICE of the loop and the top level                      |
 | `benches/`         | the benches, one command each, run by `signoff`                       |
-| `kaitrim/`         | measurement and deck code shared by the benches                       |
+| `rtl/`             | the controller, synthesisable SystemVerilog, one module a file        |
+| `model/`           | real-number SystemVerilog models of the blocks, fitted by the benches |
+| `kaitrim/`         | measurement, fit and deck code shared by the benches                  |
 | `tests/`           | tests of the measurement code; `tests/cases/` holds the project's own inputs |
 | `signoff/`         | the sign-off configuration, the locked limits and the pending list    |
 | `doc/`             | design review, design notes and figures                               |
