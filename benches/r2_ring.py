@@ -166,14 +166,26 @@ def choose_band(period_of, target, vctrl=0.9):
     return band
 
 
-def tune(period_of, target):
-    """Band and VCTRL for target period; the neighbour band is tried once if the first misses."""
+def bracket(known, target):
+    """The narrowest VCTRL span from the runs so far, {vctrl: period}, that holds target."""
+    low, high = VCTRL_RANGE
+    slower = [vctrl for vctrl, period in known.items() if period >= target]
+    faster = [vctrl for vctrl, period in known.items() if period <= target]
+    return max(slower, default=low), min(faster, default=high)
+
+
+def tune(period_of, target, known=None):
+    """Band and VCTRL for target period; the neighbour band is tried once if the first misses.
+
+    known(band) gives the runs of a band so far, which narrow the search."""
     band = choose_band(period_of, target)
     low, high = VCTRL_RANGE
     if target < period_of(band, high) and band < 7:
         band += 1
     elif target > period_of(band, low) and band > 0:
         band -= 1
+    if known is not None:
+        low, high = bracket(known(band), target)
     return band, search(lambda vctrl: period_of(band, vctrl), target, low, high)
 
 
@@ -229,8 +241,11 @@ def main():
             memo[key] = free_period(table, vdd)
         return memo[key]
 
+    def known(band):
+        return {vctrl: period for (each, vctrl), period in memo.items() if each == band}
+
     for case, ratio in CASES.items():
-        band, vctrl = tune(period_of, ratio * TARGET)
+        band, vctrl = tune(period_of, ratio * TARGET, known)
         spice.figure(f"r2_{case}_band", band)
         spice.figure(f"r2_{case}_vctrl_v", vctrl)
         spice.figure(f"r2_{case}_free_period_ps", period_of(band, vctrl) * 1e12)

@@ -109,6 +109,34 @@ def test_tune_moves_to_the_neighbour_band():
     assert band == 4 and banded(band, vctrl) == pytest.approx(slow, rel=2e-3)
 
 
+def test_bracket_is_the_narrowest_span_around_target():
+    known = {0.6: 1.5e-9, 0.8: 1.3e-9, 1.0: 1.1e-9, 1.2: 0.9e-9}
+    assert r2.bracket(known, 1.2e-9) == (0.8, 1.0)
+    assert r2.bracket(dict(reversed(list(known.items()))), 1.2e-9) == (0.8, 1.0)
+    assert r2.bracket(known, 2.0e-9) == (r2.VCTRL_RANGE[0], 0.6)
+    assert r2.bracket({}, 1.2e-9) == r2.VCTRL_RANGE
+
+
+def test_tune_reuses_earlier_runs():
+    memo = {}
+
+    def period_of(band, vctrl):
+        key = (band, round(vctrl, 5))
+        if key not in memo:
+            memo[key] = banded(band, vctrl)
+        return memo[key]
+
+    def known(band):
+        return {vctrl: period for (each, vctrl), period in memo.items() if each == band}
+
+    first = banded(4, 0.9)
+    r2.tune(period_of, 1.01 * first, known)
+    runs = len(memo)
+    band, vctrl = r2.tune(period_of, 1.02 * first, known)
+    assert banded(band, vctrl) == pytest.approx(1.02 * first, rel=2e-3)
+    assert len(memo) - runs <= 2
+
+
 def test_free_period_of_known_ring():
     table = ring_table(1.3e-9)
     assert r2.free_period(table, 1.8) == pytest.approx(1.3e-9, rel=1e-4)
