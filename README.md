@@ -63,7 +63,7 @@ that are not met or not built stand in `signoff/pending` with their reasons.
 | period_error          | <= 40 ps      | 6.87 ps at tt, schematic, lock at ed8bd80                          | pending    |
 | power                 | <= 10 mW      | 5.12 mW at tt, CLKOUT into 200 fF, dividers idle, lock at ed8bd80  | met        |
 | model_agreement       | <= 20%        | 46.99% at tt, schematic against the fitted model, lock at ed8bd80  | missed     |
-| period_error_mismatch | <= 40 ps      | 7.4 ps, 16 samples at tt, schematic (86ab210)                      | met        |
+| period_error_mismatch | <= 40 ps      | 5.53 ps, 16 samples at tt, schematic, inject at c53255c           | met        |
 | bandwidth_low         | >= 0.5 MHz    | model at tt: N = 9, 10 and 13 never settle after the search (c53255c) | missed  |
 | bandwidth_high        | <= 5 MHz      | 5.46 MHz at N = 15, model at tt (c53255c)                          | missed     |
 | peaking               | <= 1 dB       | no figure while three N fail, model at tt (c53255c)                | pending    |
