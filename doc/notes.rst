@@ -355,6 +355,22 @@ at tt, ss_125C_1v71 and ff_n40C_1v89 (shortest CLKOUT pulse 611.6 ps,
 shortest CLKDIV pulse 1854 ps). The divider bench runs 46 ns, since CLKDIV
 now opens three periods after the reset.
 
+5.12 /1 and /2 wide through a mux2_1
+------------------------------------
+
+The /1-or-/2 leg of divider_mux passed a kit mux2_1, whose inner node rises
+through two series 0.42 um PMOS devices, so CLKDIV at /1 and /2 came out
+several percent wide (54.67% at /2 in one mismatch sample). A NAND-NAND
+select replaced it. With CK on the A input the chain's 10 to 19 ps of rise and
+fall skew still left /1 up to 3.05% wide at sf; CK now enters the B input, as
+CLKO35 does at /3 and /5, and the first select NAND is a nand2_2. The
+dfrbp_1 toggle flop put /2 at 51.0 to 52.8%, and a dfrtp_1 with an inverter
+replaced it. Each leg is now enabled only at its own ratio, which cut /3
+power at tt from 249.1 to 224.3 uW. CLKDIV at /1 is within 0.35% of its
+input pin and /2 within 0.3% of 50% at every corner (divider bench at
+f8912bc, schematic). The bench runs /1 and /2 at a 5 ps step, since 25 ps
+read /1 0.37% high at tt, and each run now takes about 2.5 CPU-minutes.
+
 6. Arbiter and window comparators
 =================================
 
