@@ -707,20 +707,20 @@ def arbiter_balance(decide, low, high, steps):
 
     decide(shift) returns (early, ref less dlo at the pins). DLO well ahead of
     REF must read early, and well behind it late."""
-    early_low, lead_low = decide(low)
-    early_high, lead_high = decide(high)
+    early_low, advance_low = decide(low)
+    early_high, advance_high = decide(high)
     if not early_low or early_high:
         raise FitError("the arbiter's decision does not change across the search span")
     for _ in range(steps):
         middle = 0.5 * (low + high)
-        early, lead = decide(middle)
+        early, advance = decide(middle)
         if early:
-            low, lead_low = middle, lead
+            low, advance_low = middle, advance
         else:
-            high, lead_high = middle, lead
-    if not lead_low > lead_high:
-        raise FitError("DLO's lead does not fall as the shift grows")
-    return 0.5 * (lead_low + lead_high)
+            high, advance_high = middle, advance
+    if not advance_low > advance_high:
+        raise FitError("DLO's advance on REF does not fall as the shift grows")
+    return 0.5 * (advance_low + advance_high)
 
 
 def injection_point(folder, vdd):

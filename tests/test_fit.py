@@ -273,11 +273,11 @@ def test_closing_delay_needs_an_fben_fall():
 
 
 def arbiter(balance):
-    """A decision early while DLO leads REF by more than balance, with the pin lead
-    equal to minus the shift."""
+    """A decision early while DLO is ahead of REF by more than balance, with the
+    advance at the pins equal to minus the shift."""
     def decide(shift):
-        lead = -shift
-        return lead > balance, lead
+        advance = -shift
+        return advance > balance, advance
     return decide
 
 
@@ -350,14 +350,19 @@ def test_write_refuses_unknown_or_missing_names(tmp_path):
         fit.write_params(tmp_path / "params.txt", params)
 
 
-def test_fitted_lock_takes_the_band_nearest_vmid():
-    grid = list(fit.GRID)
-    params = {f"grid_v{index}": value for index, value in enumerate(grid)}
+def window_params(period):
+    """Parameters with every band's period table taken from period(band, vctrl)."""
+    params = {f"grid_v{index}": value for index, value in enumerate(fit.GRID)}
     params.update(vlo=0.55, vhi=1.25, vmid=0.9)
-    # band b runs at (1 + 0.3 b) x (1.4 - 0.5 (v - 0.5)) ns: faster bands and higher VCTRL are faster
     for band in fit.BANDS:
-        for index, vctrl in enumerate(grid):
-            params[f"band{band}_t{index}"] = 1.4e-9 * (1 - 0.45 * (vctrl - 0.5)) / (1 + 0.3 * band)
+        for index, vctrl in enumerate(fit.GRID):
+            params[f"band{band}_t{index}"] = period(band, vctrl)
+    return params
+
+
+def test_fitted_lock_takes_the_band_nearest_vmid():
+    # faster bands and higher VCTRL are faster
+    params = window_params(lambda band, vctrl: 1.4e-9 * (1 - 0.45 * (vctrl - 0.5)) / (1 + 0.3 * band))
     band, vctrl = fit.fitted_lock(params, 16, 20e-9)
     period = 1.4e-9 * (1 - 0.45 * (vctrl - 0.5)) / (1 + 0.3 * band)
     assert period == pytest.approx(1.25e-9, rel=1e-4)
@@ -371,11 +376,6 @@ def test_fitted_lock_takes_the_band_nearest_vmid():
 
 
 def test_fitted_lock_fails_out_of_range():
-    grid = list(fit.GRID)
-    params = {f"grid_v{index}": value for index, value in enumerate(grid)}
-    params.update(vlo=0.55, vhi=1.25, vmid=0.9)
-    for band in fit.BANDS:
-        for index, vctrl in enumerate(grid):
-            params[f"band{band}_t{index}"] = 3e-9 - 0.5e-9 * vctrl
+    params = window_params(lambda band, vctrl: 3e-9 - 0.5e-9 * vctrl)
     with pytest.raises(fit.FitError):
         fit.fitted_lock(params, 16, 20e-9)
