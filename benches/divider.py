@@ -20,11 +20,10 @@ LOAD_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_1")
 
 # Ratios, time step and stop of each run. CLKDIV opens three CLKDIV periods
 # after reset, through the OE flops. /1 and /2 need the 5 ps step, since at
-# 25 ps the /1 difference read 0.37% high at tt.
-GROUPS = (
-    ((3, 5), 25e-12, 46e-9),
-    ((1, 2), 5e-12,  22e-9),
-)
+# 25 ps the /1 difference read 0.37% high at tt. That run costs four times the
+# /3 and /5 run and no row judges it, so mismatch samples leave it out.
+ODD_GROUP  = ((3, 5), 25e-12, 46e-9)
+EVEN_GROUP = ((1, 2), 5e-12,  22e-9)
 
 # SEL5 of odd_divider, SEL1 and SEL0 of divider_mux
 SELECT = {1: (0, 0, 0), 2: (0, 0, 1), 3: (0, 1, 0), 5: (1, 1, 1)}
@@ -116,8 +115,12 @@ def main():
     vdd = where["vdd"]
     half = vdd / 2
 
+    groups = [ODD_GROUP]
+    if not spice.mismatch(where["header"]):
+        groups.append(EVEN_GROUP)
+
     pins, tables = [], {}
-    for ratios, step, stop in GROUPS:
+    for ratios, step, stop in groups:
         group_pins, table = settled_run(ratios, step, stop, where, target)
         pins += group_pins
         tables.update({ratio: table for ratio in ratios})
@@ -136,15 +139,18 @@ def main():
                      duty_difference_pct(time, clko, clkdiv, half, SETTLED, period))
 
     # /1 is judged against its own input pin, /2 against 50%
-    time, clk = wave(1, "v(clk")
-    _, clkdiv = wave(1, "v(clkdiv")
-    spice.figure("duty1_clkdiv_pct", worst_duty_pct(time, clkdiv, half, SETTLED, PERIOD))
-    spice.figure("duty1_clkdiv_diff_pct", duty_difference_pct(time, clk, clkdiv, half, SETTLED, PERIOD))
-    time, clkdiv = wave(2, "v(clkdiv")
-    spice.figure("duty2_clkdiv_pct", worst_duty_pct(time, clkdiv, half, SETTLED, 2 * PERIOD))
+    if 1 in tables:
+        time, clk = wave(1, "v(clk")
+        _, clkdiv = wave(1, "v(clkdiv")
+        spice.figure("duty1_clkdiv_pct", worst_duty_pct(time, clkdiv, half, SETTLED, PERIOD))
+        spice.figure("duty1_clkdiv_diff_pct", duty_difference_pct(time, clk, clkdiv, half, SETTLED, PERIOD))
+        time, clkdiv = wave(2, "v(clkdiv")
+        spice.figure("duty2_clkdiv_pct", worst_duty_pct(time, clkdiv, half, SETTLED, 2 * PERIOD))
+    else:
+        print("divider: /1 and /2 are run at the corners, not in mismatch samples")
 
     # CLKDIV's cycles start once OES is set, so the flops' one-off steps fall outside
-    for ratio in (1, 2, 3, 5):
+    for ratio in sorted(tables):
         time, current = wave(ratio, "i(vdm")
         _, clkdiv = wave(ratio, "v(clkdiv")
         spice.figure(f"power{ratio}_uw", cycle_power_uw(time, current, clkdiv, vdd, SETTLED, ratio * PERIOD))
