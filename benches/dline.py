@@ -12,10 +12,17 @@ from kaitrim import dline, ring, spice, waves
 KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_1",) + ring.BUFFER_LOAD_CELLS
 
 
-def measure(folder, vdd):
+# A ring slower than the runs' lengths allow (band 0 at VLO when slow and cold)
+# is run once more at this many times the length.
+LONGER = 3.0
+
+
+def measure(folder, vdd, runs):
+    """Period and power of each run, and the runs with too few cycles."""
     periods = {}
     powers = {}
-    for band, vctrl in dline.points():
+    short = []
+    for band, vctrl in runs:
         table = waves.read_wrdata(os.path.join(folder, dline.run_name(band, vctrl) + ".txt"))
         time = waves.column(table, "time")
         out = waves.column(table, "v(out)")
@@ -23,22 +30,34 @@ def measure(folder, vdd):
         try:
             periods[(band, vctrl)] = dline.mean_period(time, out, vdd)
             powers[(band, vctrl)] = dline.supply_power(time, out, current, vdd)
+        except dline.TooFewCycles:
+            short.append((band, vctrl))
         except dline.DlineError as error:
             raise dline.DlineError(f"band {band} at {vctrl} V: {error}") from None
-    return periods, powers
+    return periods, powers, short
 
 
-def main():
-    where = spice.corner()
+def simulate(where, runs, name, length):
     deck = "\n".join([
         spice.preamble("dline: delay_line and injection_mux ring, every band at VLO and VHI", kit=KIT),
         dline.netlist(),
         "",
-        dline.control(dline.points(), where["vdd"]),
+        dline.control(runs, where["vdd"], length=length),
     ])
-    spice.run(deck, "dline", where["dir"])
+    spice.run(deck, name, where["dir"])
+    return measure(where["dir"], where["vdd"], runs)
 
-    periods, powers = measure(where["dir"], where["vdd"])
+
+def main():
+    where = spice.corner()
+    periods, powers, short = simulate(where, dline.points(), "dline", 1.0)
+    if short:
+        print(f"dline: {len(short)} runs with too few cycles, run again {LONGER:g} times longer: {short}")
+        longer_periods, longer_powers, still = simulate(where, short, "dline_longer", LONGER)
+        if still:
+            raise dline.DlineError(f"too few cycles in runs {still} at {LONGER:g} times the length")
+        periods.update(longer_periods)
+        powers.update(longer_powers)
     figures = dline.summarize(periods)
     band, vctrl = dline.nearest(periods)
     power = dline.end_power(powers, band, vctrl)

@@ -21,6 +21,10 @@ class DlineError(ValueError):
     pass
 
 
+class TooFewCycles(DlineError):
+    pass
+
+
 ENDS = (("lo", VLO), ("hi", VHI))
 
 
@@ -69,8 +73,8 @@ def typical(band, vctrl):
     return PERIOD_TYPICAL[end][band]
 
 
-def stop_time(band, vctrl):
-    return START + (SETTLE + MINIMUM + 1) * SLOWEST * typical(band, vctrl)
+def stop_time(band, vctrl, length=1.0):
+    return START + (SETTLE + MINIMUM + 1) * SLOWEST * length * typical(band, vctrl)
 
 
 def max_step(band, vctrl):
@@ -140,12 +144,12 @@ def netlist():
     ])
 
 
-def control(runs, vdd, folder="."):
-    """One ngspice session over every (band, VCTRL) run."""
+def control(runs, vdd, folder=".", length=1.0):
+    """One ngspice session over every (band, VCTRL) run, each `length` times the usual."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for band, vctrl in runs:
         b2, b1, b0 = (vdd * bit for bit in bits(band))
-        stop = stop_time(band, vctrl)
+        stop = stop_time(band, vctrl, length)
         lines += [
             f"alter VB2 dc = {b2:.4g}",
             f"alter VB1 dc = {b1:.4g}",
@@ -166,7 +170,7 @@ def control(runs, vdd, folder="."):
 def start_edge(time, out, vdd):
     rises = waves.crossings(time, out, vdd / 2, "rise")
     if rises.size < SETTLE + MINIMUM + 1:
-        raise DlineError(f"{rises.size} rising edges on OUT, need {SETTLE + MINIMUM + 1}")
+        raise TooFewCycles(f"{rises.size} rising edges on OUT, need {SETTLE + MINIMUM + 1}")
     return rises[SETTLE:]
 
 

@@ -62,8 +62,15 @@ def test_settling_cycles_are_dropped():
 
 def test_too_few_cycles_fail():
     time, value = clock(1e-9, cycles=5)
-    with pytest.raises(dline.DlineError):
+    with pytest.raises(dline.TooFewCycles):
         dline.mean_period(time, value, 1.8)
+
+
+def test_longer_runs_stop_later():
+    usual = dline.stop_time(0, dline.VLO)
+    assert dline.stop_time(0, dline.VLO, 3.0) - dline.START == pytest.approx(3 * (usual - dline.START))
+    deck = dline.control([(0, 0.525)], 1.8, length=3.0)
+    assert f"tran 5p {dline.stop_time(0, 0.525, 3.0):.4g}" in deck
 
 
 def test_flat_output_fails():
