@@ -35,7 +35,8 @@ KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_2",)
 
 NAMES = (
     ["vdd", "vmid", "vhi", "vlo", "t_bias_en", "t_pump_en", "c_filter", "icp_up", "icp_dn",
-     "trim_step", "leak", "pfd_reset", "pfd_skew", "bb_skew", "mux_skew", "mux_delay", "clock_to_q"]
+     "trim_step", "leak", "pfd_reset", "pfd_skew", "bb_skew", "mux_skew", "mux_delay", "clock_to_q",
+     "line_lag"]
     + [f"band{band}_c{order}" for band in BANDS for order in range(3)]
     + ["vctrl_min", "vctrl_max", "cmp_off_hi", "cmp_off_mid", "cmp_off_lo"]
     + [f"icp_weight{bit}" for bit in range(5)]
@@ -324,6 +325,132 @@ def ring_periods(folder, vdd, runs):
         except FitError as error:
             raise FitError(f"band {band} at {vctrl} V: {error}") from None
     return periods
+
+
+# ----------------------------------------------------------------------------
+# Ring period lag behind VCTRL
+# ----------------------------------------------------------------------------
+
+# The stage currents come from the V-to-I through bias nodes with their own
+# RC, so the period follows a VCTRL step over about a reference cycle. The
+# ring runs at the fitted N = 16 lock point, VCTRL steps down through a source
+# resistance into the loop filter, and one time constant is fitted to the
+# cycle periods after the step.
+LAG_RATIO    = 16
+LAG_REF      = 20e-9
+LAG_STEP     = 0.03         # VCTRL step, V, centred on the lock point
+LAG_AT       = 40e-9        # step after the ring starts, once its start has settled
+LAG_AFTER    = 60e-9
+LAG_SOURCE   = 50           # ohm into the loop filter
+LAG_BEFORE   = 8            # whole cycles before the step that set the old period
+LAG_CYCLES   = 20           # whole cycles after the step, at least
+LAG_FLAT     = 0.1          # largest spread of the cycles before, a share of the step
+LAG_MISS     = 0.1          # largest rms miss of the fit, a share of the step
+LAG_RANGE    = (0.2e-9, 200e-9)
+
+
+def lag_share(starts, ends, step_at, tau):
+    """Mean over each cycle of the share of a step still to come: 1 before
+    step_at, then exp(-(t - step_at) / tau)."""
+    starts = np.asarray(starts, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    first = np.maximum(starts, step_at)
+    before = np.clip(np.minimum(ends, step_at) - starts, 0.0, None)
+    after = np.where(ends > step_at,
+                     tau * (np.exp(-(first - step_at) / tau) - np.exp(-(ends - step_at) / tau)), 0.0)
+    return (before + after) / (ends - starts)
+
+
+def lag_miss(starts, ends, periods, step_at, old, tau):
+    """Final period and rms miss of a first-order approach from old, for one tau."""
+    share = lag_share(starts, ends, step_at, tau)
+    rest = 1.0 - share
+    final = float(np.dot(rest, periods - old * share) / np.dot(rest, rest))
+    miss = periods - (final * rest + old * share)
+    return final, float(np.sqrt(np.mean(miss ** 2)))
+
+
+def fit_lag(edges, step_at):
+    """Time constant by which the ring period follows a step at step_at, from
+    OUT's rising edges. Returns (tau, old period, new period, rms miss)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise FitError("the ring's edges must be finite and rising")
+    starts, ends = edges[:-1], edges[1:]
+    periods = ends - starts
+    before = periods[ends <= step_at][-LAG_BEFORE:]
+    after = ends > step_at
+    if before.size < LAG_BEFORE:
+        raise FitError(f"{before.size} whole ring cycles before the step, need {LAG_BEFORE}")
+    if np.count_nonzero(starts >= step_at) < LAG_CYCLES:
+        raise FitError(f"{np.count_nonzero(starts >= step_at)} whole ring cycles after the step, "
+                       f"need {LAG_CYCLES}")
+    old = float(before.mean())
+    starts, ends, periods = starts[after], ends[after], periods[after]
+    change = abs(float(np.mean(periods[-LAG_BEFORE:])) - old)
+    if not change > 0 or np.ptp(before) > LAG_FLAT * change:
+        raise FitError(f"the ring period moved {np.ptp(before) * 1e12:.3g} ps before a step of "
+                       f"{change * 1e12:.3g} ps")
+
+    # log grid, then golden section around its best point
+    grid = np.geomspace(*LAG_RANGE, 120)
+    misses = [lag_miss(starts, ends, periods, step_at, old, tau)[1] for tau in grid]
+    best = int(np.argmin(misses))
+    if best in (0, grid.size - 1):
+        raise FitError(f"the best time constant lies at the end of the search, {grid[best]:.3g} s")
+    low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(40):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if (lag_miss(starts, ends, periods, step_at, old, np.exp(left))[1]
+                < lag_miss(starts, ends, periods, step_at, old, np.exp(right))[1]):
+            high = right
+        else:
+            low = left
+    tau = float(np.exp(0.5 * (low + high)))
+    final, miss = lag_miss(starts, ends, periods, step_at, old, tau)
+    if miss > LAG_MISS * abs(final - old):
+        raise FitError(f"one time constant misses the period by {miss * 1e12:.3g} ps rms "
+                       f"on a step of {abs(final - old) * 1e12:.3g} ps")
+    return tau, old, final, miss
+
+
+def lag_netlist(high, low, step_at):
+    """The ring of ring_netlist with VCTRL on the loop filter, stepped from a
+    source through LAG_SOURCE."""
+    source = (f"VCT  VCTRL_SRC 0 PWL(0 {high:.4f} {step_at:.6g} {high:.4f} "
+              f"{step_at + 50e-12:.6g} {low:.4f})")
+    lines = [source if line.startswith("VCT ") else line for line in ring_netlist().splitlines()]
+    return "\n".join(lines + [
+        f"RCT  VCTRL_SRC VCTRL {LAG_SOURCE}",
+        "XLF  VCTRL VSS loop_filter",
+        f".ic v(VCTRL)={high:.4f}",
+    ])
+
+
+def ring_lag(folder, vdd, band, vctrl):
+    """Lag of the ring period at band and vctrl, from one ring run with a VCTRL step."""
+    folder = Path(folder)
+    high, low = vctrl + 0.5 * LAG_STEP, vctrl - 0.5 * LAG_STEP
+    step_at = START + LAG_AT
+    stop = step_at + LAG_AFTER
+    lines = [f"alter VB{2 - index} dc = {vdd * bit:.4g}" for index, bit in enumerate(band_bits(band))]
+    deck = "\n".join([
+        spice.preamble("model fit: ring period after a VCTRL step", kit=KIT),
+        lag_netlist(high, low, step_at),
+        "",
+        ".control", "set wr_singlescale", "set wr_vecnames", *lines,
+        f"tran 5p {stop:.4g} 0 {typical_period(band, vctrl) / STEPS:.3g}",
+        "wrdata lag.txt v(OUT) v(VCTRL)",
+        "quit", ".endc", ".end",
+    ])
+    spice.run(deck, "lag", folder)
+    table = waves.read_wrdata(folder / "lag.txt")
+    edges = waves.crossings(waves.column(table, "time"), waves.column(table, "v(out)"), vdd / 2, "rise")
+    try:
+        return fit_lag(edges, step_at)
+    except FitError as error:
+        raise FitError(f"lag run, band {band} at {vctrl:.3f} V: {error}") from None
 
 
 # ----------------------------------------------------------------------------
@@ -882,6 +1009,9 @@ def fit(folder, vdd):
     params.update(pump)
     params.update(point)
     params.update(bands)
+
+    band, vctrl = fitted_lock(params, LAG_RATIO, LAG_REF)
+    params["line_lag"], *_ = ring_lag(folder, vdd, band, vctrl)
     side["shape_miss"] = residual
     side["periods"] = periods
     return params, side

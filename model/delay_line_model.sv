@@ -20,22 +20,50 @@ module delay_line_model (
 
   realtime last = 0;
 
+  // ----------------------------------------------------------------------------
+  // Bias lag
+  // ----------------------------------------------------------------------------
+
+  // The stage currents follow VCTRL through the V-to-I's bias nodes, so the
+  // period is taken at a copy of VCTRL passed through a first-order low-pass
+  // of time constant line_lag. Each value of VCTRL is held until the next,
+  // and the copy starts settled whenever the line starts.
+  real     vlag = 0.0;
+  real     vheld = 0.0;
+  realtime held_at = 0;
+
+  function automatic void follow();
+    real span;
+    span = ($realtime - held_at) * 1e-12;
+    if (!(en && ready) || line_lag <= 0.0) vlag = vctrl;
+    else if (span > 0.0) vlag = vheld + (vlag - vheld) * $exp(-span / line_lag);
+    vheld = vctrl;
+    held_at = $realtime;
+  endfunction
+
+  always @(vctrl) if (loaded) follow();
+
+  // ----------------------------------------------------------------------------
+  // Edges
+  // ----------------------------------------------------------------------------
+
   initial begin
     wait (loaded);
     dlo = 1;
   end
 
   // The line inverts, and each edge takes half the ring period less the mux's
-  // own delay, taken at the control voltage of the moment it enters. Rising
+  // own delay, at the lagged control voltage of the moment it enters. Rising
   // and falling edges go through separate assignments, because Verilator
   // keeps one pending event for each, and a short phase must not lose one.
   always @(out or en or ready) begin
     real delay;
     realtime arrival;
     assert (!$isunknown({en, ready, out, band})) else $error("delay_line_model: input unknown");
+    if (loaded) follow();
     if (en && ready) begin
-      delay = 0.5 * period(int'(band), vctrl) - mux_delay;
-      assert (delay > 0.0) else $fatal(1, "delay_line_model: ring period %g s shorter than the mux", period(int'(band), vctrl));
+      delay = 0.5 * period(int'(band), vlag) - mux_delay;
+      assert (delay > 0.0) else $fatal(1, "delay_line_model: ring period %g s shorter than the mux", period(int'(band), vlag));
       arrival = $realtime + delay * 1e12;
       assert (arrival > last)
         else $error("delay_line_model: edge at %t overtakes the one at %t", arrival, last);

@@ -30,6 +30,9 @@ package kaitrim_params;
   // The FB window closes a clock-to-Q after the injected edge reaches OUT, so
   // these two set how late a ring can be and still give an FB edge.
   real mux_delay, clock_to_q;
+
+  // time constant by which the ring period follows VCTRL
+  real line_lag;
   real band_c0 [BANDS];
   real band_c1 [BANDS];
   real band_c2 [BANDS];
@@ -73,6 +76,7 @@ package kaitrim_params;
     mux_skew    = 0.0;
     mux_delay   = 100e-12;
     clock_to_q  = 100e-12;
+    line_lag    = 12.3e-9;  // lag run of the fit at ss_125C_1v71, N = 16 lock point
     vctrl_min   = 0.5;
     vctrl_max   = 1.3;
     cmp_off_hi  = 0.0;
@@ -217,6 +221,7 @@ package kaitrim_params;
       "mux_skew":    mux_skew    = value;
       "mux_delay":   mux_delay   = value;
       "clock_to_q":  clock_to_q  = value;
+      "line_lag":    line_lag    = value;
       "vctrl_min":   vctrl_min   = value;
       "vctrl_max":   vctrl_max   = value;
       "cmp_off_hi":  cmp_off_hi  = value;
@@ -298,6 +303,7 @@ package kaitrim_params;
     if (!(mux_skew > -1e-9 && mux_skew < 1e-9)) $fatal(1, "kaitrim_params: mux_skew %g s", mux_skew);
     if (!(mux_delay > 0.0 && mux_delay < 1e-9)) $fatal(1, "kaitrim_params: mux_delay %g s", mux_delay);
     if (!(clock_to_q > 0.0 && clock_to_q < 1e-9)) $fatal(1, "kaitrim_params: clock_to_q %g s", clock_to_q);
+    if (!(line_lag >= 0.0 && line_lag < 1e-6)) $fatal(1, "kaitrim_params: line_lag %g s", line_lag);
     if (!(cmp_off_hi > -0.2 && cmp_off_hi < 0.2 && cmp_off_mid > -0.2 && cmp_off_mid < 0.2
           && cmp_off_lo > -0.2 && cmp_off_lo < 0.2))
       $fatal(1, "kaitrim_params: comparator offsets %g %g %g V", cmp_off_hi, cmp_off_mid, cmp_off_lo);

@@ -123,6 +123,86 @@ def test_mean_period_needs_enough_cycles():
 
 
 # ----------------------------------------------------------------------------
+# Lag of the ring period
+# ----------------------------------------------------------------------------
+
+STEP_AT = 42e-9
+
+
+def lagged_edges(tau, old=1.25e-9, new=1.234e-9, stop=102e-9, resolution=0.5e-12, share=None):
+    """Rising edges of a ring whose period moves from old to new after STEP_AT
+    as a first-order lag of time constant tau, or by share(time) of the step
+    still to come."""
+    time = np.arange(0.0, stop, resolution)
+    if share is None:
+        share = np.where(time < STEP_AT, 1.0, np.exp(-np.clip(time - STEP_AT, 0, None) / tau))
+    else:
+        share = share(time)
+    period = new + (old - new) * share
+    phase = np.concatenate([[0.0], np.cumsum(resolution / period[:-1])])
+    cycles = np.arange(1, int(phase[-1]))
+    return np.interp(cycles, phase, time)
+
+
+def test_lag_share_of_whole_cycles():
+    share = fit.lag_share([10e-9, STEP_AT, STEP_AT + 5e-9], [11e-9, STEP_AT + 10e-9, STEP_AT + 6e-9],
+                          STEP_AT, 10e-9)
+    assert share[0] == pytest.approx(1.0)
+    assert share[1] == pytest.approx(1 - np.exp(-1.0), rel=1e-9)
+    assert share[2] == pytest.approx(10 * (np.exp(-0.5) - np.exp(-0.6)), rel=1e-9)
+
+
+@pytest.mark.parametrize("new", [1.234e-9, 1.266e-9])
+def test_lag_fit_gives_back_a_known_time_constant(new):
+    tau, old, final, miss = fit.fit_lag(lagged_edges(12e-9, new=new), STEP_AT)
+    assert tau == pytest.approx(12e-9, rel=0.03)
+    assert old == pytest.approx(1.25e-9, rel=1e-4)
+    assert final == pytest.approx(new, rel=1e-4)
+    assert miss < 0.05e-12
+
+
+def test_lag_fit_tells_twice_the_time_constant_apart():
+    tau, *_ = fit.fit_lag(lagged_edges(24e-9, stop=140e-9), STEP_AT)
+    assert tau == pytest.approx(24e-9, rel=0.03)
+    assert tau > 1.5 * 12e-9
+
+
+def test_lag_fit_refuses_a_period_still_moving_before_the_step():
+    edges = lagged_edges(12e-9)
+    drift = 0.02 * np.clip(edges, 0.0, STEP_AT) ** 2 / STEP_AT
+    with pytest.raises(fit.FitError):
+        fit.fit_lag(edges + drift, STEP_AT)
+
+
+def test_lag_fit_refuses_a_period_that_one_time_constant_misses():
+    # the period holds for 20 ns after the step, then jumps
+    edges = lagged_edges(12e-9, share=lambda time: (time < STEP_AT + 20e-9).astype(float))
+    with pytest.raises(fit.FitError):
+        fit.fit_lag(edges, STEP_AT)
+
+
+def test_lag_fit_refuses_short_or_garbled_runs():
+    edges = lagged_edges(12e-9)
+    with pytest.raises(fit.FitError):
+        fit.fit_lag(edges[edges < STEP_AT + 15e-9], STEP_AT)
+    with pytest.raises(fit.FitError):
+        fit.fit_lag(edges[edges > STEP_AT - 5e-9], STEP_AT)
+    garbled = edges.copy()
+    garbled[40] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_lag(garbled, STEP_AT)
+    with pytest.raises(fit.FitError):
+        fit.fit_lag(np.full(edges.size, 1e-9), STEP_AT)
+
+
+def test_lag_deck_steps_vctrl_through_a_resistor_into_the_filter():
+    lines = fit.lag_netlist(0.75, 0.72, 42e-9).splitlines()
+    assert not any(line.split()[:3] == ["VCT", "VCTRL", "0"] for line in lines if line.strip())
+    assert any(line.split()[:3] == ["RCT", "VCTRL_SRC", "VCTRL"] for line in lines if line.strip())
+    assert any(line.split()[-1] == "loop_filter" and "VCTRL" in line.split() for line in lines if line.strip())
+
+
+# ----------------------------------------------------------------------------
 # Pump
 # ----------------------------------------------------------------------------
 
