@@ -21,9 +21,14 @@ from kaitrim.top import (FIRST_REF, ICP_CODE, KIT, RATIO, REF_PERIOD,  # noqa: E
 # 50 ps at the typical corner).
 PHASE_STEP = 250e-12
 START_CYCLES = 20
-CYCLES     = 27
+CYCLES     = 31
 SETTLE_PS  = 2.0
 SETTLE_RUN = 8
+
+# The transistor loop rang without settling at a loop gain of 0.55 (sf, ICPG 4)
+# and settled at 0.34 (tt), since the ring's period lags VCTRL; ICPG is set so
+# that the gain stays at or under this bound.
+BETA_MAX   = 0.4
 
 
 def levels():
@@ -135,7 +140,7 @@ def trim_search(folder, vdd, offset, vctrl):
 # Whole deck
 # ----------------------------------------------------------------------------
 
-def closed_loop(folder, vdd, band, trim, vstart):
+def closed_loop(folder, vdd, band, trim, icpg, vstart):
     """The whole IP at N = 16 with the controller in d_cosim, started in MANUAL
     with the bench's codes. The controller waits for the bias, releases the
     resets so that a reference edge is injected, and releases the detector
@@ -148,6 +153,7 @@ def closed_loop(folder, vdd, band, trim, vstart):
         2: (cosim.CONTROL, cosim.ENABLE | cosim.MANUAL | cosim.OE),
         3: (cosim.BAND, band),
         4: (cosim.TRIM, trim & 0x3F),
+        5: (cosim.ICPG, icpg),
     }
     cycles = START_CYCLES + CYCLES
     stop = FIRST_REF + cycles * REF_PERIOD + 1e-9
@@ -230,7 +236,7 @@ def judge(table, vdd):
 MODEL_SEARCH = 6
 
 
-def model_response(folder, params_file, band, trim, first_error, cycles, vguess):
+def model_response(folder, params_file, band, trim, icpg, first_error, cycles, vguess):
     """Detector errors of the fitted model in MANUAL with the transistors' codes,
     started where its first valid error equals the transistors' (R22). VCTRL's
     start is found by the secant method on a few short model runs."""
@@ -239,7 +245,7 @@ def model_response(folder, params_file, band, trim, first_error, cycles, vguess)
     def run(vstart, name, length):
         log = modelrun.simulate(binary, folder, name, [
             f"+params={params_file}", "+mode=manual", f"+n={RATIO}", f"+band={band}",
-            f"+trim={trim}", f"+cycles={length}", f"+vctrl0={vstart:.6f}"])
+            f"+trim={trim}", f"+icpg={icpg}", f"+cycles={length}", f"+vctrl0={vstart:.6f}"])
         return modelrun.released_errors(log)
 
     params = fit.read_params(params_file)
@@ -280,6 +286,8 @@ def main():
     # The preset makes the ring early: a ring later at the injected edge than
     # the mux delay and the counter's clock-to-Q (about 220 ps) loses its FB edge.
     vstart = vlock + PHASE_STEP / (RATIO * kt)
+    icpg, beta = lock.gain_code(RATIO, kt, 0.5 * (params["icp_up"] + params["icp_dn"]),
+                                params["c_filter"], BETA_MAX)
     balance = arbiter_balance(folder, vdd, vlock)
     trim = trim_search(folder, vdd, balance, vlock)
 
@@ -289,8 +297,10 @@ def main():
     spice.figure("kt_psv", kt * 1e12)
     spice.figure("balance_ps", balance * 1e12)
     spice.figure("trim", trim)
+    spice.figure("icpg", icpg)
+    spice.figure("beta", beta)
 
-    table, cpu = closed_loop(folder, vdd, band, trim, vstart)
+    table, cpu = closed_loop(folder, vdd, band, trim, icpg, vstart)
     spice.figure("deck_cpu_min", cpu / 60)
     result = judge(table, vdd)
     np.savetxt(folder / "pfd_errors.txt", result["errors"] * 1e12, fmt="%.3f",
@@ -309,7 +319,7 @@ def main():
 
     # the model from the transistors' first valid error, with the same codes
     errors = result["errors"]
-    model, model_vlock = model_response(folder, params_file, band, trim, errors[0], errors.size,
+    model, model_vlock = model_response(folder, params_file, band, trim, icpg, errors[0], errors.size,
                                         coarse + PHASE_STEP / (RATIO * kt))
     np.savetxt(folder / "model_errors.txt", model[:errors.size] * 1e12, fmt="%.3f",
                header="model FB less REF at the detector, ps, one line a reference cycle")

@@ -212,7 +212,7 @@ module model_tb;
       $fdisplay(log_file, "%0d %0d %.6e %.6e", cycle, loop.rstb_pfd, vctrl, phase_err);
     end
 
-  task automatic manual_run(int ratio, int band_code, int trim_code, int cycles);
+  task automatic manual_run(int ratio, int band_code, int trim_code, int gain_code, int cycles);
     manual_mode = 1;
     after_rise(1);
     rst_n = 1;
@@ -220,6 +220,7 @@ module model_tb;
     write(4'd0, 8'h05);
     write(4'd4, 8'(band_code));
     write(4'd5, 8'(trim_code & 63));
+    write(4'd3, 8'(gain_code));
     after_rise(cycles);
   endtask
 
@@ -264,14 +265,16 @@ module model_tb;
         tone_runs(text, amplitude, settle);
       end
       "manual": begin
-        int band_code, trim_code, cycles;
+        int band_code, trim_code, gain_code, cycles;
         if (!$value$plusargs("band=%d", band_code) || band_code < 0 || band_code > 7)
           $fatal(1, "model_tb: +band missing or out of range");
         if (!$value$plusargs("trim=%d", trim_code) || trim_code < -32 || trim_code > 31)
           $fatal(1, "model_tb: +trim missing or out of range");
+        if (!$value$plusargs("icpg=%d", gain_code) || gain_code < 1 || gain_code > 7)
+          $fatal(1, "model_tb: +icpg missing or out of range");
         if (!$value$plusargs("cycles=%d", cycles) || cycles < 1) $fatal(1, "model_tb: no +cycles");
         $fdisplay(log_file, "# cycle released vctrl phase_err");
-        manual_run(ratio, band_code, trim_code, cycles);
+        manual_run(ratio, band_code, trim_code, gain_code, cycles);
       end
       default: $fatal(1, "model_tb: no mode %s", mode);
     endcase

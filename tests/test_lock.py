@@ -129,3 +129,38 @@ def test_agreement_refuses_short_flat_or_garbled_sequences():
     garbled[3] = np.nan
     with pytest.raises(WaveError):
         lock.agreement(garbled, response, 8)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain code
+# ----------------------------------------------------------------------------
+
+def test_loop_gain_of_the_typical_loop():
+    # 16 x 720 ps/V x 160 uA / 5.4 pF
+    assert lock.loop_gain(16, 720e-12, 160e-6, 5.4e-12) == pytest.approx(0.3413, rel=1e-3)
+
+
+def test_gain_code_at_a_typical_and_a_shallow_ring():
+    assert lock.gain_code(16, 720e-12, 10e-6, 5.4e-12, 0.4)[0] == 4
+    assert lock.gain_code(16, 500e-12, 10e-6, 5.4e-12, 0.4)[0] == 6
+
+
+def test_gain_code_halves_the_pump_where_the_ring_is_steep():
+    code, beta = lock.gain_code(16, 1152e-12, 10e-6, 5.4e-12, 0.4)
+    assert code == 2
+    assert beta == pytest.approx(0.273, rel=1e-2)
+    assert lock.gain_code(16, 1397e-12, 10e-6, 5.4e-12, 0.4)[0] == 2
+
+
+def test_gain_code_rounds_icp_as_the_controller_does():
+    # N = 9, ICPG 3: ICP = 27 >> 2 = 6 units
+    code, beta = lock.gain_code(9, 1e-9, 10e-6, 5.4e-12, 0.11)
+    assert code == 3
+    assert beta == pytest.approx(9 * 1e-9 * 60e-6 / 5.4e-12)
+
+
+def test_gain_code_out_of_reach_or_bad_input_fails():
+    with pytest.raises(WaveError):
+        lock.gain_code(16, 5e-9, 10e-6, 5.4e-12, 0.2)
+    with pytest.raises(WaveError):
+        lock.gain_code(16, -720e-12, 10e-6, 5.4e-12, 0.4)
