@@ -640,3 +640,13 @@ interpolates the table (miss 0.29% at tt and 0.52% at ff).
 The fit's enable run held UP high while EN was low, which is not a state of
 the loop, and the held source rang under trap. UP now rises with EN, and the
 enable time is the step delay that loses the same charge (0.36 ns at tt).
+
+10.7 Edge lost on a short phase
+-------------------------------
+
+With the line's lag in the model (4c7cf13), N = 8 and 11 to 14 never settled
+at tt (model bench). The delay line model scheduled its two edges from one
+if/else statement, and Verilator 5.046 keeps one pending event for that
+statement, so a falling edge scheduled during a short low phase replaced the
+rising edge still pending, and the ring lost a cycle. The two edges now come
+from two separate if statements (the form that 10.4 asked for).

@@ -54,8 +54,10 @@ module delay_line_model (
 
   // The line inverts, and each edge takes half the ring period less the mux's
   // own delay, at the lagged control voltage of the moment it enters. Rising
-  // and falling edges go through separate assignments, because Verilator
-  // keeps one pending event for each, and a short phase must not lose one.
+  // and falling edges go through two separate if statements, not one if/else:
+  // Verilator 5.046 keeps one pending event for the two branches of an
+  // if/else, so a short phase lost its edge (design notes, "Edge lost on a
+  // short phase").
   always @(out or en or ready) begin
     real delay;
     realtime arrival;
@@ -68,8 +70,8 @@ module delay_line_model (
       assert (arrival > last)
         else $error("delay_line_model: edge at %t overtakes the one at %t", arrival, last);
       last = arrival;
-      if (out) dlo <= #(delay * 1e12) 1'b0;
-      else     dlo <= #(delay * 1e12) 1'b1;
+      if (out)  dlo <= #(delay * 1e12) 1'b0;
+      if (!out) dlo <= #(delay * 1e12) 1'b1;
     end
   end
 
