@@ -7,6 +7,7 @@ PDK      ?= sky130A
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG   := signoff/kaitrim.toml
+REVIEW   := signoff/review/review.toml
 
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
@@ -90,7 +91,7 @@ review: netlists
 	@status=0; for run in $(REVIEW_RUNS); do \
 	  bench=$${run%@*}; corner=$${run#*@}; \
 	  echo "== $$bench at $$corner"; \
-	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 \
+	  signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 \
 	    > build/review/$$bench.$$corner.txt 2>&1 || status=1; \
 	  cat build/review/$$bench.$$corner.txt; \
 	done; exit $$status

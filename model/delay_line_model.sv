@@ -54,10 +54,10 @@ module delay_line_model (
 
   // The line inverts, and each edge takes half the ring period less the mux's
   // own delay, at the lagged control voltage of the moment it enters. Rising
-  // and falling edges go through two separate if statements, not one if/else:
-  // Verilator 5.046 keeps one pending event for the two branches of an
-  // if/else, so a short phase lost its edge (design notes, "Edge lost on a
-  // short phase").
+  // and falling edges go through two separate if statements, not one if/else,
+  // since version 5.046 of Verilator keeps one pending event for the two
+  // branches of an if/else, so a short phase lost its edge (design notes,
+  // "Edge lost on a short phase").
   always @(out or en or ready) begin
     real delay;
     realtime arrival;

@@ -124,9 +124,16 @@ machine the two commands below do all the set-up and the work.
 | `make test` | installs what is missing, netlists the schematics and runs the tests of the measurement scripts |
 
 `make signoff` runs `signoff run signoff/kaitrim.toml`, which runs every bench
-at every corner and holds each figure to the specification. CI (`.ci/run`)
-runs `make test` and the whole sign-off on every configuration, and prints
-the pending list `signoff/pending`.
+of a specification row at every corner and holds each figure to the
+specification. CI (`.ci/run`) runs `make test` and the whole sign-off on every
+configuration, and prints the pending list `signoff/pending`.
+
+The design review runs and block benches judge no row, so they stay outside
+the sign-off and CI: `make review` runs each at its corners from
+`signoff/review/review.toml` into `build/review/`, and `make crossings` runs
+each block's shortest bench at the crossings of process, supply and
+temperature beyond the sign-off corners (`signoff/crossings/crossings.toml`)
+into `build/crossings/`.
 
 ## 4. Repository
 
