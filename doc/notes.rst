@@ -588,8 +588,12 @@ With the lock point 20 mV above VLO and 100 us of standby, the ring is slow
 enough at the exit to lose its FB edge (7.7), and relock takes 96 cycles
 against 60 (logic bench, window_low). Three forms of the re-pair rule gave 74
 cycles with LOCK rising at 48 ps, 94 cycles with TRIM moving before LOCK, and
-93 to 96 cycles. The case stays in the logic bench as a listed miss until the
-mux keeps the FB edge.
+93 to 96 cycles. The mux model now passes the first DLO rise after FBEN
+however late it comes (0238def), the behaviour that the mux must have, and
+with the delay line model's edge fault mended (10.7) the case relocks in 53
+cycles with every check of the logic bench passed (logic bench at a9d07ca).
+The transistor mux does not yet do this (7.7), so the model is ahead of the
+schematic there, and the pending list says so.
 
 10. Real-number models
 ======================
