@@ -356,12 +356,54 @@ fitted to them where the model is named.
      - The lock deck would pass 30 CPU-minutes at the slowest corner, and the
        two-run form had no step.
      - medium
-     - The deck prints its CPU time. The two-run form is not built.
-     - The lock bench: 31.9 CPU-minutes at tt with the controller's 20 start
-       cycles (run at ed8bd80). Pending.
+     - The deck prints its CPU time, and every deck solves with KLU, which
+       took the deck at sf_n40C_1v71 from 30 to 19.35 CPU-minutes. The review
+       and block benches run from ``make review`` and ``make crossings``,
+       outside ``signoff run``. The two-run form is not built.
+     - The lock bench's CPU time at every corner in CI, and CI's time in
+       each closing note. Pending while a corner passes 30 CPU-minutes.
    * - R26
      - OE reached the clock gates unsynchronised and could cut a pulse.
      - medium
      - OE passes two flops on the gated clock before each gate.
      - r11_divmux with OE swept over 16 phases: no runt at tt, ss and ff;
        shortest CLKOUT pulse 611.6 ps, CLKDIV 1854 ps (runs at 797440c).
+
+
+5. Crossings beyond the sign-off corners
+========================================
+
+``make crossings`` ran each block's shortest bench once at the four
+crossings that the specification's ranges allow, on the schematics at
+66f9684. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 65
+
+   * - Crossing
+     - Bench
+     - Result
+   * - all four
+     - divider
+     - duty3 and duty5 met at each crossing.
+   * - ff_125C_1v71
+     - dline
+     - Met: 265.5 to 1202 MHz over the bands, band overlap 28.19%.
+   * - ss_125C_1v71, low res and cap
+     - dline
+     - Band overlap -6.86% against 10%. The band MIMs at their low value
+       leave a gap between neighbouring bands. Not mended, and pending.
+   * - ss_n40C_1v71 and ff_n40C_1v89, high res and cap
+     - dline
+     - The bench stopped, since band 0 at 0.525 V gave 10 and 11 rising edges
+       against the 12 that its run needs. The bench now reruns such a ring
+       three times longer (02569f3). Not yet rerun there, and pending.
+   * - ss_n40C_1v71
+     - pump
+     - The bench stopped with its replica 12.2 mV from the target at the end
+       of the search. Pending while it is looked into.
+
+The counter, inject, pfd, bias, r5_comparators, outbuf and r11_divmux runs
+of that pass are in ``build/crossings/`` of the run only and were not read
+for this table.
