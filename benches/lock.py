@@ -177,8 +177,9 @@ def closed_loop(folder, vdd, band, trim, icpg, vstart):
         # the analog steps severalfold; the controller's edges are breakpoints anyway
         ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
         f"save {saved}",
-        # steps of at most 25 ps: ring runs at 5, 10 and 25 ps gave one period
-        # within 0.05%, and the bias wait costs as much a step as the loop does
+        # steps of at most 25 ps, as in the ring runs that set the preset; the
+        # whole IP's ring runs 0.57% slower than at 5 ps, and the bias wait
+        # costs as much a step as the loop does
         f"tran 10p {stop:.4g} 0 25p",
         f"wrdata loop.txt {saved}",
         ".endc", ".end",

@@ -506,7 +506,33 @@ XSPICE devices cut ngspice's trtol from 7 to 1 for the whole deck, and a step
 of the whole IP costs about 27 ms whether the ring runs or not, so the 20
 reference cycles of the controller's bias wait and register writes cost as
 much as the loop itself. The deck sets xtrtol to 7 and limits steps to 25 ps,
-which ring runs showed to give the period within 0.05% of 5 ps steps.
+which ring runs of the delay line and mux showed to give the period within
+0.05% of 5 ps steps. On the whole IP the ring ran at 801.3 MHz with 5 ps
+steps, 796.7 MHz with 25 ps and 793.9 MHz with the default step, so the
+0.05% does not hold there. The lock bench's ring runs, which set the preset's
+lock voltage, use the deck's own 25 ps steps, and the model starts from the
+transistors' first valid error, so the 0.57% moves only the lock voltage
+printed for the transistors.
+
+7.9 Ringing at sf
+-----------------
+
+At sf_n40C_1v71 the loop did not settle (lock bench at 66f9684). From a first
+valid error of -224 ps the error rang in a six-cycle pattern of about 7 ps
+peak to peak, VCTRL with it, and never met the 2 ps settling rule. The fitted
+K_T there is 1152 ps/V, which gives a loop gain of 0.55 at ICPG 4, and the
+ring's period follows VCTRL with a lag of about 12 ns, a reference cycle, so
+a gain over about 0.4 rings. The lock bench now sets ICPG from the fitted K_T,
+the largest code whose gain is at most 0.4 (a0ff7fe).
+
+7.10 Deck time
+--------------
+
+The lock deck took 30 to 32 CPU-minutes a corner with ngspice's default
+sparse solver. With KLU (``.option klu``) the ring of the whole IP ran 1.6
+times faster with the same time points and frequency, and the deck at
+sf_n40C_1v71 took 19.35 CPU-minutes. KLU breaks ``.noise``, which the jitter
+bench will need without it.
 
 8. Delay line
 =============
@@ -544,6 +570,14 @@ output inverter in the mux, with an lvt NMOS, gave 796.8 MHz and was not kept.
 The mux's legs, whose stacked 3 um PMOS devices charge the inner node, set the
 floor, and they cannot change alone because the arbiter holds copies of them.
 The row stands in the pending list.
+
+8.5 Slow band short of edges at the crossings
+---------------------------------------------
+
+At ss_n40C_1v71 and at ff_n40C_1v89 with high res and cap (make crossings
+at 66f9684) band 0 at 0.525 V gave 10 and 11 rising edges in a run sized for
+12, and the dline bench stopped. The bench now reruns a ring that is too slow
+for its run three times longer (02569f3).
 
 9. Controller
 =============
