@@ -404,6 +404,49 @@ crossings that the specification's ranges allow, on the schematics at
      - The bench stopped with its replica 12.2 mV from the target at the end
        of the search. Pending while it is looked into.
 
-The counter, inject, pfd, bias, r5_comparators, outbuf and r11_divmux runs
-of that pass are in ``build/crossings/`` of the run only and were not read
-for this table.
+A second pass at 4beeba6 ran the other benches at the same crossings. Its
+figures were read from the run's output, which was not kept (the machine
+that ran it was replaced), and are listed here as they were read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 65
+
+   * - Crossing
+     - Bench
+     - Result
+   * - ff_125C_1v71, ff_n40C_1v89 high res and cap, ss_125C_1v71 low res and cap
+     - counter
+     - One FB edge a reference cycle and a count of 8 at N = 8.
+   * - ss_n40C_1v71
+     - counter
+     - Fails at the bench's 1.1 GHz top: a count of 2 for N = 8, with five FB
+       edges a reference cycle. A one-off copy of the deck at 800 MHz gave one
+       FB edge a cycle and a count of 8, so the counter works over the
+       product's range there but not with the bench's margin. Pending.
+   * - all four
+     - inject
+     - Residual 1.43 to 6.60 ps; the trim reaches -46.57/+45.33 ps at
+       ss_n40C_1v71 and -34.25/+49.99 ps at ff_n40C_1v89 with high res and cap.
+   * - all four
+     - pfd
+     - Reset pulse 158 to 343 ps; RSTB holds both outputs low.
+   * - all four
+     - bias
+     - Starts at every crossing; the off current is 441 nA at ff_125C_1v71
+       and 12.9 nA at ss_125C_1v71 with low res and cap.
+   * - all four
+     - outbuf
+     - Duty at /1 48.05 to 49.02%.
+   * - all four
+     - r11_divmux
+     - No runt: CLKOUT's shortest pulse at least 611.6 ps and CLKDIV's at
+       least 1830 ps while OE toggles.
+   * - all four
+     - r5_comparators
+     - Every comparator decides; the slowest resolves in 1368 ps at
+       ss_n40C_1v71 at VLO.
+
+The dline reruns at ss_n40C_1v71 and ff_n40C_1v89 with high res and cap,
+and the pump's search at ss_n40C_1v71, had not finished when that machine
+stopped; they stay pending.
