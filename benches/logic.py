@@ -17,7 +17,7 @@ from kaitrim.logic import (ICP_SEARCH, LogError, ideal_trim, loop_gain, period, 
                            write_params)
 
 REF_PERIOD  = 20e-9
-ICPG        = 4
+ICPG        = 5
 WINDOW_EDGE = 0.020
 BETA_R24    = 0.061
 OFFSET_R24  = 47e-12
@@ -185,7 +185,7 @@ def cases(design):
 
     params = dict(design, pfd_skew=OFFSET_R24)
     band, _ = band_for(design, 8)
-    nominal = loop_gain(design, band, 8, 8 * ICPG // 4, REF_PERIOD)
+    nominal = loop_gain(design, band, 8, 8 * ICPG // 8, REF_PERIOD)
     params["c_filter"] = design["c_filter"] * nominal / BETA_R24
     listed.append(Case("beta_r24", "beta", 8, {"ideal_trim": ideal_trim(params)}, params))
     print(f"beta_r24: beta {BETA_R24} at N = 8 and ICP 8 from C = {params['c_filter'] * 1e12:.2f} pF, "

@@ -40,7 +40,7 @@ def switched(node, rise, vdd):
 
 
 def codes(band, trim, vdd, ratio=RATIO):
-    """Static codes, with ICP = N x ICPG / 4 at the default ICPG of 4."""
+    """Static codes with ICP equal to N."""
     lines = []
     for name, value, width in (("N", ratio, 5), ("ICP", ratio, 5),
                                ("TRIM", trim & 0x3F, 6), ("BAND", band, 3)):

@@ -82,7 +82,7 @@ module kaitrim_ctrl (
   // Pump code
   // --------------------------------------------------------------------------
 
-  assign icp = full_icp ? ICP_SEARCH : 5'((8'(n) * 8'(icpg)) >> 2);
+  assign icp = full_icp ? ICP_SEARCH : 5'((8'(n) * 8'(icpg)) >> 3);
 
   // --------------------------------------------------------------------------
   // Resets and enables
