@@ -185,10 +185,11 @@ def cases(design):
 
     params = dict(design, pfd_skew=OFFSET_R24)
     band, _ = band_for(design, 8)
-    nominal = loop_gain(design, band, 8, 8 * ICPG // 8, REF_PERIOD)
+    icp = 8 * ICPG // 8
+    nominal = loop_gain(design, band, 8, icp, REF_PERIOD)
     params["c_filter"] = design["c_filter"] * nominal / BETA_R24
     listed.append(Case("beta_r24", "beta", 8, {"ideal_trim": ideal_trim(params)}, params))
-    print(f"beta_r24: beta {BETA_R24} at N = 8 and ICP 8 from C = {params['c_filter'] * 1e12:.2f} pF, "
+    print(f"beta_r24: beta {BETA_R24} at N = 8 and ICP {icp} from C = {params['c_filter'] * 1e12:.2f} pF, "
           f"{loop_gain(params, band, 8, ICP_SEARCH, REF_PERIOD):.3f} at ICP {ICP_SEARCH}, "
           f"ideal TRIM {ideal_trim(params)}")
     return listed
