@@ -569,7 +569,10 @@ DLO-to-OUT delay, 310 to 330 ps there, takes about half the period. A larger
 output inverter in the mux, with an lvt NMOS, gave 796.8 MHz and was not kept.
 The mux's legs, whose stacked 3 um PMOS devices charge the inner node, set the
 floor, and they cannot change alone because the arbiter holds copies of them.
-The row stands in the pending list.
+The legs were then doubled with lvt NMOS devices and a static select latch,
+the arbiter's copies with them, and the output buffer and the dividers moved
+behind a ring buffer. The fastest band then reached 927 MHz at ss_125C_1v71
+(dline bench at ed8bd80).
 
 8.5 Slow band short of edges at the crossings
 ---------------------------------------------
