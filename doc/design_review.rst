@@ -273,12 +273,13 @@ fitted to them where the model is named.
      - The loop gain spreads over the bands, the window and the corners by
        more than the bandwidth rows allow.
      - high
-     - Not yet mended. The model bench gives beta 0.09 to 0.61 at the lock
-       points at tt and up to 1.07 at ff_n40C_1v89 at ICP = N, from the
-       V-to-I's knee near 0.65 V, against about 0.05 to 0.45 for 0.5 to 5
-       MHz.
+     - At ICP = N x ICPG / 4 the gain at the lock points spanned 0.115 to
+       0.544 over the corners, and the bandwidth reached 8.103 MHz. That
+       spread fits the rows, so the pump current was scaled once: ICP is
+       N x ICPG / 8 with ICPG 5 at reset, still in proportion to N.
      - The model bench, which prints beta at the lock point and both window
-       ends for every N. Pending.
+       ends for every N: beta 0.067 to 0.325 at the lock points and 0.590
+       to 3.977 MHz over the five corners (runs at 9c6c157).
    * - R15
      - The preset meant for 100 ps gave -20 ps at the first valid sample,
        after a 200 ps start-up sample.
@@ -350,8 +351,9 @@ fitted to them where the model is named.
      - high
      - Each trial code waits 13 cycles (3/beta at the search's ICP) before
        its 8 decisions.
-     - The logic bench at beta 0.061 with a 47 ps offset: final TRIM 17
-       against an ideal of 17.
+     - The logic bench at beta 0.061 with a 47 ps offset: final TRIM 16
+       against an ideal of 17, inside the tracking range of 15 to 19 (logic
+       bench at a02a73e).
    * - R25
      - The lock deck would pass 30 CPU-minutes at the slowest corner, and the
        two-run form had no step.

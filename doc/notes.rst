@@ -632,6 +632,18 @@ cycles with every check of the logic bench passed (logic bench at a9d07ca).
 The transistor mux does not yet do this (7.7), so the model is ahead of the
 schematic there, and the pending list says so.
 
+9.6 Loop gain too high for the bandwidth rows
+---------------------------------------------
+
+At ICP = N x ICPG / 4 with ICPG 4 the loop gain at the lock points spanned
+0.115 (ss_125C_1v71) to 0.544 (ff_n40C_1v89, N = 15), and the model bench gave
+up to 8.103 MHz against 5 (runs at a9d07ca and f9ec55f). The spread itself,
+4.7x, fits the rows' 6.8x, so one scale of the pump current serves every
+corner: about 0.48 to 0.69 of the old current. ICP is now N x ICPG / 8 with
+ICPG 5 at reset, which keeps Icp in proportion to N. The model bench then
+gives beta 0.067 to 0.325 at the lock points and 0.590 MHz (ss_125C_1v71) to
+3.977 MHz (ff_n40C_1v89) over the five corners (runs at 9c6c157).
+
 10. Real-number models
 ======================
 
