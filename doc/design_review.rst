@@ -199,8 +199,8 @@ one corner, nominal unless samples are named. ``make review`` repeats them.
        edges and the shortest pulse was a normal half period (666 to 678 ps).
        With the ring 2% slow at tt, the injected edge left a 160 ps low pulse
        on OUT, which the delay line swallowed in 2 of 5 reference cycles, so
-       the ring stalled for a reference period. This miss stands in the
-       pending list. At ff the same case gave 327 ps and no stall.
+       the ring stalled for a reference period. At ff the same case gave 327
+       ps and no stall. The injection window of R13 mended the stall.
    * - R3, S1
      - r3_start, tt
      - With the detector released 3 ns after the first injected edge, the
@@ -226,7 +226,7 @@ one corner, nominal unless samples are named. ``make review`` repeats them.
      - dline, all five corners
      - The slow end reached 149 to 190 MHz, 40 to 53% below 320 MHz. The fast
        end reached 977 MHz at tt and 753.2 MHz at ss_125C_1v71, which misses
-       the 800 MHz row. That row stands in the pending list.
+       the 800 MHz row. The mux's legs were doubled since (R12).
    * - R11
      - r11_divmux, tt, ss_125C_1v71, ff_n40C_1v89
      - The shortest CLKDIV pulse through a standby entry and a DIVSEL change
