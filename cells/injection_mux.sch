@@ -283,66 +283,35 @@ C {lab_pin.sym} 740 630 0 1 {name=la175 lab=VSS}
 C {lab_pin.sym} 740 600 0 1 {name=la176 lab=VSS}
 T {as MEN2} 680 650 0 0 0.15 0.15 {}
 T {FB gate and its copy on REF for the detector} 1920 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 600 0 0 {name=MFLP1 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 570 0 1 {name=l153 lab=VDD}
-C {lab_pin.sym} 1900 600 0 0 {name=l154 lab=FBEN}
-C {lab_pin.sym} 1940 630 0 1 {name=l155 lab=FL1}
-C {lab_pin.sym} 1940 600 0 1 {name=l156 lab=VDD}
-T {FB gate, enable latched while DLO is low} 1880 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 600 0 0 {name=MFLP2 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 570 0 1 {name=l157 lab=FL1}
-C {lab_pin.sym} 2140 600 0 0 {name=l158 lab=DLO}
-C {lab_pin.sym} 2180 630 0 1 {name=l159 lab=FENB}
-C {lab_pin.sym} 2180 600 0 1 {name=l160 lab=VDD}
-T {as MFLP1} 2120 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MFLN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l161 lab=FENB}
-C {lab_pin.sym} -20 800 0 0 {name=l162 lab=DLOB}
-C {lab_pin.sym} 20 830 0 1 {name=l163 lab=FL2}
-C {lab_pin.sym} 20 800 0 1 {name=l164 lab=VSS}
-T {as MFLP1} -40 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 800 0 0 {name=MFLN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 770 0 1 {name=l165 lab=FL2}
-C {lab_pin.sym} 220 800 0 0 {name=l166 lab=FBEN}
-C {lab_pin.sym} 260 830 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 260 800 0 1 {name=l168 lab=VSS}
-T {as MFLP1} 200 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 800 0 0 {name=MFEP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 770 0 1 {name=l169 lab=VDD}
-C {lab_pin.sym} 460 800 0 0 {name=l170 lab=FENB}
-C {lab_pin.sym} 500 830 0 1 {name=l171 lab=FEN}
-C {lab_pin.sym} 500 800 0 1 {name=l172 lab=VDD}
-T {as MFLP1} 440 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MFEN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 770 0 1 {name=l173 lab=FEN}
-C {lab_pin.sym} 700 800 0 0 {name=l174 lab=FENB}
-C {lab_pin.sym} 740 830 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 740 800 0 1 {name=l176 lab=VSS}
-T {as MFLP1} 680 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 800 0 0 {name=MFKP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 770 0 1 {name=l177 lab=VDD}
-C {lab_pin.sym} 940 800 0 0 {name=l178 lab=FEN}
-C {lab_pin.sym} 980 830 0 1 {name=l179 lab=FK1}
-C {lab_pin.sym} 980 800 0 1 {name=l180 lab=VDD}
-T {latch hold, open while the clock is high} 920 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MFKP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l181 lab=FK1}
-C {lab_pin.sym} 1180 800 0 0 {name=l182 lab=DLOB}
-C {lab_pin.sym} 1220 830 0 1 {name=l183 lab=FENB}
-C {lab_pin.sym} 1220 800 0 1 {name=l184 lab=VDD}
-T {as MFKP1} 1160 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 800 0 0 {name=MFKN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 770 0 1 {name=l185 lab=FENB}
-C {lab_pin.sym} 1420 800 0 0 {name=l186 lab=DLO}
-C {lab_pin.sym} 1460 830 0 1 {name=l187 lab=FK2}
-C {lab_pin.sym} 1460 800 0 1 {name=l188 lab=VSS}
-T {as MFKP1} 1400 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 800 0 0 {name=MFKN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 770 0 1 {name=l189 lab=FK2}
-C {lab_pin.sym} 1660 800 0 0 {name=l190 lab=FEN}
-C {lab_pin.sym} 1700 830 0 1 {name=l191 lab=VSS}
-C {lab_pin.sym} 1700 800 0 1 {name=l192 lab=VSS}
-T {as MFKP1} 1640 850 0 0 0.15 0.15 {}
+T {ARM, not FBEN, holds the window, because FBEN falls before a late ring's DLO rise} 0 700 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 100 800 0 0 {name=XARM VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 10 780 0 0 {name=l301 lab=FBEN}
+C {lab_pin.sym} 10 800 0 0 {name=l302 lab=VDD}
+C {lab_pin.sym} 10 820 0 0 {name=l303 lab=ARMRB}
+C {lab_pin.sym} 190 780 0 1 {name=l304 lab=ARM}
+T {set by FBEN, smallest kit reset flop, off the timed path} 40 840 0 0 0.15 0.15 {}
+C {sky130_stdcells/dlrtn_1.sym} 500 800 0 0 {name=XWIN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 410 780 0 0 {name=l305 lab=ARM}
+C {lab_pin.sym} 410 800 0 0 {name=l306 lab=DLO}
+C {lab_pin.sym} 410 820 0 0 {name=l307 lab=RSTB}
+C {lab_pin.sym} 590 780 0 1 {name=l308 lab=FEN}
+T {window follows ARM while DLO is low, smallest kit latch for DLO's load} 440 840 0 0 0.15 0.15 {}
+C {sky130_stdcells/and2_0.sym} 900 800 0 0 {name=XCLR VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 840 780 0 0 {name=l309 lab=FN}
+C {lab_pin.sym} 840 820 0 0 {name=l310 lab=RSTB}
+C {lab_pin.sym} 960 800 0 1 {name=l311 lab=ARMRB}
+T {FB high or reset clears ARM, smallest AND on FN} 840 840 0 0 0.15 0.15 {}
+C {sky130_stdcells/dlrtn_1.sym} 1100 1000 0 0 {name=XGWIN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1010 980 0 0 {name=l312 lab=VDD}
+C {lab_pin.sym} 1010 1000 0 0 {name=l313 lab=REF}
+C {lab_pin.sym} 1010 1020 0 0 {name=l314 lab=VDD}
+C {lab_pin.sym} 1190 980 0 1 {name=l315 lab=GEN}
+T {as XWIN, loads REF as XWIN loads DLO} 1040 1040 0 0 0.15 0.15 {}
+C {sky130_stdcells/and2_0.sym} 1500 1000 0 0 {name=XGCLR VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1440 980 0 0 {name=l316 lab=GN}
+C {lab_pin.sym} 1440 1020 0 0 {name=l317 lab=RSTB}
+C {lab_pin.sym} 1560 1000 0 1 {name=l318 lab=GARMRB}
+T {as XCLR, loads GN as XCLR loads FN} 1440 1040 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 800 0 0 {name=MFN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 770 0 1 {name=l193 lab=FN}
 C {lab_pin.sym} 1900 800 0 0 {name=l194 lab=DLO}
@@ -379,66 +348,6 @@ C {lab_pin.sym} 700 1000 0 0 {name=l214 lab=FN}
 C {lab_pin.sym} 740 1030 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 740 1000 0 1 {name=l216 lab=VSS}
 T {as MFOP} 680 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1000 0 0 {name=MGLP1 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 970 0 1 {name=l217 lab=VDD}
-C {lab_pin.sym} 940 1000 0 0 {name=l218 lab=VDD}
-C {lab_pin.sym} 980 1030 0 1 {name=l219 lab=GL1}
-C {lab_pin.sym} 980 1000 0 1 {name=l220 lab=VDD}
-T {copy of the FB gate, REF to the detector} 920 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MGLP2 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l221 lab=GL1}
-C {lab_pin.sym} 1180 1000 0 0 {name=l222 lab=REF}
-C {lab_pin.sym} 1220 1030 0 1 {name=l223 lab=GENB}
-C {lab_pin.sym} 1220 1000 0 1 {name=l224 lab=VDD}
-T {as MGLP1} 1160 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1000 0 0 {name=MGLN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 970 0 1 {name=l225 lab=GENB}
-C {lab_pin.sym} 1420 1000 0 0 {name=l226 lab=REFB}
-C {lab_pin.sym} 1460 1030 0 1 {name=l227 lab=GL2}
-C {lab_pin.sym} 1460 1000 0 1 {name=l228 lab=VSS}
-T {as MGLP1} 1400 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1000 0 0 {name=MGLN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 970 0 1 {name=l229 lab=GL2}
-C {lab_pin.sym} 1660 1000 0 0 {name=l230 lab=VDD}
-C {lab_pin.sym} 1700 1030 0 1 {name=l231 lab=VSS}
-C {lab_pin.sym} 1700 1000 0 1 {name=l232 lab=VSS}
-T {as MGLP1} 1640 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1000 0 0 {name=MGEP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 970 0 1 {name=l233 lab=VDD}
-C {lab_pin.sym} 1900 1000 0 0 {name=l234 lab=GENB}
-C {lab_pin.sym} 1940 1030 0 1 {name=l235 lab=GEN}
-C {lab_pin.sym} 1940 1000 0 1 {name=l236 lab=VDD}
-T {as MGLP1} 1880 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1000 0 0 {name=MGEN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 970 0 1 {name=l237 lab=GEN}
-C {lab_pin.sym} 2140 1000 0 0 {name=l238 lab=GENB}
-C {lab_pin.sym} 2180 1030 0 1 {name=l239 lab=VSS}
-C {lab_pin.sym} 2180 1000 0 1 {name=l240 lab=VSS}
-T {as MGLP1} 2120 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MGKP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l241 lab=VDD}
-C {lab_pin.sym} -20 1200 0 0 {name=l242 lab=GEN}
-C {lab_pin.sym} 20 1230 0 1 {name=l243 lab=GK1}
-C {lab_pin.sym} 20 1200 0 1 {name=l244 lab=VDD}
-T {latch hold, open while the clock is high} -40 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1200 0 0 {name=MGKP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 1170 0 1 {name=l245 lab=GK1}
-C {lab_pin.sym} 220 1200 0 0 {name=l246 lab=REFB}
-C {lab_pin.sym} 260 1230 0 1 {name=l247 lab=GENB}
-C {lab_pin.sym} 260 1200 0 1 {name=l248 lab=VDD}
-T {as MGKP1} 200 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1200 0 0 {name=MGKN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1170 0 1 {name=l249 lab=GENB}
-C {lab_pin.sym} 460 1200 0 0 {name=l250 lab=REF}
-C {lab_pin.sym} 500 1230 0 1 {name=l251 lab=GK2}
-C {lab_pin.sym} 500 1200 0 1 {name=l252 lab=VSS}
-T {as MGKP1} 440 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1200 0 0 {name=MGKN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1170 0 1 {name=l253 lab=GK2}
-C {lab_pin.sym} 700 1200 0 0 {name=l254 lab=GEN}
-C {lab_pin.sym} 740 1230 0 1 {name=l255 lab=VSS}
-C {lab_pin.sym} 740 1200 0 1 {name=l256 lab=VSS}
-T {as MGKP1} 680 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1200 0 0 {name=MGN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1170 0 1 {name=l257 lab=GN}
 C {lab_pin.sym} 940 1200 0 0 {name=l258 lab=REF}
@@ -537,56 +446,35 @@ C {capa.sym} 2160 1600 0 0 {name=CW20 m=1 value=2f footprint=1206 device="wire e
 C {lab_pin.sym} 2160 1570 0 0 {name=lc39 lab=Y1}
 C {lab_pin.sym} 2160 1630 0 0 {name=lc40 lab=VSS}
 C {capa.sym} 0 1800 0 0 {name=CW21 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1770 0 0 {name=lc41 lab=FL1}
+C {lab_pin.sym} 0 1770 0 0 {name=lc41 lab=FEN}
 C {lab_pin.sym} 0 1830 0 0 {name=lc42 lab=VSS}
 C {capa.sym} 240 1800 0 0 {name=CW22 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 240 1770 0 0 {name=lc43 lab=FL2}
+C {lab_pin.sym} 240 1770 0 0 {name=lc43 lab=FN}
 C {lab_pin.sym} 240 1830 0 0 {name=lc44 lab=VSS}
 C {capa.sym} 480 1800 0 0 {name=CW23 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 480 1770 0 0 {name=lc45 lab=FENB}
+C {lab_pin.sym} 480 1770 0 0 {name=lc45 lab=FN0}
 C {lab_pin.sym} 480 1830 0 0 {name=lc46 lab=VSS}
 C {capa.sym} 720 1800 0 0 {name=CW24 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 720 1770 0 0 {name=lc47 lab=FEN}
+C {lab_pin.sym} 720 1770 0 0 {name=lc47 lab=ARM}
 C {lab_pin.sym} 720 1830 0 0 {name=lc48 lab=VSS}
 C {capa.sym} 960 1800 0 0 {name=CW25 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 960 1770 0 0 {name=lc49 lab=FK1}
+C {lab_pin.sym} 960 1770 0 0 {name=lc49 lab=ARMRB}
 C {lab_pin.sym} 960 1830 0 0 {name=lc50 lab=VSS}
 C {capa.sym} 1200 1800 0 0 {name=CW26 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 1770 0 0 {name=lc51 lab=FK2}
+C {lab_pin.sym} 1200 1770 0 0 {name=lc51 lab=GEN}
 C {lab_pin.sym} 1200 1830 0 0 {name=lc52 lab=VSS}
 C {capa.sym} 1440 1800 0 0 {name=CW27 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1440 1770 0 0 {name=lc53 lab=FN}
+C {lab_pin.sym} 1440 1770 0 0 {name=lc53 lab=GN}
 C {lab_pin.sym} 1440 1830 0 0 {name=lc54 lab=VSS}
 C {capa.sym} 1680 1800 0 0 {name=CW28 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1680 1770 0 0 {name=lc55 lab=FN0}
+C {lab_pin.sym} 1680 1770 0 0 {name=lc55 lab=GN0}
 C {lab_pin.sym} 1680 1830 0 0 {name=lc56 lab=VSS}
 C {capa.sym} 1920 1800 0 0 {name=CW29 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1920 1770 0 0 {name=lc57 lab=GL1}
+C {lab_pin.sym} 1920 1770 0 0 {name=lc57 lab=GARMRB}
 C {lab_pin.sym} 1920 1830 0 0 {name=lc58 lab=VSS}
 C {capa.sym} 2160 1800 0 0 {name=CW30 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2160 1770 0 0 {name=lc59 lab=GL2}
+C {lab_pin.sym} 2160 1770 0 0 {name=lc59 lab=E1}
 C {lab_pin.sym} 2160 1830 0 0 {name=lc60 lab=VSS}
 C {capa.sym} 0 2000 0 0 {name=CW31 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1970 0 0 {name=lc61 lab=GENB}
+C {lab_pin.sym} 0 1970 0 0 {name=lc61 lab=E2}
 C {lab_pin.sym} 0 2030 0 0 {name=lc62 lab=VSS}
-C {capa.sym} 240 2000 0 0 {name=CW32 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 240 1970 0 0 {name=lc63 lab=GEN}
-C {lab_pin.sym} 240 2030 0 0 {name=lc64 lab=VSS}
-C {capa.sym} 480 2000 0 0 {name=CW33 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 480 1970 0 0 {name=lc65 lab=GK1}
-C {lab_pin.sym} 480 2030 0 0 {name=lc66 lab=VSS}
-C {capa.sym} 720 2000 0 0 {name=CW34 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 720 1970 0 0 {name=lc67 lab=GK2}
-C {lab_pin.sym} 720 2030 0 0 {name=lc68 lab=VSS}
-C {capa.sym} 960 2000 0 0 {name=CW35 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 960 1970 0 0 {name=lc69 lab=GN}
-C {lab_pin.sym} 960 2030 0 0 {name=lc70 lab=VSS}
-C {capa.sym} 1200 2000 0 0 {name=CW36 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 1970 0 0 {name=lc71 lab=GN0}
-C {lab_pin.sym} 1200 2030 0 0 {name=lc72 lab=VSS}
-C {capa.sym} 1440 2000 0 0 {name=CW37 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1440 1970 0 0 {name=lc73 lab=E1}
-C {lab_pin.sym} 1440 2030 0 0 {name=lc74 lab=VSS}
-C {capa.sym} 1680 2000 0 0 {name=CW38 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1680 1970 0 0 {name=lc75 lab=E2}
-C {lab_pin.sym} 1680 2030 0 0 {name=lc76 lab=VSS}
