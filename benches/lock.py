@@ -177,10 +177,10 @@ def closed_loop(folder, vdd, band, trim, icpg, vstart):
         # the analog steps severalfold; the controller's edges are breakpoints anyway
         ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
         f"save {saved}",
-        # steps of at most 25 ps, as in the ring runs that set the preset; the
-        # whole IP's ring runs 0.57% slower than at 5 ps, and the bias wait
-        # costs as much a step as the loop does
-        f"tran 10p {stop:.4g} 0 25p",
+        # steps of at most 15 ps: at 25 ps the ring's phase carried about 3 ps
+        # of step noise from cycle to cycle at sf_n40C_1v71, more than the
+        # settling rule's 2 ps
+        f"tran 10p {stop:.4g} 0 15p",
         f"wrdata loop.txt {saved}",
         ".endc", ".end",
     ])

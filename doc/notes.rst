@@ -525,6 +525,15 @@ ring's period follows VCTRL with a lag of about 12 ns, a reference cycle, so
 a gain over about 0.4 rings. The lock bench now sets ICPG from the fitted K_T,
 the largest code whose gain is at most 0.4 (a0ff7fe).
 
+At a gain of 0.27 and then 0.34 (f9ec55f and 9c6c157) the error came within
+3 ps by the sixth cycle and then alternated by about 3.5 ps from cycle to
+cycle, while VCTRL stayed within 0.1 mV, so the settling rule was still not
+met. The alternation was the deck's step noise in the ring's phase: with a
+15 ps step the loop settled at cycle 16 (period error 9.27 ps, 21.19
+CPU-minutes), and at 25 ps with ngspice's XSPICE tolerance at 2 instead of
+7 at cycle 15 (10.98 ps, 25.17 CPU-minutes), both in copies of 9c6c157. The
+deck now steps at 15 ps.
+
 7.10 Deck time
 --------------
 
