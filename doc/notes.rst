@@ -492,8 +492,21 @@ OUT's injected edge. A ring later at that edge than the mux delay and the
 counter's clock-to-Q (about 220 ps at tt and 170 ps at ff in the model's fit)
 has its FB edge gated off, and the detector then pairs each REF edge with the
 next FB edge and drives VCTRL to the rail. The lock run's preset now makes the
-ring early, and the controller re-pairs the detector (section 9). The mux
-itself still loses the edge.
+ring early, and the controller re-pairs the detector (section 9).
+
+Two set/reset forms of a new gate failed at tt: stacked devices were too slow
+and left a 118 ps runt and a second FB edge, and NOR windows opened 230 ps
+late and gave two FB edges a cycle. The third form holds the window in a kit
+flop that FBEN's rise sets and FB's rise clears, and passes it to the AND
+through a kit latch that is open while DLO is low, so a DLO rise after FBEN's
+fall still reaches FB. The REFD copy takes the same latch and load. The
+counter bench's sweep of DLO from 1000 ps early to 600 ps late at the
+injected edge gave one FB edge a reference cycle, an FB delay of 169.2 to
+169.8 ps and an FB-REFD skew of at most 3.08 ps at tt, with DLO rising up to
+461.6 ps after FBEN's fall (counter bench with the gate of
+e069b31). The same sweep gave one FB edge a cycle and skews of at most
+4.57 ps at ss_125C_1v71 and 2.24 ps at ff_n40C_1v89 (counter bench at
+493a81b).
 
 7.8 Controller in the lock deck
 -------------------------------
