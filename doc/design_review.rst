@@ -158,7 +158,9 @@ Each was run on transistors where the part exists.
        and cold-start figures end at LOCK.
      - The logic bench: the standby cases of 1, 10 and 100 us relock with TRIM
        frozen and LOCK by the settling count, and LOCK is never set above
-       40 ps of period error (R21).
+       40 ps of period error (R21): 53 cycles each, no failure (logic bench
+       at 9c6c157). The model bench's relock is 56 cycles for every N at all
+       five corners (runs at 9c6c157).
    * - S4
      - After a 50 ps phase step, the first error is 50 ps whatever the loop
        gain, so the agreement row passed a model with half the gain, or none.
@@ -167,7 +169,10 @@ Each was run on transistors where the part exists.
        difference after the first sample as a share of the transistors'
        response there, with a larger step and TRIM frozen.
      - The lock bench's step_err_pct, whose measure is tested with a model of
-       half and of twice the gain (tests/test_lock.py).
+       half and of twice the gain (tests/test_lock.py). On transistors the
+       lock bench at tt (493a81b) gave 13.13%, and its model step rerun once
+       from the same run folder with half the fitted pump current gave
+       49.64%, over the 20% limit.
    * - S5
      - The period error is signed but its row has only a maximum, so any
        negative error passed.
