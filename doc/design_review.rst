@@ -273,7 +273,8 @@ fitted to them where the model is named.
        or N2 in bands 5 to 7), so the low phase is never cut below what the
        line passes.
      - r2_ring at every corner with the ring 1, 2, 3, 5 and 10% slow and
-       fast; the lock bench at sf_n40C_1v71.
+       fast; the lock bench at sf_n40C_1v71, which locks from a first valid
+       error of -287.6 ps and settles at cycle 16 (493a81b).
    * - R14
      - The loop gain spreads over the bands, the window and the corners by
        more than the bandwidth rows allow.
@@ -291,8 +292,8 @@ fitted to them where the model is named.
      - medium
      - The detector is released after the second injected edge, and the
        preset aims at 250 ps with the ring early.
-     - The lock bench prints the first valid error: -151.8 ps at tt (run at
-       ed8bd80).
+     - The lock bench prints the first valid error: -157 to -287.6 ps over
+       the five corners (runs at 493a81b).
    * - R16
      - CLKDIV was about 1% narrower than CLKO (47.07% at ss from a 47%
        input).
@@ -340,8 +341,8 @@ fitted to them where the model is named.
      - The model starts from the transistors' first valid error, found by a
        secant search on VCTRL's start, and the two lock voltages are printed
        apart.
-     - The lock bench: 0.9682 V on transistors and 0.9524 V in the model at
-       tt (run at ed8bd80).
+     - The lock bench: 0.9839 V on transistors and 0.9725 V in the model at
+       tt (run at 493a81b).
    * - R23
      - Standby pulled the pump's mirror gate to VDD, and at exit it recharged
        for about 490 ns.

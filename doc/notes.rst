@@ -544,8 +544,12 @@ cycle, while VCTRL stayed within 0.1 mV, so the settling rule was still not
 met. The alternation was the deck's step noise in the ring's phase: with a
 15 ps step the loop settled at cycle 16 (period error 9.27 ps, 21.19
 CPU-minutes), and at 25 ps with ngspice's XSPICE tolerance at 2 instead of
-7 at cycle 15 (10.98 ps, 25.17 CPU-minutes), both in copies of 9c6c157. The
-deck now steps at 15 ps.
+7 at cycle 15 (10.98 ps, 25.17 CPU-minutes), both in copies of 9c6c157.
+With the deck at 15 ps the loop locked at all five corners in single runs
+(493a81b), but in CI, with five decks and the other benches side by side,
+each deck took over 40 CPU-minutes and CI 71 minutes against its 45. The deck
+is back at 25 ps, so sf_n40C_1v71 stays unsettled in CI, and the two-run form
+of the lock deck is the way to a finer step.
 
 7.10 Deck time
 --------------
@@ -725,3 +729,16 @@ if/else statement, and Verilator 5.046 keeps one pending event for that
 statement, so a falling edge scheduled during a short low phase replaced the
 rising edge still pending, and the ring lost a cycle. The two edges now come
 from two separate if statements (the form that 10.4 asked for).
+
+10.8 Pulse swallowed in the delay line model
+--------------------------------------------
+
+In the CI run of 50ab571 the model bench at fs_125C_1v89 stopped at N = 8 in
+the band search. VCTRL had gone to a rail after a wrong pairing, and when the
+band changed an edge entering the line was due before the one ahead of it,
+which the model's order assertion refused. The transistor line cannot let an
+edge overtake, and a pulse that short vanishes in it. The model now sends the
+later edge out together with the earlier one, so the pair cancels, and the
+bench gave 0.878 to 2.493 MHz, relock 56 and cold start 379 cycles there
+(model bench, single run on the mended model).
+

@@ -109,9 +109,8 @@ def ring_runs(folder, cases, vdd, ratio=RATIO, length=FIRST_REF + 12e-9):
     for index, (band, vctrl) in enumerate(cases):
         for node, level in zip(*bits("BAND", band, 3)):
             control.append(f"alter v{node.lower()} dc = {vdd if level else 0}")
-        # 25 ps steps; the ring runs 0.57% slower than at 5 ps (801.3 against
-        # 796.7 MHz), and the lock deck's 15 ps lies between, which moved the
-        # first valid error by 66 ps at sf_n40C_1v71, inside the preset's aim
+        # 25 ps steps, as in the lock deck, so that the lock voltage is the deck's;
+        # the ring runs 0.57% slower than at 5 ps steps (801.3 against 796.7 MHz)
         control += [f"alter vctrl dc = {vctrl:.4f}", f"tran 25p {length:.4g}",
                     f"wrdata ring{index}.txt v(xk.out)", "destroy all"]
     control += [".endc", ".end"]

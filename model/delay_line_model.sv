@@ -67,8 +67,17 @@ module delay_line_model (
       delay = 0.5 * period(int'(band), vlag) - mux_delay;
       assert (delay > 0.0) else $fatal(1, "delay_line_model: ring period %g s shorter than the mux", period(int'(band), vlag));
       arrival = $realtime + delay * 1e12;
-      assert (arrival > last)
-        else $error("delay_line_model: edge at %t overtakes the one at %t", arrival, last);
+
+      // A band switch or a line restart can shorten the delay enough for an
+      // edge to catch the one ahead of it. The line then swallows the pulse
+      // between them, so the later edge leaves together with the earlier one
+      // and the two cancel.
+      if (arrival <= last) begin
+        arrival = last;
+        delay = (last - $realtime) * 1e-12;
+      end
+      assert (arrival >= last && delay >= 0.0)
+        else $error("delay_line_model: edge at %t leaves before the one at %t", arrival, last);
       last = arrival;
       if (out)  dlo <= #(delay * 1e12) 1'b0;
       if (!out) dlo <= #(delay * 1e12) 1'b1;

@@ -41,47 +41,52 @@ the output buffer and the dividers, with the controller's signals as ports).
 
 ## 2. Results
 
-The table below gives the specification rows from the designers' own runs of
-single benches (`signoff sim`, one corner at a time) at the commits named,
-each figure from the schematics with the kit's junction areas and the
-architecture's wire estimates, or from the real-number model fitted to them
-where the source says model. The sign-off run of CI holds every row at every
-corner and writes its table to `build/signoff/kaitrim/spec/table.md`. Rows
-that are not met or not built stand in `signoff/pending` with their reasons.
+The table below gives the specification rows with the worst figure over the
+five corners (and mismatch samples where the row has them) and the run that
+made it. Figures come from the schematics with the kit's junction areas and
+the architecture's wire estimates, or from the real-number model fitted to
+them where the source says model. The sign-off run of CI writes the same
+table to `build/signoff/kaitrim/spec/table.md`. Rows that are not met or not
+built stand in `signoff/pending` with their reasons.
 
 | Row                   | Limit         | Figure (worst, where), source and run                              | Status     |
 |-----------------------|---------------|--------------------------------------------------------------------|------------|
-| range_low             | <= 400 MHz    | schematic, dline; met on the first loop (189.8 MHz at fs, 86ab210) | met        |
-| range_high            | >= 800 MHz    | 927 MHz at ss_125C_1v71, schematic, dline at ed8bd80               | met at ss  |
-| band_overlap          | >= 10%        | schematic, dline; 19.3% at ss on the first loop (86ab210)          | met        |
-| duty3                 | 47 to 53%     | 48.45 to 51.62%, every corner, schematic, divider at 37384ce       | met        |
-| duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, schematic, divider at 37384ce       | met        |
-| duty3_mismatch        | 47 to 53%     | 48.10 to 51.63%, 16 samples at tt, schematic (86ab210)             | met        |
-| duty5_mismatch        | 47 to 53%     | 48.76 to 50.84%, 16 samples at tt, schematic (86ab210)             | met        |
-| lock_typical          | locked        | settled at detector sample 14, tt, schematic with the controller in d_cosim, lock at ed8bd80 | met |
-| lock_corners          | locked        | tt at ed8bd80; the other corners run in CI                         | pending    |
-| period_error          | <= 40 ps      | 6.87 ps at tt, schematic, lock at ed8bd80                          | pending    |
-| power                 | <= 10 mW      | 5.12 mW at tt, CLKOUT into 200 fF, dividers idle, lock at ed8bd80  | met        |
-| model_agreement       | <= 20%        | 46.99% at tt, schematic against the fitted model, lock at ed8bd80  | missed     |
-| period_error_mismatch | <= 40 ps      | 5.53 ps, 16 samples at tt, schematic, inject at c53255c           | met        |
-| bandwidth_low         | >= 0.5 MHz    | model at tt: N = 9, 10 and 13 never settle after the search (c53255c) | missed  |
-| bandwidth_high        | <= 5 MHz      | 5.46 MHz at N = 15, model at tt (c53255c)                          | missed     |
-| peaking               | <= 1 dB       | no figure while three N fail, model at tt (c53255c)                | pending    |
-| relock                | <= 60 cycles  | 56 at tt for every N that locks, model (c53255c)                   | pending    |
-| cold_start            | <= 400 cycles | 286 to 362 at tt for every N that locks, model (c53255c)           | pending    |
-| logic_bench           | 0 failures    | 2 (relock 96 cycles after a droop to VLO - 17 mV), model at design values, logic at ec26ee0 | missed |
-| logic_reset           | 0 unknown     | 0 of the controller's outputs after reset, Icarus, logic at ec26ee0 | met       |
-| duty1 (stretch)       | 47 to 53%     | 49.23% at tt, lock at ed8bd80                                      | printed    |
-| duty3_tight (stretch) | 48.5 to 51.5% | 49.49 to 50.59% (86ab210)                                          | met        |
-| duty5_tight (stretch) | 48.5 to 51.5% | 49.66 to 50.32% (86ab210)                                          | met        |
+| range_low             | <= 400 MHz    | 195 MHz at fs_125C_1v89, schematic, dline in CI at 50ab571          | met        |
+| range_high            | >= 800 MHz    | 913.5 MHz at ss_125C_1v71, schematic, dline in CI at 50ab571        | met        |
+| band_overlap          | >= 10%        | 25.19% at ss_125C_1v71, schematic, dline in CI at 50ab571           | met        |
+| duty3                 | 47 to 53%     | 48.45 to 51.62%, every corner, schematic, divider in CI at 50ab571  | met        |
+| duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, schematic, divider in CI at 50ab571  | met        |
+| duty3_mismatch        | 47 to 53%     | 48.14 to 51.62%, 16 samples at tt, schematic, CI at 50ab571         | met        |
+| duty5_mismatch        | 47 to 53%     | 49.10 to 51.07%, 16 samples at tt, schematic, CI at 50ab571         | met        |
+| lock_typical          | locked        | settled at cycle 14 at tt, schematic with the controller in d_cosim, CI at 50ab571 | met |
+| lock_corners          | locked        | all five corners with the deck at 15 ps (CI at 50ab571, 79 minutes); at the 25 ps step that CI's time allows, sf_n40C_1v71 does not meet the settling rule | pending |
+| period_error          | <= 40 ps      | 11.78 ps at ff_n40C_1v89 with the deck at 15 ps, schematic, CI at 50ab571 | pending |
+| power                 | <= 10 mW      | 5.248 mW at tt, CLKOUT into 200 fF, dividers idle, CI at 50ab571    | met        |
+| model_agreement       | <= 20%        | 13.13 (tt) to 30.11% (ff_n40C_1v89), schematic against the fitted model, CI at 50ab571 | missed |
+| period_error_mismatch | <= 40 ps      | 6.915 ps, 16 samples at tt, schematic, inject in CI at 50ab571      | met        |
+| bandwidth_low         | >= 0.5 MHz    | 0.590 MHz at ss_125C_1v71, model, single runs at 9c6c157            | met        |
+| bandwidth_high        | <= 5 MHz      | 3.977 MHz at ff_n40C_1v89, model, single runs at 9c6c157            | met        |
+| peaking               | <= 1 dB       | 0 dB at every corner, model, single runs at 9c6c157                 | met        |
+| relock                | <= 60 cycles  | 56 cycles for every N and corner, model, single runs at 9c6c157     | met        |
+| cold_start            | <= 400 cycles | 303 to 387 cycles over the corners, model, single runs at 9c6c157   | met        |
+| logic_bench           | 0 failures    | 0, model at design values, logic in CI at 50ab571                   | met        |
+| logic_reset           | 0 unknown     | 0 of the controller's outputs after reset, Icarus, CI at 50ab571    | met        |
+| duty1 (stretch)       | 47 to 53%     | 46.81% (ss_125C_1v71) to 53.35% (sf_n40C_1v71), CI at 50ab571      | printed    |
+| duty3_tight (stretch) | 48.5 to 51.5% | 49.49 to 50.59%, CI at 50ab571                                      | met        |
+| duty5_tight (stretch) | 48.5 to 51.5% | 49.66 to 50.32%, CI at 50ab571                                      | met        |
 | jitter, flow, area    |               | jitter estimate, stock flow, area                                  | not built  |
 
-The lock transient of the lock bench at the typical corner, drawn by
-`kaitrim/plot_lock.py` as `make lock` does, is shown below with the fitted
-model started from the same first valid error. The transistors correct the
-error faster after the first cycle than the first-order model does, because
-the ring's period lags VCTRL by about a reference cycle, and the model has no
-such lag yet.
+The model rows were measured in single runs at 9c6c157 since the model
+bench at fs_125C_1v89 stopped in CI at 50ab571 on an edge that overtook
+another in the delay line's model (design notes, "Pulse swallowed in the
+delay line model"); the mended model gave 0.878 to 2.493 MHz, 56 and 379
+cycles there.
+
+The lock transient of the lock bench at the typical corner (run at 493a81b),
+drawn by `kaitrim/plot_lock.py` as `make lock` does, is shown below with the
+fitted model started from the same first valid error. The transistors settle
+a little faster than the model, by 13.13% of their response in the measure of
+the model_agreement row.
 
 ![Lock transient at the typical corner](doc/lock_transient.png)
 
@@ -98,6 +103,7 @@ sign-off run and are kept in `build/signoff/kaitrim/spec/table.md`.
 | charge_pump       | pump, all five corners      | mismatch -9.92 (sf) to 4.36% (ss), trim step 1.20 to 1.38%, 496 to 819 uW (f61f46c) |
 | charge_pump       | pump, all five corners      | standby leakage at most 0.73 nA, first UP charge after standby 99.99% or more, enable 0.24 to 0.41 ns |
 | injection_mux     | counter, tt, ss, ff         | REF-to-OUT less DLO-to-OUT -1.8 to -3.9 ps, count 8 and 16 at 1.1 GHz   |
+| injection_mux     | counter, tt, ss, ff         | DLO from 1000 ps early to 600 ps late at the injected edge: one FB edge a cycle, FB-REFD skew at most 4.57 ps (e069b31, 493a81b) |
 | bang_bang         | inject, tt, ss, ff          | arbiter skew 1.1 to 2.5 ps, untrimmed offset 11.8 to 12.4 ps            |
 | bang_bang         | inject, tt, 16 samples      | residual 0.4 to 7.4 ps, arbiter skew sigma 2.8 ps                       |
 | comparators       | r5_comparators, tt, sf, ss  | right at threshold +/-10 mV at every one, resolve 652 to 1246 ps        |
