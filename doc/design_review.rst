@@ -369,7 +369,9 @@ fitted to them where the model is named.
        and block benches run from ``make review`` and ``make crossings``,
        outside ``signoff run``. The two-run form is not built.
      - The lock bench's CPU time at every corner in CI, and CI's time in
-       each closing note. Pending while a corner passes 30 CPU-minutes.
+       each closing note. A 15 ps step, which lets the loop settle at
+       sf_n40C_1v71, took 41.12 to 49.56 CPU-minutes a corner in CI at
+       50ab571, so the deck stays at 25 ps and the two-run form is pending.
    * - R26
      - OE reached the clock gates unsynchronised and could cut a pulse.
      - medium
