@@ -177,10 +177,10 @@ def closed_loop(folder, vdd, band, trim, icpg, vstart):
         # the analog steps severalfold; the controller's edges are breakpoints anyway
         ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
         f"save {saved}",
-        # steps of at most 25 ps, which keep CI within its time. At sf_n40C_1v71
-        # the ring's phase then carries about 3 ps of step noise from cycle to
-        # cycle, more than the settling rule's 2 ps; 15 ps settles there but
-        # takes over 40 CPU-minutes a corner in CI
+        # steps of at most 25 ps, which keep CI within its time. The ring's phase
+        # then carries about 3 ps of step noise from cycle to cycle at the steep
+        # corners (sf, ff), more than the settling rule's 2 ps; 15 ps settles
+        # there but takes over 40 CPU-minutes a corner in CI
         f"tran 10p {stop:.4g} 0 25p",
         f"wrdata loop.txt {saved}",
         ".endc", ".end",

@@ -274,7 +274,7 @@ fitted to them where the model is named.
        line passes.
      - r2_ring at every corner with the ring 1, 2, 3, 5 and 10% slow and
        fast; the lock bench at sf_n40C_1v71, which locks from a first valid
-       error of -287.6 ps and settles at cycle 16 (493a81b).
+       error of -221.9 ps and settles at cycle 15 (CI at cec5502).
    * - R14
      - The loop gain spreads over the bands, the window and the corners by
        more than the bandwidth rows allow.
@@ -293,7 +293,9 @@ fitted to them where the model is named.
      - The detector is released after the second injected edge, and the
        preset aims at 250 ps with the ring early.
      - The lock bench prints the first valid error: -157 to -287.6 ps over
-       the five corners (runs at 493a81b).
+       the five corners with the deck at 15 ps (runs at 493a81b), and -70.74
+       (fs_125C_1v89) to -221.9 ps at 25 ps (CI at cec5502), where fs falls
+       short of the 100 ps aim.
    * - R16
      - CLKDIV was about 1% narrower than CLKO (47.07% at ss from a 47%
        input).
@@ -371,7 +373,8 @@ fitted to them where the model is named.
      - The lock bench's CPU time at every corner in CI, and CI's time in
        each closing note. A 15 ps step, which lets the loop settle at
        sf_n40C_1v71, took 41.12 to 49.56 CPU-minutes a corner in CI at
-       50ab571, so the deck stays at 25 ps and the two-run form is pending.
+       50ab571, so the deck stays at 25 ps (16.27 to 23.59 CPU-minutes in
+       CI at cec5502) and the two-run form is pending.
    * - R26
      - OE reached the clock gates unsynchronised and could cut a pulse.
      - medium

@@ -548,8 +548,10 @@ CPU-minutes), and at 25 ps with ngspice's XSPICE tolerance at 2 instead of
 With the deck at 15 ps the loop locked at all five corners in single runs
 (493a81b), but in CI, with five decks and the other benches side by side,
 each deck took over 40 CPU-minutes and CI 71 minutes against its 45. The deck
-is back at 25 ps, so sf_n40C_1v71 stays unsettled in CI, and the two-run form
-of the lock deck is the way to a finer step.
+is back at 25 ps. In CI at cec5502 sf_n40C_1v71 then settled at cycle 15,
+but ff_n40C_1v89 (K_T 1395 ps/V) wandered between 3 and 8 ps with the same
+step noise and did not. The two-run form of the lock deck is the way to a
+finer step.
 
 7.10 Deck time
 --------------

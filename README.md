@@ -42,45 +42,40 @@ the output buffer and the dividers, with the controller's signals as ports).
 ## 2. Results
 
 The table below gives the specification rows with the worst figure over the
-five corners (and mismatch samples where the row has them) and the run that
-made it. Figures come from the schematics with the kit's junction areas and
-the architecture's wire estimates, or from the real-number model fitted to
-them where the source says model. The sign-off run of CI writes the same
-table to `build/signoff/kaitrim/spec/table.md`. Rows that are not met or not
-built stand in `signoff/pending` with their reasons.
+five corners (and mismatch samples where the row has them) from the CI run
+at cec5502, unless another run is named. Figures come from the schematics
+with the kit's junction areas and the architecture's wire estimates, or from
+the real-number model fitted to them where the source says model. The
+sign-off run of CI writes the same table to
+`build/signoff/kaitrim/spec/table.md`. Rows that are not met or not built
+stand in `signoff/pending` with their reasons.
 
 | Row                   | Limit         | Figure (worst, where), source and run                              | Status     |
 |-----------------------|---------------|--------------------------------------------------------------------|------------|
-| range_low             | <= 400 MHz    | 195 MHz at fs_125C_1v89, schematic, dline in CI at 50ab571          | met        |
-| range_high            | >= 800 MHz    | 913.5 MHz at ss_125C_1v71, schematic, dline in CI at 50ab571        | met        |
-| band_overlap          | >= 10%        | 25.19% at ss_125C_1v71, schematic, dline in CI at 50ab571           | met        |
-| duty3                 | 47 to 53%     | 48.45 to 51.62%, every corner, schematic, divider in CI at 50ab571  | met        |
-| duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, schematic, divider in CI at 50ab571  | met        |
-| duty3_mismatch        | 47 to 53%     | 48.14 to 51.62%, 16 samples at tt, schematic, CI at 50ab571         | met        |
-| duty5_mismatch        | 47 to 53%     | 49.10 to 51.07%, 16 samples at tt, schematic, CI at 50ab571         | met        |
-| lock_typical          | locked        | settled at cycle 14 at tt, schematic with the controller in d_cosim, CI at 50ab571 | met |
-| lock_corners          | locked        | all five corners with the deck at 15 ps (CI at 50ab571, 79 minutes); at the 25 ps step that CI's time allows, sf_n40C_1v71 does not meet the settling rule | pending |
-| period_error          | <= 40 ps      | 11.78 ps at ff_n40C_1v89 with the deck at 15 ps, schematic, CI at 50ab571 | pending |
-| power                 | <= 10 mW      | 5.248 mW at tt, CLKOUT into 200 fF, dividers idle, CI at 50ab571    | met        |
-| model_agreement       | <= 20%        | 13.13 (tt) to 30.11% (ff_n40C_1v89), schematic against the fitted model, CI at 50ab571 | missed |
-| period_error_mismatch | <= 40 ps      | 6.915 ps, 16 samples at tt, schematic, inject in CI at 50ab571      | met        |
-| bandwidth_low         | >= 0.5 MHz    | 0.590 MHz at ss_125C_1v71, model, single runs at 9c6c157            | met        |
-| bandwidth_high        | <= 5 MHz      | 3.977 MHz at ff_n40C_1v89, model, single runs at 9c6c157            | met        |
-| peaking               | <= 1 dB       | 0 dB at every corner, model, single runs at 9c6c157                 | met        |
-| relock                | <= 60 cycles  | 56 cycles for every N and corner, model, single runs at 9c6c157     | met        |
-| cold_start            | <= 400 cycles | 303 to 387 cycles over the corners, model, single runs at 9c6c157   | met        |
-| logic_bench           | 0 failures    | 0, model at design values, logic in CI at 50ab571                   | met        |
-| logic_reset           | 0 unknown     | 0 of the controller's outputs after reset, Icarus, CI at 50ab571    | met        |
-| duty1 (stretch)       | 47 to 53%     | 46.81% (ss_125C_1v71) to 53.35% (sf_n40C_1v71), CI at 50ab571      | printed    |
-| duty3_tight (stretch) | 48.5 to 51.5% | 49.49 to 50.59%, CI at 50ab571                                      | met        |
-| duty5_tight (stretch) | 48.5 to 51.5% | 49.66 to 50.32%, CI at 50ab571                                      | met        |
+| range_low             | <= 400 MHz    | 195 MHz at fs_125C_1v89, schematic, dline                           | met        |
+| range_high            | >= 800 MHz    | 913.5 MHz at ss_125C_1v71, schematic, dline                         | met        |
+| band_overlap          | >= 10%        | 25.19% at ss_125C_1v71, schematic, dline                            | met        |
+| duty3                 | 47 to 53%     | 48.45 to 51.62%, every corner, schematic, divider                   | met        |
+| duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, schematic, divider                   | met        |
+| duty3_mismatch        | 47 to 53%     | 48.14 to 51.62%, 16 samples at tt, schematic, divider               | met        |
+| duty5_mismatch        | 47 to 53%     | 49.10 to 51.07%, 16 samples at tt, schematic, divider               | met        |
+| lock_typical          | locked        | settled at cycle 14 at tt, schematic with the controller in d_cosim, lock | met  |
+| lock_corners          | locked        | tt, ss, sf and fs settle; ff_n40C_1v89 wanders by 3 to 4 ps a cycle at the 25 ps step and misses the 2 ps settling rule. With the deck at 15 ps all five settled (CI at 50ab571, 79 minutes) | pending |
+| period_error          | <= 40 ps      | 2.05 to 9.82 ps at the four corners that settle, schematic, lock; 11.78 ps at ff_n40C_1v89 at 15 ps (CI at 50ab571) | pending |
+| power                 | <= 10 mW      | 5.254 mW at tt, CLKOUT into 200 fF, dividers idle, lock             | met        |
+| model_agreement       | <= 20%        | 15.43 (tt) to 27.35% (sf_n40C_1v71), schematic against the fitted model, lock | missed |
+| period_error_mismatch | <= 40 ps      | 6.915 ps, 16 samples at tt, schematic, inject                       | met        |
+| bandwidth_low         | >= 0.5 MHz    | 0.6041 MHz at ss_125C_1v71, model                                   | met        |
+| bandwidth_high        | <= 5 MHz      | 4.082 MHz at ff_n40C_1v89, model                                    | met        |
+| peaking               | <= 1 dB       | 0 dB at every corner, model                                         | met        |
+| relock                | <= 60 cycles  | 56 cycles for every N and corner, model                             | met        |
+| cold_start            | <= 400 cycles | 303 to 379 cycles over the corners, model                           | met        |
+| logic_bench           | 0 failures    | 0, model at design values, logic                                    | met        |
+| logic_reset           | 0 unknown     | 0 of the controller's outputs after reset, Icarus, logic            | met        |
+| duty1 (stretch)       | 47 to 53%     | 46.79% (ss_125C_1v71) to 53.27% (sf_n40C_1v71), lock                | printed    |
+| duty3_tight (stretch) | 48.5 to 51.5% | 49.49 to 50.59%, divider                                            | met        |
+| duty5_tight (stretch) | 48.5 to 51.5% | 49.66 to 50.32%, divider                                            | met        |
 | jitter, flow, area    |               | jitter estimate, stock flow, area                                  | not built  |
-
-The model rows were measured in single runs at 9c6c157 since the model
-bench at fs_125C_1v89 stopped in CI at 50ab571 on an edge that overtook
-another in the delay line's model (design notes, "Pulse swallowed in the
-delay line model"); the mended model gave 0.878 to 2.493 MHz, 56 and 379
-cycles there.
 
 The lock transient of the lock bench at the typical corner (run at 493a81b),
 drawn by `kaitrim/plot_lock.py` as `make lock` does, is shown below with the
