@@ -24,7 +24,7 @@ SWEEP     = ((16, TYPICAL, (-1000, -300, 0, 300, 600)),
 # The sweep's window opens 0.3 of a period before each DLO rise, longer than
 # the N3 tap gives, so a late ring is injected early and FBEN falls well ahead
 # of the DLO edge that FB must still pass.
-LEAD      = 0.3
+AHEAD     = 0.3
 MEASURED  = 3
 EDGE      = 50e-12
 
@@ -107,7 +107,7 @@ def simulate(name, n, frequency, cycles, drivers=None, step=5e-12):
 # Late and early ring
 # ----------------------------------------------------------------------------
 
-def ring_edges(n, frequency, shift, cycles, lead=LEAD):
+def ring_edges(n, frequency, shift, cycles, ahead=AHEAD):
     """DLO's rising and falling edges for a ring shift late (early if negative) at each injected edge.
 
     Each reference cycle's ring starts from its injected edge, which is REF's edge
@@ -115,7 +115,7 @@ def ring_edges(n, frequency, shift, cycles, lead=LEAD):
     evenly up to the next REF edge plus shift. Cycles start one before REF_EDGE."""
     period = 1 / frequency
     reference = n * period
-    window = lead * period
+    window = ahead * period
     rises, falls = [], []
     for cycle in range(-1, cycles):
         edge = REF_EDGE + cycle * reference
@@ -152,11 +152,11 @@ def edge_driver(name, node, points):
     return "\n".join([f"V{name} {name}_src VSS PWL(", points, "+ )"] + lines[1:])
 
 
-def shifted_drivers(n, frequency, shift, vdd, lead=LEAD):
-    rises, falls = ring_edges(n, frequency, shift * 1e-12, 3 + MEASURED, lead)
-    window = lead / frequency
+def shifted_drivers(n, frequency, shift, vdd, ahead=AHEAD):
+    rises, falls = ring_edges(n, frequency, shift * 1e-12, 3 + MEASURED, ahead)
+    window = ahead / frequency
     return "\n".join([
-        f"* DLO {shift:+d} ps at each injected edge; WINB falls {lead} of a period",
+        f"* DLO {shift:+d} ps at each injected edge; WINB falls {ahead} of a period",
         "* ahead of each DLO rise and rises as far ahead of each fall.",
         edge_driver("dlo", "DLO", pwl(rises, falls, vdd)),
         edge_driver("winb", "WINB", pwl(rises - window, falls - window, vdd, high=True)),

@@ -178,9 +178,9 @@ def closed_loop(folder, vdd, band, trim, icpg, vstart):
         ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
         f"save {saved}",
         # steps of at most 25 ps, which keep CI within its time. The ring's phase
-        # then carries about 3 ps of step noise from cycle to cycle at the steep
-        # corners (sf, ff), more than the settling rule's 2 ps; 15 ps settles
-        # there but takes over 40 CPU-minutes a corner in CI
+        # then carries about 3 ps of step noise from cycle to cycle where K_T is
+        # steep (sf and ff), more than the settling rule's 2 ps; 15 ps settles
+        # every corner but takes over 40 CPU-minutes a corner in CI
         f"tran 10p {stop:.4g} 0 25p",
         f"wrdata loop.txt {saved}",
         ".endc", ".end",

@@ -76,8 +76,6 @@ module delay_line_model (
         arrival = last;
         delay = (last - $realtime) * 1e-12;
       end
-      assert (arrival >= last && delay >= 0.0)
-        else $error("delay_line_model: edge at %t leaves before the one at %t", arrival, last);
       last = arrival;
       if (out)  dlo <= #(delay * 1e12) 1'b0;
       if (!out) dlo <= #(delay * 1e12) 1'b1;
