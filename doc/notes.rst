@@ -742,5 +742,16 @@ which the model's order assertion refused. The transistor line cannot let an
 edge overtake, and a pulse that short vanishes in it. The model now sends the
 later edge out together with the earlier one, so the pair cancels, and the
 bench gave 0.878 to 2.493 MHz, relock 56 and cold start 379 cycles there
-(model bench, single run on the mended model).
+(model bench at fs_125C_1v89 on the mended model of 5cd0a80).
+
+10.9 Pump fault stopped the fit
+-------------------------------
+
+The planted slip in the pump DAC's unit device (its length at ten times, for
+a tenth of its W/L) was meant to fail bandwidth_low. In the CI run of cec5502
+it gave 0.243 MHz at ff_n40C_1v89, but at the other four corners the model
+bench's enable-time fit refused the pump, whose current ended at 29.6 to
+38.6 uA against 14.2 to 30.7 uA from the DC fit. The row then had no value
+there, which sign-off does not count as a catch. The fault stands as a listed
+miss until the slip gives a figure at every corner.
 
