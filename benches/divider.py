@@ -21,9 +21,11 @@ LOAD_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_1")
 # Ratios, time step and stop of each run. CLKDIV opens three CLKDIV periods
 # after reset, through the OE flops. /1 and /2 need the 5 ps step, since at
 # 25 ps the /1 difference read 0.37% high at tt. That run costs four times the
-# /3 and /5 run and no row judges it, so mismatch samples leave it out.
+# /3 and /5 run and no row judges it, so only the corner runs at a 50% input
+# take it.
 ODD_GROUP  = ((3, 5), 25e-12, 46e-9)
 EVEN_GROUP = ((1, 2), 5e-12,  22e-9)
+EVEN_INPUT = 50
 
 # SEL5 of odd_divider, SEL1 and SEL0 of divider_mux
 SELECT = {1: (0, 0, 0), 2: (0, 0, 1), 3: (0, 1, 0), 5: (1, 1, 1)}
@@ -116,7 +118,7 @@ def main():
     half = vdd / 2
 
     groups = [ODD_GROUP]
-    if not spice.mismatch(where["header"]):
+    if target == EVEN_INPUT and not spice.mismatch(where["header"]):
         groups.append(EVEN_GROUP)
 
     pins, tables = [], {}
@@ -147,7 +149,7 @@ def main():
         time, clkdiv = wave(2, "v(clkdiv")
         spice.figure("duty2_clkdiv_pct", worst_duty_pct(time, clkdiv, half, SETTLED, 2 * PERIOD))
     else:
-        print("divider: /1 and /2 are run at the corners, not in mismatch samples")
+        print(f"divider: /1 and /2 are run at the corners at a {EVEN_INPUT}% input only")
 
     # CLKDIV's cycles start once OES is set, so the flops' one-off steps fall outside
     for ratio in sorted(tables):
@@ -159,6 +161,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.figure("cpu_min", spice.cpu_minutes())
     except (spice.SimulationError, MeasureError, waves.WaveError) as error:
         print(f"divider: {error}", file=sys.stderr)
         sys.exit(1)

@@ -74,6 +74,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.figure("cpu_min", spice.cpu_minutes())
     except (spice.SimulationError, waves.WaveError, dline.DlineError) as error:
         print(f"dline: {error}", file=sys.stderr)
         sys.exit(1)

@@ -205,6 +205,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.figure("cpu_min", spice.cpu_minutes())
     except (spice.SimulationError, waves.WaveError, InjectError) as error:
         print(f"inject: {error}", file=sys.stderr)
         sys.exit(1)

@@ -334,6 +334,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.figure("cpu_min", spice.cpu_minutes())
     except (spice.SimulationError, waves.WaveError, fit.FitError, modelrun.ModelRunError,
             cosim.CosimError) as error:
         print(f"lock: {error}", file=sys.stderr)

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from kaitrim import spice  # noqa: E402
 from kaitrim.logic import (ICP_SEARCH, LogError, ideal_trim, loop_gain, period,  # noqa: E402
                            predict_band, read_case, read_params, read_unknown_outputs,
                            write_params)
@@ -250,6 +251,7 @@ def main():
         print(f"logic bench could not judge: {', '.join(broken)}", file=sys.stderr)
         return 1
     print(f"failures = {failures}")
+    print(f"cpu_min = {spice.cpu_minutes():.4g}")
     return 0
 
 

@@ -154,6 +154,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.figure("cpu_min", spice.cpu_minutes())
     except (spice.SimulationError, waves.WaveError, fit.FitError, measure.MeasureError,
             ModelRunError) as error:
         print(f"model: {error}", file=sys.stderr)

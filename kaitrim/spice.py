@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -145,6 +146,13 @@ def run(deck, name, folder):
 
 def tail(text, lines=15):
     return "\n".join(text.splitlines()[-lines:])
+
+
+def cpu_minutes():
+    """CPU time of this process and of every child it has waited for, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def figure(name, value, digits=4):

@@ -43,3 +43,16 @@ def test_preamble_takes_klu(tmp_path, monkeypatch):
     text = spice.preamble("a deck")
     assert text.startswith("* a deck\n")
     assert ".option method=trap klu" in text
+
+
+def test_cpu_minutes_counts_a_waited_child():
+    # a child that spins for about 0.6 s of CPU must add at least 0.5 s, and
+    # not ten times that, to the figure
+    import subprocess
+    import sys
+    before = spice.cpu_minutes()
+    subprocess.run([sys.executable, "-c",
+                    "import time\nend = time.process_time() + 0.6\n"
+                    "while time.process_time() < end: pass"], check=True)
+    added = (spice.cpu_minutes() - before) * 60
+    assert 0.5 < added < 6
