@@ -102,10 +102,11 @@ def simulate(ratios, source_duties, where, stop, step, start):
 
 
 def settled_run(ratios, step, stop, where, target):
-    """Each source set on its own by short runs, since mismatch moves each
-    driver differently, then the full run with the pins checked again."""
-    sources, _, _ = settle_duties(lambda duties: simulate(ratios, duties, where, PROBE, step, 2 * RELEASE),
-                                  target, len(ratios), tolerance=0.1)
+    """Each source corrected once from a short run, since mismatch moves each
+    driver differently and the drivers shift the duty by a fixed time; the
+    full run checks the pins again and is corrected further only if it must."""
+    pins, _ = simulate(ratios, [target] * len(ratios), where, PROBE, step, 2 * RELEASE)
+    sources = [2 * target - pin for pin in pins]
     _, pins, table = settle_duties(lambda duties: simulate(ratios, duties, where, stop, step, SETTLED),
                                    target, len(ratios), start=sources)
     return pins, table
