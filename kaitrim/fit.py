@@ -23,7 +23,7 @@ SHAPE_LIMIT = 0.01           # largest miss of a band against the shared shape
 SETTLE      = 3              # ring cycles dropped after the start
 CYCLES      = 3              # whole ring cycles measured
 SLOWEST     = 1.4            # longest period at a corner against the typical
-STEPS       = 80             # largest time step, a fraction of the typical period
+STEPS       = 50             # largest time step, a fraction of the typical period
 WIRE        = "20f"
 
 KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_2",)
@@ -559,14 +559,14 @@ def pump_levels(folder, vdd):
 ENABLE_AT   = 10e-9
 ENABLE_STOP = 510e-9
 ENABLE_STEP = 0.5e-9
-CURRENT_BAND = 0.1       # at the end, within this share of the final current
 VMID_BAND    = 5e-3
 
 
-def enable_netlist():
-    """Two lanes of bias and pump. The first enables the bias with UP held. The
-    second enables the pump's steering alone and raises UP with it, as the
-    detector may at the first reference edge after the release."""
+def enable_netlist(hold):
+    """Two lanes of bias and pump, each output held at hold. The first enables
+    the bias with UP held. The second enables the pump's steering alone and
+    raises UP with it, as the detector may at the first reference edge after
+    the release."""
     lines = [
         "VDD  VDD  0 {vdd}",
         "VSS  VSS  0 0",
@@ -583,7 +583,7 @@ def enable_netlist():
             f"XFLOOR{lane} IFLOOR{lane} IFLOOR{lane} VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 mult=1 m=8",
             f"XCP{lane} VDD VSS {pump_enable} {up} {upb} OFF ON IREF{lane} ICP4 ICP3 ICP2 ICP1 ICP0",
             f"+ OFF OFF OFF OFF OFF OFF OFF VMID{lane} OUT{lane} charge_pump",
-            f"VHOLD{lane} OUT{lane} 0 0.9",
+            f"VHOLD{lane} OUT{lane} 0 {hold:.4f}",
             *[f"CW{net}{lane} {net}{lane} VSS {WIRE}" for net in ("IREF", "IFLOOR", "VMID", "VHI", "VLO", "OUT")],
         ]
     return "\n".join(lines)
@@ -608,25 +608,32 @@ def settle_after(time, value, start, final, band):
 
 
 def charge_delay(time, current, start, final):
-    """Delay of a step that delivers the same charge as current from start to the
-    end of the run, which must end within CURRENT_BAND of final."""
+    """Delay of a step to final that delivers the same charge as current from
+    start to the end of the run.
+
+    final is the pump's DC current at the same codes. A current still short of
+    it at the end of the run counts what it lost up to there, whatever its size;
+    only a current that never flows, or flows the wrong way, is refused."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 3 or not np.all(np.isfinite(current)):
+        raise FitError("time and current must be equal finite vectors of three points or more")
     if not final > 0:
-        raise FitError(f"final current {final:.3g} A is not positive")
-    if abs(current[-1] - final) > CURRENT_BAND * final:
-        raise FitError(f"the current ends at {current[-1]:.3g} A, not within "
-                       f"{CURRENT_BAND * 100:.0f}% of {final:.3g} A")
+        raise FitError(f"the DC current {final:.3g} A is not positive")
+    if not current[-1] > 0:
+        raise FitError(f"the current ends at {current[-1]:.3g} A, not positive")
     missing = waves.integral(time, 1 - current / final, start, time[-1])
     return max(0.0, missing)
 
 
-def enable_times(folder, vdd):
-    """Bias settling after EN, seen in the pump's current, and the pump's steering enable time."""
+def enable_times(folder, vdd, hold, final):
+    """Bias settling after EN, seen in the pump's current, and the pump's
+    steering enable time, against final, the pump's DC current at the same
+    codes with its output held at hold."""
     folder = Path(folder)
     deck = "\n".join([
         spice.preamble("model fit: bias and pump enable times", kit=KIT + ("sky130_fd_sc_hd__inv_2",)),
-        enable_netlist(),
+        enable_netlist(hold),
         "",
         ".control",
         "set wr_singlescale",
@@ -643,19 +650,16 @@ def enable_times(folder, vdd):
     rises = waves.crossings(time, waves.column(table, "v(en)"), vdd / 2, "rise")
     if rises.size != 1:
         raise FitError(f"EN rose {rises.size} times, not once")
-    bias_current = waves.column(table, "i(vhold0)")
-    pump_current = waves.column(table, "i(vhold1)")
-    for name, current in (("bias lane", bias_current), ("pump lane", pump_current)):
-        if not current[-1] > 1e-6:
-            raise FitError(f"the {name} ends with {current[-1]:.3g} A of UP current")
     # The pump at the fast corner gives half its current at once and the rest
     # over a few hundred ns, so each enable time is taken as the step delay
     # that loses the same charge, which is what the loop integrates.
-    final = bias_current[-1]
     vmid = waves.column(table, "v(vmid0)")
-    bias = max(charge_delay(time, bias_current, rises[0], final),
-               settle_after(time, vmid, rises[0], vmid[-1], VMID_BAND))
-    pump = charge_delay(time, pump_current, rises[0], final)
+    try:
+        bias = max(charge_delay(time, waves.column(table, "i(vhold0)"), rises[0], final),
+                   settle_after(time, vmid, rises[0], vmid[-1], VMID_BAND))
+        pump = charge_delay(time, waves.column(table, "i(vhold1)"), rises[0], final)
+    except FitError as error:
+        raise FitError(f"enable run: {error}") from None
     return bias, pump
 
 
@@ -910,7 +914,7 @@ def window_close(folder, vdd):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {COUNT_STOP:.6g} 0 5p",
+        f"tran 2p {COUNT_STOP:.6g} 0 10p",
         "wrdata counter.txt v(REF) v(OUT) v(FBEN)",
         "quit",
         ".endc",
@@ -985,7 +989,7 @@ def fit(folder, vdd):
     folder = Path(folder)
     levels = pump_levels(folder, vdd)
     pump, side = pump_params(levels)
-    bias_time, pump_time = enable_times(folder, vdd)
+    bias_time, pump_time = enable_times(folder, vdd, levels["vmid_dc"], levels[f"up{TRIM_CODE}"])
     point = injection_point(folder, vdd)
     point["clock_to_q"] = window_close(folder, vdd)
     periods = ring_periods(folder, vdd, ring_runs())

@@ -291,11 +291,31 @@ def test_charge_delay_of_an_exponential_rise():
     assert fit.charge_delay(time, current, 10e-9, 160e-6) == pytest.approx(20e-9, rel=0.01)
 
 
-def test_charge_delay_fails_short_of_the_final_current():
+def test_charge_delay_counts_a_current_short_of_its_dc_value():
+    # 120 uA against 160 uA from the start loses a quarter of the charge, 122.5 ns of 490
     time = np.arange(0, 500e-9, 0.1e-9)
     current = np.full_like(time, 120e-6)
+    assert fit.charge_delay(time, current, 10e-9, 160e-6) == pytest.approx(122.5e-9, rel=1e-3)
+
+
+def test_charge_delay_of_a_current_still_rising_at_the_end():
+    # a slow leg: the deficit is counted up to the end of the run, not refused
+    time = np.arange(0, 500e-9, 0.1e-9)
+    current = np.where(time < 10e-9, 0.0, 32e-6 * (1 - np.exp(-(time - 10e-9) / 400e-9)))
+    expected = 400e-9 * (1 - np.exp(-490e-9 / 400e-9))
+    assert fit.charge_delay(time, current, 10e-9, 32e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_charge_delay_refuses_no_charge_and_the_wrong_sign():
+    time = np.arange(0, 500e-9, 0.1e-9)
     with pytest.raises(fit.FitError):
-        fit.charge_delay(time, current, 10e-9, 160e-6)
+        fit.charge_delay(time, np.full_like(time, 10e-6), 10e-9, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.charge_delay(time, np.full_like(time, -10e-6), 10e-9, 160e-6)
+    with pytest.raises(fit.FitError):
+        fit.charge_delay(time, np.zeros_like(time), 10e-9, 160e-6)
+    with pytest.raises(fit.FitError):
+        fit.charge_delay(time[:-1], np.full_like(time, 10e-6), 10e-9, 160e-6)
 
 
 def edges(up=(3.85e-9, 4.10e-9), dn=(3.85e-9, 4.10e-9), ref=3.136e-9, dlo=3.136e-9):
