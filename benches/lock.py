@@ -20,10 +20,17 @@ from kaitrim.top import (FIRST_REF, ICP_CODE, KIT, RATIO, REF_PERIOD,  # noqa: E
 # at 250 ps for at least 100 ps at the first valid detector sample (130 ps gave
 # 50 ps at the typical corner).
 PHASE_STEP = 250e-12
-START_CYCLES = 20
-CYCLES     = 31
 SETTLE_PS  = 2.0
 SETTLE_RUN = 8
+
+# The controller releases the ring's resets about twenty reference cycles
+# after its own reset and the detector two cycles later. None of that can be
+# cut, since the register writes take two cycles and the bias wait sixteen.
+# After the release the run lasts as long as the settling rule and the period
+# error need at the slowest corner, which settled at cycle 17 at a 25 ps step,
+# with five cycles to spare.
+START_CYCLES = 20
+CYCLES       = 24
 
 # The transistor loop rang without settling at a loop gain of 0.55 (sf, ICPG 4)
 # and settled at 0.34 (tt), since the ring's period lags VCTRL; ICPG is set so
@@ -41,7 +48,7 @@ def levels():
 # ----------------------------------------------------------------------------
 
 SEARCH_PERIOD = 10e-9
-SEARCH_CYCLES = 3
+SEARCH_CYCLES = 2
 
 
 def injection_deck(vdd, offset, trim, vctrl):
@@ -85,7 +92,8 @@ def injection_run(folder, name, vdd, offset, trim, vctrl):
         spice.preamble("lock bench, trim search", KIT),
         injection_deck(vdd, offset, trim, vctrl),
         ".control", "set wr_singlescale", "set wr_vecnames",
-        f"tran 10p {SEARCH_CYCLES * SEARCH_PERIOD + 2e-9:.4g}",
+        # the whole deck's 25 ps step; one pump event after the start-up edge
+        f"tran 10p {SEARCH_CYCLES * SEARCH_PERIOD + 2e-9:.4g} 0 25p",
         f"wrdata {name}.txt v(EARLY) v(VCTRL)", ".endc", ".end",
     ])
     spice.run(deck, name, folder)
@@ -97,23 +105,6 @@ def injection_run(folder, name, vdd, offset, trim, vctrl):
     charge = float(np.interp(last, time, waves.column(table, "v(vctrl)"))
                    - np.interp(first, time, waves.column(table, "v(vctrl)")))
     return early, charge
-
-
-def arbiter_balance(folder, vdd, vctrl, steps=5):
-    """DLO offset, against REF, at which the arbiter's decision flips."""
-    low, high = -80e-12, 80e-12
-    early_low, _ = injection_run(folder, "arb_low", vdd, low, 0, vctrl)
-    early_high, _ = injection_run(folder, "arb_high", vdd, high, 0, vctrl)
-    if not early_low or early_high:
-        raise waves.WaveError("the arbiter does not call DLO early at -80 ps and late at +80 ps")
-    for step in range(steps):
-        middle = 0.5 * (low + high)
-        early, _ = injection_run(folder, f"arb{step}", vdd, middle, 0, vctrl)
-        if early:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
 
 
 def trim_search(folder, vdd, offset, vctrl):
@@ -290,7 +281,9 @@ def main():
     vstart = vlock + PHASE_STEP / (RATIO * kt)
     icpg, beta = lock.gain_code(RATIO, kt, 0.5 * (params["icp_up"] + params["icp_dn"]),
                                 params["c_filter"], BETA_MAX)
-    balance = arbiter_balance(folder, vdd, vlock)
+    # the arbiter's balance point from the fit's own injection runs, which
+    # give REF less DLO at the pins where its decision flips
+    balance = -params["bb_skew"]
     trim = trim_search(folder, vdd, balance, vlock)
 
     spice.figure("band", band)
