@@ -22,7 +22,7 @@ MAPPED      = (0.5, 0.9, 1.3)  # the other bands' points
 SHAPE_LIMIT = 0.01           # largest miss of a band against the shared shape
 SETTLE      = 3              # ring cycles dropped after the start
 CYCLES      = 3              # whole ring cycles measured
-SLOWEST     = 1.4            # longest period at a corner against the typical
+SLOWEST     = 1.6            # longest period at a corner against the typical
 STEPS       = 50             # largest time step, a fraction of the typical period
 WIRE        = "20f"
 
@@ -240,11 +240,11 @@ def mean_period(time, out, vdd):
 # Ring runs
 # ----------------------------------------------------------------------------
 
-# Typical period of each band at 0.5 and 1.3 V, from ring runs at the typical
-# corner. It sets each run's length and largest step.
+# Typical period of each band at 0.5 and 1.3 V, from the fit's ring runs at
+# the typical corner. It sets each run's length and largest step.
 PERIOD_TYPICAL = {
-    0.50: (6.07e-9, 4.9e-9, 3.9e-9, 3.1e-9, 2.55e-9, 2.05e-9, 1.7e-9, 1.39e-9),
-    1.30: (3.28e-9, 2.7e-9, 2.2e-9, 1.8e-9, 1.55e-9, 1.3e-9, 1.13e-9, 1.02e-9),
+    0.50: (4.36e-9, 3.64e-9, 3.02e-9, 2.51e-9, 2.06e-9, 1.73e-9, 1.46e-9, 1.23e-9),
+    1.30: (2.32e-9, 1.96e-9, 1.65e-9, 1.40e-9, 1.20e-9, 1.03e-9, 0.91e-9, 0.81e-9),
 }
 START     = 2e-9         # the REF edge that starts the ring
 
