@@ -406,7 +406,7 @@ crossings that the specification's ranges allow, on the schematics at
    * - ss_125C_1v71, low res and cap
      - dline
      - Band overlap -6.86% against 10%. The band MIMs at their low value
-       leave a gap between neighbouring bands. Not mended, and pending.
+       leave a gap between neighbouring bands. Mended by R32 below.
    * - ss_n40C_1v71 and ff_n40C_1v89, high res and cap
      - dline
      - The bench stopped, since band 0 at 0.525 V gave 10 and 11 rising edges
@@ -463,3 +463,74 @@ that ran it was replaced), and are listed here as they were read.
 The dline reruns at ss_n40C_1v71 and ff_n40C_1v89 with high res and cap,
 and the pump's search at ss_n40C_1v71, had not finished when that machine
 stopped; they stay pending.
+
+
+6. Review of the calibrated loop
+================================
+
+The calibrated loop (controller in d_cosim, fitted model, five corners) was
+reviewed by reading its waveforms, benches and the CI run of c40ed7d, which
+took 2914 s on 8 cores and 272 CPU-minutes. The rows below are the findings
+that this pass mends. The others (R27 to R29 and R33 to R36) stand in
+``signoff/pending`` where they touch a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - CI took 272 CPU-minutes, over 136 minutes on a machine of 2 cores
+       against CI's 120. The divider bench ran /1 and /2 at a 5 ps step in
+       runs that no row reads, and the lock deck ran 31 cycles after the
+       release where the slowest corner settles at 17.
+     - high
+     - ``.ci/run`` prints its CPU-minutes and every command bench its own.
+       /1 and /2 run only at the corners at a 50% input, and each divider
+       run corrects its sources from one short run instead of two (28 s a
+       run at tt against 36 s). The lock deck ends five cycles after the
+       slowest settling, its trim search runs one pump event at the deck's
+       25 ps step, and the arbiter's balance comes from the fit (lock bench
+       at tt: 16.12 CPU-minutes against 24.8, same trim and period error).
+     - ``.ci/run``'s CPU-minutes at every landing, and the table of benches
+       in the README.
+   * - R31
+     - The slipped pump DAC made the model bench's enable-time fit refuse the
+       pump at four corners, so bandwidth_low had no value and the fault was
+       not counted as caught.
+     - medium
+     - The enable times are the charge lost against the pump's own DC
+       current at the same codes, with no check on where the current ends.
+       The fit refuses only a current that never flows or flows the wrong
+       way. The patch is unchanged.
+     - The pump_unit_width fault in CI. With the patch the model bench gave
+       bandwidth_low 0.1062 MHz at tt and 0.1214 MHz at ss_125C_1v71 (model
+       bench at 292f3b3).
+   * - R32
+     - At ss_125C_1v71 with low res and cap adjacent bands overlapped by
+       -6.86%. The floor current rises as 1/R^2 there and each band's span
+       shrinks to 1.16 to 1.24x, while the MIM steps stayed near 1.25x.
+     - high
+     - Each band MIM and its switch are sized from the step that band
+       measured at that crossing, to about three quarters of its span: 1.12
+       to 1.18x a band.
+     - ``make crossings`` keeps the run: 15.92% overlap and 305.7 to 947.1
+       MHz at ss_125C_1v71 with low res and cap, 83.49% and 145.6 to 1532 MHz
+       at ff_n40C_1v89 with high res and cap (dline at d487e0e). The five
+       corners in CI.
+   * - R38
+     - The block runs and fit cost about 8 CPU-minutes a corner and are paid
+       fifteen times (lock, model and the pump fault at five corners).
+     - high
+     - The fit's ring runs take 50 steps a cycle and its counter run a 10 ps
+       step, and the lock bench takes the arbiter's balance from the fit.
+       New block runs come under the same limit of about 2 CPU-minutes a
+       corner.
+     - The fit took 1.9 CPU-minutes at ss_125C_1v71 and the model bench 3.67
+       in all (model bench at 292f3b3). Every command bench prints its
+       cpu_min.
+

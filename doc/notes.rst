@@ -610,6 +610,20 @@ at 66f9684) band 0 at 0.525 V gave 10 and 11 rising edges in a run sized for
 12, and the dline bench stopped. The bench now reruns a ring that is too slow
 for its run three times longer (02569f3).
 
+8.6 Gap between bands at low res and cap
+----------------------------------------
+
+At ss_125C_1v71 with low res and cap the dline bench gave a band overlap of
+-6.98%, with gaps between bands 1 and 2, 2 and 3, and 4 and 5 (make crossings
+at 704adc0). The bias cell's beta multiplier gives a current of about 1/R^2,
+so with low res the floor current rises and each band's span shrinks to 1.16
+to 1.24x, while the MIM steps stayed near 1.25x. Each MIM and its switch were
+resized from the step that band measured there, to about three quarters of
+its span: 1.12 to 1.18x a band, 98 to 255 fF. The bench then gave 15.92%
+overlap and 305.7 to 947.1 MHz at that crossing (make crossings at d487e0e).
+Band 0 starts higher, 305.7 MHz there against 229.6 before and 235.8 MHz at
+tt, still under the 400 MHz row.
+
 9. Controller
 =============
 
@@ -752,6 +766,32 @@ a tenth of its W/L) was meant to fail bandwidth_low. In the CI run of cec5502
 it gave 0.243 MHz at ff_n40C_1v89, but at the other four corners the model
 bench's enable-time fit refused the pump, whose current ended at 29.6 to
 38.6 uA against 14.2 to 30.7 uA from the DC fit. The row then had no value
-there, which sign-off does not count as a catch. The fault stands as a listed
-miss until the slip gives a figure at every corner.
+there, which sign-off does not count as a catch. The enable times are now the
+charge lost against the pump's own DC current at the same codes, with no
+check on where the current ends, and the fit refuses only a current that never
+flows or flows the wrong way. With the slip the model bench gave a unit
+current of 1.97 uA, an enable time of 457 ns and bandwidth_low of 0.1062 MHz
+at tt, and 0.1214 MHz at ss_125C_1v71 (model bench at 292f3b3 with the patch).
 
+11. Run time
+============
+
+11.1 Idle start of the lock deck
+--------------------------------
+
+The lock deck's 19 reference cycles before the ring's release cost as much
+CPU as the cycles after it, about 16 s each at tt. Nothing switches there but
+the reference, yet every step is held to the deck's 25 ps maximum, and
+ngspice keeps one maximum for the whole run. Device bypass took a quarter off
+those cycles but moved VCTRL by 5.5 mV in 245 ns, so it was not kept. The
+controller's sequence fixes the count (two register writes and sixteen cycles
+of bias wait), so the deck now ends sooner instead, five cycles after the
+slowest corner's settling.
+
+11.2 Inject bench at a coarser step
+-----------------------------------
+
+At a 25 ps maximum step the inject bench's arbiter balance moved by 0.6 ps,
+the mux balance by 0.9 ps, and the pump's charge no longer grew with FB's
+delay, so the bench stopped (inject at tt on 292f3b3). It stays at 10 ps and
+runs one search step fewer over a narrower span instead.
