@@ -19,7 +19,7 @@ RELOCK      = 200          # cycles after each standby exit
 STANDBY     = ("1e-6", "10e-6", "100e-6")
 AMPLITUDE   = 40e-12       # reference period modulation
 TONE_SETTLE = 100
-TONE_WINDOW = 200
+TONE_WINDOW = 100
 TONE_CYCLES = (250, 200, 160, 125, 100, 80, 64, 50, 40, 32, 25, 20, 16, 12, 10, 8, 6, 5, 4)
 TONES       = tuple(1 / (cycles * measure.REF_PERIOD) for cycles in TONE_CYCLES)
 
