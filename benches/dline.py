@@ -37,27 +37,42 @@ def measure(folder, vdd, runs):
     return periods, powers, short
 
 
-def simulate(where, runs, name, length):
+def simulate(where, runs, name, length=1.0, lengths=None):
     deck = "\n".join([
         spice.preamble("dline: delay_line and injection_mux ring, every band at VLO and VHI", kit=KIT),
         dline.netlist(),
         "",
-        dline.control(runs, where["vdd"], length=length),
+        dline.control(runs, where["vdd"], length=length, lengths=lengths),
     ])
     spice.run(deck, name, where["dir"])
     return measure(where["dir"], where["vdd"], runs)
 
 
+def lengthen(where, periods, powers, short, name):
+    """Runs that ended with too few cycles, once more at LONGER times the usual."""
+    if not short:
+        return
+    print(f"dline: {len(short)} runs with too few cycles, run again {LONGER:g} times longer: {short}")
+    longer_periods, longer_powers, still = simulate(where, short, name, LONGER)
+    if still:
+        raise dline.DlineError(f"too few cycles in runs {still} at {LONGER:g} times the length")
+    periods.update(longer_periods)
+    powers.update(longer_powers)
+
+
 def main():
     where = spice.corner()
-    periods, powers, short = simulate(where, dline.points(), "dline", 1.0)
-    if short:
-        print(f"dline: {len(short)} runs with too few cycles, run again {LONGER:g} times longer: {short}")
-        longer_periods, longer_powers, still = simulate(where, short, "dline_longer", LONGER)
-        if still:
-            raise dline.DlineError(f"too few cycles in runs {still} at {LONGER:g} times the length")
-        periods.update(longer_periods)
-        powers.update(longer_powers)
+
+    # the sizing band at the usual length, then the others sized from it
+    sizing = dline.sizing_points()
+    periods, powers, short = simulate(where, sizing, "dline_sizing")
+    lengthen(where, periods, powers, short, "dline_sizing_longer")
+    others = [run for run in dline.points() if run not in sizing]
+    sized_periods, sized_powers, short = simulate(where, others, "dline", lengths=dline.sized_lengths(periods, others))
+    periods.update(sized_periods)
+    powers.update(sized_powers)
+    lengthen(where, periods, powers, short, "dline_longer")
+
     figures = dline.summarize(periods)
     band, vctrl = dline.nearest(periods)
     power = dline.end_power(powers, band, vctrl)

@@ -145,12 +145,13 @@ def netlist():
     ])
 
 
-def control(runs, vdd, folder=".", length=1.0):
-    """One ngspice session over every (band, VCTRL) run, each `length` times the usual."""
+def control(runs, vdd, folder=".", length=1.0, lengths=None):
+    """One ngspice session over every (band, VCTRL) run, each `length` times the
+    usual, or as lengths gives for it."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for band, vctrl in runs:
         b2, b1, b0 = (vdd * bit for bit in bits(band))
-        stop = stop_time(band, vctrl, length)
+        stop = stop_time(band, vctrl, length if lengths is None else lengths[(band, vctrl)])
         lines += [
             f"alter VB2 dc = {b2:.4g}",
             f"alter VB1 dc = {b1:.4g}",
@@ -164,6 +165,32 @@ def control(runs, vdd, folder=".", length=1.0):
     return "\n".join(lines)
 
 
+# At a corner every band slows by about the same share at a given VCTRL, while
+# VCTRL alone moves that share from 0.7 to 1.4, so one band's runs size the
+# others' at each VCTRL, with a margin for the spread between bands.
+SIZING_BAND = 4
+MARGIN      = 1.25
+
+
+def sizing_points():
+    return [(band, vctrl) for band, vctrl in points() if band == SIZING_BAND]
+
+
+def sized_lengths(periods, runs, margin=MARGIN):
+    """Length of each run against the usual, from the sizing band's period at
+    the same VCTRL against its typical one."""
+    lengths = {}
+    for band, vctrl in runs:
+        try:
+            measured = periods[(SIZING_BAND, vctrl)]
+        except KeyError:
+            raise DlineError(f"no band {SIZING_BAND} run at {vctrl} V to size band {band}") from None
+        if not measured > 0:
+            raise DlineError(f"band {SIZING_BAND} period at {vctrl} V is {measured}")
+        lengths[(band, vctrl)] = margin * measured / typical(SIZING_BAND, vctrl) / SLOWEST
+    return lengths
+
+
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
@@ -172,7 +199,9 @@ def start_edge(time, out, vdd):
     rises = waves.crossings(time, out, vdd / 2, "rise")
     if rises.size < SETTLE + MINIMUM + 1:
         raise TooFewCycles(f"{rises.size} rising edges on OUT, need {SETTLE + MINIMUM + 1}")
-    return rises[SETTLE:]
+    # the same cycles in every run, however long, since the period still
+    # drifts by a few tenths of a percent over the first twenty
+    return rises[SETTLE:SETTLE + MINIMUM + 1]
 
 
 def mean_period(time, out, vdd):

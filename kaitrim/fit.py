@@ -23,6 +23,7 @@ SHAPE_LIMIT = 0.01           # largest miss of a band against the shared shape
 SETTLE      = 3              # ring cycles dropped after the start
 CYCLES      = 3              # whole ring cycles measured
 SLOWEST     = 1.6            # longest period at a corner against the typical
+MARGIN      = 1.2            # other bands' runs against the shape band's period
 STEPS       = 50             # largest time step, a fraction of the typical period
 WIRE        = "20f"
 
@@ -227,12 +228,18 @@ def fit_band(voltages, periods, vmid):
     return float(c0), float(c1), float(c2)
 
 
+class TooFewEdges(FitError):
+    pass
+
+
 def mean_period(time, out, vdd):
     """Mean OUT period over the whole cycles after SETTLE."""
     rises = waves.crossings(time, out, vdd / 2, "rise")
     if rises.size < SETTLE + CYCLES + 1:
-        raise FitError(f"{rises.size} rising edges on OUT, need {SETTLE + CYCLES + 1}")
-    rises = rises[SETTLE:]
+        raise TooFewEdges(f"{rises.size} rising edges on OUT, need {SETTLE + CYCLES + 1}")
+    # the same cycles in every run, however long, since the period still
+    # drifts by a few tenths of a percent over the first twenty
+    rises = rises[SETTLE:SETTLE + CYCLES + 1]
     return float((rises[-1] - rises[0]) / (rises.size - 1))
 
 
@@ -291,11 +298,14 @@ def ring_netlist():
     ])
 
 
-def ring_control(runs, vdd):
+def ring_control(runs, vdd, lengths=None):
+    """Every run as long as lengths gives for it, in typical periods, or
+    SLOWEST of them."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for band, vctrl in runs:
         typical = typical_period(band, vctrl)
-        stop = START + (SETTLE + CYCLES + 1) * SLOWEST * typical
+        length = SLOWEST if lengths is None else lengths[(band, vctrl)]
+        stop = START + (SETTLE + CYCLES + 1) * length * typical
         lines += [f"alter VB{2 - index} dc = {vdd * bit:.4g}" for index, bit in enumerate(band_bits(band))]
         lines += [
             f"alter VCT dc = {vctrl:.4g}",
@@ -307,23 +317,64 @@ def ring_control(runs, vdd):
     return "\n".join(lines)
 
 
-def ring_periods(folder, vdd, runs):
-    """Mean ring period of every (band, vctrl) run, {(band, vctrl): s}."""
+def ring_periods(folder, vdd, runs, name="ring", lengths=None):
+    """Mean ring period of every (band, vctrl) run, {(band, vctrl): s}, and
+    the runs that ended with too few edges."""
     folder = Path(folder)
     deck = "\n".join([
         spice.preamble("model fit: delay_line and injection_mux ring", kit=KIT),
         ring_netlist(),
         "",
-        ring_control(runs, vdd),
+        ring_control(runs, vdd, lengths),
     ])
-    spice.run(deck, "ring", folder)
-    periods = {}
+    spice.run(deck, name, folder)
+    periods, short = {}, []
     for band, vctrl in runs:
         table = waves.read_wrdata(folder / f"{ring_name(band, vctrl)}.txt")
         try:
             periods[(band, vctrl)] = mean_period(waves.column(table, "time"), waves.column(table, "v(out)"), vdd)
+        except TooFewEdges:
+            short.append((band, vctrl))
         except FitError as error:
             raise FitError(f"band {band} at {vctrl} V: {error}") from None
+    return periods, short
+
+
+def sized_lengths(shape, runs, margin=MARGIN):
+    """Length of each run in typical periods, from the shape band's period at
+    the same VCTRL against its typical one.
+
+    At a corner every band slows by nearly the same share at a given VCTRL
+    (within 3% at ss_125C_1v71 and ff_n40C_1v89), while VCTRL alone moves it
+    from 0.7 to 1.4, so one band's runs size the others'."""
+    lengths = {}
+    for band, vctrl in runs:
+        try:
+            measured = shape[(SHAPE_BAND, vctrl)]
+        except KeyError:
+            raise FitError(f"no shape band run at {vctrl} V to size band {band}") from None
+        if not measured > 0:
+            raise FitError(f"shape band period at {vctrl} V is {measured}")
+        lengths[(band, vctrl)] = margin * measured / typical_period(SHAPE_BAND, vctrl)
+    return lengths
+
+
+def all_ring_periods(folder, vdd):
+    """The shape band at every grid point, each run long enough for the
+    slowest corner, then the other bands sized from it. A run that still ends
+    short runs once more at the slowest corner's length."""
+    shape_runs = [(SHAPE_BAND, vctrl) for vctrl in GRID]
+    periods, short = ring_periods(folder, vdd, shape_runs, "ring_shape")
+    if short:
+        raise FitError(f"too few ring edges in {short} at {SLOWEST} typical periods a cycle")
+    others = [run for run in ring_runs() if run[0] != SHAPE_BAND]
+    sized, short = ring_periods(folder, vdd, others, "ring", sized_lengths(periods, others))
+    periods.update(sized)
+    if short:
+        again, still = ring_periods(folder, vdd, short, "ring_longer")
+        if still:
+            raise FitError(f"too few ring edges in {still} at {SLOWEST} typical periods a cycle")
+        periods.update(again)
     return periods
 
 
@@ -992,7 +1043,7 @@ def fit(folder, vdd):
     bias_time, pump_time = enable_times(folder, vdd, levels["vmid_dc"], levels[f"up{TRIM_CODE}"])
     point = injection_point(folder, vdd)
     point["clock_to_q"] = window_close(folder, vdd)
-    periods = ring_periods(folder, vdd, ring_runs())
+    periods = all_ring_periods(folder, vdd)
     table, residual = shape_table(periods)
     bands = band_params(table, levels["vmid_dc"])
 

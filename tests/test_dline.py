@@ -167,3 +167,27 @@ def test_power_end_nearest_800_mhz():
     assert abs(frequency - 800) == pytest.approx(min(abs(value - 800) for value in others))
     powers = {key: 1e-3 * (1 + key[0]) * key[1] for key in periods}
     assert dline.end_power(powers, band, end) == pytest.approx(1e-3 * (1 + band) * end, rel=1e-9)
+
+
+def test_sized_lengths_follow_the_sizing_band_at_each_voltage():
+    # the sizing band 1.3x slow at VHI + STEP: a band 0 run there is sized at
+    # 1.25 x 1.3 typical periods a cycle, against the usual SLOWEST
+    vctrl = round(dline.VHI + dline.STEP, 4)
+    periods = {(dline.SIZING_BAND, vctrl): 1.3 * dline.typical(dline.SIZING_BAND, vctrl)}
+    lengths = dline.sized_lengths(periods, [(0, vctrl)])
+    assert lengths[(0, vctrl)] * dline.SLOWEST == pytest.approx(1.25 * 1.3)
+    with pytest.raises(dline.DlineError):
+        dline.sized_lengths(periods, [(0, dline.VLO)])
+    with pytest.raises(dline.DlineError):
+        dline.sized_lengths({(dline.SIZING_BAND, vctrl): -1e-9}, [(0, vctrl)])
+
+
+def test_mean_period_reads_the_same_cycles_in_a_longer_run():
+    periods = 1e-9 * (1 + 0.01 * np.arange(20))
+    window = periods[dline.SETTLE:dline.SETTLE + dline.MINIMUM].mean()
+    for count in (dline.SETTLE + dline.MINIMUM + 1, 20):
+        rises = 1e-9 + np.concatenate([[0.0], np.cumsum(periods[:count])])
+        time = np.arange(0, rises[-1] + 0.2e-9, 1e-12)
+        last = np.searchsorted(rises, time, side="right") - 1
+        out = np.where((last >= 0) & (time - rises[np.maximum(last, 0)] < 0.4e-9), 1.8, 0.0)
+        assert dline.mean_period(time, out, 1.8) == pytest.approx(window, rel=2e-3)

@@ -120,6 +120,46 @@ def test_mean_period_needs_enough_cycles():
     out = 1.8 * (np.mod(time, 1.25e-9) < 0.625e-9)
     with pytest.raises(fit.FitError):
         fit.mean_period(time, out, 1.8)
+    with pytest.raises(fit.TooFewEdges):
+        fit.mean_period(time, out, 1.8)
+
+
+def test_mean_period_reads_the_same_cycles_in_a_longer_run():
+    # periods of 1.00, 1.01, 1.02 ... ns: cycles 3 to 5 average 1.04 ns in a
+    # run of 8 cycles or of 16
+    periods = 1e-9 * (1 + 0.01 * np.arange(16))
+    for count in (8, 16):
+        rises = 1e-9 + np.concatenate([[0.0], np.cumsum(periods[:count])])
+        time = np.arange(0, rises[-1] + 0.2e-9, 1e-12)
+        last = np.searchsorted(rises, time, side="right") - 1
+        out = np.where((last >= 0) & (time - rises[np.maximum(last, 0)] < 0.4e-9), 1.8, 0.0)
+        assert fit.mean_period(time, out, 1.8) == pytest.approx(1.04e-9, rel=2e-3)
+
+
+def test_sized_lengths_follow_the_shape_band_at_each_voltage():
+    # shape band 1.4x slow at 1.3 V and 0.7x at 0.5 V: every band's run there is
+    # sized at 1.2 times that share of its own typical period
+    shape = {(fit.SHAPE_BAND, 1.3): 1.4 * fit.typical_period(fit.SHAPE_BAND, 1.3),
+             (fit.SHAPE_BAND, 0.5): 0.7 * fit.typical_period(fit.SHAPE_BAND, 0.5)}
+    lengths = fit.sized_lengths(shape, [(0, 1.3), (7, 0.5)])
+    assert lengths[(0, 1.3)] == pytest.approx(1.2 * 1.4)
+    assert lengths[(7, 0.5)] == pytest.approx(1.2 * 0.7)
+
+
+def test_sized_lengths_refuse_a_voltage_without_a_shape_run():
+    shape = {(fit.SHAPE_BAND, 0.5): fit.typical_period(fit.SHAPE_BAND, 0.5)}
+    with pytest.raises(fit.FitError):
+        fit.sized_lengths(shape, [(0, 0.9)])
+    with pytest.raises(fit.FitError):
+        fit.sized_lengths({(fit.SHAPE_BAND, 0.9): 0.0}, [(0, 0.9)])
+
+
+def test_ring_control_stops_each_run_at_its_length():
+    deck = fit.ring_control([(0, 0.5), (7, 1.3)], 1.8, {(0, 0.5): 1.0, (7, 1.3): 2.0})
+    first = fit.START + (fit.SETTLE + fit.CYCLES + 1) * fit.typical_period(0, 0.5)
+    second = fit.START + (fit.SETTLE + fit.CYCLES + 1) * 2.0 * fit.typical_period(7, 1.3)
+    assert f"tran 5p {first:.4g} " in deck
+    assert f"tran 5p {second:.4g} " in deck
 
 
 # ----------------------------------------------------------------------------
