@@ -24,7 +24,7 @@ SETTLE      = 3              # ring cycles dropped after the start
 CYCLES      = 3              # whole ring cycles measured
 SLOWEST     = 1.6            # longest period at a corner against the typical
 MARGIN      = 1.2            # other bands' runs against the shape band's period
-STEPS       = 50             # largest time step, a fraction of the typical period
+STEPS       = 80             # largest time step, a fraction of the typical period
 WIRE        = "20f"
 
 KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_2",)
