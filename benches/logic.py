@@ -18,7 +18,7 @@ from kaitrim.logic import (ICP_SEARCH, LogError, ideal_trim, loop_gain, period, 
                            write_params)
 
 REF_PERIOD  = 20e-9
-ICPG        = 4
+ICPG        = 5
 WINDOW_EDGE = 0.020
 BETA_R24    = 0.061
 OFFSET_R24  = 47e-12

@@ -40,7 +40,7 @@ module kaitrim_regs (
   localparam logic [3:0] ADDR_STATUS  = 4'd6;
 
   localparam logic [4:0] N_DEFAULT    = 5'd8;
-  localparam logic [2:0] ICPG_DEFAULT = 3'd4;
+  localparam logic [2:0] ICPG_DEFAULT = 3'd5;
 
   logic write_n, n_valid;
 
