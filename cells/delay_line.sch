@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {delay_line.sch    current-starved five-stage delay line} -400 -700 0 0 0.4 0.4 {}
-T {Band k+1 is 1.12 to 1.18x faster than band k: each MIM is sized from its measured step for a quarter-band overlap at ss, 125 C, low res and cap} 200 800 0 0 0.2 0.2 {}
+T {Band k+1 is about 1.25x faster than band k: each MIM adds a geometric step of the period} 200 800 0 0 0.2 0.2 {}
 T {and switch j is on while BAND < j, so band 0 carries all seven and band 7 none} 200 830 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -620 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -600 0 0 {name=p2 lab=VSS}
@@ -317,11 +317,11 @@ T {SW7 = BAND < 7} 1740 550 0 0 0.2 0.2 {}
 C {capa.sym} 1800 720 0 0 {name=CWSW7 m=1 value=2f}
 C {lab_pin.sym} 1800 690 0 0 {name=l206 lab=SW7}
 C {lab_pin.sym} 1800 750 0 0 {name=l207 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=CB1 model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=CB1 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l208 lab=N1}
 C {lab_pin.sym} 200 930 0 0 {name=l209 lab=B1}
-T {step 1, 255 fF on N1} 240 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 990 0 0 {name=MSW1 L=0.15 W=6.41 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 1, 426 fF on N1} 240 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 990 0 0 {name=MSW1 L=0.15 W=10.7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 960 0 0 {name=l210 lab=B1}
 C {lab_pin.sym} 200 990 0 0 {name=l211 lab=SW1}
 C {lab_pin.sym} 240 1020 0 0 {name=l212 lab=VSS}
@@ -330,11 +330,11 @@ T {switch, Ron x C near 50 ps} 260 940 0 0 0.2 0.2 {}
 C {capa.sym} 320 1000 0 0 {name=CWB1 m=1 value=2f}
 C {lab_pin.sym} 320 970 0 0 {name=l214 lab=B1}
 C {lab_pin.sym} 320 1030 0 0 {name=l215 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 900 0 0 {name=CB2 model=cap_mim_m3_1 W=10.15 L=10.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 900 0 0 {name=CB2 model=cap_mim_m3_1 W=13.1 L=13.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 450 870 0 0 {name=l216 lab=N2}
 C {lab_pin.sym} 450 930 0 0 {name=l217 lab=B2}
-T {step 2, 206 fF on N2} 490 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 470 990 0 0 {name=MSW2 L=0.15 W=5.18 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 2, 343 fF on N2} 490 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 470 990 0 0 {name=MSW2 L=0.15 W=8.58 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 490 960 0 0 {name=l218 lab=B2}
 C {lab_pin.sym} 450 990 0 0 {name=l219 lab=SW2}
 C {lab_pin.sym} 490 1020 0 0 {name=l220 lab=VSS}
@@ -342,11 +342,11 @@ C {lab_pin.sym} 490 990 0 0 {name=l221 lab=VSS}
 C {capa.sym} 570 1000 0 0 {name=CWB2 m=1 value=2f}
 C {lab_pin.sym} 570 970 0 0 {name=l222 lab=B2}
 C {lab_pin.sym} 570 1030 0 0 {name=l223 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CB7 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CB7 model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 870 0 0 {name=l224 lab=N2}
 C {lab_pin.sym} 700 930 0 0 {name=l225 lab=B7}
-T {step 7, 98 fF on N2} 740 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 990 0 0 {name=MSW7 L=0.15 W=2.46 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 7, 112 fF on N2} 740 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 990 0 0 {name=MSW7 L=0.15 W=2.81 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 960 0 0 {name=l226 lab=B7}
 C {lab_pin.sym} 700 990 0 0 {name=l227 lab=SW7}
 C {lab_pin.sym} 740 1020 0 0 {name=l228 lab=VSS}
@@ -354,11 +354,11 @@ C {lab_pin.sym} 740 990 0 0 {name=l229 lab=VSS}
 C {capa.sym} 820 1000 0 0 {name=CWB7 m=1 value=2f}
 C {lab_pin.sym} 820 970 0 0 {name=l230 lab=B7}
 C {lab_pin.sym} 820 1030 0 0 {name=l231 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 950 900 0 0 {name=CB3 model=cap_mim_m3_1 W=9.3 L=9.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 900 0 0 {name=CB3 model=cap_mim_m3_1 W=11.7 L=11.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 950 870 0 0 {name=l232 lab=N3}
 C {lab_pin.sym} 950 930 0 0 {name=l233 lab=B3}
-T {step 3, 173 fF on N3} 990 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 970 990 0 0 {name=MSW3 L=0.15 W=4.34 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 3, 274 fF on N3} 990 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 970 990 0 0 {name=MSW3 L=0.15 W=6.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 990 960 0 0 {name=l234 lab=B3}
 C {lab_pin.sym} 950 990 0 0 {name=l235 lab=SW3}
 C {lab_pin.sym} 990 1020 0 0 {name=l236 lab=VSS}
@@ -366,11 +366,11 @@ C {lab_pin.sym} 990 990 0 0 {name=l237 lab=VSS}
 C {capa.sym} 1070 1000 0 0 {name=CWB3 m=1 value=2f}
 C {lab_pin.sym} 1070 970 0 0 {name=l238 lab=B3}
 C {lab_pin.sym} 1070 1030 0 0 {name=l239 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CB6 model=cap_mim_m3_1 W=7.35 L=7.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CB6 model=cap_mim_m3_1 W=8.4 L=8.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 0 {name=l240 lab=N3}
 C {lab_pin.sym} 1200 930 0 0 {name=l241 lab=B6}
-T {step 6, 108 fF on N3} 1240 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 990 0 0 {name=MSW6 L=0.15 W=2.71 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 6, 141 fF on N3} 1240 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 990 0 0 {name=MSW6 L=0.15 W=3.53 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 960 0 0 {name=l242 lab=B6}
 C {lab_pin.sym} 1200 990 0 0 {name=l243 lab=SW6}
 C {lab_pin.sym} 1240 1020 0 0 {name=l244 lab=VSS}
@@ -378,11 +378,11 @@ C {lab_pin.sym} 1240 990 0 0 {name=l245 lab=VSS}
 C {capa.sym} 1320 1000 0 0 {name=CWB6 m=1 value=2f}
 C {lab_pin.sym} 1320 970 0 0 {name=l246 lab=B6}
 C {lab_pin.sym} 1320 1030 0 0 {name=l247 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 900 0 0 {name=CB4 model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 900 0 0 {name=CB4 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1450 870 0 0 {name=l248 lab=N4}
 C {lab_pin.sym} 1450 930 0 0 {name=l249 lab=B4}
-T {step 4, 184 fF on N4} 1490 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1470 990 0 0 {name=MSW4 L=0.15 W=4.63 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 4, 220 fF on N4} 1490 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1470 990 0 0 {name=MSW4 L=0.15 W=5.51 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1490 960 0 0 {name=l250 lab=B4}
 C {lab_pin.sym} 1450 990 0 0 {name=l251 lab=SW4}
 C {lab_pin.sym} 1490 1020 0 0 {name=l252 lab=VSS}
@@ -390,11 +390,11 @@ C {lab_pin.sym} 1490 990 0 0 {name=l253 lab=VSS}
 C {capa.sym} 1570 1000 0 0 {name=CWB4 m=1 value=2f}
 C {lab_pin.sym} 1570 970 0 0 {name=l254 lab=B4}
 C {lab_pin.sym} 1570 1030 0 0 {name=l255 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 900 0 0 {name=CB5 model=cap_mim_m3_1 W=7.85 L=7.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 900 0 0 {name=CB5 model=cap_mim_m3_1 W=9.35 L=9.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 870 0 0 {name=l256 lab=N4}
 C {lab_pin.sym} 1700 930 0 0 {name=l257 lab=B5}
-T {step 5, 123 fF on N4} 1740 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 990 0 0 {name=MSW5 L=0.15 W=3.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {step 5, 175 fF on N4} 1740 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 990 0 0 {name=MSW5 L=0.15 W=4.37 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1740 960 0 0 {name=l258 lab=B5}
 C {lab_pin.sym} 1700 990 0 0 {name=l259 lab=SW5}
 C {lab_pin.sym} 1740 1020 0 0 {name=l260 lab=VSS}

@@ -57,15 +57,14 @@ def run_name(band, vctrl):
 # Deck
 # ----------------------------------------------------------------------------
 
-# Typical period of each band at VLO and VHI, from the dline bench at tt: it
-# sets each run's largest step (about 75 steps a cycle at the fast corner,
-# fewer and the period scatters by several ps) and its length (enough cycles
-# at a corner 1.6x slower).
+# Typical period of each band at VLO and VHI: it sets each run's largest step
+# (about 80 steps a cycle at the fast corner, fewer and the period scatters by
+# several ps) and its length (enough cycles at a corner 1.4x slower).
 PERIOD_TYPICAL = {
-    VLO: (4.24e-9, 3.54e-9, 2.94e-9, 2.44e-9, 2.01e-9, 1.69e-9, 1.42e-9, 1.20e-9),
-    VHI: (2.35e-9, 1.98e-9, 1.68e-9, 1.42e-9, 1.22e-9, 1.05e-9, 0.93e-9, 0.83e-9),
+    VLO: (5.95e-9, 4.77e-9, 3.76e-9, 2.97e-9, 2.47e-9, 2.00e-9, 1.65e-9, 1.39e-9),
+    VHI: (3.33e-9, 2.71e-9, 2.20e-9, 1.81e-9, 1.57e-9, 1.33e-9, 1.15e-9, 1.04e-9),
 }
-SLOWEST = 1.6
+SLOWEST = 1.4
 START = 2e-9
 
 
@@ -79,7 +78,7 @@ def stop_time(band, vctrl, length=1.0):
 
 
 def max_step(band, vctrl):
-    return typical(band, vctrl) / 90
+    return typical(band, vctrl) / 100
 
 
 def bits(band):

@@ -247,11 +247,11 @@ def mean_period(time, out, vdd):
 # Ring runs
 # ----------------------------------------------------------------------------
 
-# Typical period of each band at 0.5 and 1.3 V, from the fit's ring runs at
-# the typical corner. It sets each run's length and largest step.
+# Typical period of each band at 0.5 and 1.3 V, from ring runs at the typical
+# corner. It sets each run's length and largest step.
 PERIOD_TYPICAL = {
-    0.50: (4.36e-9, 3.64e-9, 3.02e-9, 2.51e-9, 2.06e-9, 1.73e-9, 1.46e-9, 1.23e-9),
-    1.30: (2.32e-9, 1.96e-9, 1.65e-9, 1.40e-9, 1.20e-9, 1.03e-9, 0.91e-9, 0.81e-9),
+    0.50: (6.07e-9, 4.9e-9, 3.9e-9, 3.1e-9, 2.55e-9, 2.05e-9, 1.7e-9, 1.39e-9),
+    1.30: (3.28e-9, 2.7e-9, 2.2e-9, 1.8e-9, 1.55e-9, 1.3e-9, 1.13e-9, 1.02e-9),
 }
 START     = 2e-9         # the REF edge that starts the ring
 
