@@ -406,7 +406,7 @@ crossings that the specification's ranges allow, on the schematics at
    * - ss_125C_1v71, low res and cap
      - dline
      - Band overlap -6.86% against 10%. The band MIMs at their low value
-       leave a gap between neighbouring bands. Mended by R32 below.
+       leave a gap between neighbouring bands. Still open, see R32 below.
    * - ss_n40C_1v71 and ff_n40C_1v89, high res and cap
      - dline
      - The bench stopped, since band 0 at 0.525 V gave 10 and 11 rising edges
@@ -515,22 +515,28 @@ that this pass mends. The others (R27 to R29 and R33 to R36) stand in
        -6.86%. The floor current rises as 1/R^2 there and each band's span
        shrinks to 1.16 to 1.24x, while the MIM steps stayed near 1.25x.
      - high
-     - Each band MIM and its switch are sized from the step that band
-       measured at that crossing, to about three quarters of its span: 1.12
-       to 1.18x a band.
-     - ``make crossings`` keeps the run: 15.92% overlap and 305.7 to 947.1
-       MHz at ss_125C_1v71 with low res and cap, 83.49% and 145.6 to 1532 MHz
-       at ff_n40C_1v89 with high res and cap (dline at d487e0e). The five
-       corners in CI.
+     - Not mended yet. Each band MIM and its switch were sized from the step
+       that band measured at that crossing, to about three quarters of its
+       span (1.12 to 1.18x a band, d487e0e). That gave 15.92% overlap at the
+       crossing and 83.49% at ff_n40C_1v89 with high res and cap, but it put
+       N = 8 at ff_n40C_1v89 in band 0, where the trim at ICP 31 has a loop
+       gain near 2.2. The trim search there ended 21 codes off and cold start
+       took 487 cycles (model bench at b3bc25b), and N = 16 reached 5.89 MHz
+       at ICPG 5. The former bands are back until the trim runs at its own
+       ICP (R34).
+     - ``make crossings`` keeps the run at ss_125C_1v71 with low res and cap
+       (-6.98%, dline at 704adc0); pending.
    * - R38
      - The block runs and fit cost about 8 CPU-minutes a corner and are paid
        fifteen times (lock, model and the pump fault at five corners).
      - high
-     - The fit's ring runs take 50 steps a cycle and its counter run a 10 ps
-       step, and the lock bench takes the arbiter's balance from the fit.
-       New block runs come under the same limit of about 2 CPU-minutes a
-       corner.
-     - The fit took 1.9 CPU-minutes at ss_125C_1v71 and the model bench 3.67
-       in all (model bench at 292f3b3). Every command bench prints its
-       cpu_min.
+     - The fit's shape band sizes the other bands' ring runs at each VCTRL,
+       every run reads the same three cycles however long it is, and the
+       counter run takes a 10 ps step, so a fast corner no longer simulates
+       twice the cycles it reads. The lock bench takes the arbiter's balance
+       from the fit. New block runs come under the same limit of about 2
+       CPU-minutes a corner. A 50-step ring run was tried and dropped, since
+       the lag run at ff_n40C_1v89 then scattered by 8 ps before its step.
+     - Every command bench prints its cpu_min; the figures of the CI run are
+       in the README's table of benches.
 

@@ -619,10 +619,18 @@ at 704adc0). The bias cell's beta multiplier gives a current of about 1/R^2,
 so with low res the floor current rises and each band's span shrinks to 1.16
 to 1.24x, while the MIM steps stayed near 1.25x. Each MIM and its switch were
 resized from the step that band measured there, to about three quarters of
-its span: 1.12 to 1.18x a band, 98 to 255 fF. The bench then gave 15.92%
-overlap and 305.7 to 947.1 MHz at that crossing (make crossings at d487e0e).
-Band 0 starts higher, 305.7 MHz there against 229.6 before and 235.8 MHz at
-tt, still under the 400 MHz row.
+its span: 1.12 to 1.18x a band, 98 to 255 fF (d487e0e). The bench then gave
+15.92% overlap and 305.7 to 947.1 MHz at that crossing and 66.37% at tt.
+
+The finer steps put the lock points nearer VMID, where K_T is steeper. At
+ff_n40C_1v89 N = 16 reached beta 0.435 and 5.89 MHz at ICPG 5, which ICPG 4
+brought to 4.29 MHz, but N = 8 landed in band 0, where the trim at ICP 31 has
+a loop gain near 2.2. The trim search ended at -16 against an ideal of +5,
+and tracking took the cold start to 487 cycles (model bench at b3bc25b). The
+lock bench's model agreement at tt also rose from 16.73 to 36.32%, since the
+transistors' faster response there is what the model misses (R27). The
+former bands were put back (f92c539). The finer bands can return once the
+trim runs at an ICP of its own (R34).
 
 9. Controller
 =============
@@ -795,3 +803,27 @@ At a 25 ps maximum step the inject bench's arbiter balance moved by 0.6 ps,
 the mux balance by 0.9 ps, and the pump's charge no longer grew with FB's
 delay, so the bench stopped (inject at tt on 292f3b3). It stays at 10 ps and
 runs one search step fewer over a narrower span instead.
+
+11.3 Ring runs at 50 steps a period
+-----------------------------------
+
+At 50 steps a typical period the fit's ring runs took a third less CPU, but
+at ff_n40C_1v89 the lag run, whose typical period in band 3 is about 1.9 ns
+while the ring runs at 1.25 ns, got 33 steps a cycle. Its periods before the
+step scattered by 8.12 ps against a 38.6 ps step, and the fit refused the run
+(model bench at e0ed8cc). The runs are back at 80 steps (b3bc25b).
+
+11.4 Fast corners ran twice the cycles they read
+------------------------------------------------
+
+Every ring run of the fit and the dline bench was long enough for a corner
+1.4 to 1.6x slower than typical, so at ff_n40C_1v89 a run simulated 15 or 16
+cycles of which the fit read 3 after its settling cycles, and the ring runs
+alone took 3.3 CPU-minutes there. Each mean period also took every cycle the
+run happened to hold, while the period still drifts by a few tenths of a
+percent over the first twenty, so the figure depended on the corner's speed.
+One band now sizes the other bands' runs at the same VCTRL, since at a corner
+every band slows by about the same share at a given VCTRL (within 3%), and
+every run reads the same cycles. The dline bench at ff_n40C_1v89 took 6.3
+CPU-minutes against 8.4, with range and overlap within 0.3% (runs on the
+finer bands at 688301c and d487e0e).
