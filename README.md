@@ -43,7 +43,7 @@ the output buffer and the dividers, with the controller's signals as ports).
 
 The table below gives the specification rows with the worst figure over the
 five corners (and mismatch samples where the row has them) from the CI run
-at cec5502, unless another run is named. Figures come from the schematics
+at a9eb9ff, unless another run is named. Figures come from the schematics
 with the kit's junction areas and the architecture's wire estimates, or from
 the real-number model fitted to them where the source says model. The
 sign-off run of CI writes the same table to
@@ -52,30 +52,33 @@ stand in `signoff/pending` with their reasons.
 
 | Row                   | Limit         | Figure (worst, where), source and run                              | Status     |
 |-----------------------|---------------|--------------------------------------------------------------------|------------|
-| range_low             | <= 400 MHz    | 195 MHz at fs_125C_1v89, schematic, dline                           | met        |
-| range_high            | >= 800 MHz    | 913.5 MHz at ss_125C_1v71, schematic, dline                         | met        |
-| band_overlap          | >= 10%        | 25.19% at ss_125C_1v71, schematic, dline                            | met        |
+| range_low             | <= 400 MHz    | 195.3 MHz at fs_125C_1v89, schematic, dline                         | met        |
+| range_high            | >= 800 MHz    | 913.7 MHz at ss_125C_1v71, schematic, dline                         | met        |
+| band_overlap          | >= 10%        | 24.45% at ss_125C_1v71, schematic, dline; -6.98% at ss_125C_1v71 with low res and cap (make crossings at 704adc0) | met at the corners |
 | duty3                 | 47 to 53%     | 48.45 to 51.62%, every corner, schematic, divider                   | met        |
 | duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, schematic, divider                   | met        |
 | duty3_mismatch        | 47 to 53%     | 48.14 to 51.62%, 16 samples at tt, schematic, divider               | met        |
 | duty5_mismatch        | 47 to 53%     | 49.10 to 51.07%, 16 samples at tt, schematic, divider               | met        |
-| lock_typical          | locked        | settled at cycle 14 at tt, schematic with the controller in d_cosim, lock | met  |
-| lock_corners          | locked        | tt, ss, sf and fs settle; ff_n40C_1v89 wanders by 3 to 4 ps a cycle at the 25 ps step and misses the 2 ps settling rule. With the deck at 15 ps all five settled (CI at 50ab571, 79 minutes) | pending |
-| period_error          | <= 40 ps      | 2.05 to 9.82 ps at the four corners that settle, schematic, lock; 11.78 ps at ff_n40C_1v89 at 15 ps (CI at 50ab571) | pending |
-| power                 | <= 10 mW      | 5.254 mW at tt, CLKOUT into 200 fF, dividers idle, lock             | met        |
-| model_agreement       | <= 20%        | 15.43 (tt) to 27.35% (sf_n40C_1v71), schematic against the fitted model, lock | missed |
+| lock_typical          | locked        | settled at cycle 13 at tt, schematic with the controller in d_cosim, lock | met  |
+| lock_corners          | locked        | tt, ss, ff and fs settle at cycles 13 to 17; sf_n40C_1v71 wanders by 1 to 3 ps a cycle at the 25 ps step and misses the 2 ps settling rule | pending |
+| period_error          | <= 40 ps      | 1.985 to 10.22 ps at the four corners that settle, schematic, lock  | pending    |
+| power                 | <= 10 mW      | 5.255 mW at tt, CLKOUT into 200 fF, dividers idle, lock             | met        |
+| model_agreement       | <= 20%        | 15.69 (tt) to 38.39% (ff_n40C_1v89), schematic against the fitted model, lock | missed |
 | period_error_mismatch | <= 40 ps      | 6.915 ps, 16 samples at tt, schematic, inject                       | met        |
-| bandwidth_low         | >= 0.5 MHz    | 0.6041 MHz at ss_125C_1v71, model                                   | met        |
-| bandwidth_high        | <= 5 MHz      | 4.082 MHz at ff_n40C_1v89, model                                    | met        |
+| bandwidth_low         | >= 0.5 MHz    | 0.5947 MHz at ss_125C_1v71, model                                   | met        |
+| bandwidth_high        | <= 5 MHz      | 4.168 MHz at ff_n40C_1v89, model                                    | met        |
 | peaking               | <= 1 dB       | 0 dB at every corner, model                                         | met        |
 | relock                | <= 60 cycles  | 56 cycles for every N and corner, model                             | met        |
 | cold_start            | <= 400 cycles | 303 to 379 cycles over the corners, model                           | met        |
 | logic_bench           | 0 failures    | 0, model at design values, logic                                    | met        |
 | logic_reset           | 0 unknown     | 0 of the controller's outputs after reset, Icarus, logic            | met        |
-| duty1 (stretch)       | 47 to 53%     | 46.79% (ss_125C_1v71) to 53.27% (sf_n40C_1v71), lock                | printed    |
+| duty1 (stretch)       | 47 to 53%     | 46.80% (ss_125C_1v71) to 50.64% (ff_n40C_1v89), none at sf, lock    | printed    |
 | duty3_tight (stretch) | 48.5 to 51.5% | 49.49 to 50.59%, divider                                            | met        |
 | duty5_tight (stretch) | 48.5 to 51.5% | 49.66 to 50.32%, divider                                            | met        |
 | jitter, flow, area    |               | jitter estimate, stock flow, area                                  | not built  |
+
+The three planted faults (the divider's input buffer, the pump DAC's unit
+device and the trim's direction) were each caught in the same CI run.
 
 The lock transient of the lock bench at the typical corner (run at 493a81b),
 drawn by `kaitrim/plot_lock.py` as `make lock` does, is shown below with the
@@ -128,6 +131,26 @@ machine the two commands below do all the set-up and the work.
 of a specification row at every corner and holds each figure to the
 specification. CI (`.ci/run`) runs `make test` and the whole sign-off on every
 configuration, and prints the pending list `signoff/pending`.
+
+CI prints its wall time and its CPU-minutes (the user and system time of
+every process it waited for) as its last line before the exit. The benches
+of the sign-off print their own CPU-minutes as `cpu_min`. The table below
+gives them for the CI run of a9eb9ff, which took 3581 s and 286.0
+CPU-minutes on 8 cores, and for single runs where the bench ran alone. A
+bench that shares the cores with seven others takes about a third more CPU
+than it does alone, so the CI figure is the one to plan with.
+
+| Bench   | Runs in CI            | CPU-minutes a run, CI      | CPU-minutes in CI | Alone                                 |
+|---------|-----------------------|----------------------------|-------------------|---------------------------------------|
+| lock    | 5 corners             | 23.09 to 35.11 (deck 17.99 to 27.41) | 135.9    | 16.12 at tt, deck 12.11 (522b4d5)     |
+| model   | 5 corners             | 4.27 to 6.01               | 24.6              | 3.45 at ss_125C_1v71 (0c0af9a)        |
+| divider | 47 (5 corners x 3 inputs, 16 samples x 2) | 0.48 to 0.94, 1.37 to 1.89 at a 50% input | 37.7 | 0.47 at tt, 47% input (7cda484) |
+| dline   | 5 corners             | 5.41 to 8.85               | 34.1              |                                       |
+| inject  | 16 samples at tt      | 1.19 to 1.49               | 21.3              | 2.05 for the nominal run with the trim reach (141eb8d) |
+| logic   | 1                     | 0.53                       | 0.5               |                                       |
+| faults  | 3, 882 s              |                            | 31.9 with set-up and tests | CI's total less the benches |
+
+CI is over its 200 CPU-minute budget, and the pending list says why.
 
 The design review runs and block benches judge no row, so they stay outside
 the sign-off and CI: `make review` runs each at its corners from
