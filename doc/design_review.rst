@@ -497,7 +497,10 @@ that this pass mends. The others (R27 to R29 and R33 to R36) stand in
        25 ps step, and the arbiter's balance comes from the fit (lock bench
        at tt: 16.12 CPU-minutes against 24.8, same trim and period error).
      - ``.ci/run``'s CPU-minutes at every landing, and the table of benches
-       in the README.
+       in the README. The CI run of a9eb9ff took 3581 s and 286.0
+       CPU-minutes, still over the budget, since the benches take about a
+       third more CPU when they share the cores and the lock deck's idle
+       start stays; pending.
    * - R31
      - The slipped pump DAC made the model bench's enable-time fit refuse the
        pump at four corners, so bandwidth_low had no value and the fault was
