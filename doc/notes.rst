@@ -826,4 +826,7 @@ One band now sizes the other bands' runs at the same VCTRL, since at a corner
 every band slows by about the same share at a given VCTRL (within 3%), and
 every run reads the same cycles. The dline bench at ff_n40C_1v89 took 6.3
 CPU-minutes against 8.4, with range and overlap within 0.3% (runs on the
-finer bands at 688301c and d487e0e).
+finer bands at 688301c and d487e0e). On the former bands, with every bench
+sharing the cores, it took 8.26 CPU-minutes there and 5.41 to 8.85 over the
+corners (CI run of a9eb9ff), so the saving did not show in CI and the bench's
+time stays pending with CI's.
