@@ -49,15 +49,13 @@ def buffered(name, points):
             f"X{name} {name}_src VSS VSS VDD VDD {name} sky130_fd_sc_hd__buf_2"]
 
 
-def deck(shift, trim, table):
+def deck(shift, trim, table, stop=STOP):
     """One injected cycle with DLO's edge shift after REF's at the sources.
 
-    trim None leaves out the pump and bias, for the arbiter and mux runs, which
-    go on past REF's falling edge to show that the decision is held."""
+    trim None leaves out the pump and bias, for the arbiter and mux runs."""
     dlo_edge = REF_AT + shift
     arm_on = dlo_edge - RING + CLOCK_TO_Q
     arm_off = REF_AT + CLOCK_TO_Q
-    stop = STOP if trim is not None else HOLD_STOP
     lines = [
         spice.preamble(f"injection point, DLO {shift * 1e12:+.2f} ps, TRIM {trim}", kit=KIT),
         "VDD VDD 0 {vdd}",
@@ -142,11 +140,11 @@ class Injection:
         self.vdd = vdd
         self.count = 0
 
-    def run(self, shift, trim):
+    def run(self, shift, trim, stop=STOP):
         self.count += 1
         name = f"run{self.count:02d}"
         table = self.folder / f"{name}.txt"
-        spice.run(deck(shift, trim, table), name, self.folder)
+        spice.run(deck(shift, trim, table, stop), name, self.folder)
         data = waves.read_wrdata(table)
         # The pump runs reach offsets of 300 ps, where the mux may keep its
         # select for a cycle, so they measure only the charge.
@@ -176,10 +174,13 @@ def main():
 
     arbiter = bisect(decide, -SPAN, SPAN, STEPS)
 
-    # mux balance at the arbiter's, then once more at its own
+    # Mux balance at the arbiter's, then once more at its own. The search reads
+    # each decision a DLO cycle after the edge and checks it holds that long;
+    # the last run, nearest the balance, goes on past REF's falling edge to
+    # show that the decision is still held when the arbiter rearms.
     nearest = min(runs, key=lambda result: abs(result["offset"] - arbiter))
     first = nearest["mux"]
-    mux = injection.run(nearest["shift"] + first - nearest["offset"], None)["mux"]
+    mux = injection.run(nearest["shift"] + first - nearest["offset"], None, HOLD_STOP)["mux"]
 
     spice.figure("bb_skew_ps", arbiter * 1e12)
     spice.figure("mux_balance_ps", mux * 1e12)
