@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from kaitrim import cosim, fit, lock, modelrun, spice, waves  # noqa: E402
+from kaitrim import cosim, fit, lock, modelrun, shared, spice, waves  # noqa: E402
 from kaitrim.top import (FIRST_REF, ICP_CODE, KIT, RATIO, REF_PERIOD,  # noqa: E402
                          bits, includes, instance, refine_lock_voltage, static,
                          switched)
@@ -268,10 +268,10 @@ def main():
     where, vdd = levels()
     folder = Path(where["dir"])
 
-    # block runs and fit, as the model bench makes them
-    params, _ = fit.fit(folder, vdd)
+    # block runs and fit, shared with the model bench at this corner
+    params, _, fitted = fit.shared_fit(where, vdd)
     params_file = folder / "params.txt"
-    fit.write_params(params_file, params, notes=[f"fitted at {where['corner']} from the block runs in this folder"])
+    fit.write_params(params_file, params, notes=[f"fitted at {where['corner']} from the block runs in {fitted}"])
 
     # codes: the band and lock voltage from the fit, refined on the whole IP
     band, coarse = fit.fitted_lock(params, RATIO, REF_PERIOD)
@@ -329,6 +329,6 @@ if __name__ == "__main__":
         main()
         spice.figure("cpu_min", spice.cpu_minutes())
     except (spice.SimulationError, waves.WaveError, fit.FitError, modelrun.ModelRunError,
-            cosim.CosimError) as error:
+            cosim.CosimError, shared.SharedError) as error:
         print(f"lock: {error}", file=sys.stderr)
         sys.exit(1)

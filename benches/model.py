@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kaitrim import fit, spice, waves                                 # noqa: E402
+from kaitrim import fit, shared, spice, waves                         # noqa: E402
 from kaitrim.modelrun import ModelRunError, build, simulate           # noqa: E402
 from kaitrim import loopmeasure as measure                            # noqa: E402
 
@@ -102,10 +102,10 @@ def main():
     folder = Path(where["dir"])
     vdd = where["vdd"]
 
-    params, side = fit.fit(folder, vdd)
+    # block runs and fit, shared with the lock bench at this corner
+    params, side, fitted = fit.shared_fit(where, vdd)
     params_file = folder / "params.txt"
-    fit.write_params(params_file, params, notes=[f"fitted at {where['corner']} from the block runs in this folder"])
-    fit.read_params(params_file)
+    fit.write_params(params_file, params, notes=[f"fitted at {where['corner']} from the block runs in {fitted}"])
     spice.figure("icp_unit_up_ua", params["icp_up"] * 1e6)
     spice.figure("icp_unit_dn_ua", params["icp_dn"] * 1e6)
     spice.figure("trim_step_pct", params["trim_step"] * 100)
@@ -156,6 +156,6 @@ if __name__ == "__main__":
         main()
         spice.figure("cpu_min", spice.cpu_minutes())
     except (spice.SimulationError, waves.WaveError, fit.FitError, measure.MeasureError,
-            ModelRunError) as error:
+            ModelRunError, shared.SharedError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from kaitrim import shared
+
 ROOT    = Path(__file__).resolve().parents[1]
 WRAPPER = ROOT / "benches" / "ctrl_cosim.sv"
 LIBRARY = "ctrl_cosim.so"
@@ -51,30 +53,40 @@ ENABLE, STANDBY, MANUAL, OE = 1, 2, 4, 8
 # Build
 # ----------------------------------------------------------------------------
 
-def build(folder):
-    """Compile the controller and its wrapper into a d_cosim library with Verilator."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+def build(folder=None):
+    """Compile the controller and its wrapper into a d_cosim library with
+    Verilator, once for every bench with the same sources."""
     if not shutil.which("ngspice") or not shutil.which("verilator"):
         raise CosimError("ngspice and verilator are both needed for the controller's d_cosim build")
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources or not WRAPPER.exists():
         raise CosimError("no controller sources in rtl/ or no wrapper in benches/")
-    for path in [WRAPPER, *sources]:
-        shutil.copy(path, folder / path.name)
     command = ["ngspice", "vlnggen", WRAPPER.name, *[path.name for path in sources],
                "--", "--top-module", "ctrl_cosim"]
-    result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True)
-    (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
-    # vlnggen names its library after a .v file only, so these sources give ".so"
-    unnamed = folder / ".so"
-    if unnamed.exists():
-        unnamed.rename(folder / LIBRARY)
-    library = folder / LIBRARY
-    if result.returncode != 0 or not library.exists():
-        raise CosimError(f"vlnggen gave no {LIBRARY} (exit {result.returncode}); see {folder / 'vlnggen.log'}")
-    return library
+
+    def make(where):
+        for path in [WRAPPER, *sources]:
+            shutil.copy(path, where / path.name)
+        result = subprocess.run(command, cwd=where, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True)
+        (where / "vlnggen.log").write_text(result.stdout + result.stderr)
+        # vlnggen names its library after a .v file only, so these sources give ".so"
+        unnamed = where / ".so"
+        if unnamed.exists():
+            unnamed.rename(where / LIBRARY)
+        if result.returncode != 0 or not (where / LIBRARY).exists():
+            raise CosimError(f"vlnggen gave no {LIBRARY} (exit {result.returncode}):\n"
+                             + "\n".join((result.stdout + result.stderr).splitlines()[-10:]))
+
+    try:
+        built = shared.once("ctrl_cosim", [" ".join(command), WRAPPER, *sources], make)
+    except shared.SharedError as error:
+        raise CosimError(str(error)) from None
+    if folder is not None:
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "vlnggen.log").write_text(f"controller library built in {built}\n")
+    return built / LIBRARY
 
 
 # ----------------------------------------------------------------------------

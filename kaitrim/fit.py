@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaitrim import spice, waves
+from kaitrim import shared, spice, waves
 
 
 class FitError(ValueError):
@@ -1070,3 +1070,44 @@ def fit(folder, vdd):
     side["shape_miss"] = residual
     side["periods"] = periods
     return params, side
+
+
+# ----------------------------------------------------------------------------
+# One fit a corner
+# ----------------------------------------------------------------------------
+
+# The lock and model benches fit the same blocks at the same corner, so the
+# first to start makes the fit and the other reads it.
+FIT_CODE = ("fit.py", "spice.py", "waves.py", "shared.py")
+
+
+def fit_inputs(where, vdd):
+    """Everything that the fit's result depends on: the corner, the cells
+    without their comment lines, which name the bench, and the fit's code."""
+    try:
+        netlist = Path(where["netlist"]).read_text()
+    except OSError as error:
+        raise FitError(f"no cells at {where['netlist']}: {error.strerror}") from None
+    cells = "\n".join(line for line in netlist.splitlines() if not line.lstrip().startswith("*"))
+    code = [Path(__file__).parent / name for name in FIT_CODE]
+    return [where["corner"], f"{vdd:.6g}", Path(where["header"]), cells, *code,
+            spice.kit_path()]
+
+
+def shared_fit(where, vdd):
+    """The fit at the corner, made once for every bench with the same inputs.
+
+    Returns the parameters as read back from their file, so that every bench
+    uses the same digits, the side figures, and the folder of the block runs."""
+    def make(folder):
+        params, side = fit(folder, vdd)
+        write_params(folder / "params.txt", params,
+                     notes=[f"fitted at {where['corner']} from the block runs in {folder}"])
+        (folder / "side.txt").write_text(f"shape_miss {side['shape_miss']:.9g}\n")
+
+    folder = shared.once(f"fit-{where['corner']}", fit_inputs(where, vdd), make)
+    params = read_params(folder / "params.txt")
+    words = (folder / "side.txt").read_text().split()
+    if len(words) != 2 or words[0] != "shape_miss" or not NUMBER.match(words[1]):
+        raise FitError(f"{folder / 'side.txt'} is not 'shape_miss value'")
+    return params, {"shape_miss": float(words[1])}, folder

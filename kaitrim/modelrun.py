@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kaitrim import shared
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -22,22 +24,33 @@ def sources():
     return [str(path) for path in model + rtl + [ROOT / "benches" / "model_tb.sv"]]
 
 
-def build(folder):
-    """The model testbench, compiled once without optimisation, since each run is short."""
-    folder = Path(folder)
-    objects = folder / "obj"
+def build(folder=None):
+    """The model testbench, compiled once without optimisation, since each run
+    is short. One build serves every bench with the same sources; folder is
+    kept for callers that name their own."""
+    paths = [Path(path) for path in sources()]
     command = ["verilator", "--binary", "--timing", "--assert", "--top-module", "model_tb",
-               "-o", "model_tb", "-Mdir", str(objects),
-               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *sources()]
+               "-o", "model_tb", "-Mdir", "obj",
+               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *[str(path) for path in paths]]
+
+    def make(where):
+        try:
+            result = subprocess.run(command, cwd=where, capture_output=True, text=True,
+                                    stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise ModelRunError("verilator is not installed") from None
+        (where / "verilator.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise ModelRunError(f"verilator exit {result.returncode}:\n"
+                                + "\n".join((result.stdout + result.stderr).splitlines()[-10:]))
+
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise ModelRunError("verilator is not installed") from None
-    (folder / "verilator.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ModelRunError(f"verilator exit {result.returncode}, see {folder / 'verilator.log'}")
-    return objects / "model_tb"
+        built = shared.once("model_tb", [" ".join(command), *paths], make)
+    except shared.SharedError as error:
+        raise ModelRunError(str(error)) from None
+    if folder is not None:
+        (Path(folder) / "verilator.log").write_text(f"model testbench built in {built}\n")
+    return built / "obj" / "model_tb"
 
 
 def simulate(binary, folder, name, arguments):

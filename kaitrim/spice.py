@@ -77,12 +77,16 @@ def subckt_names(text):
     return {match.lower() for match in re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
 
 
-def kit_cells(names):
-    """Subcircuits of the kit's standard cells, taken from the PDK's SPICE."""
+def kit_path():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("PDK_ROOT is unset")
-    path = Path(root) / KIT_SPICE
+    return Path(root) / KIT_SPICE
+
+
+def kit_cells(names):
+    """Subcircuits of the kit's standard cells, taken from the PDK's SPICE."""
+    path = kit_path()
     try:
         text = path.read_text()
     except OSError:
