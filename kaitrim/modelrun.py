@@ -25,13 +25,14 @@ def sources():
 
 
 def build(folder=None):
-    """The model testbench, compiled once without optimisation, since each run
-    is short. One build serves every bench with the same sources; folder is
-    kept for callers that name their own."""
+    """The model testbench, one build for every bench with the same sources.
+    Optimised, since the runs of five corners and the faults share it: 32 s
+    to build against 29 s unoptimised, and an N = 16 loop run in 0.51 s
+    against 3.65 s, with the same log. folder gets a note of the build."""
     paths = [Path(path) for path in sources()]
     command = ["verilator", "--binary", "--timing", "--assert", "--top-module", "model_tb",
                "-o", "model_tb", "-Mdir", "obj",
-               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *[str(path) for path in paths]]
+               "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O1", *[str(path) for path in paths]]
 
     def make(where):
         try:
