@@ -830,3 +830,30 @@ finer bands at 688301c and d487e0e). On the former bands, with every bench
 sharing the cores, it took 8.26 CPU-minutes there and 5.41 to 8.85 over the
 corners (CI run of a9eb9ff), so the saving did not show in CI and the bench's
 time stays pending with CI's.
+
+11.5 The same fit made twice at a corner
+----------------------------------------
+
+The lock and model benches each ran the block runs and the fit at every
+corner, about 3.3 CPU-minutes at tt alone, although both fit the same cells
+from the same decks. Each also compiled the model testbench, and the lock
+bench the controller's d_cosim library, at every corner. The first bench to
+reach the fit at a corner now makes it under a lock in build/shared, keyed by
+the corner, the cells (less their comment lines, which name the bench) and the
+fit's own code, and the other waits for it and reads the same parameter file.
+The two builds are shared the same way, keyed by their sources. At tt the
+model bench gave the same figures, and the lock bench after it the same trim,
+settling, period error and agreement, with 2.8 CPU-minutes before its deck
+against about 5 (runs at 8b6dcee). The model testbench is now built
+optimised, since one build serves every corner: an N = 16 loop run takes
+0.51 s against 3.65 s, with the same log.
+
+11.6 Inject runs past REF's fall
+--------------------------------
+
+Every arbiter run of the inject bench went on 9 ns past the decision, to REF's
+falling edge, to show that the decision was held, although the search reads
+only the decision. The search's runs now stop a DLO cycle after the edge and
+check that the decision holds that long, and only the last run, nearest the
+balance, goes on past REF's fall. Samples 1 and 2 at tt gave the same
+figures, at 0.86 and 0.88 CPU-minutes alone (38ca04f).
