@@ -99,18 +99,20 @@ C {lab_pin.sym} 1480 600 0 0 {name=l99 lab=ENB}
 C {lab_pin.sym} 1520 630 0 1 {name=l100 lab=ST}
 C {lab_pin.sym} 1520 600 0 1 {name=l101 lab=VDD}
 T {third of the pull-up stack} 1560 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MS2 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l48 lab=ST}
 C {lab_pin.sym} 580 600 0 0 {name=l49 lab=NG}
 C {lab_pin.sym} 620 630 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 620 600 0 1 {name=l51 lab=VSS}
 T {pulls ST down once the core runs} 660 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MS3 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {L = 4 um keeps the kick on until NG nears its final level} 660 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MS3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l52 lab=PG}
 C {lab_pin.sym} 880 600 0 0 {name=l53 lab=ST}
 C {lab_pin.sym} 920 630 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 920 600 0 1 {name=l55 lab=VSS}
 T {kicks the mirror on} 960 590 0 0 0.2 0.2 {}
+T {L = 0.15 um pulls PG down hard while ST is still low} 960 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MS4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l56 lab=ST}
 C {lab_pin.sym} 880 400 0 0 {name=l57 lab=ENB}
@@ -118,28 +120,32 @@ C {lab_pin.sym} 920 430 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 920 400 0 1 {name=l59 lab=VSS}
 T {holds ST low while off} 960 390 0 0 0.2 0.2 {}
 T {ladder, gates only} 1200 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MLAD L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -180 0 1 {name=l60 lab=VDD}
-C {lab_pin.sym} 1180 -150 0 0 {name=l61 lab=ENB}
-C {lab_pin.sym} 1220 -120 0 1 {name=l62 lab=LTOP}
-C {lab_pin.sym} 1220 -150 0 1 {name=l63 lab=VDD}
-T {header, 5 mV drop at 10 uA} 1260 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 0 0 0 {name=R1 L=9.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -30 0 1 {name=l64 lab=LTOP}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=MLAD L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -180 0 1 {name=l60 lab=LADDER_SWITCH}
+C {lab_pin.sym} 1180 -150 0 0 {name=l61 lab=EN}
+C {lab_pin.sym} 1220 -120 0 1 {name=l62 lab=VLO}
+C {lab_pin.sym} 1220 -150 0 1 {name=l63 lab=VSS}
+T {ladder switch, under 3 mV drop} 1260 -160 0 0 0.2 0.2 {}
+T {The switch is placed between R3 and VLO rather than at the top. While off, VHI and VMID} 1260 -140 0 0 0.2 0.2 {}
+T {rest at VDD and VLO at VSS, so the slow mode of the ladder starts at less than half} 1260 -125 0 0 0.2 0.2 {}
+T {of its size from 0 V. It is an NMOS because a PMOS below VHI dropped 39 mV at sf.} 1260 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 0 0 0 {name=R1 L=6.65 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 -30 0 1 {name=l64 lab=VDD}
 C {lab_pin.sym} 1200 30 0 1 {name=l65 lab=VHI}
 C {lab_pin.sym} 1180 0 0 0 {name=l66 lab=VSS}
-T {0.55 V of 1.8 V, less the header drop} 1240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 100 0 0 {name=R2 L=6.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {0.55 V of 1.8 V} 1240 -10 0 0 0.2 0.2 {}
+T {R1 to R4 carry 11 uA at tt, which with the 0.29 pF caps sets the settling time} 1240 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 100 0 0 {name=R2 L=4.26 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 70 0 1 {name=l67 lab=VHI}
 C {lab_pin.sym} 1200 130 0 1 {name=l68 lab=VMID}
 C {lab_pin.sym} 1180 100 0 0 {name=l69 lab=VSS}
 T {0.35 V} 1240 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 200 0 0 {name=R3 L=6.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 200 0 0 {name=R3 L=4.23 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 170 0 1 {name=l70 lab=VMID}
-C {lab_pin.sym} 1200 230 0 1 {name=l71 lab=VLO}
+C {lab_pin.sym} 1200 230 0 1 {name=l71 lab=LADDER_SWITCH}
 C {lab_pin.sym} 1180 200 0 0 {name=l72 lab=VSS}
-T {0.35 V} 1240 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 300 0 0 {name=R4 L=9.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {0.35 V, less the switch drop} 1240 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 300 0 0 {name=R4 L=6.70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 270 0 1 {name=l73 lab=VLO}
 C {lab_pin.sym} 1200 330 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 1180 300 0 0 {name=l75 lab=VSS}
@@ -171,7 +177,7 @@ C {capa.sym} 400 830 0 0 {name=C5 m=1 value=2f}
 C {lab_pin.sym} 400 800 0 1 {name=l90 lab=ST}
 C {lab_pin.sym} 400 860 0 1 {name=l91 lab=VSS}
 C {capa.sym} 500 830 0 0 {name=C6 m=1 value=2f}
-C {lab_pin.sym} 500 800 0 1 {name=l92 lab=LTOP}
+C {lab_pin.sym} 500 800 0 1 {name=l92 lab=LADDER_SWITCH}
 C {lab_pin.sym} 500 860 0 1 {name=l93 lab=VSS}
 C {capa.sym} 600 830 0 0 {name=C7 m=1 value=2f}
 C {lab_pin.sym} 600 800 0 1 {name=l102 lab=STA}
