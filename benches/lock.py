@@ -23,13 +23,13 @@ PHASE_STEP = 250e-12
 SETTLE_PS  = 2.0
 SETTLE_RUN = 8
 
-# The controller releases the ring's resets about twenty reference cycles
+# The controller releases the ring's resets about fourteen reference cycles
 # after its own reset and the detector two cycles later. None of that can be
-# cut, since the register writes take two cycles and the bias wait sixteen.
+# cut, since the register writes take two cycles and the bias wait ten.
 # After the release the run lasts as long as the settling rule and the period
 # error need at the slowest corner, which settled at cycle 17 at a 25 ps step,
 # with five cycles to spare.
-START_CYCLES = 20
+START_CYCLES = 14
 CYCLES       = 24
 
 # The transistor loop rang without settling at a loop gain of 0.55 (sf, ICPG 4)

@@ -39,8 +39,8 @@ module kaitrim_seq (
   // Cycle counts
   // --------------------------------------------------------------------------
 
-  // the bias settles 192 ns after EN at tt and 246 ns at ss in the model's fit
-  localparam logic [6:0] BIAS_CYCLES   = 7'd16;
+  // the bias settles at most 146 ns after EN (fs) in the model's fit
+  localparam logic [6:0] BIAS_CYCLES   = 7'd10;
   localparam logic [6:0] WAKE_CYCLES   = 7'd10;
   localparam logic [6:0] PRESET_CYCLES = 7'd2;
   localparam logic [6:0] SEARCH_CYCLES = 7'd12;
