@@ -792,9 +792,9 @@ CPU as the cycles after it, about 16 s each at tt. Nothing switches there but
 the reference, yet every step is held to the deck's 25 ps maximum, and
 ngspice keeps one maximum for the whole run. Device bypass took a quarter off
 those cycles but moved VCTRL by 5.5 mV in 245 ns, so it was not kept. The
-controller's sequence fixes the count (two register writes and sixteen cycles
-of bias wait), so the deck now ends sooner instead, five cycles after the
-slowest corner's settling.
+controller's sequence fixes the count (two register writes and the bias
+wait), so the deck now ends sooner instead, five cycles after the slowest
+corner's settling, and the bias wait is shorter (11.7).
 
 11.2 Inject bench at a coarser step
 -----------------------------------
@@ -857,3 +857,19 @@ only the decision. The search's runs now stop a DLO cycle after the edge and
 check that the decision holds that long, and only the last run, nearest the
 balance, goes on past REF's fall. Samples 1 and 2 at tt gave the same
 figures, at 0.86 and 0.88 CPU-minutes alone (38ca04f).
+
+11.7 Bias wait of sixteen cycles
+--------------------------------
+
+The controller waited 16 reference cycles (320 ns) for the bias, since the
+fit's bias enable time was 146 to 249 ns over the corners, above the 200 ns
+budget at ss_125C_1v71 and fs_125C_1v89. At all corners but sf_n40C_1v71 it
+was set by VMID settling to 5 mV: the ladder charged every tap from 0 V
+through about 264 kOhm into its 0.29 pF caps. At sf_n40C_1v71 the start-up
+kick ended early and IREF then charged at the core current. The ladder's
+switch moved to an NMOS above VLO, so that while it is off the upper taps rest
+at VDD; the ladder is 1.4 times shorter; and the start-up kick holds until the
+core nears its level. The enable time became 115 to 146 ns (bias bench and fit
+at the five corners, f487e3f) with IREF, IFLOOR and the taps within 0.2% and
+the bias bench's power 5.3 to 8.5% higher, and the controller now waits 10
+cycles (200 ns). The lock deck runs 38 cycles against 44 (da033e9).
