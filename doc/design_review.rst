@@ -526,9 +526,21 @@ that this pass mends. The others (R27 to R29 and R33 to R36) stand in
        gain near 2.2. The trim search there ended 21 codes off and cold start
        took 487 cycles (model bench at b3bc25b), and N = 16 reached 5.89 MHz
        at ICPG 5. The former bands are back until the trim runs at its own
-       ICP (R34).
+       ICP (R34). A floor copy of 1x IFLOOR (W = 2 um against 2.5) widened
+       every band at its slow end: 22.58% at the crossing and 85.69% at
+       ff_n40C_1v89 with high res and cap (dline, make crossings' corners, on
+       da033e9 with that width), but K_T at VMID steepened at the fast corner
+       and flattened near VHI at the slow one, so with one ICPG for every band
+       bandwidth_high reached 5.14 MHz at ff_n40C_1v89 (N = 14 in band 3 at
+       0.966 V) and bandwidth_low fell to 0.5604 MHz at ss_125C_1v71 (model
+       bench, same tree). A floor copy of 1.1x (W = 2.2 um) gave 4.97 MHz at
+       ff_n40C_1v89 (model bench), and its dline run at the crossing stopped
+       on ngspice's time step too small in one band run, so it has no
+       overlap figure there. Both were dropped. The floor can come down once
+       ICP carries a per-band factor (R35), which holds the bandwidth rows
+       while K_T steepens.
      - ``make crossings`` keeps the run at ss_125C_1v71 with low res and cap
-       (-6.98%, dline at 704adc0); pending.
+       (-6.98%, dline at 704adc0); pending after three attempts.
    * - R38
      - The block runs and fit cost about 8 CPU-minutes a corner and are paid
        fifteen times (lock, model and the pump fault at five corners).
