@@ -632,6 +632,20 @@ transistors' faster response there is what the model misses (R27). The
 former bands were put back (f92c539). The finer bands can return once the
 trim runs at an ICP of its own (R34).
 
+A smaller floor was tried next, since it widens every band at its slow end
+without moving the steps. A floor copy of 1x IFLOOR (W = 2 um against 2.5)
+gave 22.58% at the crossing and 85.69% at ff_n40C_1v89 with high res and cap,
+209.3 to 921.8 MHz at the first (dline, make crossings' corners, on da033e9
+with that width). But a smaller floor is a smaller share of the ring's
+current at VMID, so K_T there steepens at the fast corner, while near VHI at
+the slow corner it flattens. With one ICPG for every band the model bench
+gave 5.14 MHz at ff_n40C_1v89 (N = 14, band 3, 0.966 V) against 5 MHz and
+0.5604 MHz at ss_125C_1v71, from 0.5947. A floor copy of 1.1x gave 4.97 MHz
+at ff_n40C_1v89, and its dline run at the crossing stopped on ngspice's time
+step too small in one band run. Both were dropped: the floor can come down
+once ICP carries a factor for each band that holds beta as K_T steepens
+(R35).
+
 9. Controller
 =============
 
