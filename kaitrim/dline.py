@@ -156,7 +156,7 @@ def control(runs, vdd, folder=".", length=1.0, lengths=None):
             f"alter VB1 dc = {b1:.4g}",
             f"alter VB0 dc = {b0:.4g}",
             f"alter VCT dc = {vctrl:.4g}",
-            f"tran 5p {stop:.4g} 0 {max_step(band, vctrl):.3g}",
+            spice.tran(5e-12, stop, max_step(band, vctrl)),
             f"wrdata {folder}/{run_name(band, vctrl)}.txt v(OUT) i(VDDL)",
             "destroy all",
         ]

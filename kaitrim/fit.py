@@ -309,7 +309,7 @@ def ring_control(runs, vdd, lengths=None):
         lines += [f"alter VB{2 - index} dc = {vdd * bit:.4g}" for index, bit in enumerate(band_bits(band))]
         lines += [
             f"alter VCT dc = {vctrl:.4g}",
-            f"tran 5p {stop:.4g} 0 {typical / STEPS:.3g}",
+            spice.tran(5e-12, stop, typical / STEPS),
             f"wrdata {ring_name(band, vctrl)}.txt v(OUT)",
             "destroy all",
         ]
@@ -491,7 +491,7 @@ def ring_lag(folder, vdd, band, vctrl):
         lag_netlist(high, low, step_at),
         "",
         ".control", "set wr_singlescale", "set wr_vecnames", *lines,
-        f"tran 5p {stop:.4g} 0 {typical_period(band, vctrl) / STEPS:.3g}",
+        spice.tran(5e-12, stop, typical_period(band, vctrl) / STEPS),
         "wrdata lag.txt v(OUT) v(VCTRL)",
         "quit", ".endc", ".end",
     ])

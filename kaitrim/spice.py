@@ -2,6 +2,7 @@
 # spice.py    ngspice runs for command benches
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import resource
@@ -146,6 +147,22 @@ def run(deck, name, folder):
         if found:
             raise SimulationError(f"{name}: '{line.strip()}' in {log}\n{tail(text)}")
     return text
+
+
+def tran(step, stop, max_step):
+    """ngspice's tran line at steps of at most max_step, its stop moved later
+    by less than a step, to half a step past a multiple of max_step.
+
+    Where nothing switches faster than max_step allows, ngspice steps on a grid
+    of max_step from 0, and a stop on that grid leaves a last step of a few
+    ulps, at which the run fails on a time step too small."""
+    if not (step > 0 and stop > 0 and max_step > 0):
+        raise SimulationError(f"tran needs positive times, not {step}, {stop}, {max_step}")
+    largest = float(f"{max_step:.3g}")
+    moved = (math.floor(stop / largest) + 0.5) * largest
+    if moved < stop:
+        moved += largest
+    return f"tran {step:.4g} {moved:.9g} 0 {largest:.3g}"
 
 
 def tail(text, lines=15):

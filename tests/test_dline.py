@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from kaitrim import dline
+from kaitrim import dline, spice
 
 
 def clock(period, cycles=14, step=2e-12, rise=30e-12, vdd=1.8, start=0.4e-9):
@@ -70,7 +70,7 @@ def test_longer_runs_stop_later():
     usual = dline.stop_time(0, dline.VLO)
     assert dline.stop_time(0, dline.VLO, 3.0) - dline.START == pytest.approx(3 * (usual - dline.START))
     deck = dline.control([(0, 0.525)], 1.8, length=3.0)
-    assert f"tran 5p {dline.stop_time(0, 0.525, 3.0):.4g}" in deck
+    assert spice.tran(5e-12, dline.stop_time(0, 0.525, 3.0), dline.max_step(0, 0.525)) in deck
 
 
 def test_flat_output_fails():

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from kaitrim import fit
+from kaitrim import fit, spice
 
 VMID = 0.9
 
@@ -158,8 +158,8 @@ def test_ring_control_stops_each_run_at_its_length():
     deck = fit.ring_control([(0, 0.5), (7, 1.3)], 1.8, {(0, 0.5): 1.0, (7, 1.3): 2.0})
     first = fit.START + (fit.SETTLE + fit.CYCLES + 1) * fit.typical_period(0, 0.5)
     second = fit.START + (fit.SETTLE + fit.CYCLES + 1) * 2.0 * fit.typical_period(7, 1.3)
-    assert f"tran 5p {first:.4g} " in deck
-    assert f"tran 5p {second:.4g} " in deck
+    assert spice.tran(5e-12, first, fit.typical_period(0, 0.5) / fit.STEPS) in deck
+    assert spice.tran(5e-12, second, fit.typical_period(7, 1.3) / fit.STEPS) in deck
 
 
 # ----------------------------------------------------------------------------

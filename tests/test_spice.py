@@ -56,3 +56,35 @@ def test_cpu_minutes_counts_a_waited_child():
                     "while time.process_time() < end: pass"], check=True)
     added = (spice.cpu_minutes() - before) * 60
     assert 0.5 < added < 6
+
+
+def stop_of(line):
+    fields = line.split()
+    assert fields[0] == "tran" and fields[3] == "0"
+    return float(fields[2]), float(fields[4])
+
+
+def test_tran_stop_off_the_step_grid():
+    # 25.6 ns at 20 ps steps is on the grid and failed in ngspice
+    stop, largest = stop_of(spice.tran(5e-12, 25.6e-9, 2e-11))
+    assert largest == 2e-11
+    assert stop == pytest.approx(25.61e-9, abs=1e-16)
+
+
+def test_tran_stop_never_earlier_nor_a_step_later():
+    for wanted, largest in ((25.6e-9, 2e-11), (30.28e-9, 1.81e-11), (18.4e-9, 1.39e-11), (1e-9, 3e-10)):
+        stop, step = stop_of(spice.tran(5e-12, wanted, largest))
+        assert wanted <= stop < wanted + step
+        assert (stop / step) % 1 == pytest.approx(0.5, abs=1e-6)
+
+
+def test_tran_rounds_the_step_as_written():
+    stop, step = stop_of(spice.tran(5e-12, 10e-9, 1.2345e-11))
+    assert step == 1.23e-11
+    assert (stop / step) % 1 == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("times", [(0, 1e-9, 1e-11), (5e-12, -1e-9, 1e-11), (5e-12, 1e-9, 0)])
+def test_tran_refuses_times_not_positive(times):
+    with pytest.raises(spice.SimulationError):
+        spice.tran(*times)
