@@ -407,6 +407,9 @@ crossings that the specification's ranges allow, on the schematics at
      - dline
      - Band overlap -6.86% against 10%. The band MIMs at their low value
        leave a gap between neighbouring bands. Still open, see R32 below.
+       On 5d901bb, with the bias of f487e3f, -8.03% and 229.8 to 929.5 MHz;
+       the run before it (da033e9) had stopped at the last step of one ring
+       run, which the ring runs now avoid.
    * - ss_n40C_1v71 and ff_n40C_1v89, high res and cap
      - dline
      - The bench stopped, since band 0 at 0.525 V gave 10 and 11 rising edges
@@ -540,7 +543,8 @@ that this pass mends. The others (R27 to R29 and R33 to R36) stand in
        ICP carries a per-band factor (R35), which holds the bandwidth rows
        while K_T steepens.
      - ``make crossings`` keeps the run at ss_125C_1v71 with low res and cap
-       (-6.98%, dline at 704adc0); pending after three attempts.
+       (-6.98%, dline at 704adc0; -8.03% at 5d901bb); pending after three
+       attempts.
    * - R38
      - The block runs and fit cost about 8 CPU-minutes a corner and are paid
        fifteen times (lock, model and the pump fault at five corners).

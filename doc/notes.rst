@@ -646,6 +646,20 @@ step too small in one band run. Both were dropped: the floor can come down
 once ICP carries a factor for each band that holds beta as K_T steepens
 (R35).
 
+8.7 Ring run stopped at its last step
+------------------------------------
+
+At ss_125C_1v71 with low res and cap the dline bench stopped on ngspice's
+time step too small at the very stop of band 5's run at 0.525 V: 25.6 ns at
+steps of at most 20 ps on da033e9, and 26.66 ns with a floor copy of 1.1x.
+Both stops are whole multiples of the largest step. Where the ring's edges
+are slow enough for every step to be the largest, ngspice steps on that grid
+from 0 and, after more than a thousand additions, comes to rest a few ulps
+short of the stop; the last step, 2.5e-23 s, then fails. The ring runs of the
+dline bench and of the fit now stop half a step past the grid, later by less
+than a step. The same crossing then ran through: band overlap -8.03%, 229.8
+to 929.5 MHz (make crossings' run of the dline bench at 5d901bb).
+
 9. Controller
 =============
 
