@@ -164,6 +164,11 @@ def closed_loop(folder, vdd, band, trim, icpg, vstart):
         "xb_oe b_rstb VSS VSS VDDB VDDB OE sky130_fd_sc_hd__buf_2",
         instance(),
         f".ic v(VCTRL)={vstart:.4f}",
+        # With EN low the ladder carries no current and its taps rest at the
+        # rails; without this hint the operating point under VCTRL's .ic took
+        # VMID to 7.49 V through the resistor model's voltage term and held it
+        "* operating point hint only: the ladder's taps where EN low leaves them",
+        f".nodeset v(xk.xcore.vhi)={vdd:.4g} v(xk.xcore.vmid)={vdd:.4g} v(xk.xcore.vlo)=0",
         # XSPICE devices would cut trtol from 7 to 1 for the whole deck and slow
         # the analog steps severalfold; the controller's edges are breakpoints anyway
         ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
