@@ -536,10 +536,10 @@ that this pass mends. The others (R27 to R29 and R33 to R36) stand in
        and flattened near VHI at the slow one, so with one ICPG for every band
        bandwidth_high reached 5.14 MHz at ff_n40C_1v89 (N = 14 in band 3 at
        0.966 V) and bandwidth_low fell to 0.5604 MHz at ss_125C_1v71 (model
-       bench, same tree). A floor copy of 1.1x (W = 2.2 um) gave 4.97 MHz at
-       ff_n40C_1v89 (model bench), and its dline run at the crossing stopped
-       on ngspice's time step too small in one band run, so it has no
-       overlap figure there. Both were dropped. The floor can come down once
+       bench, same tree). A floor copy of 1.1x (W = 2.2 um) gave 10.78% at the
+       crossing (dline on 5d901bb with that width), but bandwidth_high
+       reached 5.141 MHz at sf_n40C_1v71 and 4.97 MHz at ff_n40C_1v89 (model
+       bench, same tree). Both were dropped. The floor can come down once
        ICP carries a per-band factor (R35), which holds the bandwidth rows
        while K_T steepens.
      - ``make crossings`` keeps the run at ss_125C_1v71 with low res and cap

@@ -640,11 +640,11 @@ with that width). But a smaller floor is a smaller share of the ring's
 current at VMID, so K_T there steepens at the fast corner, while near VHI at
 the slow corner it flattens. With one ICPG for every band the model bench
 gave 5.14 MHz at ff_n40C_1v89 (N = 14, band 3, 0.966 V) against 5 MHz and
-0.5604 MHz at ss_125C_1v71, from 0.5947. A floor copy of 1.1x gave 4.97 MHz
-at ff_n40C_1v89, and its dline run at the crossing stopped on ngspice's time
-step too small in one band run. Both were dropped: the floor can come down
-once ICP carries a factor for each band that holds beta as K_T steepens
-(R35).
+0.5604 MHz at ss_125C_1v71, from 0.5947. A floor copy of 1.1x gave 10.78%
+at the crossing (dline on 5d901bb with that width) and 4.97 MHz at
+ff_n40C_1v89, but 5.141 MHz at sf_n40C_1v71 (model bench, same tree). Both
+were dropped: the floor can come down once ICP carries a factor for each band
+that holds beta as K_T steepens (R35).
 
 8.7 Ring run stopped at its last step
 ------------------------------------
