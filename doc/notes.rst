@@ -562,6 +562,24 @@ times faster with the same time points and frequency, and the deck at
 sf_n40C_1v71 took 19.35 CPU-minutes. KLU breaks ``.noise``, which the jitter
 bench will need without it.
 
+7.11 Operating point with the ladder off
+----------------------------------------
+
+After the bias's ladder switch moved above VLO (f487e3f), the lock deck at tt
+gave a first valid error of -2829 ps and a duty of 13.68% on CLKOUT, and the
+bench stopped since the model's first error did not move with VCTRL (lock
+bench at da033e9). With EN low the ladder carries no current, and the
+operating point under VCTRL's .ic failed dynamic gmin stepping; true gmin
+stepping then settled on VMID at 7.49 V, with an internal node of the kit's
+resistor model at 8.41 V, and the transient held it there while VCTRL climbed
+from 1.0 to 2.36 V in 100 ns before the controller's enable. A plain .op of
+the same deck gives VMID at 1.8 V, and so did the deck with the former bias.
+The lock deck now gives the operating point a hint (.nodeset) of the taps
+where EN low leaves them, VHI and VMID at VDD and VLO at 0 V, which ngspice
+drops after the first iterations. The deck at tt then settled at cycle 12,
+with a period error of 8.573 ps and a first valid error of -114.9 ps (lock
+bench at 53fb53e).
+
 8. Delay line
 =============
 
