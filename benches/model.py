@@ -41,7 +41,7 @@ def loop_figures(binary, folder, params_file, ratio):
         f"+standby={','.join(STANDBY)}"])
     log, marks = measure.read_log(log_path, measure.LOOP_COLUMNS)
     rows, start = measure.segment(log, marks, "enable")
-    figures = {"cold": measure.cycles_to_lock(rows, start)}
+    figures = {"cold": counted(rows, start, COLD)}
     last = slice(-measure.SETTLE_RUN, None)
     figures["band"] = int(rows["band"][-1])
     figures["trim"] = int(rows["trim"][-1])
@@ -50,9 +50,21 @@ def loop_figures(binary, folder, params_file, ratio):
     relocks = []
     for index, _ in enumerate(STANDBY):
         rows, start = measure.segment(log, marks, "exit", index)
-        relocks.append(measure.cycles_to_lock(rows, start))
+        relocks.append(counted(rows, start, RELOCK))
     figures["relock"] = relocks
+    figures["locked"] = figures["cold"] <= COLD
     return figures
+
+
+def counted(rows, start, length):
+    """Cycles to lock, or one past the run where the loop did not lock in it:
+    a loop out of lock is a result that the rows judge, not a run to refuse."""
+    try:
+        return measure.cycles_to_lock(rows, start)
+    except measure.NoLock as outcome:
+        print(f"model: no lock within the {length}-cycle run ({outcome}); "
+              f"printed as {length + 1} cycles, one past the run")
+        return length + 1
 
 
 def tone_run(binary, folder, params_file, ratio, codes, name, tones, settle):
@@ -126,12 +138,20 @@ def main():
     for ratio in RATIOS:
         try:
             codes = loop_figures(binary, folder, params_file, ratio)
-            codes["bw"], codes["peaking"] = tone_figures(binary, folder, params_file, ratio, codes)
-            codes["beta"] = betas(params, ratio, codes)
+            if codes["locked"]:
+                codes["bw"], codes["peaking"] = tone_figures(binary, folder, params_file, ratio, codes)
+                codes["beta"] = betas(params, ratio, codes)
+            else:
+                # a loop out of lock has no bandwidth to hold the row's least
+                # figure, and no response to give a peaking
+                print(f"model: N = {ratio} did not lock, so its bandwidth is printed as 0 MHz "
+                      "and it has no peaking or loop gain")
+                codes["bw"], codes["peaking"], codes["beta"] = 0.0, None, {}
             results[ratio] = codes
         except (measure.MeasureError, ModelRunError) as error:
             failures.append(f"N = {ratio}: {error}")
             continue
+        spice.figure(f"n{ratio}_locked", int(codes["locked"]))
         spice.figure(f"n{ratio}_band", codes["band"])
         spice.figure(f"n{ratio}_vlock_v", codes["vlock"])
         for name, value in codes["beta"].items():
@@ -145,8 +165,15 @@ def main():
             print(f"model: {failure}", file=sys.stderr)
         sys.exit(1)
     spice.figure("bw_min_mhz", min(result["bw"] for result in results.values()) * 1e-6)
-    spice.figure("bw_max_mhz", max(result["bw"] for result in results.values()) * 1e-6)
-    spice.figure("peaking_db", max(result["peaking"] for result in results.values()))
+    locked = [result for result in results.values() if result["locked"]]
+    if len(locked) < len(results):
+        print(f"model: bw_max_mhz and peaking_db are over the {len(locked)} of {len(results)} "
+              "ratios that locked; the others fail cold_start and bandwidth_low")
+    if not locked:
+        print("model: no ratio locked, so there is no greatest bandwidth or peaking", file=sys.stderr)
+        sys.exit(1)
+    spice.figure("bw_max_mhz", max(result["bw"] for result in locked) * 1e-6)
+    spice.figure("peaking_db", max(result["peaking"] for result in locked))
     spice.figure("relock_cycles", max(max(result["relock"]) for result in results.values()))
     spice.figure("cold_cycles", max(result["cold"] for result in results.values()))
 

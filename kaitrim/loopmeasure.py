@@ -16,6 +16,11 @@ class MeasureError(ValueError):
     pass
 
 
+class NoLock(MeasureError):
+    """The loop did not lock within the run: an outcome of the loop, which the
+    rows judge, unlike a log that cannot be read."""
+
+
 # ----------------------------------------------------------------------------
 # Model logs
 # ----------------------------------------------------------------------------
@@ -91,8 +96,10 @@ def settled_from(errors, limit=SETTLE_LIMIT, run=SETTLE_RUN):
 def lock_rise(lock):
     """Index of LOCK's last rise; LOCK must rise and be high at the end."""
     lock = np.asarray(lock) > 0.5
-    if lock.size == 0 or not lock[-1]:
-        raise MeasureError("LOCK is not high at the end of the run")
+    if lock.size == 0:
+        raise MeasureError("no LOCK samples")
+    if not lock[-1]:
+        raise NoLock("LOCK is not high at the end of the run")
     if lock[0]:
         raise MeasureError("LOCK is already high at the start of the run")
     return int(np.nonzero(~lock[:-1] & lock[1:])[0][-1] + 1)
@@ -102,7 +109,7 @@ def cycles_to_lock(rows, start):
     """Reference cycles from start to the later of LOCK's rise and settling."""
     settled = settled_from(rows["period_err"])
     if settled is None:
-        raise MeasureError(f"the period error never stays within {SETTLE_LIMIT * 1e12:.0f} ps "
+        raise NoLock(f"the period error never stays within {SETTLE_LIMIT * 1e12:.0f} ps "
                            f"for {SETTLE_RUN} cycles")
     index = max(lock_rise(rows["lock"]), settled)
     return int(rows["cycle"][index] - start)

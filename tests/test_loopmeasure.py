@@ -182,6 +182,24 @@ def test_count_fails_without_settling_or_lock():
         measure.cycles_to_lock(rows([0] * 10 + [1] * 30 + [0] * 10, [5e-12] * 50), 100)
 
 
+def test_a_loop_out_of_lock_is_an_outcome_not_a_garbled_log():
+    # never within the limit, and settled with LOCK low at the end: the loop's own result
+    for lock, errors in (([0] * 5 + [1] * 45, [100e-12] * 50), ([0] * 50, [5e-12] * 50),
+                         ([0] * 10 + [1] * 30 + [0] * 10, [5e-12] * 50)):
+        with pytest.raises(measure.NoLock):
+            measure.cycles_to_lock(rows(lock, errors), 100)
+
+
+def test_lock_high_from_the_start_or_missing_is_not_taken_for_no_lock():
+    for lock in ([1] * 50, []):
+        errors = [5e-12] * len(lock) if lock else [5e-12] * 50
+        with pytest.raises(measure.MeasureError) as raised:
+            measure.cycles_to_lock(rows(lock, errors) if lock else
+                                   {"cycle": np.arange(50.0), "lock": np.array([]),
+                                    "period_err": np.array(errors)}, 0)
+        assert not isinstance(raised.value, measure.NoLock)
+
+
 def test_lock_that_falls_and_rises_counts_to_the_last_rise():
     lock = [0] * 10 + [1] * 5 + [0] * 5 + [1] * 30
     assert measure.cycles_to_lock(rows(lock, [5e-12] * 50), 100) == 20
