@@ -501,9 +501,13 @@ that this pass mends. The others (R27 to R29 and R33 to R36) stand in
        at tt: 16.12 CPU-minutes against 24.8, same trim and period error).
      - ``.ci/run``'s CPU-minutes at every landing, and the table of benches
        in the README. The CI run of a9eb9ff took 3581 s and 286.0
-       CPU-minutes, still over the budget, since the benches take about a
-       third more CPU when they share the cores and the lock deck's idle
-       start stays; pending.
+       CPU-minutes. With one fit a corner shared by the lock and model
+       benches (8b6dcee), the model testbench built optimised (56b8577), the
+       inject bench's search runs cut at the decision (38ca04f) and the bias
+       wait cut to 10 cycles (f487e3f, da033e9), the CI run of 934f29e in a
+       fresh clone took 2337 s and 184.5 CPU-minutes: lock 86.4, divider
+       34.7, dline 31.0, inject 9.1, model 1.2, logic 0.4, faults, set-up
+       and tests 21.6.
    * - R31
      - The slipped pump DAC made the model bench's enable-time fit refuse the
        pump at four corners, so bandwidth_low had no value and the fault was
@@ -515,7 +519,14 @@ that this pass mends. The others (R27 to R29 and R33 to R36) stand in
        way. The patch is unchanged.
      - The pump_unit_width fault in CI. With the patch the model bench gave
        bandwidth_low 0.1062 MHz at tt and 0.1214 MHz at ss_125C_1v71 (model
-       bench at 292f3b3).
+       bench at 292f3b3). In the CI run of 934f29e the patched pump left
+       N = 8 out of lock at fs_125C_1v89, the bench refused the corner, and
+       the fault was not counted though the other four corners gave 0.1245
+       to 0.3701 MHz. A ratio out of lock is now a result: its cold start
+       and relock are printed one past their runs and its bandwidth as 0
+       (da655db). With the patch at fs_125C_1v89 the bench then gave
+       bandwidth_low 0 MHz, cold_start 561 and relock 201 cycles (model
+       bench at da655db with the patch).
    * - R32
      - At ss_125C_1v71 with low res and cap adjacent bands overlapped by
        -6.86%. The floor current rises as 1/R^2 there and each band's span
@@ -557,5 +568,10 @@ that this pass mends. The others (R27 to R29 and R33 to R36) stand in
        CPU-minutes a corner. A 50-step ring run was tried and dropped, since
        the lag run at ff_n40C_1v89 then scattered by 8 ps before its step.
      - Every command bench prints its cpu_min; the figures of the CI run are
-       in the README's table of benches.
+       in the README's table of benches. The lock and model benches read one
+       fit a corner from a shared, locked cache keyed by the cells and the
+       fit's code (8b6dcee), about 2.2 CPU-minutes a corner at ss_125C_1v71
+       (ring runs 1.7 of them); in the CI run of 934f29e the model bench
+       took 0.13 to 0.66 CPU-minutes a corner and the lock bench 14.44 to
+       22.46 with its deck.
 

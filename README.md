@@ -43,7 +43,7 @@ the output buffer and the dividers, with the controller's signals as ports).
 
 The table below gives the specification rows with the worst figure over the
 five corners (and mismatch samples where the row has them) from the CI run
-at a9eb9ff, unless another run is named. Figures come from the schematics
+at 934f29e, unless another run is named. Figures come from the schematics
 with the kit's junction areas and the architecture's wire estimates, or from
 the real-number model fitted to them where the source says model. The
 sign-off run of CI writes the same table to
@@ -54,25 +54,25 @@ stand in `signoff/pending` with their reasons.
 |-----------------------|---------------|--------------------------------------------------------------------|------------|
 | range_low             | <= 400 MHz    | 195.3 MHz at fs_125C_1v89, schematic, dline                         | met        |
 | range_high            | >= 800 MHz    | 913.7 MHz at ss_125C_1v71, schematic, dline                         | met        |
-| band_overlap          | >= 10%        | 24.45% at ss_125C_1v71, schematic, dline; -6.98% at ss_125C_1v71 with low res and cap (make crossings at 704adc0) | met at the corners |
+| band_overlap          | >= 10%        | 24.45% at ss_125C_1v71, schematic, dline; -8.03% at ss_125C_1v71 with low res and cap (make crossings' dline run at 5d901bb) | met at the corners |
 | duty3                 | 47 to 53%     | 48.45 to 51.62%, every corner, schematic, divider                   | met        |
 | duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, schematic, divider                   | met        |
 | duty3_mismatch        | 47 to 53%     | 48.14 to 51.62%, 16 samples at tt, schematic, divider               | met        |
 | duty5_mismatch        | 47 to 53%     | 49.10 to 51.07%, 16 samples at tt, schematic, divider               | met        |
-| lock_typical          | locked        | settled at cycle 13 at tt, schematic with the controller in d_cosim, lock | met  |
-| lock_corners          | locked        | tt, ss, ff and fs settle at cycles 13 to 17; sf_n40C_1v71 wanders by 1 to 3 ps a cycle at the 25 ps step and misses the 2 ps settling rule | pending |
-| period_error          | <= 40 ps      | 1.985 to 10.22 ps at the four corners that settle, schematic, lock  | pending    |
-| power                 | <= 10 mW      | 5.255 mW at tt, CLKOUT into 200 fF, dividers idle, lock             | met        |
-| model_agreement       | <= 20%        | 15.69 (tt) to 38.39% (ff_n40C_1v89), schematic against the fitted model, lock | missed |
+| lock_typical          | locked        | settled at cycle 12 at tt, schematic with the controller in d_cosim, lock | met  |
+| lock_corners          | locked        | tt, ss and ff settle at cycles 12 to 16; fs_125C_1v89 and sf_n40C_1v71 wander by 1 to 3 ps a cycle at the 25 ps step and miss the 2 ps settling rule | pending |
+| period_error          | <= 40 ps      | 1.767 to 10.18 ps at the three corners that settle, schematic, lock | pending    |
+| power                 | <= 10 mW      | 5.261 mW at tt, CLKOUT into 200 fF, dividers idle, lock             | met        |
+| model_agreement       | <= 20%        | 20.33 (tt) to 42.32% (ff_n40C_1v89), schematic against the fitted model, lock | missed |
 | period_error_mismatch | <= 40 ps      | 6.915 ps, 16 samples at tt, schematic, inject                       | met        |
-| bandwidth_low         | >= 0.5 MHz    | 0.5947 MHz at ss_125C_1v71, model                                   | met        |
-| bandwidth_high        | <= 5 MHz      | 4.168 MHz at ff_n40C_1v89, model                                    | met        |
+| bandwidth_low         | >= 0.5 MHz    | 0.5948 MHz at ss_125C_1v71, model                                   | met        |
+| bandwidth_high        | <= 5 MHz      | 4.127 MHz at ff_n40C_1v89, model                                    | met        |
 | peaking               | <= 1 dB       | 0 dB at every corner, model                                         | met        |
 | relock                | <= 60 cycles  | 56 cycles for every N and corner, model                             | met        |
-| cold_start            | <= 400 cycles | 303 to 379 cycles over the corners, model                           | met        |
+| cold_start            | <= 400 cycles | 297 to 373 cycles over the corners, model                           | met        |
 | logic_bench           | 0 failures    | 0, model at design values, logic                                    | met        |
 | logic_reset           | 0 unknown     | 0 of the controller's outputs after reset, Icarus, logic            | met        |
-| duty1 (stretch)       | 47 to 53%     | 46.80% (ss_125C_1v71) to 50.64% (ff_n40C_1v89), none at sf, lock    | printed    |
+| duty1 (stretch)       | 47 to 53%     | 46.80% (ss_125C_1v71) to 50.60% (ff_n40C_1v89), none at fs and sf, lock | printed |
 | duty3_tight (stretch) | 48.5 to 51.5% | 49.49 to 50.59%, divider                                            | met        |
 | duty5_tight (stretch) | 48.5 to 51.5% | 49.66 to 50.32%, divider                                            | met        |
 | jitter, flow, area    |               | jitter estimate, stock flow, area                                  | not built  |
@@ -135,22 +135,25 @@ configuration, and prints the pending list `signoff/pending`.
 CI prints its wall time and its CPU-minutes (the user and system time of
 every process it waited for) as its last line before the exit. The benches
 of the sign-off print their own CPU-minutes as `cpu_min`. The table below
-gives them for the CI run of a9eb9ff, which took 3581 s and 286.0
-CPU-minutes on 8 cores, and for single runs where the bench ran alone. A
-bench that shares the cores with seven others takes about a third more CPU
-than it does alone, so the CI figure is the one to plan with.
+gives them for the CI run of 934f29e in a fresh clone, which took 2337 s and
+184.5 CPU-minutes on 8 cores, and for single runs where the bench ran alone.
+A bench that shares the cores with seven others takes more CPU than it does
+alone, so the CI figure is the one to plan with.
 
 | Bench   | Runs in CI            | CPU-minutes a run, CI      | CPU-minutes in CI | Alone                                 |
 |---------|-----------------------|----------------------------|-------------------|---------------------------------------|
-| lock    | 5 corners             | 23.09 to 35.11 (deck 17.99 to 27.41) | 135.9    | 16.12 at tt, deck 12.11 (522b4d5)     |
-| model   | 5 corners             | 4.27 to 6.01               | 24.6              | 3.45 at ss_125C_1v71 (0c0af9a)        |
-| divider | 47 (5 corners x 3 inputs, 16 samples x 2) | 0.48 to 0.94, 1.37 to 1.89 at a 50% input | 37.7 | 0.47 at tt, 47% input (7cda484) |
-| dline   | 5 corners             | 5.41 to 8.85               | 34.1              |                                       |
-| inject  | 16 samples at tt      | 1.19 to 1.49               | 21.3              | 2.05 for the nominal run with the trim reach (141eb8d) |
-| logic   | 1                     | 0.53                       | 0.5               |                                       |
-| faults  | 3, 882 s              |                            | 31.9 with set-up and tests | CI's total less the benches |
+| lock    | 5 corners             | 14.44 to 22.46 (deck 10.79 to 17.30), the fit included | 86.4 | 16.97 at tt, deck 12.88, with two other benches (53fb53e) |
+| model   | 5 corners             | 0.13 to 0.66, the lock bench's fit read | 1.2          | 0.82 at tt with the fit made (56b8577) |
+| divider | 47 (5 corners x 3 inputs, 16 samples x 2) | 0.41 to 0.96, 1.05 to 1.38 at a 50% input | 34.7 | 0.47 at tt, 47% input (7cda484) |
+| dline   | 5 corners             | 5.41 to 7.53               | 31.0              | 4.23 at ss_125C_1v71 with low res and cap, floor copy of 1x (da033e9 with MFM1 at 2 um) |
+| inject  | 16 samples at tt      | 0.54 to 0.66               | 9.1               | 0.86 and 0.88 for samples 1 and 2 (38ca04f) |
+| logic   | 1                     | 0.40                       | 0.4               |                                       |
+| faults  | 3, 523 s              | the divider and model benches of the patched copies, 18.9 | 21.6 with set-up and tests | CI's total less the benches |
 
-CI is over its 200 CPU-minute budget, and the pending list says why.
+The lock and model benches read one fit a corner: the first to reach it makes
+it and the other waits, so the fit's block runs (about 2.2 CPU-minutes a
+corner) stand in the lock bench's figure. The planted faults run in copies of
+the project, which make their own fits.
 
 The design review runs and block benches judge no row, so they stay outside
 the sign-off and CI: `make review` runs each at its corners from
