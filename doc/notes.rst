@@ -827,6 +827,20 @@ flows or flows the wrong way. With the slip the model bench gave a unit
 current of 1.97 uA, an enable time of 457 ns and bandwidth_low of 0.1062 MHz
 at tt, and 0.1214 MHz at ss_125C_1v71 (model bench at 292f3b3 with the patch).
 
+10.10 A ratio out of lock stopped the model bench
+-------------------------------------------------
+
+With the pump fault planted, N = 8 at fs_125C_1v89 ended its cold run with
+VCTRL at 0.18 V in band 3 and never locked, and the model bench stopped on
+"the period error never stays within 40 ps", so bandwidth_low had no value
+there and the fault was not counted, although the other four corners gave
+0.1245 to 0.3701 MHz (CI run of 934f29e). A loop out of lock is the loop's
+own result, not an unreadable run: the bench now prints its cold start and
+relock one cycle past their runs (561 and 201) and its bandwidth as 0 MHz,
+and takes the greatest bandwidth and the peaking over the ratios that locked,
+saying so. A log that cannot be read still stops the bench, and a corner
+where no ratio locks has no greatest bandwidth and stops it too.
+
 11. Run time
 ============
 
