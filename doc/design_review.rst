@@ -507,7 +507,10 @@ that this pass mends. The others (R27 to R29 and R33 to R36) stand in
        wait cut to 10 cycles (f487e3f, da033e9), the CI run of 934f29e in a
        fresh clone took 2337 s and 184.5 CPU-minutes: lock 86.4, divider
        34.7, dline 31.0, inject 9.1, model 1.2, logic 0.4, faults, set-up
-       and tests 21.6.
+       and tests 21.6. The CI run of 43debf4 in a fresh clone, green with
+       the three faults caught, took 2077 s and 165.7 CPU-minutes: lock
+       85.5, divider 27.4, dline 24.2, inject 9.2, model 1.1, logic 0.4,
+       faults, set-up and tests 17.8.
    * - R31
      - The slipped pump DAC made the model bench's enable-time fit refuse the
        pump at four corners, so bandwidth_low had no value and the fault was
@@ -526,7 +529,8 @@ that this pass mends. The others (R27 to R29 and R33 to R36) stand in
        and relock are printed one past their runs and its bandwidth as 0
        (da655db). With the patch at fs_125C_1v89 the bench then gave
        bandwidth_low 0 MHz, cold_start 561 and relock 201 cycles (model
-       bench at da655db with the patch).
+       bench at da655db with the patch), and the CI run of 43debf4 counted
+       the fault as caught.
    * - R32
      - At ss_125C_1v71 with low res and cap adjacent bands overlapped by
        -6.86%. The floor current rises as 1/R^2 there and each band's span

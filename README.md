@@ -43,7 +43,7 @@ the output buffer and the dividers, with the controller's signals as ports).
 
 The table below gives the specification rows with the worst figure over the
 five corners (and mismatch samples where the row has them) from the CI run
-at 934f29e, unless another run is named. Figures come from the schematics
+at 43debf4, unless another run is named. Figures come from the schematics
 with the kit's junction areas and the architecture's wire estimates, or from
 the real-number model fitted to them where the source says model. The
 sign-off run of CI writes the same table to
@@ -135,20 +135,21 @@ configuration, and prints the pending list `signoff/pending`.
 CI prints its wall time and its CPU-minutes (the user and system time of
 every process it waited for) as its last line before the exit. The benches
 of the sign-off print their own CPU-minutes as `cpu_min`. The table below
-gives them for the CI run of 934f29e in a fresh clone, which took 2337 s and
-184.5 CPU-minutes on 8 cores, and for single runs where the bench ran alone.
+gives them for the CI run of 43debf4 in a fresh clone, which took 2077 s and
+165.7 CPU-minutes on 8 cores, and for single runs where the bench ran alone.
+The run before it, of 934f29e, took 2337 s and 184.5 CPU-minutes.
 A bench that shares the cores with seven others takes more CPU than it does
 alone, so the CI figure is the one to plan with.
 
 | Bench   | Runs in CI            | CPU-minutes a run, CI      | CPU-minutes in CI | Alone                                 |
 |---------|-----------------------|----------------------------|-------------------|---------------------------------------|
-| lock    | 5 corners             | 14.44 to 22.46 (deck 10.79 to 17.30), the fit included | 86.4 | 16.97 at tt, deck 12.88, with two other benches (53fb53e) |
-| model   | 5 corners             | 0.13 to 0.66, the lock bench's fit read | 1.2          | 0.82 at tt with the fit made (56b8577) |
-| divider | 47 (5 corners x 3 inputs, 16 samples x 2) | 0.41 to 0.96, 1.05 to 1.38 at a 50% input | 34.7 | 0.47 at tt, 47% input (7cda484) |
-| dline   | 5 corners             | 5.41 to 7.53               | 31.0              | 4.23 at ss_125C_1v71 with low res and cap, floor copy of 1x (da033e9 with MFM1 at 2 um) |
-| inject  | 16 samples at tt      | 0.54 to 0.66               | 9.1               | 0.86 and 0.88 for samples 1 and 2 (38ca04f) |
-| logic   | 1                     | 0.40                       | 0.4               |                                       |
-| faults  | 3, 523 s              | the divider and model benches of the patched copies, 18.9 | 21.6 with set-up and tests | CI's total less the benches |
+| lock    | 5 corners             | 14.53 to 20.82 (deck 10.89 to 15.82), the fit included | 85.5 | 16.97 at tt, deck 12.88, with two other benches (53fb53e) |
+| model   | 5 corners             | 0.13 to 0.61, the lock bench's fit read | 1.1          | 0.82 at tt with the fit made (56b8577) |
+| divider | 47 (5 corners x 3 inputs, 16 samples x 2) | 0.37 to 0.81, 0.98 to 1.34 at a 50% input | 27.4 | 0.47 at tt, 47% input (7cda484) |
+| dline   | 5 corners             | 4.12 to 5.66               | 24.2              | 4.23 at ss_125C_1v71 with low res and cap, floor copy of 1x (da033e9 with MFM1 at 2 um) |
+| inject  | 16 samples at tt      | 0.54 to 0.62               | 9.2               | 0.86 and 0.88 for samples 1 and 2 (38ca04f) |
+| logic   | 1                     | 0.44                       | 0.4               |                                       |
+| faults  | 3, 458 s              | the divider and model benches of the patched copies, 17.4 | 17.8 with set-up and tests | CI's total less the benches |
 
 The lock and model benches read one fit a corner: the first to reach it makes
 it and the other waits, so the fit's block runs (about 2.2 CPU-minutes a
