@@ -110,7 +110,7 @@ def cycles_to_lock(rows, start):
     settled = settled_from(rows["period_err"])
     if settled is None:
         raise NoLock(f"the period error never stays within {SETTLE_LIMIT * 1e12:.0f} ps "
-                           f"for {SETTLE_RUN} cycles")
+                     f"for {SETTLE_RUN} cycles")
     index = max(lock_rise(rows["lock"]), settled)
     return int(rows["cycle"][index] - start)
 

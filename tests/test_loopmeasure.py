@@ -191,12 +191,11 @@ def test_a_loop_out_of_lock_is_an_outcome_not_a_garbled_log():
 
 
 def test_lock_high_from_the_start_or_missing_is_not_taken_for_no_lock():
-    for lock in ([1] * 50, []):
-        errors = [5e-12] * len(lock) if lock else [5e-12] * 50
+    high_from_start = rows([1] * 50, [5e-12] * 50)
+    missing = dict(high_from_start, lock=np.array([]))
+    for case in (high_from_start, missing):
         with pytest.raises(measure.MeasureError) as raised:
-            measure.cycles_to_lock(rows(lock, errors) if lock else
-                                   {"cycle": np.arange(50.0), "lock": np.array([]),
-                                    "period_err": np.array(errors)}, 0)
+            measure.cycles_to_lock(case, 100)
         assert not isinstance(raised.value, measure.NoLock)
 
 

@@ -146,7 +146,7 @@ alone, so the CI figure is the one to plan with.
 | lock    | 5 corners             | 14.53 to 20.82 (deck 10.89 to 15.82), the fit included | 85.5 | 16.97 at tt, deck 12.88, with two other benches (53fb53e) |
 | model   | 5 corners             | 0.13 to 0.61, the lock bench's fit read | 1.1          | 0.82 at tt with the fit made (56b8577) |
 | divider | 47 (5 corners x 3 inputs, 16 samples x 2) | 0.37 to 0.81, 0.98 to 1.34 at a 50% input | 27.4 | 0.47 at tt, 47% input (7cda484) |
-| dline   | 5 corners             | 4.12 to 5.66               | 24.2              | 4.23 at ss_125C_1v71 with low res and cap, floor copy of 1x (da033e9 with MFM1 at 2 um) |
+| dline   | 5 corners             | 4.12 to 5.66               | 24.2              |                                       |
 | inject  | 16 samples at tt      | 0.54 to 0.62               | 9.2               | 0.86 and 0.88 for samples 1 and 2 (38ca04f) |
 | logic   | 1                     | 0.44                       | 0.4               |                                       |
 | faults  | 3, 458 s              | the divider and model benches of the patched copies, 17.4 | 17.8 with set-up and tests | CI's total less the benches |
