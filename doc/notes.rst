@@ -3,6 +3,10 @@ Kaitrim design notes
 ===================
 
 Each entry is a failure met during design, with its cause and its fix.
+Figures come from the schematics (with the kit's junction areas and the
+architecture's wire estimates) through the bench named beside them, or from
+the model fitted to them where that bench is the model bench; none comes from
+an extracted layout.
 
 1. Closed loop
 ==============
