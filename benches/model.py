@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kaitrim import fit, shared, spice, waves                         # noqa: E402
-from kaitrim.modelrun import ModelRunError, build, simulate           # noqa: E402
+from kaitrim.modelrun import ModelRunError, build, released_errors, simulate  # noqa: E402
 from kaitrim import loopmeasure as measure                            # noqa: E402
 
 RATIOS      = tuple(range(8, 17))
@@ -88,6 +88,32 @@ def tone_figures(binary, folder, params_file, ratio, codes):
         low = tone_run(binary, folder, params_file, ratio, codes, f"tones_low_n{ratio}", LOW_TONES, LOW_SETTLE)
         tones, gains = LOW_TONES + TONES, np.concatenate([low, gains])
     return measure.bandwidth(tones, gains), measure.peaking_db(gains)
+
+
+STEP_RATIO  = 16
+STEP_PHASE  = 150e-12      # first detector error of the step, ring early
+STEP_START  = 26           # manual run's cycles before the detector's first valid sample
+STEP_CYCLES = 40
+ICPG        = 5            # the controller's ICPG after reset
+
+
+def step_figures(binary, folder, params_file, params, codes):
+    """Overshoot of the N = 16 loop's response to a phase step: the model in
+    MANUAL at the loop run's band and trim with the controller's ICPG, VCTRL
+    started so that the ring is STEP_PHASE early at the first valid sample."""
+    band = codes["band"]
+    grid = [params[f"grid_v{index}"] for index in range(len(fit.GRID))]
+    periods = [params[f"band{band}_t{index}"] for index in range(len(fit.GRID))]
+    slope = fit.pchip(grid, periods, codes["vlock"], derivative=True)
+    if not slope < 0:
+        raise measure.MeasureError(f"band {band}'s period does not fall at {codes['vlock']:.3f} V")
+    vstart = codes["vlock"] + STEP_PHASE / (STEP_RATIO * -slope)
+    log = simulate(binary, folder, "step_n16", [
+        f"+params={params_file}", "+mode=manual", f"+n={STEP_RATIO}", f"+band={band}",
+        f"+trim={codes['trim']}", f"+icpg={ICPG}", f"+cycles={STEP_START + STEP_CYCLES}",
+        f"+vctrl0={vstart:.6f}"])
+    errors, _ = released_errors(log)
+    return errors, measure.step_overshoot(errors, measure.SETTLE_RUN // 2)
 
 
 def betas(params, ratio, codes):
@@ -174,6 +200,14 @@ def main():
         sys.exit(1)
     spice.figure("bw_max_mhz", max(result["bw"] for result in locked) * 1e-6)
     spice.figure("peaking_db", max(result["peaking"] for result in locked))
+    if STEP_RATIO in results and results[STEP_RATIO]["locked"]:
+        errors, overshoot = step_figures(binary, folder, params_file, params, results[STEP_RATIO])
+        np.savetxt(folder / "step_n16.txt", errors * 1e12, fmt="%.3f",
+                   header="model FB less REF at the detector after a phase step, N = 16, ps")
+        spice.figure("step_first_error_ps", errors[0] * 1e12)
+        spice.figure("step_overshoot_pct", overshoot * 100)
+    else:
+        print(f"model: N = {STEP_RATIO} did not lock, so it has no phase step to give an overshoot")
     spice.figure("relock_cycles", max(max(result["relock"]) for result in results.values()))
     spice.figure("cold_cycles", max(result["cold"] for result in results.values()))
 

@@ -937,3 +937,42 @@ core nears its level. The enable time became 115 to 146 ns (bias bench and fit
 at the five corners, f487e3f) with IREF, IFLOOR and the taps within 0.2% and
 the bias bench's power 5.3 to 8.5% higher, and the controller now waits 10
 cycles (200 ns). The lock deck runs 38 cycles against 44 (da033e9).
+
+12. Loop gain and step response
+===============================
+
+12.1 The pump's charge near zero error
+--------------------------------------
+
+The transistor loop overshot at ff_n40C_1v89 and the model, started from the
+same first error, never crossed zero: model_agreement 20 to 42% (CI runs of
+934f29e and 43debf4). The two blocks were compared at the N = 16 lock point
+outside the benches (block runs on the cells of 99dd0cb, one run a corner).
+The detector and pump, with REFD and FB from kit drivers and VCTRL held, gave
+each picosecond of phase error 1.9 to 2.1 times the charge of the pump's DC
+current near zero error at tt, ff_n40C_1v89 and sf_n40C_1v71 (1.4 times at
+ss_125C_1v71), falling to 1.25 to 1.4 times at 150 ps. The current during a
+pulse carries the steering switches' gate feedthrough, and when DN turns on
+while UP is on, the net current into VCTRL rose to about twice UP's for some
+75 ps at ff_n40C_1v89 instead of falling to zero. The ring, stepped through the
+pump and filter by a 1 ns DN pulse, followed VCTRL with time constants of
+7.9 ns at ff_n40C_1v89 and 12.1 ns at ss_125C_1v71, within 7% of the fit's
+lag run (8.46 and 12.5 ns), and with K_T within 10% of the ring runs.
+
+Cause: the model's pump gave the DC currents times the pulse widths, which
+misses the pump's charge by up to half near lock, so its loop gain was short
+of the transistors' by 1.4 to 2 times. Fix: the fit runs the detector and
+pump at the lock point through fifteen phase errors from -300 to +300 ps at
+two ICP codes, and tables the charge beyond the model's own pulses against
+FB less REFD at the pins; the model adds that charge to VCTRL at each
+detector event, linear in the ICP units between the two codes (a run at ICP
+14 at ss_125C_1v71 and ff_n40C_1v89 lay within 0.4 fC of that line, where a
+charge in proportion to the units missed by up to 1.9 fC). The run takes
+about 25 s a corner. With the table, the model started from the transistors'
+first errors of the CI run of 99dd0cb, with that run's codes and ICPG, gave
+agreements of 3.4% at tt and 7.8% at sf_n40C_1v71 (20.3% and none before),
+but 41% at ss_125C_1v71 and ff_n40C_1v89: there the transistors' first
+correction is 25.3 ps against the model's 18.5 ps at ss_125C_1v71, while
+VCTRL moved by the same 4.5 mV in both, so the ring in the loop follows
+VCTRL faster than the stepped ring does. Halving the lag gave 11.4% and
+20.9% there but 28.9% at tt, so no single lag serves; this is still open.

@@ -26,6 +26,9 @@ SLOWEST     = 1.6            # longest period at a corner against the typical
 MARGIN      = 1.2            # other bands' runs against the shape band's period
 STEPS       = 80             # largest time step, a fraction of the typical period
 WIRE        = "20f"
+# FB less REFD of the detector events in the pump charge run (section below)
+KICK_OFFSETS = (-300e-12, -150e-12, -100e-12, -70e-12, -40e-12, -20e-12, -10e-12, 0.0,
+                10e-12, 20e-12, 40e-12, 70e-12, 100e-12, 150e-12, 300e-12)
 
 KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_2",)
 
@@ -37,7 +40,8 @@ KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_2",)
 NAMES = (
     ["vdd", "vmid", "vhi", "vlo", "t_bias_en", "t_pump_en", "c_filter", "icp_up", "icp_dn",
      "trim_step", "leak", "pfd_reset", "pfd_skew", "bb_skew", "mux_skew", "mux_delay", "clock_to_q",
-     "line_lag"]
+     "line_lag", "kick_units_lo", "kick_units_hi"]
+    + [f"kick_{name}{index}" for name in ("d", "lo", "hi") for index in range(len(KICK_OFFSETS))]
     + [f"band{band}_c{order}" for band in BANDS for order in range(3)]
     + ["vctrl_min", "vctrl_max", "cmp_off_hi", "cmp_off_mid", "cmp_off_lo"]
     + [f"icp_weight{bit}" for bit in range(5)]
@@ -502,6 +506,159 @@ def ring_lag(folder, vdd, band, vctrl):
         return fit_lag(edges, step_at)
     except FitError as error:
         raise FitError(f"lag run, band {band} at {vctrl:.3f} V: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Detector and pump charge against phase error
+# ----------------------------------------------------------------------------
+
+# The pump's charge for a detector event is not its DC current times the
+# difference of the UP and DN widths: near zero phase error each picosecond
+# of error moves 1.4 to 2.1 times the DC current's charge, falling to 1.2 to
+# 1.4 times at 150 ps (block runs at the N = 16 lock point, five corners).
+# The detector and pump are run at the lock point with VCTRL held, REFD and
+# FB offset by each of OFFSETS in turn, and the charge beyond what the model's
+# own pulses would give from the DC currents is tabled against the offset at
+# the pins, at two ICP codes, in coulombs.
+KICK_CODES   = (6, 24)       # ICP codes that span N = 8 to 16 at the tracking gains
+KICK_FIRST   = 3e-9          # first REFD edge
+KICK_SPACING = 4e-9          # the charge of an event settles within 1.2 ns
+KICK_BEFORE  = 0.8e-9        # window of an event about its earlier edge
+KICK_AFTER   = 3.0e-9
+KICK_HIGH    = 1.5e-9        # REFD and FB pulse width
+KICK_STEP    = 10e-12
+KICK_SETTLED = 1e-6          # largest current at a window's ends, A
+
+
+def kick_edges(offsets=KICK_OFFSETS):
+    """REFD and FB source edges, one event every KICK_SPACING."""
+    refd = [KICK_FIRST + index * KICK_SPACING for index in range(len(offsets))]
+    return refd, [edge + offset for edge, offset in zip(refd, offsets)]
+
+
+def pulsed(name, node, edges):
+    """Pulses rising at edges from a PWL source through 50 ohm and two kit inverters."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.6g} 0", f"{edge + 50e-12:.6g} {{vdd}}",
+                   f"{edge + KICK_HIGH:.6g} {{vdd}}", f"{edge + KICK_HIGH + 50e-12:.6g} 0"]
+    return "\n".join([
+        f"V{name} {name}_src VSS PWL({' '.join(points)})",
+        f"R{name} {name}_src {name}_in 50",
+        f"X{name}1 {name}_in VSS VSS VDD VDD {name}_mid sky130_fd_sc_hd__clkinv_2",
+        f"X{name}2 {name}_mid VSS VSS VDD VDD {node} sky130_fd_sc_hd__clkinv_4",
+    ])
+
+
+def kick_netlist(vctrl):
+    """Bias, detector, pump and filter, VCTRL held at vctrl by a source that
+    takes the pump's charge; REFD and FB from kit drivers."""
+    refd, fb = kick_edges()
+    return "\n".join([
+        "VDD  VDD  0 {vdd}",
+        "VSS  VSS  0 0",
+        "VEN  EN   0 {vdd}",
+        "VPRE PRESET 0 0",
+        *[f"VICP{bit} ICP{bit} 0 0" for bit in range(5)],
+        *[f"VTRIM{bit} TRIM{bit} 0 0" for bit in range(6)],
+        "VRS  RSTB_SRC 0 PWL(0 0 1n 0 1.05n {vdd})",
+        "XRSB RSTB_SRC VSS VSS VDD VDD RSTB sky130_fd_sc_hd__buf_2",
+        pulsed("REFD", "REFD", refd),
+        pulsed("FB", "FB", fb),
+        f"VHOLD VCTRL 0 {vctrl:.4f}",
+        "",
+        "XPFD  VDD VSS RSTB REFD FB UP UPB DN DNB pfd",
+        "XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
+        "XFLOOR IFLOOR IFLOOR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 mult=1 m=8",
+        "XCP   VDD VSS EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0",
+        "+     TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump",
+        "XLF   VCTRL VSS loop_filter",
+        "",
+        *[f"CW{net} {net} VSS {WIRE}" for net in ("REFD", "FB", "UP", "UPB", "DN", "DNB", "IREF",
+                                                  "IFLOOR", "VMID", "VHI", "VLO")],
+    ])
+
+
+def kick_run(folder, vdd, vctrl):
+    """One deck, a transient at each code of KICK_CODES; the tables by code."""
+    stop = KICK_FIRST + len(KICK_OFFSETS) * KICK_SPACING
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in KICK_CODES:
+        lines += [f"alter VICP{bit} dc = {vdd * ((code >> bit) & 1):.4g}" for bit in range(5)]
+        lines += [spice.tran(2e-12, stop, KICK_STEP), f"wrdata kick{code}.txt i(VHOLD) v(REFD) v(FB)",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    deck = "\n".join([
+        spice.preamble("model fit: detector and pump charge against phase error", kit=KIT),
+        kick_netlist(vctrl),
+        "",
+        *lines,
+    ])
+    spice.run(deck, "kick", folder)
+    return {code: waves.read_wrdata(Path(folder) / f"kick{code}.txt") for code in KICK_CODES}
+
+
+def event_charges(table, vdd):
+    """FB less REFD at the pins, and the charge into VCTRL, of each event."""
+    time = waves.column(table, "time")
+    current = waves.column(table, "i(vhold)")
+    level = vdd / 2
+    refd_src, fb_src = kick_edges()
+    refd_rises = waves.crossings(time, waves.column(table, "v(refd)"), level, "rise")
+    fb_rises = waves.crossings(time, waves.column(table, "v(fb)"), level, "rise")
+    offsets, charges = [], []
+    for ref_at, fb_at in zip(refd_src, fb_src):
+        refd = edge_near(refd_rises, ref_at, 0.3e-9)
+        fb = edge_near(fb_rises, fb_at, 0.3e-9)
+        start, stop = min(refd, fb) - KICK_BEFORE, min(refd, fb) + KICK_AFTER
+        ends = np.interp([start, stop], time, current)
+        if np.max(np.abs(ends)) > KICK_SETTLED:
+            raise FitError(f"the pump still carries {np.max(np.abs(ends)) * 1e6:.3g} uA at the ends "
+                           f"of the event at {ref_at * 1e9:.3g} ns")
+        offsets.append(fb - refd)
+        charges.append(waves.integral(time, current, start, stop))
+    return np.array(offsets), np.array(charges)
+
+
+def pulse_charge(offset, up, down, reset, skew):
+    """Charge that the model's own detector and pump give for FB less REFD at
+    the pins: UP from REFD, DN from FB, the later one skewed by pfd_skew, both
+    cleared pfd_reset after both are high."""
+    lead = np.asarray(offset, dtype=float) - skew
+    return up * (reset + np.maximum(lead, 0.0)) - down * (reset + np.maximum(-lead, 0.0))
+
+
+def kick_tables(runs, vdd, params):
+    """The charge beyond the model's own pulses at each code, on the pin
+    offsets of the first code. Between the codes it is linear in the units
+    (ss and ff, ICP 14 against 6 and 24: within 0.4 fC, where a charge a unit
+    missed by up to 1.9 fC)."""
+    grid, tables = None, {}
+    for code, table in runs.items():
+        units = sum(params[f"icp_weight{bit}"] for bit in range(5) if (code >> bit) & 1)
+        up, down = params["icp_up"] * units, params["icp_dn"] * units
+        offsets, charges = event_charges(table, vdd)
+        order = np.argsort(offsets)
+        offsets, charges = offsets[order], charges[order]
+        if np.any(np.diff(offsets) <= 0):
+            raise FitError(f"two events at ICP {code} share a pin offset")
+        if not np.all(np.diff(charges) > 0):
+            raise FitError(f"the pump's charge at ICP {code} does not rise with FB's lag: "
+                           + " ".join(f"{q * 1e15:.3g}" for q in charges) + " fC")
+        extra = charges - pulse_charge(offsets, up, down, params["pfd_reset"], params["pfd_skew"])
+        if grid is None:
+            grid = offsets
+        tables[code] = (units, np.interp(grid, offsets, extra))
+    return grid, tables
+
+
+def kick_params(grid, tables):
+    params = {f"kick_d{index}": float(value) for index, value in enumerate(grid)}
+    for name, code in zip(("lo", "hi"), KICK_CODES):
+        units, extra = tables[code]
+        params[f"kick_units_{name}"] = float(units)
+        params.update({f"kick_{name}{index}": float(value) for index, value in enumerate(extra)})
+    return params
 
 
 # ----------------------------------------------------------------------------
@@ -1067,6 +1224,7 @@ def fit(folder, vdd):
 
     band, vctrl = fitted_lock(params, LAG_RATIO, LAG_REF)
     params["line_lag"], *_ = ring_lag(folder, vdd, band, vctrl)
+    params.update(kick_params(*kick_tables(kick_run(folder, vdd, vctrl), vdd, params)))
     side["shape_miss"] = residual
     side["periods"] = periods
     return params, side

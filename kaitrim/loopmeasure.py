@@ -200,6 +200,29 @@ def tone_gains(log, marks, ratio, plan, period=REF_PERIOD):
 
 
 # ----------------------------------------------------------------------------
+# Phase step
+# ----------------------------------------------------------------------------
+
+def step_overshoot(errors, settled):
+    """Overshoot of a phase step's detector errors, as a share of the step.
+
+    The step is the first error less the mean of the last `settled`; the
+    overshoot is the furthest excursion past that mean on the other side of
+    the step, 0 where the errors never cross it."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or settled < 1 or errors.size < settled + 2:
+        raise MeasureError(f"{errors.size} errors are too few for a step settled over {settled}")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a detector error of the step is not a number")
+    final = errors[-settled:].mean()
+    step = errors[0] - final
+    if step == 0:
+        raise MeasureError("the errors show no step")
+    past = -(errors - final) / step
+    return max(0.0, float(past.max()))
+
+
+# ----------------------------------------------------------------------------
 # Loop gain
 # ----------------------------------------------------------------------------
 

@@ -17,7 +17,9 @@ module charge_pump_model (
   input  logic              preset,
   input  real               vctrl,
   output real               current,
-  output logic              tie
+  output logic              tie,
+  output real               kick,
+  output logic              kicked
 );
 
   import kaitrim_params::*;
@@ -34,6 +36,8 @@ module charge_pump_model (
     wait (loaded);
     current = 0.0;
     tie     = 0;
+    kick    = 0.0;
+    kicked  = 0;
   end
 
   // steering enable time
@@ -68,6 +72,25 @@ module charge_pump_model (
       net = leak * (leak > 0.0 ? room(vdd - vctrl) : room(vctrl));
     tie = preset && ready;
     current = net;
+  end
+
+  // Charge of a detector event beyond the pulses: once both UP and DN are high,
+  // from FB less REFD at the pins, which is DN's rise less UP's with the
+  // detector's path skew taken back out. The filter adds it at once.
+  realtime up_at = 0;
+  realtime dn_at = 0;
+
+  always @(posedge up) up_at = $realtime;
+  always @(posedge dn) dn_at = $realtime;
+
+  always @(posedge up or posedge dn) begin
+    real units, offset;
+    if (up && dn && steering && ready) begin
+      units  = icp_units(icp);
+      offset = (dn_at - up_at) * 1e-12 + pfd_skew;
+      kick   = kick_charge(offset, units);
+      kicked = !kicked;
+    end
   end
 
 endmodule

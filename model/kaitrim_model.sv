@@ -37,8 +37,8 @@ module kaitrim_model (
 
   import kaitrim_params::*;
 
-  logic ready, up, dn, tie, out, dlo, fb, refd, selreq, fben, clko35;
-  real  current, vmid_bias, vhi_bias, vlo_bias;
+  logic ready, up, dn, tie, kicked, out, dlo, fb, refd, selreq, fben, clko35;
+  real  current, kick, vmid_bias, vhi_bias, vlo_bias;
 
   // ----------------------------------------------------------------------------
   // Blocks
@@ -48,9 +48,9 @@ module kaitrim_model (
 
   pfd_model detector (.rstb(rstb_pfd), .refd, .fb, .up, .dn);
 
-  charge_pump_model pump (.pump_en, .ready, .up, .dn, .icp, .trim, .preset, .vctrl, .current, .tie);
+  charge_pump_model pump (.pump_en, .ready, .up, .dn, .icp, .trim, .preset, .vctrl, .current, .tie, .kick, .kicked);
 
-  loop_filter_model filter (.current, .tie, .vtie(vmid_bias), .vctrl);
+  loop_filter_model filter (.current, .tie, .vtie(vmid_bias), .kick, .kicked, .vctrl);
 
   delay_line_model line (.en, .ready, .out, .band, .vctrl, .dlo);
 

@@ -8,6 +8,7 @@ package kaitrim_params;
 
   localparam int BANDS  = 8;
   localparam int POINTS = 9;
+  localparam int KICKS  = 15;
 
   // Fixed delays of the models, not fitted. Only their differences reach the
   // loop, and those are the fitted skews.
@@ -33,6 +34,14 @@ package kaitrim_params;
 
   // time constant by which the ring period follows VCTRL
   real line_lag;
+
+  // Charge of a detector event beyond the DC currents times the pulse
+  // widths, in coulombs, tabled against FB less REFD at the detector's pins
+  // at two ICP codes of kick_units_lo and _hi units.
+  real kick_d  [KICKS];
+  real kick_lo [KICKS];
+  real kick_hi [KICKS];
+  real kick_units_lo, kick_units_hi;
   real band_c0 [BANDS];
   real band_c1 [BANDS];
   real band_c2 [BANDS];
@@ -77,6 +86,14 @@ package kaitrim_params;
     mux_delay   = 100e-12;
     clock_to_q  = 100e-12;
     line_lag    = 12.3e-9;  // lag run of the fit at ss_125C_1v71, N = 16 lock point
+    // no charge beyond the pulses at the design values
+    kick_units_lo = 6.0;
+    kick_units_hi = 24.0;
+    for (int k = 0; k < KICKS; k++) begin
+      kick_d[k]  = (k - KICKS / 2) * 20e-12;
+      kick_lo[k] = 0.0;
+      kick_hi[k] = 0.0;
+    end
     vctrl_min   = 0.5;
     vctrl_max   = 1.3;
     cmp_off_hi  = 0.0;
@@ -93,6 +110,30 @@ package kaitrim_params;
   // A measure with no edge to take it from reads as not-a-number.
   function automatic real nan();
     return $bitstoreal(64'h7ff8_0000_0000_0000);
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Detector and pump charge beyond the pulses
+  // ----------------------------------------------------------------------------
+
+  // Linear in the offset between table points and held at the ends. Linear
+  // in the units through both codes, and below the lower code in proportion
+  // to the units, so that no current gives no charge.
+  function automatic real kick_at(real values [KICKS], real offset);
+    int k;
+    if (offset <= kick_d[0]) return values[0];
+    if (offset >= kick_d[KICKS - 1]) return values[KICKS - 1];
+    k = 0;
+    while (k < KICKS - 2 && offset > kick_d[k + 1]) k++;
+    return values[k] + (values[k + 1] - values[k]) * (offset - kick_d[k]) / (kick_d[k + 1] - kick_d[k]);
+  endfunction
+
+  function automatic real kick_charge(real offset, real units);
+    real low, high;
+    low  = kick_at(kick_lo, offset);
+    high = kick_at(kick_hi, offset);
+    if (units < kick_units_lo) return low * units / kick_units_lo;
+    return low + (high - low) * (units - kick_units_lo) / (kick_units_hi - kick_units_lo);
   endfunction
 
   // ----------------------------------------------------------------------------
@@ -222,6 +263,8 @@ package kaitrim_params;
       "mux_delay":   mux_delay   = value;
       "clock_to_q":  clock_to_q  = value;
       "line_lag":    line_lag    = value;
+      "kick_units_lo": kick_units_lo = value;
+      "kick_units_hi": kick_units_hi = value;
       "vctrl_min":   vctrl_min   = value;
       "vctrl_max":   vctrl_max   = value;
       "cmp_off_hi":  cmp_off_hi  = value;
@@ -230,6 +273,11 @@ package kaitrim_params;
       default: begin
         for (int b = 0; b < 5; b++)
           if (name == $sformatf("icp_weight%0d", b)) begin icp_weight[b] = value; return 1; end
+        for (int k = 0; k < KICKS; k++) begin
+          if (name == $sformatf("kick_d%0d", k))  begin kick_d[k]  = value; return 1; end
+          if (name == $sformatf("kick_lo%0d", k)) begin kick_lo[k] = value; return 1; end
+          if (name == $sformatf("kick_hi%0d", k)) begin kick_hi[k] = value; return 1; end
+        end
         for (int k = 0; k < POINTS; k++) begin
           if (name == $sformatf("grid_v%0d", k)) begin grid_v[k] = value; table_entries++; return 1; end
           for (int b = 0; b < BANDS; b++)
@@ -304,6 +352,14 @@ package kaitrim_params;
     if (!(mux_delay > 0.0 && mux_delay < 1e-9)) $fatal(1, "kaitrim_params: mux_delay %g s", mux_delay);
     if (!(clock_to_q > 0.0 && clock_to_q < 1e-9)) $fatal(1, "kaitrim_params: clock_to_q %g s", clock_to_q);
     if (!(line_lag >= 0.0 && line_lag < 1e-6)) $fatal(1, "kaitrim_params: line_lag %g s", line_lag);
+    if (!(kick_units_lo > 0.0 && kick_units_lo < kick_units_hi && kick_units_hi < 64.0))
+      $fatal(1, "kaitrim_params: kick units %g and %g", kick_units_lo, kick_units_hi);
+    for (int k = 0; k < KICKS; k++) begin
+      if (k > 0 && !(kick_d[k] > kick_d[k - 1]))
+        $fatal(1, "kaitrim_params: kick offsets do not rise at kick_d%0d", k);
+      if (!(kick_lo[k] > -1e-12 && kick_lo[k] < 1e-12 && kick_hi[k] > -1e-12 && kick_hi[k] < 1e-12))
+        $fatal(1, "kaitrim_params: kick %0d of %g and %g C", k, kick_lo[k], kick_hi[k]);
+    end
     if (!(cmp_off_hi > -0.2 && cmp_off_hi < 0.2 && cmp_off_mid > -0.2 && cmp_off_mid < 0.2
           && cmp_off_lo > -0.2 && cmp_off_lo < 0.2))
       $fatal(1, "kaitrim_params: comparator offsets %g %g %g V", cmp_off_hi, cmp_off_mid, cmp_off_lo);

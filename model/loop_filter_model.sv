@@ -11,6 +11,8 @@ module loop_filter_model (
   input  real  current,
   input  logic tie,
   input  real  vtie,
+  input  real  kick,
+  input  logic kicked,
   output real  vctrl
 );
 
@@ -63,6 +65,13 @@ module loop_filter_model (
 
   always @(current or tie or vtie) begin
     update();
+    wake++;
+  end
+
+  // charge of a detector event beyond the pump's pulses, added at once
+  always @(kicked) begin
+    advance();
+    if (!tied) vctrl = vctrl + kick / c_filter;
     wake++;
   end
 

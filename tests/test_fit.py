@@ -519,3 +519,105 @@ def test_fitted_lock_fails_out_of_range():
     params = window_params(lambda band, vctrl: 3e-9 - 0.5e-9 * vctrl)
     with pytest.raises(fit.FitError):
         fit.fitted_lock(params, 16, 20e-9)
+
+
+# ----------------------------------------------------------------------------
+# Detector and pump charge against phase error
+# ----------------------------------------------------------------------------
+
+def test_pulse_charge_of_known_pulses():
+    up, down, reset = 100e-6, 120e-6, 200e-12
+    # FB 50 ps late: UP 250 ps, DN 200 ps
+    assert fit.pulse_charge(50e-12, up, down, reset, 0.0) == pytest.approx(100e-6 * 250e-12 - 120e-6 * 200e-12)
+    # FB 50 ps early: UP 200 ps, DN 250 ps, the other sign
+    assert fit.pulse_charge(-50e-12, up, down, reset, 0.0) == pytest.approx(100e-6 * 200e-12 - 120e-6 * 250e-12)
+    # a skew of +20 ps delays UP, so FB at +20 ps balances the widths
+    assert fit.pulse_charge(20e-12, up, up, reset, 20e-12) == pytest.approx(0.0, abs=1e-21)
+
+
+def kick_wave(offsets, charges, width=0.8e-9, vdd=1.8):
+    """REFD and FB pulses at the kick run's edges with the offsets given, and
+    a current that carries each event's charge as a pulse."""
+    refd, fb = fit.kick_edges(offsets)
+    time = np.arange(0.0, refd[-1] + fit.KICK_SPACING, 2e-12)
+
+    def pulses(edges):
+        wave = np.zeros_like(time)
+        for edge in edges:
+            wave += vdd * np.clip((time - edge) / 50e-12, 0, 1) * np.clip((edge + 1e-9 - time) / 50e-12, 0, 1)
+        return wave
+
+    current_wave = np.zeros_like(time)
+    for edge, offset, charge in zip(refd, offsets, charges):
+        start = edge + 0.2e-9
+        current_wave += np.where((time >= start) & (time < start + width), charge / width, 0.0)
+    return {"time": time, "i(vhold)": current_wave, "v(refd)": pulses(refd), "v(fb)": pulses(fb)}
+
+
+def test_event_charges_give_back_known_charges():
+    offsets = fit.KICK_OFFSETS
+    charges = [1e-15 * (index - 7) for index in range(len(offsets))]
+    found, measured = fit.event_charges(kick_wave(offsets, charges), 1.8)
+    assert found == pytest.approx(offsets, abs=0.5e-12)
+    assert measured == pytest.approx(charges, rel=0.02, abs=2e-18)
+
+
+def test_event_charges_tell_the_sign_of_fb_late():
+    offsets = fit.KICK_OFFSETS
+    found, _ = fit.event_charges(kick_wave(offsets, [0.0] * len(offsets)), 1.8)
+    assert found[-1] > 0 > found[0]
+
+
+def test_event_charges_refuse_a_current_still_flowing():
+    offsets = fit.KICK_OFFSETS
+    wave = kick_wave(offsets, [0.0] * len(offsets))
+    wave["i(vhold)"] = wave["i(vhold)"] + 5e-6
+    with pytest.raises(fit.FitError, match="still carries"):
+        fit.event_charges(wave, 1.8)
+
+
+def test_event_charges_refuse_a_missing_edge():
+    offsets = fit.KICK_OFFSETS
+    wave = kick_wave(offsets, [0.0] * len(offsets))
+    wave["v(fb)"] = np.zeros_like(wave["time"])
+    with pytest.raises(fit.FitError):
+        fit.event_charges(wave, 1.8)
+
+
+def kick_fit_params():
+    params = {"icp_up": 10e-6, "icp_dn": 10e-6, "pfd_reset": 200e-12, "pfd_skew": 0.0}
+    params.update({f"icp_weight{bit}": float(1 << bit) for bit in range(5)})
+    return params
+
+
+def test_kick_tables_give_the_charge_beyond_the_pulses():
+    params = kick_fit_params()
+    offsets = np.array(fit.KICK_OFFSETS)
+    runs = {}
+    for code, extra in zip(fit.KICK_CODES, (1e-15, 3e-15)):
+        dc = fit.pulse_charge(offsets, 10e-6 * code, 10e-6 * code, 200e-12, 0.0)
+        runs[code] = kick_wave(offsets, dc + extra * np.tanh(offsets / 50e-12))
+    grid, tables = fit.kick_tables(runs, 1.8, params)
+    assert grid == pytest.approx(offsets, abs=0.5e-12)
+    low, high = (tables[code] for code in fit.KICK_CODES)
+    assert low[0] == pytest.approx(fit.KICK_CODES[0]) and high[0] == pytest.approx(fit.KICK_CODES[1])
+    assert low[1] == pytest.approx(1e-15 * np.tanh(offsets / 50e-12), abs=0.05e-15)
+    assert high[1] == pytest.approx(3e-15 * np.tanh(offsets / 50e-12), abs=0.1e-15)
+    params_out = fit.kick_params(grid, tables)
+    assert params_out["kick_hi14"] > params_out["kick_lo14"] > 0 > params_out["kick_lo0"]
+
+
+def test_kick_tables_refuse_a_charge_that_falls_as_fb_lags():
+    params = kick_fit_params()
+    offsets = np.array(fit.KICK_OFFSETS)
+    runs = {code: kick_wave(offsets, -fit.pulse_charge(offsets, 10e-6 * code, 10e-6 * code, 200e-12, 0.0))
+            for code in fit.KICK_CODES}
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.kick_tables(runs, 1.8, params)
+
+
+def test_kick_deck_holds_vctrl_and_drives_both_detector_inputs():
+    netlist = fit.kick_netlist(0.91)
+    assert "VHOLD VCTRL 0 0.9100" in netlist
+    assert "XPFD  VDD VSS RSTB REFD FB UP UPB DN DNB pfd" in netlist
+    assert netlist.count("sky130_fd_sc_hd__clkinv_4") == 2

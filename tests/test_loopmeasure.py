@@ -251,3 +251,36 @@ def test_log_with_a_missing_cycle_fails(tmp_path):
     path = write_log(tmp_path / "loop.log", [loop_line(1), loop_line(3), "mark end 4"])
     with pytest.raises(measure.MeasureError):
         measure.read_log(path, measure.LOOP_COLUMNS)
+
+
+# ----------------------------------------------------------------------------
+# Phase step
+# ----------------------------------------------------------------------------
+
+def test_overshoot_of_a_known_second_order_step():
+    # -100 ps settling to 0 with a 20 ps swing past it
+    errors = [-100, -50, 20, 5, -2, 0, 0, 0, 0, 0, 0, 0]
+    assert measure.step_overshoot(errors, 6) == pytest.approx(0.20)
+
+
+def test_overshoot_of_a_step_from_the_other_side():
+    errors = [100, 50, -20, -5, 2, 0, 0, 0, 0, 0, 0, 0]
+    assert measure.step_overshoot(errors, 6) == pytest.approx(0.20)
+
+
+def test_overshoot_about_a_settled_offset():
+    errors = [-95, -45, 25, 10, 3, 5, 5, 5, 5, 5, 5, 5]
+    assert measure.step_overshoot(errors, 6) == pytest.approx(0.20)
+
+
+def test_no_overshoot_for_a_monotone_step():
+    assert measure.step_overshoot([-100, -60, -30, -10, -3, -1, 0, 0, 0, 0], 4) == 0.0
+
+
+def test_overshoot_refuses_short_or_garbled_errors():
+    with pytest.raises(measure.MeasureError):
+        measure.step_overshoot([-100, 0, 0], 4)
+    with pytest.raises(measure.MeasureError):
+        measure.step_overshoot([-100, float("nan"), 0, 0, 0, 0], 2)
+    with pytest.raises(measure.MeasureError):
+        measure.step_overshoot([0, 0, 0, 0, 0], 2)
