@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 
 from kaitrim import cosim, fit, lock, modelrun, shared, spice, waves  # noqa: E402
+from kaitrim.logic import tracking_icp  # noqa: E402
 from kaitrim.top import (FIRST_REF, ICP_CODE, KIT, RATIO, REF_PERIOD,  # noqa: E402
                          bits, includes, instance, refine_lock_voltage, static,
                          switched)
@@ -32,10 +33,9 @@ SETTLE_RUN = 8
 START_CYCLES = 14
 CYCLES       = 24
 
-# The transistor loop rang without settling at a loop gain of 0.55 (sf, ICPG 4)
-# and settled at 0.34 (tt), since the ring's period lags VCTRL; ICPG is set so
-# that the gain stays at or under this bound.
-BETA_MAX   = 0.4
+# The deck runs what the controller holds after reset: its ICPG, and the pump
+# code that it takes from N, ICPG, the band and the side of VMID.
+ICPG = 5
 
 
 def levels():
@@ -284,8 +284,10 @@ def main():
     # The preset makes the ring early: a ring later at the injected edge than
     # the mux delay and the counter's clock-to-Q (about 220 ps) loses its FB edge.
     vstart = vlock + PHASE_STEP / (RATIO * kt)
-    icpg, beta = lock.gain_code(RATIO, kt, 0.5 * (params["icp_up"] + params["icp_dn"]),
-                                params["c_filter"], BETA_MAX)
+    icpg = ICPG
+    icp = tracking_icp(RATIO, icpg, band, vlock > params["vmid"])
+    units = sum(params[f"icp_weight{bit}"] for bit in range(5) if (icp >> bit) & 1)
+    beta = lock.loop_gain(RATIO, kt, fit.charge_gain(params, units), params["c_filter"])
     # the arbiter's balance point from the fit's own injection runs, which
     # give REF less DLO at the pins where its decision flips
     balance = -params["bb_skew"]
@@ -298,6 +300,7 @@ def main():
     spice.figure("balance_ps", balance * 1e12)
     spice.figure("trim", trim)
     spice.figure("icpg", icpg)
+    spice.figure("icp", icp)
     spice.figure("beta", beta)
 
     table, cpu = closed_loop(folder, vdd, band, trim, icpg, vstart)

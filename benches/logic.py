@@ -13,15 +13,19 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kaitrim import spice  # noqa: E402
-from kaitrim.logic import (ICP_SEARCH, LogError, ideal_trim, loop_gain, period,  # noqa: E402
-                           predict_band, read_case, read_params, read_unknown_outputs,
-                           write_params)
+from kaitrim.logic import (LogError, ideal_trim, loop_gain, period, predict_band,  # noqa: E402
+                           read_case, read_params, read_unknown_outputs, settled_vctrl,
+                           tracking_icp, trim_icp, write_params)
 
 REF_PERIOD  = 20e-9
 ICPG        = 5
 WINDOW_EDGE = 0.020
-BETA_R24    = 0.061
+# the least tracking loop gain of the controller's pump table over the
+# corners (ss, N = 13 in band 6 near VLO), and the greatest, with ff's lag
+BETA_R24    = 0.049
 OFFSET_R24  = 47e-12
+BETA_FF     = 0.44
+LAG_FF      = 8.46e-9
 TRIM_FAR    = -120e-12
 CMP_OFFSET  = 0.025
 BUILD_JOBS  = 2
@@ -110,6 +114,14 @@ def band_for(params, n, ref_period=REF_PERIOD):
     return chosen
 
 
+def tracking_gain(params, band, n):
+    """The controller's tracking pump code at the band's lock point for N,
+    and the loop gain there."""
+    vctrl = settled_vctrl(params, band, REF_PERIOD / n)
+    icp = tracking_icp(n, ICPG, band, vctrl > params["vmid"])
+    return icp, loop_gain(params, band, n, icp, REF_PERIOD)
+
+
 def scaled_band(params, band, factor):
     return {f"band{band}_c{k}": params[f"band{band}_c{k}"] * factor for k in range(3)}
 
@@ -184,15 +196,18 @@ def cases(design):
 
     listed.append(Case("divsel", "divsel", 12))
 
-    params = dict(design, pfd_skew=OFFSET_R24)
-    band, _ = band_for(design, 8)
-    icp = 8 * ICPG // 8
-    nominal = loop_gain(design, band, 8, icp, REF_PERIOD)
-    params["c_filter"] = design["c_filter"] * nominal / BETA_R24
-    listed.append(Case("beta_r24", "beta", 8, {"ideal_trim": ideal_trim(params)}, params))
-    print(f"beta_r24: beta {BETA_R24} at N = 8 and ICP {icp} from C = {params['c_filter'] * 1e12:.2f} pF, "
-          f"{loop_gain(params, band, 8, ICP_SEARCH, REF_PERIOD):.3f} at ICP {ICP_SEARCH}, "
-          f"ideal TRIM {ideal_trim(params)}")
+    # the loop gain's ends across the corners, set by the loop capacitor
+    for name, n, beta, extra in (("beta_r24", 8, BETA_R24, {"pfd_skew": OFFSET_R24}),
+                                 ("beta_ff", 16, BETA_FF, {"line_lag": LAG_FF})):
+        band, _ = band_for(design, n)
+        icp, nominal = tracking_gain(design, band, n)
+        params = dict(design, **extra)
+        params["c_filter"] = design["c_filter"] * nominal / beta
+        trim = trim_icp(icp)
+        listed.append(Case(name, "beta", n, {"ideal_trim": ideal_trim(params)}, params))
+        print(f"{name}: beta {beta} at N = {n} and ICP {icp} from C = {params['c_filter'] * 1e12:.2f} pF, "
+              f"{loop_gain(params, band, n, trim, REF_PERIOD):.3f} at the trim's ICP {trim}, "
+              f"lag {params['line_lag'] * 1e9:.2f} ns, ideal TRIM {ideal_trim(params)}")
     return listed
 
 

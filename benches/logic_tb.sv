@@ -125,11 +125,11 @@ module logic_tb;
 
   always @(negedge lock) lock_falls++;
 
-  // TRIM as the trim search leaves it, when ICP leaves its search value
+  // TRIM as the trim search leaves it, when the trim's pump code ends
   int search_trim = -100;
 
-  always @(loop.control.icp)
-    if (loop.control.icp != 5'd31 && loop.control.seq.state == loop.control.seq.TRACK)
+  always @(negedge loop.control.trimming)
+    if (loop.control.seq.state == loop.control.seq.TRACK)
       search_trim = int'($signed(loop.control.trim));
 
   // first cycle of the current run of errors within the limit
@@ -641,6 +641,7 @@ module logic_tb;
     $display("param pfd_skew %.12e", kaitrim_params::pfd_skew);
     $display("param bb_skew %.12e", kaitrim_params::bb_skew);
     $display("param mux_skew %.12e", kaitrim_params::mux_skew);
+    $display("param line_lag %.12e", kaitrim_params::line_lag);
     for (int b = 0; b < kaitrim_params::BANDS; b++) begin
       $display("param band%0d_c0 %.12e", b, kaitrim_params::band_c0[b]);
       $display("param band%0d_c1 %.12e", b, kaitrim_params::band_c1[b]);

@@ -41,19 +41,31 @@ def loop_figures(binary, folder, params_file, ratio):
         f"+standby={','.join(STANDBY)}"])
     log, marks = measure.read_log(log_path, measure.LOOP_COLUMNS)
     rows, start = measure.segment(log, marks, "enable")
-    figures = {"cold": counted(rows, start, COLD)}
+    figures = {"cold": counted(rows, start, COLD), "cold_events": events(rows, start)}
     last = slice(-measure.SETTLE_RUN, None)
     figures["band"] = int(rows["band"][-1])
     figures["trim"] = int(rows["trim"][-1])
     figures["icp"] = int(rows["icp"][-1])
     figures["vlock"] = float(np.mean(rows["vctrl"][last]))
-    relocks = []
+    relocks, relock_events = [], []
     for index, _ in enumerate(STANDBY):
         rows, start = measure.segment(log, marks, "exit", index)
         relocks.append(counted(rows, start, RELOCK))
+        relock_events.append(events(rows, start))
     figures["relock"] = relocks
+    figures["relock_events"] = relock_events
     figures["locked"] = figures["cold"] <= COLD
     return figures
+
+
+def events(rows, start):
+    """Cycles to settling within 40 ps and to LOCK's rise, each None where it
+    did not come in the run."""
+    try:
+        return measure.lock_events(rows, start)
+    except measure.NoLock:
+        settled = measure.settled_from(rows["period_err"])
+        return (None if settled is None else int(rows["cycle"][settled] - start)), None
 
 
 def counted(rows, start, length):
@@ -118,10 +130,12 @@ def step_figures(binary, folder, params_file, params, codes):
 
 def betas(params, ratio, codes):
     """Loop gain at the lock point and at both window ends of the chosen band,
-    from the same table that the model interpolates."""
+    from the same table that the model interpolates, at the pump code held at
+    lock, with the detector and pump's charge a second of phase error near
+    zero (the DC currents and the charge beyond the pulses)."""
     band, icp = codes["band"], codes["icp"]
     units = sum(params[f"icp_weight{bit}"] for bit in range(5) if (icp >> bit) & 1)
-    current = 0.5 * (params["icp_up"] + params["icp_dn"]) * units
+    current = fit.charge_gain(params, units)
     grid = [params[f"grid_v{index}"] for index in range(len(fit.GRID))]
     periods = [params[f"band{band}_t{index}"] for index in range(len(fit.GRID))]
     result = {}
@@ -185,6 +199,13 @@ def main():
         spice.figure(f"n{ratio}_bw_mhz", codes["bw"] * 1e-6)
         spice.figure(f"n{ratio}_cold_cycles", codes["cold"])
         spice.figure(f"n{ratio}_relock_cycles", max(codes["relock"]))
+        # the two events that the counts take the later of (R33)
+        for name, (settle, rise) in [("cold", codes["cold_events"])] + [
+                (f"relock{index}", pair) for index, pair in enumerate(codes["relock_events"])]:
+            if settle is not None:
+                spice.figure(f"n{ratio}_{name}_settle_cycles", settle)
+            if rise is not None:
+                spice.figure(f"n{ratio}_{name}_lock_cycles", rise)
 
     if failures:
         for failure in failures:

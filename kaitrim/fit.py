@@ -520,7 +520,7 @@ def ring_lag(folder, vdd, band, vctrl):
 # FB offset by each of OFFSETS in turn, and the charge beyond what the model's
 # own pulses would give from the DC currents is tabled against the offset at
 # the pins, at two ICP codes, in coulombs.
-KICK_CODES   = (6, 24)       # ICP codes that span N = 8 to 16 at the tracking gains
+KICK_CODES   = (3, 12)       # ICP codes that span the tracking and trim codes
 KICK_FIRST   = 3e-9          # first REFD edge
 KICK_SPACING = 4e-9          # the charge of an event settles within 1.2 ns
 KICK_BEFORE  = 0.8e-9        # window of an event about its earlier edge
@@ -650,6 +650,29 @@ def kick_tables(runs, vdd, params):
             grid = offsets
         tables[code] = (units, np.interp(grid, offsets, extra))
     return grid, tables
+
+
+def kick_charge(params, offset, units):
+    """The model's charge beyond the pulses at FB less REFD offset and ICP
+    units: linear between table points and held beyond them, linear in the
+    units through both codes and in proportion to the units below the lower."""
+    grid = [params[f"kick_d{index}"] for index in range(len(KICK_OFFSETS))]
+    low = float(np.interp(offset, grid, [params[f"kick_lo{index}"] for index in range(len(KICK_OFFSETS))]))
+    high = float(np.interp(offset, grid, [params[f"kick_hi{index}"] for index in range(len(KICK_OFFSETS))]))
+    below, above = params["kick_units_lo"], params["kick_units_hi"]
+    if units < below:
+        return low * units / below
+    return low + (high - low) * (units - below) / (above - below)
+
+
+def charge_gain(params, units, offset=0.0, span=10e-12):
+    """Charge a second of phase error (A) of the model's detector and pump
+    about offset, at ICP units: the pulses' DC currents and the charge beyond."""
+    def charge(error):
+        pulses = pulse_charge(error, params["icp_up"] * units, params["icp_dn"] * units,
+                              params["pfd_reset"], params["pfd_skew"])
+        return pulses + kick_charge(params, error, units)
+    return (charge(offset + span) - charge(offset - span)) / (2 * span)
 
 
 def kick_params(grid, tables):

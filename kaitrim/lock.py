@@ -135,14 +135,3 @@ def loop_gain(ratio, kt, icp, capacitance):
     """beta = N x K_T x Icp / C, the share of the phase error corrected a cycle."""
     return ratio * kt * icp / capacitance
 
-
-def gain_code(ratio, kt, icp_unit, capacitance, largest):
-    """The largest ICPG (1 to 7, Icp = N x ICPG / 8 units) whose loop gain is at
-    most `largest`, and that gain."""
-    if min(ratio, kt, icp_unit, capacitance, largest) <= 0:
-        raise WaveError("loop gain needs N, K_T, Icp, C and the bound all positive")
-    for code in range(7, 0, -1):
-        beta = loop_gain(ratio, kt, icp_unit * (ratio * code // 8), capacitance)
-        if beta <= largest:
-            return code, beta
-    raise WaveError(f"even ICPG 1 gives a loop gain of {beta:.3f}, over {largest}")

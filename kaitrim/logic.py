@@ -10,13 +10,30 @@ BANDS = 8
 
 NAMES = (
     ["vdd", "vmid", "vhi", "vlo", "t_bias_en", "t_pump_en", "c_filter", "icp_up", "icp_dn",
-     "trim_step", "leak", "pfd_reset", "pfd_skew", "bb_skew", "mux_skew"]
+     "trim_step", "leak", "pfd_reset", "pfd_skew", "bb_skew", "mux_skew", "line_lag"]
     + [f"band{b}_c{k}" for b in range(BANDS) for k in range(3)]
     + ["vctrl_min", "vctrl_max", "cmp_off_hi", "cmp_off_mid", "cmp_off_lo"]
 )
 
 TRIM_MIN, TRIM_MAX = -32, 31
-ICP_SEARCH = 31
+
+# The controller's pump factor by band and by the side of VMID that VCTRL is
+# on, in 256ths of N x ICPG (rtl/kaitrim_ctrl.sv, the same table).
+ICP_FACTORS = {
+    (0, 0): 51, (0, 1): 63, (1, 0): 41, (1, 1): 54, (2, 0): 33, (2, 1): 47, (3, 0): 27, (3, 1): 38,
+    (4, 0): 23, (4, 1): 37, (5, 0): 20, (5, 1): 34, (6, 0): 17, (6, 1): 33, (7, 0): 17, (7, 1): 33,
+}
+
+
+def tracking_icp(n, icpg, band, above_mid):
+    """The controller's pump code for the search, band settling and tracking."""
+    scaled = (n * icpg * ICP_FACTORS[(band, int(bool(above_mid)))] + 128) >> 8
+    return min(max(scaled, 1), 31)
+
+
+def trim_icp(track):
+    """The controller's pump code for the trim's trials, twice the tracking code."""
+    return min(2 * track, 31)
 
 
 class LogError(RuntimeError):

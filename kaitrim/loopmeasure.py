@@ -105,14 +105,20 @@ def lock_rise(lock):
     return int(np.nonzero(~lock[:-1] & lock[1:])[0][-1] + 1)
 
 
-def cycles_to_lock(rows, start):
-    """Reference cycles from start to the later of LOCK's rise and settling."""
+def lock_events(rows, start):
+    """Reference cycles from start to settling (the period error within the
+    limit from then on for the run) and to LOCK's rise."""
     settled = settled_from(rows["period_err"])
     if settled is None:
         raise NoLock(f"the period error never stays within {SETTLE_LIMIT * 1e12:.0f} ps "
                      f"for {SETTLE_RUN} cycles")
-    index = max(lock_rise(rows["lock"]), settled)
-    return int(rows["cycle"][index] - start)
+    rise = lock_rise(rows["lock"])
+    return int(rows["cycle"][settled] - start), int(rows["cycle"][rise] - start)
+
+
+def cycles_to_lock(rows, start):
+    """Reference cycles from start to the later of LOCK's rise and settling."""
+    return max(lock_events(rows, start))
 
 
 # ----------------------------------------------------------------------------

@@ -64,7 +64,12 @@ package kaitrim_params;
 
   // Bands sit in geometric steps from 320 to 1000 MHz at VMID, each with a
   // period that falls by 40% of itself a volt, so N x K_T is near 8 ns/V at
-  // the lock point of every N.
+  // the lock point of every N: the window's chord, about half the typical
+  // corner's N x K_T at VMID (15 ns/V). The design values carry no charge
+  // table either, while near lock the detector and pump give about twice the
+  // DC current's charge (design notes, "The pump's charge near zero error").
+  // So that the loop gain at the controller's pump codes is the typical
+  // corner's, the loop capacitor here is the drawn 10.8 pF over 3.7.
   function automatic void defaults();
     real step;
     vdd         = 1.8;
@@ -73,7 +78,7 @@ package kaitrim_params;
     vlo         = 0.55;
     t_bias_en   = 100e-9;
     t_pump_en   = 2e-9;
-    c_filter    = 5.4e-12;
+    c_filter    = 2.9e-12;  // the drawn 10.8 pF over 3.7, see above
     icp_up      = 10e-6;
     icp_dn      = 10e-6;
     trim_step   = 0.0125;

@@ -39,15 +39,13 @@ module kaitrim_ctrl (
   output logic       error
 );
 
-  localparam logic [4:0] ICP_SEARCH = 5'd31;
-
   logic       enable, standby, manual, oe_request;
   logic [4:0] n_request;
   logic [1:0] divsel;
   logic [2:0] icpg, band_start;
   logic [5:0] trim_start;
   logic       early_sync, above_hi, above_mid, below_lo;
-  logic       full_icp, loss_event, repair;
+  logic       trimming, loss_event, repair;
   logic       en_request, pump_request, rstb_request, rstb_pfd_request, preset_request;
   logic       gate_open, counters_run;
 
@@ -70,7 +68,7 @@ module kaitrim_ctrl (
   kaitrim_seq seq (
     .ref_clk, .rst_n, .enable, .standby, .manual, .n_request, .band_start,
     .trim_start, .early(early_sync), .above_hi, .above_mid, .below_lo,
-    .n, .band, .trim, .full_icp, .en_request, .pump_request, .rstb_request,
+    .n, .band, .trim, .trimming, .en_request, .pump_request, .rstb_request,
     .rstb_pfd_request, .repair, .preset_request, .lock, .calfail, .loss_event
   );
 
@@ -82,7 +80,53 @@ module kaitrim_ctrl (
   // Pump code
   // --------------------------------------------------------------------------
 
-  assign icp = full_icp ? ICP_SEARCH : 5'((8'(n) * 8'(icpg)) >> 3);
+  // beta = N K_T Icp / C. N K_T is nearly the same in every band at the same
+  // place in the window, but at the typical corner it runs from 5.9 ns/V at
+  // VHI to 26 ns/V a quarter of the way up from VLO, and the detector and pump
+  // give 1.8 to 2.2 times the DC current's charge near lock. ICP follows
+  // N x ICPG with a factor by band and by the side of VMID that VCTRL is on,
+  // in 256ths, each set so that at the typical corner the loop gain at the
+  // middle of its range across that half window is 0.158 at ICPG 5 (fit of
+  // the typical corner with the loop capacitor at 10.8 pF), 1.13 times the
+  // first choice of 0.14, which put the model's bandwidths at 0.45 to 4.28 MHz
+  // over three corners. Over the five corners the fits then give 0.049 (ss,
+  // N = 13, band 6 near VLO) to 0.44 (ff, N = 16, band 5 below VMID), about
+  // the 0.042 to 0.42 that the bandwidth rows allow (design review R35).
+  logic [5:0] factor;
+
+  always_comb
+    case ({band, above_mid})
+      4'b000_0: factor = 6'd51;
+      4'b000_1: factor = 6'd63;
+      4'b001_0: factor = 6'd41;
+      4'b001_1: factor = 6'd54;
+      4'b010_0: factor = 6'd33;
+      4'b010_1: factor = 6'd47;
+      4'b011_0: factor = 6'd27;
+      4'b011_1: factor = 6'd38;
+      4'b100_0: factor = 6'd23;
+      4'b100_1: factor = 6'd37;
+      4'b101_0: factor = 6'd20;
+      4'b101_1: factor = 6'd34;
+      4'b110_0: factor = 6'd17;
+      4'b110_1: factor = 6'd33;
+      4'b111_0: factor = 6'd17;
+      default:  factor = 6'd33;
+    endcase
+
+  // The search, band settling and tracking run at this code. The trim runs
+  // at twice it, a loop gain of 0.32 at the middle of the typical corner's
+  // range and 0.2 at its least (R34).
+  logic [13:0] product;
+  logic [5:0]  scaled;
+  logic [4:0]  track_icp;
+  logic [5:0]  trim_icp;
+
+  assign product   = 14'(n) * 14'(icpg) * 14'(factor) + 14'd128;
+  assign scaled    = 6'(product >> 8);
+  assign track_icp = scaled == 6'd0 ? 5'd1 : (scaled > 6'd31 ? 5'd31 : scaled[4:0]);
+  assign trim_icp  = {track_icp, 1'b0};
+  assign icp       = trimming ? (trim_icp > 6'd31 ? 5'd31 : trim_icp[4:0]) : track_icp;
 
   // --------------------------------------------------------------------------
   // Resets and enables

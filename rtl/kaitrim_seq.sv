@@ -23,7 +23,7 @@ module kaitrim_seq (
   output logic [4:0] n,
   output logic [2:0] band,
   output logic [5:0] trim,
-  output logic       full_icp,
+  output logic       trimming,
   output logic       en_request,
   output logic       pump_request,
   output logic       rstb_request,
@@ -54,9 +54,10 @@ module kaitrim_seq (
   localparam logic [1:0] END_STEP_LAST = 2'd3;
   localparam logic [1:0] MISPAIR_LAST  = 2'd3;
 
-  // Each trial code waits 3/beta cycles. beta is lowest, 0.061, at N = 8 and
-  // ICP 8, so at the search's ICP of 31 it is 0.236 and the wait is 13.
-  localparam logic [6:0] TRIM_WAIT     = 7'd13;
+  // Each trial code waits 3/beta cycles. At the trim's pump code beta is
+  // lowest, 0.2, at N = 10 in band 2 near VHI at the typical corner (the
+  // controller's pump table on the fit of that corner), so the wait is 15.
+  localparam logic [6:0] TRIM_WAIT     = 7'd15;
 
   typedef enum logic [3:0] {
     IDLE, BIAS, PRESET, RELEASE, RUN, TRIM, TRACK, CLOSE, STANDBY, WAKE, FAIL
@@ -127,8 +128,9 @@ module kaitrim_seq (
       close_target = TO_IDLE;
 
   assign trim     = {~code[5], code[4:0]};
-  assign full_icp = state == TRIM
-                 || ((state == PRESET || state == RELEASE || state == RUN) && purpose != RELOCK);
+  // the trim's trials run at the trim's pump code, every other state at the
+  // tracking code (design review R34)
+  assign trimming = state == TRIM;
 
   // --------------------------------------------------------------------------
   // Sequencer

@@ -621,3 +621,29 @@ def test_kick_deck_holds_vctrl_and_drives_both_detector_inputs():
     assert "VHOLD VCTRL 0 0.9100" in netlist
     assert "XPFD  VDD VSS RSTB REFD FB UP UPB DN DNB pfd" in netlist
     assert netlist.count("sky130_fd_sc_hd__clkinv_4") == 2
+
+
+def gain_params(low=0.0, high=0.0):
+    params = kick_fit_params()
+    params.update({"kick_units_lo": 6.0, "kick_units_hi": 24.0})
+    for index, offset in enumerate(fit.KICK_OFFSETS):
+        params[f"kick_d{index}"] = offset
+        params[f"kick_lo{index}"] = low * offset
+        params[f"kick_hi{index}"] = high * offset
+    return params
+
+
+def test_charge_gain_without_a_kick_is_the_mean_current():
+    params = gain_params()
+    params["icp_dn"] = 12e-6
+    assert fit.charge_gain(params, 10) == pytest.approx(10 * 11e-6)
+
+
+def test_charge_gain_adds_the_kick_linear_in_the_units():
+    # the kick adds 60 uA a second of error at 6 units and 120 uA at 24
+    params = gain_params(60e-6, 120e-6)
+    assert fit.charge_gain(params, 6) == pytest.approx(60e-6 + 60e-6)
+    assert fit.charge_gain(params, 24) == pytest.approx(240e-6 + 120e-6)
+    assert fit.charge_gain(params, 15) == pytest.approx(150e-6 + 90e-6)
+    # below the lower code in proportion to the units
+    assert fit.charge_gain(params, 3) == pytest.approx(30e-6 + 30e-6)

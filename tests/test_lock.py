@@ -139,29 +139,3 @@ def test_loop_gain_of_the_typical_loop():
     # 16 x 720 ps/V x 160 uA / 5.4 pF
     assert lock.loop_gain(16, 720e-12, 160e-6, 5.4e-12) == pytest.approx(0.3413, rel=1e-3)
 
-
-def test_gain_code_at_a_typical_and_a_shallow_ring():
-    # ICP = 16 x ICPG / 8: 0.0213 a unit at 720 ps/V, 0.0148 at 500 ps/V
-    assert lock.gain_code(16, 720e-12, 10e-6, 5.4e-12, 0.25)[0] == 5
-    assert lock.gain_code(16, 500e-12, 10e-6, 5.4e-12, 0.25)[0] == 7
-
-
-def test_gain_code_lowers_the_pump_where_the_ring_is_steep():
-    code, beta = lock.gain_code(16, 1152e-12, 10e-6, 5.4e-12, 0.4)
-    assert code == 5
-    assert beta == pytest.approx(0.3413, rel=1e-3)
-    assert lock.gain_code(16, 1397e-12, 10e-6, 5.4e-12, 0.4)[0] == 4
-
-
-def test_gain_code_rounds_icp_as_the_controller_does():
-    # N = 9, ICPG 4: ICP = 36 >> 3 = 4 units, 0.0667; unrounded it would be 0.075
-    code, beta = lock.gain_code(9, 1e-9, 10e-6, 5.4e-12, 0.07)
-    assert code == 4
-    assert beta == pytest.approx(9 * 1e-9 * 40e-6 / 5.4e-12)
-
-
-def test_gain_code_out_of_reach_or_bad_input_fails():
-    with pytest.raises(WaveError):
-        lock.gain_code(16, 5e-9, 10e-6, 5.4e-12, 0.2)
-    with pytest.raises(WaveError):
-        lock.gain_code(16, -720e-12, 10e-6, 5.4e-12, 0.4)

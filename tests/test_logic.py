@@ -12,7 +12,8 @@ def design():
     1000 MHz at VMID, each period falling by 40% of itself a volt."""
     params = dict(vdd=1.8, vmid=0.9, vhi=1.25, vlo=0.55, t_bias_en=100e-9, t_pump_en=2e-9,
                   c_filter=5.4e-12, icp_up=10e-6, icp_dn=10e-6, trim_step=0.0125, leak=2e-9,
-                  pfd_reset=220e-12, pfd_skew=0.0, bb_skew=0.0, mux_skew=0.0, vctrl_min=0.5,
+                  pfd_reset=220e-12, pfd_skew=0.0, bb_skew=0.0, mux_skew=0.0, line_lag=12.3e-9,
+                  vctrl_min=0.5,
                   vctrl_max=1.3, cmp_off_hi=0.0, cmp_off_mid=0.0, cmp_off_lo=0.0)
     step = (1000 / 320) ** (1 / 7)
     for band in range(8):
@@ -241,3 +242,30 @@ def test_case_with_garbled_output_cannot_be_judged(tmp_path):
     program.chmod(0o755)
     with pytest.raises(logic.LogError):
         module.run_case(program, tmp_path, module.Case("cold_n8", "cold", 8))
+
+
+# ----------------------------------------------------------------------------
+# Pump codes
+# ----------------------------------------------------------------------------
+
+def test_tracking_code_follows_n_band_and_side():
+    # N = 16, ICPG 5, band 5 below VMID: (16 x 5 x 20 + 128) >> 8 = 6
+    assert logic.tracking_icp(16, 5, 5, False) == 6
+    # above VMID the factor is 34: (2720 + 128) >> 8 = 11
+    assert logic.tracking_icp(16, 5, 5, True) == 11
+    # half the N, about half the code
+    assert logic.tracking_icp(8, 5, 5, True) == 5
+    assert logic.tracking_icp(8, 5, 5, False) == 3
+
+
+def test_tracking_code_stays_within_the_dac():
+    assert logic.tracking_icp(8, 1, 7, False) == 1
+    assert logic.tracking_icp(16, 7, 0, True) == 28
+    assert all(1 <= logic.tracking_icp(n, g, b, s) <= 31
+               for n in range(8, 17) for g in range(1, 8) for b in range(8) for s in (0, 1))
+
+
+def test_trim_code_is_twice_the_tracking_code():
+    assert logic.trim_icp(4) == 8
+    assert logic.trim_icp(7) == 14
+    assert logic.trim_icp(20) == 31

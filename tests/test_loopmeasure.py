@@ -284,3 +284,20 @@ def test_overshoot_refuses_short_or_garbled_errors():
         measure.step_overshoot([-100, float("nan"), 0, 0, 0, 0], 2)
     with pytest.raises(measure.MeasureError):
         measure.step_overshoot([0, 0, 0, 0, 0], 2)
+
+
+def test_lock_events_give_settling_and_lock_apart():
+    # settles at cycle 3 of the segment, LOCK rises at 25
+    cycles = np.arange(100, 140)
+    errors = np.where(cycles < 103, 100e-12, 5e-12)
+    lock = (cycles >= 125).astype(float)
+    rows = {"cycle": cycles, "period_err": errors, "lock": lock}
+    assert measure.lock_events(rows, 100) == (3, 25)
+    assert measure.cycles_to_lock(rows, 100) == 25
+    # LOCK first, settling later
+    rows["period_err"] = np.where(cycles < 130, 100e-12, 5e-12)
+    rows["lock"] = (cycles >= 110).astype(float)
+    rows["cycle"] = np.arange(100, 150)[:40]
+    rows["period_err"] = np.concatenate([np.full(20, 100e-12), np.full(20, 5e-12)])
+    assert measure.lock_events(rows, 100) == (20, 10)
+    assert measure.cycles_to_lock(rows, 100) == 20
