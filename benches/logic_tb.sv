@@ -10,7 +10,7 @@ module logic_tb;
   localparam int  COLD_LIMIT    = 400;
   localparam int  RELOCK_LIMIT  = 60;
   localparam int  SETTLED_RUN   = 16;
-  localparam int  MANUAL_FROZEN = 52;
+  localparam int  MANUAL_FROZEN = 36;    // bias wait 10, release 2, settling count 24
 
   localparam logic [7:0] ENABLE  = 8'h01;
   localparam logic [7:0] STANDBY = 8'h02;
@@ -596,8 +596,8 @@ module logic_tb;
     end
     check("manual_lock", lock, $sformatf("LOCK after %0d cycles", cycle - start));
     check("manual_codes", loop.control.band == 3'(expect_band) && moved == 0 && presets == 0,
-          $sformatf("band %0d of %0d, TRIM moved in %0d of the first 52 cycles, PRESET in %0d",
-                    loop.control.band, expect_band, moved, presets));
+          $sformatf("band %0d of %0d, TRIM moved in %0d of the first %0d cycles, PRESET in %0d",
+                    loop.control.band, expect_band, moved, MANUAL_FROZEN, presets));
     note("lock_cycles", $sformatf("%0d", cycle - start));
     check_locked_run(200);
   endtask

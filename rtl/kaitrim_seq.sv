@@ -45,7 +45,11 @@ module kaitrim_seq (
   localparam logic [6:0] PRESET_CYCLES = 7'd2;
   localparam logic [6:0] SEARCH_CYCLES = 7'd12;
   localparam logic [6:0] BAND_SETTLE   = 7'd64;
-  localparam logic [6:0] RELOCK_SETTLE = 7'd40;
+  // After standby LOCK waits this count from the detector's release. The
+  // latest settling within 40 ps after a standby came 27 cycles after the exit,
+  // 11 into this count (model bench, ss_125C_1v71 at 125 C, 100 us, with the
+  // pump table of this controller); 24 leaves 13 cycles, over twice that (R33).
+  localparam logic [6:0] RELOCK_SETTLE = 7'd24;
   localparam logic [6:0] CLOSE_CYCLES  = 7'd4;
   localparam logic [6:0] DECISIONS     = 7'd8;
   localparam logic [5:0] LOSS_MASK     = 6'd48;

@@ -249,13 +249,14 @@ def test_case_with_garbled_output_cannot_be_judged(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_tracking_code_follows_n_band_and_side():
-    # N = 16, ICPG 5, band 5 below VMID: (16 x 5 x 20 + 128) >> 8 = 6
-    assert logic.tracking_icp(16, 5, 5, False) == 6
+    # N = 16, ICPG 5, band 5 below VMID: (16 x 5 x 22 + 128) >> 8 = 7
+    assert logic.tracking_icp(16, 5, 5, False) == 7
     # above VMID the factor is 34: (2720 + 128) >> 8 = 11
     assert logic.tracking_icp(16, 5, 5, True) == 11
     # half the N, about half the code
     assert logic.tracking_icp(8, 5, 5, True) == 5
     assert logic.tracking_icp(8, 5, 5, False) == 3
+    assert logic.tracking_icp(16, 5, 7, False) == 6
 
 
 def test_tracking_code_stays_within_the_dac():
