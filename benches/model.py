@@ -222,11 +222,17 @@ def main():
     spice.figure("bw_max_mhz", max(result["bw"] for result in locked) * 1e-6)
     spice.figure("peaking_db", max(result["peaking"] for result in locked))
     if STEP_RATIO in results and results[STEP_RATIO]["locked"]:
-        errors, overshoot = step_figures(binary, folder, params_file, params, results[STEP_RATIO])
-        np.savetxt(folder / "step_n16.txt", errors * 1e12, fmt="%.3f",
-                   header="model FB less REF at the detector after a phase step, N = 16, ps")
-        spice.figure("step_first_error_ps", errors[0] * 1e12)
-        spice.figure("step_overshoot_pct", overshoot * 100)
+        # a side figure of no row: a step that loses the ring's FB edge is
+        # printed as such and leaves the rows above to judge the loop
+        try:
+            errors, overshoot = step_figures(binary, folder, params_file, params, results[STEP_RATIO])
+        except (ModelRunError, measure.MeasureError) as error:
+            print(f"model: the N = {STEP_RATIO} phase step gave no overshoot: {error}")
+        else:
+            np.savetxt(folder / "step_n16.txt", errors * 1e12, fmt="%.3f",
+                       header="model FB less REF at the detector after a phase step, N = 16, ps")
+            spice.figure("step_first_error_ps", errors[0] * 1e12)
+            spice.figure("step_overshoot_pct", overshoot * 100)
     else:
         print(f"model: N = {STEP_RATIO} did not lock, so it has no phase step to give an overshoot")
     spice.figure("relock_cycles", max(max(result["relock"]) for result in results.values()))

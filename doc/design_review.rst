@@ -579,3 +579,113 @@ that this pass mends. The others (R27 to R29 and R33 to R36) stand in
        took 0.13 to 0.66 CPU-minutes a corner and the lock bench 14.44 to
        22.46 with its deck.
 
+
+7. Loop gain and step response
+==============================
+
+This pass mends the findings of the review of the calibrated loop (R27 to
+R29 and R33 to R36). The figures below come from single runs of the named
+bench at the named corner on the schematics (lock bench with the controller
+in d_cosim; model bench with the model fitted to the block runs), on the
+tree of da0c173 unless another commit is named. The sign-off run of CI
+repeats them at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The transistor loop overshot and the model did not; model_agreement
+       20 to 42%.
+     - high
+     - Block runs at the N = 16 lock point found the detector and pump's
+       charge 1.4 to 2.1 times the DC current's a picosecond of error near
+       zero, while the ring followed a VCTRL step driven through the pump and
+       filter within 7% of the fitted lag (design notes, "The pump's charge
+       near zero error"). The fit now tables the charge beyond the pulses
+       against the phase error at two ICP codes (about 25 s a corner) and the
+       model adds it at each detector event. Against the transistor errors of
+       the CI run of 99dd0cb the model then agreed to 3.4% at tt and 7.8% at
+       sf_n40C_1v71, and 41% at ss_125C_1v71 and ff_n40C_1v89, where the ring
+       in the loop moves faster after the first event than the stepped ring
+       does; that is not found yet.
+     - model_agreement: 19.75% at tt (met), 31.9% at sf_n40C_1v71, 142.1%
+       at fs_125C_1v89 from a first error of 55 ps, none at ss_125C_1v71 and
+       ff_n40C_1v89, which did not settle (lock bench at each corner). The
+       model bench prints the N = 16 step's overshoot beside the peaking:
+       0.36 to 1.39% with 0 dB of peaking at the five corners.
+   * - R28
+     - The lock bench chose ICPG by corner.
+     - high
+     - The lock bench writes the controller's ICPG 5 and the deck runs the
+       pump code that the controller takes from it (6 to 11 at N = 16); the
+       model bench runs the controller as it is. ``lock.gain_code`` is gone.
+     - The lock bench's printed icpg, icp and beta at every corner.
+   * - R29
+     - The first valid detector error was 71 ps at fs_125C_1v89.
+     - medium
+     - Not mended. With the product's gains the first valid errors were
+       -116.5 (tt), -192.4 (sf_n40C_1v71), -137.3 (ss_125C_1v71), -73.45
+       (ff_n40C_1v89) and -55.25 ps (fs_125C_1v89): the preset aims at
+       250 ps from the whole IP's ring runs, whose lock voltage misses the
+       closed loop's by several millivolts at the fast-K_T corners. The
+       correcting short run is not built.
+     - Pending in ``signoff/pending`` (review_r29_preset).
+   * - R33
+     - Relock was set by a count of 40, four cycles from its limit.
+     - low
+     - The model bench prints for each cold start and relock both the cycle
+       from which the error stays within 40 ps and LOCK's cycle. The latest
+       settling after standby was 27 cycles after the exit (ss_125C_1v71,
+       100 us), 11 into the count, so the count is 24, 13 cycles of margin.
+     - The model bench: relock 40 cycles at every corner (limit 60); cold
+       start settles within 40 ps 67 to 197 cycles after the enable.
+   * - R34
+     - Search, band settling and trim ran at ICP 31, a loop gain near 1.4
+       at ff_n40C_1v89.
+     - high
+     - The search and settling run at the tracking code and the trim at
+       twice it, a gain of 0.32 at the middle of the typical corner's range
+       and 0.2 at its least, so the wait is 15 cycles.
+     - The logic bench's beta_ff case (tracking gain 0.44 and trim gain 0.88
+       with ff's lag of 8.46 ns) and beta_r24 case (0.049 and 0.098), both
+       passing. Cold start on the model: 325 to 392 cycles at tt,
+       ff_n40C_1v89 and sf_n40C_1v71, 432 and 433 at fs_125C_1v89 and
+       ss_125C_1v71 (pending, design notes "Cold start at the slow corners").
+       The transistor trim trial at ff at the trim's code is not run
+       (pending, review_r34_trim_trial).
+   * - R35
+     - No single ICPG held beta within the bandwidth rows.
+     - high
+     - ICP = N x ICPG x a factor by band and by the side of VMID, from the
+       typical corner's fit, with the loop capacitor doubled to 10.8 pF so
+       that the codes are 4 to 11 (design notes, "One pump setting for every
+       band, corner and N").
+     - The model bench prints beta at the lock point and both window ends
+       for every N and corner, the detector and pump's charge included
+       (0.056 to 0.41 at the lock points). bandwidth_low 0.5568 MHz
+       (ss_125C_1v71), bandwidth_high 4.85 MHz (ff_n40C_1v89), peaking 0 dB.
+       The neighbouring band's gain at the lock point is not printed.
+   * - R36
+     - The two-run form could not give the settled period error.
+     - high
+     - Not built. At ss_125C_1v71 the product's gain of 0.066 at N = 16
+       leaves 25 ps of the 137 ps step after the deck's 24 cycles, and at
+       ff_n40C_1v89 the 25 ps step's noise (3 to 6 ps a cycle) keeps the
+       error from the 2 ps rule; a deck at reltol 1e-4 settled there at cycle
+       17 but took 37.51 CPU-minutes (lock bench on d550acf with that option).
+     - Pending in ``signoff/pending`` (lock_corners, review_r36_two_run).
+   * - R32
+     - (see section 6) Band overlap at the passive crossing.
+     - high
+     - A fourth attempt with the new pump table: a floor copy of 1x gave
+       22.58% at ss_125C_1v71 with low res and cap (dline on da0c173 with
+       W = 2 um) but bandwidth_high 6.753 MHz at ff_n40C_1v89 (model bench,
+       same tree), since the table was set on the typical corner's fit with
+       the 1.25x floor. Dropped.
+     - Pending after four attempts (crossing_band_overlap_rclow).

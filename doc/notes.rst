@@ -976,3 +976,74 @@ correction is 25.3 ps against the model's 18.5 ps at ss_125C_1v71, while
 VCTRL moved by the same 4.5 mV in both, so the ring in the loop follows
 VCTRL faster than the stepped ring does. Halving the lag gave 11.4% and
 20.9% there but 28.9% at tt, so no single lag serves; this is still open.
+
+12.2 One pump setting for every band, corner and N
+--------------------------------------------------
+
+With the charge near lock in the model, ICPG 5 with ICP = N x ICPG / 8 gave
+bandwidth_high 6.708 MHz at tt (N = 15, model bench at 6a699ae), and the
+lock bench had picked ICPG by corner. N x K_T is nearly the same in every
+band at the same place in the window, but at the typical corner it runs
+from 5.9 ns/V at VHI to 26 ns/V a quarter of the way up from VLO (4.4 times),
+the corners add about 3 times (ss_125C_1v71 has the shallowest K_T and the
+least charge beyond the pulses, 1.35 times the DC current's against 2.0 to
+2.2 elsewhere), and N adds 2 times where ICP follows N. A factor by band
+alone left about 9.8 times against the 10 or so that the bandwidth rows
+allow. Cause: the design set the loop gain from the DC current and one ICPG.
+Fix: ICP follows N x ICPG times a factor by band and by the side of VMID
+that VCTRL is on (QMID's majority), in 256ths, set from the typical corner's
+fit so that the gain at the middle of each half window's range is 0.158.
+At the loop capacitor's former 5.4 pF the codes that did so were 2 to 4
+units, a step of up to 30%, which widened the spread to 11 times; the
+capacitor is now two 52 x 52 um MIMs, 10.8 pF, and the codes 4 to 11. The
+search and band settling run at the tracking code and the trim at twice it
+(R34), with a wait of 15 cycles from the trim's least gain at the typical
+corner, 0.2. The model bench at the five corners (on d550acf) then gave
+bandwidths of 0.4955 MHz (ss_125C_1v71, N = 16 in band 7 below VMID) to
+4.85 MHz (ff_n40C_1v89, N = 12) with no peaking; the three factors below
+VMID used only at the slow corners were raised by about 10%, and the model
+bench on da0c173 gave 0.5568 MHz (ss_125C_1v71, N = 9) to 4.85 MHz.
+
+12.3 Cold start at the slow corners
+-----------------------------------
+
+With the search at the tracking code the model's cold start at
+ss_125C_1v71 and fs_125C_1v89 rose to 432 cycles (model bench on d550acf),
+though the injected cycle settled within 40 ps 67 to 197 cycles after the
+enable. LOCK comes late: where the binary search ends in the band beside the
+one that holds the lock point, that band's 64 settling cycles run out before
+the neighbour is tried, and at the slow corners the trim, at a gain near 0.12,
+ends 4 or 5 codes from balance, so that tracking takes 30 to 40 cycles more
+before the arbiter's decisions balance. Trying the neighbour as soon as
+VCTRL had been outside the window for 4 cycles, 16 or 32 cycles into the
+settling, cut the cold start of the logic bench's N = 12 case from 382 to
+335 and 351 cycles, but at 16 cycles it took band 6 for N = 16 and at 32
+cycles band 2 for the window_high case, whose lock point lies 20 mV under
+VHI: VCTRL passes VHI on its way in. It was dropped. Still open.
+
+12.4 The settling count after standby
+-------------------------------------
+
+LOCK after a standby came from a fixed count of 40 cycles, so relock was
+56 cycles at every N and corner, four from the limit, while the error fell
+within 40 ps sooner. The model bench now prints both events. Over the five
+corners (model bench on d550acf) the injected cycle settled within 40 ps 16
+to 27 cycles after the exit, the latest at ss_125C_1v71 after 100 us, 11
+cycles into the count. The count is now 24, which leaves 13 cycles, over
+twice the latest settling, and relock falls to 40 cycles.
+
+12.5 The lock deck at the product's gains
+-----------------------------------------
+
+With the controller's own pump codes the lock bench (da0c173, one run a
+corner) settled at tt (cycle 22), fs_125C_1v89 (22) and sf_n40C_1v71 (18).
+At ss_125C_1v71 the gain at N = 16 is 0.066, and the error fell from -137.3
+to -24.7 ps in the deck's 24 cycles without meeting the 2 ps rule. At
+ff_n40C_1v89 it fell from -73.45 ps to about +4 ps in five cycles and then
+moved by 0.5 to 2.4 ps a cycle between 3.2 and 6.0 ps, the 25 ps step's
+numerical noise. Cause: a deck of 24 cycles is too short for the least gain
+that the bandwidth rows allow, and the step noise is near the settling
+rule. The same deck at ff_n40C_1v89 with reltol 1e-4 settled at cycle 17
+(lock bench on d550acf with that option) but took 37.51 CPU-minutes against
+17.8. Neither is mended within the 30 CPU-minutes a deck: the two-run form
+of the architecture, started in lock, is what remains.
