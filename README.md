@@ -59,17 +59,17 @@ stand in `signoff/pending` with their reasons.
 | duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, schematic, divider                   | met        |
 | duty3_mismatch        | 47 to 53%     | 48.14 to 51.62%, 16 samples at tt, schematic, divider               | met        |
 | duty5_mismatch        | 47 to 53%     | 49.10 to 51.07%, 16 samples at tt, schematic, divider               | met        |
-| lock_typical          | locked        | settled at cycle 12 at tt, schematic with the controller in d_cosim, lock | met  |
-| lock_corners          | locked        | tt, ss and ff settle at cycles 12 to 16; fs_125C_1v89 and sf_n40C_1v71 wander by 1 to 3 ps a cycle at the 25 ps step and miss the 2 ps settling rule | pending |
-| period_error          | <= 40 ps      | 1.767 to 10.18 ps at the three corners that settle, schematic, lock | pending    |
-| power                 | <= 10 mW      | 5.261 mW at tt, CLKOUT into 200 fF, dividers idle, lock             | met        |
-| model_agreement       | <= 20%        | 20.33 (tt) to 42.32% (ff_n40C_1v89), schematic against the fitted model, lock | missed |
+| lock_typical          | locked        | settled at cycle 22 at tt with the controller's own pump code, schematic with the controller in d_cosim, lock | met  |
+| lock_corners          | locked        | tt, fs_125C_1v89 and sf_n40C_1v71 settle at cycles 18 to 22; ss_125C_1v71 (gain 0.066) is still 24.7 ps off at the deck's end and ff_n40C_1v89 moves 0.5 to 2.4 ps a cycle, the 25 ps step's noise | pending |
+| period_error          | <= 40 ps      | 3.514 to 9.199 ps at the three corners that settle, schematic, lock | pending    |
+| power                 | <= 10 mW      | 5.195 mW at tt, CLKOUT into 200 fF, dividers idle, lock             | met        |
+| model_agreement       | <= 20%        | 19.75% at tt; 31.9% (sf_n40C_1v71) and 142.1% (fs_125C_1v89, first error 55 ps), none at ss and ff, schematic against the fitted model, lock | pending |
 | period_error_mismatch | <= 40 ps      | 6.915 ps, 16 samples at tt, schematic, inject                       | met        |
-| bandwidth_low         | >= 0.5 MHz    | 0.5948 MHz at ss_125C_1v71, model                                   | met        |
-| bandwidth_high        | <= 5 MHz      | 4.127 MHz at ff_n40C_1v89, model                                    | met        |
-| peaking               | <= 1 dB       | 0 dB at every corner, model                                         | met        |
-| relock                | <= 60 cycles  | 56 cycles for every N and corner, model                             | met        |
-| cold_start            | <= 400 cycles | 297 to 373 cycles over the corners, model                           | met        |
+| bandwidth_low         | >= 0.5 MHz    | 0.5568 MHz at ss_125C_1v71, model                                   | met        |
+| bandwidth_high        | <= 5 MHz      | 4.85 MHz at ff_n40C_1v89, model                                     | met        |
+| peaking               | <= 1 dB       | 0 dB at every corner (N = 16 step overshoot 0.36 to 1.39%), model   | met        |
+| relock                | <= 60 cycles  | 40 cycles for every N and corner, settled within 40 ps 16 to 27 cycles after the exit, model | met |
+| cold_start            | <= 400 cycles | 325 to 392 cycles at tt, ff and sf; 432 (fs_125C_1v89) and 433 (ss_125C_1v71), model | pending |
 | logic_bench           | 0 failures    | 0, model at design values, logic                                    | met        |
 | logic_reset           | 0 unknown     | 0 of the controller's outputs after reset, Icarus, logic            | met        |
 | duty1 (stretch)       | 47 to 53%     | 46.80% (ss_125C_1v71) to 50.60% (ff_n40C_1v89), none at fs and sf, lock | printed |
@@ -79,6 +79,14 @@ stand in `signoff/pending` with their reasons.
 
 The three planted faults (the divider's input buffer, the pump DAC's unit
 device and the trim's direction) were each caught in the same CI run.
+
+The figures of the loop rows above come from single runs of the lock and
+model benches at each corner on da0c173 (design review, "Loop gain and step
+response"); the sign-off run of CI repeats them. The controller sets the
+pump code from N and ICPG (reset value 5) with a factor by band and by the
+side of VMID that VCTRL is on, so that one setting serves every band, corner
+and N; the search and band settling run at that code and the trim at twice
+it. The loop capacitor is 10.8 pF.
 
 The lock transient of the lock bench at the typical corner (run at 493a81b),
 drawn by `kaitrim/plot_lock.py` as `make lock` does, is shown below with the
