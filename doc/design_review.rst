@@ -689,3 +689,11 @@ repeats them at every corner.
        same tree), since the table was set on the typical corner's fit with
        the 1.25x floor. Dropped.
      - Pending after four attempts (crossing_band_overlap_rclow).
+   * - R30
+     - (see section 6) CI within 200 CPU-minutes.
+     - high
+     - The CI run of 5242c77 in a fresh clone was green (exit 0, spec 16
+       of 24, faults 3 of 3) but took 3119 s and 239.6 CPU-minutes: lock
+       125.6, divider 37.4, dline 32.4, inject 11.8, model 1.6, faults 817 s.
+       Not cut yet.
+     - Pending (ci_time).

@@ -145,7 +145,13 @@ every process it waited for) as its last line before the exit. The benches
 of the sign-off print their own CPU-minutes as `cpu_min`. The table below
 gives them for the CI run of 43debf4 in a fresh clone, which took 2077 s and
 165.7 CPU-minutes on 8 cores, and for single runs where the bench ran alone.
-The run before it, of 934f29e, took 2337 s and 184.5 CPU-minutes.
+The run before it, of 934f29e, took 2337 s and 184.5 CPU-minutes. The last
+CI run, of 5242c77, was green but took 3119 s and 239.6 CPU-minutes, over
+the 200 that CI must keep to (pending, ci_time): lock 125.6 (22.08 to
+30.28 a corner, decks 16.71 to 22.98), divider 37.4, dline 32.4, inject
+11.8, model 1.6, logic 0.6, faults 817 s. The dline, divider and inject
+benches, whose code did not change, took about 35% more than in the run of
+43debf4.
 A bench that shares the cores with seven others takes more CPU than it does
 alone, so the CI figure is the one to plan with.
 
