@@ -13,7 +13,7 @@ sys.path.insert(0, os.getcwd())
 
 from kaitrim import cosim, fit, lock, modelrun, shared, spice, waves  # noqa: E402
 from kaitrim.logic import tracking_icp  # noqa: E402
-from kaitrim.top import (FIRST_REF, ICP_CODE, KIT, RATIO, REF_PERIOD,  # noqa: E402
+from kaitrim.top import (FIRST_REF, KIT, RATIO, REF_PERIOD,  # noqa: E402
                          bits, includes, instance, refine_lock_voltage, static,
                          switched)
 
@@ -51,7 +51,7 @@ SEARCH_PERIOD = 10e-9
 SEARCH_CYCLES = 2
 
 
-def injection_deck(vdd, offset, trim, vctrl):
+def injection_deck(vdd, offset, trim, vctrl, icp):
     """REF and DLO from drivers, offset apart, into the mux, arbiter, detector and pump."""
     edge = 2e-9
     clocks = "\n".join([
@@ -65,7 +65,7 @@ def injection_deck(vdd, offset, trim, vctrl):
     lines = [
         "VDD  VDD  0 {vdd}", "VDDB VDDB 0 {vdd}", "VSS  VSS  0 0",
         *[static(node, level, vdd) for name, value, width in
-          (("ICP", ICP_CODE, 5), ("TRIM", trim & 0x3F, 6), ("BAND", 4, 3))
+          (("ICP", icp, 5), ("TRIM", trim & 0x3F, 6), ("BAND", 4, 3))
           for node, level in zip(*bits(name, value, width))],
         static("EN", 1, vdd), static("PRESET", 0, vdd),
         switched("RSTB", 0.5e-9, vdd), switched("RSTB_PFD", 0.5e-9, vdd),
@@ -87,10 +87,10 @@ def injection_deck(vdd, offset, trim, vctrl):
     return "\n".join(lines)
 
 
-def injection_run(folder, name, vdd, offset, trim, vctrl):
+def injection_run(folder, name, vdd, offset, trim, vctrl, icp):
     deck = "\n".join([
         spice.preamble("lock bench, trim search", KIT),
-        injection_deck(vdd, offset, trim, vctrl),
+        injection_deck(vdd, offset, trim, vctrl, icp),
         ".control", "set wr_singlescale", "set wr_vecnames",
         # the whole deck's 25 ps step; one pump event after the start-up edge
         f"tran 10p {SEARCH_CYCLES * SEARCH_PERIOD + 2e-9:.4g} 0 25p",
@@ -107,18 +107,20 @@ def injection_run(folder, name, vdd, offset, trim, vctrl):
     return early, charge
 
 
-def trim_search(folder, vdd, offset, vctrl):
-    """TRIM whose pump charge a cycle is nearest zero with DLO at the arbiter's balance point."""
+def trim_search(folder, vdd, offset, vctrl, icp):
+    """TRIM whose pump charge a cycle is nearest zero with DLO at the arbiter's
+    balance point, at the deck's pump code: the detector and pump's charge
+    beyond the pulses does not scale with the code, so the balance moves with it."""
     low, high = -32, 31
-    _, charge_low = injection_run(folder, "trim_low", vdd, offset, low, vctrl)
-    _, charge_high = injection_run(folder, "trim_high", vdd, offset, high, vctrl)
+    _, charge_low = injection_run(folder, "trim_low", vdd, offset, low, vctrl, icp)
+    _, charge_high = injection_run(folder, "trim_high", vdd, offset, high, vctrl, icp)
     if not charge_low < 0 < charge_high:
         raise waves.WaveError(f"TRIM does not reach the balance point: {charge_low:.3g} V "
                               f"at -32 and {charge_high:.3g} V at +31")
     charges = {low: charge_low, high: charge_high}
     while high - low > 1:
         middle = (low + high) // 2
-        _, charge = injection_run(folder, f"trim{middle & 0x3F}", vdd, offset, middle, vctrl)
+        _, charge = injection_run(folder, f"trim{middle & 0x3F}", vdd, offset, middle, vctrl, icp)
         charges[middle] = charge
         if charge < 0:
             low = middle
@@ -286,12 +288,11 @@ def main():
     vstart = vlock + PHASE_STEP / (RATIO * kt)
     icpg = ICPG
     icp = tracking_icp(RATIO, icpg, band, vlock > params["vmid"])
-    units = sum(params[f"icp_weight{bit}"] for bit in range(5) if (icp >> bit) & 1)
-    beta = lock.loop_gain(RATIO, kt, fit.charge_gain(params, units), params["c_filter"])
+    beta = lock.loop_gain(RATIO, kt, fit.charge_gain(params, fit.icp_units(params, icp)), params["c_filter"])
     # the arbiter's balance point from the fit's own injection runs, which
     # give REF less DLO at the pins where its decision flips
     balance = -params["bb_skew"]
-    trim = trim_search(folder, vdd, balance, vlock)
+    trim = trim_search(folder, vdd, balance, vlock, icp)
 
     spice.figure("band", band)
     spice.figure("vlock_fit_v", coarse)

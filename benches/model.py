@@ -134,8 +134,7 @@ def betas(params, ratio, codes):
     lock, with the detector and pump's charge a second of phase error near
     zero (the DC currents and the charge beyond the pulses)."""
     band, icp = codes["band"], codes["icp"]
-    units = sum(params[f"icp_weight{bit}"] for bit in range(5) if (icp >> bit) & 1)
-    current = fit.charge_gain(params, units)
+    current = fit.charge_gain(params, fit.icp_units(params, icp))
     grid = [params[f"grid_v{index}"] for index in range(len(fit.GRID))]
     periods = [params[f"band{band}_t{index}"] for index in range(len(fit.GRID))]
     result = {}

@@ -624,8 +624,8 @@ def pulse_charge(offset, up, down, reset, skew):
     """Charge that the model's own detector and pump give for FB less REFD at
     the pins: UP from REFD, DN from FB, the later one skewed by pfd_skew, both
     cleared pfd_reset after both are high."""
-    lead = np.asarray(offset, dtype=float) - skew
-    return up * (reset + np.maximum(lead, 0.0)) - down * (reset + np.maximum(-lead, 0.0))
+    late = np.asarray(offset, dtype=float) - skew
+    return up * (reset + np.maximum(late, 0.0)) - down * (reset + np.maximum(-late, 0.0))
 
 
 def kick_tables(runs, vdd, params):
@@ -635,7 +635,7 @@ def kick_tables(runs, vdd, params):
     missed by up to 1.9 fC)."""
     grid, tables = None, {}
     for code, table in runs.items():
-        units = sum(params[f"icp_weight{bit}"] for bit in range(5) if (code >> bit) & 1)
+        units = icp_units(params, code)
         up, down = params["icp_up"] * units, params["icp_dn"] * units
         offsets, charges = event_charges(table, vdd)
         order = np.argsort(offsets)
@@ -650,6 +650,11 @@ def kick_tables(runs, vdd, params):
             grid = offsets
         tables[code] = (units, np.interp(grid, offsets, extra))
     return grid, tables
+
+
+def icp_units(params, code):
+    """Units of the pump's unit current at an ICP code, from the fitted bit weights."""
+    return sum(params[f"icp_weight{bit}"] for bit in range(5) if (code >> bit) & 1)
 
 
 def kick_charge(params, offset, units):

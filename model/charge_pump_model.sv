@@ -77,20 +77,42 @@ module charge_pump_model (
   // Charge of a detector event beyond the pulses: once both UP and DN are high,
   // from FB less REFD at the pins, which is DN's rise less UP's with the
   // detector's path skew taken back out. The filter adds it at once.
+  // Each rise is timed in the block that reads it, so the event's two times
+  // never depend on the order in which blocks woken by the same edge run, and
+  // an event gives one charge however its two rises fall. An event ends when
+  // both outputs are low again.
   realtime up_at = 0;
   realtime dn_at = 0;
-
-  always @(posedge up) up_at = $realtime;
-  always @(posedge dn) dn_at = $realtime;
+  logic    up_seen = 0;
+  logic    dn_seen = 0;
+  logic    armed = 1;
 
   always @(posedge up or posedge dn) begin
     real units, offset;
-    if (up && dn && steering && ready) begin
-      units  = icp_units(icp);
-      offset = (dn_at - up_at) * 1e-12 + pfd_skew;
-      kick   = kick_charge(offset, units);
-      kicked = !kicked;
+    if (up && !up_seen) begin
+      up_at   = $realtime;
+      up_seen = 1;
+    end
+    if (dn && !dn_seen) begin
+      dn_at   = $realtime;
+      dn_seen = 1;
+    end
+    if (up_seen && dn_seen && armed) begin
+      armed = 0;
+      if (steering && ready) begin
+        units  = icp_units(icp);
+        offset = (dn_at - up_at) * 1e-12 + pfd_skew;
+        kick   = kick_charge(offset, units);
+        kicked = !kicked;
+      end
     end
   end
+
+  always @(negedge up or negedge dn)
+    if (!up && !dn) begin
+      up_seen = 0;
+      dn_seen = 0;
+      armed   = 1;
+    end
 
 endmodule

@@ -647,3 +647,9 @@ def test_charge_gain_adds_the_kick_linear_in_the_units():
     assert fit.charge_gain(params, 15) == pytest.approx(150e-6 + 90e-6)
     # below the lower code in proportion to the units
     assert fit.charge_gain(params, 3) == pytest.approx(30e-6 + 30e-6)
+
+
+def test_icp_units_add_the_weights_of_the_bits_set():
+    params = {f"icp_weight{bit}": float(1 << bit) * 1.1 for bit in range(5)}
+    assert fit.icp_units(params, 0b01011) == pytest.approx(1.1 * 11)
+    assert fit.icp_units(params, 16) == pytest.approx(1.1 * 16)

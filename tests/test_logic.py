@@ -270,3 +270,18 @@ def test_trim_code_is_twice_the_tracking_code():
     assert logic.trim_icp(4) == 8
     assert logic.trim_icp(7) == 14
     assert logic.trim_icp(20) == 31
+
+
+def test_pump_factors_are_the_controllers():
+    # the bench's copy of the table against the case statement in the RTL
+    import re
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "kaitrim_ctrl.sv").read_text()
+    found = {(int(band, 2), int(side)): int(value)
+             for band, side, value in re.findall(r"4'b([01]{3})_([01]): factor = 6'd(\d+);", text)}
+    default = re.findall(r"default:\s+factor = 6'd(\d+);", text)
+    assert len(found) == 15 and len(default) == 1
+    missing = [key for key in logic.ICP_FACTORS if key not in found]
+    assert missing == [(7, 1)]
+    found[(7, 1)] = int(default[0])
+    assert found == logic.ICP_FACTORS
