@@ -1017,7 +1017,8 @@ ends 4 or 5 codes from balance, so that tracking takes 30 to 40 cycles more
 before the arbiter's decisions balance. Trying the neighbour as soon as
 VCTRL had been outside the window for 4 cycles, 16 or 32 cycles into the
 settling, cut the cold start of the logic bench's N = 12 case from 382 to
-335 and 351 cycles, but at 16 cycles it took band 6 for N = 16 and at 32
+335 and 351 cycles (logic bench on da0c173's parent tree with the change,
+not kept), but at 16 cycles it took band 6 for N = 16 and at 32
 cycles band 2 for the window_high case, whose lock point lies 20 mV under
 VHI: VCTRL passes VHI on its way in. It was dropped. Still open.
 
@@ -1030,7 +1031,8 @@ within 40 ps sooner. The model bench now prints both events. Over the five
 corners (model bench on d550acf) the injected cycle settled within 40 ps 16
 to 27 cycles after the exit, the latest at ss_125C_1v71 after 100 us, 11
 cycles into the count. The count is now 24, which leaves 13 cycles, over
-twice the latest settling, and relock falls to 40 cycles.
+twice the latest settling, and relock falls to 40 cycles (model bench on
+da0c173 at the five corners).
 
 12.5 The lock deck at the product's gains
 -----------------------------------------
@@ -1047,3 +1049,40 @@ rule. The same deck at ff_n40C_1v89 with reltol 1e-4 settled at cycle 17
 (lock bench on d550acf with that option) but took 37.51 CPU-minutes against
 17.8. Neither is mended within the 30 CPU-minutes a deck: the two-run form
 of the architecture, started in lock, is what remains.
+
+12.6 The floor copy at 1x with the new pump table
+-------------------------------------------------
+
+The band overlap at ss_125C_1v71 with low res and cap is still -8.03% with
+the 1.25x floor copy. A 1x copy (W = 2 um) gave 22.58% there (dline on
+da0c173 with that width) but bandwidth_high 6.753 MHz at ff_n40C_1v89 (model
+bench, same tree), since the pump table was set on the typical corner's fit
+of the 1.25x floor and K_T at the fast corner steepens with the 1x floor.
+Cause: the table and the floor were not set together. It was dropped; a
+table set on the 1x floor's fit is not tried.
+
+12.7 The step run stopped the model bench under the pump fault
+--------------------------------------------------------------
+
+With the pump DAC's unit at a tenth (the planted fault), the N = 16 phase
+step of the model bench lost the ring's FB edge, and the bench stopped with
+no row measured at ss_125C_1v71 (model bench on da0c173 with the patch), so
+the fault would not have been counted. Cause: a side figure of no row could
+stop the bench. Fix: a step that gives no response is printed as such and
+the rows stand; with the patch the bench then gave bandwidth_low 0 MHz,
+relock 201 and cold start 561 cycles there (6b6b240 with the patch).
+
+12.8 Review mends
+-----------------
+
+Reading the change again found two faults that the runs above did not show.
+The model pump took each event's UP and DN times from other blocks woken by
+the same edge, so its phase error could depend on the order in which the
+simulator ran them; each rise is now timed in the block that reads it, once
+an event. The lock bench searched TRIM with the pump at ICP 16 while its
+deck runs the controller's tracking code (6 to 11 at N = 16); the charge
+beyond the pulses does not scale with the code, so the balance moves with
+it, and the search now runs at the deck's code. The figures of the runs
+above predate both mends. The model bench at tt after them (95e8bc5) gave
+the same figures as on da0c173: bandwidths 0.8455 to 2.435 MHz, relock 40,
+cold start 392 cycles, step overshoot 0.8997%.

@@ -60,7 +60,7 @@ stand in `signoff/pending` with their reasons.
 | duty3_mismatch        | 47 to 53%     | 48.14 to 51.62%, 16 samples at tt, schematic, divider               | met        |
 | duty5_mismatch        | 47 to 53%     | 49.10 to 51.07%, 16 samples at tt, schematic, divider               | met        |
 | lock_typical          | locked        | settled at cycle 22 at tt with the controller's own pump code, schematic with the controller in d_cosim, lock | met  |
-| lock_corners          | locked        | tt, fs_125C_1v89 and sf_n40C_1v71 settle at cycles 18 to 22; ss_125C_1v71 (gain 0.066) is still 24.7 ps off at the deck's end and ff_n40C_1v89 moves 0.5 to 2.4 ps a cycle, the 25 ps step's noise | pending |
+| lock_corners          | locked        | tt, fs_125C_1v89 and sf_n40C_1v71 settle at cycles 18 to 22; ss_125C_1v71 (gain 0.066) is still 24.7 ps off at the deck's end and ff_n40C_1v89 moves 0.5 to 2.4 ps a cycle, the 25 ps step's noise; schematic with the controller in d_cosim, lock | pending |
 | period_error          | <= 40 ps      | 3.514 to 9.199 ps at the three corners that settle, schematic, lock | pending    |
 | power                 | <= 10 mW      | 5.195 mW at tt, CLKOUT into 200 fF, dividers idle, lock             | met        |
 | model_agreement       | <= 20%        | 19.75% at tt; 31.9% (sf_n40C_1v71) and 142.1% (fs_125C_1v89, first error 55 ps), none at ss and ff, schematic against the fitted model, lock | pending |
