@@ -1086,3 +1086,7 @@ it, and the search now runs at the deck's code. The figures of the runs
 above predate both mends. The model bench at tt after them (95e8bc5) gave
 the same figures as on da0c173: bandwidths 0.8455 to 2.435 MHz, relock 40,
 cold start 392 cycles, step overshoot 0.8997%.
+The lock bench at tt (95e8bc5) found the same TRIM, 6, at the deck's code
+11 and gave the same figures: settled at cycle 22, period error 6.902 ps,
+agreement 19.75%, deck 13.1 CPU-minutes alone. The other corners are not
+rerun after the mends.
