@@ -79,27 +79,52 @@ def counted(rows, start, length):
         return length + 1
 
 
-def tone_run(binary, folder, params_file, ratio, codes, name, tones, settle):
-    """Gains at the tones, at fixed codes from the lock point of the loop run."""
+def tone_run(binary, folder, params_file, ratio, codes, name, tones, settle, point):
+    """Gains at the tones, at fixed codes from the lock point of the loop run,
+    with the ring's period scaled and VCTRL started as the point gives them."""
     plan = measure.tone_plan(tones, settle, TONE_WINDOW)
     path = folder / f"{name}.txt"
     path.write_text("".join(f"{frequency:.9g} {settle + window + 1}\n" for frequency, settle, window in plan))
+    vctrl, ring_scale = point
     log_path = simulate(binary, folder, name, [
         f"+params={params_file}", "+mode=tones", f"+n={ratio}", f"+band={codes['band']}",
-        f"+trim={codes['trim']}", f"+icp={codes['icp']}", f"+vctrl0={codes['vlock']:.6f}",
+        f"+trim={codes['trim']}", f"+icp={codes['icp']}", f"+vctrl0={vctrl:.6f}",
+        f"+ring_scale={ring_scale:.9f}",
         f"+amplitude={AMPLITUDE:.6g}", f"+settle={TONE_SETTLE}", f"+tones={path}"])
     log, marks = measure.read_log(log_path, measure.TONE_COLUMNS)
     return measure.tone_gains(log, marks, ratio, plan)
 
 
-def tone_figures(binary, folder, params_file, ratio, codes):
+def tone_figures(binary, folder, params_file, ratio, codes, name, point):
     """Bandwidth and peaking of the ring's period against the reference period."""
     tones = TONES
-    gains = tone_run(binary, folder, params_file, ratio, codes, f"tones_n{ratio}", TONES, TONE_SETTLE)
+    gains = tone_run(binary, folder, params_file, ratio, codes, f"tones_{name}_n{ratio}", TONES, TONE_SETTLE,
+                     point)
     if gains[0] < 1 / np.sqrt(2):
-        low = tone_run(binary, folder, params_file, ratio, codes, f"tones_low_n{ratio}", LOW_TONES, LOW_SETTLE)
+        low = tone_run(binary, folder, params_file, ratio, codes, f"tones_low_{name}_n{ratio}", LOW_TONES,
+                       LOW_SETTLE, point)
         tones, gains = LOW_TONES + TONES, np.concatenate([low, gains])
     return measure.bandwidth(tones, gains), measure.peaking_db(gains)
+
+
+def band_table(params, band):
+    grid = [params[f"grid_v{index}"] for index in range(len(fit.GRID))]
+    return grid, [params[f"band{band}_t{index}"] for index in range(len(fit.GRID))]
+
+
+def window_points(params, ratio, codes):
+    """The loop's three operating points in the band found, each at the lock
+    frequency, as (VCTRL, ring period scale): the lock point itself, and each
+    window end with the ring's period scaled so that it runs at the lock
+    frequency there, as after a drift of temperature or supply that tracking
+    followed within the band (R39)."""
+    grid, periods = band_table(params, codes["band"])
+    target = measure.REF_PERIOD / ratio
+    points = {"lock": (codes["vlock"], 1.0)}
+    for name in ("vlo", "vhi"):
+        vctrl = params[name]
+        points[name] = (vctrl, target / fit.pchip(grid, periods, vctrl))
+    return points
 
 
 STEP_RATIO  = 16
@@ -114,8 +139,7 @@ def step_figures(binary, folder, params_file, params, codes):
     MANUAL at the loop run's band and trim with the controller's ICPG, VCTRL
     started so that the ring is STEP_PHASE early at the first valid sample."""
     band = codes["band"]
-    grid = [params[f"grid_v{index}"] for index in range(len(fit.GRID))]
-    periods = [params[f"band{band}_t{index}"] for index in range(len(fit.GRID))]
+    grid, periods = band_table(params, band)
     slope = fit.pchip(grid, periods, codes["vlock"], derivative=True)
     if not slope < 0:
         raise measure.MeasureError(f"band {band}'s period does not fall at {codes['vlock']:.3f} V")
@@ -128,18 +152,18 @@ def step_figures(binary, folder, params_file, params, codes):
     return errors, measure.step_overshoot(errors, measure.SETTLE_RUN // 2)
 
 
-def betas(params, ratio, codes):
-    """Loop gain at the lock point and at both window ends of the chosen band,
-    from the same table that the model interpolates, at the pump code held at
-    lock, with the detector and pump's charge a second of phase error near
-    zero (the DC currents and the charge beyond the pulses)."""
-    band, icp = codes["band"], codes["icp"]
-    current = fit.charge_gain(params, fit.icp_units(params, icp))
-    grid = [params[f"grid_v{index}"] for index in range(len(fit.GRID))]
-    periods = [params[f"band{band}_t{index}"] for index in range(len(fit.GRID))]
+def betas(params, ratio, codes, points):
+    """Loop gain at each operating point, from the same table that the model
+    interpolates with the ring's period scaled as the point gives it, at the
+    pump code held at lock with the unit that the delay line's copy gives at
+    that VCTRL, and the detector and pump's charge a second of phase error
+    near zero (the DC currents and the charge beyond the pulses)."""
+    grid, periods = band_table(params, codes["band"])
+    units = fit.icp_units(params, codes["icp"])
     result = {}
-    for name, vctrl in (("lock", codes["vlock"]), ("vlo", params["vlo"]), ("vhi", params["vhi"])):
-        slope = fit.pchip(grid, periods, vctrl, derivative=True)
+    for name, (vctrl, ring_scale) in points.items():
+        current = fit.charge_gain(params, units * fit.scale_at(params, vctrl))
+        slope = ring_scale * fit.pchip(grid, periods, vctrl, derivative=True)
         result[name] = measure.beta(ratio, slope, current, params["c_filter"])
     return result
 
@@ -159,6 +183,8 @@ def main():
     fit.write_params(params_file, params, notes=[f"fitted at {where['corner']} from the block runs in {fitted}"])
     spice.figure("icp_unit_up_ua", params["icp_up"] * 1e6)
     spice.figure("icp_unit_dn_ua", params["icp_dn"] * 1e6)
+    spice.figure("icp_scale_vlo", fit.scale_at(params, params["vlo"]))
+    spice.figure("icp_scale_vhi", fit.scale_at(params, params["vhi"]))
     spice.figure("trim_step_pct", params["trim_step"] * 100)
     spice.figure("leak_na", params["leak"] * 1e9)
     spice.figure("c_filter_pf", params["c_filter"] * 1e12)
@@ -178,14 +204,19 @@ def main():
         try:
             codes = loop_figures(binary, folder, params_file, ratio)
             if codes["locked"]:
-                codes["bw"], codes["peaking"] = tone_figures(binary, folder, params_file, ratio, codes)
-                codes["beta"] = betas(params, ratio, codes)
+                points = window_points(params, ratio, codes)
+                codes["tones"] = {name: tone_figures(binary, folder, params_file, ratio, codes, name, point)
+                                  for name, point in points.items()}
+                codes["bw"] = min(bandwidth for bandwidth, _ in codes["tones"].values())
+                codes["bw_top"] = max(bandwidth for bandwidth, _ in codes["tones"].values())
+                codes["peaking"] = max(peaking for _, peaking in codes["tones"].values())
+                codes["beta"] = betas(params, ratio, codes, points)
             else:
                 # a loop out of lock has no bandwidth to hold the row's least
                 # figure, and no response to give a peaking
                 print(f"model: N = {ratio} did not lock, so its bandwidth is printed as 0 MHz "
                       "and it has no peaking or loop gain")
-                codes["bw"], codes["peaking"], codes["beta"] = 0.0, None, {}
+                codes["bw"], codes["bw_top"], codes["peaking"], codes["beta"], codes["tones"] = 0.0, 0.0, None, {}, {}
             results[ratio] = codes
         except (measure.MeasureError, ModelRunError) as error:
             failures.append(f"N = {ratio}: {error}")
@@ -195,6 +226,9 @@ def main():
         spice.figure(f"n{ratio}_vlock_v", codes["vlock"])
         for name, value in codes["beta"].items():
             spice.figure(f"n{ratio}_beta_{name}", value)
+        for name, (bandwidth, peaking) in codes["tones"].items():
+            spice.figure(f"n{ratio}_bw_{name}_mhz", bandwidth * 1e-6)
+            spice.figure(f"n{ratio}_peaking_{name}_db", peaking)
         spice.figure(f"n{ratio}_bw_mhz", codes["bw"] * 1e-6)
         spice.figure(f"n{ratio}_cold_cycles", codes["cold"])
         spice.figure(f"n{ratio}_relock_cycles", max(codes["relock"]))
@@ -218,7 +252,7 @@ def main():
     if not locked:
         print("model: no ratio locked, so there is no greatest bandwidth or peaking", file=sys.stderr)
         sys.exit(1)
-    spice.figure("bw_max_mhz", max(result["bw"] for result in locked) * 1e-6)
+    spice.figure("bw_max_mhz", max(result["bw_top"] for result in locked) * 1e-6)
     spice.figure("peaking_db", max(result["peaking"] for result in locked))
     if STEP_RATIO in results and results[STEP_RATIO]["locked"]:
         # a side figure of no row: a step that loses the ring's FB edge is

@@ -47,6 +47,7 @@ NAMES = (
     + [f"icp_weight{bit}" for bit in range(5)]
     + [f"grid_v{index}" for index in range(len(GRID))]
     + [f"band{band}_t{index}" for band in BANDS for index in range(len(GRID))]
+    + [f"icp_scale{index}" for index in range(len(GRID))]
 )
 
 
@@ -628,14 +629,16 @@ def pulse_charge(offset, up, down, reset, skew):
     return up * (reset + np.maximum(late, 0.0)) - down * (reset + np.maximum(-late, 0.0))
 
 
-def kick_tables(runs, vdd, params):
+def kick_tables(runs, vdd, params, reference=1.0):
     """The charge beyond the model's own pulses at each code, on the pin
     offsets of the first code. Between the codes it is linear in the units
     (ss and ff, ICP 14 against 6 and 24: within 0.4 fC, where a charge a unit
-    missed by up to 1.9 fC)."""
+    missed by up to 1.9 fC). The run takes the pump's reference from the bias,
+    so its units are counted at reference, the bias's IREF over the unit at
+    VMID."""
     grid, tables = None, {}
     for code, table in runs.items():
-        units = icp_units(params, code)
+        units = icp_units(params, code) * reference
         up, down = params["icp_up"] * units, params["icp_dn"] * units
         offsets, charges = event_charges(table, vdd)
         order = np.argsort(offsets)
@@ -672,7 +675,8 @@ def kick_charge(params, offset, units):
 
 def charge_gain(params, units, offset=0.0, span=10e-12):
     """Charge a second of phase error (A) of the model's detector and pump
-    about offset, at ICP units: the pulses' DC currents and the charge beyond."""
+    about offset, at ICP units of the unit at VMID (scale them by scale_at for
+    another VCTRL): the pulses' DC currents and the charge beyond."""
     def charge(error):
         pulses = pulse_charge(error, params["icp_up"] * units, params["icp_dn"] * units,
                               params["pfd_reset"], params["pfd_skew"])
@@ -700,7 +704,10 @@ AC_FREQUENCY = 1e6
 
 
 def pump_netlist():
-    """Bias, pump and filter with static controls and VCTRL held by a source."""
+    """Bias, delay line, pump and filter with static controls and VCTRL held by
+    a source. The pump's reference is the delay line's copy of its starving
+    current, as in the loop; the bias's own IREF goes to a diode of the same
+    size, through a sense source, for the runs that take it."""
     lines = [
         "VDD  VDD  0 {vdd}",
         "VSS  VSS  0 0",
@@ -715,13 +722,17 @@ def pump_netlist():
         *[f"VTRIM{bit} TRIM{bit} 0 0" for bit in range(6)],
         "VHOLD VCTRL 0 DC 0.9 AC 1",
         "",
-        "XBIAS VDD VSS BEN IREF IFLOOR VMID VHI VLO bias",
-        "XFLOOR IFLOOR IFLOOR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 mult=1 m=8",
+        "XBIAS VDD VSS BEN IBIAS IFLOOR VMID VHI VLO bias",
+        "VSBIAS IBIAS IBIAS_D 0",
+        "XIBIAS IBIAS_D IBIAS_D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 mult=1 m=16",
+        "XDL   VDD VSS BEN VSS DLO VCTRL IFLOOR VSS VSS VSS WINB ICOPY delay_line",
+        "VSCOPY ICOPY IREF 0",
         "XCP   VDD VSS EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0",
         "+     TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump",
         "XLF   VCTRL VSS loop_filter",
         "",
-        *[f"CW{net} {net} VSS {WIRE}" for net in ("IREF", "IFLOOR", "VMID", "VHI", "VLO", "VCTRL")],
+        *[f"CW{net} {net} VSS {WIRE}" for net in ("IREF", "IBIAS", "IFLOOR", "VMID", "VHI", "VLO", "VCTRL",
+                                                  "DLO", "WINB")],
     ]
     return "\n".join(lines)
 
@@ -740,7 +751,13 @@ def pump_cases():
 
 def pump_control(cases, vdd):
     lines = [".control", "op", "let vmid_dc = v(VMID)", "let vhi_dc = v(VHI)", "let vlo_dc = v(VLO)",
-             "print vmid_dc vhi_dc vlo_dc", "alter VHOLD dc = vmid_dc"]
+             "print vmid_dc vhi_dc vlo_dc"]
+
+    # the delay line's copy across the grid, then the cases at VMID
+    for index, vctrl in enumerate(GRID):
+        lines += [f"alter VHOLD dc = {vctrl:.4f}", "op", f"let icopy{index} = i(VSCOPY)", f"print icopy{index}"]
+    lines += ["alter VHOLD dc = vmid_dc", "op", "let icopy_mid = i(VSCOPY)", "let ibias_ref = i(VSBIAS)",
+              "print icopy_mid ibias_ref"]
     for name, icp, trim, up, dn, en in cases:
         lines += [f"alter VICP{bit} dc = {vdd * ((icp >> bit) & 1):.4g}" for bit in range(5)]
         lines += [f"alter VTRIM{bit} dc = {vdd * (((trim & 0x3F) >> bit) & 1):.4g}" for bit in range(6)]
@@ -783,7 +800,9 @@ def pump_levels(folder, vdd):
         pump_control(pump_cases(), vdd),
     ])
     log = spice.run(deck, "pump", folder)
-    levels = {name: printed(log, name) for name in ("vmid_dc", "vhi_dc", "vlo_dc", "c_vctrl")}
+    names = ["vmid_dc", "vhi_dc", "vlo_dc", "c_vctrl", "icopy_mid", "ibias_ref"]
+    names += [f"icopy{index}" for index in range(len(GRID))]
+    levels = {name: printed(log, name) for name in names}
     levels.update({name: printed(log, f"i_{name}") for name, *_ in pump_cases()})
     return levels
 
@@ -1175,6 +1194,31 @@ def closing_delay(table, vdd):
 # Fit
 # ----------------------------------------------------------------------------
 
+def copy_scale(levels):
+    """The pump's unit against VCTRL, from the delay line's copy of its
+    starving current on the grid, as a share of the copy at VMID, where the
+    unit currents are measured; and the bias's own IREF in the same units,
+    for the runs that take the pump's reference from the bias."""
+    middle = levels["icopy_mid"]
+    copies = np.array([levels[f"icopy{index}"] for index in range(len(GRID))])
+    if not middle > 0 or np.any(copies <= 0):
+        raise FitError(f"the delay line's copy gives no current: {copies} at the grid, {middle} at VMID")
+    if np.any(np.diff(copies) <= 0):
+        raise FitError("the delay line's copy does not rise with VCTRL: "
+                       + " ".join(f"{value * 1e6:.4g}" for value in copies) + " uA")
+    if not levels["ibias_ref"] > 0:
+        raise FitError(f"the bias's IREF gives {levels['ibias_ref']:.3g} A")
+    params = {f"icp_scale{index}": float(value / middle) for index, value in enumerate(copies)}
+    return params, levels["ibias_ref"] / middle
+
+
+def scale_at(params, vctrl):
+    """The pump's unit at VCTRL as a share of its unit at VMID: linear between
+    grid points and held beyond them, as the model takes it."""
+    grid = [params[f"grid_v{index}"] for index in range(len(GRID))]
+    return float(np.interp(vctrl, grid, [params[f"icp_scale{index}"] for index in range(len(GRID))]))
+
+
 def pump_params(levels):
     """Unit currents, bit weights, trim step and leakage from the DC cases.
 
@@ -1225,7 +1269,9 @@ def fit(folder, vdd):
     folder = Path(folder)
     levels = pump_levels(folder, vdd)
     pump, side = pump_params(levels)
-    bias_time, pump_time = enable_times(folder, vdd, levels["vmid_dc"], levels[f"up{TRIM_CODE}"])
+    scale, reference = copy_scale(levels)
+    # the enable run takes the pump's reference from the bias
+    bias_time, pump_time = enable_times(folder, vdd, levels["vmid_dc"], levels[f"up{TRIM_CODE}"] * reference)
     point = injection_point(folder, vdd)
     point["clock_to_q"] = window_close(folder, vdd)
     periods = all_ring_periods(folder, vdd)
@@ -1247,12 +1293,13 @@ def fit(folder, vdd):
         "cmp_off_lo": 0.0,
     }
     params.update(pump)
+    params.update(scale)
     params.update(point)
     params.update(bands)
 
     band, vctrl = fitted_lock(params, LAG_RATIO, LAG_REF)
     params["line_lag"], *_ = ring_lag(folder, vdd, band, vctrl)
-    params.update(kick_params(*kick_tables(kick_run(folder, vdd, vctrl), vdd, params)))
+    params.update(kick_params(*kick_tables(kick_run(folder, vdd, vctrl), vdd, params, reference)))
     side["shape_miss"] = residual
     side["periods"] = periods
     return params, side

@@ -288,6 +288,46 @@ def test_pump_refuses_a_trim_that_takes_current_away():
         fit.pump_params(levels(trim=-0.01))
 
 
+def copies(values, middle=20e-6, bias=10e-6):
+    found = {f"icopy{index}": value for index, value in enumerate(values)}
+    found.update(icopy_mid=middle, ibias_ref=bias)
+    return found
+
+
+RISING = [12e-6, 14e-6, 16e-6, 18e-6, 20e-6, 23e-6, 26e-6, 29e-6, 32e-6]
+
+
+def test_copy_scale_is_the_copy_over_its_value_at_vmid():
+    params, reference = fit.copy_scale(copies(RISING))
+    assert params["icp_scale0"] == pytest.approx(0.6)
+    assert params["icp_scale4"] == pytest.approx(1.0)
+    assert params["icp_scale8"] == pytest.approx(1.6)
+    assert reference == pytest.approx(0.5)
+
+
+def test_copy_scale_refuses_a_copy_that_falls_or_is_missing():
+    with pytest.raises(fit.FitError):
+        fit.copy_scale(copies(RISING[::-1]))
+    with pytest.raises(fit.FitError):
+        fit.copy_scale(copies([0.0] + RISING[1:]))
+    with pytest.raises(fit.FitError):
+        fit.copy_scale(copies(RISING, bias=-1e-6))
+    broken = copies(RISING)
+    del broken["icopy3"]
+    with pytest.raises(KeyError):
+        fit.copy_scale(broken)
+
+
+def test_scale_at_interpolates_and_holds_the_ends():
+    params = {f"grid_v{index}": vctrl for index, vctrl in enumerate(fit.GRID)}
+    scale, _ = fit.copy_scale(copies(RISING))
+    params.update(scale)
+    assert fit.scale_at(params, 0.55) == pytest.approx(0.65)
+    assert fit.scale_at(params, 1.25) == pytest.approx(1.525)
+    assert fit.scale_at(params, 0.2) == pytest.approx(0.6)
+    assert fit.scale_at(params, 1.6) == pytest.approx(1.6)
+
+
 def test_printed_values(tmp_path):
     log = "Circuit: x\ni_up16 = 1.673609e-04\nvmid_dc = 9.022299e-01\n"
     assert fit.printed(log, "i_up16") == pytest.approx(1.673609e-4)
@@ -605,6 +645,22 @@ def test_kick_tables_give_the_charge_beyond_the_pulses():
     assert high[1] == pytest.approx(3e-15 * np.tanh(offsets / 50e-12), abs=0.1e-15)
     params_out = fit.kick_params(grid, tables)
     assert params_out["kick_hi14"] > params_out["kick_lo14"] > 0 > params_out["kick_lo0"]
+
+
+def test_kick_tables_count_units_at_the_reference_of_the_run():
+    # the run's pump draws half the unit at VMID a code, so only half the
+    # pulse charge is the model's own and the units are halved
+    params = kick_fit_params()
+    offsets = np.array(fit.KICK_OFFSETS)
+    runs = {code: kick_wave(offsets, fit.pulse_charge(offsets, 5e-6 * code, 5e-6 * code, 200e-12, 0.0))
+            for code in fit.KICK_CODES}
+    _, tables = fit.kick_tables(runs, 1.8, params, reference=0.5)
+    for code in fit.KICK_CODES:
+        units, extra = tables[code]
+        assert units == pytest.approx(0.5 * code)
+        assert extra == pytest.approx(np.zeros_like(offsets), abs=0.05e-15)
+    _, wrong = fit.kick_tables(runs, 1.8, params)
+    assert np.max(np.abs(wrong[fit.KICK_CODES[1]][1])) > 1e-15
 
 
 def test_kick_tables_refuse_a_charge_that_falls_as_fb_lags():
