@@ -14,17 +14,17 @@ sys.path.insert(0, str(ROOT))
 
 from kaitrim import spice  # noqa: E402
 from kaitrim.logic import (LogError, ideal_trim, loop_gain, period, predict_band,  # noqa: E402
-                           read_case, read_params, read_unknown_outputs, settled_vctrl,
-                           tracking_icp, trim_icp, write_params)
+                           read_case, read_params, read_unknown_outputs, tracking_icp,
+                           trim_icp, write_params)
 
 REF_PERIOD  = 20e-9
 ICPG        = 5
 WINDOW_EDGE = 0.020
-# the least tracking loop gain of the controller's pump table over the
-# corners (ss, N = 13 in band 6 near VLO), and the greatest, with ff's lag
-BETA_R24    = 0.049
+# the loop gain's target range at the lock points over the corners, least at
+# N = 8 and greatest at N = 16 with ff's lag (architecture, budgets)
+BETA_R24    = 0.09
 OFFSET_R24  = 47e-12
-BETA_FF     = 0.44
+BETA_FF     = 0.3
 LAG_FF      = 8.46e-9
 TRIM_FAR    = -120e-12
 CMP_OFFSET  = 0.025
@@ -117,8 +117,7 @@ def band_for(params, n, ref_period=REF_PERIOD):
 def tracking_gain(params, band, n):
     """The controller's tracking pump code at the band's lock point for N,
     and the loop gain there."""
-    vctrl = settled_vctrl(params, band, REF_PERIOD / n)
-    icp = tracking_icp(n, ICPG, band, vctrl > params["vmid"])
+    icp = tracking_icp(n, ICPG)
     return icp, loop_gain(params, band, n, icp, REF_PERIOD)
 
 

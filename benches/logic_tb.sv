@@ -42,6 +42,16 @@ module logic_tb;
 
   always @(posedge ref_clk) cycle++;
 
+  // one line a cycle for debugging a case, with +trace
+  bit trace = 0;
+
+  always @(posedge ref_clk)
+    if (trace)
+      $display("trace %0d %s band %0d icp %0d trim %0d vctrl %.4f early %0d hi %0d lo %0d err %.1f",
+               cycle, loop.control.seq.state.name(), loop.control.band, loop.control.icp,
+               int'($signed(loop.control.trim)), vctrl, loop.control.early_sync,
+               loop.control.above_hi, loop.control.below_lo, period_err * 1e12);
+
   function automatic real out_period();
     return 2.0 * half_period * 1e-12 / real'(loop.control.n);
   endfunction
@@ -660,6 +670,7 @@ module logic_tb;
       dump_params();
       $finish;
     end
+    trace = $test$plusargs("trace");
     if (!$value$plusargs("name=%s", name)) $fatal(1, "logic_tb: no +name");
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "logic_tb: no +scenario");
     if (!$value$plusargs("n=%d", n_start)) n_start = 8;

@@ -17,18 +17,12 @@ NAMES = (
 
 TRIM_MIN, TRIM_MAX = -32, 31
 
-# The controller's pump factor by band and by the side of VMID that VCTRL is
-# on, in 256ths of N x ICPG (rtl/kaitrim_ctrl.sv, the same table).
-ICP_FACTORS = {
-    (0, 0): 51, (0, 1): 63, (1, 0): 41, (1, 1): 54, (2, 0): 33, (2, 1): 47, (3, 0): 30, (3, 1): 38,
-    (4, 0): 23, (4, 1): 37, (5, 0): 22, (5, 1): 34, (6, 0): 17, (6, 1): 33, (7, 0): 18, (7, 1): 33,
-}
 
-
-def tracking_icp(n, icpg, band, above_mid):
-    """The controller's pump code for the search, band settling and tracking."""
-    scaled = (n * icpg * ICP_FACTORS[(band, int(bool(above_mid)))] + 128) >> 8
-    return min(max(scaled, 1), 31)
+def tracking_icp(n, icpg, *_):
+    """The controller's pump code for the search, band settling and tracking:
+    N x ICPG / 8 units, rounded to nearest, at least 1. Callers that still pass
+    the band and the side of VMID get the same code, since neither counts."""
+    return min(max((n * icpg + 4) >> 3, 1), 31)
 
 
 def trim_icp(track):
@@ -146,10 +140,16 @@ def predict_band(params, n, ref_period):
     return None
 
 
+def icp_scale(params, vctrl):
+    """The model pump's unit at VCTRL against its unit at VMID, from band 0's
+    quadratic, as the model takes it without a table."""
+    return period(params, 0, params["vmid"]) / period(params, 0, vctrl)
+
+
 def loop_gain(params, band, n, icp, ref_period):
     """beta = N K_T Icp / C at the band's lock voltage."""
     vctrl = settled_vctrl(params, band, ref_period / n)
-    unit = 0.5 * (params["icp_up"] + params["icp_dn"])
+    unit = 0.5 * (params["icp_up"] + params["icp_dn"]) * icp_scale(params, vctrl)
     return n * abs(slope(params, band, vctrl)) * icp * unit / params["c_filter"]
 
 

@@ -58,14 +58,15 @@ module charge_pump_model (
 
   // net current into VCTRL
   always @(up or dn or icp or trim or preset or steering or ready or vctrl) begin
-    real up_current, dn_current, net;
+    real up_current, dn_current, unit, net;
     int  code;
     assert (!$isunknown({up, dn, icp, trim, preset, ready})) else $error("charge_pump_model: control unknown");
     assert (vctrl >= 0.0 && vctrl <= vdd)
       else $error("charge_pump_model: VCTRL %g V outside the rails", vctrl);
     code = int'(trim);
-    up_current = icp_up * icp_units(icp) * (1.0 + trim_step * (code > 0 ? code : 0));
-    dn_current = icp_dn * icp_units(icp) * (1.0 + trim_step * (code < 0 ? -code : 0));
+    unit = icp_units(icp) * icp_scale_at(vctrl);
+    up_current = icp_up * unit * (1.0 + trim_step * (code > 0 ? code : 0));
+    dn_current = icp_dn * unit * (1.0 + trim_step * (code < 0 ? -code : 0));
     if (steering && ready)
       net = (up ? up_current * room(vdd - vctrl) : 0.0) - (dn ? dn_current * room(vctrl) : 0.0);
     else
@@ -100,7 +101,7 @@ module charge_pump_model (
     if (up_seen && dn_seen && armed) begin
       armed = 0;
       if (steering && ready) begin
-        units  = icp_units(icp);
+        units  = icp_units(icp) * icp_scale_at(vctrl);
         offset = (dn_at - up_at) * 1e-12 + pfd_skew;
         kick   = kick_charge(offset, units);
         kicked = !kicked;

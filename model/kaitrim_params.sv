@@ -54,6 +54,16 @@ package kaitrim_params;
   real band_m [BANDS][POINTS];
   bit  tabled = 0;
   int  table_entries = 0;
+
+  // Optional table of the pump's unit current against VCTRL on the same grid,
+  // relative to icp_up and icp_dn, interpolated linearly and held at the ends.
+  // Without it the unit follows the ring's frequency (see icp_scale_at).
+  real icp_scale [POINTS];
+  bit  scaled = 0;
+  int  scale_entries = 0;
+
+  // factor on every band's period, for drift of the ring's speed
+  real ring_scale = 1.0;
   real cmp_off_hi, cmp_off_mid, cmp_off_lo;
 
   bit loaded = 0;
@@ -68,8 +78,9 @@ package kaitrim_params;
   // corner's N x K_T at VMID (15 ns/V). The design values carry no charge
   // table either, while near lock the detector and pump give about twice the
   // DC current's charge (design notes, "The pump's charge near zero error").
-  // So that the loop gain at the controller's pump codes is the typical
-  // corner's, the loop capacitor here is the drawn 10.8 pF over 3.7.
+  // The loop capacitor here is the drawn 10.8 pF over 4, which gives a
+  // geometric mean of beta at the lock points of N = 8 to 16 of 0.228 at the
+  // controller's pump codes, against 0.229 under the former pump table.
   function automatic void defaults();
     real step;
     vdd         = 1.8;
@@ -78,7 +89,7 @@ package kaitrim_params;
     vlo         = 0.55;
     t_bias_en   = 100e-9;
     t_pump_en   = 2e-9;
-    c_filter    = 2.9e-12;  // the drawn 10.8 pF over 3.7, see above
+    c_filter    = 2.7e-12;  // the drawn 10.8 pF over 4, see above
     icp_up      = 10e-6;
     icp_dn      = 10e-6;
     trim_step   = 0.0125;
@@ -104,6 +115,7 @@ package kaitrim_params;
     cmp_off_hi  = 0.0;
     cmp_off_mid = 0.0;
     cmp_off_lo  = 0.0;
+    ring_scale  = 1.0;
     step = $pow(1000.0 / 320.0, 1.0 / (BANDS - 1));
     for (int b = 0; b < BANDS; b++) begin
       band_c0[b] = 1.0 / (320e6 * $pow(step, b));
@@ -145,9 +157,20 @@ package kaitrim_params;
   // Ring period
   // ----------------------------------------------------------------------------
 
+  function automatic real quadratic(int band, real vctrl);
+    real v;
+    v = vctrl < vctrl_min ? vctrl_min : (vctrl > vctrl_max ? vctrl_max : vctrl);
+    v = v - vmid;
+    return band_c0[band] + band_c1[band] * v + band_c2[band] * v * v;
+  endfunction
+
   // The fit holds only between vctrl_min and vctrl_max, or across the table's
   // grid, so the control is clamped there rather than the fit extrapolated.
   function automatic real period(int band, real vctrl);
+    return ring_scale * fitted_period(band, vctrl);
+  endfunction
+
+  function automatic real fitted_period(int band, real vctrl);
     real v, h, t;
     int k;
     if (tabled) begin
@@ -159,9 +182,26 @@ package kaitrim_params;
       return (2 * t * t * t - 3 * t * t + 1) * band_t[band][k] + (t * t * t - 2 * t * t + t) * h * band_m[band][k]
            + (-2 * t * t * t + 3 * t * t) * band_t[band][k + 1] + (t * t * t - t * t) * h * band_m[band][k + 1];
     end
-    v = vctrl < vctrl_min ? vctrl_min : (vctrl > vctrl_max ? vctrl_max : vctrl);
-    v = v - vmid;
-    return band_c0[band] + band_c1[band] * v + band_c2[band] * v * v;
+    return quadratic(band, vctrl);
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Pump unit against VCTRL
+  // ----------------------------------------------------------------------------
+
+  // The unit is a copy of the ring's starving current. Without a table the
+  // ring's frequency is taken to follow that current, from band 0's quadratic,
+  // so N x K_T x Icp at a lock point is nearly the same across the window.
+  function automatic real icp_scale_at(real vctrl);
+    real v;
+    int k;
+    if (!scaled) return quadratic(0, vmid) / quadratic(0, vctrl);
+    if (vctrl <= grid_v[0]) return icp_scale[0];
+    if (vctrl >= grid_v[POINTS - 1]) return icp_scale[POINTS - 1];
+    k = 0;
+    while (k < POINTS - 2 && vctrl > grid_v[k + 1]) k++;
+    v = (vctrl - grid_v[k]) / (grid_v[k + 1] - grid_v[k]);
+    return icp_scale[k] + (icp_scale[k + 1] - icp_scale[k]) * v;
   endfunction
 
   // slopes of the monotone cubic at the grid points (Fritsch and Carlson)
@@ -284,6 +324,7 @@ package kaitrim_params;
           if (name == $sformatf("kick_hi%0d", k)) begin kick_hi[k] = value; return 1; end
         end
         for (int k = 0; k < POINTS; k++) begin
+          if (name == $sformatf("icp_scale%0d", k)) begin icp_scale[k] = value; scale_entries++; return 1; end
           if (name == $sformatf("grid_v%0d", k)) begin grid_v[k] = value; table_entries++; return 1; end
           for (int b = 0; b < BANDS; b++)
             if (name == $sformatf("band%0d_t%0d", b, k)) begin band_t[b][k] = value; table_entries++; return 1; end
@@ -368,6 +409,11 @@ package kaitrim_params;
     if (!(cmp_off_hi > -0.2 && cmp_off_hi < 0.2 && cmp_off_mid > -0.2 && cmp_off_mid < 0.2
           && cmp_off_lo > -0.2 && cmp_off_lo < 0.2))
       $fatal(1, "kaitrim_params: comparator offsets %g %g %g V", cmp_off_hi, cmp_off_mid, cmp_off_lo);
+    if (!(ring_scale >= 0.5 && ring_scale <= 2.0)) $fatal(1, "kaitrim_params: ring_scale %g", ring_scale);
+    if (scaled)
+      for (int k = 0; k < POINTS; k++)
+        if (!(icp_scale[k] > 0.0 && icp_scale[k] < 10.0))
+          $fatal(1, "kaitrim_params: icp_scale%0d %g", k, icp_scale[k]);
 
     // every band's period positive and falling across the range in use
     low  = tabled ? grid_v[0] : vctrl_min;
@@ -387,10 +433,14 @@ package kaitrim_params;
   endfunction
 
   function automatic void load();
-    string file;
+    string file, text;
     if (loaded) return;
     defaults();
     if ($value$plusargs("params=%s", file)) read(file);
+    if ($value$plusargs("ring_scale=%s", text)) begin
+      if (!is_number(text)) $fatal(1, "kaitrim_params: +ring_scale=%s is not a number", text);
+      void'($sscanf(text, "%f", ring_scale));
+    end
     if (table_entries != 0 && table_entries != POINTS * (BANDS + 1))
       $fatal(1, "kaitrim_params: %0d of the %0d table entries given", table_entries, POINTS * (BANDS + 1));
     tabled = table_entries != 0;
@@ -399,6 +449,11 @@ package kaitrim_params;
         if (!(grid_v[k] > grid_v[k - 1])) $fatal(1, "kaitrim_params: table grid does not rise at grid_v%0d", k);
       table_slopes();
     end
+    if (scale_entries != 0 && scale_entries != POINTS)
+      $fatal(1, "kaitrim_params: %0d of the %0d icp_scale entries given", scale_entries, POINTS);
+    if (scale_entries != 0 && !tabled)
+      $fatal(1, "kaitrim_params: icp_scale given without the period table's grid");
+    scaled = scale_entries != 0;
     check();
     loaded = 1;
   endfunction

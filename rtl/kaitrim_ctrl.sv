@@ -80,55 +80,16 @@ module kaitrim_ctrl (
   // Pump code
   // --------------------------------------------------------------------------
 
-  // beta = N K_T Icp / C. N K_T is nearly the same in every band at the same
-  // place in the window, but at the typical corner it runs from 5.9 ns/V at
-  // VHI to 26 ns/V a quarter of the way up from VLO, and the detector and pump
-  // give 1.8 to 2.2 times the DC current's charge near lock. ICP follows
-  // N x ICPG with a factor by band and by the side of VMID that VCTRL is on,
-  // in 256ths, each set so that at the typical corner the loop gain at the
-  // middle of its range across that half window is 0.158 at ICPG 5 (fit of
-  // the typical corner with the loop capacitor at 10.8 pF), 1.13 times the
-  // first choice of 0.14, which put the model's bandwidths at 0.45 to 4.28 MHz
-  // over three corners. Over the five corners the fits then give 0.049 (ss,
-  // N = 13, band 6 near VLO) to 0.44 (ff, N = 16, band 5 below VMID), about
-  // the 0.042 to 0.42 that the bandwidth rows allow (design review R35).
-  // Three entries below VMID were then raised by 10 to 11% (band 3 from 27,
-  // band 5 from 20, band 7 from 17), each used only at the slow corners,
-  // where the model bench at the five corners gave 0.4955 MHz at
-  // ss_125C_1v71 (N = 16 in band 7 at 0.699 V).
-  logic [5:0] factor;
+  // The pump's unit is a copy of the delay line's starving current, so
+  // N x K_T x Icp holds across bands and the window and ICP follows N alone.
+  // The search, band settling and tracking run at N x ICPG / 8 units, and the
+  // trim's trials at twice that (design review R34, R39).
+  logic [7:0] product;
+  logic [4:0] track_icp;
+  logic [5:0] trim_icp;
 
-  always_comb
-    case ({band, above_mid})
-      4'b000_0: factor = 6'd51;
-      4'b000_1: factor = 6'd63;
-      4'b001_0: factor = 6'd41;
-      4'b001_1: factor = 6'd54;
-      4'b010_0: factor = 6'd33;
-      4'b010_1: factor = 6'd47;
-      4'b011_0: factor = 6'd30;
-      4'b011_1: factor = 6'd38;
-      4'b100_0: factor = 6'd23;
-      4'b100_1: factor = 6'd37;
-      4'b101_0: factor = 6'd22;
-      4'b101_1: factor = 6'd34;
-      4'b110_0: factor = 6'd17;
-      4'b110_1: factor = 6'd33;
-      4'b111_0: factor = 6'd18;
-      default:  factor = 6'd33;
-    endcase
-
-  // The search, band settling and tracking run at this code. The trim runs
-  // at twice it, a loop gain of 0.32 at the middle of the typical corner's
-  // range and 0.2 at its least (R34).
-  logic [13:0] product;
-  logic [5:0]  scaled;
-  logic [4:0]  track_icp;
-  logic [5:0]  trim_icp;
-
-  assign product   = 14'(n) * 14'(icpg) * 14'(factor) + 14'd128;
-  assign scaled    = 6'(product >> 8);
-  assign track_icp = scaled == 6'd0 ? 5'd1 : (scaled > 6'd31 ? 5'd31 : scaled[4:0]);
+  assign product   = 8'(n) * 8'(icpg) + 8'd4;
+  assign track_icp = product[7:3] == 5'd0 ? 5'd1 : product[7:3];
   assign trim_icp  = {track_icp, 1'b0};
   assign icp       = trimming ? (trim_icp > 6'd31 ? 5'd31 : trim_icp[4:0]) : track_icp;
 

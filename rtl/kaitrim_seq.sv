@@ -350,8 +350,13 @@ module kaitrim_seq (
                   start_step(SETTLE);
               end
 
+            // The first re-pair restarts the count, since VCTRL then comes
+            // down from the rail. Only the first, because a lock point just
+            // past VHI also looks like a wrong pairing to the re-pair rule.
             SETTLE:
-              if (count == BAND_SETTLE - 7'd1) begin
+              if (mispaired && !repaired)
+                count <= '0;
+              else if (count == BAND_SETTLE - 7'd1) begin
                 if (above_hi || below_lo) begin
                   if (neighbour_tried || band == (above_hi ? 3'd7 : 3'd0))
                     fail();

@@ -103,10 +103,19 @@ def test_no_band_when_every_band_is_too_slow():
     assert logic.predict_band(params, 16, 20e-9) is None
 
 
+def test_pump_unit_follows_the_ring_frequency():
+    # band 0's period falls to 0.9415 of its VMID value 0.152 V above VMID
+    params = design()
+    assert logic.icp_scale(params, params["vmid"]) == pytest.approx(1.0)
+    assert logic.icp_scale(params, 1.052) == pytest.approx(1 / 0.94152, rel=1e-4)
+    assert logic.icp_scale(params, 2.0) == logic.icp_scale(params, params["vctrl_max"])
+
+
 def test_loop_gain_at_the_architecture_figure():
+    # 0.116 for a unit of 10 uA, times the unit's rise of 1.062 at 1.052 V
     params = design()
     beta = logic.loop_gain(params, 1, 8, 8, 20e-9)
-    assert beta == pytest.approx(0.116, abs=0.002)
+    assert beta == pytest.approx(0.1235, abs=0.002)
     assert logic.loop_gain(params, 1, 8, 16, 20e-9) == pytest.approx(2 * beta)
     assert logic.loop_gain(dict(params, c_filter=10.8e-12), 1, 8, 8, 20e-9) == pytest.approx(beta / 2)
 
@@ -248,22 +257,23 @@ def test_case_with_garbled_output_cannot_be_judged(tmp_path):
 # Pump codes
 # ----------------------------------------------------------------------------
 
-def test_tracking_code_follows_n_band_and_side():
-    # N = 16, ICPG 5, band 5 below VMID: (16 x 5 x 22 + 128) >> 8 = 7
-    assert logic.tracking_icp(16, 5, 5, False) == 7
-    # above VMID the factor is 34: (2720 + 128) >> 8 = 11
-    assert logic.tracking_icp(16, 5, 5, True) == 11
-    # half the N, about half the code
-    assert logic.tracking_icp(8, 5, 5, True) == 5
-    assert logic.tracking_icp(8, 5, 5, False) == 3
-    assert logic.tracking_icp(16, 5, 7, False) == 6
+def test_tracking_code_is_n_times_icpg_over_8_rounded():
+    # N = 16, ICPG 5: 80 / 8 = 10; N = 9: 45 / 8 = 5.6, so 6; N = 12: 7.5 rounds up
+    assert logic.tracking_icp(16, 5) == 10
+    assert logic.tracking_icp(9, 5) == 6
+    assert logic.tracking_icp(12, 5) == 8
+    assert logic.tracking_icp(8, 5) == 5
+
+
+def test_tracking_code_ignores_band_and_side():
+    assert {logic.tracking_icp(12, 5, band, side) for band in range(8) for side in (False, True)} == {8}
 
 
 def test_tracking_code_stays_within_the_dac():
-    assert logic.tracking_icp(8, 1, 7, False) == 1
-    assert logic.tracking_icp(16, 7, 0, True) == 28
-    assert all(1 <= logic.tracking_icp(n, g, b, s) <= 31
-               for n in range(8, 17) for g in range(1, 8) for b in range(8) for s in (0, 1))
+    assert logic.tracking_icp(8, 1) == 1
+    assert logic.tracking_icp(16, 7) == 14
+    assert logic.tracking_icp(8, 0) == 1
+    assert all(1 <= logic.tracking_icp(n, g) <= 31 for n in range(8, 17) for g in range(8))
 
 
 def test_trim_code_is_twice_the_tracking_code():
@@ -272,16 +282,10 @@ def test_trim_code_is_twice_the_tracking_code():
     assert logic.trim_icp(20) == 31
 
 
-def test_pump_factors_are_the_controllers():
-    # the bench's copy of the table against the case statement in the RTL
+def test_controller_holds_no_pump_table():
+    # the RTL's code comes from N and ICPG alone, rounded by adding 4 eighths
     import re
     from pathlib import Path
     text = (Path(__file__).resolve().parents[1] / "rtl" / "kaitrim_ctrl.sv").read_text()
-    found = {(int(band, 2), int(side)): int(value)
-             for band, side, value in re.findall(r"4'b([01]{3})_([01]): factor = 6'd(\d+);", text)}
-    default = re.findall(r"default:\s+factor = 6'd(\d+);", text)
-    assert len(found) == 15 and len(default) == 1
-    missing = [key for key in logic.ICP_FACTORS if key not in found]
-    assert missing == [(7, 1)]
-    found[(7, 1)] = int(default[0])
-    assert found == logic.ICP_FACTORS
+    assert "factor" not in text
+    assert re.search(r"product\s*=\s*8'\(n\) \* 8'\(icpg\) \+ 8'd4;", text)
