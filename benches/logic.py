@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kaitrim import spice  # noqa: E402
-from kaitrim.logic import (LogError, ideal_trim, loop_gain, period, predict_band,  # noqa: E402
-                           read_case, read_params, read_unknown_outputs, tracking_icp,
+from kaitrim.logic import (LogError, ideal_trim, loop_gain, period, predict_after_loss,  # noqa: E402
+                           predict_band, read_case, read_params, read_unknown_outputs, tracking_icp,
                            trim_icp, write_params)
 
 REF_PERIOD  = 20e-9
@@ -27,6 +27,8 @@ OFFSET_R24  = 47e-12
 BETA_FF     = 0.3
 LAG_FF      = 8.46e-9
 TRIM_FAR    = -120e-12
+DRIFT_RATE  = 0.003 / 100    # of the ring's period a cycle
+DRIFT_AFTER = 600            # cycles of drift allowed past the window's edge
 CMP_OFFSET  = 0.025
 BUILD_JOBS  = 2
 
@@ -121,6 +123,38 @@ def tracking_gain(params, band, n):
     return icp, loop_gain(params, band, n, icp, REF_PERIOD)
 
 
+def gain_params(design, n, beta, extra):
+    """Parameters whose loop capacitor puts the tracking loop gain at the
+    lock point for N at beta, with the band and pump code."""
+    band, _ = band_for(design, n)
+    icp, nominal = tracking_gain(design, band, n)
+    params = dict(design, **extra)
+    params["c_filter"] = design["c_filter"] * nominal / beta
+    return params, band, icp
+
+
+def drift_case(design, n, beta, extra, high):
+    """The ring's speed ramped until its lock point leaves the window past
+    VHI (a slower ring) or VLO (a faster one), and further for the relock."""
+    params, band, icp = gain_params(design, n, beta, extra)
+    target = REF_PERIOD / n
+    edge = params["vhi"] if high else params["vlo"]
+    reach = target / period(params, band, edge)
+    cycles = round(abs(reach - 1.0) / DRIFT_RATE) + DRIFT_AFTER
+    neighbour = band + (1 if high else -1)
+    drifted = dict(params)
+    for other in range(8):
+        drifted.update(scaled_band(params, other, reach))
+    if predict_after_loss(drifted, n, REF_PERIOD, band, high) != neighbour:
+        raise BenchError(f"drift at N = {n}: band {neighbour} does not hold the window at the edge")
+    name = f"drift_{'vhi' if high else 'vlo'}_beta_{'high' if beta == BETA_FF else 'low'}"
+    print(f"{name}: beta {beta} at N = {n}, ICP {icp}, C = {params['c_filter'] * 1e12:.2f} pF, band {band} "
+          f"to {neighbour}, ring speed {reach:.4f} at the window's edge after {cycles - DRIFT_AFTER} cycles")
+    return Case(name, "drift", n, {"drift_rate": f"{(1 if high else -1) * DRIFT_RATE:.3e}",
+                                   "drift_cycles": cycles, "expect_band": neighbour,
+                                   "neighbour_band": neighbour, "ideal_trim": ideal_trim(params)}, params)
+
+
 def scaled_band(params, band, factor):
     return {f"band{band}_c{k}": params[f"band{band}_c{k}"] * factor for k in range(3)}
 
@@ -167,11 +201,16 @@ def cases(design):
     listed.append(Case("bad_n", "bad_n", 12))
     listed.append(Case("manual", "manual", 8, {"expect_band": band_for(design, 8)[0], "ideal_trim": trim0}))
 
-    slow = 1.25 * REF_PERIOD
-    listed.append(Case("loss_step", "loss", 12, {"step_half_ps": round(slow / 2 * 1e12),
-                                                 "expect_band": band_for(design, 12, slow)[0]}))
+    # a slower reference takes VCTRL below VLO, so the slower neighbour is tried
+    lost = band_for(design, 12)[0]
+    for name, factor in (("loss_step", 1.25), ("loss_far", 1.5)):
+        slow = factor * REF_PERIOD
+        listed.append(Case(name, "loss", 12, {"step_half_ps": round(slow / 2 * 1e12), "neighbour_band": lost - 1,
+                                              "expect_band": predict_after_loss(design, 12, slow, lost, False)}))
 
-    listed.append(Case("loss_same_band", "loss_same", 12, {"step_half_ps": round(slow / 2 * 1e12)}))
+    slow = 1.25 * REF_PERIOD
+    listed.append(Case("loss_same_band", "loss_same", 12, {"step_half_ps": round(slow / 2 * 1e12),
+                                                           "neighbour_band": lost - 1}))
 
     for sign, label in ((1, "p25"), (-1, "m25")):
         params = dict(design, cmp_off_hi=sign * CMP_OFFSET, cmp_off_mid=sign * CMP_OFFSET,
@@ -198,15 +237,23 @@ def cases(design):
     # the loop gain's ends across the corners, set by the loop capacitor
     for name, n, beta, extra in (("beta_r24", 8, BETA_R24, {"pfd_skew": OFFSET_R24}),
                                  ("beta_ff", 16, BETA_FF, {"line_lag": LAG_FF})):
-        band, _ = band_for(design, n)
-        icp, nominal = tracking_gain(design, band, n)
-        params = dict(design, **extra)
-        params["c_filter"] = design["c_filter"] * nominal / beta
+        params, band, icp = gain_params(design, n, beta, extra)
         trim = trim_icp(icp)
         listed.append(Case(name, "beta", n, {"ideal_trim": ideal_trim(params)}, params))
         print(f"{name}: beta {beta} at N = {n} and ICP {icp} from C = {params['c_filter'] * 1e12:.2f} pF, "
               f"{loop_gain(params, band, n, trim, REF_PERIOD):.3f} at the trim's ICP {trim}, "
               f"lag {params['line_lag'] * 1e9:.2f} ns, ideal TRIM {ideal_trim(params)}")
+
+    # cold start at the least loop gain
+    for n in (8, 16):
+        params, band, icp = gain_params(design, n, BETA_R24, {})
+        listed.append(Case(f"cold_slow_n{n}", "cold", n, {"expect_band": band, "ideal_trim": ideal_trim(params)},
+                           params))
+        print(f"cold_slow_n{n}: beta {BETA_R24} at N = {n} and ICP {icp} from C = {params['c_filter'] * 1e12:.2f} pF")
+
+    for high in (True, False):
+        listed.append(drift_case(design, 8, BETA_R24, {}, high))
+        listed.append(drift_case(design, 16, BETA_FF, {"line_lag": LAG_FF}, high))
     return listed
 
 

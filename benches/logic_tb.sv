@@ -142,6 +142,17 @@ module logic_tb;
     if (loop.control.seq.state == loop.control.seq.TRACK)
       search_trim = int'($signed(loop.control.trim));
 
+  // band and purpose of the first step after each LOSS
+  int first_band    = -1;
+  bit first_settles = 0;
+
+  always @(posedge loss) begin
+    first_band = -1;
+    wait (loop.control.seq.state == loop.control.seq.PRESET);
+    first_band    = int'(loop.control.band);
+    first_settles = loop.control.seq.purpose == loop.control.seq.SETTLE;
+  end
+
   // first cycle of the current run of errors within the limit
   int posted        = 0;
   int settled_since = -1;
@@ -283,7 +294,8 @@ module logic_tb;
   // --------------------------------------------------------------------------
 
   int n_start, ideal_trim, expect_band, new_n, standby_ns, step_half_ps;
-  real expect_vctrl;
+  int neighbour_band, drift_cycles;
+  real expect_vctrl, drift_rate;
 
   task automatic power_on();
     #500 rst_n = 1'b0;
@@ -489,6 +501,7 @@ module logic_tb;
                                                loss, loss_cycle - step_cycle, lock));
     wait_lock(COLD_LIMIT, took);
     check("relock_after_loss", took >= 0, $sformatf("LOCK %0d cycles after LOSS", cycle - loss_cycle));
+    check_neighbour_first();
     check("new_band", int'(loop.control.band) != old_band && loop.control.band == 3'(expect_band),
           $sformatf("band %0d, before %0d, expected %0d", loop.control.band, old_band, expect_band));
     write(4'd6, 8'h02);
@@ -497,7 +510,15 @@ module logic_tb;
     check_locked_run(200);
   endtask
 
-  // the reference comes back before the search, which then keeps the band
+  task automatic check_neighbour_first();
+    check("neighbour_first", first_settles && first_band == neighbour_band,
+          $sformatf("first step after LOSS %s in band %0d, expected settling in band %0d",
+                    first_settles ? "settling" : "searching", first_band, neighbour_band));
+  endtask
+
+  // The reference comes back before the neighbour on the side crossed is
+  // tried. That neighbour then fails the window, and the search returns the
+  // lost band.
   task automatic case_loss_same();
     int took, old_band, step_cycle;
     realtime nominal;
@@ -516,6 +537,7 @@ module logic_tb;
     run(4);
     exempt = 0;
     wait_lock(COLD_LIMIT, took);
+    check_neighbour_first();
     check("calfail_same_band", calfail && !lock && int'(loop.control.band) == old_band,
           $sformatf("CALFAIL %0d LOCK %0d, band %0d, before %0d", calfail, lock, loop.control.band, old_band));
     run(50);
@@ -629,6 +651,40 @@ module logic_tb;
     check_locked_run(100);
   endtask
 
+  // The ring's speed drifts by drift_rate a cycle until LOCK returns after a
+  // LOSS, or for drift_cycles at most.
+  task automatic case_drift();
+    int took, old_band, start, loss_cycle, relocked, calfails;
+    cold_start(n_start, ENABLE | OE, took);
+    check("cold_lock", took >= 0 && took <= COLD_LIMIT, $sformatf("LOCK after %0d cycles", took));
+    run(50);
+    old_band   = int'(loop.control.band);
+    start      = cycle;
+    loss_cycle = -1;
+    relocked   = -1;
+    calfails   = 0;
+    while (relocked < 0 && cycle - start < drift_cycles) begin
+      @(posedge ref_clk);
+      kaitrim_params::ring_scale += drift_rate;
+      if (calfail) calfails++;
+      if (loss && loss_cycle < 0) loss_cycle = cycle;
+      if (loss_cycle >= 0 && lock) relocked = cycle;
+    end
+    note("ring_scale", $sformatf("%.4f at the end of the ramp", kaitrim_params::ring_scale));
+    note("loss_after", $sformatf("%0d", loss_cycle < 0 ? -1 : loss_cycle - start));
+    note("relock_cycles", $sformatf("%0d", relocked < 0 ? -1 : relocked - loss_cycle));
+    check("loss_set", loss_cycle >= 0, $sformatf("LOSS after %0d cycles of drift", cycle - start));
+    check("relock_after_drift", relocked >= 0 && relocked - loss_cycle <= COLD_LIMIT,
+          $sformatf("LOCK %0d cycles after LOSS", relocked < 0 ? -1 : relocked - loss_cycle));
+    check("no_calfail", calfails == 0 && !calfail, $sformatf("CALFAIL in %0d cycles", calfails));
+    check_neighbour_first();
+    check("new_band", int'(loop.control.band) == expect_band,
+          $sformatf("band %0d, before %0d, expected %0d", loop.control.band, old_band, expect_band));
+    write(4'd6, 8'h02);
+    run(1);
+    check_locked_run(100);
+  endtask
+
   // --------------------------------------------------------------------------
   // Run
   // --------------------------------------------------------------------------
@@ -680,6 +736,9 @@ module logic_tb;
     if (!$value$plusargs("new_n=%d", new_n)) new_n = 12;
     if (!$value$plusargs("standby_ns=%d", standby_ns)) standby_ns = 1000;
     if (!$value$plusargs("step_half_ps=%d", step_half_ps)) step_half_ps = 12500;
+    if (!$value$plusargs("neighbour_band=%d", neighbour_band)) neighbour_band = -1;
+    if (!$value$plusargs("drift_rate=%f", drift_rate)) drift_rate = 0.0;
+    if (!$value$plusargs("drift_cycles=%d", drift_cycles)) drift_cycles = 0;
 
     $display("case %s start %s", name, scenario);
     power_on();
@@ -697,6 +756,7 @@ module logic_tb;
       "divsel":    case_divsel();
       "beta":      case_beta();
       "manual":    case_manual();
+      "drift":     case_drift();
       default:     $fatal(1, "logic_tb: no scenario %s", scenario);
     endcase
     common_checks();

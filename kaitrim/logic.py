@@ -140,6 +140,23 @@ def predict_band(params, n, ref_period):
     return None
 
 
+def predict_after_loss(params, n, ref_period, lost_band, high):
+    """The band that a restart by LOSS keeps, or None for CALFAIL: the lost
+    band's neighbour on the side crossed where it holds the window, otherwise
+    the search's band unless that is the lost band."""
+    target = ref_period / n
+    neighbour = lost_band + (1 if high else -1)
+    if not 0 <= neighbour < BANDS:
+        return None
+    vctrl = settled_vctrl(params, neighbour, target)
+    if params["vlo"] < vctrl + params["cmp_off_lo"] and vctrl + params["cmp_off_hi"] <= params["vhi"]:
+        return neighbour
+    chosen = predict_band(params, n, ref_period)
+    if chosen is None or chosen[0] == lost_band:
+        return None
+    return chosen[0]
+
+
 def icp_scale(params, vctrl):
     """The model pump's unit at VCTRL against its unit at VMID, from band 0's
     quadratic, as the model takes it without a table."""

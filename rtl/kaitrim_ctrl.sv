@@ -84,12 +84,11 @@ module kaitrim_ctrl (
   // N x K_T x Icp holds across bands and the window and ICP follows N alone.
   // The search, band settling and tracking run at N x ICPG / 8 units, and the
   // trim's trials at twice that (design review R34, R39).
-  logic [7:0] product;
-  logic [4:0] track_icp;
+  logic [4:0] scaled, track_icp;
   logic [5:0] trim_icp;
 
-  assign product   = 8'(n) * 8'(icpg) + 8'd4;
-  assign track_icp = product[7:3] == 5'd0 ? 5'd1 : product[7:3];
+  assign scaled    = 5'((8'(n) * 8'(icpg) + 8'd4) >> 3);
+  assign track_icp = scaled == 5'd0 ? 5'd1 : scaled;
   assign trim_icp  = {track_icp, 1'b0};
   assign icp       = trimming ? (trim_icp > 6'd31 ? 5'd31 : trim_icp[4:0]) : track_icp;
 

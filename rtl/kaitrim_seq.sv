@@ -58,10 +58,16 @@ module kaitrim_seq (
   localparam logic [1:0] END_STEP_LAST = 2'd3;
   localparam logic [1:0] MISPAIR_LAST  = 2'd3;
 
-  // Each trial code waits 3/beta cycles. At the trim's pump code beta is
-  // lowest, 0.2, at N = 10 in band 2 near VHI at the typical corner (the
-  // controller's pump table on the fit of that corner), so the wait is 15.
-  localparam logic [6:0] TRIM_WAIT     = 7'd15;
+  // Each trial code waits 3/beta cycles at the trim's pump code, twice the
+  // tracking code. The least tracking beta at a lock point is 0.09 (N = 8 at
+  // the slowest corner), so 0.18 in the trim and 3 / 0.18 = 16.7, rounded up
+  // to 17; a trial's step is then left at 0.82^17 = 3.4%. The greatest
+  // tracking beta is 0.3 (N = 16 at the fastest corner), 0.6 in the trim,
+  // below the 0.7 that the ring's lag of about a cycle allows; with the whole
+  // correction a cycle late, z^2 - z + 0.6 = 0 has its poles at |z| = 0.77,
+  // and 0.77^17 = 1.2% of the step is left when the decisions are counted.
+  // A trial then takes 17 + 8 = 25 cycles.
+  localparam logic [6:0] TRIM_WAIT     = 7'd17;
 
   typedef enum logic [3:0] {
     IDLE, BIAS, PRESET, RELEASE, RUN, TRIM, TRACK, CLOSE, STANDBY, WAKE, FAIL
@@ -79,7 +85,9 @@ module kaitrim_seq (
   logic       neighbour_tried;
   logic       cal_done;
   logic       loss_restart;
+  logic       loss_step;
   logic [2:0] lost_band;
+  logic       lost_high;
   logic       by_decisions;
   logic       woke;
 
@@ -93,12 +101,16 @@ module kaitrim_seq (
   logic [1:0] end_run;
   logic       last_up, stepped;
   logic [1:0] reversals;
+  logic [7:0] recent;
+  logic [3:0] recent_count;
+  logic [1:0] high_run, low_run;
 
   // --------------------------------------------------------------------------
   // Decisions
   // --------------------------------------------------------------------------
 
   logic       outside, monitored, lost, block_end, closed, mispaired;
+  logic       leave_early;
   logic [3:0] early_next;
   logic [4:0] early_pair;
   logic [2:0] band_decided;
@@ -120,6 +132,12 @@ module kaitrim_seq (
   // detector for a cycle.
   assign closed    = state == RUN || state == TRIM || state == TRACK;
   assign mispaired = closed && repair_armed && above_hi && early && mispair_run == MISPAIR_LAST;
+
+  // VCTRL out of the window for 4 samples with the last 8 decisions all
+  // pushing it further out. A ring early calls for a lower VCTRL.
+  assign leave_early = recent_count == 4'd8
+                     && ((high_run == 2'd3 && above_hi && recent == 8'h00)
+                      || (low_run == 2'd3 && below_lo && recent == 8'hff));
 
   assign monitored  = state == TRIM || state == TRACK || (state == RUN && purpose == RELOCK);
   assign lost       = monitored && mask == 0 && outside && out_run == LOSS_RUN_LAST;
@@ -147,11 +165,13 @@ module kaitrim_seq (
     pump_request     <= 1'b0;
   endtask
 
+  // a restart by LOSS sets loss_restart again after this
   task automatic close_gates(target_t next);
-    state  <= CLOSE;
-    target <= next;
-    count  <= '0;
-    lock   <= 1'b0;
+    state        <= CLOSE;
+    target       <= next;
+    count        <= '0;
+    lock         <= 1'b0;
+    loss_restart <= 1'b0;
   endtask
 
   task automatic start_bias();
@@ -175,6 +195,7 @@ module kaitrim_seq (
   endtask
 
   task automatic release_resets(purpose_t next);
+    recent_count   <= '0;
     repair_armed   <= 1'b0;
     repaired       <= 1'b0;
     state          <= RELEASE;
@@ -231,7 +252,9 @@ module kaitrim_seq (
       neighbour_tried  <= 1'b0;
       cal_done         <= 1'b0;
       loss_restart     <= 1'b0;
+      loss_step        <= 1'b0;
       lost_band        <= '0;
+      lost_high        <= 1'b0;
       by_decisions     <= 1'b0;
       woke             <= 1'b0;
       early_count      <= '0;
@@ -249,6 +272,10 @@ module kaitrim_seq (
       last_up          <= 1'b0;
       stepped          <= 1'b0;
       reversals        <= '0;
+      recent           <= '0;
+      recent_count     <= '0;
+      high_run         <= '0;
+      low_run          <= '0;
       en_request       <= 1'b0;
       pump_request     <= 1'b0;
       rstb_request     <= 1'b0;
@@ -260,6 +287,13 @@ module kaitrim_seq (
       count <= count + 7'd1;
       if (mask != 0)
         mask <= mask - 6'd1;
+
+      // decisions and window runs for the early end of a band's settling
+      recent <= {recent[6:0], early};
+      if (state == RUN && recent_count != 4'd8)
+        recent_count <= recent_count + 4'd1;
+      high_run <= state == RUN && above_hi ? (high_run == 2'd3 ? high_run : high_run + 2'd1) : 2'd0;
+      low_run  <= state == RUN && below_lo ? (low_run == 2'd3 ? low_run : low_run + 2'd1) : 2'd0;
 
       // loss and re-pair runs
       if (!monitored || !outside)
@@ -296,9 +330,10 @@ module kaitrim_seq (
       else if (standby && state != IDLE && state != CLOSE && state != STANDBY && state != FAIL)
         close_gates(TO_STANDBY);
       else if (lost) begin
+        close_gates(TO_BIAS);
         loss_restart <= !manual;
         lost_band    <= band;
-        close_gates(TO_BIAS);
+        lost_high    <= above_hi;
       end else
       case (state)
         IDLE:
@@ -312,10 +347,23 @@ module kaitrim_seq (
               code     <= {~trim_start[5], trim_start[4:0]};
               cal_done <= 1'b1;
               release_resets(RELOCK);
+            end else if (loss_restart) begin
+              // A drift past VHI would bring the search back to the lost band,
+              // since its neighbour locks below VMID, so the neighbour on the
+              // side crossed is tried first (design review R43).
+              if (lost_high ? band == 3'd7 : band == 3'd0)
+                fail();
+              else begin
+                band            <= lost_high ? band + 3'd1 : band - 3'd1;
+                neighbour_tried <= 1'b1;
+                loss_step       <= 1'b1;
+                start_step(SETTLE);
+              end
             end else begin
               band            <= 3'b100;
               bit_index       <= 3'd2;
               neighbour_tried <= 1'b0;
+              loss_step       <= 1'b0;
               start_step(SEARCH);
             end
           end
@@ -350,15 +398,27 @@ module kaitrim_seq (
                   start_step(SETTLE);
               end
 
-            // The first re-pair restarts the count, since VCTRL then comes
-            // down from the rail. Only the first, because a lock point just
-            // past VHI also looks like a wrong pairing to the re-pair rule.
+            // A band settles for 64 cycles. It ends early once VCTRL has
+            // been out of the window for 4 samples and is still pushed out,
+            // so a lock point just inside VHI, which VCTRL passes on its way
+            // in with the ring early, does not count (R44). The first re-pair
+            // restarts the count, since VCTRL then comes down from the rail.
+            // Only the first, because a lock point just past VHI also looks
+            // like a wrong pairing to the re-pair rule.
             SETTLE:
               if (mispaired && !repaired)
                 count <= '0;
-              else if (count == BAND_SETTLE - 7'd1) begin
+              else if (count == BAND_SETTLE - 7'd1 || leave_early) begin
+                // Where the neighbour tried after a LOSS fails too, the search
+                // runs, and CALFAIL follows if it returns the lost band.
                 if (above_hi || below_lo) begin
-                  if (neighbour_tried || band == (above_hi ? 3'd7 : 3'd0))
+                  if (loss_step) begin
+                    band            <= 3'b100;
+                    bit_index       <= 3'd2;
+                    neighbour_tried <= 1'b0;
+                    loss_step       <= 1'b0;
+                    start_step(SEARCH);
+                  end else if (neighbour_tried || band == (above_hi ? 3'd7 : 3'd0))
                     fail();
                   else begin
                     band            <= above_hi ? band + 3'd1 : band - 3'd1;
@@ -375,6 +435,7 @@ module kaitrim_seq (
                   early_count  <= '0;
                   mask         <= LOSS_MASK;
                   loss_restart <= 1'b0;
+                  loss_step    <= 1'b0;
                 end
               end
 

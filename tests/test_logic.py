@@ -95,6 +95,17 @@ def test_search_takes_the_neighbour_on_the_side_of_the_window_it_left():
     assert logic.predict_band(dict(params, cmp_off_hi=-0.025), 12, 20e-9)[0] == 3
 
 
+@pytest.mark.parametrize("factor, high, lost, kept", [
+    (1.25, False, 4, 3),    # the slower neighbour holds the window
+    (1.5, False, 4, 1),     # it does not, and the search finds band 1
+    (1.0, False, 4, None),  # it does not, and the search returns the lost band
+    (1.0, False, 0, None),  # no band below band 0
+    (1.0, True, 7, None),   # nor above band 7
+])
+def test_restart_by_loss_tries_the_neighbour_on_the_side_crossed(factor, high, lost, kept):
+    assert logic.predict_after_loss(design(), 12, factor * 20e-9, lost, high) == kept
+
+
 def test_no_band_when_every_band_is_too_slow():
     params = design()
     for band in range(8):
@@ -288,4 +299,4 @@ def test_controller_holds_no_pump_table():
     from pathlib import Path
     text = (Path(__file__).resolve().parents[1] / "rtl" / "kaitrim_ctrl.sv").read_text()
     assert "factor" not in text
-    assert re.search(r"product\s*=\s*8'\(n\) \* 8'\(icpg\) \+ 8'd4;", text)
+    assert re.search(r"scaled\s*=\s*5'\(\(8'\(n\) \* 8'\(icpg\) \+ 8'd4\) >> 3\);", text)
