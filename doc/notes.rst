@@ -744,6 +744,44 @@ ICPG 5 at reset, which keeps Icp in proportion to N. The model bench then
 gives beta 0.067 to 0.325 at the lock points and 0.590 MHz (ss_125C_1v71) to
 3.977 MHz (ff_n40C_1v89) over the five corners (runs at 9c6c157).
 
+9.7 window_high lost its band at the new pump code
+---------------------------------------------------
+
+With ICP at N x ICPG / 8 and the model's pump following the starving current,
+window_high kept band 2 at 0.6466 V instead of band 1 at 1.2300 V (logic bench
+on 246cfeb with the new pump code and model, not kept). Band 1 is 12% slow at
+VMID, so its settling lost the FB edge and VCTRL reached the rail (7.7). The
+pairing came right at the third re-pair, 18 cycles into the count, and VCTRL
+then came down by only about 9 mV a cycle, because the model's period is held
+above 1.3 V and the re-pair rule fired again every fourth cycle while VCTRL
+was over VHI with the ring early. VCTRL was still at 1.273 V when the count
+ended. The table's code and capacitor had given band 1 about 28% more current
+a picofarad there, which is why the case passed before. The first re-pair of a
+band's settling now restarts its count, and the case ends in band 1 at 1.2297
+V (logic bench on 5d071e6). The margin is thin: VCTRL enters the window 5
+cycles before the restarted count ends.
+
+9.8 A band's settling that never ended
+--------------------------------------
+
+The first form of the mend above restarted the count at every re-pair. At N =
+12 the search ends in band 3, whose lock point lies at 1.26 V, 10 mV over VHI,
+and the ring is early for four cycles at a time as VCTRL comes down to it, so
+the count restarted without end. cold_n12, n_change, bad_n, offset_p25, divsel
+and both loss cases never locked, and no_band and trim_end never raised
+CALFAIL (21 failures, logic bench on the same tree with that change). A second
+form let the settling run on, up to 128 cycles, while VCTRL was outside the
+window and the last 8 decisions all pulled it back in. It failed the same
+cases at N = 12 (13 failures), since band 3 is approached from the rail with
+the ring early all the way. Only the first re-pair now restarts the count, and
+the early end of R44 (4 samples outside and 8 decisions pushing outward) ends
+a settling that VCTRL has left on the wrong side. With it, a restart by LOSS
+tries the neighbour on the side crossed before any search (R43), and the trim
+waits 17 cycles. The logic bench on 866744a then passed with no failure, cold
+starts of 301 and 321 cycles at beta 0.09 for N = 8 and 16, and a relock of
+249 to 265 cycles after each of the four drift cases, each in the neighbouring
+band.
+
 10. Real-number models
 ======================
 
