@@ -48,7 +48,7 @@ module kaitrim_seq (
   // After standby LOCK waits this count from the detector's release. The
   // latest settling within 40 ps after a standby came 27 cycles after the exit,
   // 11 into this count (model bench, ss_125C_1v71 at 125 C, 100 us, with the
-  // pump table of this controller); 24 leaves 13 cycles, over twice that (R33).
+  // former pump table); 24 leaves 13 cycles, over twice that (R33).
   localparam logic [6:0] RELOCK_SETTLE = 7'd24;
   localparam logic [6:0] CLOSE_CYCLES  = 7'd4;
   localparam logic [6:0] DECISIONS     = 7'd8;

@@ -82,11 +82,12 @@ device and the trim's direction) were each caught in the same CI run.
 
 The figures of the loop rows above come from single runs of the lock and
 model benches at each corner on da0c173 (design review, "Loop gain and step
-response"); the sign-off run of CI repeats them. The controller sets the
-pump code from N and ICPG (reset value 5) with a factor by band and by the
-side of VMID that VCTRL is on, so that one setting serves every band, corner
-and N; the search and band settling run at that code and the trim at twice
-it. The loop capacitor is 10.8 pF.
+response"); the sign-off run of CI repeats them. Those runs used the
+controller's former pump table by band and side of VMID. The controller now
+sets the pump code to N x ICPG / 8 units (ICPG 5 at reset), since the pump's
+unit is to follow the delay line's starving current (R39), and the loop rows
+have not been rerun on that rule. The search and band settling run at that
+code and the trim at twice it. The loop capacitor is 10.8 pF.
 
 The lock transient of the lock bench at the typical corner (run at 493a81b),
 drawn by `kaitrim/plot_lock.py` as `make lock` does, is shown below with the
