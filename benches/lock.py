@@ -34,7 +34,7 @@ START_CYCLES = 14
 CYCLES       = 24
 
 # The deck runs what the controller holds after reset: its ICPG, and the pump
-# code that it takes from N, ICPG, the band and the side of VMID.
+# code that it takes from N and ICPG.
 ICPG = 5
 
 
@@ -288,7 +288,8 @@ def main():
     vstart = vlock + PHASE_STEP / (RATIO * kt)
     icpg = ICPG
     icp = tracking_icp(RATIO, icpg, band, vlock > params["vmid"])
-    beta = lock.loop_gain(RATIO, kt, fit.charge_gain(params, fit.icp_units(params, icp)), params["c_filter"])
+    units = fit.icp_units(params, icp) * fit.scale_at(params, vlock)
+    beta = lock.loop_gain(RATIO, kt, fit.charge_gain(params, units), params["c_filter"])
     # the arbiter's balance point from the fit's own injection runs, which
     # give REF less DLO at the pins where its decision flips
     balance = -params["bb_skew"]
