@@ -20,7 +20,7 @@ MACHINE_TOOLS := xschem ngspice signoff
 # xschem wants a writable home with a .xschem folder
 XHOME    := $(CURDIR)/build/xschem/home
 
-.PHONY: all setup netlists test lock signoff review crossings clean FORCE
+.PHONY: all setup netlists test lock tuning signoff review crossings clean FORCE
 
 all: netlists
 
@@ -74,6 +74,27 @@ lock: setup netlists
 
 signoff: setup netlists
 	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Tuning curves
+# ----------------------------------------------------------------------------
+# signoff sim empties the dline run folders on every call, so the corners run
+# in turn and each is copied out before the next starts. Remove build/tuning
+# to run them again.
+
+TUNING_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89 sf_n40C_1v71 fs_125C_1v89
+DLINE_RUNS     := build/signoff/kaitrim.sim.dline/spec/dline
+
+tuning: setup netlists
+	@for corner in $(TUNING_CORNERS); do \
+	  test -f build/tuning/$$corner/command.log && continue; \
+	  echo "== dline at $$corner"; \
+	  signoff sim $(CONFIG) dline --corner $$corner || exit 1; \
+	  rm -rf build/tuning/$$corner; mkdir -p build/tuning; \
+	  cp -r $(DLINE_RUNS)/$$corner build/tuning/$$corner; \
+	done
+	$(PYTHON) -m kaitrim.plot_tuning $(TUNING_CORNERS:%=build/tuning/%) doc/tuning_curves.png
+	@echo "tuning curves: doc/tuning_curves.png"
 
 # ----------------------------------------------------------------------------
 # Design review runs and block benches, judged by no row

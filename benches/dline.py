@@ -18,28 +18,31 @@ LONGER = 3.0
 
 
 def measure(folder, vdd, runs):
-    """Period and power of each run, and the runs with too few cycles."""
+    """Period, power and ICOPY current of each run, and the runs with too few cycles."""
     periods = {}
     powers = {}
+    copies = {}
     short = []
     for band, vctrl in runs:
         table = waves.read_wrdata(os.path.join(folder, dline.run_name(band, vctrl) + ".txt"))
         time = waves.column(table, "time")
         out = waves.column(table, "v(out)")
         current = waves.column(table, "i(vddl)")
+        copy = waves.column(table, "i(vicopy)")
         try:
             periods[(band, vctrl)] = dline.mean_period(time, out, vdd)
             powers[(band, vctrl)] = dline.supply_power(time, out, current, vdd)
+            copies[(band, vctrl)] = dline.mean_current(time, out, copy, vdd)
         except dline.TooFewCycles:
             short.append((band, vctrl))
         except dline.DlineError as error:
             raise dline.DlineError(f"band {band} at {vctrl} V: {error}") from None
-    return periods, powers, short
+    return periods, powers, copies, short
 
 
 def simulate(where, runs, name, length=1.0, lengths=None):
     deck = "\n".join([
-        spice.preamble("dline: delay_line and injection_mux ring, every band at VLO and VHI", kit=KIT),
+        spice.preamble("dline: delay_line and injection_mux ring, every band at VLO, VMID and VHI", kit=KIT),
         dline.netlist(),
         "",
         dline.control(runs, where["vdd"], length=length, lengths=lengths),
@@ -48,16 +51,16 @@ def simulate(where, runs, name, length=1.0, lengths=None):
     return measure(where["dir"], where["vdd"], runs)
 
 
-def lengthen(where, periods, powers, short, name):
+def lengthen(where, results, short, name):
     """Runs that ended with too few cycles, once more at LONGER times the usual."""
     if not short:
         return
     print(f"dline: {len(short)} runs with too few cycles, run again {LONGER:g} times longer: {short}")
-    longer_periods, longer_powers, still = simulate(where, short, name, LONGER)
+    *longer, still = simulate(where, short, name, LONGER)
     if still:
         raise dline.DlineError(f"too few cycles in runs {still} at {LONGER:g} times the length")
-    periods.update(longer_periods)
-    powers.update(longer_powers)
+    for table, update in zip(results, longer):
+        table.update(update)
 
 
 def main():
@@ -65,15 +68,16 @@ def main():
 
     # the sizing band at the usual length, then the others sized from it
     sizing = dline.sizing_points()
-    periods, powers, short = simulate(where, sizing, "dline_sizing")
-    lengthen(where, periods, powers, short, "dline_sizing_longer")
+    *results, short = simulate(where, sizing, "dline_sizing")
+    lengthen(where, results, short, "dline_sizing_longer")
+    periods, powers, copies = results
     others = [run for run in dline.points() if run not in sizing]
-    sized_periods, sized_powers, short = simulate(where, others, "dline", lengths=dline.sized_lengths(periods, others))
-    periods.update(sized_periods)
-    powers.update(sized_powers)
-    lengthen(where, periods, powers, short, "dline_longer")
+    *sized, short = simulate(where, others, "dline", lengths=dline.sized_lengths(periods, others))
+    for table, update in zip(results, sized):
+        table.update(update)
+    lengthen(where, results, short, "dline_longer")
 
-    figures = dline.summarize(periods)
+    figures = dline.summarize(periods, copies)
     band, vctrl = dline.nearest(periods)
     power = dline.end_power(powers, band, vctrl)
     if power <= 0:

@@ -68,13 +68,14 @@ def netlist(band, vctrl, vdd, closed):
         reference,
         "",
         "XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
-        "XDL   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB delay_line",
+        "XDL   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB ICOPY delay_line",
         f"XMUX  VDD VSS RSTB REF DLO {request} FBEN OUT FB REFD WINB injection_mux",
         "XCNT  VDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter",
         "",
         "* next stages: charge_pump's IREF diode, the arbiter, pfd's FB flop, and",
         "* the ring buffer with its own loads",
         "XIREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
+        "XICOPY ICOPY ICOPY VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=16",
         f"XBB   VDD VSS RSTB REF DLO {request} FBEN EARLY bang_bang",
         "XLF   FB VDD RSTB VSS VSS VDD VDD LF sky130_fd_sc_hd__dfrtp_1",
         "XRB   VDD VSS OUT OUTBUF ring_buffer",
@@ -90,6 +91,7 @@ def netlist(band, vctrl, vdd, closed):
         "COUTBUF OUTBUF VSS 20f",
         "CEARLY  EARLY  VSS 20f",
         "CWINB   WINB   VSS 20f",
+        "CICOPY  ICOPY  VSS 20f",
     ])
 
 

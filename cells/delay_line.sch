@@ -18,6 +18,7 @@ C {ipin.sym} -400 -480 0 0 {name=p8 lab=BAND2}
 C {ipin.sym} -400 -460 0 0 {name=p9 lab=BAND1}
 C {ipin.sym} -400 -440 0 0 {name=p10 lab=BAND0}
 C {opin.sym} -400 -420 0 0 {name=p11 lab=WINB}
+C {opin.sym} -400 -400 0 0 {name=p12 lab=ICOPY}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MPS1 L=0.35 W=48 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=VBP}
@@ -212,6 +213,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l137 lab=VBP}
 C {lab_pin.sym} 1220 30 0 0 {name=l138 lab=VBN}
 C {lab_pin.sym} 1220 0 0 0 {name=l139 lab=VDD}
 T {copies the branch into MND} 1240 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MPC L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l300 lab=VDD}
+C {lab_pin.sym} 1380 0 0 0 {name=l301 lab=VBP}
+C {lab_pin.sym} 1420 30 0 0 {name=l302 lab=ICOPY}
+C {lab_pin.sym} 1420 0 0 0 {name=l303 lab=VDD}
+T {pump unit copy} 1440 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MND L=0.3 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l140 lab=VBN}
 C {lab_pin.sym} 1180 200 0 0 {name=l141 lab=VBN}

@@ -8,6 +8,7 @@ from kaitrim import ring, spice, waves
 
 BANDS   = tuple(range(8))
 VLO     = 0.55
+VMID    = 0.9
 VHI     = 1.25
 STEP    = 0.025
 SETTLE  = 5            # OUT cycles dropped after the start
@@ -15,6 +16,10 @@ MINIMUM = 6            # whole cycles needed for a period
 FLOW    = 320.0        # design range, MHz
 FHIGH   = 1000.0
 FPOWER  = 800.0
+T_REF   = 20e-9        # reference period, for N x K_T at a lock frequency
+
+# the charge pump's reference diode, the load that ICOPY drives in the loop
+PUMP_DIODE = "sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=16"
 
 
 class DlineError(ValueError):
@@ -25,14 +30,14 @@ class TooFewCycles(DlineError):
     pass
 
 
-ENDS = (("lo", VLO), ("hi", VHI))
+ENDS = (("lo", VLO), ("mid", VMID), ("hi", VHI))
 
 
 def points():
-    """Every (band, VCTRL) run: a step either side of each window end.
+    """Every (band, VCTRL) run: a step either side of each window end and VMID.
 
-    The period at the end itself is the mean of the two, which is exact to the
-    second order, so the end is not run on its own."""
+    The period at the point itself is the mean of the two, which is exact to
+    the second order, so the point is not run on its own."""
     runs = []
     for band in BANDS:
         for _, end in ENDS:
@@ -57,19 +62,20 @@ def run_name(band, vctrl):
 # Deck
 # ----------------------------------------------------------------------------
 
-# Typical period of each band at VLO and VHI: it sets each run's largest step
-# (about 80 steps a cycle at the fast corner, fewer and the period scatters by
-# several ps) and its length (enough cycles at a corner 1.4x slower).
+# Typical period of each band at VLO, VMID and VHI: it sets each run's largest
+# step (about 80 steps a cycle at the fast corner, fewer and the period
+# scatters by several ps) and its length (enough cycles at a corner 1.4x slower).
 PERIOD_TYPICAL = {
-    VLO: (5.95e-9, 4.77e-9, 3.76e-9, 2.97e-9, 2.47e-9, 2.00e-9, 1.65e-9, 1.39e-9),
-    VHI: (3.33e-9, 2.71e-9, 2.20e-9, 1.81e-9, 1.57e-9, 1.33e-9, 1.15e-9, 1.04e-9),
+    VLO:  (5.95e-9, 4.77e-9, 3.76e-9, 2.97e-9, 2.47e-9, 2.00e-9, 1.65e-9, 1.39e-9),
+    VMID: (4.40e-9, 3.58e-9, 2.86e-9, 2.31e-9, 1.95e-9, 1.62e-9, 1.37e-9, 1.20e-9),
+    VHI:  (3.33e-9, 2.71e-9, 2.20e-9, 1.81e-9, 1.57e-9, 1.33e-9, 1.15e-9, 1.04e-9),
 }
 SLOWEST = 1.4
 START = 2e-9
 
 
 def typical(band, vctrl):
-    end = VLO if abs(vctrl - VLO) < abs(vctrl - VHI) else VHI
+    end = min(PERIOD_TYPICAL, key=lambda level: abs(vctrl - level))
     return PERIOD_TYPICAL[end][band]
 
 
@@ -117,7 +123,11 @@ def netlist():
         "* blocks",
         "XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
         "XIREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
-        "XDL VDDL VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB delay_line",
+        "XDL VDDL VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB ICOPY delay_line",
+        "",
+        "* ICOPY into the pump's reference diode, through a sense source",
+        "VICOPY ICOPY ICOPY_DIODE 0",
+        f"XICOPY ICOPY_DIODE ICOPY_DIODE VSS VSS {PUMP_DIODE}",
         "XMUX VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD WINB injection_mux",
         "",
         "* DLO's next stage: the arbiter's leg copies",
@@ -141,6 +151,7 @@ def netlist():
         "CFEN  CNT_FBEN 0 20f",
         "CERL  EARLY 0 20f",
         "CWIN  WINB 0 20f",
+        "CICP  ICOPY 0 20f",
     ])
 
 
@@ -157,7 +168,7 @@ def control(runs, vdd, folder=".", length=1.0, lengths=None):
             f"alter VB0 dc = {b0:.4g}",
             f"alter VCT dc = {vctrl:.4g}",
             spice.tran(5e-12, stop, max_step(band, vctrl)),
-            f"wrdata {folder}/{run_name(band, vctrl)}.txt v(OUT) i(VDDL)",
+            f"wrdata {folder}/{run_name(band, vctrl)}.txt v(OUT) i(VDDL) i(VICOPY)",
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end"]
@@ -220,10 +231,34 @@ def supply_power(time, out, current, vdd):
     return -vdd * charge / (t[-1] - t[0])
 
 
-def summarize(periods):
-    """Figures from the mean period of every run, {(band, vctrl): seconds}."""
+def mean_current(time, out, current, vdd):
+    """Mean of a source's current over the same whole cycles as the period."""
+    rises = start_edge(time, out, vdd)
+    inside = (time >= rises[0]) & (time <= rises[-1])
+    if np.count_nonzero(inside) < 10:
+        raise DlineError("too few samples for the mean current")
+    t, i = time[inside], current[inside]
+    return np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0])
+
+
+def loop_gain(periods, copies, band, end):
+    """K_T/T at a window point, and M, K_T/T times the copy's current there."""
+    below, above = pair(periods, band, end)
+    relative = (below - above) / (2 * STEP) / ((below + above) / 2)
+    if copies is None:
+        return relative, None
+    current = sum(pair(copies, band, end)) / 2
+    if not current > 0:
+        raise DlineError(f"band {band} at {end} V: ICOPY is {current:.3g} A, not a current out of the line")
+    return relative, relative * current
+
+
+def summarize(periods, copies=None):
+    """Figures from the mean period of every run, {(band, vctrl): seconds}, and
+    from ICOPY's mean current in each run where copies gives it."""
     figures = {}
     frequency = {}
+    gains = []
     for band in BANDS:
         for tag, end in ENDS:
             below, above = pair(periods, band, end)
@@ -233,6 +268,23 @@ def summarize(periods):
             frequency[(band, tag)] = 1e-6 / centre
             figures[f"f{band}_{tag}_mhz"] = 1e-6 / centre
             figures[f"kt{band}_{tag}_psv"] = 1e12 * (below - above) / (2 * STEP)
+            relative, gain = loop_gain(periods, copies, band, end)
+            figures[f"nkt{band}_{tag}_nsv"] = 1e9 * T_REF * relative
+            if gain is not None:
+                figures[f"m{band}_{tag}_uav"] = 1e6 * gain
+                gains.append(gain)
+        figures[f"span{band}"] = frequency[(band, "hi")] / frequency[(band, "lo")]
+
+    nkt = [value for name, value in figures.items() if name.startswith("nkt")]
+    figures["nkt_min_nsv"] = min(nkt)
+    figures["nkt_max_nsv"] = max(nkt)
+    figures["span_min"] = min(figures[f"span{band}"] for band in BANDS)
+    if gains:
+        for tag, end in ENDS:
+            figures[f"icopy_{tag}_ua"] = 1e6 * sum(pair(copies, BANDS[0], end)) / 2
+        figures["m_min_uav"] = 1e6 * min(gains)
+        figures["m_max_uav"] = 1e6 * max(gains)
+        figures["m_flat_pct"] = 100.0 * (max(gains) - min(gains)) / (max(gains) + min(gains))
 
     overlaps = []
     for band in BANDS:

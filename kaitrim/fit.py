@@ -294,11 +294,12 @@ def ring_netlist():
         "",
         "XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
         "XIREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
-        "XDL   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB delay_line",
+        "XICOPY ICOPY ICOPY VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=16",
+        "XDL   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB ICOPY delay_line",
         "XMUX  VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD WINB injection_mux",
         "XLEG  VDD VSS RSTB REF DLO SELREQ FBEN OUTLEG FBLEG REFDLEG WINB injection_mux",
         "",
-        *[f"CW{net} {net} VSS {WIRE}" for net in ("OUT", "DLO", "FB", "REFD", "IFLOOR", "VMID", "VHI", "VLO")],
+        *[f"CW{net} {net} VSS {WIRE}" for net in ("OUT", "DLO", "FB", "REFD", "IFLOOR", "ICOPY", "VMID", "VHI", "VLO")],
     ])
 
 
@@ -969,11 +970,12 @@ def inject_netlist(shift, detector):
             "XCP   VDD VSS EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0",
             "+     TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump",
             "XLF   VCTRL VSS loop_filter",
-            "XDL   VDD VSS EN OUT DLO_LINE VCTRL IFLOOR BAND2 BAND1 BAND0 WINB_LINE delay_line",
+            "XDL   VDD VSS EN OUT DLO_LINE VCTRL IFLOOR BAND2 BAND1 BAND0 WINB_LINE ICOPY delay_line",
+            "XICOPY ICOPY ICOPY VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=16",
             ".ic v(VCTRL)=0.9",
         ]
         nets += ["UP", "UPB", "DN", "DNB", "IREF", "IFLOOR", "VMID", "VHI", "VLO", "VCTRL", "DLO_LINE",
-                 "WINB_LINE"]
+                 "WINB_LINE", "ICOPY"]
     else:
         lines += [
             "XLDL OUT VSS VSS VDD VDD LDL sky130_fd_sc_hd__inv_8",

@@ -17,15 +17,17 @@
 
 * bias and references
 xbias   VDD VSS EN IREF IFLOOR VMID VHI VLO bias
+* IREF no longer feeds the pump, so it keeps the load the pump's diode gave it
+xiref   IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=16
 
 * detector, pump and filter
 xpfd    VDD VSS RSTB_PFD REFD FB UP UPB DN DNB pfd
-xpump   VDD VSS PUMP_EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0
+xpump   VDD VSS PUMP_EN UP UPB DN DNB ICOPY ICP4 ICP3 ICP2 ICP1 ICP0
 +       TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump
 xfilter VCTRL VSS loop_filter
 
 * ring
-xline   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB delay_line
+xline   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB ICOPY delay_line
 xmux    VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD WINB injection_mux
 xcount  VDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter
 
@@ -47,6 +49,7 @@ cw_dn     DN     VSS 20f
 cw_dnb    DNB    VSS 20f
 cw_vctrl  VCTRL  VSS 20f
 cw_iref   IREF   VSS 20f
+cw_icopy  ICOPY  VSS 20f
 cw_ifloor IFLOOR VSS 20f
 cw_vmid   VMID   VSS 20f
 cw_vhi    VHI    VSS 20f

@@ -135,11 +135,12 @@ def test_slower_at_higher_vctrl_fails():
         dline.summarize(periods)
 
 
-def test_runs_straddle_each_window_end():
+def test_runs_straddle_each_window_end_and_vmid():
     runs = dline.points()
-    assert len(runs) == 32
+    assert len(runs) == 48
     assert (0, round(dline.VLO - dline.STEP, 4)) in runs and (7, round(dline.VHI + dline.STEP, 4)) in runs
-    assert (3, dline.VLO) not in runs
+    assert (5, round(dline.VMID - dline.STEP, 4)) in runs and (5, round(dline.VMID + dline.STEP, 4)) in runs
+    assert (3, dline.VLO) not in runs and (3, dline.VMID) not in runs
 
 
 def test_swapped_bands_fail():
@@ -161,9 +162,10 @@ def test_missing_run_fails():
 def test_power_end_nearest_800_mhz():
     periods = curve(fmin=300e6, step=1.3, ratio=1.5)
     band, end = dline.nearest(periods)
-    frequency = dline.summarize(periods)[f"f{band}_{'lo' if end == dline.VLO else 'hi'}_mhz"]
+    tag = dict((level, name) for name, level in dline.ENDS)[end]
+    frequency = dline.summarize(periods)[f"f{band}_{tag}_mhz"]
     others = [value for name, value in dline.summarize(periods).items()
-              if name.startswith("f") and name.endswith(("_lo_mhz", "_hi_mhz"))]
+              if name.startswith("f") and name.endswith(("_lo_mhz", "_mid_mhz", "_hi_mhz"))]
     assert abs(frequency - 800) == pytest.approx(min(abs(value - 800) for value in others))
     powers = {key: 1e-3 * (1 + key[0]) * key[1] for key in periods}
     assert dline.end_power(powers, band, end) == pytest.approx(1e-3 * (1 + band) * end, rel=1e-9)
@@ -191,3 +193,58 @@ def test_mean_period_reads_the_same_cycles_in_a_longer_run():
         last = np.searchsorted(rises, time, side="right") - 1
         out = np.where((last >= 0) & (time - rises[np.maximum(last, 0)] < 0.4e-9), 1.8, 0.0)
         assert dline.mean_period(time, out, 1.8) == pytest.approx(window, rel=2e-3)
+
+
+# ----------------------------------------------------------------------------
+# Span, N x K_T and M
+# ----------------------------------------------------------------------------
+
+def test_span_is_each_band_high_over_low():
+    figures = dline.summarize(curve(step=1.3, ratio=1.5))
+    for band in dline.BANDS:
+        assert figures[f"span{band}"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["span_min"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_nkt_is_reference_period_times_relative_slope():
+    periods = curve(fmin=300e6, step=1.3, ratio=1.5)
+    figures = dline.summarize(periods)
+    below = periods[(2, round(dline.VMID - dline.STEP, 4))]
+    above = periods[(2, round(dline.VMID + dline.STEP, 4))]
+    relative = (below - above) / (2 * dline.STEP) / ((below + above) / 2)
+    assert figures["nkt2_mid_nsv"] == pytest.approx(20 * relative, rel=1e-9)
+    # a linear period of 1/300 MHz down to a third less over 0.7 V: 0.476 /V at VLO, 9.52 ns/V
+    assert figures["nkt0_lo_nsv"] == pytest.approx(20 * (1 / 3) / 0.7, rel=1e-3)
+
+
+def test_m_is_relative_slope_times_the_copy():
+    periods = curve(fmin=300e6, step=1.3, ratio=1.5)
+    copies = {key: 5e-6 + 20e-6 * (key[1] - dline.VLO) for key in periods}
+    figures = dline.summarize(periods, copies)
+    assert figures["m0_lo_uav"] == pytest.approx(figures["nkt0_lo_nsv"] / 20 * 5, rel=1e-3)
+    assert figures["m7_hi_uav"] == pytest.approx(figures["nkt7_hi_nsv"] / 20 * 19, rel=1e-3)
+    assert figures["icopy_mid_ua"] == pytest.approx(12, rel=1e-9)
+    assert figures["m_min_uav"] <= figures["m0_lo_uav"] <= figures["m_max_uav"]
+    spread = (figures["m_max_uav"] - figures["m_min_uav"]) / (figures["m_max_uav"] + figures["m_min_uav"])
+    assert figures["m_flat_pct"] == pytest.approx(100 * spread, rel=1e-9)
+
+
+def test_m_needs_a_copy_out_of_the_line():
+    periods = curve()
+    copies = {key: 10e-6 for key in periods}
+    flat = dline.summarize(periods, copies)
+    assert "m3_mid_uav" in flat and "m3_mid_uav" not in dline.summarize(periods)
+    key = (3, round(dline.VMID + dline.STEP, 4))
+    with pytest.raises(dline.DlineError, match="ICOPY"):
+        dline.summarize(periods, {**copies, key: -30e-6})
+    missing = {other: value for other, value in copies.items() if other != key}
+    with pytest.raises(dline.DlineError):
+        dline.summarize(periods, missing)
+
+
+def test_mean_current_over_whole_cycles():
+    time, value = clock(1e-9)
+    ripple = 10e-6 + 4e-6 * np.sin(2 * np.pi * (time - 0.4e-9) / 1e-9)
+    assert dline.mean_current(time, value, ripple, 1.8) == pytest.approx(10e-6, rel=1e-3)
+    with pytest.raises(dline.TooFewCycles):
+        dline.mean_current(*clock(1e-9, cycles=5), np.full(clock(1e-9, cycles=5)[0].size, 1e-5), 1.8)
