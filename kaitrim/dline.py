@@ -66,9 +66,9 @@ def run_name(band, vctrl):
 # step (about 80 steps a cycle at the fast corner, fewer and the period
 # scatters by several ps) and its length (enough cycles at a corner 1.4x slower).
 PERIOD_TYPICAL = {
-    VLO:  (5.95e-9, 4.77e-9, 3.76e-9, 2.97e-9, 2.47e-9, 2.00e-9, 1.65e-9, 1.39e-9),
-    VMID: (4.40e-9, 3.58e-9, 2.86e-9, 2.31e-9, 1.95e-9, 1.62e-9, 1.37e-9, 1.20e-9),
-    VHI:  (3.33e-9, 2.71e-9, 2.20e-9, 1.81e-9, 1.57e-9, 1.33e-9, 1.15e-9, 1.04e-9),
+    VLO:  (8.50e-9, 6.71e-9, 5.16e-9, 4.00e-9, 3.29e-9, 2.56e-9, 2.03e-9, 1.63e-9),
+    VMID: (4.77e-9, 3.80e-9, 2.96e-9, 2.33e-9, 1.94e-9, 1.56e-9, 1.28e-9, 1.08e-9),
+    VHI:  (3.62e-9, 2.89e-9, 2.27e-9, 1.81e-9, 1.53e-9, 1.25e-9, 1.05e-9, 0.91e-9),
 }
 SLOWEST = 1.4
 START = 2e-9

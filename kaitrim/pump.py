@@ -50,6 +50,24 @@ def mismatch_pct(up, down):
     return 100.0 * (up - down) / (0.5 * (up + down))
 
 
+def copy_ratio(up, down, unit, code):
+    """Mean of UP and DN over code units of the delay line's copy, 1 for a
+    pump whose unit is exactly the copy."""
+    if not (up > 0 and down > 0 and unit > 0):
+        raise PumpError("currents and the copy must be positive")
+    if code <= 0:
+        raise PumpError(f"ICP code must be positive, not {code}")
+    return 0.5 * (up + down) / (code * unit)
+
+
+def spread_pct(values):
+    """Largest over smallest of positive values, less one, in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(values > 0):
+        raise PumpError("a spread needs two positive values or more")
+    return 100.0 * (values.max() / values.min() - 1.0)
+
+
 def trim_step_pct(trimmed, untrimmed, code):
     """Added current a trim step as a share of the untrimmed current."""
     if code == 0 or not untrimmed > 0:
