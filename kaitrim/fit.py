@@ -752,13 +752,8 @@ def pump_cases():
 
 def pump_control(cases, vdd):
     lines = [".control", "op", "let vmid_dc = v(VMID)", "let vhi_dc = v(VHI)", "let vlo_dc = v(VLO)",
-             "print vmid_dc vhi_dc vlo_dc"]
-
-    # the delay line's copy across the grid, then the cases at VMID
-    for index, vctrl in enumerate(GRID):
-        lines += [f"alter VHOLD dc = {vctrl:.4f}", "op", f"let icopy{index} = i(VSCOPY)", f"print icopy{index}"]
-    lines += ["alter VHOLD dc = vmid_dc", "op", "let icopy_mid = i(VSCOPY)", "let ibias_ref = i(VSBIAS)",
-              "print icopy_mid ibias_ref"]
+             "print vmid_dc vhi_dc vlo_dc", "alter VHOLD dc = vmid_dc",
+             "op", "let icopy_mid = i(VSCOPY)", "let ibias_ref = i(VSBIAS)", "print icopy_mid ibias_ref"]
     for name, icp, trim, up, dn, en in cases:
         lines += [f"alter VICP{bit} dc = {vdd * ((icp >> bit) & 1):.4g}" for bit in range(5)]
         lines += [f"alter VTRIM{bit} dc = {vdd * (((trim & 0x3F) >> bit) & 1):.4g}" for bit in range(6)]
@@ -773,7 +768,13 @@ def pump_control(cases, vdd):
     # the last case leaves the steering off, as in standby
     lines += [f"ac lin 1 {AC_FREQUENCY:.4g} {AC_FREQUENCY:.4g}",
               f"let c_vctrl = abs(imag(i(VHOLD))) / (2 * pi * {AC_FREQUENCY:.4g})",
-              "print c_vctrl", "quit", ".endc", ".end"]
+              "print c_vctrl"]
+
+    # the delay line's copy across the grid, last since each op starts a new
+    # plot and vmid_dc is gone after it
+    for index, vctrl in enumerate(GRID):
+        lines += [f"alter VHOLD dc = {vctrl:.4f}", "op", f"let icopy{index} = i(VSCOPY)", f"print icopy{index}"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines)
 
 

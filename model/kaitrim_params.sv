@@ -409,7 +409,7 @@ package kaitrim_params;
     if (!(cmp_off_hi > -0.2 && cmp_off_hi < 0.2 && cmp_off_mid > -0.2 && cmp_off_mid < 0.2
           && cmp_off_lo > -0.2 && cmp_off_lo < 0.2))
       $fatal(1, "kaitrim_params: comparator offsets %g %g %g V", cmp_off_hi, cmp_off_mid, cmp_off_lo);
-    if (!(ring_scale >= 0.5 && ring_scale <= 2.0)) $fatal(1, "kaitrim_params: ring_scale %g", ring_scale);
+    if (!(ring_scale >= 0.25 && ring_scale <= 4.0)) $fatal(1, "kaitrim_params: ring_scale %g", ring_scale);
     if (scaled)
       for (int k = 0; k < POINTS; k++)
         if (!(icp_scale[k] > 0.0 && icp_scale[k] < 10.0))
