@@ -7,7 +7,7 @@
 package kaitrim_params;
 
   localparam int BANDS  = 8;
-  localparam int POINTS = 9;
+  localparam int POINTS = 10;
   localparam int KICKS  = 15;
 
   // Fixed delays of the models, not fitted. Only their differences reach the

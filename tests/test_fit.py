@@ -71,14 +71,14 @@ def test_shape_table_maps_every_band():
 
 def test_shape_table_refuses_a_band_of_another_shape():
     periods = runs(knee, {band: 0.0 for band in fit.BANDS}, {band: 1.0 for band in fit.BANDS})
-    periods[(0, 0.9)] *= 1.05
+    periods[(0, fit.MAPPED[1])] *= 1.05
     with pytest.raises(fit.FitError):
         fit.shape_table(periods)
 
 
 def test_shape_table_needs_every_run():
     periods = runs(knee, {band: 0.0 for band in fit.BANDS}, {band: 1.0 for band in fit.BANDS})
-    del periods[(fit.SHAPE_BAND, 0.7)]
+    del periods[(fit.SHAPE_BAND, fit.GRID[3])]
     with pytest.raises(fit.FitError):
         fit.shape_table(periods)
 
@@ -294,14 +294,14 @@ def copies(values, middle=20e-6, bias=10e-6):
     return found
 
 
-RISING = [12e-6, 14e-6, 16e-6, 18e-6, 20e-6, 23e-6, 26e-6, 29e-6, 32e-6]
+RISING = [10e-6, 12e-6, 14e-6, 16e-6, 18e-6, 20e-6, 23e-6, 26e-6, 29e-6, 32e-6]
 
 
 def test_copy_scale_is_the_copy_over_its_value_at_vmid():
     params, reference = fit.copy_scale(copies(RISING))
-    assert params["icp_scale0"] == pytest.approx(0.6)
-    assert params["icp_scale4"] == pytest.approx(1.0)
-    assert params["icp_scale8"] == pytest.approx(1.6)
+    assert params["icp_scale0"] == pytest.approx(0.5)
+    assert params["icp_scale5"] == pytest.approx(1.0)
+    assert params["icp_scale9"] == pytest.approx(1.6)
     assert reference == pytest.approx(0.5)
 
 
@@ -322,9 +322,9 @@ def test_scale_at_interpolates_and_holds_the_ends():
     params = {f"grid_v{index}": vctrl for index, vctrl in enumerate(fit.GRID)}
     scale, _ = fit.copy_scale(copies(RISING))
     params.update(scale)
-    assert fit.scale_at(params, 0.55) == pytest.approx(0.65)
-    assert fit.scale_at(params, 1.25) == pytest.approx(1.525)
-    assert fit.scale_at(params, 0.2) == pytest.approx(0.6)
+    assert fit.scale_at(params, 0.6) == pytest.approx(0.65)
+    assert fit.scale_at(params, 1.3) == pytest.approx(1.525)
+    assert fit.scale_at(params, 0.2) == pytest.approx(0.5)
     assert fit.scale_at(params, 1.6) == pytest.approx(1.6)
 
 
