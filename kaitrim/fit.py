@@ -16,9 +16,9 @@ class FitError(ValueError):
 
 
 BANDS       = tuple(range(8))
-GRID        = (0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35)
+GRID        = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.275, 1.35)
 SHAPE_BAND  = 4              # run at every GRID point
-MAPPED      = (0.45, 0.85, 1.35)  # the other bands' points
+MAPPED      = (0.5, 0.9, 1.35)  # the other bands' points
 SHAPE_LIMIT = 0.01           # largest miss of a band against the shared shape
 SETTLE      = 3              # ring cycles dropped after the start
 CYCLES      = 3              # whole ring cycles measured

@@ -322,8 +322,8 @@ def test_scale_at_interpolates_and_holds_the_ends():
     params = {f"grid_v{index}": vctrl for index, vctrl in enumerate(fit.GRID)}
     scale, _ = fit.copy_scale(copies(RISING))
     params.update(scale)
-    assert fit.scale_at(params, 0.6) == pytest.approx(0.65)
-    assert fit.scale_at(params, 1.3) == pytest.approx(1.525)
+    assert fit.scale_at(params, 0.65) == pytest.approx(0.65)
+    assert fit.scale_at(params, 1.3) == pytest.approx(1.5)
     assert fit.scale_at(params, 0.2) == pytest.approx(0.5)
     assert fit.scale_at(params, 1.6) == pytest.approx(1.6)
 
