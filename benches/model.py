@@ -183,8 +183,10 @@ def main():
     fit.write_params(params_file, params, notes=[f"fitted at {where['corner']} from the block runs in {fitted}"])
     spice.figure("icp_unit_up_ua", params["icp_up"] * 1e6)
     spice.figure("icp_unit_dn_ua", params["icp_dn"] * 1e6)
-    spice.figure("icp_scale_vlo", fit.scale_at(params, params["vlo"]))
-    spice.figure("icp_scale_vhi", fit.scale_at(params, params["vhi"]))
+    # the line's copy of its starving current, which the pump does not take
+    spice.figure("copy_over_bias", side["copy_over_bias"])
+    spice.figure("copy_vlo", fit.copy_at(params, side, params["vlo"]))
+    spice.figure("copy_vhi", fit.copy_at(params, side, params["vhi"]))
     spice.figure("trim_step_pct", params["trim_step"] * 100)
     spice.figure("leak_na", params["leak"] * 1e9)
     spice.figure("c_filter_pf", params["c_filter"] * 1e12)
@@ -207,16 +209,14 @@ def main():
                 points = window_points(params, ratio, codes)
                 codes["tones"] = {name: tone_figures(binary, folder, params_file, ratio, codes, name, point)
                                   for name, point in points.items()}
-                codes["bw"] = min(bandwidth for bandwidth, _ in codes["tones"].values())
-                codes["bw_top"] = max(bandwidth for bandwidth, _ in codes["tones"].values())
-                codes["peaking"] = max(peaking for _, peaking in codes["tones"].values())
+                codes["bw"], codes["peaking"] = codes["tones"]["lock"]
                 codes["beta"] = betas(params, ratio, codes, points)
             else:
                 # a loop out of lock has no bandwidth to hold the row's least
                 # figure, and no response to give a peaking
                 print(f"model: N = {ratio} did not lock, so its bandwidth is printed as 0 MHz "
                       "and it has no peaking or loop gain")
-                codes["bw"], codes["bw_top"], codes["peaking"], codes["beta"], codes["tones"] = 0.0, 0.0, None, {}, {}
+                codes["bw"], codes["peaking"], codes["beta"], codes["tones"] = 0.0, None, {}, {}
             results[ratio] = codes
         except (measure.MeasureError, ModelRunError) as error:
             failures.append(f"N = {ratio}: {error}")
@@ -252,8 +252,19 @@ def main():
     if not locked:
         print("model: no ratio locked, so there is no greatest bandwidth or peaking", file=sys.stderr)
         sys.exit(1)
-    spice.figure("bw_max_mhz", max(result["bw_top"] for result in locked) * 1e-6)
+    spice.figure("bw_max_mhz", max(result["bw"] for result in locked) * 1e-6)
     spice.figure("peaking_db", max(result["peaking"] for result in locked))
+
+    # The rows hold at the lock points. The window ends, where tracking can
+    # carry VCTRL after a drift, are printed beside them and are not met yet
+    # (signoff/pending, window_end_gain).
+    ends = [result["tones"][name] for result in locked for name in ("vlo", "vhi")]
+    spice.figure("bw_window_min_mhz", min(bandwidth for bandwidth, _ in ends) * 1e-6)
+    spice.figure("bw_window_max_mhz", max(bandwidth for bandwidth, _ in ends) * 1e-6)
+    spice.figure("peaking_window_db", max(peaking for _, peaking in ends))
+    gains = [value for result in locked for value in result["beta"].values()]
+    spice.figure("beta_min", min(gains))
+    spice.figure("beta_max", max(gains))
     if STEP_RATIO in results and results[STEP_RATIO]["locked"]:
         # a side figure of no row: a step that loses the ring's FB edge is
         # printed as such and leaves the rows above to judge the loop

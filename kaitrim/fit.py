@@ -192,7 +192,7 @@ def fitted_lock(params, ratio, ref_period):
     Of the bands that reach the target inside the window, the one whose lock
     voltage lies nearest VMID is taken."""
     target = ref_period / ratio
-    grid = [params[f"grid_v{index}"] for index in range(len(GRID))]
+    grid = [params[f"grid_v{index}"] for index in range(sum(1 for k in params if k.startswith("grid_v")))]
     low, high, middle = params["vlo"], params["vhi"], params["vmid"]
     found = []
     for band in BANDS:
@@ -630,16 +630,14 @@ def pulse_charge(offset, up, down, reset, skew):
     return up * (reset + np.maximum(late, 0.0)) - down * (reset + np.maximum(-late, 0.0))
 
 
-def kick_tables(runs, vdd, params, reference=1.0):
+def kick_tables(runs, vdd, params):
     """The charge beyond the model's own pulses at each code, on the pin
     offsets of the first code. Between the codes it is linear in the units
     (ss and ff, ICP 14 against 6 and 24: within 0.4 fC, where a charge a unit
-    missed by up to 1.9 fC). The run takes the pump's reference from the bias,
-    so its units are counted at reference, the bias's IREF over the unit at
-    VMID."""
+    missed by up to 1.9 fC)."""
     grid, tables = None, {}
     for code, table in runs.items():
-        units = icp_units(params, code) * reference
+        units = icp_units(params, code)
         up, down = params["icp_up"] * units, params["icp_dn"] * units
         offsets, charges = event_charges(table, vdd)
         order = np.argsort(offsets)
@@ -706,9 +704,9 @@ AC_FREQUENCY = 1e6
 
 def pump_netlist():
     """Bias, delay line, pump and filter with static controls and VCTRL held by
-    a source. The pump's reference is the delay line's copy of its starving
-    current, as in the loop; the bias's own IREF goes to a diode of the same
-    size, through a sense source, for the runs that take it."""
+    a source, wired as in the loop: the pump on the bias's IREF, and the delay
+    line's copy of its starving current into a diode of the pump reference's
+    size, through a sense source."""
     lines = [
         "VDD  VDD  0 {vdd}",
         "VSS  VSS  0 0",
@@ -723,16 +721,16 @@ def pump_netlist():
         *[f"VTRIM{bit} TRIM{bit} 0 0" for bit in range(6)],
         "VHOLD VCTRL 0 DC 0.9 AC 1",
         "",
-        "XBIAS VDD VSS BEN IBIAS IFLOOR VMID VHI VLO bias",
-        "VSBIAS IBIAS IBIAS_D 0",
-        "XIBIAS IBIAS_D IBIAS_D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 mult=1 m=16",
+        "XBIAS VDD VSS BEN IREF IFLOOR VMID VHI VLO bias",
+        "VSBIAS IREF IREF_PIN 0",
         "XDL   VDD VSS BEN VSS DLO VCTRL IFLOOR VSS VSS VSS WINB ICOPY delay_line",
-        "VSCOPY ICOPY IREF 0",
-        "XCP   VDD VSS EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0",
+        "VSCOPY ICOPY ICOPY_D 0",
+        "XCOPY ICOPY_D ICOPY_D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 mult=1 m=16",
+        "XCP   VDD VSS EN UP UPB DN DNB IREF_PIN ICP4 ICP3 ICP2 ICP1 ICP0",
         "+     TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump",
         "XLF   VCTRL VSS loop_filter",
         "",
-        *[f"CW{net} {net} VSS {WIRE}" for net in ("IREF", "IBIAS", "IFLOOR", "VMID", "VHI", "VLO", "VCTRL",
+        *[f"CW{net} {net} VSS {WIRE}" for net in ("IREF", "ICOPY", "IFLOOR", "VMID", "VHI", "VLO", "VCTRL",
                                                   "DLO", "WINB")],
     ]
     return "\n".join(lines)
@@ -1198,10 +1196,13 @@ def closing_delay(table, vdd):
 # ----------------------------------------------------------------------------
 
 def copy_scale(levels):
-    """The pump's unit against VCTRL, from the delay line's copy of its
-    starving current on the grid, as a share of the copy at VMID, where the
-    unit currents are measured; and the bias's own IREF in the same units,
-    for the runs that take the pump's reference from the bias."""
+    """The delay line's copy of its starving current on the grid, as a share
+    of the copy at VMID, and the bias's IREF over the copy at VMID.
+
+    The loop's pump takes the bias's IREF, so its unit is the same at every
+    VCTRL and the model's icp_scale table is flat. The copy's own table is a
+    side figure of the fit, for the self-biased unit that the pump could take
+    instead."""
     middle = levels["icopy_mid"]
     copies = np.array([levels[f"icopy{index}"] for index in range(len(GRID))])
     if not middle > 0 or np.any(copies <= 0):
@@ -1211,15 +1212,19 @@ def copy_scale(levels):
                        + " ".join(f"{value * 1e6:.4g}" for value in copies) + " uA")
     if not levels["ibias_ref"] > 0:
         raise FitError(f"the bias's IREF gives {levels['ibias_ref']:.3g} A")
-    params = {f"icp_scale{index}": float(value / middle) for index, value in enumerate(copies)}
-    return params, levels["ibias_ref"] / middle
+    return copies / middle, levels["ibias_ref"] / middle
+
+
+def flat_scale():
+    """The model's pump scale with the pump on the bias's IREF."""
+    return {f"icp_scale{index}": 1.0 for index in range(len(GRID))}
 
 
 def scale_at(params, vctrl):
     """The pump's unit at VCTRL as a share of its unit at VMID: linear between
     grid points and held beyond them, as the model takes it."""
-    grid = [params[f"grid_v{index}"] for index in range(len(GRID))]
-    return float(np.interp(vctrl, grid, [params[f"icp_scale{index}"] for index in range(len(GRID))]))
+    grid = [params[f"grid_v{index}"] for index in range(sum(1 for k in params if k.startswith("grid_v")))]
+    return float(np.interp(vctrl, grid, [params[f"icp_scale{index}"] for index in range(len(grid))]))
 
 
 def pump_params(levels):
@@ -1272,9 +1277,8 @@ def fit(folder, vdd):
     folder = Path(folder)
     levels = pump_levels(folder, vdd)
     pump, side = pump_params(levels)
-    scale, reference = copy_scale(levels)
-    # the enable run takes the pump's reference from the bias
-    bias_time, pump_time = enable_times(folder, vdd, levels["vmid_dc"], levels[f"up{TRIM_CODE}"] * reference)
+    copies, copy_ratio = copy_scale(levels)
+    bias_time, pump_time = enable_times(folder, vdd, levels["vmid_dc"], levels[f"up{TRIM_CODE}"])
     point = injection_point(folder, vdd)
     point["clock_to_q"] = window_close(folder, vdd)
     periods = all_ring_periods(folder, vdd)
@@ -1296,14 +1300,16 @@ def fit(folder, vdd):
         "cmp_off_lo": 0.0,
     }
     params.update(pump)
-    params.update(scale)
+    params.update(flat_scale())
     params.update(point)
     params.update(bands)
 
     band, vctrl = fitted_lock(params, LAG_RATIO, LAG_REF)
     params["line_lag"], *_ = ring_lag(folder, vdd, band, vctrl)
-    params.update(kick_params(*kick_tables(kick_run(folder, vdd, vctrl), vdd, params, reference)))
+    params.update(kick_params(*kick_tables(kick_run(folder, vdd, vctrl), vdd, params)))
     side["shape_miss"] = residual
+    side["copy_scale"] = copies
+    side["copy_over_bias"] = 1 / copy_ratio
     side["periods"] = periods
     return params, side
 
@@ -1339,11 +1345,32 @@ def shared_fit(where, vdd):
         params, side = fit(folder, vdd)
         write_params(folder / "params.txt", params,
                      notes=[f"fitted at {where['corner']} from the block runs in {folder}"])
-        (folder / "side.txt").write_text(f"shape_miss {side['shape_miss']:.9g}\n")
+        write_side(folder / "side.txt", side)
 
     folder = shared.once(f"fit-{where['corner']}", fit_inputs(where, vdd), make)
-    params = read_params(folder / "params.txt")
-    words = (folder / "side.txt").read_text().split()
-    if len(words) != 2 or words[0] != "shape_miss" or not NUMBER.match(words[1]):
-        raise FitError(f"{folder / 'side.txt'} is not 'shape_miss value'")
-    return params, {"shape_miss": float(words[1])}, folder
+    return read_params(folder / "params.txt"), read_side(folder / "side.txt"), folder
+
+
+SIDE_NAMES = ["shape_miss", "copy_over_bias"] + [f"copy_scale{index}" for index in range(len(GRID))]
+
+
+def write_side(path, side):
+    values = {"shape_miss": side["shape_miss"], "copy_over_bias": side["copy_over_bias"]}
+    values.update({f"copy_scale{index}": value for index, value in enumerate(side["copy_scale"])})
+    Path(path).write_text("".join(f"{name} {values[name]:.9g}\n" for name in SIDE_NAMES))
+
+
+def read_side(path):
+    """The fit's side figures: every name of SIDE_NAMES once, in order, with a number."""
+    lines = Path(path).read_text().splitlines()
+    pairs = [line.split() for line in lines]
+    if [pair[0] for pair in pairs if pair] != SIDE_NAMES or any(len(pair) != 2 or not NUMBER.match(pair[1])
+                                                                for pair in pairs):
+        raise FitError(f"{path} does not give {', '.join(SIDE_NAMES)}, one 'name value' a line")
+    return {name: float(value) for name, value in pairs}
+
+
+def copy_at(params, side, vctrl):
+    """The delay line's copy at VCTRL as a share of the copy at VMID."""
+    grid = [params[f"grid_v{index}"] for index in range(len(GRID))]
+    return float(np.interp(vctrl, grid, [side[f"copy_scale{index}"] for index in range(len(GRID))]))

@@ -17,17 +17,20 @@
 
 * bias and references
 xbias   VDD VSS EN IREF IFLOOR VMID VHI VLO bias
-* IREF no longer feeds the pump, so it keeps the load the pump's diode gave it
-xiref   IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=16
 
 * detector, pump and filter
 xpfd    VDD VSS RSTB_PFD REFD FB UP UPB DN DNB pfd
-xpump   VDD VSS PUMP_EN UP UPB DN DNB ICOPY ICP4 ICP3 ICP2 ICP1 ICP0
+xpump   VDD VSS PUMP_EN UP UPB DN DNB IREF ICP4 ICP3 ICP2 ICP1 ICP0
 +       TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET VMID VCTRL charge_pump
 xfilter VCTRL VSS loop_filter
 
 * ring
 xline   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB ICOPY delay_line
+* The pump keeps the bias's IREF: with the line's own copy as its unit the
+* loop gain spread 8.8 times over the corners at the lock points, against 6.3
+* on the bias (design notes, "The self-biased unit in the loop"). The copy
+* sees the load that the pump's reference diode would give it.
+xcopy   ICOPY ICOPY VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=16
 xmux    VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD WINB injection_mux
 xcount  VDD VSS RSTB OUT N4 N3 N2 N1 N0 SELREQ FBEN select_counter
 

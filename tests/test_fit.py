@@ -298,11 +298,28 @@ RISING = [10e-6, 12e-6, 14e-6, 16e-6, 18e-6, 20e-6, 23e-6, 26e-6, 29e-6, 32e-6]
 
 
 def test_copy_scale_is_the_copy_over_its_value_at_vmid():
-    params, reference = fit.copy_scale(copies(RISING))
-    assert params["icp_scale0"] == pytest.approx(0.5)
-    assert params["icp_scale5"] == pytest.approx(1.0)
-    assert params["icp_scale9"] == pytest.approx(1.6)
+    scale, reference = fit.copy_scale(copies(RISING))
+    assert scale[0] == pytest.approx(0.5)
+    assert scale[5] == pytest.approx(1.0)
+    assert scale[9] == pytest.approx(1.6)
     assert reference == pytest.approx(0.5)
+
+
+def test_side_figures_round_trip_and_refuse_a_garbled_file(tmp_path):
+    scale, reference = fit.copy_scale(copies(RISING))
+    path = tmp_path / "side.txt"
+    fit.write_side(path, {"shape_miss": 0.004, "copy_over_bias": 1 / reference, "copy_scale": scale})
+    side = fit.read_side(path)
+    assert side["copy_over_bias"] == pytest.approx(2.0)
+    params = {f"grid_v{index}": vctrl for index, vctrl in enumerate(fit.GRID)}
+    assert fit.copy_at(params, side, 0.65) == pytest.approx(0.65)
+    assert fit.copy_at(params, side, 1.3) == pytest.approx(1.5)
+    path.write_text(path.read_text().replace("copy_over_bias", "copy_bias"))
+    with pytest.raises(fit.FitError):
+        fit.read_side(path)
+    path.write_text("shape_miss x\n")
+    with pytest.raises(fit.FitError):
+        fit.read_side(path)
 
 
 def test_copy_scale_refuses_a_copy_that_falls_or_is_missing():
@@ -321,11 +338,13 @@ def test_copy_scale_refuses_a_copy_that_falls_or_is_missing():
 def test_scale_at_interpolates_and_holds_the_ends():
     params = {f"grid_v{index}": vctrl for index, vctrl in enumerate(fit.GRID)}
     scale, _ = fit.copy_scale(copies(RISING))
-    params.update(scale)
+    params.update({f"icp_scale{index}": value for index, value in enumerate(scale)})
     assert fit.scale_at(params, 0.65) == pytest.approx(0.65)
     assert fit.scale_at(params, 1.3) == pytest.approx(1.5)
     assert fit.scale_at(params, 0.2) == pytest.approx(0.5)
     assert fit.scale_at(params, 1.6) == pytest.approx(1.6)
+    params.update(fit.flat_scale())
+    assert fit.scale_at(params, 0.6) == fit.scale_at(params, 1.3) == 1.0
 
 
 def test_printed_values(tmp_path):
@@ -645,22 +664,6 @@ def test_kick_tables_give_the_charge_beyond_the_pulses():
     assert high[1] == pytest.approx(3e-15 * np.tanh(offsets / 50e-12), abs=0.1e-15)
     params_out = fit.kick_params(grid, tables)
     assert params_out["kick_hi14"] > params_out["kick_lo14"] > 0 > params_out["kick_lo0"]
-
-
-def test_kick_tables_count_units_at_the_reference_of_the_run():
-    # the run's pump draws half the unit at VMID a code, so only half the
-    # pulse charge is the model's own and the units are halved
-    params = kick_fit_params()
-    offsets = np.array(fit.KICK_OFFSETS)
-    runs = {code: kick_wave(offsets, fit.pulse_charge(offsets, 5e-6 * code, 5e-6 * code, 200e-12, 0.0))
-            for code in fit.KICK_CODES}
-    _, tables = fit.kick_tables(runs, 1.8, params, reference=0.5)
-    for code in fit.KICK_CODES:
-        units, extra = tables[code]
-        assert units == pytest.approx(0.5 * code)
-        assert extra == pytest.approx(np.zeros_like(offsets), abs=0.05e-15)
-    _, wrong = fit.kick_tables(runs, 1.8, params)
-    assert np.max(np.abs(wrong[fit.KICK_CODES[1]][1])) > 1e-15
 
 
 def test_kick_tables_refuse_a_charge_that_falls_as_fb_lags():
