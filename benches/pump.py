@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kaitrim import spice, waves
-from kaitrim.pump import (PumpError, currents, cycle_charge, enable_time, equilibrium_offset,
-                          mismatch_pct, settle_time, trim_step_pct, up_share_pct)
+from kaitrim.pump import (PumpError, copy_ratio, currents, cycle_charge, enable_time, equilibrium_offset,
+                          mismatch_pct, settle_time, spread_pct, trim_step_pct, up_share_pct)
 
 PERIOD   = 20e-9
 FIRST    = 7e-9
@@ -35,6 +35,13 @@ HOLD_DELAY  = 3e-9
 HOLD_SPAN   = 30e-9
 
 KIT = spice.DRIVER_CELLS + ("sky130_fd_sc_hd__buf_2",)
+
+# Self-biased unit: the pump's IREF from the delay line's ICOPY, the line's
+# VCTRL on the pump's own. The unit is largest at VHI and smallest at VLO,
+# where the pump runs the codes the controller reaches there.
+COPY_WINDOW = (("lo", 0.55), ("mid", 0.9), ("hi", 1.25))
+COPY_ENDS   = ((28, "hi", 1.25), (4, "lo", 0.55))
+PUMP_DIODE  = "sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 m=16"
 
 
 # ----------------------------------------------------------------------------
@@ -66,11 +73,13 @@ def buffered(name, node, level, when=None):
     return [source, f"X{name} {name}_src VSS VSS VDD VDD {node} sky130_fd_sc_hd__buf_2"]
 
 
-def lane(index, cells, offset=0.0, supply="VDD", enable="EN", sense=False):
+def lane(index, cells, offset=0.0, supply="VDD", enable="EN", sense=False, copy=False):
     """Clocks, PFD, bias, pump and loop filter of one independent copy.
 
     The bias runs on BEN and the pump's steering on enable. With sense, a
     zero-volt source between the pump and VCTRL carries the pump's current.
+    With copy, a delay line on the lane's VCTRL feeds the pump's IREF through
+    the source VCOPY, and the bias's IREF drives a copy of the pump's diode.
     An offset of None leaves FB low, so UP stays high after REF's edge."""
     n = index
     fb_delay = FIRST - 100e-12 + (offset if offset is not None else 1.0)
@@ -78,11 +87,23 @@ def lane(index, cells, offset=0.0, supply="VDD", enable="EN", sense=False):
         spice.clock_driver(f"REF{n}", f"REF{n}", PERIOD, delay=FIRST - 100e-12),
         spice.clock_driver(f"FB{n}", f"FB{n}", PERIOD, delay=fb_delay),
     ]
-    # a kit diode stands in for the delay line's IFLOOR input
+    lines.append(f"XPFD{n} VDD VSS RSTB REF{n} FB{n} UP{n} UPB{n} DN{n} DNB{n} pfd")
+    if copy:
+        # the line's ring stands still with IN low, which leaves its bias as in the loop
+        lines += [
+            f"XBIAS{n} VDD VSS BEN IREFB{n} IFLOOR{n} VMID{n} VHI{n} VLO{n} bias",
+            f"XIREFB{n} IREFB{n} IREFB{n} VSS VSS {PUMP_DIODE}",
+            f"XDL{n} VDD VSS BEN VSS DLO{n} VCTRL{n} IFLOOR{n} VSS VSS VSS WINB{n} ICOPY{n} delay_line",
+            f"VCOPY{n} ICOPY{n} IREF{n} 0",
+            *[f"C{net}{n} {net}{n} VSS {WIRE}" for net in ("IFLOOR", "ICOPY", "DLO", "WINB")],
+        ]
+    else:
+        # a kit diode stands in for the delay line's IFLOOR input
+        lines += [
+            f"XBIAS{n} VDD VSS BEN IREF{n} IFLOOR{n} VMID{n} VHI{n} VLO{n} bias",
+            f"XFLOOR{n} IFLOOR{n} IFLOOR{n} VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=8",
+        ]
     lines += [
-        f"XPFD{n} VDD VSS RSTB REF{n} FB{n} UP{n} UPB{n} DN{n} DNB{n} pfd",
-        f"XBIAS{n} VDD VSS BEN IREF{n} IFLOOR{n} VMID{n} VHI{n} VLO{n} bias",
-        f"XFLOOR{n} IFLOOR{n} IFLOOR{n} VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=8",
         f"CVHI{n} VHI{n} VSS {WIRE}",
         f"CVLO{n} VLO{n} VSS {WIRE}",
         # The ladder's poly resistors have a voltage coefficient, so the operating
@@ -154,19 +175,20 @@ def charge_run(folder, cells, name, start, icp, trim, capacitance, supply_lane=N
     return charges, power
 
 
-def vctrl_capacitance(folder, cells, levels):
-    """Capacitance on VCTRL at each level: loop filter, wire and the pump's own."""
+def vctrl_capacitance(folder, cells, levels, copy=False):
+    """Capacitance on VCTRL at each level: loop filter, wire and the pump's own,
+    and with copy the delay line's input."""
     lines = head("VCTRL capacitance", cells)
     lines += codes(ICP, 0) + ["VEN EN VSS {vdd}", "VRSTB RSTB VSS 0", "VPRESET PRESET VSS 0"]
     for index, level in enumerate(levels):
-        lines += lane(index, cells)
+        lines += lane(index, cells, copy=copy)
         lines.append(f"VPROBE{index} VCTRL{index} 0 DC {level} AC 1")
     lines += [".control", "ac lin 1 1e6 1e6"]
     for index, _ in enumerate(levels):
         lines += [f"let capacitance{index} = abs(imag(i(VPROBE{index}))) / (2 * pi * 1e6)",
                   f"print capacitance{index}"]
     lines += [".endc", ".end"]
-    log = spice.run("\n".join(lines), "capacitance", folder)
+    log = spice.run("\n".join(lines), "capacitance_copy" if copy else "capacitance", folder)
     values = {}
     for index, level in enumerate(levels):
         value = read_printed(log, f"capacitance{index}")
@@ -185,6 +207,40 @@ def read_printed(log, name):
             except (ValueError, IndexError):
                 break
     raise PumpError(f"no {name} in the log")
+
+
+def copy_run(folder, cells, name, start, icp, capacitance):
+    """UP and DN currents with the delay line's copy as IREF, and the copy's
+    mean current over the charged cycle."""
+    offsets = (-STEP, 0.0, STEP)
+    lines = head(f"charge pump on the delay line's copy, VCTRL {start} V, ICP {icp}", cells)
+    lines += codes(icp, 0) + ["VEN EN VSS {vdd}", "VPRESET PRESET VSS 0"]
+    lines += buffered("RSTB", "RSTB", 1, RELEASE)
+    for index, offset in enumerate(offsets):
+        lines += lane(index, cells, offset, copy=True)
+    stop = FIRST + CYCLES * PERIOD - 2e-9
+    ics = " ".join(f"v(VCTRL{index})={start}" for index in range(len(offsets)))
+    vectors = " ".join(f"v(VCTRL{index})" for index in range(len(offsets)))
+    lines += [
+        f".ic {ics}",
+        ".control",
+        f"tran 5p {stop:.4g} 0 50p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt {vectors} i(VCOPY1)",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines), name, folder)
+    table = waves.read_wrdata(folder / f"{name}.txt")
+    time = waves.column(table, "time")
+    samples = FIRST - 3e-9 + PERIOD * np.arange(CYCLES + 1)
+    charges = [cycle_charge(time, waves.column(table, f"v(vctrl{index})"), samples, capacitance)
+               for index in range(len(offsets))]
+    unit = waves.mean(time, waves.column(table, "i(vcopy1)"), samples[0], samples[-1])
+    if not unit > 0:
+        raise PumpError(f"ICOPY at {start} V is {unit:.3g} A, not a current into the pump")
+    return currents(*charges, STEP), unit
 
 
 def leak_run(folder, cells, levels):
@@ -358,6 +414,25 @@ def main():
     settles = preset_run(folder, cells)
     spice.figure("preset_settle_ns", max(settles) * 1e9)
     spice.figure("power_uw", power * 1e6)
+
+    # the delay line's copy as the unit
+    if "delay_line" not in cells:
+        raise PumpError("no delay_line in the netlist")
+    levels = sorted({level for _, level in COPY_WINDOW} | {level for _, _, level in COPY_ENDS})
+    capacitance = vctrl_capacitance(folder, cells, levels, copy=True)
+    ratios = []
+    for tag, level in COPY_WINDOW:
+        (up, down), unit = copy_run(folder, cells, f"copy_{tag}", level, ICP, capacitance[level])
+        ratio = copy_ratio(up, down, unit, ICP)
+        ratios.append(ratio)
+        spice.figure(f"icopy_{tag}_ua", unit * 1e6)
+        spice.figure(f"copy_ratio_{tag}", ratio)
+    spice.figure("copy_ratio_spread_pct", spread_pct(ratios))
+    for code, tag, level in COPY_ENDS:
+        (up, down), unit = copy_run(folder, cells, f"copy_icp{code}_{tag}", level, code, capacitance[level])
+        spice.figure(f"copy_ratio_icp{code}_{tag}", copy_ratio(up, down, unit, code))
+        spice.figure(f"mismatch_icp{code}_{tag}_pct", mismatch_pct(up, down))
+        spice.figure(f"icp{code}_{tag}_ua", 0.5 * (up + down) * 1e6)
 
 
 if __name__ == "__main__":

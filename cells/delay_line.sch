@@ -189,18 +189,18 @@ C {lab_pin.sym} 720 70 0 0 {name=l121 lab=VBP}
 C {lab_pin.sym} 680 100 0 0 {name=l122 lab=EN}
 C {lab_pin.sym} 720 130 0 0 {name=l123 lab=VD}
 C {lab_pin.sym} 720 100 0 0 {name=l124 lab=VSS}
-T {cuts the V-to-I with EN low, 4 um so it drops under 20 mV of MV's headroom at VHI} 740 50 0 0 0.2 0.2 {}
+T {cuts the V-to-I with EN low, 4 um so it takes about 25 mV of MV's headroom at VHI} 740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=MV L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l125 lab=VD}
 C {lab_pin.sym} 680 200 0 0 {name=l126 lab=VCTRL}
 C {lab_pin.sym} 720 230 0 0 {name=l127 lab=VS}
 C {lab_pin.sym} 720 200 0 0 {name=l128 lab=VSS}
-T {V-to-I, lvt so VLO still conducts, L = 1 um for flicker. gm x R rises from 0.4 at VLO to 3 at VHI, because the ring follows its current less as the current rises and a flat gm x R of 4 left M less flat} 740 150 0 0 0.2 0.2 {}
+T {V-to-I, lvt so VLO still conducts, L = 1 um for flicker. gm x R rises from 0.4 at VLO to 2.2 at VHI (tt). The ring follows its current less as the current rises, and a gm x R near 4 at the same top current left M no flatter} 740 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 300 0 0 {name=RV L=2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 270 0 0 {name=l129 lab=VS}
 C {lab_pin.sym} 700 330 0 0 {name=l130 lab=VSS}
 C {lab_pin.sym} 680 300 0 0 {name=l131 lab=VSS}
-T {degeneration, about 14 kOhm, VS 0.4 V at VHI leaves MV saturated at 1.71 V} 740 250 0 0 0.2 0.2 {}
+T {degeneration, 14.5 kOhm at tt, VS 0.38 V at VHI. At sf_n40C_1v71 VBP falls to 0.55 V and MV leaves saturation above about 1.1 V} 740 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPD L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l132 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l133 lab=VBP}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l300 lab=VDD}
 C {lab_pin.sym} 1380 0 0 0 {name=l301 lab=VBP}
 C {lab_pin.sym} 1420 30 0 0 {name=l302 lab=ICOPY}
 C {lab_pin.sym} 1420 0 0 0 {name=l303 lab=VDD}
-T {ICOPY, V-to-I and floor at about 0.6x (10 uA at VMID), into the pump's IREF diode, over 0.9 V of drain at 1.71 V} 1440 -50 0 0 0.2 0.2 {}
+T {ICOPY, V-to-I and floor at about 0.6x (11 uA at VMID, tt) into the pump's IREF diode, about 1 V of drain to source at 1.71 V} 1440 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MND L=0.3 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l140 lab=VBN}
 C {lab_pin.sym} 1180 200 0 0 {name=l141 lab=VBN}

@@ -220,3 +220,27 @@ def test_garbled_table_fails(tmp_path):
 def test_unequal_current_vectors_fail():
     with pytest.raises(pump.PumpError):
         pump.enable_time([0.0, 1e-9, 2e-9], [0.0, 1e-6], [1e-6, 1e-6, 1e-6], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Pump unit from the delay line's copy
+# ----------------------------------------------------------------------------
+
+def test_copy_ratio_of_an_exact_unit():
+    assert pump.copy_ratio(160e-6, 160e-6, 10e-6, 16) == pytest.approx(1.0)
+    assert pump.copy_ratio(330e-6, 310e-6, 10e-6, 16) == pytest.approx(2.0)
+    assert pump.copy_ratio(40e-6, 40e-6, 10e-6, 4) == pytest.approx(1.0)
+
+
+def test_copy_ratio_refuses_a_reversed_copy_or_code():
+    for up, down, unit, code in ((160e-6, 160e-6, -10e-6, 16), (-1e-6, 160e-6, 10e-6, 16), (160e-6, 160e-6, 10e-6, 0)):
+        with pytest.raises(pump.PumpError):
+            pump.copy_ratio(up, down, unit, code)
+
+
+def test_spread_of_ratios():
+    assert pump.spread_pct([1.0, 1.02, 0.98]) == pytest.approx(100 * (1.02 / 0.98 - 1))
+    assert pump.spread_pct([2.0, 1.0]) == pytest.approx(100.0)
+    for values in ([1.0], [1.0, -1.0], []):
+        with pytest.raises(pump.PumpError):
+            pump.spread_pct(values)
