@@ -426,6 +426,8 @@ def main():
         ratio = copy_ratio(up, down, unit, ICP)
         ratios.append(ratio)
         spice.figure(f"icopy_{tag}_ua", unit * 1e6)
+        spice.figure(f"copy_up_{tag}_ua", up * 1e6)
+        spice.figure(f"copy_dn_{tag}_ua", down * 1e6)
         spice.figure(f"copy_ratio_{tag}", ratio)
     spice.figure("copy_ratio_spread_pct", spread_pct(ratios))
     for code, tag, level in COPY_ENDS:
