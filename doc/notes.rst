@@ -682,6 +682,106 @@ dline bench and of the fit now stop half a step past the grid, later by less
 than a step. The same crossing then ran through: band overlap -8.03%, 229.8
 to 929.5 MHz (make crossings' run of the dline bench at 5d901bb).
 
+8.8 Pump unit from the line's own current
+-----------------------------------------
+
+The pump's unit is now ICOPY, a copy of the line's whole starving current
+(V-to-I and floor) taken from the VBP diode, so the loop gain per reference
+cycle follows M = -(dT/dV)/T x ICOPY. At N = 16 and ICPG 5, beta is about
+29600 x M, so beta from 0.09 to 0.3 over N = 8 to 16 asks for M within
++/-25% of about 6.5 uA/V. The dline bench prints M, the span f(VHI)/f(VLO)
+and N x K_T (taken as 20 ns x K_T/T) for every band at VLO, VMID and VHI,
+and ICOPY from its mean current in each ring run.
+
+With a frequency that follows the current, M would be the copy ratio times
+the V-to-I's transconductance g, about 1/R for a V-to-I degenerated to
+gm x R of 4. The ring follows its current less as the current rises, though.
+With the diode current forced (the dline deck with the V-to-I and floor
+replaced by a current source, on 246cfeb) band 4's d(ln f)/d(ln I) falls
+from 0.73 between 7 and 11 uA to 0.22 between 40 and 60 uA at tt, from 0.66
+to 0.17 at ss_125C_1v71 and from 0.81 to 0.30 at ff_n40C_1v89. Between 26
+and 40 uA it is 0.47 at ff, 0.34 at tt and 0.24 at ss, and at 40 to 60 uA
+band 0 reads 0.27 where band 7 reads 0.15 (tt). A flat g therefore leaves M
+falling across the window by the same 2 to 3 times. Each V-to-I was judged
+by its DC sweep through that table at tt, ss_125C_1v71 and ff_n40C_1v89.
+The former square-law V-to-I (W = 1, L = 1 um over 3.7 kOhm) gave M from
+3.10 to 44.66 uA/V, +/-87%, with its peak at VMID, where g reached 58 uS at
+tt against 14 uS at VLO. An lvt V-to-I of W = 8, L = 0.5 um over 2.7 um of
+xhigh poly (gm x R from 1.3 at VLO to 8.2 at VHI) gave +/-82% at the same top
+current, and the kept V-to-I +/-81%. A V-to-I degenerated further (W = 8,
+L = 1 um over 3.5 um, floor 0.4x IFLOOR) gave +/-72%, but only because its
+top current is lower, and the fastest band then reached 830 MHz at
+ss_125C_1v71. The kept V-to-I is an lvt NMOS of W = 2, L = 1 um over
+res_xhigh_po_0p35 of L = 2 um, with the floor copy at 0.7x IFLOOR, the
+enable switch at 4 um and the copy at W = 0.5 um. The copy gives 0.67x the
+diode current at VLO but 0.53x at VHI (tt), because the narrow device has a
+threshold of its own and its drain stays near 1 V while the diode's follows
+its gate.
+
+Its gm x R, from the DC sweep, is given below.
+
+============== ====== ====== ======
+Corner          VLO    VMID   VHI
+============== ====== ====== ======
+tt_025C_1v80    0.37   1.54   2.20
+ss_125C_1v71    0.43   1.34   1.58
+sf_n40C_1v71    0.34   1.69   1.62
+============== ====== ====== ======
+
+At sf_n40C_1v71 VBP falls to 0.55 V at VHI and MV leaves saturation above
+about 1.1 V. MV stays saturated only while VCTRL is below VBP plus its
+threshold, whatever R is, so only a V-to-I with its drain on a diode of its
+own, mirrored into VBP, would keep g up to VHI at 1.71 V and -40 C.
+
+The dline bench on the schematic of 1cc5c6e gave the figures below (the
+sizes are unchanged through 81d415f, and the crossings ran from
+signoff/crossings/crossings.toml).
+
+===================== ======== ======== ======= ======= ============= =============
+Corner                fmin MHz fmax MHz overlap span    M (uA/V)      ICOPY VMID uA
+===================== ======== ======== ======= ======= ============= =============
+tt_025C_1v80          118.1    1103.0   73.47%  1.785   4.93 to 13.29 11.02
+ss_125C_1v71          121.4    873.6    55.14%  1.401   2.26 to 7.34  9.64
+ff_n40C_1v89          123.3    1402.0   83.97%  2.269   8.70 to 20.94 13.47
+sf_n40C_1v71          99.9     1010.0   81.24%  2.098   2.84 to 13.98 10.23
+fs_125C_1v89          141.8    1089.0   60.10%  1.461   4.21 to 10.84 12.47
+ss_125C_1v71_rclow    179.6    902.7    46.54%  1.277   1.74 to 6.75  12.00
+===================== ======== ======== ======= ======= ============= =============
+
+The least span is band 7's. At every corner M is least in band 7 at VHI and
+greatest at VMID in band 0 or 1. Over the five corners M runs from 2.26 to
+20.94 uA/V (+/-80%), so beta at N = 16 and ICPG 5 would run from 0.067 to
+0.62, and the +/-25% is not met. At each corner alone M spans +/-41 to +/-66%.
+The rest comes from the ring's corners and the resistor's, which add up
+instead of cancelling: the xhigh poly follows the transistors' process
+(14.5 kOhm at tt, 16.7 at ss_125C_1v71, 12.4 at sf_n40C_1v71), so g is least
+at the corner where the ring follows its current least. Within a corner, the
+bands differ by 1.2 to 1.8 times at one VCTRL, which no V-to-I can take out.
+A copy ratio stepped with BAND (switched copy fingers) would.
+
+The gap at low res and cap is gone. With the floor at 0.7x IFLOOR and a
+V-to-I whose current grows as 1/R at the same time as the floor, the bands
+overlap by 46.54% at ss_125C_1v71_rclow (-8.03% before, 8.7). The fastest
+band gives up some speed: 873.6 MHz at ss_125C_1v71 against 913.7, since
+the top current falls from about 41 to 30 uA, where the ring follows its
+current better. The bench now runs 48 ring runs a corner instead of 32 and
+took 7.5 to 10.3 CPU-minutes a corner here, against 5.6 at tt before.
+
+The pump bench (review.toml, pump on ICOPY) gives Icp over ICP x ICOPY as
+shown below.
+
+============== ====== ====== ====== ======= ================ ===============
+Corner          VLO    VMID   VHI    spread  ICP 28 at VHI    ICP 4 at VLO
+============== ====== ====== ====== ======= ================ ===============
+tt_025C_1v80    1.044  1.045  0.985  6.05%   0.965, 1.22%     1.071, 3.07%
+ss_125C_1v71    1.062  1.055  0.983  8.14%   0.960, 4.42%     1.095, 2.24%
+============== ====== ====== ====== ======= ================ ===============
+
+The last two columns give the ratio and the UP/DN mismatch. The ratio falls
+by 6 to 8% from VLO to VHI, against the 5% aimed for, mostly in DN at VHI
+(223 uA against 233 uA UP at ss_125C_1v71). The pump's reference diode then
+runs 0.34 to 1.1 uA a unit, and the cause inside the pump was not traced.
+
 9. Controller
 =============
 

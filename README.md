@@ -52,9 +52,9 @@ stand in `signoff/pending` with their reasons.
 
 | Row                   | Limit         | Figure (worst, where), source and run                              | Status     |
 |-----------------------|---------------|--------------------------------------------------------------------|------------|
-| range_low             | <= 400 MHz    | 195.3 MHz at fs_125C_1v89, schematic, dline                         | met        |
-| range_high            | >= 800 MHz    | 913.7 MHz at ss_125C_1v71, schematic, dline                         | met        |
-| band_overlap          | >= 10%        | 24.45% at ss_125C_1v71, schematic, dline; -8.03% at ss_125C_1v71 with low res and cap (make crossings' dline run at 5d901bb) | met at the corners |
+| range_low             | <= 400 MHz    | 141.8 MHz at fs_125C_1v89, schematic, dline (1cc5c6e)               | met        |
+| range_high            | >= 800 MHz    | 873.6 MHz at ss_125C_1v71, schematic, dline (1cc5c6e)               | met        |
+| band_overlap          | >= 10%        | 55.14% at ss_125C_1v71, schematic, dline (1cc5c6e); 46.54% at ss_125C_1v71 with low res and cap (crossings' dline run of the same schematic) | met        |
 | duty3                 | 47 to 53%     | 48.45 to 51.62%, every corner, schematic, divider                   | met        |
 | duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, schematic, divider                   | met        |
 | duty3_mismatch        | 47 to 53%     | 48.14 to 51.62%, 16 samples at tt, schematic, divider               | met        |
