@@ -695,37 +695,51 @@ and ICOPY from its mean current in each ring run.
 
 With a frequency that follows the current, M would be the copy ratio times
 the V-to-I's transconductance g, about 1/R for a V-to-I degenerated to
-gm x R of 4. The ring follows its current less as the current rises, though.
-With the diode current forced (the dline deck with the V-to-I and floor
-replaced by a current source, on 246cfeb) band 4's d(ln f)/d(ln I) falls
-from 0.73 between 7 and 11 uA to 0.22 between 40 and 60 uA at tt, from 0.66
-to 0.17 at ss_125C_1v71 and from 0.81 to 0.30 at ff_n40C_1v89. Between 26
-and 40 uA it is 0.47 at ff, 0.34 at tt and 0.24 at ss, and at 40 to 60 uA
-band 0 reads 0.27 where band 7 reads 0.15 (tt). A flat g therefore leaves M
-falling across the window by the same 2 to 3 times. Each V-to-I was judged
-by its DC sweep through that table at tt, ss_125C_1v71 and ff_n40C_1v89.
-The former square-law V-to-I (W = 1, L = 1 um over 3.7 kOhm) gave M from
-3.10 to 44.66 uA/V, +/-87%, with its peak at VMID, where g reached 58 uS at
-tt against 14 uS at VLO. An lvt V-to-I of W = 8, L = 0.5 um over 2.7 um of
-xhigh poly (gm x R from 1.3 at VLO to 8.2 at VHI) gave +/-82% at the same top
-current, and the kept V-to-I +/-81%. A V-to-I degenerated further (W = 8,
-L = 1 um over 3.5 um, floor 0.4x IFLOOR) gave +/-72%, but only because its
-top current is lower, and the fastest band then reached 830 MHz at
-ss_125C_1v71. The kept V-to-I is an lvt NMOS of W = 2, L = 1 um over
-res_xhigh_po_0p35 of L = 2 um, with the floor copy at 0.7x IFLOOR, the
-enable switch at 4 um and the copy at W = 0.5 um. The copy gives 0.67x the
-diode current at VLO but 0.53x at VHI (tt), because the narrow device has a
-threshold of its own and its drain stays near 1 V while the diode's follows
-its gate.
+gm x R of 4. The ring follows its current less as the current rises,
+though. With the diode current forced (the dline deck with the V-to-I and
+floor replaced by a current source, on 246cfeb) band 4's d(ln f)/d(ln I)
+falls from 0.73 between 7 and 11 uA to 0.22 between 40 and 60 uA at tt,
+from 0.66 to 0.17 at ss_125C_1v71 and from 0.81 to 0.30 at ff_n40C_1v89.
+Between 26 and 40 uA it is 0.47 at ff, 0.34 at tt and 0.24 at ss, and at 40
+to 60 uA band 0 reads 0.27 where band 7 reads 0.15 (tt). A flat g therefore
+leaves M falling across the window by the same 2 to 3 times.
 
-Its gm x R, from the DC sweep, is given below.
+Each V-to-I was judged by its DC sweep through that table at tt,
+ss_125C_1v71 and ff_n40C_1v89, with M taken over every band at VLO, VMID
+and VHI. The results are given below.
+
+========================================================= ========== =================
+V-to-I                                                    M spread   Fastest band, ss
+========================================================= ========== =================
+Former, lvt W = 1, L = 1 um over 3.7 kOhm                 +/-87%     913 MHz
+lvt W = 8, L = 0.5 um over L = 2.7 um (gm x R 1.3 to 8.2) +/-82%     871 MHz
+lvt W = 8, L = 1 um over L = 3.5 um, floor 0.4x IFLOOR    +/-72%     830 MHz
+Kept, with a second, regular NMOS branch                  +/-83%     899 MHz
+Kept, lvt W = 2, L = 1 um over L = 2 um                   +/-81%     870 MHz
+========================================================= ========== =================
+
+The former V-to-I peaks at VMID, where g reached 58 uS at tt against 14 uS
+at VLO. At the same top current a gm x R near 4 is no flatter, and the
+heavier degeneration is flatter only because its top current is lower,
+which costs the fastest band its margin over 800 MHz. The regular NMOS
+branch was meant to add g above VMID only, but it already conducted below
+VMID.
+
+The kept V-to-I is an lvt NMOS of W = 2, L = 1 um over res_xhigh_po_0p35 of
+L = 2 um, with the floor copy at 0.7x IFLOOR, the enable switch at 4 um and
+the copy at W = 0.5 um. The copy gives 0.67x the diode current at VLO but
+0.53x at VHI (tt), because the narrow device has a threshold of its own and
+its drain stays near 1 V while the diode's follows its gate. Its gm x R
+from the DC sweep is given below.
 
 ============== ====== ====== ======
 Corner          VLO    VMID   VHI
 ============== ====== ====== ======
 tt_025C_1v80    0.37   1.54   2.20
 ss_125C_1v71    0.43   1.34   1.58
+ff_n40C_1v89    0.32   1.72   2.56
 sf_n40C_1v71    0.34   1.69   1.62
+fs_125C_1v89    0.41   1.37   1.89
 ============== ====== ====== ======
 
 At sf_n40C_1v71 VBP falls to 0.55 V at VHI and MV leaves saturation above
@@ -733,9 +747,9 @@ about 1.1 V. MV stays saturated only while VCTRL is below VBP plus its
 threshold, whatever R is, so only a V-to-I with its drain on a diode of its
 own, mirrored into VBP, would keep g up to VHI at 1.71 V and -40 C.
 
-The dline bench on the schematic of 1cc5c6e gave the figures below (the
-sizes are unchanged through 81d415f, and the crossings ran from
-signoff/crossings/crossings.toml).
+The dline bench on the schematic of 1cc5c6e gave the figures below. The
+sizes are unchanged through 81d415f, and the last four rows ran from
+signoff/crossings/crossings.toml.
 
 ===================== ======== ======== ======= ======= ============= =============
 Corner                fmin MHz fmax MHz overlap span    M (uA/V)      ICOPY VMID uA
@@ -745,42 +759,52 @@ ss_125C_1v71          121.4    873.6    55.14%  1.401   2.26 to 7.34  9.64
 ff_n40C_1v89          123.3    1402.0   83.97%  2.269   8.70 to 20.94 13.47
 sf_n40C_1v71          99.9     1010.0   81.24%  2.098   2.84 to 13.98 10.23
 fs_125C_1v89          141.8    1089.0   60.10%  1.461   4.21 to 10.84 12.47
+ss_n40C_1v71          56.2     869.1    82.00%  2.484   3.78 to 11.81 6.78
+ff_125C_1v71          205.9    1155.0   56.28%  1.354   3.43 to 11.33 16.05
 ss_125C_1v71_rclow    179.6    902.7    46.54%  1.277   1.74 to 6.75  12.00
+ff_n40C_1v89_rchigh   67.9     1281.0   85.73%  2.878   9.45 to 19.39 10.68
 ===================== ======== ======== ======= ======= ============= =============
 
-The least span is band 7's. At every corner M is least in band 7 at VHI and
-greatest at VMID in band 0 or 1. Over the five corners M runs from 2.26 to
-20.94 uA/V (+/-80%), so beta at N = 16 and ICPG 5 would run from 0.067 to
-0.62, and the +/-25% is not met. At each corner alone M spans +/-41 to +/-66%.
-The rest comes from the ring's corners and the resistor's, which add up
-instead of cancelling: the xhigh poly follows the transistors' process
-(14.5 kOhm at tt, 16.7 at ss_125C_1v71, 12.4 at sf_n40C_1v71), so g is least
-at the corner where the ring follows its current least. Within a corner, the
-bands differ by 1.2 to 1.8 times at one VCTRL, which no V-to-I can take out.
-A copy ratio stepped with BAND (switched copy fingers) would.
+The least span is band 7's. At the five corners M is least in band 7 at
+VHI and greatest at VMID in band 0 or 1. Over the five
+corners M runs from 2.26 to 20.94 uA/V (+/-80%), so beta at N = 16 and
+ICPG 5 would run from 0.067 to 0.62, and the +/-25% is not met. At each
+corner alone M spans +/-41 to +/-66%. The rest comes from the ring's
+corners and the resistor's, which add up instead of cancelling. The xhigh
+poly follows the transistors' process (14.5 kOhm at tt, 16.7 at
+ss_125C_1v71, 12.4 at sf_n40C_1v71), so g is least at the corner where the
+ring follows its current least. Within a corner the bands differ by 1.2 to
+1.8 times at one VCTRL, which no V-to-I can take out. A copy ratio stepped
+with BAND (switched copy fingers) would.
 
 The gap at low res and cap is gone. With the floor at 0.7x IFLOOR and a
-V-to-I whose current grows as 1/R at the same time as the floor, the bands
-overlap by 46.54% at ss_125C_1v71_rclow (-8.03% before, 8.7). The fastest
-band gives up some speed: 873.6 MHz at ss_125C_1v71 against 913.7, since
-the top current falls from about 41 to 30 uA, where the ring follows its
-current better. The bench now runs 48 ring runs a corner instead of 32 and
-took 7.5 to 10.3 CPU-minutes a corner here, against 5.6 at tt before.
+V-to-I whose current grows as 1/R along with the floor, the bands overlap
+by 46.54% at ss_125C_1v71_rclow (-8.03% before, 8.7). The fastest band
+gives up some speed, 873.6 MHz at ss_125C_1v71 against 913.7, since the top
+diode current falls from about 41 to 30 uA there. The slowest band at VLO
+runs at 56.2 MHz at ss_n40C_1v71, where the V-to-I is nearly off. The bench
+now makes 48 ring runs a corner instead of 32 and took 7.4 to 15.8
+CPU-minutes a corner here (ss_n40C_1v71 reran its slow runs longer),
+against 5.6 at tt before.
 
-The pump bench (review.toml, pump on ICOPY) gives Icp over ICP x ICOPY as
-shown below.
+The pump bench (review.toml, with the pump on ICOPY, at 81d415f for tt and
+218a441 elsewhere) gives Icp over ICP x ICOPY as shown below. The last two
+columns give the ratio and the UP/DN mismatch.
 
 ============== ====== ====== ====== ======= ================ ===============
 Corner          VLO    VMID   VHI    spread  ICP 28 at VHI    ICP 4 at VLO
 ============== ====== ====== ====== ======= ================ ===============
 tt_025C_1v80    1.044  1.045  0.985  6.05%   0.965, 1.22%     1.071, 3.07%
 ss_125C_1v71    1.062  1.055  0.983  8.14%   0.960, 4.42%     1.095, 2.24%
+ff_n40C_1v89    1.022  1.027  0.991  3.70%   0.970, 0.04%     1.044, 6.79%
+fs_125C_1v89    1.076  1.071  1.023  5.22%   0.999, 4.82%     1.101, 5.63%
 ============== ====== ====== ====== ======= ================ ===============
 
-The last two columns give the ratio and the UP/DN mismatch. The ratio falls
-by 6 to 8% from VLO to VHI, against the 5% aimed for, mostly in DN at VHI
-(223 uA against 233 uA UP at ss_125C_1v71). The pump's reference diode then
-runs 0.34 to 1.1 uA a unit, and the cause inside the pump was not traced.
+The ratio falls by 4 to 8% from VLO to VHI, against the 5% aimed for, most
+of it in DN at VHI (223 uA against 233 uA UP at ss_125C_1v71). The pump's
+reference diode then runs 0.34 to 1.1 uA a unit, and the cause inside the
+pump was not traced. At sf_n40C_1v71 the bench stopped in its preset run,
+before the copy runs, with VCTRL 32.9 mV short of VMID at the end.
 
 9. Controller
 =============
