@@ -254,8 +254,8 @@ def mean_period(time, out, vdd):
 # Typical period of each band at 0.5 and 1.3 V, from ring runs at the typical
 # corner. It sets each run's length and largest step.
 PERIOD_TYPICAL = {
-    0.50: (6.07e-9, 4.9e-9, 3.9e-9, 3.1e-9, 2.55e-9, 2.05e-9, 1.7e-9, 1.39e-9),
-    1.30: (3.28e-9, 2.7e-9, 2.2e-9, 1.8e-9, 1.55e-9, 1.3e-9, 1.13e-9, 1.02e-9),
+    0.50: (9.13e-9, 7.19e-9, 5.52e-9, 4.28e-9, 3.52e-9, 2.73e-9, 2.15e-9, 1.72e-9),
+    1.30: (3.53e-9, 2.82e-9, 2.22e-9, 1.77e-9, 1.50e-9, 1.23e-9, 1.03e-9, 0.90e-9),
 }
 START     = 2e-9         # the REF edge that starts the ring
 
