@@ -797,14 +797,21 @@ Corner          VLO    VMID   VHI    spread  ICP 28 at VHI    ICP 4 at VLO
 tt_025C_1v80    1.044  1.045  0.985  6.05%   0.965, 1.22%     1.071, 3.07%
 ss_125C_1v71    1.062  1.055  0.983  8.14%   0.960, 4.42%     1.095, 2.24%
 ff_n40C_1v89    1.022  1.027  0.991  3.70%   0.970, 0.04%     1.044, 6.79%
+sf_n40C_1v71    1.013  1.000  0.959  5.59%   0.944, -5.14%    1.056, 6.40%
 fs_125C_1v89    1.076  1.071  1.023  5.22%   0.999, 4.82%     1.101, 5.63%
 ============== ====== ====== ====== ======= ================ ===============
 
-The ratio falls by 4 to 8% from VLO to VHI, against the 5% aimed for, most
-of it in DN at VHI (223 uA against 233 uA UP at ss_125C_1v71). The pump's
-reference diode then runs 0.34 to 1.1 uA a unit, and the cause inside the
-pump was not traced. At sf_n40C_1v71 the bench stopped in its preset run,
-before the copy runs, with VCTRL 32.9 mV short of VMID at the end.
+The ratio spreads by 3.7 to 8.1% from VLO to VHI, against the 5% aimed
+for, and it is met only at ff_n40C_1v89. At ss_125C_1v71 most of the fall is
+in DN at VHI (223 uA against 233 uA UP). The pump's reference diode then
+runs 0.34 to 1.1 uA a unit, and the cause inside the pump was not traced.
+The pump still works at both ends of the unit, ICP 28 at VHI and ICP 4 at
+VLO, within 7% of mismatch.
+
+At sf_n40C_1v71 the bench stops in its preset run, before the copy runs,
+with VCTRL 32.9 mV short of VMID at the end. The pump bench of 246cfeb stops
+there with the same figure, so the copy is not the cause. The sf row above
+comes from a copy of the tree with the preset run left out.
 
 9. Controller
 =============
