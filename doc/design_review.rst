@@ -697,3 +697,88 @@ repeats them at every corner.
        125.6, divider 37.4, dline 32.4, inject 11.8, model 1.6, faults 817 s.
        Not cut yet.
      - Pending (ci_time).
+
+
+8. Loop gain across the window and the controller at its limits
+===============================================================
+
+This pass answers the review of the loop-gain pass (R39 to R46; R41, R45 and
+R46 belong to the lock work that follows). The figures come from single runs
+of the named bench at the named corner on the schematics, with the model
+fitted to the block runs where the bench is the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - Band overlap of -8.03% at ss_125C_1v71 with low res and cap.
+     - high
+     - The V-to-I is an lvt NMOS of 2/1 um over 14.5 kOhm of xhigh poly and
+       the floor copy 0.7x IFLOOR, so the V-to-I carries most of the current
+       and grows as 1/R with the floor (design notes, "Pump unit from the
+       line's own current").
+     - make crossings' dline run at 1cc5c6e: 46.54% at ss_125C_1v71 with low
+       res and cap, 85.73% at ff_n40C_1v89 with high res and cap, 55.14 to
+       83.97% at the five corners. Met; crossing_band_overlap_rclow leaves
+       the pending list.
+   * - R39
+     - Beta over the window spanned 0.017 to 1.08.
+     - high
+     - The delay line has ICOPY, a copy of its whole starving current, and
+       the V-to-I is degenerated (gm x R 0.3 to 0.4 at VLO and 1.6 to 2.6 at
+       VHI). The ring follows its current less as the current rises (0.73
+       to 0.22 in d(ln f)/d(ln I) at tt), and less at the hot corners, so the
+       copy as the pump's unit spread beta 8.8 times over the corners at the
+       lock points (0.069 to 0.607) against 6.3 on the bias's IREF. The pump
+       keeps the bias's IREF (design notes, "The line's copy as the pump's
+       unit"). The controller's factor table is gone: ICP = N x ICPG / 8.
+     - The model bench judges the rows at the lock points and prints
+       bandwidth, peaking and beta at both window ends at the lock frequency
+       for every N: bandwidth_low 0.5723 MHz (ss_125C_1v71) and
+       bandwidth_high 4.852 MHz (ff_n40C_1v89) at the lock points; 0.4305 to
+       10.15 MHz and 1.149 dB at the window ends (pending, window_end_gain).
+       The dline bench prints span, N x K_T and M at VLO, VMID and VHI; the
+       pump bench prints Icp over the copy (spread 3.70 to 8.14%).
+   * - R40
+     - cold_start, met once, was listed as pending.
+     - high
+     - The trim's wait of 17 cycles from the least gain, and the early end
+       of a band's settling (R44). Not met: 416 cycles at ss_125C_1v71 and
+       431 at fs_125C_1v89 (design notes, "Cold start at the hot corners").
+     - The model bench's cold_start at every corner: 341 to 431 cycles
+       (6cd6231, 8b43ac6). Pending.
+   * - R42
+     - A degenerated V-to-I alone cannot flatten the gain and keep the
+       overlap.
+     - high
+     - The spans are 1.277 to 2.878 with 10% overlap kept everywhere, but
+       the self-biased unit does not divide out the window as the finding
+       expected, since the ring's period is not set by its current alone.
+     - As R39.
+   * - R43
+     - A drift past VHI ended in CALFAIL.
+     - high
+     - A restart by LOSS first settles the neighbour band on the side that
+       was crossed, with the window check and no search; CALFAIL only when
+       that band and the search both fail, or at the end band.
+     - Logic bench drift cases at beta 0.09 and 0.3, past VHI and past VLO:
+       each changes band and locks again 249 to 265 cycles after LOSS, with
+       no CALFAIL; loss_same_band still raises CALFAIL.
+   * - R44
+     - Cold start over 400 at ss and fs with a flat gain alone.
+     - high
+     - A band's settling ends early once VCTRL has been outside the window
+       for 4 samples with the last 8 decisions all outward; the trim's wait
+       is 17 cycles, from beta 0.09 in the tracking and 0.18 in the trim,
+       with 0.6 in the trim at the fastest corner under the limit of about
+       0.7 with one cycle of lag.
+     - Logic bench: window_high, N = 16 and the cold cases pass (cold start
+       301 to 370 cycles at design values). The transistor trim trial at ff
+       is not run (review_r34_trim_trial). Cold start at the hot corners as
+       R40.

@@ -685,9 +685,10 @@ to 929.5 MHz (make crossings' run of the dline bench at 5d901bb).
 8.8 Pump unit from the line's own current
 -----------------------------------------
 
-The pump's unit is now ICOPY, a copy of the line's whole starving current
-(V-to-I and floor) taken from the VBP diode, so the loop gain per reference
-cycle follows M = -(dT/dV)/T x ICOPY. At N = 16 and ICPG 5, beta is about
+The line has a new output, ICOPY, a copy of its whole starving current
+(V-to-I and floor) taken from the VBP diode, meant as the pump's unit. With
+it the loop gain per reference cycle follows M = -(dT/dV)/T x ICOPY. The
+loop itself keeps the bias's IREF for now (13.1). At N = 16 and ICPG 5, beta is about
 29600 x M, so beta from 0.09 to 0.3 over N = 8 to 16 asks for M within
 +/-25% of about 6.5 uA/V. The dline bench prints M, the span f(VHI)/f(VLO)
 and N x K_T (taken as 20 ns x K_T/T) for every band at VLO, VMID and VHI,
@@ -1259,3 +1260,92 @@ The lock bench at tt (95e8bc5) found the same TRIM, 6, at the deck's code
 11 and gave the same figures: settled at cycle 22, period error 6.902 ps,
 agreement 19.75%, deck 13.1 CPU-minutes alone. The other corners are not
 rerun after the mends.
+
+13. Self-biased pump unit in the loop
+=====================================
+
+13.1 The line's copy as the pump's unit
+---------------------------------------
+
+With the pump's IREF on the line's copy (the core at 46f0fe1), the model
+bench gave beta at the lock points from 0.069 (ss_125C_1v71) to 0.607
+(ff_n40C_1v89, N = 14) and 7.851 MHz against the 5 MHz of bandwidth_high
+there (runs at 46f0fe1 for tt, ss_125C_1v71 and sf_n40C_1v71, at 284e958 for
+ff_n40C_1v89 and fs_125C_1v89). The copy follows the ring's current, which
+at the cold corners is both larger and better followed by the ring (8.8),
+while the bias's IREF rises with temperature and so moves against the ring's
+corners. From the same five fits, with the bench's own gain formula applied
+outside the benches, the lock points span 8.8 times on the copy and 6.3
+times on the bias's IREF (0.064 to 0.407), against the 7.2 times that 0.5 to
+5 MHz allows. Over the window ends as well the spans are 11.1 and 16.2
+times, so the copy does flatten the window, but neither fits. Fix: the pump
+keeps the bias's IREF, and ICOPY goes to a diode of the pump reference's
+size in the core. A unit built as the bias's current less a share of the
+copy gave 5.3 times at the lock points but 19 times over the window (same
+fits, not built). The model bench on the kept loop (6cd6231, and 8b43ac6 at
+ss_125C_1v71) gives bandwidth_low 0.5723 MHz (ss_125C_1v71) and
+bandwidth_high 4.852 MHz (ff_n40C_1v89) at the lock points, and 0.4305 to
+10.15 MHz with 1.149 dB of peaking at the window ends (ss_125C_1v71 at VHI,
+ff_n40C_1v89 at VLO). The window ends stay pending.
+
+13.2 VHI outside the fitted table at 1.89 V
+-------------------------------------------
+
+The first window-end tone runs at ff_n40C_1v89 and fs_125C_1v89 stopped
+with no gain, because VHI is 1.31 V at 1.89 V while the fitted period table
+ended at 1.3 V, where the model holds the period, so the loop opened and
+VCTRL drifted to 1.5 V (model bench at 46f0fe1). The grid was moved to 0.45
+to 1.35 V (493ea2a), but at ff_n40C_1v89 the bands then missed the shared
+shape by 1.00% at 0.45 V, where the floor carries the ring. The grid is now
+0.5 to 1.35 V in ten points, with 1.275 V added (284e958).
+
+13.3 Ring speed factor out of range
+-----------------------------------
+
+The window-end runs scale the ring's period so that it runs at the lock
+frequency at VLO or VHI. At tt the model refused a factor of 0.49 (limit
+0.5 to 2), since a band spans up to 2.9 times. The limit is now 0.25 to 4
+(46f0fe1).
+
+13.4 Lost VMID in the pump deck
+-------------------------------
+
+The fit's pump deck stopped with "no such vector vmid_dc", because each op
+in an ngspice control block starts a new plot and the copy's grid ops ran
+before the cases that set VCTRL to VMID. The grid ops now run last.
+
+13.5 Time step too small in a ring run at ss
+---------------------------------------------
+
+One fit at ss_125C_1v71 (46f0fe1 with the bias's IREF, not kept) stopped in a
+ring run at 12.62 ns on a time step too small at the reference source. The
+same corner ran through once the typical periods of the new curves set the
+runs' steps (8b43ac6). It was not looked into further.
+
+13.6 Cold start at the hot corners
+----------------------------------
+
+With the trim's wait of 17 cycles and the early end of a band's settling,
+cold start is 296 to 416 cycles at ss_125C_1v71 and 352 to 431 at
+fs_125C_1v89, with 341 to 368 at the other corners (model bench at 6cd6231
+and 8b43ac6). At fs_125C_1v89, N = 14, the search ends on band 4 with the
+lock point at VMID (0.948 V), band 4 settles for 77 cycles before band 5 is
+tried, and the trim at twice the tracking code ends at TRIM 8 where tracking
+settles at 10 to 12, so LOCK comes 72 cycles after the trim. The charge
+beyond the pulses does not scale with the code (12.8), so a trim at twice
+the code finds a balance of its own. Not mended. A trim at the tracking
+code would need a wait of about 34 cycles at the least gain.
+
+13.7 window_high with a pump that does not follow VCTRL
+-------------------------------------------------------
+
+The logic bench's design values model the self-biased unit that the
+architecture plans, a pump unit that follows the ring's frequency. With a
+unit that does not move with VCTRL, as the loop now has on the bias's IREF,
+window_high keeps band 2 at 0.6465 V instead of band 1 at 1.23 V and LOCK
+does not rise in the case (logic bench on 6cd6231 with the model's default
+scale set to 1, at 2.7 and 2.9 pF, not kept). Band 1 loses its FB edge in
+settling, VCTRL reaches the rail, and above 1.3 V the design values hold the
+period, so VCTRL comes down at about 9 mV a cycle and is still 6.5 mV over
+VHI when the count ends. The case passes with the planned unit, which
+brings VCTRL down faster there. Not mended; listed as pending.
