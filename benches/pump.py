@@ -131,15 +131,18 @@ def head(title, cells):
 # Runs
 # ----------------------------------------------------------------------------
 
-def charge_run(folder, cells, name, start, icp, trim, capacitance, supply_lane=None):
-    """Charge a cycle with FB early, even and late by STEP; returns charges and pump power."""
+def charge_run(folder, cells, name, start, icp, trim, capacitance, supply_lane=None, copy=False):
+    """Charge a cycle with FB early, even and late by STEP; returns charges,
+    pump power (with supply_lane) and, with copy, the delay line's copy as
+    IREF and its mean current over the charged cycles."""
     offsets = (-STEP, 0.0, STEP)
-    lines = head(f"charge pump charge, VCTRL {start} V, ICP {icp}, TRIM {trim}", cells)
+    source = " on the delay line's copy" if copy else ""
+    lines = head(f"charge pump charge{source}, VCTRL {start} V, ICP {icp}, TRIM {trim}", cells)
     lines += codes(icp, trim) + ["VEN EN VSS {vdd}", "VPRESET PRESET VSS 0"]
     lines += buffered("RSTB", "RSTB", 1, RELEASE)
     for index, offset in enumerate(offsets):
         supply = "VPUMP" if index == supply_lane else "VDD"
-        lines += lane(index, cells, offset, supply)
+        lines += lane(index, cells, offset, supply, copy=copy)
     if supply_lane is not None:
         lines.append("VPUMPS VPUMP 0 {vdd}")
     stop = FIRST + CYCLES * PERIOD - 2e-9
@@ -147,6 +150,8 @@ def charge_run(folder, cells, name, start, icp, trim, capacitance, supply_lane=N
     vectors = " ".join(f"v(VCTRL{index})" for index in range(len(offsets)))
     if supply_lane is not None:
         vectors += " i(VPUMPS)"
+    if copy:
+        vectors += " i(VCOPY1)"
     lines += [
         f".ic {ics}",
         ".control",
@@ -172,7 +177,12 @@ def charge_run(folder, cells, name, start, icp, trim, capacitance, supply_lane=N
         t, i = time[inside], current[inside]
         average = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0])
         power = -average * spice.corner()["vdd"]
-    return charges, power
+    if not copy:
+        return charges, power
+    unit = waves.mean(time, waves.column(table, "i(vcopy1)"), samples[0], samples[-1])
+    if not unit > 0:
+        raise PumpError(f"ICOPY at {start} V is {unit:.3g} A, not a current into the pump")
+    return charges, power, unit
 
 
 def vctrl_capacitance(folder, cells, levels, copy=False):
@@ -207,40 +217,6 @@ def read_printed(log, name):
             except (ValueError, IndexError):
                 break
     raise PumpError(f"no {name} in the log")
-
-
-def copy_run(folder, cells, name, start, icp, capacitance):
-    """UP and DN currents with the delay line's copy as IREF, and the copy's
-    mean current over the charged cycle."""
-    offsets = (-STEP, 0.0, STEP)
-    lines = head(f"charge pump on the delay line's copy, VCTRL {start} V, ICP {icp}", cells)
-    lines += codes(icp, 0) + ["VEN EN VSS {vdd}", "VPRESET PRESET VSS 0"]
-    lines += buffered("RSTB", "RSTB", 1, RELEASE)
-    for index, offset in enumerate(offsets):
-        lines += lane(index, cells, offset, copy=True)
-    stop = FIRST + CYCLES * PERIOD - 2e-9
-    ics = " ".join(f"v(VCTRL{index})={start}" for index in range(len(offsets)))
-    vectors = " ".join(f"v(VCTRL{index})" for index in range(len(offsets)))
-    lines += [
-        f".ic {ics}",
-        ".control",
-        f"tran 5p {stop:.4g} 0 50p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.txt {vectors} i(VCOPY1)",
-        ".endc",
-        ".end",
-    ]
-    spice.run("\n".join(lines), name, folder)
-    table = waves.read_wrdata(folder / f"{name}.txt")
-    time = waves.column(table, "time")
-    samples = FIRST - 3e-9 + PERIOD * np.arange(CYCLES + 1)
-    charges = [cycle_charge(time, waves.column(table, f"v(vctrl{index})"), samples, capacitance)
-               for index in range(len(offsets))]
-    unit = waves.mean(time, waves.column(table, "i(vcopy1)"), samples[0], samples[-1])
-    if not unit > 0:
-        raise PumpError(f"ICOPY at {start} V is {unit:.3g} A, not a current into the pump")
-    return currents(*charges, STEP), unit
 
 
 def leak_run(folder, cells, levels):
@@ -422,7 +398,8 @@ def main():
     capacitance = vctrl_capacitance(folder, cells, levels, copy=True)
     ratios = []
     for tag, level in COPY_WINDOW:
-        (up, down), unit = copy_run(folder, cells, f"copy_{tag}", level, ICP, capacitance[level])
+        charges, _, unit = charge_run(folder, cells, f"copy_{tag}", level, ICP, 0, capacitance[level], copy=True)
+        up, down = currents(*charges, STEP)
         ratio = copy_ratio(up, down, unit, ICP)
         ratios.append(ratio)
         spice.figure(f"icopy_{tag}_ua", unit * 1e6)
@@ -431,7 +408,9 @@ def main():
         spice.figure(f"copy_ratio_{tag}", ratio)
     spice.figure("copy_ratio_spread_pct", spread_pct(ratios))
     for code, tag, level in COPY_ENDS:
-        (up, down), unit = copy_run(folder, cells, f"copy_icp{code}_{tag}", level, code, capacitance[level])
+        charges, _, unit = charge_run(folder, cells, f"copy_icp{code}_{tag}", level, code, 0, capacitance[level],
+                                      copy=True)
+        up, down = currents(*charges, STEP)
         spice.figure(f"copy_ratio_icp{code}_{tag}", copy_ratio(up, down, unit, code))
         spice.figure(f"mismatch_icp{code}_{tag}_pct", mismatch_pct(up, down))
         spice.figure(f"icp{code}_{tag}_ua", 0.5 * (up + down) * 1e6)

@@ -222,13 +222,7 @@ def mean_period(time, out, vdd):
 
 def supply_power(time, out, current, vdd):
     """Mean power from a supply source's current over the same whole cycles."""
-    rises = start_edge(time, out, vdd)
-    inside = (time >= rises[0]) & (time <= rises[-1])
-    if np.count_nonzero(inside) < 10:
-        raise DlineError("too few samples for the supply power")
-    t, i = time[inside], current[inside]
-    charge = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))
-    return -vdd * charge / (t[-1] - t[0])
+    return -vdd * mean_current(time, out, current, vdd)
 
 
 def mean_current(time, out, current, vdd):
@@ -236,7 +230,7 @@ def mean_current(time, out, current, vdd):
     rises = start_edge(time, out, vdd)
     inside = (time >= rises[0]) & (time <= rises[-1])
     if np.count_nonzero(inside) < 10:
-        raise DlineError("too few samples for the mean current")
+        raise DlineError("too few samples for a mean over the cycles")
     t, i = time[inside], current[inside]
     return np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0])
 
