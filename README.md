@@ -65,11 +65,11 @@ stand in `signoff/pending` with their reasons.
 | power                 | <= 10 mW      | 5.195 mW at tt, CLKOUT into 200 fF, dividers idle, lock             | met        |
 | model_agreement       | <= 20%        | 19.75% at tt; 31.9% (sf_n40C_1v71) and 142.1% (fs_125C_1v89, first error 55 ps), none at ss and ff, schematic against the fitted model, lock | pending |
 | period_error_mismatch | <= 40 ps      | 6.915 ps, 16 samples at tt, schematic, inject                       | met        |
-| bandwidth_low         | >= 0.5 MHz    | 0.5568 MHz at ss_125C_1v71, model                                   | met        |
-| bandwidth_high        | <= 5 MHz      | 4.85 MHz at ff_n40C_1v89, model                                     | met        |
-| peaking               | <= 1 dB       | 0 dB at every corner (N = 16 step overshoot 0.36 to 1.39%), model   | met        |
-| relock                | <= 60 cycles  | 40 cycles for every N and corner, settled within 40 ps 16 to 27 cycles after the exit, model | met |
-| cold_start            | <= 400 cycles | 325 to 392 cycles at tt, ff and sf; 432 (fs_125C_1v89) and 433 (ss_125C_1v71), model | pending |
+| bandwidth_low         | >= 0.5 MHz    | 0.5723 MHz at ss_125C_1v71 at the lock points; 0.4305 MHz at VHI there (window end, pending), model (8b43ac6) | met at the lock points |
+| bandwidth_high        | <= 5 MHz      | 4.852 MHz at ff_n40C_1v89 at the lock points; 10.15 MHz at VLO there (window end, pending), model (6cd6231) | met at the lock points |
+| peaking               | <= 1 dB       | 0 dB at the lock points of every corner (N = 16 step overshoot 0.09 to 1.05%); 1.149 dB at VLO at ff_n40C_1v89 (window end, pending), model (6cd6231, 8b43ac6) | met at the lock points |
+| relock                | <= 60 cycles  | 40 cycles for every N and corner, model (6cd6231, 8b43ac6)          | met        |
+| cold_start            | <= 400 cycles | 341 to 368 cycles at tt, ff_n40C_1v89 and sf_n40C_1v71; 416 (ss_125C_1v71) and 431 (fs_125C_1v89), model (6cd6231, 8b43ac6) | pending |
 | logic_bench           | 0 failures    | 0, model at design values, logic                                    | met        |
 | logic_reset           | 0 unknown     | 0 of the controller's outputs after reset, Icarus, logic            | met        |
 | duty1 (stretch)       | 47 to 53%     | 46.80% (ss_125C_1v71) to 50.60% (ff_n40C_1v89), none at fs and sf, lock | printed |
@@ -80,14 +80,27 @@ stand in `signoff/pending` with their reasons.
 The three planted faults (the divider's input buffer, the pump DAC's unit
 device and the trim's direction) were each caught in the same CI run.
 
-The figures of the loop rows above come from single runs of the lock and
-model benches at each corner on da0c173 (design review, "Loop gain and step
-response"); the sign-off run of CI repeats them. Those runs used the
-controller's former pump table by band and side of VMID. The controller now
-sets the pump code to N x ICPG / 8 units (ICPG 5 at reset), since the pump's
-unit is to follow the delay line's starving current (R39), and the loop rows
-have not been rerun on that rule. The search and band settling run at that
-code and the trim at twice it. The loop capacitor is 10.8 pF.
+The model rows above come from single runs of the model bench at each
+corner (6cd6231, and 8b43ac6 at ss_125C_1v71); the sign-off run of CI
+repeats them. The bandwidth and peaking rows are judged at each ratio's lock
+point. The bench also runs each ratio with the ring's period scaled so that
+the loop locks at either window end at the same frequency, as after a drift
+that tracking follows within the band, and those figures are not met yet
+(`signoff/pending`, window_end_gain). The controller sets the pump code to
+N x ICPG / 8 units (ICPG 5 at reset) with no table by band or window
+position; the search and band settling run at that code and the trim at
+twice it. The pump's unit is the bias cell's IREF. The delay line also gives
+ICOPY, a copy of its starving current, which the architecture plans as the
+pump's unit so that the gain follows the ring across the window; with it the
+gain spread 8.8 times over the corners at the lock points against 6.3 on the
+bias, so the loop keeps the bias until the ring follows its current better
+(design notes, "The line's copy as the pump's unit"). The loop capacitor is
+10.8 pF.
+
+The tuning curves of every band at the five corners, from the dline bench
+on the schematic (1cc5c6e, drawn by `make tuning`), are shown below.
+
+![Delay line tuning curves](doc/tuning_curves.png)
 
 The lock transient of the lock bench at the typical corner (run at 493a81b),
 drawn by `kaitrim/plot_lock.py` as `make lock` does, is shown below with the
@@ -114,7 +127,8 @@ sign-off run and are kept in `build/signoff/kaitrim/spec/table.md`.
 | bang_bang         | inject, tt, ss, ff          | arbiter skew 1.1 to 2.5 ps, untrimmed offset 11.8 to 12.4 ps            |
 | bang_bang         | inject, tt, 16 samples      | residual 0.4 to 7.4 ps, arbiter skew sigma 2.8 ps                       |
 | comparators       | r5_comparators, tt, sf, ss  | right at threshold +/-10 mV at every one, resolve 652 to 1246 ps        |
-| delay_line        | dline, ss_125C_1v71         | 927 MHz at the fast end after the mux's legs were doubled (ed8bd80)     |
+| delay_line        | dline, all five corners     | fastest band 873.6 MHz at the least (ss_125C_1v71), least span 1.277 (ss_125C_1v71 with low res and cap), overlap 46.54% or more at the corners and crossings (1cc5c6e) |
+| delay_line        | pump on ICOPY, tt to fs     | Icp over ICP x ICOPY 0.959 to 1.076 from VLO to VHI, spread 3.70 to 8.14% (81d415f, 218a441) |
 | odd_divider       | divider, all five corners   | duty3 48.45 to 51.62%, duty5 49.03 to 50.94% from 47 and 53% inputs     |
 | odd_divider       | divider, tt, 16 samples     | duty3 48.10 to 51.63%, duty5 48.76 to 50.84%                             |
 | output_buffer     | outbuf, all five corners    | CLKOUT duty 48.05 to 49.65% into 200 fF, 671 to 847 uW (797440c)        |
