@@ -189,7 +189,9 @@ package kaitrim_params;
   // Pump unit against VCTRL
   // ----------------------------------------------------------------------------
 
-  // The unit is a copy of the ring's starving current. Without a table the
+  // The fit gives a table, flat while the pump runs on the bias's IREF. The
+  // design values carry the planned unit, a copy of the ring's starving
+  // current (R39) for the logic bench: without a table the
   // ring's frequency is taken to follow that current, from band 0's quadratic,
   // so N x K_T x Icp at a lock point is nearly the same across the window.
   function automatic real icp_scale_at(real vctrl);

@@ -80,10 +80,9 @@ module kaitrim_ctrl (
   // Pump code
   // --------------------------------------------------------------------------
 
-  // The pump's unit is a copy of the delay line's starving current, so
-  // N x K_T x Icp holds across bands and the window and ICP follows N alone.
+  // ICP follows N alone, with no table by band or window position (R39).
   // The search, band settling and tracking run at N x ICPG / 8 units, and the
-  // trim's trials at twice that (design review R34, R39).
+  // trim's trials at twice that (design review R34).
   logic [4:0] scaled, track_icp;
   logic [5:0] trim_icp;
 
