@@ -1349,3 +1349,31 @@ settling, VCTRL reaches the rail, and above 1.3 V the design values hold the
 period, so VCTRL comes down at about 9 mV a cycle and is still 6.5 mV over
 VHI when the count ends. The case passes with the planned unit, which
 brings VCTRL down faster there. Not mended; listed as pending.
+
+13.8 The lock bench at the five corners
+---------------------------------------
+
+The lock bench was run once at each corner on the new delay line with the
+controller's pump code of N x ICPG / 8 (tt on 6cd6231, the others on
+1899993, with the same cells). The table below gives where each stands.
+
+=============== ==== ===== ======= ============ ============= ========== ===========
+Corner          band beta  first   settled at   period error  agreement  deck CPU
+=============== ==== ===== ======= ============ ============= ========== ===========
+tt_025C_1v80    6    0.278 -50.5   cycle 12     2.717 ps      84.23%     14.2 min
+ss_125C_1v71    7    0.120 -126.1  not settled  none          none       13.39 min
+ff_n40C_1v89    5    0.484 46.7    not settled  none          none       19.71 min
+fs_125C_1v89    6    0.244 76.8    cycle 18     5.369 ps      261%       14.21 min
+sf_n40C_1v71    7    0.358 -136.2  cycle 18     5.758 ps      30.74%     16.54 min
+=============== ==== ===== ======= ============ ============= ========== ===========
+
+At ss_125C_1v71 the error falls from -126.1 to -18.6 ps in the deck's 24
+cycles, about 8% a cycle against the bench's beta of 0.12. At ff_n40C_1v89
+it crosses zero at the fourth cycle and then moves between -12.7 and +4.7 ps,
+the 25 ps step's noise (known on these machines, section 7). lock_typical and
+power hold at tt (4.799 mW). The agreement is worse than on the former line at
+tt (84.23% against 19.75%): the transistors took 53% of a 50.5 ps first error
+at the first correction where the model took 13%, and the preset missed the
+closed loop's lock voltage by 22 mV (0.9379 against the fit's 0.9161 V), so
+the step was small. The lock rows stay pending for the lock work that follows
+(R41, R45, R46).
