@@ -59,11 +59,11 @@ stand in `signoff/pending` with their reasons.
 | duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, schematic, divider                   | met        |
 | duty3_mismatch        | 47 to 53%     | 48.14 to 51.62%, 16 samples at tt, schematic, divider               | met        |
 | duty5_mismatch        | 47 to 53%     | 49.10 to 51.07%, 16 samples at tt, schematic, divider               | met        |
-| lock_typical          | locked        | settled at cycle 22 at tt with the controller's own pump code, schematic with the controller in d_cosim, lock | met  |
-| lock_corners          | locked        | tt, fs_125C_1v89 and sf_n40C_1v71 settle at cycles 18 to 22; ss_125C_1v71 (gain 0.066) is still 24.7 ps off at the deck's end and ff_n40C_1v89 moves 0.5 to 2.4 ps a cycle, the 25 ps step's noise; schematic with the controller in d_cosim, lock | pending |
-| period_error          | <= 40 ps      | 3.514 to 9.199 ps at the three corners that settle, schematic, lock | pending    |
-| power                 | <= 10 mW      | 5.195 mW at tt, CLKOUT into 200 fF, dividers idle, lock             | met        |
-| model_agreement       | <= 20%        | 19.75% at tt; 31.9% (sf_n40C_1v71) and 142.1% (fs_125C_1v89, first error 55 ps), none at ss and ff, schematic against the fitted model, lock | pending |
+| lock_typical          | locked        | settled at cycle 12 at tt with the controller's own pump code, schematic with the controller in d_cosim, lock (6cd6231) | met |
+| lock_corners          | locked        | tt, fs_125C_1v89 and sf_n40C_1v71 settle at cycles 12 to 18; ss_125C_1v71 (beta 0.120) is still 18.6 ps off at the deck's end and ff_n40C_1v89 moves -12.7 to +4.7 ps, the 25 ps step's noise; schematic with the controller in d_cosim, lock (6cd6231, 1899993) | pending |
+| period_error          | <= 40 ps      | 2.717 to 5.758 ps at the three corners that settle, schematic, lock (6cd6231, 1899993) | pending |
+| power                 | <= 10 mW      | 4.799 mW at tt, CLKOUT into 200 fF, dividers idle, lock (6cd6231)   | met        |
+| model_agreement       | <= 20%        | 84.23% at tt, 261% at fs_125C_1v89, 30.74% at sf_n40C_1v71, none at ss and ff, schematic against the fitted model, lock (6cd6231, 1899993) | pending |
 | period_error_mismatch | <= 40 ps      | 6.915 ps, 16 samples at tt, schematic, inject                       | met        |
 | bandwidth_low         | >= 0.5 MHz    | 0.5723 MHz at ss_125C_1v71 at the lock points; 0.4305 MHz at VHI there (window end, pending), model (8b43ac6) | met at the lock points |
 | bandwidth_high        | <= 5 MHz      | 4.852 MHz at ff_n40C_1v89 at the lock points; 10.15 MHz at VLO there (window end, pending), model (6cd6231) | met at the lock points |
