@@ -172,6 +172,23 @@ def betas(params, ratio, codes, points):
 # Bench
 # ----------------------------------------------------------------------------
 
+def locked_figures(locked):
+    """Figures over the ratios that locked."""
+    spice.figure("bw_max_mhz", max(result["bw"] for result in locked) * 1e-6)
+    spice.figure("peaking_db", max(result["peaking"] for result in locked))
+
+    # The rows hold at the lock points. The window ends, where tracking can
+    # carry VCTRL after a drift, are printed beside them and are not met yet
+    # (signoff/pending, window_end_gain).
+    ends = [result["tones"][name] for result in locked for name in ("vlo", "vhi")]
+    spice.figure("bw_window_min_mhz", min(bandwidth for bandwidth, _ in ends) * 1e-6)
+    spice.figure("bw_window_max_mhz", max(bandwidth for bandwidth, _ in ends) * 1e-6)
+    spice.figure("peaking_window_db", max(peaking for _, peaking in ends))
+    gains = [value for result in locked for value in result["beta"].values()]
+    spice.figure("beta_min", min(gains))
+    spice.figure("beta_max", max(gains))
+
+
 def main():
     where = spice.corner()
     folder = Path(where["dir"])
@@ -249,22 +266,12 @@ def main():
     if len(locked) < len(results):
         print(f"model: bw_max_mhz and peaking_db are over the {len(locked)} of {len(results)} "
               "ratios that locked; the others fail cold_start and bandwidth_low")
-    if not locked:
-        print("model: no ratio locked, so there is no greatest bandwidth or peaking", file=sys.stderr)
-        sys.exit(1)
-    spice.figure("bw_max_mhz", max(result["bw"] for result in locked) * 1e-6)
-    spice.figure("peaking_db", max(result["peaking"] for result in locked))
-
-    # The rows hold at the lock points. The window ends, where tracking can
-    # carry VCTRL after a drift, are printed beside them and are not met yet
-    # (signoff/pending, window_end_gain).
-    ends = [result["tones"][name] for result in locked for name in ("vlo", "vhi")]
-    spice.figure("bw_window_min_mhz", min(bandwidth for bandwidth, _ in ends) * 1e-6)
-    spice.figure("bw_window_max_mhz", max(bandwidth for bandwidth, _ in ends) * 1e-6)
-    spice.figure("peaking_window_db", max(peaking for _, peaking in ends))
-    gains = [value for result in locked for value in result["beta"].values()]
-    spice.figure("beta_min", min(gains))
-    spice.figure("beta_max", max(gains))
+    if locked:
+        locked_figures(locked)
+    else:
+        # bandwidth_high and peaking are then left with no value at this
+        # corner, while the rows that a loop out of lock fails still print
+        print("model: no ratio locked, so there is no greatest bandwidth, peaking or window figure")
     if STEP_RATIO in results and results[STEP_RATIO]["locked"]:
         # a side figure of no row: a step that loses the ring's FB edge is
         # printed as such and leaves the rows above to judge the loop
