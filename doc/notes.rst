@@ -1384,8 +1384,8 @@ the step was small. The lock rows stay pending for the lock work that follows
 In the fresh-clone CI run of 195791a the pump fault was not counted: with the
 DAC legs at a tenth, no ratio locked at fs_125C_1v89, and the model bench
 stopped there because it had no greatest bandwidth or peaking to print, so
-bandwidth_low had no value at that corner instead of failing. The other four
-corners gave 0.3193 to 0.4849 MHz or 0 MHz under the fault. Fix: a corner
+bandwidth_low had no value at that corner instead of failing, while the
+other four corners printed their least bandwidth under the fault. Fix: a corner
 where no ratio locks prints the rows that a loop out of lock fails (a least
 bandwidth of 0, cold start and relock one past their runs) and leaves
 bandwidth_high and peaking with no value there.
