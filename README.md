@@ -65,11 +65,11 @@ stand in `signoff/pending` with their reasons.
 | power                 | <= 10 mW      | 4.799 mW at tt, CLKOUT into 200 fF, dividers idle, lock (6cd6231)   | met        |
 | model_agreement       | <= 20%        | 84.23% at tt, 261% at fs_125C_1v89, 30.74% at sf_n40C_1v71, none at ss and ff, schematic against the fitted model, lock (6cd6231, 1899993) | pending |
 | period_error_mismatch | <= 40 ps      | 6.915 ps, 16 samples at tt, schematic, inject                       | met        |
-| bandwidth_low         | >= 0.5 MHz    | 0.5723 MHz at ss_125C_1v71 at the lock points; 0.4305 MHz at VHI there (window end, pending), model (8b43ac6) | met at the lock points |
-| bandwidth_high        | <= 5 MHz      | 4.852 MHz at ff_n40C_1v89 at the lock points; 10.15 MHz at VLO there (window end, pending), model (6cd6231) | met at the lock points |
-| peaking               | <= 1 dB       | 0 dB at the lock points of every corner (N = 16 step overshoot 0.09 to 1.05%); 1.149 dB at VLO at ff_n40C_1v89 (window end, pending), model (6cd6231, 8b43ac6) | met at the lock points |
-| relock                | <= 60 cycles  | 40 cycles for every N and corner, model (6cd6231, 8b43ac6)          | met        |
-| cold_start            | <= 400 cycles | 341 to 368 cycles at tt, ff_n40C_1v89 and sf_n40C_1v71; 416 (ss_125C_1v71) and 431 (fs_125C_1v89), model (6cd6231, 8b43ac6) | pending |
+| bandwidth_low         | >= 0.5 MHz    | 0.5723 MHz at ss_125C_1v71 at the lock points; 0.4305 MHz at VHI there (window end, pending), model, CI run of 1728b4e | met at the lock points |
+| bandwidth_high        | <= 5 MHz      | 4.861 MHz at ff_n40C_1v89 at the lock points; 10.2 MHz at VLO there (window end, pending), model, CI run of 1728b4e | met at the lock points |
+| peaking               | <= 1 dB       | 0 dB at the lock points of every corner; 1.069 dB at VLO at ff_n40C_1v89 (window end, pending), model, CI run of 1728b4e | met at the lock points |
+| relock                | <= 60 cycles  | 40 cycles for every N and corner, model, CI run of 1728b4e          | met        |
+| cold_start            | <= 400 cycles | 341 to 377 cycles at tt, ff_n40C_1v89 and sf_n40C_1v71; 416 (ss_125C_1v71) and 408 (fs_125C_1v89), model, CI run of 1728b4e | pending |
 | logic_bench           | 0 failures    | 0, model at design values, logic                                    | met        |
 | logic_reset           | 0 unknown     | 0 of the controller's outputs after reset, Icarus, logic            | met        |
 | duty1 (stretch)       | 47 to 53%     | 46.80% (ss_125C_1v71) to 50.60% (ff_n40C_1v89), none at fs and sf, lock | printed |
@@ -160,13 +160,13 @@ every process it waited for) as its last line before the exit. The benches
 of the sign-off print their own CPU-minutes as `cpu_min`. The table below
 gives them for the CI run of 43debf4 in a fresh clone, which took 2077 s and
 165.7 CPU-minutes on 8 cores, and for single runs where the bench ran alone.
-The run before it, of 934f29e, took 2337 s and 184.5 CPU-minutes. The last
-CI run, of 5242c77, was green but took 3119 s and 239.6 CPU-minutes, over
-the 200 that CI must keep to (pending, ci_time): lock 125.6 (22.08 to
-30.28 a corner, decks 16.71 to 22.98), divider 37.4, dline 32.4, inject
-11.8, model 1.6, logic 0.6, faults 817 s. The dline, divider and inject
-benches, whose code did not change, took about 35% more than in the run of
-43debf4.
+The run before it, of 934f29e, took 2337 s and 184.5 CPU-minutes. The CI run
+of 5242c77 was green but took 3119 s and 239.6 CPU-minutes. The last CI
+run, of 1728b4e in a fresh clone, was green (SIGNOFF OPEN, spec 16 of 24,
+faults 3 of 3) and took 2844 s and 224.0 CPU-minutes, over the 200 that CI
+must keep to (pending, ci_time): lock 102.2 (18.01 to 25.07 a corner, decks
+13.05 to 18.2), dline 48.4 (8.63 to 11.22 a corner, with the VMID runs),
+divider 35.4, inject 11.1, model 2.1, logic 0.5, faults 672 s.
 A bench that shares the cores with seven others takes more CPU than it does
 alone, so the CI figure is the one to plan with.
 
