@@ -289,7 +289,7 @@ def main():
     # the mux delay and the counter's clock-to-Q (about 220 ps) loses its FB edge.
     vstart = vlock + PHASE_STEP / (RATIO * kt)
     icpg = ICPG
-    icp = tracking_icp(RATIO, icpg, band, vlock > params["vmid"])
+    icp = tracking_icp(RATIO, icpg)
     units = fit.icp_units(params, icp) * fit.scale_at(params, vlock)
     beta = lock.loop_gain(RATIO, kt, fit.charge_gain(params, units), params["c_filter"])
     # the arbiter's balance point from the fit's own injection runs, which

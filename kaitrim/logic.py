@@ -18,10 +18,9 @@ NAMES = (
 TRIM_MIN, TRIM_MAX = -32, 31
 
 
-def tracking_icp(n, icpg, *_):
+def tracking_icp(n, icpg):
     """The controller's pump code for the search, band settling and tracking:
-    N x ICPG / 8 units, rounded to nearest, at least 1. Callers that still pass
-    the band and the side of VMID get the same code, since neither counts."""
+    N x ICPG / 8 units, rounded to nearest, at least 1."""
     return min(max((n * icpg + 4) >> 3, 1), 31)
 
 

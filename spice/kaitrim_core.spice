@@ -28,7 +28,7 @@ xfilter VCTRL VSS loop_filter
 xline   VDD VSS EN OUT DLO VCTRL IFLOOR BAND2 BAND1 BAND0 WINB ICOPY delay_line
 * The pump keeps the bias's IREF: with the line's own copy as its unit the
 * loop gain spread 8.8 times over the corners at the lock points, against 6.3
-* on the bias (design notes, "The self-biased unit in the loop"). The copy
+* on the bias (design notes, "The line's copy as the pump's unit"). The copy
 * sees the load that the pump's reference diode would give it.
 xcopy   ICOPY ICOPY VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=16
 xmux    VDD VSS RSTB REF DLO SELREQ FBEN OUT FB REFD WINB injection_mux

@@ -276,10 +276,6 @@ def test_tracking_code_is_n_times_icpg_over_8_rounded():
     assert logic.tracking_icp(8, 5) == 5
 
 
-def test_tracking_code_ignores_band_and_side():
-    assert {logic.tracking_icp(12, 5, band, side) for band in range(8) for side in (False, True)} == {8}
-
-
 def test_tracking_code_stays_within_the_dac():
     assert logic.tracking_icp(8, 1) == 1
     assert logic.tracking_icp(16, 7) == 14
