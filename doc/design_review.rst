@@ -723,7 +723,7 @@ fitted to the block runs where the bench is the model bench.
        the floor copy 0.7x IFLOOR, so the V-to-I carries most of the current
        and grows as 1/R with the floor (design notes, "Pump unit from the
        line's own current").
-     - make crossings' dline run at 1cc5c6e: 46.54% at ss_125C_1v71 with low
+     - make crossings' dline run at 1cc5c6e (schematic): 46.54% at ss_125C_1v71 with low
        res and cap, 85.73% at ff_n40C_1v89 with high res and cap, 55.14 to
        83.97% at the five corners. Met; crossing_band_overlap_rclow leaves
        the pending list.
@@ -741,18 +741,20 @@ fitted to the block runs where the bench is the model bench.
      - The model bench judges the rows at the lock points and prints
        bandwidth, peaking and beta at both window ends at the lock frequency
        for every N: bandwidth_low 0.5723 MHz (ss_125C_1v71) and
-       bandwidth_high 4.852 MHz (ff_n40C_1v89) at the lock points; 0.4305 to
-       10.15 MHz and 1.149 dB at the window ends (pending, window_end_gain).
-       The dline bench prints span, N x K_T and M at VLO, VMID and VHI; the
-       pump bench prints Icp over the copy (spread 3.70 to 8.14%).
+       bandwidth_high 4.861 MHz (ff_n40C_1v89) at the lock points; 0.4305 to
+       10.2 MHz and 1.069 dB at the window ends (pending, window_end_gain),
+       model, CI run of 1728b4e. The dline bench prints span, N x K_T and M
+       at VLO, VMID and VHI (schematic, 1cc5c6e); the pump bench prints Icp
+       over the copy (spread 3.70 to 8.14%, schematic, 81d415f and 218a441).
    * - R40
      - cold_start, met once, was listed as pending.
      - high
      - The trim's wait of 17 cycles from the least gain, and the early end
        of a band's settling (R44). Not met: 416 cycles at ss_125C_1v71 and
        431 at fs_125C_1v89 (design notes, "Cold start at the hot corners").
-     - The model bench's cold_start at every corner: 341 to 431 cycles
-       (6cd6231, 8b43ac6). Pending.
+     - The model bench's cold_start at every corner: 341 to 416 cycles in
+       the CI run of 1728b4e (408 at fs_125C_1v89, 431 there in the model
+       bench's run at 6cd6231), model. Pending.
    * - R42
      - A degenerated V-to-I alone cannot flatten the gain and keep the
        overlap.
@@ -769,7 +771,8 @@ fitted to the block runs where the bench is the model bench.
        that band and the search both fail, or at the end band.
      - Logic bench drift cases at beta 0.09 and 0.3, past VHI and past VLO:
        each changes band and locks again 249 to 265 cycles after LOSS, with
-       no CALFAIL; loss_same_band still raises CALFAIL.
+       no CALFAIL; loss_same_band still raises CALFAIL (logic bench on
+       021b1cd, model at design values).
    * - R44
      - Cold start over 400 at ss and fs with a flat gain alone.
      - high
@@ -779,6 +782,6 @@ fitted to the block runs where the bench is the model bench.
        with 0.6 in the trim at the fastest corner under the limit of about
        0.7 with one cycle of lag.
      - Logic bench: window_high, N = 16 and the cold cases pass (cold start
-       301 to 370 cycles at design values). The transistor trim trial at ff
+       301 to 370 cycles, logic bench on 021b1cd, model at design values). The transistor trim trial at ff
        is not run (review_r34_trim_trial). Cold start at the hot corners as
        R40.
