@@ -1353,8 +1353,8 @@ brings VCTRL down faster there. Not mended; listed as pending.
 13.8 The lock bench at the five corners
 ---------------------------------------
 
-The lock bench was run once at each corner on the new delay line with the
-controller's pump code of N x ICPG / 8 (tt on 6cd6231, the others on
+The lock bench (schematic, with the controller in d_cosim) was run once at
+each corner on the new delay line with the controller's pump code of N x ICPG / 8 (tt on 6cd6231, the others on
 1899993, with the same cells). The table below gives where each stands.
 
 =============== ==== ===== ======= ============ ============= ========== ===========
