@@ -13,25 +13,39 @@ sys.path.insert(0, os.getcwd())
 
 from kaitrim import cosim, fit, lock, modelrun, shared, spice, waves  # noqa: E402
 from kaitrim.logic import tracking_icp  # noqa: E402
-from kaitrim.top import (FIRST_REF, KIT, RATIO, REF_PERIOD,  # noqa: E402
-                         bits, includes, instance, refine_lock_voltage, static,
-                         switched)
+from kaitrim.top import (FIRST_REF, KIT, RATIO, REF_PERIOD, RING_CELLS,  # noqa: E402
+                         RING_MODEL, bits, includes, period_curve, settling_core,
+                         static, switched, top)
 
-# The ring runs put VCTRL for lock within a few millivolts, so the preset aims
-# at 250 ps for at least 100 ps at the first valid detector sample (130 ps gave
-# 50 ps at the typical corner).
-PHASE_STEP = 250e-12
-SETTLE_PS  = 2.0
-SETTLE_RUN = 8
+# The settling run's preset aims at 200 ps with the ring early: a ring later
+# at the injected edge than the mux delay and the counter's clock-to-Q (about
+# 220 ps) loses its FB edge on transistors. Short runs correct it until the
+# first valid error lies within 100 to 300 ps.
+PRESET_AIM   = -200e-12
+PRESET_LOW   = 100e-12
+PRESET_HIGH  = 300e-12
+PRESET_TRIES = 4
+SETTLE_PS    = 2.0
+SETTLE_RUN   = 8
 
 # The controller releases the ring's resets about fourteen reference cycles
-# after its own reset and the detector two cycles later. None of that can be
-# cut, since the register writes take two cycles and the bias wait ten.
-# After the release the run lasts as long as the settling rule and the period
-# error need at the slowest corner, which settled at cycle 17 at a 25 ps step,
-# with five cycles to spare.
-START_CYCLES = 14
-CYCLES       = 24
+# after its own reset and the detector two cycles later. The settling run then
+# lasts 40 cycles, within the 64 of the controller's band settling, after
+# which it would leave that state.
+START_CYCLES  = 14
+SETTLE_CYCLES = 40
+
+# The transistor run starts in lock, its VCTRL corrected from its own first
+# valid error, then counts 8 reference cycles and takes the step.
+CALIBRATE_EARLY = 300e-12
+CALIBRATE_TRIES = 3
+ACCEPT_PS       = 5.0
+READ_PS         = 10.0
+CORRECT_TRIES   = 5
+COUNTED         = lock.COUNTED
+STEP_INDEX      = lock.STEP_INDEX
+STEP_LATE       = 300e-12
+AFTER_STEP      = 6
 
 # The deck runs what the controller holds after reset: its ICPG, and the pump
 # code that it takes from N and ICPG.
@@ -132,17 +146,24 @@ def trim_search(folder, vdd, offset, vctrl, icp):
 
 
 # ----------------------------------------------------------------------------
-# Whole deck
+# Settling run: behavioural ring, the other blocks on transistors
 # ----------------------------------------------------------------------------
 
-def closed_loop(folder, vdd, band, trim, icpg, vstart):
-    """The whole IP at N = 16 with the controller in d_cosim, started in MANUAL
-    with the bench's codes. The controller waits for the bias, releases the
-    resets so that a reference edge is injected, and releases the detector
-    after the second injected edge. TRIM stays frozen through the run, which
-    ends before the settling count does."""
+def run_cpu(function, *arguments):
+    """function's result and the CPU seconds of the ngspice runs it waited for."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = function(*arguments)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def settling_deck(folder, name, vdd, codes, curve, vstart, cycles):
+    """The loop with ring_model in place of the ring, at N = 16, with the
+    controller in d_cosim started in MANUAL with the bench's codes, as in its
+    band settling after a search. Ends cycles reference cycles after its reset."""
+    band, trim, icpg = codes
     library = cosim.build(folder / "controller")
-    # MANUAL takes BAND and TRIM when the bias wait ends, so they can follow ENABLE
+    (folder / "kaitrim_settle.spice").write_text(settling_core(curve))
     writes = {
         1: (cosim.N_REGISTER, RATIO),
         2: (cosim.CONTROL, cosim.ENABLE | cosim.MANUAL | cosim.OE),
@@ -150,123 +171,224 @@ def closed_loop(folder, vdd, band, trim, icpg, vstart):
         4: (cosim.TRIM, trim & 0x3F),
         5: (cosim.ICPG, icpg),
     }
-    cycles = START_CYCLES + CYCLES
     stop = FIRST_REF + cycles * REF_PERIOD + 1e-9
-    ref = spice.clock_driver("ref", "REF", REF_PERIOD, delay=FIRST_REF, vdd="VDDB")
-    saved = "v(REF) v(xk.xcore.refd) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) v(RSTB) v(RSTB_PFD) i(VDD)"
+    saved = "v(REF) v(xk.refd) v(FB) v(VCTRL) v(RSTB_PFD)"
     deck = "\n".join([
-        spice.preamble("lock bench, whole IP at N = 16 with the controller", KIT),
-        includes(),
+        spice.preamble("lock bench, settling run with the behavioural ring", KIT + RING_CELLS),
+        f".include {RING_MODEL.resolve()}",
+        f".include {(folder / 'kaitrim_settle.spice').resolve()}",
         "VDD  VDD  0 {vdd}",
         "VDDB VDDB 0 {vdd}",
         "VSS  VSS  0 0",
-        ref,
+        spice.clock_driver("ref", "REF", REF_PERIOD, delay=FIRST_REF, vdd="VDDB"),
+        # the counter's and the dividers' pins reach nothing here
         cosim.controller(library, vdd, writes, reset_cycles=1, cycles=cycles,
-                         first_edge=FIRST_REF, period=REF_PERIOD),
-        # LOCK, and with it the controller's own OE, comes after the run, so the
-        # bench opens CLKOUT's gate with RSTB for the power and duty figures
-        "xb_oe b_rstb VSS VSS VDDB VDDB OE sky130_fd_sc_hd__buf_2",
-        instance(),
-        f".ic v(VCTRL)={vstart:.4f}",
-        # With EN low the ladder carries no current and its taps rest at the
-        # rails; without this hint the operating point under VCTRL's .ic took
-        # VMID to 7.49 V through the resistor model's voltage term and held it
+                         first_edge=FIRST_REF, period=REF_PERIOD,
+                         unused=("N4", "N3", "N2", "N1", "N0", "SEL5", "SEL1", "SEL0", "RSTB_DIV", "OE_DIV")),
+        "xk VDD VSS EN PUMP_EN RSTB RSTB_PFD PRESET REF N4 N3 N2 N1 N0",
+        "+ ICP4 ICP3 ICP2 ICP1 ICP0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0",
+        "+ BAND2 BAND1 BAND0 OUT DLO FB VCTRL EARLY QHI QMID QLO kaitrim_settle",
+        *[f"xload_{net.lower()} {net} VSS VSS VDDB VDDB q_{net.lower()} sky130_fd_sc_hd__inv_1"
+          for net in ("EARLY", "QHI", "QMID", "QLO")],
+        f".ic v(VCTRL)={vstart:.5f}",
         "* operating point hint only: the ladder's taps where EN low leaves them",
-        f".nodeset v(xk.xcore.vhi)={vdd:.4g} v(xk.xcore.vmid)={vdd:.4g} v(xk.xcore.vlo)=0",
-        # XSPICE devices would cut trtol from 7 to 1 for the whole deck and slow
-        # the analog steps severalfold; the controller's edges are breakpoints anyway
+        f".nodeset v(xk.vhi)={vdd:.4g} v(xk.vmid)={vdd:.4g} v(xk.vlo)=0",
         ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
         f"save {saved}",
-        # steps of at most 25 ps, which keep CI within its time. The ring's phase
-        # then carries about 3 ps of step noise from cycle to cycle where K_T is
-        # steep (sf and ff), more than the settling rule's 2 ps; 15 ps settles
-        # every corner but takes over 40 CPU-minutes a corner in CI
-        f"tran 10p {stop:.4g} 0 25p",
-        f"wrdata loop.txt {saved}",
+        # steps of at most 100 ps: the behavioural ring's edges come within
+        # 2 ps of those at 50 ps, at half the CPU
+        f"tran 10p {stop:.4g} 0 100p",
+        f"wrdata {name}.txt {saved}",
         ".endc", ".end",
     ])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck, "loop", folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return waves.read_wrdata(folder / "loop.txt"), cpu
+    spice.run(deck, name, folder)
+    table = waves.read_wrdata(folder / f"{name}.txt")
+    return detector_errors(table, vdd, "v(xk.refd)", "v(fb)"), table
 
 
-def judge(table, vdd):
+def detector_errors(table, vdd, refd_name, fb_name):
+    """FB less REF at the detector for every REF edge after RSTB_PFD's rise."""
     time = table["time"]
     half = vdd / 2
-    ref = waves.crossings(time, waves.column(table, "v(ref)"), half)
-    refd = waves.crossings(time, waves.column(table, "v(xk.xcore.refd)"), half)
-    fb = waves.crossings(time, waves.column(table, "v(xk.fb)"), half)
-    out = waves.crossings(time, waves.column(table, "v(xk.out)"), half)
-
-    # the detector's own inputs, from its release: FB against REF through the
-    # mux's copy of the FB gate
     released = waves.crossings(time, waves.column(table, "v(rstb_pfd)"), half)
     if released.size != 1:
         raise waves.WaveError(f"RSTB_PFD rose {released.size} times, not once")
-    ref = ref[ref > released[0]]
+    refd = waves.crossings(time, waves.column(table, refd_name), half)
+    fb = waves.crossings(time, waves.column(table, fb_name), half)
     refd = refd[refd > released[0]]
-    errors = lock.pfd_errors(refd, fb, REF_PERIOD / 4)
-    start = lock.settled_at(errors, SETTLE_PS * 1e-12, SETTLE_RUN)
-    result = {"errors": errors, "start": start}
-    if start is None or start + SETTLE_RUN + 1 > errors.size:
-        result["locked"] = 0
-        return result
+    return lock.pfd_errors(refd, fb, REF_PERIOD / 4)
 
-    # injected edges: the OUT rising edge next to each REF edge after settling
-    settled_ref = ref[start:start + SETTLE_RUN + 1]
-    injected = [out[np.argmin(np.abs(out - edge))] for edge in settled_ref]
-    period_errors = lock.injected_period_errors(out, injected, RATIO)
-    result["period_err"] = lock.largest_magnitude(period_errors)
+
+def settling_run(folder, vdd, codes, curve, vstart):
+    """Preset corrected from short runs until the first valid error lies within
+    100 to 300 ps with the ring early, then the run to settling. Returns the
+    figures, the errors and VCTRL where the last cycle ends."""
+    slope = RATIO * curve["slope"]
+    short = START_CYCLES + 4
+    tries = []
+    for attempt in range(PRESET_TRIES):
+        errors, _ = settling_deck(folder, f"preset{attempt}", vdd, codes, curve, vstart, short)
+        tries.append((vstart, errors[0]))
+        if -PRESET_HIGH <= errors[0] <= -PRESET_LOW:
+            break
+        if len(tries) > 1 and tries[-1][0] != tries[-2][0]:
+            slope = (tries[-1][1] - tries[-2][1]) / (tries[-1][0] - tries[-2][0])
+        vstart += (PRESET_AIM - errors[0]) / slope
+    else:
+        raise waves.WaveError("the settling run's first valid error stayed outside 100 to 300 ps: "
+                              + ", ".join(f"{e * 1e12:.1f} ps at {v:.4f} V" for v, e in tries))
+    errors, table = settling_deck(folder, "settle", vdd, codes, curve, vstart, START_CYCLES + SETTLE_CYCLES)
+    start = lock.settled_at(errors, SETTLE_PS * 1e-12, SETTLE_RUN)
+    result = {"preset_v": vstart, "preset_runs": len(tries), "first_error": errors[0],
+              "settled": None if start is None else start + SETTLE_RUN}
+    if start is not None:
+        # VCTRL between pump events, 2 ns before each REF edge of the settled cycles
+        time = table["time"]
+        released = waves.crossings(time, waves.column(table, "v(rstb_pfd)"), vdd / 2)[0]
+        ref = waves.crossings(time, waves.column(table, "v(ref)"), vdd / 2)
+        ref = ref[ref > released][start + 1:start + SETTLE_RUN + 1]
+        result["vctrl"] = float(np.mean(np.interp(ref - 2e-9, time, waves.column(table, "v(vctrl)"))))
+    return result, errors
+
+
+# ----------------------------------------------------------------------------
+# Transistor run: started in lock, 8 counted cycles, then a reference phase step
+# ----------------------------------------------------------------------------
+
+def transistor_deck(folder, name, vdd, codes, vstart, cycles, step=False):
+    """The whole IP at N = 16 with the controller's codes held on its pins,
+    started at VCTRL = vstart. The ring's resets go before
+    the first REF edge and the detector's after the second, as the controller
+    does. With step, REF's edges from STEP_INDEX + 2 on come STEP_LATE late."""
+    band, trim, icpg = codes
+    edges = cycles + 1
+    ref = spice.stepped_clock_driver("ref", "REF", REF_PERIOD, FIRST_REF, edges,
+                                     step_at=STEP_INDEX + 2 if step else None,
+                                     step=STEP_LATE if step else 0.0, vdd="VDDB")
+    stop = FIRST_REF + cycles * REF_PERIOD + 1e-9
+    saved = "v(REF) v(xk.xcore.refd) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) v(RSTB_PFD) i(VDD)"
+    deck = "\n".join([
+        spice.preamble("lock bench, transistor run started in lock", KIT),
+        includes(),
+        top(vdd, band, trim, FIRST_REF + 1.5 * REF_PERIOD, ref, icp=tracking_icp(RATIO, icpg)),
+        f".ic v(VCTRL)={vstart:.5f}",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"save {saved}",
+        # steps of at most 25 ps: the ring's phase carries about 3 ps of step
+        # noise from cycle to cycle where K_T is steep, printed as the deck's noise
+        f"tran 10p {stop:.4g} 0 25p",
+        f"wrdata {name}.txt {saved}",
+        ".endc", ".end",
+    ])
+    spice.run(deck, name, folder)
+    table = waves.read_wrdata(folder / f"{name}.txt")
+    return detector_errors(table, vdd, "v(xk.xcore.refd)", "v(xk.fb)"), table
+
+
+def corrected_start(folder, vdd, codes, vstart, slope, known=()):
+    """VCTRL whose first valid error on transistors is within ACCEPT_PS, from
+    the settling run's VCTRL by the secant method (R46), slope being N x dT/dV.
+    Short runs end at that error; known tries of other runs give the secant too."""
+    tries = list(known)
+    ours = []
+    for attempt in range(CORRECT_TRIES):
+        errors, _ = transistor_deck(folder, f"correct{attempt}", vdd, codes, vstart, 2)
+        tries.append((vstart, errors[0]))
+        ours.append((vstart, errors[0]))
+        if abs(errors[0]) <= ACCEPT_PS * 1e-12:
+            break
+        vstart = lock.secant_start(tries, slope)
+    return min(ours, key=lambda entry: abs(entry[1]))[0], ours
+
+
+def calibrate(folder, vdd, codes, coarse, kt):
+    """The transistors' first valid error with the ring early by the fit, by
+    CALIBRATE_EARLY; a ring late by over about 220 ps loses its FB edge, so
+    each run without one is followed by one earlier again."""
+    for attempt in range(CALIBRATE_TRIES):
+        vstart = coarse + (attempt + 1) * CALIBRATE_EARLY / (RATIO * kt)
+        try:
+            errors, _ = transistor_deck(folder, f"calibrate{attempt}", vdd, codes, vstart, 2)
+        except lock.MissingEdge:
+            continue
+        return vstart, errors[0]
+    raise waves.WaveError(f"no FB edge in {CALIBRATE_TRIES} transistor runs up to "
+                          f"{vstart:.4f} V, {CALIBRATE_TRIES} x {CALIBRATE_EARLY * 1e12:.0f} ps early by the fit")
+
+
+def judge(table, errors, vdd):
+    """Count, period error, power and duty over the counted cycles, and the
+    step's first sample and correction."""
+    time = table["time"]
+    half = vdd / 2
+    ref = waves.crossings(time, waves.column(table, "v(ref)"), half)
+    out = waves.crossings(time, waves.column(table, "v(xk.out)"), half)
+    released = waves.crossings(time, waves.column(table, "v(rstb_pfd)"), half)
+    ref = ref[ref > released[0]]
+    if errors.size < STEP_INDEX + 1 + AFTER_STEP or ref.size < errors.size:
+        raise waves.WaveError(f"{errors.size} detector samples, not {STEP_INDEX + 1 + AFTER_STEP}")
+
+    # every reference cycle holds N OUT cycles; the counted ones give the period error
+    injected = [out[np.argmin(np.abs(out - edge))] for edge in ref[:errors.size]]
+    try:
+        lock.injected_period_errors(out, injected, RATIO)
+        counted = lock.injected_period_errors(out, injected[:COUNTED + 1], RATIO)
+    except waves.WaveError as error:
+        return {"count": str(error)}
+    result = {"count": "", "period_err": lock.largest_magnitude(counted)}
 
     supply = waves.column(table, "i(vdd)")
-    result["power"] = -vdd * waves.mean(time, supply, ref[-5], ref[-1])
-
+    result["power"] = -vdd * waves.mean(time, supply, ref[0], ref[COUNTED])
     clkout = waves.column(table, "v(clkout)")
-    late = time >= ref[-3]
-    duties = waves.duty_cycles(time[late], clkout[late], half)
-    result["duty1"] = waves.worst(duties, 0.5)
-    result["locked"] = 1
+    inside = (time >= ref[0]) & (time <= ref[COUNTED])
+    result["duty1"] = waves.worst(waves.duty_cycles(time[inside], clkout[inside], half), 0.5)
+
+    settled = errors[STEP_INDEX - lock.SETTLED:STEP_INDEX].mean()
+    result["step_sample"] = errors[STEP_INDEX] - settled
+    result["correction"] = errors[STEP_INDEX + 1] - settled
+    result["noise"] = lock.cycle_noise(errors, STEP_INDEX)
     return result
 
 
 # ----------------------------------------------------------------------------
-# Model from the same start
+# Model from the transistors' state, with the same step
 # ----------------------------------------------------------------------------
 
 MODEL_SEARCH = 6
 
 
-def model_response(folder, params_file, band, trim, icpg, first_error, cycles, vguess):
+def model_response(folder, params_file, codes, first_error, cycles, vguess):
     """Detector errors of the fitted model in MANUAL with the transistors' codes,
-    started where its first valid error equals the transistors' (R22). VCTRL's
-    start is found by the secant method on a few short model runs."""
+    started where its first valid error equals the transistors' (R22), with
+    the same late step at the same sample. VCTRL's start is found by the
+    secant method on a few short model runs."""
+    band, trim, icpg = codes
     binary = modelrun.build(folder)
 
-    def run(vstart, name, length):
-        log = modelrun.simulate(binary, folder, name, [
-            f"+params={params_file}", "+mode=manual", f"+n={RATIO}", f"+band={band}",
-            f"+trim={trim}", f"+icpg={icpg}", f"+cycles={length}", f"+vctrl0={vstart:.6f}"])
-        return modelrun.released_errors(log)
+    def run(vstart, name, length, step=False):
+        arguments = [f"+params={params_file}", "+mode=manual", f"+n={RATIO}", f"+band={band}",
+                     f"+trim={trim}", f"+icpg={icpg}", f"+cycles={length}", f"+vctrl0={vstart:.6f}"]
+        if step:
+            arguments += [f"+step_after={STEP_INDEX}", f"+step_ps={STEP_LATE * 1e12:.3f}"]
+        return modelrun.released_errors(modelrun.simulate(binary, folder, name, arguments))
 
     params = fit.read_params(params_file)
     guesses = [vguess, vguess + 0.01]
-    misses = [run(v, f"model_start{index}", START_CYCLES + 12)[0][0] - first_error
+    misses = [run(v, f"model_start{index}", START_CYCLES + 6)[0][0] - first_error
               for index, v in enumerate(guesses)]
     for step in range(MODEL_SEARCH):
-        if abs(misses[-1]) < 1e-12:
+        if abs(misses[-1]) < 0.1e-12:
             break
         slope = (misses[-1] - misses[-2]) / (guesses[-1] - guesses[-2])
         if slope == 0:
             raise modelrun.ModelRunError("the model's first error does not move with VCTRL")
         guesses.append(float(np.clip(guesses[-1] - misses[-1] / slope, params["vlo"] - 0.2, params["vhi"] + 0.2)))
-        misses.append(run(guesses[-1], f"model_start{step + 2}", START_CYCLES + 12)[0][0] - first_error)
-    if abs(misses[-1]) > 2e-12:
+        misses.append(run(guesses[-1], f"model_start{step + 2}", START_CYCLES + 6)[0][0] - first_error)
+    if abs(misses[-1]) > 1e-12:
         raise modelrun.ModelRunError(f"the model's first error stayed {misses[-1] * 1e12:.1f} ps "
                                      "from the transistors'")
-    errors, vlock = run(guesses[-1], "model_step", START_CYCLES + 12 + cycles)
-    return errors, vlock
+    errors, _ = run(guesses[-1], "model_step", START_CYCLES + 6 + cycles, step=True)
+    return errors, guesses[-1]
 
 
 # ----------------------------------------------------------------------------
@@ -282,24 +404,25 @@ def main():
     params_file = folder / "params.txt"
     fit.write_params(params_file, params, notes=[f"fitted at {where['corner']} from the block runs in {fitted}"])
 
-    # codes: the band and lock voltage from the fit, refined on the whole IP
+    # codes: the band and the ring's curve from the fit
     band, coarse = fit.fitted_lock(params, RATIO, REF_PERIOD)
-    vlock, kt = refine_lock_voltage(folder, band, coarse, vdd)
-    # The preset makes the ring early: a ring later at the injected edge than
-    # the mux delay and the counter's clock-to-Q (about 220 ps) loses its FB edge.
-    vstart = vlock + PHASE_STEP / (RATIO * kt)
+    grid = [params[f"grid_v{index}"] for index in range(len(fit.GRID))]
+    periods = [params[f"band{band}_t{index}"] for index in range(len(fit.GRID))]
+    near = [coarse - 0.04, coarse, coarse + 0.04]
+    curve = period_curve(near, [fit.pchip(grid, periods, v) for v in near], REF_PERIOD / RATIO)
+    kt = -curve["slope"]
     icpg = ICPG
     icp = tracking_icp(RATIO, icpg)
-    units = fit.icp_units(params, icp) * fit.scale_at(params, vlock)
+    units = fit.icp_units(params, icp) * fit.scale_at(params, coarse)
     beta = lock.loop_gain(RATIO, kt, fit.charge_gain(params, units), params["c_filter"])
     # the arbiter's balance point from the fit's own injection runs, which
     # give REF less DLO at the pins where its decision flips
     balance = -params["bb_skew"]
-    trim = trim_search(folder, vdd, balance, vlock, icp)
+    trim = trim_search(folder, vdd, balance, coarse, icp)
+    codes = (band, trim, icpg)
 
     spice.figure("band", band)
     spice.figure("vlock_fit_v", coarse)
-    spice.figure("vlock_v", vlock)
     spice.figure("kt_psv", kt * 1e12)
     spice.figure("balance_ps", balance * 1e12)
     spice.figure("trim", trim)
@@ -307,33 +430,76 @@ def main():
     spice.figure("icp", icp)
     spice.figure("beta", beta)
 
-    table, cpu = closed_loop(folder, vdd, band, trim, icpg, vstart)
-    spice.figure("deck_cpu_min", cpu / 60)
-    result = judge(table, vdd)
-    np.savetxt(folder / "pfd_errors.txt", result["errors"] * 1e12, fmt="%.3f",
-               header="FB less REF at the detector, ps, one line a reference cycle")
-    spice.figure("first_valid_error_ps", result["errors"][0] * 1e12)
-    spice.figure("locked", result["locked"])
-    if not result["locked"]:
-        print(f"no lock within {CYCLES} reference cycles; FB less REF in ps: "
-              + " ".join(f"{e * 1e12:.1f}" for e in result["errors"]), file=sys.stderr)
+    # The transistors lock some millivolts from the fit, since the injected
+    # cycle differs from a free-running one; a short transistor run with the
+    # ring early moves the behavioural ring's curve onto theirs.
+    (vcalibrate, calibration), cpu = run_cpu(calibrate, folder, vdd, codes, coarse, kt)
+    known = [(vcalibrate, calibration)]
+    curve["vlock"] = vcalibrate + calibration / (RATIO * kt)
+    spice.figure("calibrate_cpu_min", cpu / 60)
+    spice.figure("calibrate_v", vcalibrate)
+    spice.figure("calibrate_error_ps", calibration * 1e12)
+    spice.figure("vlock_v", curve["vlock"])
+
+    # settling run
+    (settle, settle_errors), cpu = run_cpu(settling_run, folder, vdd, codes, curve,
+                                           curve["vlock"] - PRESET_AIM / (RATIO * kt))
+    np.savetxt(folder / "settle_errors.txt", settle_errors * 1e12, fmt="%.3f",
+               header="settling run, behavioural ring: FB less REF at the detector, ps, a line a reference cycle")
+    spice.figure("settle_cpu_min", cpu / 60)
+    spice.figure("settle_preset_runs", settle["preset_runs"])
+    spice.figure("first_valid_error_ps", settle["first_error"] * 1e12)
+    spice.figure("settle_vctrl_v", settle["vctrl"])
+    if settle["settled"] is None:
+        spice.figure("locked", 0)
+        print(f"settling run: no settling within {SETTLE_CYCLES} reference cycles; FB less REF in ps: "
+              + " ".join(f"{e * 1e12:.1f}" for e in settle_errors), file=sys.stderr)
         return
-    spice.figure("settled_cycle", result["start"] + SETTLE_RUN)
-    spice.figure("pfd_offset_ps", result["errors"][-1] * 1e12)
-    spice.figure("period_err_ps", result["period_err"] * 1e12)
+    spice.figure("settled_cycle", settle["settled"])
+
+    # transistor run
+    (vstart, tries), cpu = run_cpu(corrected_start, folder, vdd, codes, settle["vctrl"], -RATIO * kt, known)
+    spice.figure("correct_cpu_min", cpu / 60)
+    spice.figure("correct_runs", len(tries))
+    spice.figure("start_vctrl_v", vstart)
+    cycles = 2 + STEP_INDEX + 1 + AFTER_STEP
+    (errors, table), cpu = run_cpu(transistor_deck, folder, "loop", vdd, codes, vstart, cycles, True)
+    spice.figure("deck_cpu_min", cpu / 60)
+    spice.figure("deck_cpu_min_a_cycle", cpu / 60 / (cycles + FIRST_REF / REF_PERIOD))
+    np.savetxt(folder / "pfd_errors.txt", errors * 1e12, fmt="%.3f",
+               header="transistor run: FB less REF at the detector, ps, a line a reference cycle")
+    spice.figure("accepted_error_ps", errors[0] * 1e12)
+    result = judge(table, errors, vdd)
+    if result["count"]:
+        spice.figure("locked", 0)
+        print(f"transistor run: {result['count']}", file=sys.stderr)
+        return
+    spice.figure("noise_ps", result["noise"] * 1e12)
+    spice.figure("step_sample_ps", result["step_sample"] * 1e12)
+    spice.figure("correction_ps", result["correction"] * 1e12)
+    right_sign = result["correction"] * result["step_sample"] < 0
+    spice.figure("locked", int(right_sign))
+    if not right_sign:
+        print("transistor run: the step's first correction has the step's own sign", file=sys.stderr)
     spice.figure("power_mw", result["power"] * 1e3)
     spice.figure("duty1_pct", result["duty1"] * 100)
+    if abs(errors[0]) <= READ_PS * 1e-12:
+        spice.figure("period_err_ps", result["period_err"] * 1e12)
+    else:
+        print(f"transistor run: the first valid error is {errors[0] * 1e12:.1f} ps, over "
+              f"{READ_PS:g} ps, so the period error is not read", file=sys.stderr)
 
-    # the model from the transistors' first valid error, with the same codes
-    errors = result["errors"]
-    model, model_vlock = model_response(folder, params_file, band, trim, icpg, errors[0], errors.size,
-                                        coarse + PHASE_STEP / (RATIO * kt))
+    # the model from the transistors' first valid error, with the same step
+    model, model_start = model_response(folder, params_file, codes, errors[0], errors.size,
+                                        coarse + (vstart - curve["vlock"]))
     np.savetxt(folder / "model_errors.txt", model[:errors.size] * 1e12, fmt="%.3f",
-               header="model FB less REF at the detector, ps, one line a reference cycle")
-    vctrl = waves.column(table, "v(vctrl)")
-    spice.figure("vlock_transistor_v", vctrl[-1])
-    spice.figure("vlock_model_v", model_vlock)
-    spice.figure("step_err_pct", 100 * lock.agreement(errors, model, SETTLE_RUN))
+               header="model: FB less REF at the detector, ps, a line a reference cycle")
+    spice.figure("vlock_model_v", model_start)
+    spice.figure("model_noise_ps", lock.cycle_noise(model, STEP_INDEX) * 1e12)
+    agreement, peak, first = lock.step_agreement(errors, model, STEP_INDEX, STEP_LATE)
+    spice.figure("step_peak_pct", 100 * peak)
+    spice.figure("step_change_pct", 100 * first)
+    spice.figure("step_err_pct", 100 * agreement)
 
 
 if __name__ == "__main__":

@@ -26,6 +26,10 @@ module model_tb;
   real  last_period = REF_PERIOD;
   int   cycle      = 0;
 
+  // a late phase step: the low half of cycle step_cycle lasts step_late longer
+  int   step_cycle = -1;
+  real  step_late  = 0.0;
+
   initial begin
     wait (running);
     forever begin
@@ -34,7 +38,7 @@ module model_tb;
       last_period = ref_period;
       #(0.5 * last_period * 1e12);
       ref_clk = 0;
-      #(0.5 * last_period * 1e12);
+      #((0.5 * last_period + (cycle == step_cycle ? step_late : 0.0)) * 1e12);
     end
   end
 
@@ -206,10 +210,15 @@ module model_tb;
   // ----------------------------------------------------------------------------
 
   // 1 ns after REF falls the error of the last rising edge is final
+  int step_after = -1;
+
   always @(negedge ref_clk)
     if (log_file != 0 && manual_mode) begin
       #1000;
       $fdisplay(log_file, "%0d %0d %.6e %.6e", cycle, loop.rstb_pfd, vctrl, phase_err);
+      // the step lands on valid sample step_after, counted from 0 at the first
+      if (step_after > 0 && step_cycle < 0 && loop.rstb_pfd)
+        step_cycle = cycle + step_after;
     end
 
   task automatic manual_run(int ratio, int band_code, int trim_code, int gain_code, int cycles);
@@ -273,6 +282,12 @@ module model_tb;
         if (!$value$plusargs("icpg=%d", gain_code) || gain_code < 1 || gain_code > 7)
           $fatal(1, "model_tb: +icpg missing or out of range");
         if (!$value$plusargs("cycles=%d", cycles) || cycles < 1) $fatal(1, "model_tb: no +cycles");
+        if ($value$plusargs("step_after=%d", step_after)) begin
+          if (step_after < 1 || step_after >= cycles) $fatal(1, "model_tb: +step_after out of range");
+          if (!$value$plusargs("step_ps=%f", step_late)) $fatal(1, "model_tb: +step_after without +step_ps");
+          if (!(step_late > -5000.0 && step_late < 5000.0)) $fatal(1, "model_tb: +step_ps beyond 5 ns");
+          step_late = step_late * 1e-12;
+        end
         $fdisplay(log_file, "# cycle released vctrl phase_err");
         manual_run(ratio, band_code, trim_code, gain_code, cycles);
       end

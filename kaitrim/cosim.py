@@ -123,11 +123,12 @@ def pwl(name, levels, first_edge, period, vdd, edge=50e-12):
     return f"vc_{name} c_{name} VSS PWL({' '.join(points)})"
 
 
-def controller(library, vdd, writes, reset_cycles, cycles, first_edge, period):
+def controller(library, vdd, writes, reset_cycles, cycles, first_edge, period, unused=()):
     """The controller between the IP's pins, through bridges and kit buffers.
 
     The register port and rst_n come from the bench. Every output that drives a
-    pin passes a kit buffer on the bench supply, so no bridge drives the IP."""
+    pin passes a kit buffer on the bench supply, so no bridge drives the IP.
+    Pins named in unused, which reach no block in the deck, get no buffer."""
     levels = register_levels(writes, cycles)
     levels["rst_n"] = [0 if cycle < reset_cycles else 1 for cycle in range(cycles)]
     lines = ["* controller: register port and reset from the bench"]
@@ -147,5 +148,5 @@ def controller(library, vdd, writes, reset_cycles, cycles, first_edge, period):
         f".model ctl_out dac_bridge out_low=0 out_high={vdd:.4g} t_rise=50p t_fall=50p",
     ]
     lines += [f"xb_{name} b_{name} VSS VSS VDDB VDDB {pin} sky130_fd_sc_hd__buf_2"
-              for name, pin in PINS.items()]
+              for name, pin in PINS.items() if pin not in unused]
     return "\n".join(lines)

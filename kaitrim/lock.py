@@ -11,6 +11,10 @@ from kaitrim.waves import WaveError
 # Detector error
 # ----------------------------------------------------------------------------
 
+class MissingEdge(WaveError):
+    """A REF edge with no FB edge beside it, or with more than one."""
+
+
 def pfd_errors(ref_edges, fb_edges, window):
     """FB less REF for every REF edge that has exactly one FB edge within window of it."""
     ref_edges = np.asarray(ref_edges, dtype=float)
@@ -21,9 +25,24 @@ def pfd_errors(ref_edges, fb_edges, window):
     for edge in ref_edges:
         near = fb_edges[np.abs(fb_edges - edge) < window]
         if near.size != 1:
-            raise WaveError(f"{near.size} FB edges within {window:.3g} s of the REF edge at {edge:.4g} s")
+            raise MissingEdge(f"{near.size} FB edges within {window:.3g} s of the REF edge at {edge:.4g} s")
         errors.append(near[0] - edge)
     return np.array(errors)
+
+
+def secant_start(tries, slope):
+    """VCTRL for a first valid error of zero from (VCTRL, error) tries: the
+    secant through the two tries nearest zero error, or the given slope
+    (error a volt) where that secant is less than half or over twice it."""
+    if not tries or slope == 0:
+        raise WaveError("a try and a slope are needed")
+    near = sorted(tries, key=lambda entry: abs(entry[1]))[:2]
+    (v0, e0), (v1, e1) = near if len(near) == 2 else (near[0], near[0])
+    if v1 != v0:
+        secant = (e1 - e0) / (v1 - v0)
+        if 0.5 <= secant / slope <= 2:
+            slope = secant
+    return v0 - e0 / slope
 
 
 def settled_at(errors, step, cycles):
@@ -99,32 +118,76 @@ def high_time(time, value, level, start, stop):
 # Model against transistors
 # ----------------------------------------------------------------------------
 
-def agreement(transistor, model, settled):
-    """Share by which the model's phase-step response misses the transistors'.
+STEP_CHANGE = 25e-12    # the transistors' change that picks the second share's sample
+STEP_AFTER  = 6         # samples needed after the step's own
+COUNTED     = 8         # reference cycles counted in lock before the step
+STEP_INDEX  = COUNTED + 1
+SETTLED     = 4         # samples just before the step that give the settled mean
 
-    Both sequences start at the first valid detector sample and are taken less
-    their own mean over the last `settled` samples. The share is the larger
-    of the largest difference as a share of the first valid error, and the
-    difference at the second sample as a share of the transistors' change from
-    the first sample to the second, so that a model of half the gain fails."""
-    transistor = np.asarray(transistor, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if transistor.ndim != 1 or model.ndim != 1:
-        raise WaveError("error sequences must be vectors")
-    length = min(transistor.size, model.size)
-    if settled < 1 or length < settled + 2:
-        raise WaveError(f"{length} samples are too few for a settled mean over {settled}")
-    if not (np.all(np.isfinite(transistor[:length])) and np.all(np.isfinite(model[:length]))):
+
+def step_response(errors, step_index):
+    """The loop's response to a phase step of the reference, from detector errors.
+
+    In an MDLL the next injection takes the reference's new phase, so the step
+    reaches the detector as one sample; what follows is the period error that
+    the correction left. Their sum from the step's sample on, each less the
+    settled mean before the step, is the phase still to correct: the step less
+    the correction so far, which VCTRL holds where the pump's charge follows
+    the error. The settled mean is taken over the SETTLED samples before the
+    step, since the first ones may still carry the start's own error."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1:
+        raise WaveError("an error sequence must be a vector")
+    if step_index < SETTLED or errors.size < step_index + 1 + STEP_AFTER:
+        raise WaveError(f"{errors.size} samples are too few for a settled mean before sample "
+                        f"{step_index} and {STEP_AFTER} after it")
+    if not np.all(np.isfinite(errors)):
         raise WaveError("an error sequence holds nan or inf")
-    transistor = transistor[:length] - transistor[length - settled:length].mean()
-    model = model[:length] - model[length - settled:length].mean()
-    step = abs(transistor[0])
-    change = abs(transistor[1] - transistor[0])
-    if step == 0 or change == 0:
-        raise WaveError("the transistors show no step or no correction to compare")
-    whole = float(np.max(np.abs(transistor - model))) / step
-    first = float(abs(transistor[1] - model[1])) / change
-    return max(whole, first)
+    settled = errors[step_index - SETTLED:step_index].mean()
+    return np.cumsum(errors[step_index:] - settled)
+
+
+def cycle_noise(errors, step_index):
+    """Largest change of the detector error from one cycle to the next over
+    the SETTLED samples in lock before the step."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or step_index < SETTLED or errors.size < step_index:
+        raise WaveError("too few samples in lock for the cycle-to-cycle noise")
+    settled = errors[step_index - SETTLED:step_index]
+    if not np.all(np.isfinite(settled)):
+        raise WaveError("an error sequence holds nan or inf")
+    return float(np.max(np.abs(np.diff(settled))))
+
+
+def step_agreement(transistor, model, step_index, step):
+    """Share by which the model's response to a reference phase step misses the
+    transistors', as (agreement, peak share, change share).
+
+    The peak share is the largest difference of the two responses over the
+    step. The change share is their difference at the first sample where the
+    transistors' response has moved STEP_CHANGE from its first sample, over
+    that move, so that a model of half the gain fails. Both responses are
+    compared over the transistors' length; a step late by step gives a first
+    sample near -step."""
+    if not step > 0:
+        raise WaveError(f"the step must be a positive delay, not {step}")
+    ours = step_response(transistor, step_index)
+    theirs = step_response(model, step_index)
+    if theirs.size < ours.size:
+        raise WaveError(f"the model gives {theirs.size} samples from the step, the transistors {ours.size}")
+    theirs = theirs[:ours.size]
+    for name, response in (("transistors", ours), ("model", theirs)):
+        if not -1.5 * step < response[0] < -0.5 * step:
+            raise WaveError(f"the {name}' first sample after the step is {response[0] * 1e12:.1f} ps, "
+                            f"not near -{step * 1e12:.0f} ps")
+    peak = float(np.max(np.abs(ours - theirs))) / step
+    moved = np.nonzero(np.abs(ours - ours[0]) >= STEP_CHANGE)[0]
+    if moved.size == 0:
+        raise WaveError(f"the transistors' response never moves {STEP_CHANGE * 1e12:.0f} ps from the step")
+    index = moved[0]
+    change = float(abs(ours[index] - ours[0]))
+    first = float(abs(ours[index] - theirs[index])) / change
+    return max(peak, first), peak, first
 
 
 # ----------------------------------------------------------------------------

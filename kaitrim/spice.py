@@ -118,6 +118,30 @@ def clock_driver(name, node, period, duty=0.5, delay=0.0, edge=50e-12, vdd="VDD"
     ])
 
 
+def stepped_clock_driver(name, node, period, first, cycles, step_at=None, step=0.0,
+                         duty=0.5, edge=50e-12, vdd="VDD", vss="VSS"):
+    """clock_driver's clock with its rising edges from number step_at on
+    (0 is the one at first) moved step seconds later: a phase step."""
+    if cycles < 1 or period <= 0 or not 0 < duty < 1:
+        raise SimulationError(f"a clock of {cycles} cycles at {period} s and duty {duty} is not one")
+    if step_at is not None and not 0 < step_at < cycles:
+        raise SimulationError(f"the step at edge {step_at} lies outside the {cycles} cycles")
+    if abs(step) > (1 - duty) * period - 2 * edge:
+        raise SimulationError(f"a step of {step} s does not fit the clock's low time")
+    points = ["0 0"]
+    for index in range(cycles):
+        rise = first + index * period + (step if step_at is not None and index >= step_at else 0.0)
+        fall = rise + duty * period
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {{vdd}}",
+                   f"{fall:.6e} {{vdd}}", f"{fall + edge:.6e} 0"]
+    return "\n".join([
+        f"V{name} {name}_src {vss} PWL({' '.join(points)})",
+        f"R{name} {name}_src {name}_in 50",
+        f"X{name}1 {name}_in {vss} {vss} {vdd} {vdd} {name}_mid sky130_fd_sc_hd__clkinv_2",
+        f"X{name}2 {name}_mid {vss} {vss} {vdd} {vdd} {node} sky130_fd_sc_hd__clkinv_4",
+    ])
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------

@@ -18,6 +18,7 @@ KIT = spice.DRIVER_CELLS + (
     "sky130_fd_sc_hd__buf_2",
     "sky130_fd_sc_hd__clkbuf_4",
     "sky130_fd_sc_hd__dfxtp_1",
+    "sky130_fd_sc_hd__inv_1",
 )
 
 
@@ -39,17 +40,17 @@ def switched(node, rise, vdd):
     ])
 
 
-def codes(band, trim, vdd, ratio=RATIO):
-    """Static codes with ICP equal to N."""
+def codes(band, trim, vdd, ratio=RATIO, icp=None):
+    """Static codes, with ICP equal to N unless given."""
     lines = []
-    for name, value, width in (("N", ratio, 5), ("ICP", ratio, 5),
+    for name, value, width in (("N", ratio, 5), ("ICP", ratio if icp is None else icp, 5),
                                ("TRIM", trim & 0x3F, 6), ("BAND", band, 3)):
         for node, level in zip(*bits(name, value, width)):
             lines.append(static(node, level, vdd))
     return lines
 
 
-def top(vdd, band, trim, rstb_pfd_at, clocks, ratio=RATIO, dividers=False):
+def top(vdd, band, trim, rstb_pfd_at, clocks, ratio=RATIO, dividers=False, icp=None):
     """The whole IP with static codes. The dividers are held in reset and gated
     unless asked for, and then give /3 so that the odd divider runs."""
     divider_controls = [
@@ -60,7 +61,7 @@ def top(vdd, band, trim, rstb_pfd_at, clocks, ratio=RATIO, dividers=False):
         "VDD  VDD  0 {vdd}",
         "VDDB VDDB 0 {vdd}",
         "VSS  VSS  0 0",
-        *codes(band, trim, vdd, ratio),
+        *codes(band, trim, vdd, ratio, icp),
         static("EN", 1, vdd),
         static("PUMP_EN", 1, vdd),
         static("PRESET", 0, vdd),
@@ -83,11 +84,12 @@ def instance():
         "+ N4 N3 N2 N1 N0 ICP4 ICP3 ICP2 ICP1 ICP0",
         "+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BAND2 BAND1 BAND0",
         "+ SEL5 SEL1 SEL0 CLKOUT CLKDIV EARLY QHI QMID QLO VCTRL kaitrim",
-        "* loads: the specification's buffer load and the controller's inputs",
+        "* loads: the specification's buffer load and the controller's inputs,",
+        "* whose flops' D pins are inverter inputs",
         "cclkout CLKOUT VSS 200f",
         "cclkdiv CLKDIV VSS 50f",
         "xload_div CLKDIV VSS VSS VDDB VDDB clkdiv_load sky130_fd_sc_hd__clkbuf_4",
-        *[f"xload_{net.lower()} {net} REF VSS VSS VDDB VDDB q_{net.lower()} sky130_fd_sc_hd__dfxtp_1"
+        *[f"xload_{net.lower()} {net} VSS VSS VDDB VDDB q_{net.lower()} sky130_fd_sc_hd__inv_1"
           for net in ("EARLY", "QHI", "QMID", "QLO")],
     ])
 
@@ -188,3 +190,63 @@ def lock_voltage(folder, band, vdd, ratio=RATIO):
         band += step
     raise waves.WaveError(f"no band reaches {1e-6 / target:.0f} MHz between "
                           f"{voltages[0]} and {voltages[-1]} V (last tried band {band})")
+
+
+def period_curve(voltages, periods, target):
+    """Lock voltage, slope and curvature of the quadratic through three
+    (VCTRL, period) points, at the voltage where it gives target."""
+    voltages = np.asarray(voltages, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if voltages.shape != (3,) or periods.shape != (3,) or not np.all(np.isfinite(periods)):
+        raise waves.WaveError("three finite ring periods are needed for the curve")
+    if not np.all(np.diff(voltages) > 0) or not np.all(np.diff(periods) < 0):
+        raise waves.WaveError(f"the period does not fall as VCTRL rises: {periods} at {voltages} V")
+    centre = voltages[1]
+    curve, slope, offset = np.polyfit(voltages - centre, periods, 2)
+    roots = np.roots([curve, slope, offset - target]) if curve else np.array([(target - offset) / slope])
+    roots = roots[np.isreal(roots)].real
+    inside = roots[np.abs(roots) <= 2 * (voltages[-1] - voltages[0])]
+    if inside.size == 0:
+        raise waves.WaveError(f"the ring does not reach {target * 1e9:.4g} ns near {centre:.4g} V")
+    shift = float(inside[np.argmin(np.abs(inside))])
+    return {"vlock": centre + shift, "slope": float(slope + 2 * curve * shift), "curve": float(curve)}
+
+
+# ----------------------------------------------------------------------------
+# Settling core: the loop's transistor blocks around a behavioural ring
+# ----------------------------------------------------------------------------
+
+RING_BLOCKS = ("xline", "xcopy", "xmux", "xcount")
+RING_MODEL  = Path("benches") / "ring_model.spice"
+RING_CELLS  = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_2")
+
+
+def settling_core(curve, ratio=RATIO):
+    """kaitrim_core as kaitrim_settle, with the delay line, its copy load, the
+    mux and the counter replaced by ring_model at the fitted curve."""
+    text = (SPICE_DIR / "kaitrim_core.spice").read_text()
+    kept, found, skipping = [], set(), False
+    for line in text.splitlines():
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if line.startswith("+") and skipping:
+            continue
+        skipping = first in RING_BLOCKS
+        if skipping:
+            found.add(first)
+            continue
+        if first == ".subckt":
+            line = line.replace("kaitrim_core", "kaitrim_settle", 1)
+        elif first == ".ends":
+            kept += [
+                "* behavioural ring in place of the delay line, mux and counter",
+                "xring VDD VSS RSTB REF VCTRL FB REFD DLO SELREQ FBEN OUT WINB ICOPY ring_model",
+                f"+ ratio={ratio} period={REF_PERIOD / ratio:.6e} slope={curve['slope']:.6e}"
+                f" curve={curve['curve']:.6e} vlock={curve['vlock']:.6f}",
+            ]
+            line = ".ends kaitrim_settle"
+        kept.append(line)
+    missing = sorted(set(RING_BLOCKS) - found)
+    if missing:
+        raise waves.WaveError(f"kaitrim_core has no {', '.join(missing)} to replace")
+    return "\n".join(kept) + "\n"

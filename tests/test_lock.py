@@ -56,6 +56,23 @@ def test_missing_fb_edge_fails():
         lock.pfd_errors(ref, ref[:-1] + 5e-12, 1e-9)
 
 
+def test_secant_start_of_a_line_in_either_order():
+    # error = -20 ns/V x (V - 0.9384)
+    tries = [(0.9336, 96e-12), (0.9424, -80e-12)]
+    assert lock.secant_start(tries, -17e-9) == pytest.approx(0.9384, abs=1e-7)
+    assert lock.secant_start(tries[::-1], -17e-9) == pytest.approx(0.9384, abs=1e-7)
+
+
+def test_secant_start_falls_back_on_the_slope():
+    assert lock.secant_start([(0.93, 34e-12)], -17e-9) == pytest.approx(0.932, abs=1e-7)
+    # a secant of the wrong sign, or four times the slope, is not taken
+    assert lock.secant_start([(0.93, 34e-12), (0.94, 40e-12)], -17e-9) == pytest.approx(0.932, abs=1e-7)
+    assert lock.secant_start([(0.93, 34e-12), (0.931, 34e-12 - 68e-12)], -17e-9) == \
+        pytest.approx(0.93 + 34e-12 / 17e-9, abs=1e-7)
+    with pytest.raises(WaveError):
+        lock.secant_start([], -17e-9)
+
+
 def test_settling_found_after_decay_and_not_before():
     errors = 100e-12 * 0.76 ** np.arange(40)
     index = lock.settled_at(errors, 2e-12, 8)
@@ -88,47 +105,85 @@ def test_lock_plot_needs_its_run(tmp_path):
 # Model against transistors
 # ----------------------------------------------------------------------------
 
-def first_order(step, beta, cycles, offset=0.0):
-    return offset + step * (1 - beta) ** np.arange(cycles)
+STEP = 300e-12
 
 
-def test_agreement_of_equal_responses_is_zero():
-    response = first_order(100e-12, 0.3, 24, offset=-5e-12)
-    assert lock.agreement(response, response, 8) == pytest.approx(0.0, abs=1e-9)
+def mdll_step(beta, before=9, after=8, offset=-3e-12, noise=0.0, seed=1):
+    """Detector errors of a first-order MDLL in lock, then a late reference
+    phase step: one sample of -STEP, then the period error its correction left."""
+    phase = -STEP * (1 - beta) ** np.arange(after + 1)
+    errors = np.concatenate([np.zeros(before), np.diff(phase, prepend=0.0)]) + offset
+    if noise:
+        errors = errors + np.random.default_rng(seed).uniform(-noise, noise, errors.size)
+    return errors
 
 
-def test_agreement_ignores_static_offsets():
-    transistor = first_order(100e-12, 0.3, 24, offset=-5e-12)
-    model = first_order(100e-12, 0.3, 24, offset=+7e-12)
-    assert lock.agreement(transistor, model, 8) < 0.01
+def test_step_response_is_the_phase_left_to_correct():
+    response = lock.step_response(mdll_step(0.2, offset=7e-12), 9)
+    assert response == pytest.approx(-STEP * 0.8 ** np.arange(9), abs=1e-16)
 
 
-def test_half_gain_model_fails_on_the_second_sample():
-    transistor = first_order(100e-12, 0.3, 40)
-    model = first_order(100e-12, 0.15, 40)
-    share = lock.agreement(transistor, model, 8)
-    # the second sample misses by half the transistors' correction
-    assert share == pytest.approx(0.5, rel=0.05)
-    # both orders give a large figure
-    assert lock.agreement(model, transistor, 8) > 0.4
+def test_known_answer_of_both_shares():
+    # responses -300 x 0.8^k and -300 x 0.9^k: 60 ps moved at the second sample
+    ours, theirs = mdll_step(0.2), mdll_step(0.1, offset=4e-12)
+    agreement, peak, first = lock.step_agreement(ours, theirs, 9, STEP)
+    k = np.arange(9)
+    assert peak == pytest.approx(np.max(0.9 ** k - 0.8 ** k), rel=1e-9)
+    assert first == pytest.approx(30 / 60, rel=1e-9)
+    assert agreement == pytest.approx(0.5, rel=1e-9)
 
 
-def test_double_gain_model_fails_too():
-    transistor = first_order(100e-12, 0.2, 40)
-    model = first_order(100e-12, 0.4, 40)
-    assert lock.agreement(transistor, model, 8) == pytest.approx(1.0, rel=0.02)
+@pytest.mark.parametrize("beta", [0.06, 0.15, 0.4])
+def test_known_gain_with_two_ps_of_noise_passes(beta):
+    ours = mdll_step(beta, noise=2e-12, seed=3)
+    theirs = mdll_step(beta, offset=5e-12)
+    assert lock.step_agreement(ours, theirs, 9, STEP)[0] < 0.2
 
 
-def test_agreement_refuses_short_flat_or_garbled_sequences():
-    response = first_order(100e-12, 0.3, 24)
+@pytest.mark.parametrize("beta", [0.06, 0.15, 0.4])
+def test_half_gain_model_fails_in_either_order(beta):
+    full, half = mdll_step(beta, noise=2e-12, seed=5), mdll_step(beta / 2)
+    assert lock.step_agreement(full, half, 9, STEP)[0] > 0.2
+    assert lock.step_agreement(mdll_step(beta / 2, noise=2e-12, seed=5), mdll_step(beta), 9, STEP)[0] > 0.2
+
+
+def test_double_gain_model_fails():
+    assert lock.step_agreement(mdll_step(0.15), mdll_step(0.3), 9, STEP)[0] > 0.2
+
+
+def test_agreement_refuses_short_garbled_or_missing_steps():
+    good = mdll_step(0.2)
     with pytest.raises(WaveError):
-        lock.agreement(response[:5], response[:5], 8)
+        lock.step_agreement(good[:14], good[:14], 9, STEP)
+    garbled = good.copy()
+    garbled[11] = np.nan
     with pytest.raises(WaveError):
-        lock.agreement(np.zeros(24), response, 8)
-    garbled = response.copy()
-    garbled[3] = np.nan
+        lock.step_agreement(garbled, good, 9, STEP)
     with pytest.raises(WaveError):
-        lock.agreement(garbled, response, 8)
+        lock.step_agreement(good, good[:-2], 9, STEP)
+    # an early step, and no step at all
+    with pytest.raises(WaveError):
+        lock.step_agreement(-good, -good, 9, STEP)
+    with pytest.raises(WaveError):
+        lock.step_agreement(np.zeros(18), good, 9, STEP)
+    # a loop that never corrects
+    with pytest.raises(WaveError):
+        lock.step_agreement(mdll_step(0.0), mdll_step(0.0), 9, STEP)
+
+
+def test_cycle_noise_is_the_largest_change_just_before_the_step():
+    # the start's own error at the first samples does not count
+    errors = np.array([20.0, 9.0, 1.0, 3.0, 2.5, -1.5, -300.0]) * 1e-12
+    assert lock.cycle_noise(errors, 6) == pytest.approx(4e-12)
+    assert lock.cycle_noise(np.array([20.0, 9.0, -1.5, 2.5, 3.0, 1.0, -300.0]) * 1e-12, 6) == pytest.approx(4e-12)
+    with pytest.raises(WaveError):
+        lock.cycle_noise(errors[:3], 3)
+
+
+def test_settled_mean_skips_the_start():
+    errors = mdll_step(0.2, offset=-3e-12)
+    errors[:4] += np.array([20.0, 12.0, 7.0, 4.0]) * 1e-12
+    assert lock.step_response(errors, 9) == pytest.approx(-STEP * 0.8 ** np.arange(9), abs=1e-16)
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,9 @@
 # test_spice.py    header reading of the bench runner
 # ----------------------------------------------------------------------------
 
+import re
+
+import numpy as np
 import pytest
 
 from kaitrim import spice
@@ -88,3 +91,34 @@ def test_tran_rounds_the_step_as_written():
 def test_tran_refuses_times_not_positive(times):
     with pytest.raises(spice.SimulationError):
         spice.tran(*times)
+
+
+# ----------------------------------------------------------------------------
+# Stepped clock
+# ----------------------------------------------------------------------------
+
+def pwl_rises(text):
+    points = re.search(r"PWL\((.*)\)", text).group(1).split()
+    times = [float(value) for value in points[0::2]]
+    levels = points[1::2]
+    return [times[index - 1] for index in range(1, len(times)) if levels[index - 1] == "0" and levels[index] != "0"]
+
+
+def test_stepped_clock_moves_every_edge_from_the_step_on():
+    text = spice.stepped_clock_driver("ref", "REF", 20e-9, 5e-9, 6, step_at=3, step=300e-12)
+    rises = np.array(pwl_rises(text))
+    expected = 5e-9 + 20e-9 * np.arange(6) + np.where(np.arange(6) >= 3, 300e-12, 0.0)
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert "R" + "ref ref_src ref_in 50" in text
+
+
+def test_unstepped_clock_is_periodic():
+    rises = np.diff(pwl_rises(spice.stepped_clock_driver("ref", "REF", 20e-9, 5e-9, 4)))
+    assert rises == pytest.approx([20e-9] * 3, abs=1e-15)
+
+
+@pytest.mark.parametrize("arguments", [dict(step_at=0, step=1e-10), dict(step_at=6, step=1e-10),
+                                       dict(step_at=2, step=11e-9)])
+def test_stepped_clock_refuses_steps_it_cannot_draw(arguments):
+    with pytest.raises(spice.SimulationError):
+        spice.stepped_clock_driver("ref", "REF", 20e-9, 5e-9, 6, **arguments)
