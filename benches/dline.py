@@ -42,7 +42,7 @@ def measure(folder, vdd, runs):
 
 def simulate(where, runs, name, length=1.0, lengths=None):
     deck = "\n".join([
-        spice.preamble("dline: delay_line and injection_mux ring, every band at VLO, VMID and VHI", kit=KIT),
+        spice.preamble("dline: delay_line and injection_mux ring, every band beside VLO and VHI and at VMID", kit=KIT),
         dline.netlist(),
         "",
         dline.control(runs, where["vdd"], length=length, lengths=lengths),

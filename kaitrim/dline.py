@@ -12,7 +12,7 @@ VMID    = 0.9
 VHI     = 1.25
 STEP    = 0.025
 SETTLE  = 5            # OUT cycles dropped after the start
-MINIMUM = 6            # whole cycles needed for a period
+MINIMUM = 4            # whole cycles needed for a period
 FLOW    = 320.0        # design range, MHz
 FHIGH   = 1000.0
 FPOWER  = 800.0
@@ -32,15 +32,22 @@ class TooFewCycles(DlineError):
 
 ENDS = (("lo", VLO), ("mid", VMID), ("hi", VHI))
 
+# the band whose runs size the others', and the one band run in a pair at VMID
+SIZING_BAND = 4
+
 
 def points():
-    """Every (band, VCTRL) run: a step either side of each window end and VMID.
+    """Every (band, VCTRL) run: a step either side of VLO and VHI, and VMID.
 
-    The period at the point itself is the mean of the two, which is exact to
-    the second order, so the point is not run on its own."""
+    The period at a window end is the mean of the two beside it, which is exact
+    to the second order. VMID is run once, but the sizing band keeps a pair
+    there, since its slope sets every other band's (mid_slope)."""
     runs = []
     for band in BANDS:
         for _, end in ENDS:
+            if end == VMID and band != SIZING_BAND:
+                runs.append((band, VMID))
+                continue
             for offset in (-STEP, STEP):
                 runs.append((band, round(end + offset, 4)))
     return runs
@@ -52,6 +59,14 @@ def pair(periods, band, end):
         return periods[(band, round(end - STEP, 4))], periods[(band, round(end + STEP, 4))]
     except KeyError as missing:
         raise DlineError(f"no run at band {band}, VCTRL {missing}") from None
+
+
+def level(table, band, vctrl):
+    """A run's figure at vctrl, or the mean of the two runs a step either side."""
+    key = (band, round(vctrl, 4))
+    if key in table:
+        return table[key]
+    return sum(pair(table, band, vctrl)) / 2
 
 
 def run_name(band, vctrl):
@@ -70,8 +85,9 @@ PERIOD_TYPICAL = {
     VMID: (4.77e-9, 3.80e-9, 2.96e-9, 2.33e-9, 1.94e-9, 1.56e-9, 1.28e-9, 1.08e-9),
     VHI:  (3.62e-9, 2.89e-9, 2.27e-9, 1.81e-9, 1.53e-9, 1.25e-9, 1.05e-9, 0.91e-9),
 }
-SLOWEST = 1.4
-START = 2e-9
+SLOWEST  = 1.4
+START    = 2e-9
+REF_EDGE = 50e-12
 
 
 def typical(band, vctrl):
@@ -84,7 +100,7 @@ def stop_time(band, vctrl, length=1.0):
 
 
 def max_step(band, vctrl):
-    return typical(band, vctrl) / 100
+    return float(f"{typical(band, vctrl) / 100:.3g}")
 
 
 def bits(band):
@@ -118,7 +134,7 @@ def netlist():
         "XRSB RSTB_SRC VSS VSS VDD VDD RSTB sky130_fd_sc_hd__buf_1",
         "",
         "* one REF edge at 2 ns, then held high",
-        spice.clock_driver("ref", "REF", 1e-6, duty=0.9, delay=2e-9),
+        spice.clock_driver("ref", "REF", 1e-6, duty=0.9, delay=START, edge=REF_EDGE),
         "",
         "* blocks",
         "XBIAS VDD VSS EN IREF IFLOOR VMID VHI VLO bias",
@@ -162,12 +178,17 @@ def control(runs, vdd, folder=".", length=1.0, lengths=None):
     for band, vctrl in runs:
         b2, b1, b0 = (vdd * bit for bit in bits(band))
         stop = stop_time(band, vctrl, length if lengths is None else lengths[(band, vctrl)])
+        step = max_step(band, vctrl)
+        # A fast band steps at the largest step all the way from half a step
+        # after the REF edge, its last breakpoint. Band 5 at 1.225 V stopped
+        # on that grid and failed on a time step too small, so the stop is
+        # put half a step off it.
         lines += [
             f"alter VB2 dc = {b2:.4g}",
             f"alter VB1 dc = {b1:.4g}",
             f"alter VB0 dc = {b0:.4g}",
             f"alter VCT dc = {vctrl:.4g}",
-            spice.tran(5e-12, stop, max_step(band, vctrl)),
+            spice.tran(5e-12, stop, step, START + REF_EDGE + step / 2),
             f"wrdata {folder}/{run_name(band, vctrl)}.txt v(OUT) i(VDDL) i(VICOPY)",
             "destroy all",
         ]
@@ -177,9 +198,10 @@ def control(runs, vdd, folder=".", length=1.0, lengths=None):
 
 # At a corner every band slows by about the same share at a given VCTRL, while
 # VCTRL alone moves that share from 0.7 to 1.4, so one band's runs size the
-# others' at each VCTRL, with a margin for the spread between bands.
-SIZING_BAND = 4
-MARGIN      = 1.25
+# others' at each VCTRL. The bands' shares differed from the sizing band's by
+# up to 1% at tt and 3% at ss_125C_1v71, and a run sized exactly still ends
+# half a cycle or more after the last edge it reads, so the margin is small.
+MARGIN = 1.05
 
 
 def sizing_points():
@@ -192,8 +214,8 @@ def sized_lengths(periods, runs, margin=MARGIN):
     lengths = {}
     for band, vctrl in runs:
         try:
-            measured = periods[(SIZING_BAND, vctrl)]
-        except KeyError:
+            measured = level(periods, SIZING_BAND, vctrl)
+        except DlineError:
             raise DlineError(f"no band {SIZING_BAND} run at {vctrl} V to size band {band}") from None
         if not measured > 0:
             raise DlineError(f"band {SIZING_BAND} period at {vctrl} V is {measured}")
@@ -235,13 +257,68 @@ def mean_current(time, out, current, vdd):
     return np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0])
 
 
+# ----------------------------------------------------------------------------
+# Slopes
+# ----------------------------------------------------------------------------
+
+def quartic_slope(voltages, periods, at):
+    """dT/dV at `at` of the quartic through five (VCTRL, period) points."""
+    voltages = np.asarray(voltages, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if voltages.shape != (5,) or periods.shape != (5,):
+        raise DlineError(f"a quartic needs five points, not {voltages.size} and {periods.size}")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(periods)) and np.all(periods > 0)):
+        raise DlineError("a period or VCTRL for the quartic is not a finite positive number")
+    if np.min(np.diff(np.sort(voltages))) < STEP / 2:
+        raise DlineError(f"the quartic's VCTRL points {voltages} are not distinct")
+    return float(np.polyfit(voltages - at, periods, 4)[-2])
+
+
+def five_points(periods, band):
+    """The runs beside VLO and VHI and the period at VMID, for the quartic."""
+    voltages = [VLO - STEP, VLO + STEP, VMID, VHI - STEP, VHI + STEP]
+    values = [*pair(periods, band, VLO), level(periods, band, VMID), *pair(periods, band, VHI)]
+    return voltages, values
+
+
+# A band run once at VMID takes its slope there from the quartic through its
+# five periods (the pairs beside VLO and VHI and the VMID run). That slope is
+# then scaled by the sizing band's slope from its VMID pair over the sizing
+# band's own quartic slope. The quartic alone reads 11 to 16% steep at VMID,
+# because the curve bends sharply between the window ends. Every band's period
+# is close to an affine function of another band's, and the fit is linear in
+# the periods, so every band's quartic misses by nearly the same share. On runs
+# with a VMID pair in every band, the scaled slope was within 1.2% of the
+# pair's at tt_025C_1v80 and ss_125C_1v71.
+def mid_slope(periods, band):
+    """-dT/dV at VMID, from the VMID pair if the band has one."""
+    try:
+        below, above = pair(periods, band, VMID)
+        return (below - above) / (2 * STEP)
+    except DlineError:
+        pass
+    below, above = pair(periods, SIZING_BAND, VMID)
+    measured = (below - above) / (2 * STEP)
+    reference = -quartic_slope(*five_points(periods, SIZING_BAND), VMID)
+    if not (measured > 0 and reference > 0):
+        raise DlineError(f"band {SIZING_BAND} is not faster at a higher VCTRL about VMID")
+    return -quartic_slope(*five_points(periods, band), VMID) * measured / reference
+
+
+def slope(periods, band, end):
+    """K_T, the period's fall per volt of VCTRL, at a window point."""
+    if end == VMID:
+        return mid_slope(periods, band)
+    below, above = pair(periods, band, end)
+    return (below - above) / (2 * STEP)
+
+
 def loop_gain(periods, copies, band, end):
     """K_T/T at a window point, and M, K_T/T times the copy's current there."""
-    below, above = pair(periods, band, end)
-    relative = (below - above) / (2 * STEP) / ((below + above) / 2)
+    relative = slope(periods, band, end) / level(periods, band, end)
     if copies is None:
         return relative, None
-    current = sum(pair(copies, band, end)) / 2
+    current = level(copies, band, end)
     if not current > 0:
         raise DlineError(f"band {band} at {end} V: ICOPY is {current:.3g} A, not a current out of the line")
     return relative, relative * current
@@ -255,13 +332,13 @@ def summarize(periods, copies=None):
     gains = []
     for band in BANDS:
         for tag, end in ENDS:
-            below, above = pair(periods, band, end)
-            if not above < below:
+            kt = slope(periods, band, end)
+            if not kt > 0:
                 raise DlineError(f"band {band} at {end} V: a higher VCTRL is not faster")
-            centre = (below + above) / 2
+            centre = level(periods, band, end)
             frequency[(band, tag)] = 1e-6 / centre
             figures[f"f{band}_{tag}_mhz"] = 1e-6 / centre
-            figures[f"kt{band}_{tag}_psv"] = 1e12 * (below - above) / (2 * STEP)
+            figures[f"kt{band}_{tag}_psv"] = 1e12 * kt
             relative, gain = loop_gain(periods, copies, band, end)
             figures[f"nkt{band}_{tag}_nsv"] = 1e9 * T_REF * relative
             if gain is not None:
@@ -275,7 +352,7 @@ def summarize(periods, copies=None):
     figures["span_min"] = min(figures[f"span{band}"] for band in BANDS)
     if gains:
         for tag, end in ENDS:
-            figures[f"icopy_{tag}_ua"] = 1e6 * sum(pair(copies, BANDS[0], end)) / 2
+            figures[f"icopy_{tag}_ua"] = 1e6 * level(copies, BANDS[0], end)
         figures["m_min_uav"] = 1e6 * min(gains)
         figures["m_max_uav"] = 1e6 * max(gains)
         figures["m_flat_pct"] = 100.0 * (max(gains) - min(gains)) / (max(gains) + min(gains))
@@ -304,9 +381,9 @@ def summarize(periods, copies=None):
 def nearest(periods, target_mhz=FPOWER):
     """The (band, window end) whose frequency is nearest the target."""
     ends = [(band, end) for band in BANDS for _, end in ENDS]
-    return min(ends, key=lambda key: abs(2e-6 / sum(pair(periods, *key)) - target_mhz))
+    return min(ends, key=lambda key: abs(1e-6 / level(periods, *key) - target_mhz))
 
 
 def end_power(powers, band, end):
-    """Supply power at a window end, the mean of the two runs beside it."""
-    return sum(pair(powers, band, end)) / 2
+    """Supply power at a window point, from its run or the two beside it."""
+    return level(powers, band, end)

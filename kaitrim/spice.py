@@ -149,17 +149,17 @@ def run(deck, name, folder):
     return text
 
 
-def tran(step, stop, max_step):
+def tran(step, stop, max_step, origin=0.0):
     """ngspice's tran line at steps of at most max_step, its stop moved later
-    by less than a step, to half a step past a multiple of max_step.
+    by less than a step, to half a step past the grid of max_step through origin.
 
     Where nothing switches faster than max_step allows, ngspice steps on a grid
-    of max_step from 0, and a stop on that grid leaves a last step of a few
-    ulps, at which the run fails on a time step too small."""
-    if not (step > 0 and stop > 0 and max_step > 0):
-        raise SimulationError(f"tran needs positive times, not {step}, {stop}, {max_step}")
+    of max_step from 0, or from a breakpoint, and a stop on that grid leaves a
+    last step of a few ulps, at which the run fails on a time step too small."""
+    if not (step > 0 and stop > 0 and max_step > 0 and 0 <= origin < stop):
+        raise SimulationError(f"tran needs positive times, not {step}, {stop}, {max_step}, {origin}")
     largest = float(f"{max_step:.3g}")
-    moved = (math.floor(stop / largest) + 0.5) * largest
+    moved = origin + (math.floor((stop - origin) / largest) + 0.5) * largest
     if moved < stop:
         moved += largest
     return f"tran {step:.4g} {moved:.9g} 0 {largest:.3g}"

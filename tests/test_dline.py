@@ -70,7 +70,9 @@ def test_longer_runs_stop_later():
     usual = dline.stop_time(0, dline.VLO)
     assert dline.stop_time(0, dline.VLO, 3.0) - dline.START == pytest.approx(3 * (usual - dline.START))
     deck = dline.control([(0, 0.525)], 1.8, length=3.0)
-    assert spice.tran(5e-12, dline.stop_time(0, 0.525, 3.0), dline.max_step(0, 0.525)) in deck
+    step = dline.max_step(0, 0.525)
+    origin = dline.START + dline.REF_EDGE + step / 2
+    assert spice.tran(5e-12, dline.stop_time(0, 0.525, 3.0), step, origin) in deck
 
 
 def test_flat_output_fails():
@@ -135,12 +137,14 @@ def test_slower_at_higher_vctrl_fails():
         dline.summarize(periods)
 
 
-def test_runs_straddle_each_window_end_and_vmid():
+def test_runs_straddle_each_window_end_and_run_once_at_vmid():
     runs = dline.points()
-    assert len(runs) == 48
+    assert len(runs) == 41 and len(set(runs)) == 41
     assert (0, round(dline.VLO - dline.STEP, 4)) in runs and (7, round(dline.VHI + dline.STEP, 4)) in runs
-    assert (5, round(dline.VMID - dline.STEP, 4)) in runs and (5, round(dline.VMID + dline.STEP, 4)) in runs
-    assert (3, dline.VLO) not in runs and (3, dline.VMID) not in runs
+    assert (5, dline.VMID) in runs and (5, round(dline.VMID + dline.STEP, 4)) not in runs
+    sizing = dline.SIZING_BAND
+    assert (sizing, round(dline.VMID - dline.STEP, 4)) in runs and (sizing, round(dline.VMID + dline.STEP, 4)) in runs
+    assert (sizing, dline.VMID) not in runs and (3, dline.VLO) not in runs
 
 
 def test_swapped_bands_fail():
@@ -173,11 +177,17 @@ def test_power_end_nearest_800_mhz():
 
 def test_sized_lengths_follow_the_sizing_band_at_each_voltage():
     # the sizing band 1.3x slow at VHI + STEP: a band 0 run there is sized at
-    # 1.25 x 1.3 typical periods a cycle, against the usual SLOWEST
+    # MARGIN x 1.3 typical periods a cycle, against the usual SLOWEST
     vctrl = round(dline.VHI + dline.STEP, 4)
     periods = {(dline.SIZING_BAND, vctrl): 1.3 * dline.typical(dline.SIZING_BAND, vctrl)}
     lengths = dline.sized_lengths(periods, [(0, vctrl)])
-    assert lengths[(0, vctrl)] * dline.SLOWEST == pytest.approx(1.25 * 1.3)
+    assert lengths[(0, vctrl)] * dline.SLOWEST == pytest.approx(dline.MARGIN * 1.3)
+    # a VMID run from the mean of the sizing band's pair there, 1.2x and 1.4x slow
+    typical = dline.typical(dline.SIZING_BAND, dline.VMID)
+    periods = {(dline.SIZING_BAND, round(dline.VMID - dline.STEP, 4)): 1.4 * typical,
+               (dline.SIZING_BAND, round(dline.VMID + dline.STEP, 4)): 1.2 * typical}
+    lengths = dline.sized_lengths(periods, [(6, dline.VMID)])
+    assert lengths[(6, dline.VMID)] * dline.SLOWEST == pytest.approx(dline.MARGIN * 1.3)
     with pytest.raises(dline.DlineError):
         dline.sized_lengths(periods, [(0, dline.VLO)])
     with pytest.raises(dline.DlineError):
@@ -209,10 +219,14 @@ def test_span_is_each_band_high_over_low():
 def test_nkt_is_reference_period_times_relative_slope():
     periods = curve(fmin=300e6, step=1.3, ratio=1.5)
     figures = dline.summarize(periods)
-    below = periods[(2, round(dline.VMID - dline.STEP, 4))]
-    above = periods[(2, round(dline.VMID + dline.STEP, 4))]
+    below = periods[(dline.SIZING_BAND, round(dline.VMID - dline.STEP, 4))]
+    above = periods[(dline.SIZING_BAND, round(dline.VMID + dline.STEP, 4))]
     relative = (below - above) / (2 * dline.STEP) / ((below + above) / 2)
-    assert figures["nkt2_mid_nsv"] == pytest.approx(20 * relative, rel=1e-9)
+    assert figures[f"nkt{dline.SIZING_BAND}_mid_nsv"] == pytest.approx(20 * relative, rel=1e-9)
+    # band 2 once at VMID: its linear curve's slope over its period there
+    slow = 1 / (300e6 * 1.3 ** 2)
+    relative = (slow - slow / 1.5) / (dline.VHI - dline.VLO) / periods[(2, dline.VMID)]
+    assert figures["nkt2_mid_nsv"] == pytest.approx(20 * relative, rel=1e-6)
     # a linear period of 1/300 MHz down to a third less over 0.7 V: 0.476 /V at VLO, 9.52 ns/V
     assert figures["nkt0_lo_nsv"] == pytest.approx(20 * (1 / 3) / 0.7, rel=1e-3)
 
@@ -234,7 +248,7 @@ def test_m_needs_a_copy_out_of_the_line():
     copies = {key: 10e-6 for key in periods}
     flat = dline.summarize(periods, copies)
     assert "m3_mid_uav" in flat and "m3_mid_uav" not in dline.summarize(periods)
-    key = (3, round(dline.VMID + dline.STEP, 4))
+    key = (3, dline.VMID)
     with pytest.raises(dline.DlineError, match="ICOPY"):
         dline.summarize(periods, {**copies, key: -30e-6})
     missing = {other: value for other, value in copies.items() if other != key}
@@ -248,3 +262,69 @@ def test_mean_current_over_whole_cycles():
     assert dline.mean_current(time, value, ripple, 1.8) == pytest.approx(10e-6, rel=1e-3)
     with pytest.raises(dline.TooFewCycles):
         dline.mean_current(*clock(1e-9, cycles=5), np.full(clock(1e-9, cycles=5)[0].size, 1e-5), 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Slope at VMID
+# ----------------------------------------------------------------------------
+
+def test_quartic_slope_of_a_quartic():
+    voltages = [0.525, 0.575, 0.9, 1.225, 1.275]
+    for sign in (1, -1):
+        periods = [5e-9 + sign * (1e-9 * (v - 0.9) - 2e-9 * (v - 0.9) ** 2 + 3e-9 * (v - 0.9) ** 4)
+                   for v in voltages]
+        assert dline.quartic_slope(voltages, periods, 0.9) == pytest.approx(sign * 1e-9, rel=1e-9)
+        assert dline.quartic_slope(voltages, periods, 1.0) == pytest.approx(
+            sign * (1e-9 - 4e-10 + 12e-9 * 0.1 ** 3), rel=1e-9)
+
+
+def test_quartic_slope_needs_five_distinct_finite_points():
+    voltages = [0.525, 0.575, 0.9, 1.225, 1.275]
+    periods = [8e-9, 7.5e-9, 5e-9, 3.6e-9, 3.5e-9]
+    with pytest.raises(dline.DlineError, match="five"):
+        dline.quartic_slope(voltages[:4], periods[:4], 0.9)
+    with pytest.raises(dline.DlineError, match="distinct"):
+        dline.quartic_slope([0.525, 0.525, 0.9, 1.225, 1.275], periods, 0.9)
+    for bad in (float("nan"), 0.0, -5e-9):
+        with pytest.raises(dline.DlineError, match="finite"):
+            dline.quartic_slope(voltages, periods[:2] + [bad] + periods[3:], 0.9)
+
+
+def affine_curves():
+    """Each band's period a scale and an offset of one curve that bends sharply."""
+    def shape(vctrl):
+        return 1e-9 / (vctrl - 0.25)
+    scales = {band: 1.25 ** -band for band in dline.BANDS}
+    offsets = {band: 0.2e-9 * (1 + 0.1 * band) for band in dline.BANDS}
+    periods = {(band, vctrl): scales[band] * shape(vctrl) + offsets[band] for band, vctrl in dline.points()}
+    central = (shape(dline.VMID - dline.STEP) - shape(dline.VMID + dline.STEP)) / (2 * dline.STEP)
+    return periods, {band: scales[band] * central for band in dline.BANDS}
+
+
+def test_slope_at_vmid_is_the_quartic_scaled_by_the_sizing_band():
+    periods, expected = affine_curves()
+    figures = dline.summarize(periods)
+    for band in dline.BANDS:
+        assert figures[f"kt{band}_mid_psv"] == pytest.approx(1e12 * expected[band], rel=1e-6)
+    # the quartic alone is far off here, so the scaling is what the test checks
+    alone = -dline.quartic_slope(*dline.five_points(periods, 0), dline.VMID)
+    assert abs(alone / expected[0] - 1) > 0.05
+    relative = expected[6] / periods[(6, dline.VMID)]
+    assert figures["nkt6_mid_nsv"] == pytest.approx(20 * relative, rel=1e-6)
+
+
+def test_slope_at_vmid_without_the_sizing_band_pair_fails():
+    periods, _ = affine_curves()
+    del periods[(dline.SIZING_BAND, round(dline.VMID + dline.STEP, 4))]
+    with pytest.raises(dline.DlineError):
+        dline.mid_slope(periods, 2)
+    periods, _ = affine_curves()
+    below = (dline.SIZING_BAND, round(dline.VMID - dline.STEP, 4))
+    above = (dline.SIZING_BAND, round(dline.VMID + dline.STEP, 4))
+    periods[below], periods[above] = periods[above], periods[below]
+    with pytest.raises(dline.DlineError, match="not faster"):
+        dline.mid_slope(periods, 2)
+    periods, _ = affine_curves()
+    periods[(2, dline.VMID)] = float("inf")
+    with pytest.raises(dline.DlineError, match="finite"):
+        dline.summarize(periods)

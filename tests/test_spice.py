@@ -84,7 +84,20 @@ def test_tran_rounds_the_step_as_written():
     assert (stop / step) % 1 == pytest.approx(0.5, abs=1e-6)
 
 
-@pytest.mark.parametrize("times", [(0, 1e-9, 1e-11), (5e-12, -1e-9, 1e-11), (5e-12, 1e-9, 0)])
+def test_tran_stop_off_a_grid_through_origin():
+    # a grid from half a step after 2.05 ns, as a ring after its last breakpoint
+    origin = 2.05e-9 + 0.5 * 1.25e-11
+    for wanted in (15.1e-9, 15.14375e-9, 20.8e-9):
+        stop, step = stop_of(spice.tran(5e-12, wanted, 1.25e-11, origin))
+        assert wanted <= stop < wanted + step
+        assert ((stop - origin) / step) % 1 == pytest.approx(0.5, abs=1e-6)
+        steps = (stop - 2.05e-9) / step
+        assert steps == pytest.approx(round(steps), abs=1e-6)
+    assert spice.tran(5e-12, 25.6e-9, 2e-11, 0.0) == spice.tran(5e-12, 25.6e-9, 2e-11)
+
+
+@pytest.mark.parametrize("times", [(0, 1e-9, 1e-11), (5e-12, -1e-9, 1e-11), (5e-12, 1e-9, 0),
+                                   (5e-12, 1e-9, 1e-11, 2e-9), (5e-12, 1e-9, 1e-11, -1e-12)])
 def test_tran_refuses_times_not_positive(times):
     with pytest.raises(spice.SimulationError):
         spice.tran(*times)
