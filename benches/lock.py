@@ -37,7 +37,7 @@ SETTLE_CYCLES = 40
 
 # The transistor run starts in lock, its VCTRL corrected from its own first
 # valid error, then counts 8 reference cycles and takes the step.
-CALIBRATE_EARLY = 300e-12
+CALIBRATE_EARLY = 400e-12
 CALIBRATE_TRIES = 3
 ACCEPT_PS       = 5.0
 READ_PS         = 10.0
@@ -195,9 +195,9 @@ def settling_deck(folder, name, vdd, codes, curve, vstart, cycles):
         f".nodeset v(xk.vhi)={vdd:.4g} v(xk.vmid)={vdd:.4g} v(xk.vlo)=0",
         ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
         f"save {saved}",
-        # steps of at most 100 ps: the behavioural ring's edges come within
-        # 2 ps of those at 50 ps, at half the CPU
-        f"tran 10p {stop:.4g} 0 100p",
+        # steps of at most 50 ps: at 100 ps the first errors came within 2 ps
+        # at tt, but at ff_n40C_1v89 the settled error moved 2 to 4 ps a cycle
+        f"tran 10p {stop:.4g} 0 50p",
         f"wrdata {name}.txt {saved}",
         ".endc", ".end",
     ])
@@ -303,8 +303,10 @@ def corrected_start(folder, vdd, codes, vstart, slope, known=()):
 
 def calibrate(folder, vdd, codes, coarse, kt):
     """The transistors' first valid error with the ring early by the fit, by
-    CALIBRATE_EARLY; a ring late by over about 220 ps loses its FB edge, so
-    each run without one is followed by one earlier again."""
+    CALIBRATE_EARLY, which the transistors' lock lay close to at tt, ss and ff
+    (they gave 86 to 112 ps late at 300 ps early). A ring late by over about
+    220 ps loses its FB edge, so each run without one is followed by one
+    earlier again."""
     for attempt in range(CALIBRATE_TRIES):
         vstart = coarse + (attempt + 1) * CALIBRATE_EARLY / (RATIO * kt)
         try:
@@ -415,31 +417,35 @@ def main():
     icp = tracking_icp(RATIO, icpg)
     units = fit.icp_units(params, icp) * fit.scale_at(params, coarse)
     beta = lock.loop_gain(RATIO, kt, fit.charge_gain(params, units), params["c_filter"])
-    # the arbiter's balance point from the fit's own injection runs, which
-    # give REF less DLO at the pins where its decision flips
-    balance = -params["bb_skew"]
-    trim = trim_search(folder, vdd, balance, coarse, icp)
-    codes = (band, trim, icpg)
 
     spice.figure("band", band)
     spice.figure("vlock_fit_v", coarse)
     spice.figure("kt_psv", kt * 1e12)
-    spice.figure("balance_ps", balance * 1e12)
-    spice.figure("trim", trim)
     spice.figure("icpg", icpg)
     spice.figure("icp", icp)
     spice.figure("beta", beta)
 
     # The transistors lock some millivolts from the fit, since the injected
     # cycle differs from a free-running one; a short transistor run with the
-    # ring early moves the behavioural ring's curve onto theirs.
-    (vcalibrate, calibration), cpu = run_cpu(calibrate, folder, vdd, codes, coarse, kt)
+    # ring early moves the behavioural ring's curve onto theirs. Its first
+    # valid error comes before the pump's first event, so TRIM plays no part.
+    (vcalibrate, calibration), cpu = run_cpu(calibrate, folder, vdd, (band, 0, icpg), coarse, kt)
     known = [(vcalibrate, calibration)]
     curve["vlock"] = vcalibrate + calibration / (RATIO * kt)
     spice.figure("calibrate_cpu_min", cpu / 60)
     spice.figure("calibrate_v", vcalibrate)
     spice.figure("calibrate_error_ps", calibration * 1e12)
     spice.figure("vlock_v", curve["vlock"])
+
+    # The trim that the controller would find at the transistors' lock
+    # voltage: the pump's offset moves with VCTRL, and a trim found at the
+    # fit's 42 mV below left 27 ps of static error at ss_125C_1v71. The
+    # arbiter's balance point is the fit's, REF less DLO where its decision flips.
+    balance = -params["bb_skew"]
+    trim = trim_search(folder, vdd, balance, curve["vlock"], icp)
+    codes = (band, trim, icpg)
+    spice.figure("balance_ps", balance * 1e12)
+    spice.figure("trim", trim)
 
     # settling run
     (settle, settle_errors), cpu = run_cpu(settling_run, folder, vdd, codes, curve,
@@ -449,13 +455,13 @@ def main():
     spice.figure("settle_cpu_min", cpu / 60)
     spice.figure("settle_preset_runs", settle["preset_runs"])
     spice.figure("first_valid_error_ps", settle["first_error"] * 1e12)
-    spice.figure("settle_vctrl_v", settle["vctrl"])
     if settle["settled"] is None:
         spice.figure("locked", 0)
         print(f"settling run: no settling within {SETTLE_CYCLES} reference cycles; FB less REF in ps: "
               + " ".join(f"{e * 1e12:.1f}" for e in settle_errors), file=sys.stderr)
         return
     spice.figure("settled_cycle", settle["settled"])
+    spice.figure("settle_vctrl_v", settle["vctrl"])
 
     # transistor run
     (vstart, tries), cpu = run_cpu(corrected_start, folder, vdd, codes, settle["vctrl"], -RATIO * kt, known)
