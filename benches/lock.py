@@ -157,13 +157,20 @@ def run_cpu(function, *arguments):
     return result, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def settling_deck(folder, name, vdd, codes, curve, vstart, cycles):
-    """The loop with ring_model in place of the ring, at N = 16, with the
-    controller in d_cosim started in MANUAL with the bench's codes, as in its
-    band settling after a search. Ends cycles reference cycles after its reset."""
+def settling_controls(folder, vdd, codes, cycles, controller):
+    """The pins of the settling core: from the controller in d_cosim started in
+    MANUAL with the bench's codes, as in its band settling after a search, or
+    held at those codes with the resets released as the controller does."""
     band, trim, icpg = codes
-    library = cosim.build(folder / "controller")
-    (folder / "kaitrim_settle.spice").write_text(settling_core(curve))
+    if not controller:
+        lines = [static(node, level, vdd) for name, value, width in
+                 (("ICP", tracking_icp(RATIO, icpg), 5), ("TRIM", trim & 0x3F, 6), ("BAND", band, 3))
+                 for node, level in zip(*bits(name, value, width))]
+        return "\n".join(lines + [
+            static("EN", 1, vdd), static("PUMP_EN", 1, vdd), static("PRESET", 0, vdd),
+            switched("RSTB", FIRST_REF - 2e-9, vdd),
+            switched("RSTB_PFD", FIRST_REF + 1.5 * REF_PERIOD, vdd),
+        ])
     writes = {
         1: (cosim.N_REGISTER, RATIO),
         2: (cosim.CONTROL, cosim.ENABLE | cosim.MANUAL | cosim.OE),
@@ -171,6 +178,16 @@ def settling_deck(folder, name, vdd, codes, curve, vstart, cycles):
         4: (cosim.TRIM, trim & 0x3F),
         5: (cosim.ICPG, icpg),
     }
+    # the counter's and the dividers' pins reach nothing here
+    return cosim.controller(cosim.build(folder / "controller"), vdd, writes, reset_cycles=1,
+                            cycles=cycles, first_edge=FIRST_REF, period=REF_PERIOD,
+                            unused=("N4", "N3", "N2", "N1", "N0", "SEL5", "SEL1", "SEL0", "RSTB_DIV", "OE_DIV"))
+
+
+def settling_deck(folder, name, vdd, codes, curve, vstart, cycles, controller=True):
+    """The loop with ring_model in place of the ring, at N = 16, with its pins
+    from settling_controls. Ends cycles reference cycles after the start."""
+    (folder / "kaitrim_settle.spice").write_text(settling_core(curve))
     stop = FIRST_REF + cycles * REF_PERIOD + 1e-9
     saved = "v(REF) v(xk.refd) v(FB) v(VCTRL) v(RSTB_PFD)"
     deck = "\n".join([
@@ -181,10 +198,7 @@ def settling_deck(folder, name, vdd, codes, curve, vstart, cycles):
         "VDDB VDDB 0 {vdd}",
         "VSS  VSS  0 0",
         spice.clock_driver("ref", "REF", REF_PERIOD, delay=FIRST_REF, vdd="VDDB"),
-        # the counter's and the dividers' pins reach nothing here
-        cosim.controller(library, vdd, writes, reset_cycles=1, cycles=cycles,
-                         first_edge=FIRST_REF, period=REF_PERIOD,
-                         unused=("N4", "N3", "N2", "N1", "N0", "SEL5", "SEL1", "SEL0", "RSTB_DIV", "OE_DIV")),
+        settling_controls(folder, vdd, codes, cycles, controller),
         "xk VDD VSS EN PUMP_EN RSTB RSTB_PFD PRESET REF N4 N3 N2 N1 N0",
         "+ ICP4 ICP3 ICP2 ICP1 ICP0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0",
         "+ BAND2 BAND1 BAND0 OUT DLO FB VCTRL EARLY QHI QMID QLO kaitrim_settle",
@@ -221,13 +235,14 @@ def detector_errors(table, vdd, refd_name, fb_name):
 
 def settling_run(folder, vdd, codes, curve, vstart):
     """Preset corrected from short runs until the first valid error lies within
-    100 to 300 ps with the ring early, then the run to settling. Returns the
-    figures, the errors and VCTRL where the last cycle ends."""
+    100 to 300 ps with the ring early, then the run to settling. The short
+    runs hold the codes on the pins and release the resets as the controller
+    does, so they skip its fourteen cycles of start. Returns the figures, the
+    errors and VCTRL over the settled cycles."""
     slope = RATIO * curve["slope"]
-    short = START_CYCLES + 4
     tries = []
     for attempt in range(PRESET_TRIES):
-        errors, _ = settling_deck(folder, f"preset{attempt}", vdd, codes, curve, vstart, short)
+        errors, _ = settling_deck(folder, f"preset{attempt}", vdd, codes, curve, vstart, 2, controller=False)
         tries.append((vstart, errors[0]))
         if -PRESET_HIGH <= errors[0] <= -PRESET_LOW:
             break

@@ -1389,3 +1389,100 @@ other four corners printed their least bandwidth under the fault. Fix: a corner
 where no ratio locks prints the rows that a loop out of lock fails (a least
 bandwidth of 0, cold start and relock one past their runs) and leaves
 bandwidth_high and peaking with no value there.
+
+14. Two lock runs
+=================
+
+14.1 What the whole deck would cost
+-----------------------------------
+
+The whole transistor deck with the controller in d_cosim cost 14.28
+CPU-minutes at tt for 38 reference cycles at 25 ps steps, 14 of them before
+the detector's release (CI run of 1728b4e), so 0.376 CPU-minutes a cycle, and
+18.2 for the same 38 cycles at ss_125C_1v71. Settling from a 100 to 300 ps
+preset at the slowest decay seen on transistors (0.054 a cycle at
+ss_125C_1v71, CI rerun of 246cfeb) takes about 31 cycles to the point where
+the error moves less than 2 ps a cycle and 8 more for the rule itself; the 8
+counted cycles, the step and 6 cycles after it add 15, so the deck would run
+about 68 cycles, 33 CPU-minutes at ss's rate. At ff_n40C_1v89 the 25 ps
+step's noise of 3 to 6 ps a cycle keeps the error from the 2 ps rule, and the
+15 ps step that settled every corner took 41 to 50 CPU-minutes a deck
+(50ab571). The whole deck passes 30 CPU-minutes a corner, so the lock bench
+uses the two runs.
+
+14.2 The behavioural ring
+-------------------------
+
+The settling run replaces the delay line, its copy load, the mux and the
+counter with ``ring_model`` (benches/ring_model.spice): two phase integrators
+that take turns by the parity of REF's rising edges, each restarted by its
+REF rise as an injection restarts the ring, and an FB edge where the phase
+reaches N periods of the fitted ring. Its period against VCTRL is the
+quadratic through the fit's band at the fit's lock voltage and 40 mV either
+side, moved onto the transistors' lock voltage by the calibration run (14.3).
+With no ring edges between injections the run costs about 2.8 CPU-seconds a
+reference cycle against 22 for the whole deck.
+
+Three faults of the first version were found on the tt deck. The running
+flags, formed from REF and the parity flip-flop with a linear scale, left a
+few parts in a thousand of the clearing current on while REF sat a few
+millivolts from the rail, which pulled the integrator back and gave a second
+FB edge; the levels now pass a tanh of 40 mV width. A B source's node holds no
+charge, so the time step control passed over the FB edge with steps over
+200 ps; FB now passes an RC of 30 ps before its kit buffer. The integrator's
+FB came where the node sat near 1 V, where the solver's relative tolerance is
+1 mV, 20 ps of a 20 ns cycle, so the first errors moved by 13 ps between
+steps of 50 and 200 ps; the integrators now run from -1 V to 0 V. At 100 ps
+steps the errors then came within 2 ps of those at 50 ps at tt, but at
+ff_n40C_1v89 the settled error moved 2 to 4 ps a cycle and missed the 2 ps
+rule, so the run keeps 50 ps steps.
+
+14.3 The transistors lock away from the fit
+-------------------------------------------
+
+Short transistor runs of 2.3 reference cycles (the ring's reset released
+before the first REF edge and the detector after the second, as the
+controller does) read the first valid error. At tt the transistors' lock
+voltage was 0.938 V against the fit's 0.9162 V and the whole IP's free ring's
+0.9235 V, and their first error grew 20.4 ns/V against the fit's N x K_T of
+17.3 ns/V (lock bench at tt on 75973b9). A first valid error more
+than about 220 ps late loses its FB edge, so the calibration run aims 400 ps
+early by the fit and steps earlier if FB is lost; it gave 86 to 112 ps late
+at 300 ps early at tt, ss_125C_1v71 and ff_n40C_1v89. The behavioural ring's
+curve is moved onto the lock voltage it gives, and the same point starts the
+secant of the transistor run's own correction (R46), which then needs two
+or three short runs.
+
+The trim search runs at the calibrated lock voltage. The first version ran it
+at the fit's, 42 mV lower at ss_125C_1v71, and found the same code there.
+
+14.4 The ring's start in the transistor run
+-------------------------------------------
+
+Started with its first valid error within 5 ps, the transistor run's second
+error jumped by +14.4 ps at tt and by -25.5 ps at ss_125C_1v71 before the
+pump had moved VCTRL by more than 0.1 mV, and at ss the error then stayed
+near -28 ps for the 8 counted cycles while VCTRL fell 0.34 mV a cycle, which
+alone would have brought it 4.3 ps a cycle toward zero. The ring's own N
+cycles therefore shorten by about 55 ps over its first ten reference cycles
+after the reset's release at ss, a slow start of the ring that the counted
+cycles see. The period error follows the detector error (22.6 to 23.4 ps at
+ss), so it is read over cycles that are not yet settled; the source of the
+slow start is not found yet.
+
+14.5 The step's response in an MDLL
+-----------------------------------
+
+A late step of the reference's phase reaches an MDLL's detector as one sample
+of about -300 ps, since the next injection takes the reference's new phase.
+What follows is the period error that the step's correction left, which
+decays as the loop returns VCTRL. In those samples a model of half the gain
+differs from the transistors by half the first correction, 5% of the step at
+a gain of 0.1, so neither share of the agreement could fail it. The lock
+bench compares the sum of the errors from the step on, each less the mean of
+the four samples before the step: the phase still to correct, which starts
+at -300 ps and returns toward zero as VCTRL does. On that response a model of
+half the gain gives 50% in the second share at any gain (tests/test_lock.py).
+With the pump's charge near zero error 1.4 to 2.1 times its DC current's, the
+sum settles short of zero within the run, on both the transistors and the
+model.
