@@ -785,3 +785,85 @@ fitted to the block runs where the bench is the model bench.
        301 to 370 cycles, logic bench on 021b1cd, model at design values). The transistor trim trial at ff
        is not run (review_r34_trim_trial). Cold start at the hot corners as
        R40.
+
+
+9. Two lock runs and the step in lock
+=====================================
+
+This pass answers R29, R36, R41, R45 and R46 with the two-run form of the
+lock bench, and R30 and R38 with the CI time. The figures come from single
+runs of the lock bench (schematic, and the fitted model for the agreement)
+at the named corner and tree, with tt on 75973b9, ss_125C_1v71 and
+ff_n40C_1v89 on c606d5f; the sign-off run of CI repeats them at every corner.
+Each lock figure names its run: the settling run (behavioural ring, the other
+blocks on transistors, the controller in d_cosim) or the transistor run (the
+whole IP on transistors, started in lock).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - The whole deck could not settle every corner and give the period
+       error and the step within 30 CPU-minutes a corner.
+     - high
+     - The whole deck would need about 68 cycles at ss_125C_1v71, 33
+       CPU-minutes, and ff_n40C_1v89 needs 15 ps steps at 41 to 50 (design
+       notes, "What the whole deck would cost"). Two runs serve: the settling
+       run on ``ring_model`` and a transistor run started in lock that counts
+       8 cycles, takes a 300 ps late step and runs 6 more.
+     - The lock bench at every corner: settling run settled at cycle 16 (tt),
+       30 (ss_125C_1v71) and 28 (ff_n40C_1v89); transistor run with the
+       right count in every cycle and a correction of the right sign (+27.3,
+       +15.6 and +64.9 ps after a step sample of -302.3, -300.7 and
+       -293.9 ps); period error 17.8, 23.4 and 11.38 ps.
+   * - R29
+     - The first valid error was 71 ps at fs_125C_1v89.
+     - medium
+     - The settling run's preset aims at 200 ps early, and short runs of the
+       settling deck with the codes held on the pins correct it until the
+       first valid error lies within 100 to 300 ps.
+     - The lock bench's first_valid_error_ps (settling run): -145.9 (tt),
+       -155.1 (ss_125C_1v71) and -134.4 ps (ff_n40C_1v89), each after one
+       short run.
+   * - R46
+     - The transistor run would start at the fitted ring's lock voltage.
+     - high
+     - A calibration run with the ring early by the fit moves the behavioural
+       ring's curve onto the transistors' lock voltage, and short transistor
+       runs from the settling run's VCTRL correct it by the secant method
+       until the first valid error is within 5 ps; the period error is read
+       only within 10 ps.
+     - The lock bench's accepted_error_ps (transistor run): +0.90 (tt),
+       -2.67 (ss_125C_1v71) and +3.54 ps (ff_n40C_1v89), after 3, 2 and 2
+       short runs. The ring's own start then moves the error by +14.4 ps at
+       tt and -25.5 ps at ss in the next cycle (design notes, "The ring's
+       start in the transistor run"), not found yet.
+   * - R41
+     - The release transient set the agreement, and the bench's gain
+       overstated the hot corners.
+     - medium
+     - The agreement is judged on the step in lock, not on the release. The
+       bench prints beta from the fit beside the transistors' response.
+     - model_agreement (transistor run against the model from the same
+       state): 21.67% (tt), 8.41% (ss_125C_1v71) and 27.11% (ff_n40C_1v89).
+       At tt the model's response is about 14% larger in every sample after
+       the step; at ff the transistors take more of the step at once (64.9
+       against 53.2 ps) and the model more a cycle later. Pending.
+   * - R45
+     - The second share of a 100 ps step was set by the deck's noise.
+     - medium
+     - The step is 300 ps late. The shares are taken on the step's phase
+       response, the sum of the errors from the step less the mean of the
+       four samples before it, since in an MDLL the step reaches the detector
+       as one sample (design notes, "The step's response in an MDLL"). The
+       cycle-to-cycle noise in lock is printed beside both.
+     - tests/test_lock.py: a known gain with +/-2 ps of noise passes at
+       gains of 0.06, 0.15 and 0.4, half and double gain fail in either
+       order, short, garbled and stepless sequences fail. Noise in lock 0.99
+       (tt), 0.56 (ss_125C_1v71) and 3.57 ps (ff_n40C_1v89).
