@@ -256,13 +256,14 @@ def settling_run(folder, vdd, codes, curve, vstart):
     start = lock.settled_at(errors, SETTLE_PS * 1e-12, SETTLE_RUN)
     result = {"preset_v": vstart, "preset_runs": len(tries), "first_error": errors[0],
               "settled": None if start is None else start + SETTLE_RUN}
-    if start is not None:
-        # VCTRL between pump events, 2 ns before each REF edge of the settled cycles
-        time = table["time"]
-        released = waves.crossings(time, waves.column(table, "v(rstb_pfd)"), vdd / 2)[0]
-        ref = waves.crossings(time, waves.column(table, "v(ref)"), vdd / 2)
-        ref = ref[ref > released][start + 1:start + SETTLE_RUN + 1]
-        result["vctrl"] = float(np.mean(np.interp(ref - 2e-9, time, waves.column(table, "v(vctrl)"))))
+    # VCTRL between pump events, 2 ns before each REF edge of the settled
+    # cycles, or of the last ones where the rule never held
+    first = errors.size - SETTLE_RUN if start is None else start
+    time = table["time"]
+    released = waves.crossings(time, waves.column(table, "v(rstb_pfd)"), vdd / 2)[0]
+    ref = waves.crossings(time, waves.column(table, "v(ref)"), vdd / 2)
+    ref = ref[ref > released][first + 1:first + SETTLE_RUN + 1]
+    result["vctrl"] = float(np.mean(np.interp(ref - 2e-9, time, waves.column(table, "v(vctrl)"))))
     return result, errors
 
 
@@ -470,12 +471,15 @@ def main():
     spice.figure("settle_cpu_min", cpu / 60)
     spice.figure("settle_preset_runs", settle["preset_runs"])
     spice.figure("first_valid_error_ps", settle["first_error"] * 1e12)
-    if settle["settled"] is None:
-        spice.figure("locked", 0)
+    # A settling run that misses the 2 ps rule fails the lock, but the
+    # transistor run still starts from its last cycles, so that the period
+    # error and the step are still measured there.
+    settled = settle["settled"] is not None
+    if settled:
+        spice.figure("settled_cycle", settle["settled"])
+    else:
         print(f"settling run: no settling within {SETTLE_CYCLES} reference cycles; FB less REF in ps: "
               + " ".join(f"{e * 1e12:.1f}" for e in settle_errors), file=sys.stderr)
-        return
-    spice.figure("settled_cycle", settle["settled"])
     spice.figure("settle_vctrl_v", settle["vctrl"])
 
     # transistor run
@@ -499,7 +503,7 @@ def main():
     spice.figure("step_sample_ps", result["step_sample"] * 1e12)
     spice.figure("correction_ps", result["correction"] * 1e12)
     right_sign = result["correction"] * result["step_sample"] < 0
-    spice.figure("locked", int(right_sign))
+    spice.figure("locked", int(settled and right_sign))
     if not right_sign:
         print("transistor run: the step's first correction has the step's own sign", file=sys.stderr)
     spice.figure("power_mw", result["power"] * 1e3)
