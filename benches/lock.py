@@ -190,7 +190,7 @@ def settling_deck(folder, name, vdd, codes, curve, vstart, cycles, controller=Tr
     (folder / "kaitrim_settle.spice").write_text(settling_core(curve))
     stop = FIRST_REF + cycles * REF_PERIOD + 1e-9
     saved = "v(REF) v(xk.refd) v(FB) v(VCTRL) v(RSTB_PFD)"
-    deck = "\n".join([
+    deck = [
         spice.preamble("lock bench, settling run with the behavioural ring", KIT + RING_CELLS),
         f".include {RING_MODEL.resolve()}",
         f".include {(folder / 'kaitrim_settle.spice').resolve()}",
@@ -207,17 +207,27 @@ def settling_deck(folder, name, vdd, codes, curve, vstart, cycles, controller=Tr
         f".ic v(VCTRL)={vstart:.5f}",
         "* operating point hint only: the ladder's taps where EN low leaves them",
         f".nodeset v(xk.vhi)={vdd:.4g} v(xk.vmid)={vdd:.4g} v(xk.vlo)=0",
-        ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
+    ]
+    # steps of at most 50 ps: at 100 ps the first errors came within 2 ps
+    # at tt, but at ff_n40C_1v89 the settled error moved 2 to 4 ps a cycle
+    return loop_run(folder, name, vdd, deck, saved, stop, "50p", ("v(xk.refd)", "v(fb)"),
+                    controls=("set xtrtol=7",))
+
+
+def loop_run(folder, name, vdd, deck, saved, stop, max_step, nets, controls=()):
+    """Run a loop deck's lines to stop and return the detector errors between
+    nets (REFD, FB) and the saved table."""
+    deck = "\n".join([
+        *deck,
+        ".control", *controls, "set wr_singlescale", "set wr_vecnames",
         f"save {saved}",
-        # steps of at most 50 ps: at 100 ps the first errors came within 2 ps
-        # at tt, but at ff_n40C_1v89 the settled error moved 2 to 4 ps a cycle
-        f"tran 10p {stop:.4g} 0 50p",
+        f"tran 10p {stop:.4g} 0 {max_step}",
         f"wrdata {name}.txt {saved}",
         ".endc", ".end",
     ])
     spice.run(deck, name, folder)
     table = waves.read_wrdata(folder / f"{name}.txt")
-    return detector_errors(table, vdd, "v(xk.refd)", "v(fb)"), table
+    return detector_errors(table, vdd, *nets), table
 
 
 def detector_errors(table, vdd, refd_name, fb_name):
@@ -283,22 +293,15 @@ def transistor_deck(folder, name, vdd, codes, vstart, cycles, step=False):
                                      step=STEP_LATE if step else 0.0, vdd="VDDB")
     stop = FIRST_REF + cycles * REF_PERIOD + 1e-9
     saved = "v(REF) v(xk.xcore.refd) v(xk.fb) v(xk.out) v(CLKOUT) v(VCTRL) v(RSTB_PFD) i(VDD)"
-    deck = "\n".join([
+    deck = [
         spice.preamble("lock bench, transistor run started in lock", KIT),
         includes(),
         top(vdd, band, trim, FIRST_REF + 1.5 * REF_PERIOD, ref, icp=tracking_icp(RATIO, icpg)),
         f".ic v(VCTRL)={vstart:.5f}",
-        ".control", "set wr_singlescale", "set wr_vecnames",
-        f"save {saved}",
-        # steps of at most 25 ps: the ring's phase carries about 3 ps of step
-        # noise from cycle to cycle where K_T is steep, printed as the deck's noise
-        f"tran 10p {stop:.4g} 0 25p",
-        f"wrdata {name}.txt {saved}",
-        ".endc", ".end",
-    ])
-    spice.run(deck, name, folder)
-    table = waves.read_wrdata(folder / f"{name}.txt")
-    return detector_errors(table, vdd, "v(xk.xcore.refd)", "v(xk.fb)"), table
+    ]
+    # steps of at most 25 ps: the ring's phase carries about 3 ps of step
+    # noise from cycle to cycle where K_T is steep, printed as the deck's noise
+    return loop_run(folder, name, vdd, deck, saved, stop, "25p", ("v(xk.xcore.refd)", "v(xk.fb)"))
 
 
 def corrected_start(folder, vdd, codes, vstart, slope, known=()):

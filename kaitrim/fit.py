@@ -544,12 +544,7 @@ def pulsed(name, node, edges):
     for edge in edges:
         points += [f"{edge:.6g} 0", f"{edge + 50e-12:.6g} {{vdd}}",
                    f"{edge + KICK_HIGH:.6g} {{vdd}}", f"{edge + KICK_HIGH + 50e-12:.6g} 0"]
-    return "\n".join([
-        f"V{name} {name}_src VSS PWL({' '.join(points)})",
-        f"R{name} {name}_src {name}_in 50",
-        f"X{name}1 {name}_in VSS VSS VDD VDD {name}_mid sky130_fd_sc_hd__clkinv_2",
-        f"X{name}2 {name}_mid VSS VSS VDD VDD {node} sky130_fd_sc_hd__clkinv_4",
-    ])
+    return spice.pwl_driver(name, node, points)
 
 
 def kick_netlist(vctrl):

@@ -134,6 +134,11 @@ def stepped_clock_driver(name, node, period, first, cycles, step_at=None, step=0
         fall = rise + duty * period
         points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {{vdd}}",
                    f"{fall:.6e} {{vdd}}", f"{fall + edge:.6e} 0"]
+    return pwl_driver(name, node, points, vdd, vss)
+
+
+def pwl_driver(name, node, points, vdd="VDD", vss="VSS"):
+    """A PWL source of the given points through 50 ohm and two kit inverters."""
     return "\n".join([
         f"V{name} {name}_src {vss} PWL({' '.join(points)})",
         f"R{name} {name}_src {name}_in 50",
