@@ -126,22 +126,28 @@ def injection_run(folder, name, vdd, offset, trim, vctrl, icp):
 def trim_search(folder, vdd, offset, vctrl, icp):
     """TRIM whose pump charge a cycle is nearest zero with DLO at the arbiter's
     balance point, at the deck's pump code: the detector and pump's charge
-    beyond the pulses does not scale with the code, so the balance moves with it."""
+    beyond the pulses does not scale with the code, so the balance moves with it.
+
+    The halving runs first, and an end of the code range runs only when the
+    last pair of codes holds it: only then can the balance lie past it, which
+    fails. The pair is the one that running both ends first would give."""
     low, high = -32, 31
-    _, charge_low = injection_run(folder, "trim_low", vdd, offset, low, vctrl, icp)
-    _, charge_high = injection_run(folder, "trim_high", vdd, offset, high, vctrl, icp)
-    if not charge_low < 0 < charge_high:
-        raise waves.WaveError(f"TRIM does not reach the balance point: {charge_low:.3g} V "
-                              f"at -32 and {charge_high:.3g} V at +31")
-    charges = {low: charge_low, high: charge_high}
+    charges = {}
+
+    def charge_at(code):
+        if code not in charges:
+            charges[code] = injection_run(folder, f"trim{code & 0x3F}", vdd, offset, code, vctrl, icp)[1]
+        return charges[code]
+
     while high - low > 1:
         middle = (low + high) // 2
-        _, charge = injection_run(folder, f"trim{middle & 0x3F}", vdd, offset, middle, vctrl, icp)
-        charges[middle] = charge
-        if charge < 0:
+        if charge_at(middle) < 0:
             low = middle
         else:
             high = middle
+    if not charge_at(low) < 0 < charge_at(high):
+        raise waves.WaveError(f"TRIM does not reach the balance point: {charge_at(low):.3g} V "
+                              f"at {low} and {charge_at(high):.3g} V at {high}")
     return low if abs(charges[low]) < abs(charges[high]) else high
 
 

@@ -2,6 +2,7 @@
 # fit.py    block runs and the model's parameter fit
 # ----------------------------------------------------------------------------
 
+import json
 import math
 import re
 from pathlib import Path
@@ -1265,18 +1266,31 @@ def ring_runs():
     return runs + [(band, vctrl) for band in BANDS if band != SHAPE_BAND for vctrl in MAPPED]
 
 
-def fit(folder, vdd):
+def run_here(folder):
+    """The keep argument of fit that runs every block run in folder itself,
+    its result passed through JSON as a kept run's is."""
+    def keep(name, cells, arguments, run):
+        return json.loads(json.dumps(run(Path(folder))))
+    return keep
+
+
+def fit(folder, vdd, keep=None):
     """Every block run at the corner and the parameters fitted from them.
 
-    Returns the parameters and the side figures that the bench prints."""
+    keep(name, cells, arguments, run) gives run(folder)'s result for the runs
+    that hold neither the detector nor the pump (kept_run, or run_here(folder)
+    by default). Returns the parameters and the side figures that the bench prints."""
     folder = Path(folder)
+    keep = keep or run_here(folder)
     levels = pump_levels(folder, vdd)
     pump, side = pump_params(levels)
     copies, copy_ratio = copy_scale(levels)
     bias_time, pump_time = enable_times(folder, vdd, levels["vmid_dc"], levels[f"up{TRIM_CODE}"])
     point = injection_point(folder, vdd)
-    point["clock_to_q"] = window_close(folder, vdd)
-    periods = all_ring_periods(folder, vdd)
+    point["clock_to_q"] = keep("counter", COUNTER_CELLS, (), lambda where: window_close(where, vdd))
+    periods = {(band, vctrl): period for band, vctrl, period in
+               keep("ring", RING_CELLS, (), lambda where: [[band, vctrl, period] for (band, vctrl), period
+                                                           in all_ring_periods(where, vdd).items()])}
     table, residual = shape_table(periods)
     bands = band_params(table, levels["vmid_dc"])
 
@@ -1300,7 +1314,8 @@ def fit(folder, vdd):
     params.update(bands)
 
     band, vctrl = fitted_lock(params, LAG_RATIO, LAG_REF)
-    params["line_lag"], *_ = ring_lag(folder, vdd, band, vctrl)
+    params["line_lag"] = keep("lag", LAG_CELLS, (band, vctrl),
+                              lambda where: ring_lag(where, vdd, band, vctrl)[0])
     params.update(kick_params(*kick_tables(kick_run(folder, vdd, vctrl), vdd, params)))
     side["shape_miss"] = residual
     side["copy_scale"] = copies
@@ -1336,14 +1351,117 @@ def shared_fit(where, vdd):
 
     Returns the parameters as read back from their file, so that every bench
     uses the same digits, the side figures, and the folder of the block runs."""
+    def keep(name, cells, arguments, run):
+        return kept_run(where, vdd, name, cells, arguments, run)
+
     def make(folder):
-        params, side = fit(folder, vdd)
+        params, side = fit(folder, vdd, keep)
         write_params(folder / "params.txt", params,
-                     notes=[f"fitted at {where['corner']} from the block runs in {folder}"])
+                     notes=[f"fitted at {where['corner']} from the block runs in {folder}, and the ring, "
+                            f"lag and counter runs in {shared.STORE}/fit-{where['corner']}-*"])
         write_side(folder / "side.txt", side)
 
     folder = shared.once(f"fit-{where['corner']}", fit_inputs(where, vdd), make)
     return read_params(folder / "params.txt"), read_side(folder / "side.txt"), folder
+
+
+# ----------------------------------------------------------------------------
+# Block runs kept by the cells that they hold
+# ----------------------------------------------------------------------------
+
+# The ring, lag and counter runs hold neither the detector nor the pump, and
+# take two thirds of the fit's time. Each is kept under the cells that it
+# holds, so a fit whose other cells differ (a planted pump fault, in a copy of
+# the project and its build) makes them only once.
+RING_CELLS    = ("delay_line", "injection_mux", "bias")
+LAG_CELLS     = RING_CELLS + ("loop_filter",)
+COUNTER_CELLS = ("injection_mux", "select_counter")
+
+SUBCKT_START = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+SUBCKT_END   = re.compile(r"^\.ends\b", re.IGNORECASE)
+
+
+def netlist_lines(text):
+    """The netlist's lines with comments dropped and continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subcircuits(text):
+    """{name: [definition, ...]} of a netlist's subcircuits, each definition
+    its lines without comments; a name defined twice keeps both, in order."""
+    found, current = {}, None
+    for line in netlist_lines(text):
+        start = SUBCKT_START.match(line)
+        if start:
+            if current is not None:
+                raise FitError(f"subcircuit {start.group(1)} starts inside {current[0]}")
+            current = (start.group(1), [line])
+        elif current is not None:
+            current[1].append(line)
+            if SUBCKT_END.match(line):
+                found.setdefault(current[0], []).append("\n".join(current[1]))
+                current = None
+    if current is not None:
+        raise FitError(f"subcircuit {current[0]} has no .ends")
+    return found
+
+
+def instantiated(definition):
+    """Names of the subcircuits that a definition's X lines call."""
+    names = set()
+    for line in definition.splitlines()[1:]:
+        if line[:1].lower() == "x":
+            tokens = [token for token in line.split()[1:] if "=" not in token]
+            if tokens:
+                names.add(tokens[-1])
+    return names
+
+
+def cells_text(text, names):
+    """The definitions of the named cells and of every subcircuit that they
+    call, in name order. A named cell that the netlist lacks fails; a called
+    name that it lacks is the kit's, which the kit's path in the inputs covers."""
+    found = subcircuits(text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FitError(f"no subcircuit {', '.join(missing)} in the cells")
+    held, todo = set(), list(names)
+    while todo:
+        name = todo.pop()
+        if name in held or name not in found:
+            continue
+        held.add(name)
+        for definition in found[name]:
+            todo.extend(instantiated(definition))
+    return "\n".join(definition for name in sorted(held) for definition in found[name])
+
+
+def kept_run(where, vdd, name, cells, arguments, run, store=None):
+    """run(folder)'s result, made once for the corner, the named cells and
+    everything that they call, the arguments and the fit's code, and kept as
+    JSON; run must return lists, numbers and text."""
+    try:
+        netlist = Path(where["netlist"]).read_text()
+    except OSError as error:
+        raise FitError(f"no cells at {where['netlist']}: {error.strerror}") from None
+    code = [Path(__file__).parent / part for part in FIT_CODE]
+    inputs = [name, where["corner"], f"{vdd:.6g}", Path(where["header"]), cells_text(netlist, cells),
+              repr(arguments), *code, spice.kit_path()]
+
+    def make(folder):
+        (folder / "result.json").write_text(json.dumps(run(folder)) + "\n")
+
+    folder = shared.once(f"fit-{where['corner']}-{name}", inputs, make, store)
+    return json.loads((folder / "result.json").read_text())
 
 
 SIDE_NAMES = ["shape_miss", "copy_over_bias"] + [f"copy_scale{index}" for index in range(len(GRID))]

@@ -712,3 +712,84 @@ def test_icp_units_add_the_weights_of_the_bits_set():
     params = {f"icp_weight{bit}": float(1 << bit) * 1.1 for bit in range(5)}
     assert fit.icp_units(params, 0b01011) == pytest.approx(1.1 * 11)
     assert fit.icp_units(params, 16) == pytest.approx(1.1 * 16)
+
+
+# ----------------------------------------------------------------------------
+# Block runs kept by the cells that they hold
+# ----------------------------------------------------------------------------
+
+CELLS = """* cells
+.subckt inv A Y VDD VSS
+XM1 Y A VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XM2 Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+.ends
+.subckt ring EN OUT VDD VSS
+x1 OUT N1 VDD VSS
++ inv
+x2 N1 OUT VDD VSS inv m=1
+.ends
+.subckt pump UP DN OUT VDD VSS
+XM1 OUT UP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5
+.ends
+"""
+
+
+def test_cells_text_holds_the_called_cells_and_no_others():
+    text = fit.cells_text(CELLS, ["ring"])
+    assert ".subckt ring" in text and ".subckt inv" in text
+    assert ".subckt pump" not in text
+
+
+def test_cells_text_moves_with_its_own_cells_only():
+    before = fit.cells_text(CELLS, ["ring"])
+    assert fit.cells_text(CELLS.replace("W=2 L=0.5", "W=4 L=0.5"), ["ring"]) == before
+    assert fit.cells_text(CELLS.replace("W=0.5 L=0.15", "W=0.6 L=0.15"), ["ring"]) != before
+    assert fit.cells_text("* another comment\n" + CELLS, ["ring"]) == before
+
+
+def test_cells_text_fails_on_a_missing_cell_or_an_open_subckt():
+    with pytest.raises(fit.FitError):
+        fit.cells_text(CELLS, ["ring", "counter"])
+    with pytest.raises(fit.FitError):
+        fit.cells_text(CELLS.replace(".ends\n.subckt pump", ".subckt pump"), ["ring"])
+    with pytest.raises(fit.FitError):
+        fit.cells_text(CELLS.rsplit(".ends", 1)[0], ["ring"])
+
+
+def kept_where(tmp_path, cells):
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "header.spice").write_text("* tt\n.temp 25\n")
+    return {"corner": "tt_025C_1v80", "netlist": str(tmp_path / "cells.spice"),
+            "header": str(tmp_path / "header.spice")}
+
+
+def test_kept_run_runs_once_for_its_cells(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit = spice.kit_path()
+    kit.parent.mkdir(parents=True, exist_ok=True)
+    kit.write_text("* kit\n")
+    calls = []
+
+    def run(folder):
+        calls.append(folder)
+        return [[4, 0.9, 1.25e-9]]
+
+    store = tmp_path / "store"
+    where = kept_where(tmp_path, CELLS)
+    first = fit.kept_run(where, 1.8, "ring", ["ring"], (), run, store)
+    # the pump changed: the ring's run is kept
+    where = kept_where(tmp_path, CELLS.replace("W=2 L=0.5", "W=4 L=0.5"))
+    second = fit.kept_run(where, 1.8, "ring", ["ring"], (), run, store)
+    assert first == second == [[4, 0.9, 1.25e-9]] and len(calls) == 1
+    # the ring's own inverter, the arguments or the supply changed: made again
+    where = kept_where(tmp_path, CELLS.replace("W=0.5 L=0.15", "W=0.6 L=0.15"))
+    fit.kept_run(where, 1.8, "ring", ["ring"], (), run, store)
+    fit.kept_run(where, 1.8, "ring", ["ring"], (4, 0.9), run, store)
+    fit.kept_run(where, 1.71, "ring", ["ring"], (4, 0.9), run, store)
+    assert len(calls) == 4
+
+
+def test_kept_run_fails_without_its_cells(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.kept_run({"corner": "tt", "netlist": str(tmp_path / "absent.spice"), "header": ""},
+                     1.8, "ring", ["ring"], (), lambda folder: 1.0, tmp_path)

@@ -194,3 +194,50 @@ def test_loop_gain_of_the_typical_loop():
     # 16 x 720 ps/V x 160 uA / 5.4 pF
     assert lock.loop_gain(16, 720e-12, 160e-6, 5.4e-12) == pytest.approx(0.3413, rel=1e-3)
 
+
+
+# ----------------------------------------------------------------------------
+# The lock bench's trim search, on a known charge line
+# ----------------------------------------------------------------------------
+
+def load_lock_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "lock.py"
+    spec = importlib.util.spec_from_file_location("lock_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def searched(monkeypatch, charge):
+    bench = load_lock_bench()
+    runs = []
+
+    def injection_run(folder, name, vdd, offset, trim, vctrl, icp):
+        runs.append(trim)
+        return None, charge(trim)
+
+    monkeypatch.setattr(bench, "injection_run", injection_run)
+    return bench.trim_search("unused", 1.8, 0.0, 0.9, 10), runs
+
+
+@pytest.mark.parametrize("balance", [-31.6, -20.3, 7.4, 7.6, 30.2])
+def test_trim_search_finds_the_nearest_code(monkeypatch, balance):
+    trim, runs = searched(monkeypatch, lambda code: 1e-3 * (code - balance))
+    assert trim == round(balance)
+    assert len(runs) == len(set(runs)) <= 8
+
+
+def test_trim_search_runs_an_end_only_when_it_is_needed(monkeypatch):
+    _, runs = searched(monkeypatch, lambda code: 1e-3 * (code - 7.4))
+    assert -32 not in runs and 31 not in runs and len(runs) == 6
+    _, runs = searched(monkeypatch, lambda code: 1e-3 * (code + 31.6))
+    assert -32 in runs
+
+
+@pytest.mark.parametrize("charge", [lambda code: 1e-3 * (code + 40), lambda code: 1e-3 * (code - 40),
+                                    lambda code: -1e-3 * (code - 5)])
+def test_trim_search_fails_when_trim_misses_the_balance(monkeypatch, charge):
+    with pytest.raises(WaveError):
+        searched(monkeypatch, charge)
