@@ -119,7 +119,7 @@ named as in the sign-off configuration and run with ``signoff sim`` or
        printing the shortest CLKDIV pulse.
 
 2. Second review of the plan
-===========================
+============================
 
 A second reading of the plan and the specification found the cases below.
 Each was run on transistors where the part exists.
@@ -791,10 +791,10 @@ fitted to the block runs where the bench is the model bench.
 =====================================
 
 This pass answers R29, R36, R41, R45 and R46 with the two-run form of the
-lock bench, and R30 and R38 with the CI time. The figures come from single
-runs of the lock bench (schematic, and the fitted model for the agreement)
-at the named corner and tree, with tt on 75973b9, ss_125C_1v71 and
-ff_n40C_1v89 on c606d5f; the sign-off run of CI repeats them at every corner.
+lock bench, and R30 and R38 with the CI time. Unless another run is named,
+the figures come from the sign-off run in the CI run of 5495b47 in a fresh
+clone (schematic, and the fitted model for the agreement), at tt,
+ss_125C_1v71, ff_n40C_1v89, sf_n40C_1v71 and fs_125C_1v89 in that order.
 Each lock figure names its run: the settling run (behavioural ring, the other
 blocks on transistors, the controller in d_cosim) or the transistor run (the
 whole IP on transistors, started in lock).
@@ -817,20 +817,24 @@ whole IP on transistors, started in lock).
        notes, "What the whole deck would cost"). Two runs serve: the settling
        run on ``ring_model`` and a transistor run started in lock that counts
        8 cycles, takes a 300 ps late step and runs 6 more.
-     - The lock bench at every corner: settling run settled at cycle 16 (tt),
-       30 (ss_125C_1v71) and 28 (ff_n40C_1v89); transistor run with the
-       right count in every cycle and a correction of the right sign (+27.3,
-       +15.6 and +64.9 ps after a step sample of -302.3, -300.7 and
-       -293.9 ps); period error 17.8, 23.4 and 11.38 ps.
+     - The lock bench at every corner. Settling run: settled at cycles 16,
+       30, none, 32 and 20; at ff_n40C_1v89 a period-4 pattern of -2.8 to
+       +0.9 ps keeps the 2 ps rule from holding (design notes, "A period-4
+       pattern at ff_n40C_1v89"), so lock_corners stays pending. Transistor
+       run: the right count in every cycle at all five, and a correction of
+       the right sign (+27.3, +15.6, +60.6, +43.7 and +20.6 ps after step
+       samples of -294.1 to -307.5 ps); period error 17.68, 23.4, 10.34,
+       32.87 and 46.46 ps, the last over 40 (period_error, pending). The lock
+       bench took 13.96 to 20.01 CPU-minutes a corner, the transistor run
+       5.55 to 6.21 of them.
    * - R29
      - The first valid error was 71 ps at fs_125C_1v89.
      - medium
      - The settling run's preset aims at 200 ps early, and short runs of the
        settling deck with the codes held on the pins correct it until the
        first valid error lies within 100 to 300 ps.
-     - The lock bench's first_valid_error_ps (settling run): -145.9 (tt),
-       -155.1 (ss_125C_1v71) and -134.4 ps (ff_n40C_1v89), each after one
-       short run.
+     - The lock bench's first_valid_error_ps (settling run): -145.8,
+       -155.1, -134.5, -158.9 and -127.6 ps, each after one short run.
    * - R46
      - The transistor run would start at the fitted ring's lock voltage.
      - high
@@ -839,11 +843,14 @@ whole IP on transistors, started in lock).
        runs from the settling run's VCTRL correct it by the secant method
        until the first valid error is within 5 ps; the period error is read
        only within 10 ps.
-     - The lock bench's accepted_error_ps (transistor run): +0.90 (tt),
-       -2.67 (ss_125C_1v71) and +3.54 ps (ff_n40C_1v89), after 3, 2 and 2
-       short runs. The ring's own start then moves the error by +14.4 ps at
-       tt and -25.5 ps at ss in the next cycle (design notes, "The ring's
-       start in the transistor run"), not found yet.
+     - The lock bench's accepted_error_ps (transistor run): +0.41, -2.67,
+       +6.68, -1.56 and +2.15 ps after 2, 2, 5, 2 and 2 short runs. At
+       ff_n40C_1v89 the five runs, all that the bench allows, ended 1.68 ps
+       over the 5 ps aim, within the deck's noise there (8.28 ps a cycle);
+       listed under lock_corners. The error then jumps by +14.7, -25.5,
+       -40.5 and +46.2 ps at tt, ss, sf and fs at the pump's first event
+       (design notes, "The ring's step after the pump's first event"), not
+       found yet.
    * - R41
      - The release transient set the agreement, and the bench's gain
        overstated the hot corners.
@@ -851,10 +858,9 @@ whole IP on transistors, started in lock).
      - The agreement is judged on the step in lock, not on the release. The
        bench prints beta from the fit beside the transistors' response.
      - model_agreement (transistor run against the model from the same
-       state): 21.67% (tt), 8.41% (ss_125C_1v71) and 27.11% (ff_n40C_1v89).
-       At tt the model's response is about 14% larger in every sample after
-       the step; at ff the transistors take more of the step at once (64.9
-       against 53.2 ps) and the model more a cycle later. Pending.
+       state): 22.69, 8.406, 20.98, 11.8 and 29.05%, each the share at the
+       first 25 ps change; the largest-difference share is 6.1 to 18.6%.
+       Pending over 20% at tt, ff and fs.
    * - R45
      - The second share of a 100 ps step was set by the deck's noise.
      - medium
@@ -865,5 +871,26 @@ whole IP on transistors, started in lock).
        cycle-to-cycle noise in lock is printed beside both.
      - tests/test_lock.py: a known gain with +/-2 ps of noise passes at
        gains of 0.06, 0.15 and 0.4, half and double gain fail in either
-       order, short, garbled and stepless sequences fail. Noise in lock 0.99
-       (tt), 0.56 (ss_125C_1v71) and 3.57 ps (ff_n40C_1v89).
+       order, short, garbled and stepless sequences fail. Noise in lock
+       1.60, 0.56, 8.28, 6.12 and 7.80 ps on transistors, 0.04 to 0.16 ps
+       on the model.
+   * - R30
+     - CI took 224.0 CPU-minutes (1728b4e) and 213.8 (d284a65) against 200.
+     - high
+     - The two lock runs, the dline bench's 41 runs a corner, the fit's ring,
+       lag and counter runs kept under the cells that they hold (so the pump
+       fault's copy remakes only the runs that hold the pump), and a trim
+       search that runs the code range's ends only when needed (design
+       notes, "What CI costs").
+     - The CI run of 5495b47: 1914 s and 168.9 CPU-minutes on 8 cores, faults
+       238 s; ci_time has left the pending list.
+   * - R38
+     - The block runs and fit would be paid fifteen times at about 2
+       CPU-minutes a corner.
+     - high
+     - One fit a corner for the lock and model benches, and the pump fault's
+       fit keeps the runs that do not hold the pump.
+     - The whole fit costs about 3.6 CPU-minutes a corner and the pump
+       fault's part about 1.1 at tt (model bench alone on 5495b47), so CI
+       pays about 24 against the 30 that fifteen fits of 2 would; the figure
+       a corner stays pending (fit_time).

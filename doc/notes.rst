@@ -1,6 +1,6 @@
-===================
+====================
 Kaitrim design notes
-===================
+====================
 
 Each entry is a failure met during design, with its cause and its fix.
 Figures come from the schematics (with the kit's junction areas and the
@@ -669,7 +669,7 @@ were dropped: the floor can come down once ICP carries a factor for each band
 that holds beta as K_T steepens (R35).
 
 8.7 Ring run stopped at its last step
-------------------------------------
+-------------------------------------
 
 At ss_125C_1v71 with low res and cap the dline bench stopped on ngspice's
 time step too small at the very stop of band 5's run at 0.525 V: 25.6 ns at
@@ -1456,19 +1456,23 @@ or three short runs.
 The trim search runs at the calibrated lock voltage. The first version ran it
 at the fit's, 42 mV lower at ss_125C_1v71, and found the same code there.
 
-14.4 The ring's start in the transistor run
--------------------------------------------
+14.4 The ring's step after the pump's first event
+--------------------------------------------------
 
 Started with its first valid error within 5 ps, the transistor run's second
-error jumped by +14.4 ps at tt and by -25.5 ps at ss_125C_1v71 before the
-pump had moved VCTRL by more than 0.1 mV, and at ss the error then stayed
-near -28 ps for the 8 counted cycles while VCTRL fell 0.34 mV a cycle, which
-alone would have brought it 4.3 ps a cycle toward zero. The ring's own N
-cycles therefore shorten by about 55 ps over its first ten reference cycles
-after the reset's release at ss, a slow start of the ring that the counted
-cycles see. The period error follows the detector error (22.6 to 23.4 ps at
-ss), so it is read over cycles that are not yet settled; the source of the
-slow start is not found yet.
+error jumped by +14.7 ps at tt, -25.5 ps at ss_125C_1v71, -40.5 ps at
+sf_n40C_1v71 and +46.2 ps at fs_125C_1v89 (CI run of 5495b47; the same
+within 0.4 ps in the CI run of d284a65), while VCTRL moved by 0.1 mV or less
+between the two samples. The ring's N cycles thus
+change by tens of picoseconds once the pump has acted, through some path
+other than VCTRL, and the loop then works that off over the counted cycles.
+At ss_125C_1v71 the error stayed near -28 ps for the 8 counted cycles while
+VCTRL fell 0.34 mV a cycle, which alone would have brought it 4.3 ps a cycle
+toward zero, so the ring's speed went on moving for several cycles. The
+period error follows the detector error, so it is read over cycles that are
+not settled: 46.46 ps at fs_125C_1v89 and 32.87 ps at sf_n40C_1v71 against
+the 40 ps limit. The path is not found yet; the pump's reference and the
+line's floor current share the bias cell, which is the first suspect.
 
 14.5 The step's response in an MDLL
 -----------------------------------
@@ -1486,3 +1490,49 @@ half the gain gives 50% in the second share at any gain (tests/test_lock.py).
 With the pump's charge near zero error 1.4 to 2.1 times its DC current's, the
 sum settles short of zero within the run, on both the transistors and the
 model.
+
+14.6 A period-4 pattern at ff_n40C_1v89
+---------------------------------------
+
+In the settling run of the CI runs of d284a65 and 5495b47 at ff_n40C_1v89
+the error came from -134.5 ps to within 2 ps in 7 cycles and then repeated
+-2.8, -1.0, +0.9, +0.5 ps for 18 cycles, so the 2 ps rule never held and
+the lock row failed there. In the CI run of 5495b47 the transistor run still
+started from its last cycles: its correction took all 5 short runs and
+stopped at 6.683 ps against the 5 ps aim, and in lock the error moved by
+8.28 ps a cycle (noise_ps), with the step corrected by +60.6 ps, the right
+sign. A loop whose correction comes partly a cycle late has its poles
+at plus and minus j, a period of four cycles, when the immediate and the late
+share each reach one. The fit's beta at ff is 0.50, and the pump's charge
+near zero error is 1.4 to 2.1 times its DC current's (section 12.1), so near
+lock the loop runs at about twice its large-signal gain. An earlier single
+run at ff (c606d5f, TRIM 12 against 10 here) settled at cycle 28 with the
+pattern's changes under 2 ps. The gain near zero at ff, not the bench, sets
+this; a lower pump code at the fast corners or a detector whose charge near
+zero follows its DC current would mend it, and neither is built.
+
+14.7 What CI costs
+------------------
+
+The CI run of d284a65 took 213.8 CPU-minutes against 200, with the lock
+bench stopped early at ff_n40C_1v89. A single run of the lock bench at tt
+(746c8bc, alone) took 16.16 CPU-minutes: the fit about 3.6, the calibration
+run 0.96, the trim search 8 runs of about 10 s, the settling run 2.24, two
+short correction runs 1.56 and the transistor run 6.23 (18 cycles, 0.342 a
+cycle). Every ngspice start costs about 3.1 CPU-seconds of model reading and
+operating point (the trim deck run for 20 ps), and eight copies of one run
+side by side took 1.06 to 1.45 times the CPU of one alone (the trim deck,
+9.06 s alone), so CI's figure is the one to plan with.
+
+Two cuts were made, neither of which changes a figure. The fit's ring, lag
+and counter runs hold neither the detector nor the pump, and are kept under
+the cells that they hold and every subcircuit that those call, so the pump
+fault's copy of the build makes only the fit's pump, enable, injection and
+kick runs: its model bench took 89 CPU-seconds at tt against 238 with the
+whole fit, and the fit's parameters came out the same to the digit
+(5495b47). The trim search runs its halving first and an end of the code
+range only when the last pair of codes holds it, 6 runs against 8 at tt,
+with the same code (tests/test_lock.py). The CI run of 5495b47 then took
+1914 s and 168.9 CPU-minutes: lock 78.2 (13.96 to 20.01 a corner), divider
+34.3, dline 31.6, inject 9.5, model 2.4, logic 0.6, and the faults 238 s
+against 770 s.

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+import benchscript
 from kaitrim import lock
 from kaitrim.waves import WaveError
 
@@ -200,18 +201,8 @@ def test_loop_gain_of_the_typical_loop():
 # The lock bench's trim search, on a known charge line
 # ----------------------------------------------------------------------------
 
-def load_lock_bench():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "benches" / "lock.py"
-    spec = importlib.util.spec_from_file_location("lock_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def searched(monkeypatch, charge):
-    bench = load_lock_bench()
+    bench = benchscript.load("lock")
     runs = []
 
     def injection_run(folder, name, vdd, offset, trim, vctrl, icp):

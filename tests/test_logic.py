@@ -225,13 +225,8 @@ def test_reset_count_read_once():
 # ----------------------------------------------------------------------------
 
 def bench():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "benches" / "logic.py"
-    spec = importlib.util.spec_from_file_location("logic_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    import benchscript
+    return benchscript.load("logic")
 
 
 def test_missing_tool_fails(monkeypatch):

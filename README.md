@@ -43,36 +43,39 @@ the output buffer and the dividers, with the controller's signals as ports).
 
 The table below gives the specification rows with the worst figure over the
 five corners (and mismatch samples where the row has them) from the CI run
-at 43debf4, unless another run is named. Figures come from the schematics
-with the kit's junction areas and the architecture's wire estimates, or from
-the real-number model fitted to them where the source says model. The
-sign-off run of CI writes the same table to
+of 5495b47 in a fresh clone, unless another run is named. Figures come from
+the schematics with the kit's junction areas and the architecture's wire
+estimates, or from the real-number model fitted to them where the source
+says model. The sign-off run of CI writes the same table to
 `build/signoff/kaitrim/spec/table.md`. Rows that are not met or not built
-stand in `signoff/pending` with their reasons.
+stand in `signoff/pending` with their reasons. The lock rows come from the
+lock bench's two runs (below): settled and locked from the settling run and
+the transistor run together, the period error, power and duty from the
+transistor run, and the agreement from the transistor run against the model.
 
 | Row                   | Limit         | Figure (worst, where), source and run                              | Status     |
 |-----------------------|---------------|--------------------------------------------------------------------|------------|
-| range_low             | <= 400 MHz    | 141.8 MHz at fs_125C_1v89, schematic, dline (1cc5c6e)               | met        |
-| range_high            | >= 800 MHz    | 873.6 MHz at ss_125C_1v71, schematic, dline (1cc5c6e)               | met        |
-| band_overlap          | >= 10%        | 55.14% at ss_125C_1v71, schematic, dline (1cc5c6e); 46.54% at ss_125C_1v71 with low res and cap (crossings' dline run of the same schematic) | met        |
+| range_low             | <= 400 MHz    | 142 MHz at fs_125C_1v89, schematic, dline                           | met        |
+| range_high            | >= 800 MHz    | 873.8 MHz at ss_125C_1v71, schematic, dline                         | met        |
+| band_overlap          | >= 10%        | 55.01% at ss_125C_1v71, schematic, dline; 46.54% at ss_125C_1v71 with low res and cap (crossings' dline run at 1cc5c6e) | met        |
 | duty3                 | 47 to 53%     | 48.45 to 51.62%, every corner, schematic, divider                   | met        |
 | duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, schematic, divider                   | met        |
 | duty3_mismatch        | 47 to 53%     | 48.14 to 51.62%, 16 samples at tt, schematic, divider               | met        |
 | duty5_mismatch        | 47 to 53%     | 49.10 to 51.07%, 16 samples at tt, schematic, divider               | met        |
-| lock_typical          | locked        | settled at cycle 12 at tt with the controller's own pump code, schematic with the controller in d_cosim, lock (6cd6231) | met |
-| lock_corners          | locked        | tt, fs_125C_1v89 and sf_n40C_1v71 settle at cycles 12 to 18; ss_125C_1v71 (beta 0.120) is still 18.6 ps off at the deck's end and ff_n40C_1v89 moves -12.7 to +4.7 ps, the 25 ps step's noise; schematic with the controller in d_cosim, lock (6cd6231, 1899993) | pending |
-| period_error          | <= 40 ps      | 2.717 to 5.758 ps at the three corners that settle, schematic, lock (6cd6231, 1899993) | pending |
-| power                 | <= 10 mW      | 4.799 mW at tt, CLKOUT into 200 fF, dividers idle, lock (6cd6231)   | met        |
-| model_agreement       | <= 20%        | 84.23% at tt, 261% at fs_125C_1v89, 30.74% at sf_n40C_1v71, none at ss and ff, schematic against the fitted model, lock (6cd6231, 1899993) | pending |
+| lock_typical          | locked        | settled at cycle 16 at tt, then counted right and corrected the step with the right sign, schematic, lock | met |
+| lock_corners          | locked        | settled at cycles 16 to 32 at tt, ss_125C_1v71, sf_n40C_1v71 and fs_125C_1v89; at ff_n40C_1v89 a period-4 pattern of -2.8 to +0.9 ps keeps the 2 ps rule from holding, schematic, lock | pending |
+| period_error          | <= 40 ps      | 46.46 ps at fs_125C_1v89; 10.34 to 32.87 ps at the others, schematic, lock | pending |
+| power                 | <= 10 mW      | 4.432 mW at tt, CLKOUT into 200 fF, dividers idle, schematic, lock  | met        |
+| model_agreement       | <= 20%        | 29.05% at fs_125C_1v89, 22.69% at tt, 20.98% at ff_n40C_1v89; 8.406% and 11.8% at ss and sf, schematic against the fitted model, lock | pending |
 | period_error_mismatch | <= 40 ps      | 6.915 ps, 16 samples at tt, schematic, inject                       | met        |
-| bandwidth_low         | >= 0.5 MHz    | 0.5723 MHz at ss_125C_1v71 at the lock points; 0.4305 MHz at VHI there (window end, pending), model, CI run of 1728b4e | met at the lock points |
-| bandwidth_high        | <= 5 MHz      | 4.861 MHz at ff_n40C_1v89 at the lock points; 10.2 MHz at VLO there (window end, pending), model, CI run of 1728b4e | met at the lock points |
-| peaking               | <= 1 dB       | 0 dB at the lock points of every corner; 1.069 dB at VLO at ff_n40C_1v89 (window end, pending), model, CI run of 1728b4e | met at the lock points |
-| relock                | <= 60 cycles  | 40 cycles for every N and corner, model, CI run of 1728b4e          | met        |
-| cold_start            | <= 400 cycles | 341 to 377 cycles at tt, ff_n40C_1v89 and sf_n40C_1v71; 416 (ss_125C_1v71) and 408 (fs_125C_1v89), model, CI run of 1728b4e | pending |
+| bandwidth_low         | >= 0.5 MHz    | 0.5723 MHz at ss_125C_1v71 at the lock points; 0.4305 MHz at the window end there (pending), model | met at the lock points |
+| bandwidth_high        | <= 5 MHz      | 4.861 MHz at ff_n40C_1v89 at the lock points; 10.2 MHz at the window end there (pending), model | met at the lock points |
+| peaking               | <= 1 dB       | 0 dB at the lock points of every corner; 1.069 dB at the window end at ff_n40C_1v89 (pending), model | met at the lock points |
+| relock                | <= 60 cycles  | 40 cycles for every N and corner, model                             | met        |
+| cold_start            | <= 400 cycles | 341 to 377 cycles at tt, ff_n40C_1v89 and sf_n40C_1v71; 416 at ss_125C_1v71 and 408 at fs_125C_1v89, model | pending |
 | logic_bench           | 0 failures    | 0, model at design values, logic                                    | met        |
 | logic_reset           | 0 unknown     | 0 of the controller's outputs after reset, Icarus, logic            | met        |
-| duty1 (stretch)       | 47 to 53%     | 46.80% (ss_125C_1v71) to 50.60% (ff_n40C_1v89), none at fs and sf, lock | printed |
+| duty1 (stretch)       | 47 to 53%     | 46.03% (ss_125C_1v71) to 52.95% (sf_n40C_1v71), schematic, lock     | printed    |
 | duty3_tight (stretch) | 48.5 to 51.5% | 49.49 to 50.59%, divider                                            | met        |
 | duty5_tight (stretch) | 48.5 to 51.5% | 49.66 to 50.32%, divider                                            | met        |
 | jitter, flow, area    |               | jitter estimate, stock flow, area                                  | not built  |
@@ -80,10 +83,9 @@ stand in `signoff/pending` with their reasons.
 The three planted faults (the divider's input buffer, the pump DAC's unit
 device and the trim's direction) were each caught in the same CI run.
 
-The model rows above come from single runs of the model bench at each
-corner (6cd6231, and 8b43ac6 at ss_125C_1v71); the sign-off run of CI
-repeats them. The bandwidth and peaking rows are judged at each ratio's lock
-point. The bench also runs each ratio with the ring's period scaled so that
+The model rows above come from the model bench in the same CI run, with
+the fit of the block runs at each corner. The bandwidth and peaking rows are
+judged at each ratio's lock point. The bench also runs each ratio with the ring's period scaled so that
 the loop locks at either window end at the same frequency, as after a drift
 that tracking follows within the band, and those figures are not met yet
 (`signoff/pending`, window_end_gain). The controller sets the pump code to
@@ -102,11 +104,33 @@ on the schematic (1cc5c6e, drawn by `make tuning`), are shown below.
 
 ![Delay line tuning curves](doc/tuning_curves.png)
 
-The lock transient of the lock bench at the typical corner (run at 493a81b),
-drawn by `kaitrim/plot_lock.py` as `make lock` does, is shown below with the
-fitted model started from the same first valid error. The transistors settle
-a little faster than the model, by 13.13% of their response in the measure of
-the model_agreement row.
+The lock bench runs the loop on transistors in two runs, since the whole
+deck would pass 30 CPU-minutes a corner (design notes, "What the whole deck
+would cost"). The settling run replaces the delay line, mux and counter by a
+behavioural ring fitted at the corner and keeps the detector, pump, filter,
+bias, comparators and arbiter on transistors, with the controller in d_cosim
+in MANUAL. The transistor run is the whole IP started in lock from the
+settling run's codes and VCTRL. It counts 8 reference cycles, then takes a
+300 ps late step of the reference's phase and runs 6 more. The model starts
+from the transistor run's state and takes the same step. The table below
+gives the run behind each printed figure.
+
+| Figure                                              | Run                                                    |
+|-----------------------------------------------------|--------------------------------------------------------|
+| band, vlock_fit_v, kt_psv, icp, beta                | the fit of the block runs at the corner                |
+| calibrate_v, calibrate_error_ps, vlock_v            | a short transistor run with the ring early by the fit  |
+| trim, balance_ps                                    | the trim search (detector, pump, arbiter and mux on transistors) at vlock_v |
+| first_valid_error_ps, settled_cycle, settle_vctrl_v | the settling run                                       |
+| correct_runs, start_vctrl_v                         | short transistor runs from settle_vctrl_v              |
+| accepted_error_ps, noise_ps, period_err_ps, power_mw, duty1_pct, step_sample_ps, correction_ps | the transistor run |
+| locked                                              | the settling run's 2 ps rule and the transistor run's count and correction sign |
+| vlock_model_v, model_noise_ps                       | the model from the transistor run's first valid error  |
+| step_peak_pct, step_change_pct, step_err_pct        | the transistor run against the model, on the same step |
+
+The lock transient at the typical corner, from the CI run of 5495b47 and
+drawn by `kaitrim/plot_lock.py` as `make lock` does, is shown below. The
+first panel is the settling run, the second the transistor run's VCTRL, and
+the third its detector errors with the model's on the same step.
 
 ![Lock transient at the typical corner](doc/lock_transient.png)
 
@@ -158,32 +182,30 @@ configuration, and prints the pending list `signoff/pending`.
 CI prints its wall time and its CPU-minutes (the user and system time of
 every process it waited for) as its last line before the exit. The benches
 of the sign-off print their own CPU-minutes as `cpu_min`. The table below
-gives them for the CI run of 43debf4 in a fresh clone, which took 2077 s and
-165.7 CPU-minutes on 8 cores, and for single runs where the bench ran alone.
-The run before it, of 934f29e, took 2337 s and 184.5 CPU-minutes. The CI run
-of 5242c77 was green but took 3119 s and 239.6 CPU-minutes. The last CI
-run, of 1728b4e in a fresh clone, was green (SIGNOFF OPEN, spec 16 of 24,
-faults 3 of 3) and took 2844 s and 224.0 CPU-minutes, over the 200 that CI
-must keep to (pending, ci_time): lock 102.2 (18.01 to 25.07 a corner, decks
-13.05 to 18.2), dline 48.4 (8.63 to 11.22 a corner, with the VMID runs),
-divider 35.4, inject 11.1, model 2.1, logic 0.5, faults 672 s.
-A bench that shares the cores with seven others takes more CPU than it does
-alone, so the CI figure is the one to plan with.
+gives them for the CI run of 5495b47 in a fresh clone, which was green
+(SIGNOFF OPEN, spec 16 of 24, faults 3 of 3) and took 1914 s and 168.9
+CPU-minutes on 8 cores, within the 200 that CI must keep to, and for single
+runs where the bench ran alone. Earlier CI runs took 224.0 (1728b4e) and
+213.8 CPU-minutes (d284a65); the cuts since are in the design notes ("What
+CI costs"). A bench that shares the cores with seven others takes more CPU
+than it does alone, so the CI figure is the one to plan with.
 
 | Bench   | Runs in CI            | CPU-minutes a run, CI      | CPU-minutes in CI | Alone                                 |
 |---------|-----------------------|----------------------------|-------------------|---------------------------------------|
-| lock    | 5 corners             | 14.53 to 20.82 (deck 10.89 to 15.82), the fit included | 85.5 | 16.97 at tt, deck 12.88, with two other benches (53fb53e) |
-| model   | 5 corners             | 0.13 to 0.61, the lock bench's fit read | 1.1          | 0.82 at tt with the fit made (56b8577) |
-| divider | 47 (5 corners x 3 inputs, 16 samples x 2) | 0.37 to 0.81, 0.98 to 1.34 at a 50% input | 27.4 | 0.47 at tt, 47% input (7cda484) |
-| dline   | 5 corners             | 4.12 to 5.66               | 24.2              |                                       |
-| inject  | 16 samples at tt      | 0.54 to 0.62               | 9.2               | 0.86 and 0.88 for samples 1 and 2 (38ca04f) |
-| logic   | 1                     | 0.44                       | 0.4               |                                       |
-| faults  | 3, 458 s              | the divider and model benches of the patched copies, 17.4 | 17.8 with set-up and tests | CI's total less the benches |
+| lock    | 5 corners             | 13.96 to 20.01, the fit included; settling run 2.02 to 2.67, correction runs 1.73 to 5.76, transistor run 5.55 to 6.21 | 78.2 | 16.16 at tt (746c8bc) |
+| model   | 5 corners             | 0.34 to 0.91, the lock bench's fit read | 2.4          | 3.97 at tt with the fit made (the whole `signoff sim`, 5495b47); 1.47 in the pump fault's copy |
+| divider | 47 (5 corners x 3 inputs, 16 samples x 2) | 0.41 to 1.02, 1.20 to 1.46 at a 50% input | 34.3 | |
+| dline   | 5 corners             | 5.19 to 7.65               | 31.6              | 5.05 at tt (325e9ab)                  |
+| inject  | 16 samples at tt      | 0.55 to 0.64               | 9.5               | 0.86 and 0.88 for samples 1 and 2 (38ca04f) |
+| logic   | 1                     | 0.58                       | 0.6               |                                       |
+| faults  | 3, 238 s              | the divider and model benches of the patched copies | 12.3 with set-up and tests | CI's total less the benches |
 
 The lock and model benches read one fit a corner: the first to reach it makes
-it and the other waits, so the fit's block runs (about 2.2 CPU-minutes a
+it and the other waits, so the fit's block runs (about 3.6 CPU-minutes a
 corner) stand in the lock bench's figure. The planted faults run in copies of
-the project, which make their own fits.
+the project and its build; the fit keeps its ring, lag and counter runs under
+the cells that they hold, so the pump fault's copy remakes only the runs
+that hold the pump (about 1.1 CPU-minutes at tt).
 
 The design review runs and block benches judge no row, so they stay outside
 the sign-off and CI: `make review` runs each at its corners from
