@@ -2,6 +2,7 @@
 # fit.py    block runs and the model's parameter fit
 # ----------------------------------------------------------------------------
 
+import itertools
 import json
 import math
 import re
@@ -1379,6 +1380,7 @@ COUNTER_CELLS = ("injection_mux", "select_counter")
 
 SUBCKT_START = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 SUBCKT_END   = re.compile(r"^\.ends\b", re.IGNORECASE)
+KIT_DEVICE   = "sky130_fd_pr__"
 
 
 def netlist_lines(text):
@@ -1415,21 +1417,28 @@ def subcircuits(text):
     return found
 
 
+QUOTED = re.compile(r"'[^']*'|\"[^\"]*\"|\{[^}]*\}")
+
+
 def instantiated(definition):
-    """Names of the subcircuits that a definition's X lines call."""
+    """Names of the subcircuits that a definition's X lines call: the last
+    word before the first parameter, quoted expressions dropped."""
     names = set()
     for line in definition.splitlines()[1:]:
         if line[:1].lower() == "x":
-            tokens = [token for token in line.split()[1:] if "=" not in token]
-            if tokens:
-                names.add(tokens[-1])
+            words = QUOTED.sub(" ", line).split()[1:]
+            nodes = list(itertools.takewhile(lambda word: "=" not in word, words))
+            if not nodes:
+                raise FitError(f"no subcircuit name in '{line[:60]}'")
+            names.add(nodes[-1])
     return names
 
 
 def cells_text(text, names):
     """The definitions of the named cells and of every subcircuit that they
-    call, in name order. A named cell that the netlist lacks fails; a called
-    name that it lacks is the kit's, which the kit's path in the inputs covers."""
+    call, in name order. A named cell that the netlist lacks fails, and so
+    does a called name that is neither in it nor a kit device, whose models
+    the corner's header holds."""
     found = subcircuits(text)
     missing = [name for name in names if name not in found]
     if missing:
@@ -1437,7 +1446,11 @@ def cells_text(text, names):
     held, todo = set(), list(names)
     while todo:
         name = todo.pop()
-        if name in held or name not in found:
+        if name in held:
+            continue
+        if name not in found:
+            if not name.startswith(KIT_DEVICE):
+                raise FitError(f"{name} is called but is neither a cell nor a kit device")
             continue
         held.add(name)
         for definition in found[name]:

@@ -756,6 +756,17 @@ def test_cells_text_fails_on_a_missing_cell_or_an_open_subckt():
         fit.cells_text(CELLS.rsplit(".ends", 1)[0], ["ring"])
 
 
+def test_cells_text_reads_the_name_past_quoted_parameters():
+    lone = CELLS.replace("x1 OUT N1 VDD VSS\n+ inv\n", "")
+    quoted = lone.replace("x2 N1 OUT VDD VSS inv m=1", "x2 N1 OUT VDD VSS inv ad='int(nf / 2) * W' m=1")
+    assert ".subckt inv" in fit.cells_text(quoted, ["ring"])
+
+
+def test_cells_text_fails_on_a_call_of_an_unknown_cell():
+    with pytest.raises(fit.FitError):
+        fit.cells_text(CELLS.replace("x2 N1 OUT VDD VSS inv m=1", "x2 N1 OUT VDD VSS buf m=1"), ["ring"])
+
+
 def kept_where(tmp_path, cells):
     (tmp_path / "cells.spice").write_text(cells)
     (tmp_path / "header.spice").write_text("* tt\n.temp 25\n")
