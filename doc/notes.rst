@@ -1535,4 +1535,8 @@ range only when the last pair of codes holds it, 6 runs against 8 at tt,
 with the same code (tests/test_lock.py). The CI run of 5495b47 then took
 1914 s and 168.9 CPU-minutes: lock 78.2 (13.96 to 20.01 a corner), divider
 34.3, dline 31.6, inject 9.5, model 2.4, logic 0.6, and the faults 238 s
-against 770 s.
+against 770 s. The CI run of 88ac163, with a stricter cell reader and the
+same figures, took 2233 s and 179.1 CPU-minutes (lock 90.2): the same
+transistor run at ff_n40C_1v89 took 9.37 CPU-minutes against 5.60, so CI's
+figure moves with how the runs share the cores, and the margin to 200 is
+about 10%.

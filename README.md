@@ -185,8 +185,13 @@ of the sign-off print their own CPU-minutes as `cpu_min`. The table below
 gives them for the CI run of 5495b47 in a fresh clone, which was green
 (SIGNOFF OPEN, spec 16 of 24, faults 3 of 3) and took 1914 s and 168.9
 CPU-minutes on 8 cores, within the 200 that CI must keep to, and for single
-runs where the bench ran alone. Earlier CI runs took 224.0 (1728b4e) and
-213.8 CPU-minutes (d284a65); the cuts since are in the design notes ("What
+runs where the bench ran alone. The CI run of 88ac163, whose only code
+change is a stricter cell reader in the fit, gave the same figures in every
+row and took 2233 s and 179.1 CPU-minutes (lock 90.2, dline 29.3, divider
+32.6, inject 10.0, model 2.5, logic 0.6, faults 267 s): the same
+ff_n40C_1v89 transistor run took 9.37 CPU-minutes there against 5.60, so
+CI's figure moves by several percent with how the runs share the cores.
+Earlier CI runs took 224.0 (1728b4e) and 213.8 CPU-minutes (d284a65); the cuts since are in the design notes ("What
 CI costs"). A bench that shares the cores with seven others takes more CPU
 than it does alone, so the CI figure is the one to plan with.
 
