@@ -1334,14 +1334,21 @@ def fit(folder, vdd, keep=None):
 FIT_CODE = ("fit.py", "spice.py", "waves.py", "shared.py")
 
 
-def fit_inputs(where, vdd):
-    """Everything that the fit's result depends on: the corner, the cells
-    without their comment lines, which name the bench, and the fit's code."""
+def read_cells(where):
+    """The text of the cells' netlist at the corner."""
     try:
-        netlist = Path(where["netlist"]).read_text()
+        return Path(where["netlist"]).read_text()
     except OSError as error:
         raise FitError(f"no cells at {where['netlist']}: {error.strerror}") from None
-    cells = "\n".join(line for line in netlist.splitlines() if not line.lstrip().startswith("*"))
+
+
+def fit_inputs(where, vdd, cells=None):
+    """Everything that the fit's result depends on: the corner, the cells
+    without their comment lines, which name the bench, and the fit's code.
+    cells, where given, stands for the whole netlist's text."""
+    if cells is None:
+        cells = "\n".join(line for line in read_cells(where).splitlines()
+                          if not line.lstrip().startswith("*"))
     code = [Path(__file__).parent / name for name in FIT_CODE]
     return [where["corner"], f"{vdd:.6g}", Path(where["header"]), cells, *code,
             spice.kit_path()]
@@ -1462,13 +1469,7 @@ def kept_run(where, vdd, name, cells, arguments, run, store=None):
     """run(folder)'s result, made once for the corner, the named cells and
     everything that they call, the arguments and the fit's code, and kept as
     JSON; run must return lists, numbers and text."""
-    try:
-        netlist = Path(where["netlist"]).read_text()
-    except OSError as error:
-        raise FitError(f"no cells at {where['netlist']}: {error.strerror}") from None
-    code = [Path(__file__).parent / part for part in FIT_CODE]
-    inputs = [name, where["corner"], f"{vdd:.6g}", Path(where["header"]), cells_text(netlist, cells),
-              repr(arguments), *code, spice.kit_path()]
+    inputs = [name, repr(arguments), *fit_inputs(where, vdd, cells_text(read_cells(where), cells))]
 
     def make(folder):
         (folder / "result.json").write_text(json.dumps(run(folder)) + "\n")
