@@ -1497,8 +1497,10 @@ model.
 In the settling run of the CI runs of d284a65 and 5495b47 at ff_n40C_1v89
 the error came from -134.5 ps to within 2 ps in 7 cycles and then repeated
 -2.8, -1.0, +0.9, +0.5 ps for 18 cycles, so the 2 ps rule never held and
-the lock row failed there. In the CI run of 5495b47 the transistor run still
-started from its last cycles: its correction took all 5 short runs and
+the lock row failed there. In the CI run of d284a65 the bench then stopped,
+so ff gave no period error, step or agreement; since bdd41c0 a settling run
+that misses the rule prints locked = 0 and the transistor run starts from its
+last 8 cycles. In the CI run of 5495b47 the transistor run so started: its correction took all 5 short runs and
 stopped at 6.683 ps against the 5 ps aim, and in lock the error moved by
 8.28 ps a cycle (noise_ps), with the step corrected by +60.6 ps, the right
 sign. A loop whose correction comes partly a cycle late has its poles
@@ -1540,3 +1542,11 @@ same figures, took 2233 s and 179.1 CPU-minutes (lock 90.2): the same
 transistor run at ff_n40C_1v89 took 9.37 CPU-minutes against 5.60, so CI's
 figure moves with how the runs share the cores, and the margin to 200 is
 about 10%.
+
+The first reader of the kept runs' cells took the last word without an
+equals sign on an X line as the subcircuit's name, so a transistor line with
+a quoted expression such as ad='int((nf+1)/2) * W/nf * 0.29' gave "W'", and
+a called cell written so would have been left out of the key without a word.
+The reader now drops quoted expressions, takes the word before the first
+parameter, and fails on a name that is neither a cell nor a kit device
+(88ac163, tests/test_fit.py).

@@ -137,8 +137,10 @@ the third its detector errors with the model's on the same step.
 The block benches gave the figures below. Each comes from a `signoff sim`
 run of the named bench at the named corner on the schematics (with the kit's
 junction areas and the architecture's wire estimates), nominal unless samples
-are given. Figures of the specification rows at every corner come from the
-sign-off run and are kept in `build/signoff/kaitrim/spec/table.md`.
+are given. A row that names no tree was written into this table at f469fa3
+(the pump's standby row at 5a0795a) from the runs of that time, and has not
+been run again since. Figures of the specification rows at every corner come
+from the sign-off run and are kept in `build/signoff/kaitrim/spec/table.md`.
 
 | Block             | Bench, corner               | Figures                                                                 |
 |-------------------|-----------------------------|-------------------------------------------------------------------------|
@@ -153,8 +155,8 @@ sign-off run and are kept in `build/signoff/kaitrim/spec/table.md`.
 | comparators       | r5_comparators, tt, sf, ss  | right at threshold +/-10 mV at every one, resolve 652 to 1246 ps        |
 | delay_line        | dline, all five corners     | fastest band 873.6 MHz at the least (ss_125C_1v71), least span 1.277 (ss_125C_1v71 with low res and cap), overlap 46.54% or more at the corners and crossings (1cc5c6e) |
 | delay_line        | pump on ICOPY, tt to fs     | Icp over ICP x ICOPY 0.959 to 1.076 from VLO to VHI, spread 3.70 to 8.14% (81d415f, 218a441) |
-| odd_divider       | divider, all five corners   | duty3 48.45 to 51.62%, duty5 49.03 to 50.94% from 47 and 53% inputs     |
-| odd_divider       | divider, tt, 16 samples     | duty3 48.10 to 51.63%, duty5 48.76 to 50.84%                             |
+| odd_divider       | divider, all five corners   | duty3 48.45 to 51.62%, duty5 49.03 to 50.94% from 47 and 53% inputs (CI run of 5495b47) |
+| odd_divider       | divider, tt, 16 samples     | duty3 48.14 to 51.62%, duty5 49.10 to 51.07% from 47 and 53% inputs (CI run of 5495b47) |
 | output_buffer     | outbuf, all five corners    | CLKOUT duty 48.05 to 49.65% into 200 fF, 671 to 847 uW (797440c)        |
 | divider_mux       | r11_divmux, tt, ss, ff      | OE swept over 16 phases: no runt, shortest CLKOUT 611.6 ps, CLKDIV 1854 ps (797440c) |
 | divider_mux       | divider, all five corners   | CLKDIV /3 and /5 within 0.17% of CLKO's duty (37384ce)                  |
