@@ -883,8 +883,9 @@ whole IP on transistors, started in lock).
        search that runs the code range's ends only when needed (design
        notes, "What CI costs").
      - The CI run of 5495b47: 1914 s and 168.9 CPU-minutes on 8 cores, faults
-       238 s; the CI run of 88ac163, same figures: 2233 s and 179.1. ci_time
-       has left the pending list.
+       238 s; the CI runs of 88ac163 and 9ecab4f, same figures: 2233 s and
+       179.1, 2335 s and 199.9. ci_time has left the pending list; the
+       missing margin stands as ci_time_margin.
    * - R38
      - The block runs and fit would be paid fifteen times at about 2
        CPU-minutes a corner.

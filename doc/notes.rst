@@ -1540,8 +1540,10 @@ with the same code (tests/test_lock.py). The CI run of 5495b47 then took
 against 770 s. The CI run of 88ac163, with a stricter cell reader and the
 same figures, took 2233 s and 179.1 CPU-minutes (lock 90.2): the same
 transistor run at ff_n40C_1v89 took 9.37 CPU-minutes against 5.60, so CI's
-figure moves with how the runs share the cores, and the margin to 200 is
-about 10%.
+figure moves with how the runs share the cores. The CI run of 9ecab4f,
+the same figures again, took 2335 s and 199.9 CPU-minutes (lock 99.2,
+divider 42.8), so over three runs CI spans 168.9 to 199.9 and keeps no
+margin to 200.
 
 The first reader of the kept runs' cells took the last word without an
 equals sign on an X line as the subcircuit's name, so a transistor line with

@@ -191,8 +191,13 @@ runs where the bench ran alone. The CI run of 88ac163, whose only code
 change is a stricter cell reader in the fit, gave the same figures in every
 row and took 2233 s and 179.1 CPU-minutes (lock 90.2, dline 29.3, divider
 32.6, inject 10.0, model 2.5, logic 0.6, faults 267 s): the same
-ff_n40C_1v89 transistor run took 9.37 CPU-minutes there against 5.60, so
-CI's figure moves by several percent with how the runs share the cores.
+ff_n40C_1v89 transistor run took 9.37 CPU-minutes there against 5.60. The
+CI run of 9ecab4f, whose only code change is how the fit's kept runs build
+their inputs, again gave the same figures and took 2335 s and 199.9
+CPU-minutes (lock 99.2, divider 42.8, dline 30.5, inject 11.6, model 2.5,
+logic 0.6, faults 246 s). Three CI runs of the same figures thus took 168.9
+to 199.9 CPU-minutes, with how the runs share the cores, so the limit of 200
+holds with no margin (pending, ci_time_margin).
 Earlier CI runs took 224.0 (1728b4e) and 213.8 CPU-minutes (d284a65); the cuts since are in the design notes ("What
 CI costs"). A bench that shares the cores with seven others takes more CPU
 than it does alone, so the CI figure is the one to plan with.
