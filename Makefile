@@ -15,12 +15,12 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 # Python packages, and the Debian packages that give the commands below
 PY_MODULES   := numpy matplotlib pytest
 DEB_COMMANDS := git:git patch:patch iverilog:iverilog verilator:verilator
-MACHINE_TOOLS := xschem ngspice signoff
+MACHINE_TOOLS := xschem ngspice magic signoff
 
 # xschem wants a writable home with a .xschem folder
 XHOME    := $(CURDIR)/build/xschem/home
 
-.PHONY: all setup netlists test lock tuning signoff review crossings clean FORCE
+.PHONY: all setup netlists layout layout-plot test lock tuning signoff review crossings clean FORCE
 
 all: netlists
 
@@ -56,6 +56,26 @@ build/xschem/%.spice: cells/%.sch | $(XHOME)/.xschem
 
 $(XHOME)/.xschem:
 	mkdir -p $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# The odd divider is drawn by its own Magic script. The picture needs the
+# klayout module, which $(PYTHON_EXE) has.
+
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/odd_divider.gds
+
+build/layout/odd_divider.gds: layout/odd_divider.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/odd_divider.log 2>&1 \
+	  || { tail -20 build/layout/odd_divider.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/odd_divider.log; exit 1; }
+
+layout-plot: build/layout/odd_divider.gds
+	$(PYTHON_EXE) -m kaitrim.plot_layout $< doc/odd_divider_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests and runs

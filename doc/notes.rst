@@ -375,6 +375,17 @@ input pin and /2 within 0.3% of 50% at every corner (divider bench at
 f8912bc, schematic). The bench runs /1 and /2 at a 5 ps step, since 25 ps
 read /1 0.37% high at tt, and each run now takes about 2.5 CPU-minutes.
 
+5.13 Implant gap between the kit row and the drawn row
+-----------------------------------------------------
+
+The drawn devices of the odd divider sit in a second row above the kit cells,
+sharing their VDD rail. With the PMOS diffusion 0.48 um above the rail, the
+implant that Magic grows around it began 0.165 um above the cells' own P+
+implant, which ends at 2.91 um, and KLayout's deck flagged psdm.1 (0.38 um
+spacing) six times. Magic's full rules do not check implant spacing. The PMOS
+diffusion now starts 0.31 um above the rail, so that both implants merge
+(layout script at the first drawn commit, DRC in signoff's drawn group).
+
 6. Arbiter and window comparators
 =================================
 
