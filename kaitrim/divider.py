@@ -2,8 +2,6 @@
 # divider.py    duty, pulse and edge figures of divided clocks
 # ----------------------------------------------------------------------------
 
-import os
-
 import numpy as np
 
 from kaitrim import waves
@@ -11,24 +9,6 @@ from kaitrim import waves
 
 class MeasureError(ValueError):
     pass
-
-
-# ----------------------------------------------------------------------------
-# Parameters
-# ----------------------------------------------------------------------------
-
-def duty_parameter(name="SIGNOFF_DUTY_IN"):
-    """The row's input duty in percent, from the environment; fails when absent."""
-    text = os.environ.get(name)
-    if text is None or not text.strip():
-        raise MeasureError(f"{name} is unset, so the row's input duty is unknown")
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{name} is not a number: {text!r}") from None
-    if not 20 < value < 80:
-        raise MeasureError(f"{name} = {value} is not a clock duty in percent")
-    return value
 
 
 # ----------------------------------------------------------------------------
@@ -85,14 +65,6 @@ def checked_duties(time, value, level, start, period, cycles=3, tolerance=0.02):
 def worst_duty_pct(time, value, level, start, period, cycles=3, tolerance=0.02):
     """Duty of the output cycle farthest from 50%, in percent."""
     return waves.worst(checked_duties(time, value, level, start, period, cycles, tolerance) * 100, 50.0)
-
-
-def duty_difference_pct(time, reference, copy, level, start, period, cycles=3):
-    """Mean duty of copy less that of reference, in percent, both at the same
-    expected period."""
-    means = [np.mean(checked_duties(time, value, level, start, period, cycles)) * 100
-             for value in (reference, copy)]
-    return float(means[1] - means[0])
 
 
 def settle_duties(measure, target, count, tolerance=0.2, steps=4, start=None):
@@ -174,16 +146,6 @@ def mean_power_uw(time, current, vdd, start, stop):
         raise MeasureError("empty window for power")
     charge = np.trapezoid(current, time) if hasattr(np, "trapezoid") else np.trapz(current, time)
     return float(-charge / (time[-1] - time[0]) * vdd * 1e6)
-
-
-def cycle_power_uw(time, current, clock, vdd, start, period, cycles=3, tolerance=0.02):
-    """Mean power drawn from a supply source over the whole cycles of clock
-    after start, in uW, each cycle checked against the expected period."""
-    rises = checked_rises(time, clock, vdd / 2, start, period, cycles, tolerance)
-    try:
-        return float(-waves.mean(time, current, rises[0], rises[-1]) * vdd * 1e6)
-    except waves.WaveError as error:
-        raise MeasureError(f"power: {error}") from None
 
 
 # ----------------------------------------------------------------------------

@@ -39,16 +39,6 @@ def corner():
     return values
 
 
-def mismatch(header):
-    """Whether a signoff header runs a mismatch sample, from its MC_MM_SWITCH;
-    a header without the switch fails."""
-    found = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", Path(header).read_text(),
-                       re.IGNORECASE | re.MULTILINE)
-    if len(found) != 1 or found[0] not in ("0", "1"):
-        raise SimulationError(f"{header}: no single MC_MM_SWITCH of 0 or 1")
-    return found[0] == "1"
-
-
 def preamble(title, kit=()):
     """Title line and includes of a deck run under signoff, with the kit cells it names."""
     where = corner()

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_divider.py    duty figures of the divider bench
+# test_divider.py    duty measures and the divider's planted fault
 # ----------------------------------------------------------------------------
 
 import shutil
@@ -62,61 +62,6 @@ def test_too_few_or_no_output_cycles_fail():
         divider.worst_duty_pct(time, flat, 0.5, 0.0, 3.75e-9)
 
 
-def test_clkdiv_difference_has_the_right_sign_and_scale():
-    period = 3 * 1.25e-9
-    time, clko = clock([0.47] * 6, period)
-    for copy_high, expected in ((0.46, -1.0), (0.48, 1.0), (0.47, 0.0)):
-        _, copy = clock([copy_high] * 6, period, delay=0.5e-9)
-        assert divider.duty_difference_pct(time, clko, copy[:time.size], 0.5, 0.0, period) == pytest.approx(expected, abs=0.05)
-    _, copy = clock([0.46] * 6, period)
-    assert divider.duty_difference_pct(time, copy, clko, 0.5, 0.0, period) == pytest.approx(1.0, abs=0.05)
-
-
-def test_clkdiv_difference_fails_on_a_wrong_or_missing_clock():
-    period = 3 * 1.25e-9
-    time, clko = clock([0.5] * 6, period)
-    _, fast = clock([0.5] * 20, 1.25e-9)
-    with pytest.raises(divider.MeasureError):
-        divider.duty_difference_pct(time, clko, fast[:time.size], 0.5, 0.0, period)
-    with pytest.raises(divider.MeasureError):
-        divider.duty_difference_pct(time, clko, np.zeros_like(clko), 0.5, 0.0, period)
-
-
-# ----------------------------------------------------------------------------
-# Supply power over whole cycles
-# ----------------------------------------------------------------------------
-
-def test_power_over_whole_cycles_has_the_right_scale_and_sign():
-    period = 2 * 1.25e-9
-    time, clock_wave = clock([0.5] * 8, period)
-    steady = np.full_like(time, -0.5e-3)
-    assert divider.cycle_power_uw(time, steady, clock_wave * 1.8, 1.8, 0.0, period) == pytest.approx(900.0, rel=1e-6)
-    # current flows only while the clock is high, so part cycles in the window would show
-    high = -1e-3 * (clock_wave > 0.5)
-    assert divider.cycle_power_uw(time, high, clock_wave * 1.8, 1.8, 0.0, period) == pytest.approx(900.0, rel=0.02)
-
-
-def test_power_window_starts_after_start():
-    period = 1.25e-9
-    time, clock_wave = clock([0.5] * 12, period)
-    current = np.where(time < 5e-9, -2e-3, -1e-3)
-    late = divider.cycle_power_uw(time, current, clock_wave * 1.8, 1.8, 5.2e-9, period)
-    early = divider.cycle_power_uw(time, current, clock_wave * 1.8, 1.8, 0.0, period)
-    assert late == pytest.approx(1800.0, rel=1e-6)
-    assert early > 1.2 * late
-
-
-def test_power_fails_on_a_wrong_or_missing_clock():
-    time, clock_wave = clock([0.5] * 8, 3 * 1.25e-9)
-    current = np.full_like(time, -1e-3)
-    with pytest.raises(divider.MeasureError):
-        divider.cycle_power_uw(time, current, clock_wave * 1.8, 1.8, 0.0, 5 * 1.25e-9)
-    with pytest.raises(divider.MeasureError):
-        divider.cycle_power_uw(time, current, np.zeros_like(time), 1.8, 0.0, 3 * 1.25e-9)
-    with pytest.raises(divider.MeasureError):
-        divider.cycle_power_uw(time, current, clock_wave * 1.8, 1.8, 25e-9, 3 * 1.25e-9)
-
-
 # ----------------------------------------------------------------------------
 # Input duty and its settling
 # ----------------------------------------------------------------------------
@@ -156,22 +101,6 @@ def test_each_source_settles_on_its_own():
     assert sources == pytest.approx([47.85, 46.6])
     assert pins == pytest.approx([47.0, 47.0])
     assert payload == "table"
-
-
-# ----------------------------------------------------------------------------
-# Row parameter
-# ----------------------------------------------------------------------------
-
-def test_duty_parameter_missing_or_garbled_fails(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DUTY_IN", raising=False)
-    with pytest.raises(divider.MeasureError):
-        divider.duty_parameter()
-    for text in ("", "half", "0.47", "470"):
-        monkeypatch.setenv("SIGNOFF_DUTY_IN", text)
-        with pytest.raises(divider.MeasureError):
-            divider.duty_parameter()
-    monkeypatch.setenv("SIGNOFF_DUTY_IN", "53.0")
-    assert divider.duty_parameter() == 53.0
 
 
 # ----------------------------------------------------------------------------

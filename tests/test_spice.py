@@ -16,26 +16,6 @@ def header(tmp_path, text):
     return path
 
 
-def test_mismatch_switch_read_both_ways(tmp_path):
-    assert spice.mismatch(header(tmp_path, "* tt sample 3\n.param MC_MM_SWITCH=1\n")) is True
-    assert spice.mismatch(header(tmp_path, "* tt\n.param mc_mm_switch = 0\n")) is False
-
-
-@pytest.mark.parametrize("text", [
-    "* no switch\n.option seed=1\n",
-    ".param MC_MM_SWITCH=2\n",
-    ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n",
-])
-def test_mismatch_switch_unclear_fails(tmp_path, text):
-    with pytest.raises(spice.SimulationError):
-        spice.mismatch(header(tmp_path, text))
-
-
-def test_mismatch_missing_header_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        spice.mismatch(tmp_path / "absent.spice")
-
-
 def test_preamble_takes_klu(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt pfd A B\n.ends\n")
