@@ -375,6 +375,70 @@ input pin and /2 within 0.3% of 50% at every corner (divider bench at
 f8912bc, schematic). The bench runs /1 and /2 at a 5 ps step, since 25 ps
 read /1 0.37% high at tt, and each run now takes about 2.5 CPU-minutes.
 
+5.13 Divider bench as a deck
+----------------------------
+
+The divider bench was a Python command bench that wrote its own decks, so
+signoff could not put the odd divider's extracted netlist into it once the
+divider is drawn. It is now a plain ngspice deck, benches/divider.spice, with
+the same circuit, steps and measures. Both lanes run in one ngspice process.
+Each driver's source duty is moved between runs by alter, which keeps a
+mismatch sample as it is, and /1 and /2 start from the sources that settled
+/3 and /5 instead of from a probe run of their own. The drawn divider's own
+configuration lists odd_divider alone, so the deck includes divider_mux's
+schematic, and signoff drops that copy wherever it supplies the cell.
+
+A draft of the deck before 5550c07 read the powers up to 0.36% away from the
+Python bench's (224.9 against 224.1 uW at /3 from a 53% input, schematic),
+because meas integ applies Simpson's rule wherever successive steps are
+equal, and the supply current spikes at every clock edge. The charge is now
+the trapezoid sum of integ(), interpolated at CLKDIV's first and last rising
+edges, as in the Python bench.
+
+The table below compares the Python bench at 671d737 with the deck at
+5550c07, at tt_025C_1v80 on the schematic, one run at each input duty.
+
+===================== ========== ========= ========== ========= ========== ========
+Figure                47% Python 47% deck  53% Python 53% deck  50% Python 50% deck
+===================== ========== ========= ========== ========= ========== ========
+duty_in_pct           47.01      47.007    53         53.002    50.01      50.013
+duty3_pct             49.02      49.023    51.09      51.094    50.04      50.041
+duty3_clkdiv_pct      48.97      48.971    51.06      51.064    50.15      50.147
+duty3_clkdiv_diff_pct -0.04562   -0.045508 -0.03274   -0.032752 0.1063     0.10627
+duty5_pct             49.39      49.393    50.64      50.64     49.99      49.99
+duty5_clkdiv_pct      49.36      49.365    50.63      50.628    50.06      50.063
+duty5_clkdiv_diff_pct -0.02265   -0.02264  -0.01058   -0.010504 0.06815    0.068284
+power3_uw             224.3      224.27    224.1      224.09    224.3      224.34
+power5_uw             168.9      168.87    168.7      168.7     168.9      168.94
+duty1_clkdiv_pct                                                50.15      50.167
+duty1_clkdiv_diff_pct                                           0.1257     0.12611
+duty2_clkdiv_pct                                                49.9       49.9
+power1_uw                                                       549.5      549.55
+power2_uw                                                       314.5      314.48
+===================== ========== ========= ========== ========= ========== ========
+
+Both benches run /3 and /5 at a 25 ps step and /1 and /2 at 5 ps, and the
+figures agree to the Python bench's four printed digits. The differences of
+CLKDIV's duty from CLKO's agree within 0.0002%, far below the edge timing
+of either step. Only duty1_clkdiv_pct reads about 0.02% higher, because the
+deck's /1 pin settled at 50.013% from the /3 source, and CLKDIV at /1
+follows its pin. Its difference from that pin (duty1_clkdiv_diff_pct) agrees
+within 0.0005%.
+
+Two mismatch samples at tt from a 47% input (5550c07, schematic) settled each
+driver on its own (sources of 46.66 and 46.92% in sample 1) and gave duty3 of
+48.83 and 48.87% and duty5 of 49.69 and 49.60%.
+
+The deck took 0.43, 0.46 and 0.93 CPU-minutes at a 47, 53 and 50% input,
+measured as the user and system time of signoff sim. The Python bench took
+0.55 to 0.70, 0.60 to 0.71 and 1.37 to 1.77 (cpu_min, two runs at each input,
+with other work on the cores). The deck saves the second ngspice start and,
+at a 50% input, the /1 and /2 probe, but it is still over the architecture's
+15 s. In one run at a 47% input (the deck of 5550c07 with ngspice's timers
+printed) ngspice's own clock gave the probe 22% of the time, the 46 ns run
+59% and the netlist expansion and measures 19%, so the 46 ns run at 25 ps
+alone takes about 15 s.
+
 6. Arbiter and window comparators
 =================================
 

@@ -182,8 +182,11 @@ specification. CI (`.ci/run`) runs `make test` and the whole sign-off on every
 configuration, and prints the pending list `signoff/pending`.
 
 CI prints its wall time and its CPU-minutes (the user and system time of
-every process it waited for) as its last line before the exit. The benches
-of the sign-off print their own CPU-minutes as `cpu_min`. The table below
+every process it waited for) as its last line before the exit. The command
+benches of the sign-off print their own CPU-minutes as `cpu_min`. The divider
+bench has been an ngspice deck since 5550c07 and prints none, because
+ngspice's control language cannot read its own CPU time, so its runs are timed
+as the user and system time of `signoff sim`. The table below
 gives them for the CI run of 5495b47 in a fresh clone, which was green
 (SIGNOFF OPEN, spec 16 of 24, faults 3 of 3) and took 1914 s and 168.9
 CPU-minutes on 8 cores, within the 200 that CI must keep to, and for single
@@ -206,7 +209,7 @@ than it does alone, so the CI figure is the one to plan with.
 |---------|-----------------------|----------------------------|-------------------|---------------------------------------|
 | lock    | 5 corners             | 13.96 to 20.01, the fit included; settling run 2.02 to 2.67, correction runs 1.73 to 5.76, transistor run 5.55 to 6.21 | 78.2 | 16.16 at tt (746c8bc) |
 | model   | 5 corners             | 0.34 to 0.91, the lock bench's fit read | 2.4          | 3.97 at tt with the fit made (the whole `signoff sim`, 5495b47); 1.47 in the pump fault's copy |
-| divider | 47 (5 corners x 3 inputs, 16 samples x 2) | 0.41 to 1.02, 1.20 to 1.46 at a 50% input | 34.3 | |
+| divider | 47 (5 corners x 3 inputs, 16 samples x 2) | 0.41 to 1.02, 1.20 to 1.46 at a 50% input | 34.3 | deck at tt (5550c07): 0.43 and 0.46 at 47 and 53%, 0.93 at 50% |
 | dline   | 5 corners             | 5.19 to 7.65               | 31.6              | 5.05 at tt (325e9ab)                  |
 | inject  | 16 samples at tt      | 0.55 to 0.64               | 9.5               | 0.86 and 0.88 for samples 1 and 2 (38ca04f) |
 | logic   | 1                     | 0.58                       | 0.6               |                                       |
@@ -232,7 +235,7 @@ into `build/crossings/`.
 |--------------------|-----------------------------------------------------------------------|
 | `cells/`           | xschem schematics of the leaf cells                                   |
 | `spice/`           | hand-written SPICE of the loop and the top level                      |
-| `benches/`         | the benches, one command each, run by `signoff`                       |
+| `benches/`         | the benches run by `signoff`, Python commands and the divider's deck  |
 | `rtl/`             | the controller, synthesisable SystemVerilog, one module a file        |
 | `model/`           | real-number SystemVerilog models of the blocks, fitted by the benches |
 | `kaitrim/`         | measurement, fit and deck code shared by the benches                  |
