@@ -92,7 +92,7 @@ lock: setup netlists
 	$(PYTHON) -m kaitrim.plot_lock $(LOCK_RUN) build/plots/lock_transient.png
 	@echo "lock transient: build/plots/lock_transient.png"
 
-signoff: setup netlists
+signoff: setup netlists layout
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------------

@@ -97,10 +97,10 @@ C {lab_pin.sym} 1020 800 0 0 {name=l58 lab=VSS}
 T {matched buffer: CB rises on the early tap S2 before X can rise, and falls on the late tap S4} 0 980 0 0 0.25 0.25 {}
 T {one clock-to-Q after the clock; CB = S1 OR S3} 0 1005 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand4_1.sym} 0 1100 0 0 {name=XB1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -60 1040 0 0 {name=l59 lab=CKB}
-C {lab_pin.sym} -60 1080 0 0 {name=l60 lab=CKB}
-C {lab_pin.sym} -60 1120 0 0 {name=l61 lab=CKB}
-C {lab_pin.sym} -60 1160 0 0 {name=l62 lab=CKB}
+C {lab_pin.sym} -60 1040 0 0 {name=l59 lab=CKD}
+C {lab_pin.sym} -60 1080 0 0 {name=l60 lab=CKD}
+C {lab_pin.sym} -60 1120 0 0 {name=l61 lab=CKD}
+C {lab_pin.sym} -60 1160 0 0 {name=l62 lab=CKD}
 C {lab_pin.sym} 60 1100 0 0 {name=l63 lab=S1}
 T {four-stack fall, the longest stage} -60 1180 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkinv_1.sym} 300 1100 0 0 {name=XB2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -121,6 +121,20 @@ C {lab_pin.sym} 1140 1080 0 0 {name=l71 lab=S2}
 C {lab_pin.sym} 1140 1120 0 0 {name=l72 lab=S4}
 C {lab_pin.sym} 1260 1100 0 0 {name=l73 lab=CB}
 T {CB = S1 OR S3} 1140 1180 0 0 0.2 0.2 {}
+T {delay ahead of the matched buffer: the drawn flop's clock-to-Q is 160 to 320 ps longer than its kit netlist's, so both taps start later} 1500 980 0 0 0.25 0.25 {}
+C {sky130_stdcells/clkinv_1.sym} 1500 1100 0 0 {name=XD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1460 1100 0 0 {name=l200 lab=CKB}
+C {lab_pin.sym} 1540 1100 0 0 {name=l201 lab=D1}
+C {sky130_stdcells/clkinv_1.sym} 1800 1100 0 0 {name=XD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1760 1100 0 0 {name=l202 lab=D1}
+C {lab_pin.sym} 1840 1100 0 0 {name=l203 lab=D2}
+C {sky130_stdcells/clkinv_1.sym} 2100 1100 0 0 {name=XD3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2060 1100 0 0 {name=l204 lab=D2}
+C {lab_pin.sym} 2140 1100 0 0 {name=l205 lab=D3}
+C {sky130_stdcells/clkinv_1.sym} 2400 1100 0 0 {name=XD4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2360 1100 0 0 {name=l206 lab=D3}
+C {lab_pin.sym} 2440 1100 0 0 {name=l207 lab=CKD}
+T {inverters, equal on both edges, so CB's low window keeps its width} 1500 1180 0 0 0.2 0.2 {}
 T {duty correction after Byun, Son and Kim, section 2: Y follows X only while CB differs from X} 0 1380 0 0 0.25 0.25 {}
 T {M2 against the INV2 NMOS slows the rise of Y where the PMOS is slow, as the flop's clock-to-Q is} 0 1405 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M1 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -173,61 +187,9 @@ C {lab_pin.sym} 420 1870 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 380 1900 0 0 {name=l107 lab=ZB}
 C {lab_pin.sym} 420 1930 0 0 {name=l108 lab=CLKO}
 C {lab_pin.sym} 420 1900 0 0 {name=l109 lab=VDD}
-T {drives CLKO35 and 20 fF of wire} 440 1890 0 0 0.2 0.2 {}
+T {drives CLKO35 and its wire} 440 1890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2020 0 0 {name=MO2N L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1990 0 0 {name=l110 lab=CLKO}
 C {lab_pin.sym} 380 2020 0 0 {name=l111 lab=ZB}
 C {lab_pin.sym} 420 2050 0 0 {name=l112 lab=VSS}
 C {lab_pin.sym} 420 2020 0 0 {name=l113 lab=VSS}
-C {capa.sym} 0 2300 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 0 2270 0 0 {name=l114 lab=CKB}
-C {lab_pin.sym} 0 2330 0 0 {name=l115 lab=VSS}
-C {capa.sym} 80 2300 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 80 2270 0 0 {name=l116 lab=CKI}
-C {lab_pin.sym} 80 2330 0 0 {name=l117 lab=VSS}
-C {capa.sym} 160 2300 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 160 2270 0 0 {name=l118 lab=DA}
-C {lab_pin.sym} 160 2330 0 0 {name=l119 lab=VSS}
-C {capa.sym} 240 2300 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 240 2270 0 0 {name=l120 lab=QA}
-C {lab_pin.sym} 240 2330 0 0 {name=l121 lab=VSS}
-C {capa.sym} 320 2300 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 320 2270 0 0 {name=l122 lab=QB}
-C {lab_pin.sym} 320 2330 0 0 {name=l123 lab=VSS}
-C {capa.sym} 400 2300 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 400 2270 0 0 {name=l124 lab=X}
-C {lab_pin.sym} 400 2330 0 0 {name=l125 lab=VSS}
-C {capa.sym} 480 2300 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 480 2270 0 0 {name=l126 lab=SEL5B}
-C {lab_pin.sym} 480 2330 0 0 {name=l127 lab=VSS}
-C {capa.sym} 560 2300 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 560 2270 0 0 {name=l128 lab=PM}
-C {lab_pin.sym} 560 2330 0 0 {name=l129 lab=VSS}
-C {capa.sym} 640 2300 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 640 2270 0 0 {name=l130 lab=NM}
-C {lab_pin.sym} 640 2330 0 0 {name=l131 lab=VSS}
-C {capa.sym} 720 2300 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 720 2270 0 0 {name=l132 lab=S1}
-C {lab_pin.sym} 720 2330 0 0 {name=l133 lab=VSS}
-C {capa.sym} 800 2300 0 0 {name=CW11 m=1 value=2f}
-C {lab_pin.sym} 800 2270 0 0 {name=l134 lab=S2}
-C {lab_pin.sym} 800 2330 0 0 {name=l135 lab=VSS}
-C {capa.sym} 880 2300 0 0 {name=CW12 m=1 value=2f}
-C {lab_pin.sym} 880 2270 0 0 {name=l136 lab=S3}
-C {lab_pin.sym} 880 2330 0 0 {name=l137 lab=VSS}
-C {capa.sym} 960 2300 0 0 {name=CW13 m=1 value=2f}
-C {lab_pin.sym} 960 2270 0 0 {name=l138 lab=S4}
-C {lab_pin.sym} 960 2330 0 0 {name=l139 lab=VSS}
-C {capa.sym} 1040 2300 0 0 {name=CW14 m=1 value=2f}
-C {lab_pin.sym} 1040 2270 0 0 {name=l140 lab=CB}
-C {lab_pin.sym} 1040 2330 0 0 {name=l141 lab=VSS}
-C {capa.sym} 1120 2300 0 0 {name=CW15 m=1 value=2f}
-C {lab_pin.sym} 1120 2270 0 0 {name=l142 lab=Y}
-C {lab_pin.sym} 1120 2330 0 0 {name=l143 lab=VSS}
-C {capa.sym} 1200 2300 0 0 {name=CW16 m=1 value=2f}
-C {lab_pin.sym} 1200 2270 0 0 {name=l144 lab=Z}
-C {lab_pin.sym} 1200 2330 0 0 {name=l145 lab=VSS}
-C {capa.sym} 1280 2300 0 0 {name=CW17 m=1 value=2f}
-C {lab_pin.sym} 1280 2270 0 0 {name=l146 lab=ZB}
-C {lab_pin.sym} 1280 2330 0 0 {name=l147 lab=VSS}
-T {wire estimate} 0 2360 0 0 0.2 0.2 {}

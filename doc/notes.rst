@@ -450,6 +450,31 @@ spacing) six times. Magic's full rules do not check implant spacing. The PMOS
 diffusion now starts 0.31 um above the rail, so that both implants merge
 (layout script at a683f28, DRC in signoff's drawn group).
 
+5.15 Flops slower once extracted
+-------------------------------
+
+With the drawn divider's extracted netlist in the divider bench, duty3 fell
+to 43.23% at tt from a 47% input (39.88% at ss_125C_1v71), against 49.02% on
+the schematic. The kit's SPICE netlists carry no diffusion areas, so its
+flops had no junction capacitance. Extracted, the last flop's clock-to-Q
+grew from 385 to 605 ps at tt (from 287 to 449 ps at ff_n40C_1v89 and from
+560 to 884 ps at ss_125C_1v71), while the matched buffer's CB moved by only
+30 ps, because its nets had carried 2 fF wire estimates that extraction
+roughly met. Three fixes were tried on the extracted netlist (scratch runs
+at a683f28's layout, drivers on the kit netlist).
+
+- A NAND2 and inverter pair on the late tap alone added 2.1% at tt, and the
+  three pairs needed closed CB's low window at ss_125C_1v71 and sf_n40C_1v71,
+  where the output stopped.
+- A NAND4, inverter, NAND2 and inverter ahead of the whole buffer, drawn,
+  gave 51.69 to 53.07% from a 47% input and stopped at ss and sf from a 53%
+  input. The NAND stages delay the edge that makes CB fall more than the
+  other, so the window shrank again.
+- Four inverters ahead of the buffer (XD1 to XD4), which delay both edges
+  alike, move both taps later by the flop's extra clock-to-Q. Drawn and
+  extracted, duty3 reads 48.07 (ss_125C_1v71, 47% input) to 52.04%
+  (fs_125C_1v89, 53% input) in the same scratch runs.
+
 6. Arbiter and window comparators
 =================================
 

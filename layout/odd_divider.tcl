@@ -121,8 +121,9 @@ proc taps {x} {
 # ----------------------------------------------------------------------------
 # Row A: kit cells
 # ----------------------------------------------------------------------------
-# The matched buffer sits between the clock inverters and the last flop, so
-# CB and X arrive at the correction from either side over a few microns.
+# The delay and the matched buffer sit between the clock inverters and the
+# last flop, so CB and X arrive at the correction from either side over a few
+# microns.
 
 kit tapvpwrvgnd_1 TAP0  0.00
 kit inv_1         XSEL  0.46
@@ -131,26 +132,32 @@ kit dfrtp_1       XFB  11.04
 kit tapvpwrvgnd_1 TAP1 20.24
 kit clkinv_2      XIN1 20.70
 kit clkinv_2      XIN2 22.54
-kit nand4_1       XB1  24.38
-kit clkinv_1      XB2  26.68
-kit nand2_1       XB3  28.06
-kit clkinv_1      XB4  29.44
-kit nand2_1       XB5  30.82
-kit dfrtp_4       XFC  32.20
-kit tapvpwrvgnd_1 TAP2 42.78
-kit fill_1        FILL0 43.24
-kit fill_1        FILL1 43.70
+kit clkinv_1      XD1  24.38
+kit clkinv_1      XD2  25.76
+kit clkinv_1      XD3  27.14
+kit clkinv_1      XD4  28.52
+kit fill_1        FILL2 29.90
+kit fill_1        FILL3 30.36
+kit nand4_1       XB1  30.82
+kit clkinv_1      XB2  33.12
+kit nand2_1       XB3  34.50
+kit clkinv_1      XB4  35.88
+kit nand2_1       XB5  37.26
+kit dfrtp_4       XFC  38.64
+kit tapvpwrvgnd_1 TAP2 49.22
+kit fill_1        FILL0 49.68
+kit fill_1        FILL1 50.14
 
 # ----------------------------------------------------------------------------
 # Row B: rails, well and taps
 # ----------------------------------------------------------------------------
 
-rect nwell 0 2.72 44.16 4.64
-rect li    0 6.715 44.16 6.885
-rect m1    0 6.56  44.16 7.04
-for {set x 0.23} {$x < 44.16} {set x [expr {$x + 0.46}]} { square mcon $x 6.80 0.085 }
+rect nwell 0 2.72 50.60 4.64
+rect li    0 6.715 50.60 6.885
+rect m1    0 6.56  50.60 7.04
+for {set x 0.23} {$x < 50.60} {set x [expr {$x + 0.46}]} { square mcon $x 6.80 0.085 }
 
-foreach x {2.445 9.145 20.445 30.045 43.745} { taps $x }
+foreach x {2.445 9.145 20.445 36.485 50.185} { taps $x }
 
 # both VSS rails joined at the left edge
 via1 0.23 0.0
@@ -205,86 +212,86 @@ mcon 6.535 5.35
 # and the taper's devices as two fingers each; INV2 is the 0.6 um column.
 
 # M1 and M2: X | CB | Y | CB | X
-strip p 32.40 1.00 {0.15 0.15} {0 1 2}
-strip n 32.40 0.60 {0.15} {0 1}
-gate 32.905 0.15 2.90 5.83
-gate 33.625 0.15 2.90 4.95
-rect poly 32.77 4.62 33.76 4.95
-gatecontact 32.905
-liv 32.545 3.02 5.885
-liv 33.265 3.02 5.885
-liv 33.985 3.02 4.205
-m1h  3.40 32.545 33.985
-mcon 32.545 3.40
-mcon 33.985 3.40
-rect m1 32.415 3.24 32.675 3.96
+strip p 38.84 1.00 {0.15 0.15} {0 1 2}
+strip n 38.84 0.60 {0.15} {0 1}
+gate 39.345 0.15 2.90 5.83
+gate 40.065 0.15 2.90 4.95
+rect poly 39.21 4.62 40.2 4.95
+gatecontact 39.345
+liv 38.985 3.02 5.885
+liv 39.705 3.02 5.885
+liv 40.425 3.02 4.205
+m1h  3.40 38.985 40.425
+mcon 38.985 3.40
+mcon 40.425 3.40
+rect m1 38.855 3.24 39.115 3.96
 
 # INV1: VDD | Y | Z | Y | VDD over VSS | Y | Z
-strip p 34.73 1.26 {0.15 0.15} {0 1 2}
-strip n 34.73 0.84 {0.15} {0 1}
-gate 35.235 0.15 2.90 6.07
-gate 35.955 0.15 2.90 4.95
-rect poly 35.10 4.62 36.09 4.95
-gatecontact 35.235
-liv 34.875 2.72  4.335
-liv 35.595 3.02 5.885
-liv 36.315 2.72  4.335
-liv 34.875 5.185 6.80
+strip p 41.17 1.26 {0.15 0.15} {0 1 2}
+strip n 41.17 0.84 {0.15} {0 1}
+gate 41.675 0.15 2.90 6.07
+gate 42.395 0.15 2.90 4.95
+rect poly 41.54 4.62 42.53 4.95
+gatecontact 41.675
+liv 41.315 2.72  4.335
+liv 42.035 3.02 5.885
+liv 42.755 2.72  4.335
+liv 41.315 5.185 6.80
 
 # INV2, the long keeper: VDD | Z | Y over VSS | Z | Y
-strip p 37.06 0.42 {0.6} {0 1}
-strip n 37.06 0.42 {0.6} {0 1}
-gate 37.79 0.6 2.90 5.65
-gatecontact 37.79
-liv 37.205 2.72  4.105
-liv 37.205 5.145 6.80
-liv 38.375 3.02 5.885
+strip p 43.50 0.42 {0.6} {0 1}
+strip n 43.50 0.42 {0.6} {0 1}
+gate 44.23 0.6 2.90 5.65
+gatecontact 44.23
+liv 43.645 2.72  4.105
+liv 43.645 5.145 6.80
+liv 44.815 3.02 5.885
 
 # taper, first stage: VDD | Z | ZB | Z | VDD over VSS | Z | ZB
-strip p 39.12 0.84 {0.15 0.15} {0 1 2}
-strip n 39.12 0.84 {0.15} {0 1}
-gate 39.625 0.15 2.90 6.07
-gate 40.345 0.15 2.90 4.95
-rect poly 39.49 4.62 40.48 4.95
-gatecontact 39.625
-liv 39.265 2.72  4.105
-liv 39.265 5.185 6.80
-liv 39.985 3.02 5.885
-liv 40.705 2.72  4.105
+strip p 45.56 0.84 {0.15 0.15} {0 1 2}
+strip n 45.56 0.84 {0.15} {0 1}
+gate 46.065 0.15 2.90 6.07
+gate 46.785 0.15 2.90 4.95
+rect poly 45.93 4.62 46.92 4.95
+gatecontact 46.065
+liv 45.705 2.72  4.105
+liv 45.705 5.185 6.80
+liv 46.425 3.02 5.885
+liv 47.145 2.72  4.105
 
 # taper, output stage: VDD | ZB | CLKO | ZB | VDD over VSS | ZB | CLKO | ZB | VSS
-strip p 41.45 1.26 {0.15 0.15} {0 1 2}
-strip n 41.45 0.63 {0.15 0.15} {0 1 2}
-gate 41.955 0.15 2.90 5.86
-gate 42.675 0.15 2.90 5.86
-rect poly 41.82 4.62 42.81 4.95
-gatecontact 41.955
-liv 41.595 2.72  4.335
-liv 41.595 5.08  6.80
-liv 42.315 3.02 5.885
-liv 43.035 2.72  4.335
-liv 43.035 5.08  6.80
+strip p 47.89 1.26 {0.15 0.15} {0 1 2}
+strip n 47.89 0.63 {0.15 0.15} {0 1 2}
+gate 48.395 0.15 2.90 5.86
+gate 49.115 0.15 2.90 5.86
+rect poly 48.26 4.62 49.25 4.95
+gatecontact 48.395
+liv 48.035 2.72  4.335
+liv 48.035 5.08  6.80
+liv 48.755 3.02 5.885
+liv 49.475 2.72  4.335
+liv 49.475 5.08  6.80
 
 # Y: M1 and M2 to INV1's gate and INV2's drain
-m1h  5.80 33.265 38.375
-mcon 33.265 5.80
-mcon 38.375 5.80
-mcon 35.235 $band
-m1v  35.235 $band 5.80
+m1h  5.80 39.705 44.815
+mcon 39.705 5.80
+mcon 44.815 5.80
+mcon 41.675 $band
+m1v  41.675 $band 5.80
 
 # Z: INV1's drain to INV2's gate and the taper
-m1h  4.02 35.595 39.625
-mcon 35.595 4.02
-mcon 37.79 $band
-m1v  37.79 4.02 $band
-mcon 39.625 $band
-m1v  39.625 4.02 $band
+m1h  4.02 42.035 46.065
+mcon 42.035 4.02
+mcon 44.23 $band
+m1v  44.23 4.02 $band
+mcon 46.065 $band
+m1v  46.065 4.02 $band
 
 # ZB
-m1h  5.80 39.985 41.955
-mcon 39.985 5.80
-mcon 41.955 $band
-m1v  41.955 $band 5.80
+m1h  5.80 46.425 48.395
+mcon 46.425 5.80
+mcon 48.395 $band
+m1v  48.395 $band 5.80
 
 # ----------------------------------------------------------------------------
 # Clock path in row A
@@ -294,45 +301,55 @@ m1v  41.955 $band 5.80
 via1 21.10 1.18 1
 m2v  21.10 -0.24 1.18
 
-# CKB on metal1 to XIN2 and all four inputs of XB1
+# CKB on metal1 to XIN2 and XD1
 mcon 21.84 1.90
 m1v  21.84 1.18 1.90
-m1h  1.18 21.84 26.475
-foreach x {23.04 24.63 25.165 25.68 26.475} { mcon $x 1.18 }
+m1h  1.18 21.84 24.585
+foreach x {23.04 24.585} { mcon $x 1.18 }
+
+# D1 to D3 between neighbours in li
+rect li 25.675 1.08 25.845 1.28
+rect li 27.055 1.08 27.225 1.28
+rect li 28.435 1.08 28.605 1.28
+
+# CKD on metal1 from XD4 to all four inputs of XB1
+mcon 29.425 1.18
+m1h  1.18 29.425 32.915
+foreach x {31.07 31.605 32.12 32.915} { mcon $x 1.18 }
 
 # S1 to S4 between neighbours in li; S2 on metal1 to XB3 and XB5
-rect li 26.595 0.45 26.765 0.70
-rect li 27.975 1.08 28.155 1.28
-rect li 29.355 0.45 29.525 0.70
-rect li 30.735 1.08 30.915 1.28
-m1h  1.20 28.32 31.93
-foreach x {28.32 29.17 31.93} { mcon $x 1.20 }
+rect li 33.035 0.45 33.205 0.70
+rect li 34.415 1.08 34.595 1.28
+rect li 35.795 0.45 35.965 0.70
+rect li 37.175 1.08 37.355 1.28
+m1h  1.20 34.76 38.37
+foreach x {34.76 35.61 38.37} { mcon $x 1.20 }
 
 # CKI to the three flop clocks on a metal3 track under the pins
-foreach {x y} {23.68 2.0  2.075 1.30  11.275 1.30  32.435 1.30} {
+foreach {x y} {23.68 2.0  2.075 1.30  11.275 1.30  38.875 1.30} {
     via1 $x $y 1
     m2v  $x 0.45 $y
     via2 $x 0.45
 }
-m3h 0.45 2.075 32.435
+m3h 0.45 2.075 38.875
 
 # CB from XB5 up to the correction's gate
-via1 31.52 2.0 1
-m2v  31.52 2.0 4.855
-m2h  $band 31.45 32.905
-via1 32.905 $band 1
+via1 37.96 2.0 1
+m2v  37.96 2.0 4.855
+m2h  $band 37.89 39.345
+via1 39.345 $band 1
 
 # ----------------------------------------------------------------------------
 # Counter and select nets
 # ----------------------------------------------------------------------------
 
 # RSTB to the three flops, port at the right edge
-foreach x {9.03 18.23 39.39} {
+foreach x {9.03 18.23 45.83} {
     via1 $x 1.09
     m2v  $x 1.09 2.30
     via2 $x 2.30
 }
-m3h 2.30 9.03 43.99
+m3h 2.30 9.03 50.43
 
 # QA: XFA to XFB and the gate
 via1 10.82 2.0 1
@@ -347,22 +364,22 @@ m3h 1.5 7.615 12.685
 # QB: XFB to XFC and the gate
 via1 20.02 2.0 1
 m2v  20.02 2.0 3.40
-via1 33.845 0.75 1
-m2v  33.845 0.75 3.40
+via1 40.285 0.75 1
+m2v  40.285 0.75 3.40
 via1 3.845 $band 1
 m2v  3.845 3.40 $band
-foreach x {20.02 33.845 3.845} { via2 $x 3.40 }
-m3h 3.40 3.845 33.845
+foreach x {20.02 40.285 3.845} { via2 $x 3.40 }
+m3h 3.40 3.845 40.285
 
 # X: XFC to the correction and the gate
-via1 41.06 2.0 1
-m2v  41.06 2.0 4.10
-via1 32.545 3.80
-m2v  32.545 3.80 4.10
+via1 47.5 2.0 1
+m2v  47.5 2.0 4.10
+via1 38.985 3.80
+m2v  38.985 3.80 4.10
 via1 5.285 $band 1
 m2v  5.285 4.10 $band
-foreach x {41.06 32.545 5.285} { via2 $x 4.10 }
-m3h 4.10 5.285 41.06
+foreach x {47.5 38.985 5.285} { via2 $x 4.10 }
+m3h 4.10 5.285 47.5
 
 # SEL5 from the left edge to XSEL and the gate
 via1 0.945 1.195 1
@@ -389,8 +406,8 @@ via1 3.485 5.35 1
 m2v  3.485 0.75 5.35
 
 # CLKO to the right edge
-via1 42.315 5.35 1
-m2h  5.35 42.315 44.16
+via1 48.755 5.35 1
+m2h  5.35 48.755 50.60
 
 # ----------------------------------------------------------------------------
 # Ports
@@ -400,10 +417,10 @@ set index 1
 foreach {name layer x1 y1 x2 y2} {
     VDD  metal1  0.00  2.48  0.46  2.96
     VSS  metal1  0.00 -0.24  0.46  0.24
-    RSTB metal3 43.60  2.13 43.99  2.47
+    RSTB metal3 50.04  2.13 50.43  2.47
     CLK  metal2 21.03 -0.24 21.17  0.00
     SEL5 metal3  0.00  5.98  0.40  6.32
-    CLKO metal2 43.80  5.28 44.16  5.42
+    CLKO metal2 50.24  5.28 50.60  5.42
 } {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
