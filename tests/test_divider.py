@@ -108,11 +108,14 @@ def test_each_source_settles_on_its_own():
 # ----------------------------------------------------------------------------
 
 def test_input_buffer_fault_applies_and_removes_the_buffer(tmp_path):
-    (tmp_path / "cells").mkdir()
-    shutil.copy(ROOT / "cells/odd_divider.sch", tmp_path / "cells")
+    for folder, name in (("cells", "odd_divider.sch"), ("layout", "odd_divider.tcl")):
+        (tmp_path / folder).mkdir()
+        shutil.copy(ROOT / folder / name, tmp_path / folder)
     fault = ROOT / "tests/faults/divider_input_buffer.patch"
     assert "deliberate test bug" in fault.read_text().splitlines()[0]
     subprocess.run(["patch", "-p1", "-s", "-i", str(fault)], cwd=tmp_path, check=True)
     text = (tmp_path / "cells/odd_divider.sch").read_text()
-    assert "name=XB" not in text and "lab=CB}" not in text
+    assert "name=XB" not in text and "name=XD" not in text and "lab=CB}" not in text
+    layout = (tmp_path / "layout/odd_divider.tcl").read_text()
+    assert " XB" not in layout and " XD" not in layout and "via2 37.96 0.45" in layout
     assert text.count("lab=CKI}") == (ROOT / "cells/odd_divider.sch").read_text().count("lab=CKI}") + 2
