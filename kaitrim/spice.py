@@ -158,14 +158,38 @@ def run(deck, name, folder):
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}\n{tail(text)}")
-    for line in text.splitlines():
-        # a singular matrix that gmin stepping resolves is only warned of
-        if line.lstrip().lower().startswith("warning"):
-            continue
-        found = LOG_ERRORS.search(line)
-        if found:
-            raise SimulationError(f"{name}: '{line.strip()}' in {log}\n{tail(text)}")
+    found = log_error(text)
+    if found:
+        raise SimulationError(f"{name}: '{found}' in {log}\n{tail(text)}")
     return text
+
+
+# An error inside a homotopy step of the operating point that ngspice then
+# reports as failed, and leaves for the next method, decides nothing.
+STEP_START  = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping", re.IGNORECASE)
+STEP_FAILED = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed", re.IGNORECASE)
+
+
+def log_error(text):
+    """The first error line of an ngspice log, or None. Errors inside an
+    operating-point step that ngspice reports as failed are left out."""
+    fatal, held = [], []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if STEP_START.match(stripped):
+            fatal += held
+            held = []
+            continue
+        if STEP_FAILED.match(stripped):
+            held = []
+            continue
+        # a singular matrix that gmin stepping resolves is only warned of
+        if stripped.lower().startswith("warning"):
+            continue
+        if LOG_ERRORS.search(line):
+            held.append(stripped)
+    fatal += held
+    return fatal[0] if fatal else None
 
 
 def tran(step, stop, max_step, origin=0.0):

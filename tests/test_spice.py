@@ -115,3 +115,40 @@ def test_unstepped_clock_is_periodic():
 def test_stepped_clock_refuses_steps_it_cannot_draw(arguments):
     with pytest.raises(spice.SimulationError):
         spice.stepped_clock_driver("ref", "REF", 20e-9, 5e-9, 6, **arguments)
+
+
+# ----------------------------------------------------------------------------
+# Errors in the log
+# ----------------------------------------------------------------------------
+
+ABANDONED_STEP = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+
+Error: -8.38939e+154, 2 out of range for ^
+    in line b.xk.xbias.xr2.x0.brbody
+
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+"""
+
+
+def test_error_in_an_abandoned_step_is_left_out():
+    assert spice.log_error(ABANDONED_STEP) is None
+
+
+def test_error_in_a_step_that_did_not_fail_counts():
+    text = ABANDONED_STEP.replace("Warning: True gmin stepping failed\n", "")
+    assert "out of range" in spice.log_error(text)
+
+
+def test_error_outside_any_step_counts_in_either_order():
+    late = ABANDONED_STEP + "Error: no such vector v(out)\n"
+    early = "Error: no such vector v(out)\n" + ABANDONED_STEP
+    assert "no such vector" in spice.log_error(late)
+    assert "no such vector" in spice.log_error(early)
+
+
+def test_clean_log_has_no_error():
+    assert spice.log_error("Note: Source stepping completed\nNo. of Data Rows : 998\n") is None
