@@ -896,3 +896,48 @@ whole IP on transistors, started in lock).
        fault's part about 1.1 at tt (model bench alone on 5495b47), so CI
        pays about 24 against the 30 that fifteen fits of 2 would; the figure
        a corner stays pending (fit_time).
+
+10. The drawn divider
+=====================
+
+This pass draws the odd divider in Magic and puts its extracted netlist into
+the divider and lock benches. The figures come from the CI run of 09f0495 in
+a fresh clone, on the extracted divider. signoff/odd_divider.toml gave
+SIGNOFF PASS there: DRC, LVS and extraction passed, duty3_drawn read 48.04
+(ss_125C_1v71, 47% input) to 52.05% (fs_125C_1v89, 53% input), and the
+drawn area is 371.13 um2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - Once the divider has its layout key, a fault patch that edits only
+       the schematic no longer reaches the simulated netlist.
+     - high
+     - tests/faults/divider_input_buffer.patch makes the same slip in both
+       views: the delay and the matched buffer left out of the schematic and
+       the layout script, the correction's gate on CKI in both, and its build
+       (make netlists layout) redoes the layout and the extraction. A second
+       planted fault, tests/faults/divider_contact.patch, leaves one mcon out
+       of the layout script, for LVS of the divider's own configuration.
+     - The faults check in the CI run of 09f0495: both divider faults
+       caught. In signoff/kaitrim.toml the input-buffer fault took duty3 out
+       of 47 to 53% (18.04% at tt from a 47% input in a single run of the
+       patched copy at 5ffe48f), and in signoff/odd_divider.toml the missing
+       mcon failed LVS (three unmatched nets of the matched buffer).
+   * - R19
+     - The divider bench was a Python bench that wrote its own decks, so
+       signoff could not swap the extracted netlist in.
+     - style
+     - benches/divider.spice, a plain deck with .meas and a control loop
+       that settles each driver's duty (design notes, "Divider bench as a
+       deck").
+     - The deck's figures at tt against the Python bench's agree to four
+       digits (5550c07, schematic). The other block benches are still
+       Python benches (pending, review_r19_decks).

@@ -1652,3 +1652,16 @@ a called cell written so would have been left out of the key without a word.
 The reader now drops quoted expressions, takes the word before the first
 parameter, and fails on a name that is neither a cell nor a kit device
 (88ac163, tests/test_fit.py).
+
+14.8 An error in an abandoned operating-point step
+-------------------------------------------------
+
+In the CI run of 09f0495 the lock bench stopped at tt in its first preset
+run. The operating point's dynamic gmin stepping failed, true gmin stepping
+then evaluated the kit resistor model's power law on a diverged node and
+logged "Error: ... out of range for ^", ngspice reported that step as failed,
+and source stepping completed the operating point. The benches' log reader
+took the error line as a failed run. It now leaves out an error only where it
+lies inside a gmin or source step that ngspice itself reports as failed, and
+any other error line still fails the run (kaitrim/spice.py, log_error, with
+tests in tests/test_spice.py).

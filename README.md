@@ -58,10 +58,10 @@ transistor run, and the agreement from the transistor run against the model.
 | range_low             | <= 400 MHz    | 142 MHz at fs_125C_1v89, schematic, dline                           | met        |
 | range_high            | >= 800 MHz    | 873.8 MHz at ss_125C_1v71, schematic, dline                         | met        |
 | band_overlap          | >= 10%        | 55.01% at ss_125C_1v71, schematic, dline; 46.54% at ss_125C_1v71 with low res and cap (crossings' dline run at 1cc5c6e) | met        |
-| duty3                 | 47 to 53%     | 48.45 to 51.62%, every corner, schematic, divider                   | met        |
-| duty5                 | 47 to 53%     | 49.03 to 50.94%, every corner, schematic, divider                   | met        |
-| duty3_mismatch        | 47 to 53%     | 48.14 to 51.62%, 16 samples at tt, schematic, divider               | met        |
-| duty5_mismatch        | 47 to 53%     | 49.10 to 51.07%, 16 samples at tt, schematic, divider               | met        |
+| duty3                 | 47 to 53%     | 48.09 to 52.06%, every corner, extracted, divider (CI run of 09f0495) | met        |
+| duty5                 | 47 to 53%     | 48.91 to 51.29%, every corner, extracted, divider (CI run of 09f0495) | met        |
+| duty3_mismatch        | 47 to 53%     | 47.69 to 51.59%, 16 samples at tt, extracted, divider (CI run of 09f0495) | met        |
+| duty5_mismatch        | 47 to 53%     | 48.80 to 51.11%, 16 samples at tt, extracted, divider (CI run of 09f0495) | met        |
 | lock_typical          | locked        | settled at cycle 16 at tt, then counted right and corrected the step with the right sign, schematic, lock | met |
 | lock_corners          | locked        | settled at cycles 16 to 32 at tt, ss_125C_1v71, sf_n40C_1v71 and fs_125C_1v89; at ff_n40C_1v89 a period-4 pattern of -2.8 to +0.9 ps keeps the 2 ps rule from holding, schematic, lock | pending |
 | period_error          | <= 40 ps      | 46.46 ps at fs_125C_1v89; 10.34 to 32.87 ps at the others, schematic, lock | pending |
@@ -76,8 +76,8 @@ transistor run, and the agreement from the transistor run against the model.
 | logic_bench           | 0 failures    | 0, model at design values, logic                                    | met        |
 | logic_reset           | 0 unknown     | 0 of the controller's outputs after reset, Icarus, logic            | met        |
 | duty1 (stretch)       | 47 to 53%     | 46.03% (ss_125C_1v71) to 52.95% (sf_n40C_1v71), schematic, lock     | printed    |
-| duty3_tight (stretch) | 48.5 to 51.5% | 49.49 to 50.59%, divider                                            | met        |
-| duty5_tight (stretch) | 48.5 to 51.5% | 49.66 to 50.32%, divider                                            | met        |
+| duty3_tight (stretch) | 48.5 to 51.5% | 49.13 to 51.02%, extracted, divider (CI run of 09f0495)             | met        |
+| duty5_tight (stretch) | 48.5 to 51.5% | 49.53 to 50.66%, extracted, divider (CI run of 09f0495)             | met        |
 | jitter, flow, area    |               | jitter estimate, stock flow, area                                  | not built  |
 
 The three planted faults (the divider's input buffer, the pump DAC's unit
@@ -103,6 +103,22 @@ The tuning curves of every band at the five corners, from the dline bench
 on the schematic (1cc5c6e, drawn by `make tuning`), are shown below.
 
 ![Delay line tuning curves](doc/tuning_curves.png)
+
+The odd divider is the one drawn block. `layout/odd_divider.tcl` places the
+kit's cells in one row (the flops, the clock inverters, a delay of four
+inverters, the matched buffer and the select inverter) and draws the next-state
+gate, the six-transistor correction and the output taper in a second row on
+the shared VDD rail, all by explicit coordinates. `make layout` runs it in
+Magic and writes `build/layout/odd_divider.mag` and `.gds`; `make layout-plot`
+redraws the picture below from the GDS. The divider's own configuration,
+`signoff/odd_divider.toml`, signs off DRC, LVS and the extracted netlist
+(capacitance only) with the duty3_drawn row, and `signoff/kaitrim.toml` gives
+the divider its layout key, so the divider bench and the lock bench simulate
+the extracted divider. The rows duty3, duty5 and their mismatch and stretch
+rows above are judged on that netlist. The design notes (section 5) say why
+the delay ahead of the matched buffer was added once the flops were extracted.
+
+![Odd divider layout](doc/odd_divider_layout.png)
 
 The lock bench runs the loop on transistors in two runs, since the whole
 deck would pass 30 CPU-minutes a corner (design notes, "What the whole deck
@@ -155,8 +171,8 @@ from the sign-off run and are kept in `build/signoff/kaitrim/spec/table.md`.
 | comparators       | r5_comparators, tt, sf, ss  | right at threshold +/-10 mV at every one, resolve 652 to 1246 ps        |
 | delay_line        | dline, all five corners     | fastest band 873.6 MHz at the least (ss_125C_1v71), least span 1.277 (ss_125C_1v71 with low res and cap), overlap 46.54% or more at the corners and crossings (1cc5c6e) |
 | delay_line        | pump on ICOPY, tt to fs     | Icp over ICP x ICOPY 0.959 to 1.076 from VLO to VHI, spread 3.70 to 8.14% (81d415f, 218a441) |
-| odd_divider       | divider, all five corners   | duty3 48.45 to 51.62%, duty5 49.03 to 50.94% from 47 and 53% inputs (CI run of 5495b47) |
-| odd_divider       | divider, tt, 16 samples     | duty3 48.14 to 51.62%, duty5 49.10 to 51.07% from 47 and 53% inputs (CI run of 5495b47) |
+| odd_divider       | divider, all five corners   | duty3 48.09 to 52.06%, duty5 48.91 to 51.29% from 47 and 53% inputs, extracted (CI run of 09f0495) |
+| odd_divider       | divider, tt, 16 samples     | duty3 47.69 to 51.59%, duty5 48.80 to 51.11% from 47 and 53% inputs, extracted (CI run of 09f0495) |
 | output_buffer     | outbuf, all five corners    | CLKOUT duty 48.05 to 49.65% into 200 fF, 671 to 847 uW (797440c)        |
 | divider_mux       | r11_divmux, tt, ss, ff      | OE swept over 16 phases: no runt, shortest CLKOUT 611.6 ps, CLKDIV 1854 ps (797440c) |
 | divider_mux       | divider, all five corners   | CLKDIV /3 and /5 within 0.17% of CLKO's duty (37384ce)                  |
@@ -201,6 +217,7 @@ CPU-minutes (lock 99.2, divider 42.8, dline 30.5, inject 11.6, model 2.5,
 logic 0.6, faults 246 s). Three CI runs of the same figures thus took 168.9
 to 199.9 CPU-minutes, with how the runs share the cores, so the limit of 200
 holds with no margin (pending, ci_time_margin).
+The CI run of 09f0495, the first with the drawn divider, took 2341 s and 204.6 CPU-minutes and was not green: `signoff/odd_divider.toml` gave SIGNOFF PASS (its 10 divider runs in 127 s of wall time), and `signoff/kaitrim.toml` gave SIGNOFF FAIL, because the lock bench stopped at tt on an error line inside an abandoned operating-point step (design notes, "An error in an abandoned operating-point step"), so lock_typical and power had no value there. The log reader is mended, and CI must still be cut back within 200 CPU-minutes (pending, ci_time_margin).
 Earlier CI runs took 224.0 (1728b4e) and 213.8 CPU-minutes (d284a65); the cuts since are in the design notes ("What
 CI costs"). A bench that shares the cores with seven others takes more CPU
 than it does alone, so the CI figure is the one to plan with.
