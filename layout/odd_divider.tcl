@@ -107,6 +107,14 @@ proc gatecontact {x} {
     square pc $x $y 0.085
 }
 
+# two gate columns joined in the band, the second over the PMOS alone
+proc split_gate {x top} {
+    gate $x 0.15 2.90 $top
+    gate [expr {$x + 0.72}] 0.15 2.90 4.95
+    rect poly [expr {$x - 0.135}] 4.62 [expr {$x + 0.855}] 4.95
+    gatecontact $x
+}
+
 # taps at the foot of row B: N-tap by VDD, P-tap by VSS
 proc taps {x} {
     rect nsd [expr {$x - 0.085}] 3.04 [expr {$x + 0.085}] 3.915
@@ -214,10 +222,7 @@ mcon 6.535 5.35
 # M1 and M2: X | CB | Y | CB | X
 strip p 38.84 1.00 {0.15 0.15} {0 1 2}
 strip n 38.84 0.60 {0.15} {0 1}
-gate 39.345 0.15 2.90 5.83
-gate 40.065 0.15 2.90 4.95
-rect poly 39.21 4.62 40.2 4.95
-gatecontact 39.345
+split_gate 39.345 5.83
 liv 38.985 3.02 5.885
 liv 39.705 3.02 5.885
 liv 40.425 3.02 4.205
@@ -229,10 +234,7 @@ rect m1 38.855 3.24 39.115 3.96
 # INV1: VDD | Y | Z | Y | VDD over VSS | Y | Z
 strip p 41.17 1.26 {0.15 0.15} {0 1 2}
 strip n 41.17 0.84 {0.15} {0 1}
-gate 41.675 0.15 2.90 6.07
-gate 42.395 0.15 2.90 4.95
-rect poly 41.54 4.62 42.53 4.95
-gatecontact 41.675
+split_gate 41.675 6.07
 liv 41.315 2.72  4.335
 liv 42.035 3.02 5.885
 liv 42.755 2.72  4.335
@@ -250,10 +252,7 @@ liv 44.815 3.02 5.885
 # taper, first stage: VDD | Z | ZB | Z | VDD over VSS | Z | ZB
 strip p 45.56 0.84 {0.15 0.15} {0 1 2}
 strip n 45.56 0.84 {0.15} {0 1}
-gate 46.065 0.15 2.90 6.07
-gate 46.785 0.15 2.90 4.95
-rect poly 45.93 4.62 46.92 4.95
-gatecontact 46.065
+split_gate 46.065 6.07
 liv 45.705 2.72  4.105
 liv 45.705 5.185 6.80
 liv 46.425 3.02 5.885
