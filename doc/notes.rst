@@ -1665,3 +1665,7 @@ took the error line as a failed run. It now leaves out an error only where it
 lies inside a gmin or source step that ngspice itself reports as failed, and
 any other error line still fails the run (kaitrim/spice.py, log_error, with
 tests in tests/test_spice.py).
+With the reader mended, the lock bench at tt alone (signoff sim at e95d5d9's
+code, the odd divider extracted) ran through: settled at cycle 16, locked,
+power 4.604 mW, period error 20.08 ps, step agreement 12.78% and CLKOUT duty
+51.11%.
