@@ -436,4 +436,4 @@ cd $out
 save odd_divider
 gds write odd_divider.gds
 cd [file dirname [file dirname [pwd]]]
-if {![info exists ::keep_open]} { quit -noprompt }
+quit -noprompt
