@@ -435,5 +435,4 @@ select top cell
 cd $out
 save odd_divider
 gds write odd_divider.gds
-cd [file dirname [file dirname [pwd]]]
 quit -noprompt
