@@ -967,3 +967,10 @@ corner, duty3_mismatch 48.94 to 52.87% and duty5_mismatch 49.35 to 51.42% in
        "CI with the drawn divider").
      - The CI run of 7722350 in a fresh clone: green, 2138 s and 190.8
        CPU-minutes; the thin margin stands as ci_time_margin.
+   * - Stated conditions
+     - The README gave the divider, power and period error rows without
+       their conditions.
+     - low
+     - Each row names CLKDIV's load, the dividers' state or the trim code's
+       source.
+     - The README's results table.
