@@ -186,7 +186,7 @@ from the sign-off run and are kept in `build/signoff/kaitrim/spec/table.md`.
 | odd_divider       | divider, ss_125C_1v71, 16 samples | duty3 47.60 to 50.44% (sigma 0.67%), duty5 48.55 to 49.89% from a 47% input, extracted (a67cba0, signoff sim, deck without bypass) |
 | output_buffer     | outbuf, all five corners    | CLKOUT duty 48.05 to 49.65% into 200 fF, 671 to 847 uW (797440c)        |
 | divider_mux       | r11_divmux, tt, ss, ff      | OE swept over 16 phases: no runt, shortest CLKOUT 611.6 ps, CLKDIV 1854 ps into 50 fF and a clkbuf_4 input (797440c) |
-| divider_mux       | divider, all five corners   | CLKDIV /3 and /5 within 0.17% of CLKO's duty into 50 fF and a clkbuf_4 input (37384ce). With 200 fF, CLKDIV's /3 duty exceeds 53% at fs_125C_1v89 from a 53% input |
+| divider_mux       | divider, all five corners   | CLKDIV /3 and /5, into 50 fF and a clkbuf_4 input, within 0.17% of CLKO's duty (37384ce). With 200 fF, CLKDIV's /3 duty exceeds 53% at fs_125C_1v89 from a 53% input |
 
 ## 3. Use
 
