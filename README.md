@@ -228,7 +228,7 @@ CPU-minutes (lock 99.2, divider 42.8, dline 30.5, inject 11.6, model 2.5,
 logic 0.6, faults 246 s). Three CI runs of the same figures thus took 168.9
 to 199.9 CPU-minutes, with how the runs share the cores, so the limit of 200
 holds with no margin (pending, ci_time_margin).
-The CI run of 09f0495, the first with the drawn divider, took 2341 s and 204.6 CPU-minutes and was not green: `signoff/odd_divider.toml` gave SIGNOFF PASS (its 10 divider runs in 127 s of wall time), and `signoff/kaitrim.toml` gave SIGNOFF FAIL, because the lock bench stopped at tt on an error line inside an abandoned operating-point step (design notes, "An error in an abandoned operating-point step"), so lock_typical and power had no value there. The log reader is mended. The CI run of 7722350 in a fresh clone, with the divider deck's bypass and the lock bench's correction runs paused at their first valid error (design notes, "CI with the drawn divider"), was green: 2138 s and 190.8 CPU-minutes on 8 cores (lock 93.6, dline 29.4, inject 11.3, model 2.2, logic 0.6; the divider in both configurations, set-up, tests, layout and the faults the other 53.7), `signoff/kaitrim.toml` SIGNOFF OPEN with 16 of 24 spec items and 3 of 3 faults, and `signoff/odd_divider.toml` SIGNOFF PASS. For about twelve of its 36 minutes up to three single-thread ngspice runs of other work shared the cores, so its CPU figure is if anything high. The CI run of cdeb19e in a fresh clone, with the plates of the off bands tied to their nodes, the faster bias and the counter's reset mended (design notes, sections 2.9, 8.10 and 8.11), took 1959 s and 185.7 CPU-minutes (lock 75.2, dline 45.5, inject 8.3, model 1.8, logic 0.4, the rest 54.5). Its only failure was the pending row of period_error, which the run met at every corner (16.92 ps at the most, at ff_n40C_1v89), so the row was taken off the list and the run made again. The CI run of f9447be, whose code differs only by an unused constant and a figure's name in the held ring bench, gave the same figures in every row and was green: 1680 s and 156.6 CPU-minutes (lock 69.4, dline 31.6, inject 7.7, model 1.6, logic 0.6, the rest 45.7), SIGNOFF OPEN with 17 of 24 spec items and 3 of 3 faults, and SIGNOFF PASS on the odd divider. The same runs thus took 185.7 and 156.6 CPU-minutes in two fresh clones. The CI run of a491933, whose change is to documents alone, gave the same figures in every row but took 2521 s and 217.5 CPU-minutes (lock 105.9, dline 37.2, inject 11.8, model 2.6, logic 0.7, the rest 59.3), over the 200 (pending, ci_time_margin).
+The CI run of 09f0495, the first with the drawn divider, took 2341 s and 204.6 CPU-minutes and was not green: `signoff/odd_divider.toml` gave SIGNOFF PASS (its 10 divider runs in 127 s of wall time), and `signoff/kaitrim.toml` gave SIGNOFF FAIL, because the lock bench stopped at tt on an error line inside an abandoned operating-point step (design notes, "An error in an abandoned operating-point step"), so lock_typical and power had no value there. The log reader is mended. The CI run of 7722350 in a fresh clone, with the divider deck's bypass and the lock bench's correction runs paused at their first valid error (design notes, "CI with the drawn divider"), was green: 2138 s and 190.8 CPU-minutes on 8 cores (lock 93.6, dline 29.4, inject 11.3, model 2.2, logic 0.6; the divider in both configurations, set-up, tests, layout and the faults the other 53.7), `signoff/kaitrim.toml` SIGNOFF OPEN with 16 of 24 spec items and 3 of 3 faults, and `signoff/odd_divider.toml` SIGNOFF PASS. For about twelve of its 36 minutes up to three single-thread ngspice runs of other work shared the cores, so its CPU figure is if anything high. The CI run of cdeb19e in a fresh clone, with the plates of the off bands tied to their nodes, the faster bias and the counter's reset mended (design notes, sections 2.9, 8.10 and 8.11), took 1959 s and 185.7 CPU-minutes (lock 75.2, dline 45.5, inject 8.3, model 1.8, logic 0.4, the rest 54.5). Its only failure was the pending row of period_error, which the run met at every corner (16.92 ps at the most, at ff_n40C_1v89), so the row was taken off the list and the run made again. The CI run of f9447be, whose code differs only by an unused constant and a figure's name in the held ring bench, gave the same figures in every row and was green: 1680 s and 156.6 CPU-minutes (lock 69.4, dline 31.6, inject 7.7, model 1.6, logic 0.6, the rest 45.7), SIGNOFF OPEN with 17 of 24 spec items and 3 of 3 faults, and SIGNOFF PASS on the odd divider. The same runs thus took 185.7 and 156.6 CPU-minutes in two fresh clones. The CI runs of a491933 and 5fc01c6, whose changes are to documents alone, gave the same figures in every row but took 2521 s and 217.5 CPU-minutes (lock 105.9, dline 37.2, inject 11.8, model 2.6, logic 0.7, the rest 59.3) and 3290 s and 292.7 CPU-minutes (lock 131.5, dline 54.3, inject 14.7, model 3.2, logic 0.8, the rest 88.2), over the 200 (pending, ci_time_margin). The transistor deck at tt took 8.68 and 10.66 CPU-minutes in them.
 Earlier CI runs took 224.0 (1728b4e) and 213.8 CPU-minutes (d284a65); the cuts since are in the design notes ("What
 CI costs"). A bench that shares the cores with seven others takes more CPU
 than it does alone, so the CI figure is the one to plan with.
