@@ -63,13 +63,13 @@ transistor run, and the agreement from the transistor run against the model.
 | range_low             | <= 400 MHz    | 146.7 MHz at fs_125C_1v89, schematic, dline                         | met        |
 | range_high            | >= 800 MHz    | 843.6 MHz at ss_125C_1v71, schematic, dline                         | met        |
 | band_overlap          | >= 10%        | 53.66% at ss_125C_1v71, schematic, dline; 44.63% at ss_125C_1v71 with low res and cap (crossings' dline run on the cells of d38cf6d) | met        |
-| duty3                 | 47 to 53%     | 48.59 to 52.41%, every corner from 47 and 53% inputs, CLKDIV into 50 fF and a clkbuf_4 input (with 200 fF, CLKDIV's /3 duty exceeds 53% at fs_125C_1v89 from a 53% input), extracted, divider | met        |
+| duty3                 | 47 to 53%     | 48.59 to 52.41%, every corner from 47 and 53% inputs, CLKDIV into 50 fF and a clkbuf_4 input (with 200 fF, CLKDIV's /3 duty exceeds 53% at fs_125C_1v89 from a 53% input, signoff sim at 349bab1), extracted, divider | met        |
 | duty5                 | 47 to 53%     | 49.21 to 51.47%, every corner from 47 and 53% inputs, CLKDIV into 50 fF and a clkbuf_4 input, extracted, divider | met        |
 | duty3_mismatch        | 47 to 53%     | 48.94 to 52.87%, 16 samples at tt from 47 and 53% inputs, CLKDIV into 50 fF and a clkbuf_4 input, extracted, divider | met        |
 | duty5_mismatch        | 47 to 53%     | 49.35 to 51.42%, 16 samples at tt from 47 and 53% inputs, CLKDIV into 50 fF and a clkbuf_4 input, extracted, divider | met        |
 | lock_typical          | locked        | settled at cycle 18 at tt, then counted right and corrected the step with the right sign, schematic, lock | met |
 | lock_corners          | locked        | settled at cycles 18 (tt), 33 (ss_125C_1v71), 36 (ff_n40C_1v89) and 22 (fs_125C_1v89); not at sf_n40C_1v71, where the settling run's scatter of up to 3.1 ps a cycle keeps the 2 ps rule from holding, schematic, lock | pending |
-| period_error          | <= 40 ps      | 16.92 ps at ff_n40C_1v89; 4.388 to 15.12 ps at the others, schematic, lock, at the settling run's trim code, found by the trim search. Where the controller's tracking sets the trim, dithering between two codes, the error can be larger, within 40 ps in a closed-loop run at tt | met |
+| period_error          | <= 40 ps      | 16.92 ps at ff_n40C_1v89; 4.388 to 15.12 ps at the others, schematic, lock, at the settling run's trim code, found by the trim search. Where the controller's tracking sets the trim, dithering between two codes, the error can be larger, within 40 ps in a closed-loop schematic run at tt outside CI | met |
 | power                 | <= 10 mW      | 4.914 mW at tt, CLKOUT into 200 fF, schematic, lock, with the dividers in reset. It leaves out their power, drawn whenever OE is requested (divider_mux alone 549.5 uW at /1 and 800 MHz into 50 fF and a clkbuf_4 input, tt, schematic, divider deck at 5550c07) | met        |
 | model_agreement       | <= 20%        | 20.53% at ss_125C_1v71; 8.371 to 17.95% at the others, schematic against the fitted model, lock | pending |
 | period_error_mismatch | <= 40 ps      | 6.915 ps, 16 samples at tt, schematic, inject                       | met        |
@@ -186,7 +186,7 @@ from the sign-off run and are kept in `build/signoff/kaitrim/spec/table.md`.
 | odd_divider       | divider, ss_125C_1v71, 16 samples | duty3 47.60 to 50.44% (sigma 0.67%), duty5 48.55 to 49.89% from a 47% input, extracted (a67cba0, signoff sim, deck without bypass) |
 | output_buffer     | outbuf, all five corners    | CLKOUT duty 48.05 to 49.65% into 200 fF, 671 to 847 uW (797440c)        |
 | divider_mux       | r11_divmux, tt, ss, ff      | OE swept over 16 phases: no runt, shortest CLKOUT 611.6 ps, CLKDIV 1854 ps into 50 fF and a clkbuf_4 input (797440c) |
-| divider_mux       | divider, all five corners   | CLKDIV /3 and /5, into 50 fF and a clkbuf_4 input, within 0.17% of CLKO's duty (37384ce). With 200 fF, CLKDIV's /3 duty exceeds 53% at fs_125C_1v89 from a 53% input |
+| divider_mux       | divider, all five corners   | CLKDIV /3 and /5, into 50 fF and a clkbuf_4 input, within 0.17% of CLKO's duty (37384ce). With 200 fF, CLKDIV's /3 duty exceeds 53% at fs_125C_1v89 from a 53% input, extracted (349bab1, signoff sim) |
 
 ## 3. Use
 
